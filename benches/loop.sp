@@ -1,0 +1,84 @@
+gebq loop: X-terminal loop gain under R1, C1 and the OUT load, both ranges
+.include $ROOT/cells/gebq_channel.spice
+
+* The core is wired here from its blocks as in gebq_ccii, with the loop broken
+* between the X buffer and the X node for Tian's two injections. Y is held at
+* VCM through the source resistance and Z drives its own R2 and C2, so the Z-Y
+* feedback that forms the filter poles stays out of the X loop.
+.param rangel=1 inject=1
+.param vcm={vdd/2}
+
+vdd vdd 0 {vdd}
+iref vdd iref 10n
+vrng rng 0 dc {vctl*rangel}
+vsettle settle 0 0
+vcms scm 0 dc {vcm}
+rsy scm y 10k
+rs2 scm v2 10k
+
+* CORE WITH THE BREAK
+xbias iref bias_p tail vdd 0 gebq_bias
+xota y x drive tail settle vdd 0 gebq_ota
+xxbuf drive xo iref bias_p settle vdd 0 gebq_xbuf
+xzbuf drive z iref bias_p settle vdd 0 gebq_zbuf
+vinj xo x dc 0 ac {inject}
+iinj 0 x dc 0 ac {1-inject}
+
+* LOADS
+xr1 x out 0 gebq_rstring
+xc1 out 0 rng vdd 0 gebq_cbank
+cload out 0 0.3p
+xr2 v2 z 0 gebq_rstring
+xc2 z 0 rng vdd 0 gebq_cbank
+
+.control
+set num_threads=1
+
+* RANGE L
+alterparam rangel=1
+alterparam inject=1
+reset
+ac dec 40 1 1meg
+alterparam inject=0
+reset
+ac dec 40 1 1meg
+let z2 = ac1.v(x)/ac1.i(vinj)
+let z1 = -v(x)/ac1.v(x)
+let forward = -1/ac1.v(x) - 1 - z1/z2
+let gain = forward*z2/(z1+z2)
+let gain_db = db(gain)
+let phase = 180*cph(gain)/pi
+meas ac fu_l_hz when gain_db=0 fall=last
+meas ac phase_l find phase at=fu_l_hz
+let pm_l_deg = 180 + phase_l
+print pm_l_deg
+set pm_l = "$&pm_l_deg"
+
+* RANGE H
+alterparam rangel=0
+alterparam inject=1
+reset
+ac dec 40 1 1meg
+alterparam inject=0
+reset
+ac dec 40 1 1meg
+let z2 = ac3.v(x)/ac3.i(vinj)
+let z1 = -v(x)/ac3.v(x)
+let forward = -1/ac3.v(x) - 1 - z1/z2
+let gain = forward*z2/(z1+z2)
+let gain_db = db(gain)
+let phase = 180*cph(gain)/pi
+meas ac fu_h_hz when gain_db=0 fall=last
+meas ac phase_h find phase at=fu_h_hz
+let pm_h_deg = 180 + phase_h
+print pm_h_deg
+set pm_h = "$&pm_h_deg"
+
+* WORST OF BOTH
+let pm_deg = $pm_l
+if $pm_h < $pm_l
+  let pm_deg = $pm_h
+end
+print pm_deg
+.endc
+.end

@@ -1,0 +1,46 @@
+gebq mode: RNG from H to L while running, inside a 110 ms SETTLE pulse
+.include $ROOT/cells/gebq_ccii.spice
+.include $ROOT/cells/gebq_channel.spice
+.param vcm={vdd/2} edge=10u
+.param pulse=10m change=20m release=120m
+
+* CONTROL SEQUENCE
+* SETTLE rises 10 ms before RNG changes and falls 100 ms after it.
+vdd vdd 0 {vdd}
+iref vdd iref 10n
+vrng rng 0 pwl(0 0 {change} 0 {change+edge} {vctl})
+vsettle settle 0 pwl(0 0 {pulse} 0 {pulse+edge} {vctl} {release} {vctl} {release+edge} 0)
+
+v1s s1 0 dc 0
+v2s s2 0 dc {vcm}
+v3s s3 0 dc 0
+rs1 s1 v1 10k
+rs2 s2 v2 10k
+rs3 s3 v3 10k
+
+.option method=gear
+xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
+cload out 0 0.3p
+
+* Recovery is counted from the RNG change until OUT is within 2 mV and every
+* quasi-floating gate within 10 mV of its level at the end of the run.
+.control
+set num_threads=1
+save v(out) v(xdut.xccii.xota.gla) v(xdut.xccii.xota.gra) v(xdut.xccii.xota.glb) v(xdut.xccii.xota.grb) v(xdut.xccii.xxbuf.gn) v(xdut.xccii.xzbuf.gn)
+tran 100u 450m
+let last = length(time) - 1
+let out_err = abs(v(out) - v(out)[last])
+let gate_err = abs(v(xdut.xccii.xota.gla) - v(xdut.xccii.xota.gla)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota.gra) - v(xdut.xccii.xota.gra)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota.glb) - v(xdut.xccii.xota.glb)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota.grb) - v(xdut.xccii.xota.grb)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xxbuf.gn) - v(xdut.xccii.xxbuf.gn)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xzbuf.gn) - v(xdut.xccii.xzbuf.gn)[last])
+let outside = (out_err gt 2m) + (gate_err gt 10m)
+let outside = outside gt 0.5
+meas tran recovered when outside=0.5 fall=last
+let recovery_ms = (recovered - 20m)*1000
+let out_step_mv = 1000*(v(out)[last] - v(out)[0])
+print recovery_ms out_step_mv
+.endc
+.end

@@ -1,0 +1,31 @@
+gebq power: supply power in range H after settling
+.include $ROOT/cells/gebq_ccii.spice
+.include $ROOT/cells/gebq_channel.spice
+.param vcm={vdd/2}
+
+* The reference current is drawn from the same rail, so it counts in the supply power.
+vdd vdd 0 {vdd}
+iref vdd iref 10n
+vrng rng 0 dc 0
+vsettle settle 0 0
+
+v1s s1 0 dc 0
+v2s s2 0 dc {vcm}
+v3s s3 0 dc 0
+rs1 s1 v1 10k
+rs2 s2 v2 10k
+rs3 s3 v3 10k
+
+xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
+cload out 0 0.3p
+
+.control
+set num_threads=1
+save i(vdd) v(vdd) v(out)
+tran 100u 40m 0 100u
+meas tran supply_avg avg i(vdd) from=20m to=40m
+meas tran supply_level avg v(vdd) from=20m to=40m
+let p_uw = -supply_avg*supply_level*1e6
+print p_uw
+.endc
+.end

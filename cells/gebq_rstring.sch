@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {141 units of res_xhigh_po_0p35, L = 50 um
+366.7 kohm each at tt and 27 C, 51.7 Mohm in all,
+which centres range-L f0 near 36.4 Hz at tt
+To change the count, edit the width of R and of
+both labels together. The code block reads it back.} 60 -60 0 0 0.3 0.3 {}
+T {The 0p35 symbol fixes the width at 0.35 um.
+Its kit model calls the generic one with w = 0.35,
+and Magic and netgen both carry a 0p35 device.} 60 60 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -60 0 0 {name=p1 lab=A}
+C {iopin.sym} -400 -30 0 0 {name=p2 lab=B}
+C {iopin.sym} -400 0 0 0 {name=p3 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 0 0 0 {name=R[140:0]
+L=50
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=B,n[140:1]}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=n[140:1],t}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/code_shown.sym} -400 160 0 0 {name=RESTORE only_toplevel=false value="tcleval(* RESTORATION AND WIRE LOADS
+* The kit's body resistor is behavioural in ngspice, so it has lost its tc1, tc2 and
+* thermal noise. A noisy copy with the kit's temperature terms is put in series with
+* a noiseless negative copy, which adds exactly the missing terms. Drop this block
+* once the string is drawn, and join t to A.
+
+* string size, read from the drawn bus
+.param units = [set units 0; for \{set i 0\} \{$i < [xschem get instances]\} \{incr i\} \{if \{[xschem getprop instance $i model] eq \{res_xhigh_po_0p35\}\} \{set units [expr \{[scan [xschem getprop instance $i name] R%*c%d] + 1\}]; set unit_length [xschem getprop instance $i L]\}\}; set units]
+.param unit_length = [set unit_length]
+
+* body of one unit, from the kit's own equation
+.param body = \{sw_sky130_fd_pr__res_xhigh_po_rs*(unit_length - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*(0.69 - 0.35))\}
+
+* ngspice ignores l and w beside r, and the string bench reads them back
+Rtc A tc resbody_tc r=\{body\} scale=\{units\} l=\{unit_length\} w=0.35
+Rcancel tc t r=\{-body\} scale=\{units\} noisy=0
+.model resbody_tc r tc1=\{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2=2.7e-6 tnom=25
+
+* li1 jumpers between units, 0.24 fF each (Magic sky130A.tech, locali 36.99 aF/um2 and
+* 40.70 aF/um over 2.0 x 0.5 um), lumped half at each end
+Cjumper_a A VSS \{units*0.12f\}
+Cjumper_b B VSS \{units*0.12f\}
+)"}

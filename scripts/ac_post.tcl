@@ -1,0 +1,78 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+proc fail {message} {
+    puts stderr "ac_post: $message"
+    exit 1
+}
+
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    fail "SIGNOFF_DIR is not set"
+}
+set run_dir $::env(SIGNOFF_DIR)
+
+set functions {lp lowpass bp bandpass notch notch}
+set ranges {l h}
+
+# Demand 20 points a decade at least, because the interpolated edges move Q
+# by tenths of a percent on coarser sweeps
+set sweep_first 1.0
+set sweep_last 1e4
+set min_rows 81
+
+# READ AND MEASURE
+
+set figures {}
+foreach range $ranges {
+    foreach {short function} $functions {
+        set path [file join $run_dir ac_${short}_${range}.txt]
+        if {[catch {
+            measure::read_wrdata $path frequency {v(out)} -complex 1 \
+                -first $sweep_first -last $sweep_last -tolerance 0.01 -min-rows $min_rows
+        } data]} {
+            fail $data
+        }
+        set freqs [dict get $data frequency]
+        set values [dict get $data v(out)]
+        if {[catch {measure::$function $freqs $values} result]} {
+            fail "$path: $result"
+        }
+        set response($short,$range) [list $path $freqs $values]
+        set measured($short,$range) $result
+        lappend figures f0_${short}_${range}_hz [dict get $result f0] \
+                        q_${short}_${range} [dict get $result q] \
+                        gain_${short}_${range} [dict get $result gain]
+    }
+}
+
+# BAND-PASS CENTRE
+
+set f0_l [dict get $measured(bp,l) f0]
+set f0_h [dict get $measured(bp,h) f0]
+lappend figures f0_l_hz $f0_l f0_h_hz $f0_h f0_ratio [expr {$f0_h / $f0_l}] \
+                q_l [dict get $measured(bp,l) q] q_h [dict get $measured(bp,h) q]
+
+# RESPONSE ERROR
+
+set error_figures {}
+set error_values {}
+foreach range $ranges {
+    set f0 [dict get $measured(bp,$range) f0]
+    set q [dict get $measured(bp,$range) q]
+    foreach {short function} $functions {
+        lassign $response($short,$range) path freqs values
+        set gain [dict get $measured($short,$range) gain]
+        if {[catch {measure::response_error $function $freqs $values $f0 $q $gain} result]} {
+            fail "$path: $result"
+        }
+        lappend error_figures err_${short}_${range}_pct [dict get $result pct]
+        lappend error_values [dict get $result pct]
+    }
+}
+lappend figures resp_err_pct [lindex [measure::worst largest $error_values] 0]
+lappend figures {*}$error_figures
+
+# REPORT
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,577 @@
+namespace eval measure {
+    namespace export read_wrdata magnitudes phases lowpass bandpass notch \
+        ideal_magnitude response_error worst harmonic_amplitudes thd
+
+    # Plain decimal or exponent form only, so nan, inf and hex are refused
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# RESULT FILES
+
+proc measure::read_wrdata {path scale vectors args} {
+    variable number_pattern
+
+    set options [dict create -complex 0 -first {} -last {} -tolerance 1e-6 -min-rows 2]
+    if {[llength $args] % 2} {
+        error "read_wrdata: options must come in pairs, got \"$args\""
+    }
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "read_wrdata: unknown option \"$key\""
+        }
+        dict set options $key $value
+    }
+    set complex [dict get $options -complex]
+    set first [dict get $options -first]
+    set last [dict get $options -last]
+    set tolerance [dict get $options -tolerance]
+    set min_rows [dict get $options -min-rows]
+    if {![string is boolean -strict $complex]} {
+        error "read_wrdata: -complex must be a boolean, got \"$complex\""
+    }
+    foreach {name value} [list -first $first -last $last] {
+        if {$value ne "" && ![string is double -strict $value]} {
+            error "read_wrdata: $name must be a number, got \"$value\""
+        }
+    }
+    if {![string is double -strict $tolerance] || $tolerance < 0} {
+        error "read_wrdata: -tolerance must be a number of at least 0, got \"$tolerance\""
+    }
+    if {![string is integer -strict $min_rows] || $min_rows < 1} {
+        error "read_wrdata: -min-rows must be a positive integer, got \"$min_rows\""
+    }
+    if {![llength $vectors]} {
+        error "read_wrdata: no vectors named"
+    }
+
+    # Read
+    if {![file exists $path]} {
+        error "$path: file not found"
+    }
+    if {![file isfile $path]} {
+        error "$path: not a regular file"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        error "$path: cannot read ($message)"
+    }
+    set lines [split $text \n]
+    while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {![llength $lines]} {
+        error "$path: file is empty"
+    }
+
+    # Header
+    set expected [list $scale]
+    foreach vector $vectors {
+        lappend expected $vector
+        if {$complex} {
+            lappend expected $vector
+        }
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] && [regexp $number_pattern [lindex $header 0]]} {
+        error "$path: header line missing, line 1 holds numbers"
+    }
+    if {$header ne $expected} {
+        error "$path: header names \"$header\", expected \"$expected\""
+    }
+    set columns [llength $expected]
+
+    # Rows
+    set table [lrepeat $columns {}]
+    set line_number 1
+    set previous {}
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            error "$path: line $line_number is blank inside the data"
+        }
+        if {[llength $fields] != $columns} {
+            error "$path: line $line_number has [llength $fields] fields, the header has $columns (truncated or garbled row)"
+        }
+        foreach field $fields {
+            if {![regexp $number_pattern $field]} {
+                error "$path: line $line_number holds \"$field\", which is not a number"
+            }
+        }
+        set value [expr {double([lindex $fields 0])}]
+        if {$previous ne "" && $value <= $previous} {
+            error "$path: line $line_number has $scale $value, not above the previous $previous"
+        }
+        set previous $value
+        set column 0
+        foreach field $fields {
+            lset table $column end+1 [expr {double($field)}]
+            incr column
+        }
+    }
+
+    # Extent
+    set rows [llength [lindex $table 0]]
+    if {$rows < $min_rows} {
+        error "$path: $rows data rows, at least $min_rows needed"
+    }
+    set scale_values [lindex $table 0]
+    foreach {name demanded actual} [list first $first [lindex $scale_values 0] \
+                                        last $last [lindex $scale_values end]] {
+        if {$demanded eq ""} {
+            continue
+        }
+        if {abs($actual - $demanded) > $tolerance * abs($demanded)} {
+            error "$path: $name $scale is $actual, expected $demanded (file cut short or wrong sweep)"
+        }
+    }
+
+    set result [dict create $scale $scale_values]
+    set column 1
+    foreach vector $vectors {
+        if {$complex} {
+            set pairs {}
+            foreach re [lindex $table $column] im [lindex $table [expr {$column + 1}]] {
+                lappend pairs [list $re $im]
+            }
+            dict set result $vector $pairs
+            incr column 2
+        } else {
+            dict set result $vector [lindex $table $column]
+            incr column
+        }
+    }
+    return $result
+}
+
+# COMPLEX VALUES
+
+proc measure::magnitudes {values} {
+    set result {}
+    foreach value $values {
+        lassign $value re im
+        lappend result [expr {hypot($re, $im)}]
+    }
+    return $result
+}
+
+# Phase in degrees, unwrapped so that no step between points exceeds 180
+proc measure::phases {values} {
+    set pi [expr {acos(-1.0)}]
+    set result {}
+    set offset 0.0
+    set previous {}
+    foreach value $values {
+        lassign $value re im
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            set phase [expr {$phase + $offset}]
+            while {$phase - $previous > 180.0} {
+                set phase [expr {$phase - 360.0}]
+                set offset [expr {$offset - 360.0}]
+            }
+            while {$phase - $previous < -180.0} {
+                set phase [expr {$phase + 360.0}]
+                set offset [expr {$offset + 360.0}]
+            }
+        }
+        lappend result $phase
+        set previous $phase
+    }
+    return $result
+}
+
+# INTERPOLATION
+
+proc measure::CheckResponse {function freqs values} {
+    if {[llength $freqs] != [llength $values]} {
+        error "$function: [llength $freqs] frequencies but [llength $values] values"
+    }
+    if {[llength $freqs] < 3} {
+        error "$function: [llength $freqs] points, at least 3 needed"
+    }
+    set previous 0.0
+    foreach f $freqs {
+        if {![string is double -strict $f] || $f <= $previous} {
+            error "$function: frequencies must be positive and strictly increasing, got $f after $previous"
+        }
+        set previous $f
+    }
+    foreach value $values {
+        if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
+                || ![string is double -strict [lindex $value 1]]} {
+            error "$function: \"$value\" is not a complex value {re im}"
+        }
+    }
+}
+
+# Vertex of the parabola through three points around index, in ln f
+proc measure::Vertex {freqs ys index kind} {
+    set x0 [expr {log([lindex $freqs [expr {$index - 1}]])}]
+    set x1 [expr {log([lindex $freqs $index])}]
+    set x2 [expr {log([lindex $freqs [expr {$index + 1}]])}]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    set y1 [lindex $ys $index]
+    set y2 [lindex $ys [expr {$index + 1}]]
+    set h0 [expr {$x0 - $x1}]
+    set h2 [expr {$x2 - $x1}]
+    set a [expr {(($y2 - $y1) / $h2 - ($y0 - $y1) / $h0) / ($h2 - $h0)}]
+    set b [expr {($y2 - $y1) / $h2 - $a * $h2}]
+    if {($kind eq "max" && $a >= 0) || ($kind eq "min" && $a <= 0)} {
+        return [list [lindex $freqs $index] $y1]
+    }
+    set u [expr {-$b / (2.0 * $a)}]
+    return [list [expr {exp($x1 + $u)}] [expr {$y1 - $b * $b / (4.0 * $a)}]]
+}
+
+# Quadratic through three points, evaluated at x
+proc measure::Quadratic {xs ys x} {
+    lassign $xs x0 x1 x2
+    lassign $ys y0 y1 y2
+    expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
+          + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
+          + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}
+}
+
+# Root of the quadratic at target between the first two points, which
+# bracket it, by a fixed count of bisections
+proc measure::Solve {xs ys target} {
+    set low [lindex $xs 0]
+    set high [lindex $xs 1]
+    set sign [expr {[lindex $ys 0] - $target}]
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set x [expr {0.5 * ($low + $high)}]
+        if {([Quadratic $xs $ys $x] - $target) * $sign > 0} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Indices inside, outside and one more outward of a crossing between
+# inside and outside, or one more inward where the sweep ends
+proc measure::Triple {count inside outside} {
+    set step [expr {$outside - $inside}]
+    set further [expr {$outside + $step}]
+    if {$further < 0 || $further >= $count} {
+        set further [expr {$inside - $step}]
+    }
+    return [list $inside $outside $further]
+}
+
+proc measure::Column {values indices {transform {}}} {
+    set result {}
+    foreach index $indices {
+        set value [lindex $values $index]
+        switch -- $transform {
+            log     {lappend result [expr {log($value)}]}
+            square  {lappend result [expr {$value * $value}]}
+            default {lappend result $value}
+        }
+    }
+    return $result
+}
+
+# Walk from start by step until |H| passes level, then solve a quadratic
+# in |H|^2 over ln f. Returns {} when the crossing is not inside the sweep.
+proc measure::Edge {freqs mags start step level} {
+    set above [expr {[lindex $mags $start] > $level}]
+    set count [llength $mags]
+    for {set i [expr {$start + $step}]} {$i >= 0 && $i < $count} {incr i $step} {
+        set m [lindex $mags $i]
+        if {($above && $m <= $level) || (!$above && $m >= $level)} {
+            set indices [Triple $count [expr {$i - $step}] $i]
+            set x [Solve [Column $freqs $indices log] [Column $mags $indices square] \
+                       [expr {$level * $level}]]
+            set f [expr {exp($x)}]
+            if {$f <= [lindex $freqs 0] || $f >= [lindex $freqs end]} {
+                return {}
+            }
+            return $f
+        }
+    }
+    return {}
+}
+
+# SECOND-ORDER FIGURES
+
+proc measure::bandpass {freqs values} {
+    CheckResponse bandpass $freqs $values
+    set mags [magnitudes $values]
+    lassign [worst largest $mags] peak index
+    if {$index == 0 || $index == [llength $mags] - 1} {
+        error "bandpass: peak |H| lies at the sweep end ([lindex $freqs $index] Hz)"
+    }
+    lassign [Vertex $freqs $mags $index max] f0 gain
+    set level [expr {$gain / sqrt(2.0)}]
+    set f1 [Edge $freqs $mags $index -1 $level]
+    set f2 [Edge $freqs $mags $index 1 $level]
+    if {$f1 eq ""} {
+        error "bandpass: lower -3 dB point lies at or below the sweep start ([lindex $freqs 0] Hz)"
+    }
+    if {$f2 eq ""} {
+        error "bandpass: upper -3 dB point lies at or above the sweep end ([lindex $freqs end] Hz)"
+    }
+    return [dict create f0 $f0 q [expr {$f0 / ($f2 - $f1)}] gain $gain f1 $f1 f2 $f2]
+}
+
+proc measure::lowpass {freqs values} {
+    CheckResponse lowpass $freqs $values
+    set mags [magnitudes $values]
+    set phases [phases $values]
+    set gain [lindex $mags 0]
+    if {$gain <= 0} {
+        error "lowpass: |H| is zero at the lowest frequency"
+    }
+
+    # Snap the reference to the DC phase (0 or 180) of a real network. At
+    # 1 Hz the phase of range L already lags by about 1.7 degrees, which
+    # would move f0 by 1.6 % if taken as the reference.
+    set reference [expr {round([lindex $phases 0] / 180.0) * 180.0}]
+    set target [expr {$reference - 90.0}]
+
+    set count [llength $phases]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $phases $i] <= $target} {
+            break
+        }
+    }
+    if {$i == $count} {
+        error "lowpass: phase never turns by -90 degrees within the sweep (last turn [format %.3g [expr {[lindex $phases end] - $reference}]] degrees)"
+    }
+    # Interpolate the phase on a straight line, because it is odd about f0
+    # in ln f and a quadratic through uneven neighbours does worse
+    set indices [Triple $count [expr {$i - 1}] $i]
+    set xs [Column $freqs $indices log]
+    lassign [Column $phases $indices] pa pb
+    lassign $xs xa xb
+    set x [expr {$xa + ($target - $pa) / ($pb - $pa) * ($xb - $xa)}]
+    set f0 [expr {exp($x)}]
+    set magnitude [Quadratic $xs [Column $mags $indices] $x]
+    return [dict create f0 $f0 q [expr {$magnitude / $gain}] gain $gain]
+}
+
+proc measure::notch {freqs values} {
+    CheckResponse notch $freqs $values
+    set mags [magnitudes $values]
+    set gain [lindex $mags 0]
+    if {$gain <= 0} {
+        error "notch: |H| is zero at the lowest frequency"
+    }
+    lassign [worst smallest $mags] least index
+    if {$index == 0 || $index == [llength $mags] - 1} {
+        error "notch: minimum |H| lies at the sweep end ([lindex $freqs $index] Hz)"
+    }
+
+    # Fit |H|^2, not |H|, because |H| has a V-shaped floor at the zero
+    set powers {}
+    foreach m $mags {
+        lappend powers [expr {$m * $m}]
+    }
+    lassign [Vertex $freqs $powers $index min] f0 power
+    set depth [expr {sqrt(max($power, 0.0))}]
+
+    set level [expr {$gain / sqrt(2.0)}]
+    set f1 [Edge $freqs $mags $index -1 $level]
+    set f2 [Edge $freqs $mags $index 1 $level]
+    if {$f1 eq ""} {
+        error "notch: lower -3 dB point lies at or below the sweep start ([lindex $freqs 0] Hz)"
+    }
+    if {$f2 eq ""} {
+        error "notch: upper -3 dB point lies at or above the sweep end ([lindex $freqs end] Hz)"
+    }
+    return [dict create f0 $f0 q [expr {$f0 / ($f2 - $f1)}] gain $gain f1 $f1 f2 $f2 depth $depth]
+}
+
+# RESPONSE ERROR
+
+proc measure::ideal_magnitude {function f f0 q gain} {
+    set x [expr {double($f) / $f0}]
+    set re [expr {1.0 - $x * $x}]
+    set im [expr {$x / $q}]
+    set denominator [expr {hypot($re, $im)}]
+    switch -- $function {
+        lowpass  {return [expr {abs($gain) / $denominator}]}
+        bandpass {return [expr {abs($gain) * $im / $denominator}]}
+        notch    {return [expr {abs($gain) * abs($re) / $denominator}]}
+        default  {error "ideal_magnitude: unknown function \"$function\", expected lowpass, bandpass or notch"}
+    }
+}
+
+# Worst deviation from the ideal over f0/10 to 10 f0, in percent of gain
+proc measure::response_error {function freqs values f0 q gain} {
+    if {$function ni {lowpass bandpass notch}} {
+        error "response_error: unknown function \"$function\", expected lowpass, bandpass or notch"
+    }
+    CheckResponse $function $freqs $values
+    foreach {name value} [list f0 $f0 q $q gain $gain] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "response_error: $name must be a positive number, got \"$value\""
+        }
+    }
+
+    set low [expr {$f0 / 10.0}]
+    set high [expr {$f0 * 10.0}]
+    set slack 1e-9
+    if {$low < [lindex $freqs 0] * (1.0 - $slack) || $high > [lindex $freqs end] * (1.0 + $slack)} {
+        error "response_error: window $low to $high Hz runs beyond the sweep [lindex $freqs 0] to [lindex $freqs end] Hz"
+    }
+
+    set errors {}
+    set window {}
+    foreach f $freqs m [magnitudes $values] {
+        if {$f < $low * (1.0 - $slack) || $f > $high * (1.0 + $slack)} {
+            continue
+        }
+        set ideal [ideal_magnitude $function $f $f0 $q $gain]
+        lappend errors [expr {abs($m - $ideal) / $gain * 100.0}]
+        lappend window $f
+    }
+    if {[llength $errors] < 2} {
+        error "response_error: [llength $errors] points between $low and $high Hz, at least 2 needed"
+    }
+    lassign [worst largest $errors] pct index
+    return [dict create pct $pct hz [lindex $window $index]]
+}
+
+# WORST OF
+
+# Returns the extreme value and its index, the first one on a tie
+proc measure::worst {mode values} {
+    variable number_pattern
+    if {$mode ni {largest smallest}} {
+        error "worst: mode must be largest or smallest, got \"$mode\""
+    }
+    if {![llength $values]} {
+        error "worst: empty list"
+    }
+    set best {}
+    set best_index -1
+    set index 0
+    foreach value $values {
+        if {![regexp $number_pattern $value]} {
+            error "worst: element $index \"$value\" is not a number"
+        }
+        if {$best_index < 0 || ($mode eq "largest" && $value > $best)
+                || ($mode eq "smallest" && $value < $best)} {
+            set best $value
+            set best_index $index
+        }
+        incr index
+    }
+    return [list $best $best_index]
+}
+
+# HARMONIC DISTORTION
+
+# Amplitudes of harmonics 1 to count over the last periods whole periods.
+# The window start falls between samples in general, so the first partial
+# step is interpolated and the Fourier integrals use the trapezoid rule,
+# which keeps a pure tone below -100 dB for any step.
+proc measure::harmonic_amplitudes {times values freq periods {count 9} {tolerance 1e-3}} {
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "thd: tone frequency must be a positive number, got \"$freq\""
+    }
+    if {![string is integer -strict $periods] || $periods < 2} {
+        error "thd: period count must be an integer of at least 2, got \"$periods\""
+    }
+    if {![string is integer -strict $count] || $count < 2} {
+        error "thd: harmonic count must be an integer of at least 2, got \"$count\""
+    }
+    set n [llength $times]
+    if {$n != [llength $values]} {
+        error "thd: $n times but [llength $values] values"
+    }
+    if {$n < 3} {
+        error "thd: $n samples, at least 3 needed"
+    }
+
+    # Uniform step
+    set start [lindex $times 0]
+    set stop [lindex $times end]
+    set step [expr {($stop - $start) / ($n - 1)}]
+    if {$step <= 0} {
+        error "thd: time does not increase"
+    }
+    set previous $start
+    foreach t [lrange $times 1 end] {
+        if {abs(($t - $previous) - $step) > $tolerance * $step} {
+            error "thd: step is not uniform, [expr {$t - $previous}] s at $t s against a mean of $step s"
+        }
+        set previous $t
+    }
+    set nyquist [expr {0.5 / $step}]
+    if {$count * $freq >= $nyquist} {
+        error "thd: harmonic $count at [expr {$count * $freq}] Hz lies above the Nyquist frequency $nyquist Hz"
+    }
+
+    # Window of whole periods
+    set span [expr {double($periods) / $freq}]
+    set window_start [expr {$stop - $span}]
+    if {$window_start < $start - $tolerance * $step} {
+        error "thd: record holds [format %.3f [expr {($stop - $start) * $freq}]] periods of $freq Hz, fewer than $periods"
+    }
+    set first [expr {int(ceil(($window_start - $start) / $step - $tolerance))}]
+    set first [expr {max($first, 0)}]
+    set offsets {}
+    set samples {}
+    set t_first [lindex $times $first]
+    if {$t_first - $window_start > $tolerance * $step} {
+        set ta [lindex $times [expr {$first - 1}]]
+        set xa [lindex $values [expr {$first - 1}]]
+        set xb [lindex $values $first]
+        lappend offsets 0.0
+        lappend samples [expr {$xa + ($xb - $xa) * ($window_start - $ta) / $step}]
+    }
+    foreach t [lrange $times $first end] x [lrange $values $first end] {
+        lappend offsets [expr {$t - $window_start}]
+        lappend samples $x
+    }
+
+    # Trapezoid Fourier sums
+    set pi [expr {acos(-1.0)}]
+    set amplitudes {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set w [expr {2.0 * $pi * $k * $freq}]
+        set sum_cos 0.0
+        set sum_sin 0.0
+        set previous_t {}
+        foreach t $offsets x $samples {
+            set c [expr {$x * cos($w * $t)}]
+            set s [expr {$x * sin($w * $t)}]
+            if {$previous_t ne ""} {
+                set h [expr {$t - $previous_t}]
+                set sum_cos [expr {$sum_cos + 0.5 * $h * ($c + $previous_c)}]
+                set sum_sin [expr {$sum_sin + 0.5 * $h * ($s + $previous_s)}]
+            }
+            set previous_t $t
+            set previous_c $c
+            set previous_s $s
+        }
+        lappend amplitudes [expr {2.0 / $span * hypot($sum_cos, $sum_sin)}]
+    }
+    return $amplitudes
+}
+
+proc measure::thd {times values freq periods {count 9} {tolerance 1e-3}} {
+    set amplitudes [harmonic_amplitudes $times $values $freq $periods $count $tolerance]
+    set fundamental [lindex $amplitudes 0]
+    set power 0.0
+    foreach a [lrange $amplitudes 1 end] {
+        set power [expr {$power + $a * $a}]
+    }
+    if {$fundamental <= 0} {
+        error "thd: no fundamental at $freq Hz"
+    }
+    if {$power <= 0} {
+        error "thd: harmonics 2 to $count are exactly zero, THD is undefined"
+    }
+    return [expr {20.0 * log10(sqrt($power) / $fundamental)}]
+}
+
+package provide measure 1.0

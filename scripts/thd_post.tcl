@@ -1,0 +1,61 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+proc fail {message} {
+    puts stderr "thd_post: $message"
+    exit 1
+}
+
+proc usage {} {
+    return "usage: thd_post.tcl ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N?"
+}
+
+# OPTIONS
+
+set options [dict create --lp-hz 40 --bp-hz 40 --periods 4]
+if {[llength $::argv] % 2} {
+    fail "option without a value in \"$::argv\"\n[usage]"
+}
+foreach {key value} $::argv {
+    if {![dict exists $options $key]} {
+        fail "unknown option \"$key\"\n[usage]"
+    }
+    dict set options $key $value
+}
+foreach key {--lp-hz --bp-hz} {
+    set value [dict get $options $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$key must be a positive frequency in Hz, got \"$value\""
+    }
+}
+set periods [dict get $options --periods]
+if {![string is integer -strict $periods] || $periods < 2} {
+    fail "--periods must be an integer of at least 2, got \"$periods\""
+}
+
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    fail "SIGNOFF_DIR is not set"
+}
+set run_dir $::env(SIGNOFF_DIR)
+
+# MEASURE
+
+set figures {}
+foreach {name file key} {thd_db thd_lp_h.txt --lp-hz thd_bp_l_db thd_bp_l.txt --bp-hz} {
+    set path [file join $run_dir $file]
+    if {[catch {measure::read_wrdata $path time {v(out)}} data]} {
+        fail $data
+    }
+    set tone [dict get $options $key]
+    if {[catch {
+        measure::thd [dict get $data time] [dict get $data v(out)] $tone $periods
+    } result]} {
+        fail "$path: $result"
+    }
+    lappend figures $name $result
+}
+
+# REPORT
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

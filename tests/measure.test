@@ -1,0 +1,432 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set test_dir [file dirname [file normalize [info script]]]
+set root [file dirname $test_dir]
+source [file join $root scripts measure.tcl]
+source [file join $test_dir cases synth.tcl]
+
+set cases [file join $test_dir cases]
+set scratch [synth::scratch_dir measure]
+
+# MATCHING WITH TOLERANCE
+
+# Expected is {target tolerance}, relative or absolute
+proc relative_match {expected actual} {
+    lassign $expected target tolerance
+    expr {[string is double -strict $actual] && abs($actual / $target - 1.0) <= $tolerance}
+}
+proc absolute_match {expected actual} {
+    lassign $expected target tolerance
+    expr {[string is double -strict $actual] && abs($actual - $target) <= $tolerance}
+}
+customMatch relative relative_match
+customMatch absolute absolute_match
+
+proc scratch_file {name} {
+    file join $::scratch $name
+}
+
+proc write_lines {name lines} {
+    set path [scratch_file $name]
+    synth::write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+proc read_ac {path args} {
+    measure::read_wrdata $path frequency {v(out)} -complex 1 {*}$args
+}
+
+proc read_tone {path} {
+    set data [measure::read_wrdata $path time {v(out)}]
+    list [dict get $data time] [dict get $data v(out)]
+}
+
+# READING RESULT FILES
+
+test read-1.1 {reads an AC file of ngspice format into scale and complex pairs} -body {
+    set path [scratch_file ac_read.txt]
+    synth::ac_file $path bandpass 36.4 0.93 1.0
+    set data [read_ac $path -first 1 -last 1e4 -tolerance 0.01 -min-rows 401]
+    list [dict keys $data] [llength [dict get $data frequency]] \
+        [lindex [dict get $data frequency] end] [llength [lindex [dict get $data v(out)] 0]]
+} -result {{frequency v(out)} 401 10000.0 2}
+
+test read-1.2 {reads a transient file into scale and real values} -body {
+    set path [scratch_file tran_read.txt]
+    synth::tone_file $path 40 0.1 {} 1e-4 50
+    set data [measure::read_wrdata $path time {v(out)} -first 0 -min-rows 50]
+    list [dict keys $data] [llength [dict get $data v(out)]] [lindex [dict get $data time] 1]
+} -result {{time v(out)} 50 0.0001}
+
+test read-1.3 {reads the header spacing that ngspice writes} -body {
+    set path [write_lines ac_spacing.txt {
+        { frequency       v(out)          v(out)         }
+        { 1.00000000e+01  9.96067682e-01 -6.25847783e-02 }
+        { 3.16227766e+01  9.62020936e-01 -1.91145638e-01 }
+    }]
+    dict get [read_ac $path] v(out)
+} -result {{0.996067682 -0.0625847783} {0.962020936 -0.191145638}}
+
+test read-2.1 {a missing file fails and names the file} -body {
+    read_ac [scratch_file no_such_file.txt]
+} -returnCodes error -match glob -result "*no_such_file.txt: file not found"
+
+test read-2.2 {an empty file fails} -body {
+    synth::write_text [scratch_file empty.txt] ""
+    read_ac [scratch_file empty.txt]
+} -returnCodes error -match glob -result "*empty.txt: file is empty"
+
+test read-2.3 {a file of blank lines counts as empty} -body {
+    synth::write_text [scratch_file blank.txt] "\n  \n\n"
+    read_ac [scratch_file blank.txt]
+} -returnCodes error -match glob -result "*blank.txt: file is empty"
+
+test read-2.4 {a file without a header fails} -body {
+    set path [write_lines no_header.txt {
+        { 1.00000000e+01  9.96067682e-01 -6.25847783e-02 }
+        { 3.16227766e+01  9.62020936e-01 -1.91145638e-01 }
+    }]
+    read_ac $path
+} -returnCodes error -match glob -result "*no_header.txt: header line missing*"
+
+test read-2.5 {a header naming other vectors fails} -body {
+    read_ac [file join $cases ac_wrong_header.txt]
+} -returnCodes error -match glob -result "*ac_wrong_header.txt: header names \"frequency v(in) v(in)\", expected*"
+
+test read-2.6 {a non-numeric field fails with its line} -body {
+    read_ac [file join $cases ac_garbled.txt]
+} -returnCodes error -match glob -result "*ac_garbled.txt: line 121 holds \"4.25O80505e-01\", which is not a number"
+
+test read-2.7 {a file cut inside a row fails} -body {
+    read_ac [file join $cases ac_cut_in_row.txt]
+} -returnCodes error -match glob -result "*ac_cut_in_row.txt: line 202 has 2 fields, the header has 3*"
+
+test read-2.8 {a file cut short of the demanded last point fails} -body {
+    read_ac [file join $cases ac_cut_short.txt] -first 1 -last 1e4 -tolerance 0.01
+} -returnCodes error -match glob -result "*ac_cut_short.txt: last frequency is 2454.70892, expected 1e4*"
+
+test read-2.9 {the short file reads when no last point is demanded} -body {
+    llength [dict get [read_ac [file join $cases ac_cut_short.txt]] frequency]
+} -result 340
+
+test read-2.10 {a first point away from the demanded one fails} -body {
+    set path [scratch_file ac_from_2hz.txt]
+    synth::ac_file $path lowpass 36.4 0.93 1.0 -start 2.0
+    read_ac $path -first 1 -last 1e4 -tolerance 0.01
+} -returnCodes error -match glob -result "*ac_from_2hz.txt: first frequency is 2.0, expected 1*"
+
+test read-2.11 {ends within the tolerance pass} -body {
+    set path [scratch_file ac_shifted.txt]
+    set freqs {}
+    foreach f [synth::sweep 1.0 1e4 100] {
+        lappend freqs [expr {$f * 0.995}]
+    }
+    synth::write_ac $path $freqs [synth::values lowpass $freqs 36.4 0.93 1.0]
+    llength [dict get [read_ac $path -first 1 -last 1e4 -tolerance 0.01] frequency]
+} -result 401
+
+test read-2.12 {a repeated scale value fails} -body {
+    set path [write_lines repeated.txt {
+        { frequency       v(out)          v(out)         }
+        { 1.00000000e+01  9.96067682e-01 -6.25847783e-02 }
+        { 1.00000000e+01  9.62020936e-01 -1.91145638e-01 }
+    }]
+    read_ac $path
+} -returnCodes error -match glob -result "*repeated.txt: line 3 has frequency 10.0, not above the previous 10.0"
+
+test read-2.13 {too few rows fail} -body {
+    read_ac [file join $cases ac_cut_short.txt] -min-rows 401
+} -returnCodes error -match glob -result "*ac_cut_short.txt: 340 data rows, at least 401 needed"
+
+test read-2.14 {nan and inf are not numbers} -body {
+    set path [write_lines nan.txt {
+        { frequency       v(out)          v(out)         }
+        { 1.00000000e+01  nan             -6.25847783e-02 }
+    }]
+    set first [catch {read_ac $path} message]
+    set path [write_lines inf.txt {
+        { frequency       v(out)          v(out)         }
+        { 1.00000000e+01  9.96067682e-01  inf }
+    }]
+    list $first [string match "*not a number" $message] [catch {read_ac $path}]
+} -result {1 1 1}
+
+test read-2.15 {a real file read as complex fails on its header} -body {
+    set path [scratch_file tran_as_ac.txt]
+    synth::tone_file $path 40 0.1 {} 1e-4 10
+    measure::read_wrdata $path time {v(out)} -complex 1
+} -returnCodes error -match glob -result "*header names \"time v(out)\", expected \"time v(out) v(out)\""
+
+test read-2.16 {a blank line inside the data fails} -body {
+    set path [write_lines blank_inside.txt {
+        { frequency       v(out)          v(out)         }
+        { 1.00000000e+01  9.96067682e-01 -6.25847783e-02 }
+        {}
+        { 3.16227766e+01  9.62020936e-01 -1.91145638e-01 }
+    }]
+    read_ac $path
+} -returnCodes error -match glob -result "*blank_inside.txt: line 3 is blank inside the data"
+
+test read-2.17 {an unknown option fails} -body {
+    read_ac [file join $cases ac_cut_short.txt] -last-hz 1e4
+} -returnCodes error -result {read_wrdata: unknown option "-last-hz"}
+
+# SECOND-ORDER FIGURES
+
+# Each case is f0, Q, gain and points a decade
+set responses {
+    36.4  0.93 1.00 100
+    145.6 1.08 0.97 100
+    36.4  0.93 1.00 20
+    145.6 1.08 0.97 20
+}
+
+set number 0
+foreach {f0 q gain per_decade} $responses {
+    incr number
+    set freqs [synth::sweep 1.0 1e4 $per_decade]
+    foreach function {lowpass bandpass notch} {
+        set values [synth::values $function $freqs $f0 $q $gain]
+        set result [measure::$function $freqs $values]
+        test $function-1.$number.f0 "$function f0 of $f0 Hz at $per_decade points a decade" -body {
+            dict get $result f0
+        } -match relative -result [list $f0 0.005]
+        test $function-1.$number.q "$function Q of $q at $per_decade points a decade" -body {
+            dict get $result q
+        } -match relative -result [list $q 0.01]
+        test $function-1.$number.gain "$function gain of $gain at $per_decade points a decade" -body {
+            dict get $result gain
+        } -match relative -result [list $gain 0.005]
+    }
+}
+
+test bandpass-1.5 {the -3 dB edges lie on their own sides at the ideal frequencies} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    set result [measure::bandpass $freqs [synth::values bandpass $freqs 36.4 0.93 1.0]]
+    set half [expr {1.0 / (2.0 * 0.93)}]
+    set offset [expr {log($half + sqrt($half * $half + 1.0))}]
+    list [expr {abs([dict get $result f1] / (36.4 * exp(-$offset)) - 1.0) < 0.005}] \
+         [expr {abs([dict get $result f2] / (36.4 * exp($offset)) - 1.0) < 0.005}]
+} -result {1 1}
+
+test notch-1.5 {the notch edges lie on their own sides at the ideal frequencies} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    set result [measure::notch $freqs [synth::values notch $freqs 145.6 1.08 1.0]]
+    set half [expr {1.0 / (2.0 * 1.08)}]
+    set offset [expr {log($half + sqrt($half * $half + 1.0))}]
+    list [expr {abs([dict get $result f1] / (145.6 * exp(-$offset)) - 1.0) < 0.005}] \
+         [expr {abs([dict get $result f2] / (145.6 * exp($offset)) - 1.0) < 0.005}]
+} -result {1 1}
+
+test lowpass-1.5 {an inverting low-pass gives the same f0 and Q} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    set values {}
+    foreach value [synth::values lowpass $freqs 36.4 0.93 1.0] {
+        lassign $value re im
+        lappend values [list [expr {-$re}] [expr {-$im}]]
+    }
+    set result [measure::lowpass $freqs $values]
+    list [expr {abs([dict get $result f0] / 36.4 - 1.0) < 0.005}] \
+         [expr {abs([dict get $result q] / 0.93 - 1.0) < 0.01}]
+} -result {1 1}
+
+test lowpass-1.6 {figures survive the round trip through a result file} -body {
+    set path [scratch_file ac_lp_round_trip.txt]
+    synth::ac_file $path lowpass 145.6 1.08 1.0
+    set data [read_ac $path]
+    dict get [measure::lowpass [dict get $data frequency] [dict get $data v(out)]] f0
+} -match relative -result {145.6 0.005}
+
+test lowpass-2.1 {a low-pass with the wrong sign of phase fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::lowpass $freqs [synth::values lowpass $freqs 36.4 0.93 1.0 -conjugate 1]
+} -returnCodes error -match glob -result "lowpass: phase never turns by -90 degrees*"
+
+test lowpass-2.2 {a low-pass f0 beyond the sweep fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::lowpass $freqs [synth::values lowpass $freqs 40e3 0.93 1.0]
+} -returnCodes error -match glob -result "lowpass: phase never turns by -90 degrees*"
+
+test bandpass-2.1 {a band-pass peak beyond the sweep end fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::bandpass $freqs [synth::values bandpass $freqs 20e3 0.93 1.0]
+} -returnCodes error -result "bandpass: peak |H| lies at the sweep end (10000.0 Hz)"
+
+test bandpass-2.2 {an upper -3 dB point beyond the sweep end fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::bandpass $freqs [synth::values bandpass $freqs 7e3 1.0 1.0]
+} -returnCodes error -match glob -result "bandpass: upper -3 dB point lies at or above the sweep end*"
+
+test bandpass-2.3 {a lower -3 dB point below the sweep start fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::bandpass $freqs [synth::values bandpass $freqs 1.5 1.0 1.0]
+} -returnCodes error -match glob -result "bandpass: lower -3 dB point lies at or below the sweep start*"
+
+test bandpass-2.4 {unequal lists fail} -body {
+    measure::bandpass {1 2 3} {{1 0} {1 0}}
+} -returnCodes error -result "bandpass: 3 frequencies but 2 values"
+
+test notch-2.1 {a notch below the sweep start fails} -body {
+    set freqs [synth::sweep 10.0 1e4 100]
+    measure::notch $freqs [synth::values notch $freqs 5.0 1.0 1.0]
+} -returnCodes error -match glob -result "notch: minimum |H| lies at the sweep end*"
+
+test notch-2.2 {a notch edge beyond the sweep end fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::notch $freqs [synth::values notch $freqs 7e3 1.0 1.0]
+} -returnCodes error -match glob -result "notch: upper -3 dB point lies at or above the sweep end*"
+
+# RESPONSE ERROR
+
+set number 0
+foreach function {lowpass bandpass notch} {
+    incr number
+    test response-1.$number "an ideal $function response has no error" -body {
+        set freqs [synth::sweep 1.0 1e4 100]
+        set values [synth::values $function $freqs 36.4 0.93 1.2]
+        dict get [measure::response_error $function $freqs $values 36.4 0.93 1.2] pct
+    } -match absolute -result {0.0 0.1}
+
+    # Centre the bump on a sweep point so that its full height is sampled
+    test response-2.$number "a bump of 5 % of gain on the $function response is found" -body {
+        set freqs [synth::sweep 1.0 1e4 100]
+        set bump_hz [lindex $freqs 186]
+        set values [synth::values $function $freqs 36.4 0.93 1.2 -bump [list $bump_hz 0.05 0.1]]
+        set result [measure::response_error $function $freqs $values 36.4 0.93 1.2]
+        list [format %.4f [dict get $result pct]] [expr {[dict get $result hz] == $bump_hz}]
+    } -result {5.0000 1}
+
+    test response-3.$number "a $function f0 off by a factor of 2 gives a large error" -body {
+        set freqs [synth::sweep 1.0 1e4 100]
+        set values [synth::values $function $freqs 72.8 0.93 1.2]
+        expr {[dict get [measure::response_error $function $freqs $values 36.4 0.93 1.2] pct] > 30}
+    } -result 1
+}
+
+test response-4.1 {a window beyond the sweep fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    set values [synth::values bandpass $freqs 2e3 0.93 1.0]
+    measure::response_error bandpass $freqs $values 2e3 0.93 1.0
+} -returnCodes error -match glob -result "response_error: window 200.0 to 20000.0 Hz runs beyond the sweep*"
+
+test response-4.2 {an unknown function fails} -body {
+    measure::response_error highpass {1 2 3} {{1 0} {1 0} {1 0}} 2 1 1
+} -returnCodes error -match glob -result "response_error: unknown function \"highpass\"*"
+
+test response-4.3 {a zero gain fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::response_error lowpass $freqs [synth::values lowpass $freqs 36.4 0.93 1.0] 36.4 0.93 0
+} -returnCodes error -result {response_error: gain must be a positive number, got "0"}
+
+# WORST OF
+
+test worst-1.1 {largest of ascending values} -body {
+    measure::worst largest {1.5 2.5 7.25}
+} -result {7.25 2}
+
+test worst-1.2 {largest of descending values} -body {
+    measure::worst largest {7.25 2.5 1.5}
+} -result {7.25 0}
+
+test worst-1.3 {smallest of ascending values} -body {
+    measure::worst smallest {-3.0 2.5 7.25}
+} -result {-3.0 0}
+
+test worst-1.4 {smallest of descending values} -body {
+    measure::worst smallest {7.25 2.5 -3.0}
+} -result {-3.0 2}
+
+test worst-1.5 {the first of equal values is picked} -body {
+    list [measure::worst largest {1 4 4}] [measure::worst smallest {2 2 5}]
+} -result {{4 1} {2 0}}
+
+test worst-2.1 {an empty list fails} -body {
+    measure::worst largest {}
+} -returnCodes error -result "worst: empty list"
+
+test worst-2.2 {a non-number fails} -body {
+    measure::worst largest {1.0 Inf 2.0}
+} -returnCodes error -result {worst: element 1 "Inf" is not a number}
+
+test worst-2.3 {an unknown mode fails} -body {
+    measure::worst maximum {1.0}
+} -returnCodes error -result {worst: mode must be largest or smallest, got "maximum"}
+
+# HARMONIC DISTORTION
+
+set distorted {2 -40 30 3 -50 -70}
+set distorted_db [expr {10.0 * log10(pow(10.0, -4.0) + pow(10.0, -5.0))}]
+
+test thd-1.1 {second at -40 dB and third at -50 dB} -body {
+    set path [scratch_file tone_distorted.txt]
+    synth::tone_file $path 40 0.1 $distorted 25e-6 10000 0.3
+    measure::thd {*}[read_tone $path] 40 4
+} -match absolute -result [list $distorted_db 0.2]
+
+test thd-1.2 {a pure tone is below -100 dB} -body {
+    set path [scratch_file tone_pure.txt]
+    synth::tone_file $path 40 0.1 {} 25e-6 10000 0.3
+    expr {[measure::thd {*}[read_tone $path] 40 4] < -100.0}
+} -result 1
+
+test thd-1.3 {a step that does not divide the period} -body {
+    set path [scratch_file tone_odd_step.txt]
+    synth::tone_file $path 37 0.1 $distorted 10e-6 12345
+    measure::thd {*}[read_tone $path] 37 4
+} -match absolute -result [list $distorted_db 0.2]
+
+test thd-1.4 {a pure tone on a step that does not divide the period} -body {
+    set path [scratch_file tone_odd_step_pure.txt]
+    synth::tone_file $path 37 0.1 {} 10e-6 12345
+    expr {[measure::thd {*}[read_tone $path] 37 4] < -100.0}
+} -result 1
+
+test thd-1.5 {only the last whole periods are taken} -body {
+    set path [scratch_file tone_settling.txt]
+    synth::tone_file $path 40 0.1 {} 25e-6 10000
+    lassign [read_tone $path] times values
+    for {set i 0} {$i < 3000} {incr i} {
+        lset values $i [expr {[lindex $values $i] + 0.05}]
+    }
+    expr {[measure::thd $times $values 40 4] < -100.0}
+} -result 1
+
+test thd-1.6 {the fundamental amplitude is recovered} -body {
+    set path [scratch_file tone_amplitude.txt]
+    synth::tone_file $path 40 0.1 $distorted 25e-6 10000
+    lindex [measure::harmonic_amplitudes {*}[read_tone $path] 40 4] 0
+} -match relative -result {0.1 1e-6}
+
+test thd-1.7 {harmonics above the count are left out} -body {
+    set path [scratch_file tone_tenth.txt]
+    synth::tone_file $path 40 0.1 {2 -40 0 10 -20 0} 25e-6 10000
+    measure::thd {*}[read_tone $path] 40 4 9
+} -match absolute -result {-40.0 0.2}
+
+test thd-2.1 {a record shorter than the periods fails} -body {
+    set path [scratch_file tone_short.txt]
+    synth::tone_file $path 40 0.1 {} 25e-6 3000
+    measure::thd {*}[read_tone $path] 40 4
+} -returnCodes error -match glob -result "thd: record holds 2.999 periods of 40 Hz, fewer than 4"
+
+test thd-2.2 {a non-uniform step fails} -body {
+    set path [scratch_file tone_uneven.txt]
+    synth::tone_file $path 40 0.1 {} 25e-6 10000
+    lassign [read_tone $path] times values
+    lset times 5000 [expr {[lindex $times 5000] + 5e-6}]
+    measure::thd $times $values 40 4
+} -returnCodes error -match glob -result "thd: step is not uniform*"
+
+test thd-2.3 {a harmonic above the Nyquist frequency fails} -body {
+    set path [scratch_file tone_coarse.txt]
+    synth::tone_file $path 100 0.1 {} 1e-3 100
+    measure::thd {*}[read_tone $path] 100 4
+} -returnCodes error -match glob -result "thd: harmonic 9 at 900 Hz lies above the Nyquist frequency 5* Hz"
+
+test thd-2.4 {fewer than two periods are refused} -body {
+    measure::thd {0 1 2} {0 1 0} 0.5 1
+} -returnCodes error -result {thd: period count must be an integer of at least 2, got "1"}
+
+file delete -force $scratch
+cleanupTests

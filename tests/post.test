@@ -1,0 +1,249 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set test_dir [file dirname [file normalize [info script]]]
+set root [file dirname $test_dir]
+source [file join $test_dir cases synth.tcl]
+
+set cases [file join $test_dir cases]
+set scratch [synth::scratch_dir post]
+
+# RUNNING A POST SCRIPT
+
+# Returns {exit_status stdout stderr} of a script run with SIGNOFF_DIR set
+proc run_post {script run_dir args} {
+    set out [file join $::scratch stdout.txt]
+    set err [file join $::scratch stderr.txt]
+    set saved [array get ::env SIGNOFF_DIR]
+    if {$run_dir eq ""} {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+    } else {
+        set ::env(SIGNOFF_DIR) $run_dir
+    }
+    set status 0
+    if {[catch {
+        exec [info nameofexecutable] [file join $::root scripts $script] {*}$args >$out 2>$err
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set status [lindex $code 2]
+    }
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $status [synth::read_text $out] [synth::read_text $err]
+}
+
+# Figures printed as name = number, in order
+proc figures {stdout} {
+    set result {}
+    foreach line [split [string trimright $stdout \n] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "not a figure line: \"$line\""
+        }
+        lappend result $name $value
+    }
+    return $result
+}
+
+proc near {value target tolerance} {
+    expr {abs($value / $target - 1.0) <= $tolerance}
+}
+
+# AC RUN FOLDER
+
+# Range L and range H, each with its own f0 and Q, and a gain for each function
+set ranges {l 36.4 0.93 h 145.6 1.08}
+set gains {lp 0.98 bp 1.02 notch 0.95}
+set functions {lp lowpass bp bandpass notch notch}
+
+# The notch of range H carries a bump of 3 % of its gain near 2 f0
+proc make_ac_dir {name} {
+    set run_dir [file join $::scratch $name]
+    file mkdir $run_dir
+    set freqs [synth::sweep 1.0 1e4 100]
+    foreach {range f0 q} $::ranges {
+        foreach {short function} $::functions {
+            set options {}
+            if {$short eq "notch" && $range eq "h"} {
+                set options [list -bump [list [lindex $freqs 246] 0.03 0.1]]
+            }
+            synth::write_ac [file join $run_dir ac_${short}_${range}.txt] $freqs \
+                [synth::values $function $freqs $f0 $q [dict get $::gains $short] {*}$options]
+        }
+    }
+    return $run_dir
+}
+
+set ac_names [list {*}{
+    f0_lp_l_hz q_lp_l gain_lp_l f0_bp_l_hz q_bp_l gain_bp_l f0_notch_l_hz q_notch_l gain_notch_l
+    f0_lp_h_hz q_lp_h gain_lp_h f0_bp_h_hz q_bp_h gain_bp_h f0_notch_h_hz q_notch_h gain_notch_h
+    f0_l_hz f0_h_hz f0_ratio q_l q_h
+    resp_err_pct err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct err_notch_h_pct
+}]
+
+set ac_dir [make_ac_dir ac_good]
+lassign [run_post ac_post.tcl $ac_dir] ac_status ac_stdout ac_stderr
+
+test ac_post-1.1 {exits 0 and prints nothing on stderr} -body {
+    list $ac_status $ac_stderr
+} -result {0 {}}
+
+test ac_post-1.2 {prints exactly the AC figures in order} -body {
+    lmap {name value} [figures $ac_stdout] {set name}
+} -result $ac_names
+
+test ac_post-1.3 {recovers f0, Q and gain of every function and range} -body {
+    set figures [figures $ac_stdout]
+    set misses {}
+    foreach {range f0 q} $ranges {
+        foreach short {lp bp notch} {
+            if {![near [dict get $figures f0_${short}_${range}_hz] $f0 0.005]
+                    || ![near [dict get $figures q_${short}_${range}] $q 0.01]
+                    || ![near [dict get $figures gain_${short}_${range}] [dict get $gains $short] 0.005]} {
+                lappend misses ${short}_${range}
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test ac_post-1.4 {band-pass centre figures and their ratio} -body {
+    set figures [figures $ac_stdout]
+    list [near [dict get $figures f0_l_hz] 36.4 0.005] [near [dict get $figures f0_h_hz] 145.6 0.005] \
+         [near [dict get $figures f0_ratio] 4.0 0.005] \
+         [near [dict get $figures q_l] 0.93 0.01] [near [dict get $figures q_h] 1.08 0.01] \
+         [expr {[dict get $figures f0_l_hz] == [dict get $figures f0_bp_l_hz]}]
+} -result {1 1 1 1 1 1}
+
+test ac_post-1.5 {the response error is the bump on the range H notch} -body {
+    set figures [figures $ac_stdout]
+    set others {}
+    foreach name {err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct} {
+        lappend others [expr {[dict get $figures $name] < 0.1}]
+    }
+    list [format %.2f [dict get $figures resp_err_pct]] \
+         [expr {[dict get $figures resp_err_pct] == [dict get $figures err_notch_h_pct]}] $others
+} -result {3.00 1 {1 1 1 1 1}}
+
+# A run folder with one file replaced by a case, or removed
+proc damaged_ac_dir {name file source} {
+    set run_dir [make_ac_dir $name]
+    if {$source eq ""} {
+        file delete [file join $run_dir $file]
+    } else {
+        file copy -force $source [file join $run_dir $file]
+    }
+    return $run_dir
+}
+
+foreach {number label file source pattern} [list \
+        2.1 {a file cut inside a row} ac_bp_l.txt [file join $cases ac_cut_in_row.txt] "*line 202 has 2 fields*" \
+        2.2 {a file cut short of 10 kHz} ac_bp_l.txt [file join $cases ac_cut_short.txt] "*last frequency is 2454.70892*" \
+        2.3 {a garbled file} ac_bp_l.txt [file join $cases ac_garbled.txt] "*\"4.25O80505e-01\", which is not a number*" \
+        2.4 {a wrong header} ac_bp_l.txt [file join $cases ac_wrong_header.txt] "*header names*" \
+        2.5 {a missing file} ac_lp_h.txt {} "*file not found*"] {
+    test ac_post-$number "fails on $label and names the file" -body {
+        set run_dir [damaged_ac_dir ac_$number $file $source]
+        lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+        list $status $stdout [string match "ac_post: [file join $run_dir $file]: $pattern" [string trim $stderr]]
+    } -result {1 {} 1}
+}
+
+test ac_post-2.6 {fails when a measurement cannot be made and names the file} -body {
+    set run_dir [make_ac_dir ac_2.6]
+    set freqs [synth::sweep 1.0 1e4 100]
+    synth::write_ac [file join $run_dir ac_bp_h.txt] $freqs [synth::values bandpass $freqs 20e3 1.0 1.0]
+    lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+    list $status $stdout [string trim $stderr]
+} -result [list 1 {} "ac_post: [file join $scratch ac_2.6 ac_bp_h.txt]: bandpass: peak |H| lies at the sweep end (10000.0 Hz)"]
+
+test ac_post-2.7 {fails without SIGNOFF_DIR} -body {
+    run_post ac_post.tcl {}
+} -result [list 1 {} "ac_post: SIGNOFF_DIR is not set\n"]
+
+test ac_post-2.8 {fails on a sweep coarser than 20 points a decade} -body {
+    set run_dir [make_ac_dir ac_2.8]
+    set freqs [synth::sweep 1.0 1e4 10]
+    synth::write_ac [file join $run_dir ac_lp_l.txt] $freqs [synth::values lowpass $freqs 36.4 0.93 1.0]
+    lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+    list $status [string match "*ac_lp_l.txt: 41 data rows, at least 81 needed*" $stderr]
+} -result {1 1}
+
+# THD RUN FOLDER
+
+set lp_harmonics {2 -40 30 3 -50 -70}
+set bp_harmonics {2 -46 0}
+set lp_db [expr {10.0 * log10(pow(10.0, -4.0) + pow(10.0, -5.0))}]
+
+proc make_thd_dir {name bp_hz} {
+    set run_dir [file join $::scratch $name]
+    file mkdir $run_dir
+    synth::tone_file [file join $run_dir thd_lp_h.txt] 40 0.1 $::lp_harmonics 25e-6 10000
+    synth::tone_file [file join $run_dir thd_bp_l.txt] $bp_hz 0.1 $::bp_harmonics 10e-6 20000 0.3
+    return $run_dir
+}
+
+test thd_post-1.1 {prints both THD figures with the default tones} -body {
+    lassign [run_post thd_post.tcl [make_thd_dir thd_default 40]] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] \
+         [expr {abs([dict get $figures thd_db] - $lp_db) < 0.2}] \
+         [expr {abs([dict get $figures thd_bp_l_db] + 46.0) < 0.2}]
+} -result {0 {} {thd_db thd_bp_l_db} 1 1}
+
+test thd_post-1.2 {takes the band-pass tone and period count from the options} -body {
+    set run_dir [make_thd_dir thd_options 37]
+    lassign [run_post thd_post.tcl $run_dir --bp-hz 37 --periods 6] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [expr {abs([dict get $figures thd_bp_l_db] + 46.0) < 0.2}]
+} -result {0 {} 1}
+
+test thd_post-1.3 {a wrong tone frequency does not pass unnoticed} -body {
+    set run_dir [make_thd_dir thd_wrong_tone 37]
+    lassign [run_post thd_post.tcl $run_dir] status stdout stderr
+    expr {abs([dict get [figures $stdout] thd_bp_l_db] + 46.0) > 3.0}
+} -result 1
+
+# One tone file damaged in place, or removed
+proc damaged_thd_dir {name file damage} {
+    set run_dir [make_thd_dir $name 40]
+    set path [file join $run_dir $file]
+    switch -- $damage {
+        cut     {synth::cut_in_row $path $path 6000}
+        garble  {synth::garble $path $path 4321 1 3.O1e-01}
+        missing {file delete $path}
+    }
+    return $run_dir
+}
+
+foreach {number label file damage pattern} {
+        2.1 {a file cut inside a row} thd_lp_h.txt cut "*line 6002 has 1 fields, the header has 2*"
+        2.2 {a garbled file} thd_bp_l.txt garble "*line 4322 holds \"3.O1e-01\", which is not a number"
+        2.3 {a missing file} thd_bp_l.txt missing "*file not found"} {
+    test thd_post-$number "fails on $label and names the file" -body {
+        set run_dir [damaged_thd_dir thd_$number $file $damage]
+        lassign [run_post thd_post.tcl $run_dir] status stdout stderr
+        list $status $stdout [string match "thd_post: [file join $run_dir $file]: $pattern" [string trim $stderr]]
+    } -result {1 {} 1}
+}
+
+test thd_post-2.4 {fails on a record shorter than the periods and names the file} -body {
+    set run_dir [make_thd_dir thd_2.4 40]
+    lassign [run_post thd_post.tcl $run_dir --periods 12] status stdout stderr
+    list $status [string trim $stderr]
+} -result [list 1 "thd_post: [file join $scratch thd_2.4 thd_lp_h.txt]: thd: record holds 9.999 periods of 40 Hz, fewer than 12"]
+
+test thd_post-2.5 {fails on an unknown option} -body {
+    lassign [run_post thd_post.tcl [make_thd_dir thd_2.5 40] --tone 40] status stdout stderr
+    list $status [string match "thd_post: unknown option \"--tone\"*" $stderr]
+} -result {1 1}
+
+test thd_post-2.6 {fails on a period count below 2} -body {
+    lassign [run_post thd_post.tcl [make_thd_dir thd_2.6 40] --periods 1] status stdout stderr
+    list $status [string trim $stderr]
+} -result {1 {thd_post: --periods must be an integer of at least 2, got "1"}}
+
+file delete -force $scratch
+cleanupTests
