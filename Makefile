@@ -10,7 +10,7 @@ BENCHES := ac thd noise power loop startup mode string
 CORNERS := tt ss_cold ff_hot
 REPORTS := build/reports
 
-.PHONY: all netlists typ corners mc test clean
+.PHONY: all netlists typ corners mc test clean FORCE
 all: netlists
 
 netlists: $(NETLISTS)
@@ -22,28 +22,35 @@ build/xschem/%.spice: cells/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# TYPICAL CHANNEL
-typ: netlists
-	@mkdir -p $(REPORTS)
-	signoff sim $(CONFIG) ac --corner tt | tee $(REPORTS)/typ.log
-
 # CORNERS AND MISMATCH
-# Results are recorded whether met or not; signoff itself fails on a run that breaks.
-corners: netlists
-	@mkdir -p $(REPORTS)
-	@rm -f $(REPORTS)/corners.log
-	for bench in $(BENCHES); do \
-	  for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner | tee -a $(REPORTS)/corners.log || exit 1; \
-	  done; \
-	done
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 0 | tee -a $(REPORTS)/corners.log || exit 1; \
-	done
+# signoff sim runs every corner of a bench; each bench has its own folder, so
+# make -j runs the benches side by side. signoff sim exits 1 on a missed row
+# as well as on a run that gave no figure, so a missed row is recorded and a
+# run with no figure, or any other exit status, fails the target.
+CORNER_LOGS := $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(BENCHES) offset))
+RECORD = status=0; signoff sim $(1) > $(2) || status=$$?; cat $(2); \
+  test $$status -le 1 && ! grep -qE 'not measured|gave no value' $(2)
+
+corners: $(CORNER_LOGS)
+	cat $(CORNER_LOGS) > $(REPORTS)/corners.log
+
+$(REPORTS)/corners/offset.log: $(NETLISTS) FORCE
+	@mkdir -p $(REPORTS)/corners
+	@$(call RECORD,$(CONFIG) offset --samples 0,$@)
+
+$(REPORTS)/corners/%.log: $(NETLISTS) FORCE
+	@mkdir -p $(REPORTS)/corners
+	@$(call RECORD,$(CONFIG) $*,$@)
+
+FORCE:
 
 mc: netlists
 	@mkdir -p $(REPORTS)
-	signoff sim $(CONFIG) offset --corner tt | tee $(REPORTS)/mc.log
+	@$(call RECORD,$(CONFIG) offset --corner tt,$(REPORTS)/mc.log)
+
+typ: netlists
+	@mkdir -p $(REPORTS)
+	@$(call RECORD,$(CONFIG) ac --corner tt,$(REPORTS)/typ.log)
 
 # TESTS AND SIGN-OFF
 test: netlists

@@ -24,6 +24,13 @@ noise v(out) v2s lin 1 100 100
 setplot noise1
 let vn_uv = inoise_spectrum*1e6
 let vn_out_uv = onoise_spectrum*1e6
-print vn_uv vn_out_uv
+
+* A missing node or source gives zero noise, so a figure is printed only when
+* both densities are positive.
+if (vn_uv > 0) & (vn_out_uv > 0)
+  print vn_uv vn_out_uv
+else
+  echo "noise: no noise at the output, nothing printed"
+end
 .endc
 .end

@@ -26,6 +26,10 @@ tran 100u 40m 0 100u
 meas tran supply_avg avg i(vdd) from=20m to=40m
 meas tran supply_level avg v(vdd) from=20m to=40m
 let p_uw = -supply_avg*supply_level*1e6
-print p_uw
+if (p_uw > 0) & (supply_level > 0)
+  print p_uw
+else
+  echo "power: no current drawn from the supply, nothing printed"
+end
 .endc
 .end

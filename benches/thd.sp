@@ -23,9 +23,10 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Each run starts from the operating point, where node E of both banks sits at
-* its own leakage level, and runs 20 periods; the last 4 are measured, which
-* leaves 0.4 s for E to settle under the signal.
+* Each run starts from the operating point and runs 20 periods, and the last 4
+* are measured, which leaves 0.4 s for node E of both banks to settle under the
+* signal. Note that ngspice's default gmin exceeds the kit's diffusion leakage
+* and so sets E's level in range H.
 .control
 set num_threads=1
 set wr_vecnames

@@ -159,3 +159,14 @@ Planted fault that did not fail
    The first planted fault widened the Z push device, which the 3 nA push cap
    hides, and the function row stayed met. The fault now widens the Z pull
    half from 3 to 4 um, which gives a response error of 41 %.
+
+A missing node read as zero noise
+   With its output pointed at a node that does not exist, the noise bench
+   printed 0 uV/rtHz and the noise row read as met. The noise and power
+   benches now print their figures only when they are positive, so a broken
+   run leaves its row unmeasured, which fails.
+
+THD of a record cut between rows
+   A tone file cut at a row boundary that still held four periods would have
+   been measured on the wrong stretch. thd_post.tcl now demands the bench's
+   stop time (0.5 s) as the record's last time.

@@ -300,6 +300,19 @@ proc measure::Edge {freqs mags start step level} {
 
 # SECOND-ORDER FIGURES
 
+# Both -3 dB points around index, or an error naming the caller
+proc measure::Edges {caller freqs mags index level} {
+    set f1 [Edge $freqs $mags $index -1 $level]
+    set f2 [Edge $freqs $mags $index 1 $level]
+    if {$f1 eq ""} {
+        error "$caller: lower -3 dB point lies at or below the sweep start ([lindex $freqs 0] Hz)"
+    }
+    if {$f2 eq ""} {
+        error "$caller: upper -3 dB point lies at or above the sweep end ([lindex $freqs end] Hz)"
+    }
+    return [list $f1 $f2]
+}
+
 proc measure::bandpass {freqs values} {
     CheckResponse bandpass $freqs $values
     set mags [magnitudes $values]
@@ -308,15 +321,7 @@ proc measure::bandpass {freqs values} {
         error "bandpass: peak |H| lies at the sweep end ([lindex $freqs $index] Hz)"
     }
     lassign [Vertex $freqs $mags $index max] f0 gain
-    set level [expr {$gain / sqrt(2.0)}]
-    set f1 [Edge $freqs $mags $index -1 $level]
-    set f2 [Edge $freqs $mags $index 1 $level]
-    if {$f1 eq ""} {
-        error "bandpass: lower -3 dB point lies at or below the sweep start ([lindex $freqs 0] Hz)"
-    }
-    if {$f2 eq ""} {
-        error "bandpass: upper -3 dB point lies at or above the sweep end ([lindex $freqs end] Hz)"
-    }
+    lassign [Edges bandpass $freqs $mags $index [expr {$gain / sqrt(2.0)}]] f1 f2
     return [dict create f0 $f0 q [expr {$f0 / ($f2 - $f1)}] gain $gain f1 $f1 f2 $f2]
 }
 
@@ -376,15 +381,7 @@ proc measure::notch {freqs values} {
     lassign [Vertex $freqs $powers $index min] f0 power
     set depth [expr {sqrt(max($power, 0.0))}]
 
-    set level [expr {$gain / sqrt(2.0)}]
-    set f1 [Edge $freqs $mags $index -1 $level]
-    set f2 [Edge $freqs $mags $index 1 $level]
-    if {$f1 eq ""} {
-        error "notch: lower -3 dB point lies at or below the sweep start ([lindex $freqs 0] Hz)"
-    }
-    if {$f2 eq ""} {
-        error "notch: upper -3 dB point lies at or above the sweep end ([lindex $freqs end] Hz)"
-    }
+    lassign [Edges notch $freqs $mags $index [expr {$gain / sqrt(2.0)}]] f1 f2
     return [dict create f0 $f0 q [expr {$f0 / ($f2 - $f1)}] gain $gain f1 $f1 f2 $f2 depth $depth]
 }
 

@@ -6,12 +6,13 @@ proc fail {message} {
 }
 
 proc usage {} {
-    return "usage: thd_post.tcl ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N?"
+    return "usage: thd_post.tcl ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N? ?--lp-stop S? ?--bp-stop S?"
 }
 
 # OPTIONS
 
-set options [dict create --lp-hz 40 --bp-hz 40 --periods 4]
+# The stop times are the bench's run length, so that a record cut short fails
+set options [dict create --lp-hz 40 --bp-hz 40 --periods 4 --lp-stop 0.5 --bp-stop 0.5]
 if {[llength $::argv] % 2} {
     fail "option without a value in \"$::argv\"\n[usage]"
 }
@@ -27,6 +28,12 @@ foreach key {--lp-hz --bp-hz} {
         fail "$key must be a positive frequency in Hz, got \"$value\""
     }
 }
+foreach key {--lp-stop --bp-stop} {
+    set value [dict get $options $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$key must be a positive time in s, got \"$value\""
+    }
+}
 set periods [dict get $options --periods]
 if {![string is integer -strict $periods] || $periods < 2} {
     fail "--periods must be an integer of at least 2, got \"$periods\""
@@ -40,9 +47,11 @@ set run_dir $::env(SIGNOFF_DIR)
 # MEASURE
 
 set figures {}
-foreach {name file key} {thd_db thd_lp_h.txt --lp-hz thd_bp_l_db thd_bp_l.txt --bp-hz} {
+foreach {name file key stop} {thd_db thd_lp_h.txt --lp-hz --lp-stop thd_bp_l_db thd_bp_l.txt --bp-hz --bp-stop} {
     set path [file join $run_dir $file]
-    if {[catch {measure::read_wrdata $path time {v(out)}} data]} {
+    if {[catch {
+        measure::read_wrdata $path time {v(out)} -last [dict get $options $stop] -tolerance 1e-3
+    } data]} {
         fail $data
     }
     set tone [dict get $options $key]

@@ -177,6 +177,9 @@ set lp_harmonics {2 -40 30 3 -50 -70}
 set bp_harmonics {2 -46 0}
 set lp_db [expr {10.0 * log10(pow(10.0, -4.0) + pow(10.0, -5.0))}]
 
+# last sample times of the synthetic records below
+set stops {--lp-stop 0.249975 --bp-stop 0.19999}
+
 proc make_thd_dir {name bp_hz} {
     set run_dir [file join $::scratch $name]
     file mkdir $run_dir
@@ -186,7 +189,7 @@ proc make_thd_dir {name bp_hz} {
 }
 
 test thd_post-1.1 {prints both THD figures with the default tones} -body {
-    lassign [run_post thd_post.tcl [make_thd_dir thd_default 40]] status stdout stderr
+    lassign [run_post thd_post.tcl [make_thd_dir thd_default 40] {*}$stops] status stdout stderr
     set figures [figures $stdout]
     list $status $stderr [dict keys $figures] \
          [expr {abs([dict get $figures thd_db] - $lp_db) < 0.2}] \
@@ -195,14 +198,14 @@ test thd_post-1.1 {prints both THD figures with the default tones} -body {
 
 test thd_post-1.2 {takes the band-pass tone and period count from the options} -body {
     set run_dir [make_thd_dir thd_options 37]
-    lassign [run_post thd_post.tcl $run_dir --bp-hz 37 --periods 6] status stdout stderr
+    lassign [run_post thd_post.tcl $run_dir --bp-hz 37 --periods 6 {*}$stops] status stdout stderr
     set figures [figures $stdout]
     list $status $stderr [expr {abs([dict get $figures thd_bp_l_db] + 46.0) < 0.2}]
 } -result {0 {} 1}
 
 test thd_post-1.3 {a wrong tone frequency does not pass unnoticed} -body {
     set run_dir [make_thd_dir thd_wrong_tone 37]
-    lassign [run_post thd_post.tcl $run_dir] status stdout stderr
+    lassign [run_post thd_post.tcl $run_dir {*}$stops] status stdout stderr
     expr {abs([dict get [figures $stdout] thd_bp_l_db] + 46.0) > 3.0}
 } -result 1
 
@@ -212,6 +215,7 @@ proc damaged_thd_dir {name file damage} {
     set path [file join $run_dir $file]
     switch -- $damage {
         cut     {synth::cut_in_row $path $path 6000}
+        short   {synth::cut_after_row $path $path 8000}
         garble  {synth::garble $path $path 4321 1 3.O1e-01}
         missing {file delete $path}
     }
@@ -221,27 +225,28 @@ proc damaged_thd_dir {name file damage} {
 foreach {number label file damage pattern} {
         2.1 {a file cut inside a row} thd_lp_h.txt cut "*line 6002 has 1 fields, the header has 2*"
         2.2 {a garbled file} thd_bp_l.txt garble "*line 4322 holds \"3.O1e-01\", which is not a number"
-        2.3 {a missing file} thd_bp_l.txt missing "*file not found"} {
+        2.3 {a missing file} thd_bp_l.txt missing "*file not found"
+        2.7 {a record cut between rows that still holds the periods} thd_lp_h.txt short "*last time*"} {
     test thd_post-$number "fails on $label and names the file" -body {
         set run_dir [damaged_thd_dir thd_$number $file $damage]
-        lassign [run_post thd_post.tcl $run_dir] status stdout stderr
+        lassign [run_post thd_post.tcl $run_dir {*}$stops] status stdout stderr
         list $status $stdout [string match "thd_post: [file join $run_dir $file]: $pattern" [string trim $stderr]]
     } -result {1 {} 1}
 }
 
 test thd_post-2.4 {fails on a record shorter than the periods and names the file} -body {
     set run_dir [make_thd_dir thd_2.4 40]
-    lassign [run_post thd_post.tcl $run_dir --periods 12] status stdout stderr
+    lassign [run_post thd_post.tcl $run_dir --periods 12 {*}$stops] status stdout stderr
     list $status [string trim $stderr]
 } -result [list 1 "thd_post: [file join $scratch thd_2.4 thd_lp_h.txt]: thd: record holds 9.999 periods of 40 Hz, fewer than 12"]
 
 test thd_post-2.5 {fails on an unknown option} -body {
-    lassign [run_post thd_post.tcl [make_thd_dir thd_2.5 40] --tone 40] status stdout stderr
+    lassign [run_post thd_post.tcl [make_thd_dir thd_2.5 40] --tone 40 {*}$stops] status stdout stderr
     list $status [string match "thd_post: unknown option \"--tone\"*" $stderr]
 } -result {1 1}
 
 test thd_post-2.6 {fails on a period count below 2} -body {
-    lassign [run_post thd_post.tcl [make_thd_dir thd_2.6 40] --periods 1] status stdout stderr
+    lassign [run_post thd_post.tcl [make_thd_dir thd_2.6 40] --periods 1 {*}$stops] status stdout stderr
     list $status [string trim $stderr]
 } -result {1 {thd_post: --periods must be an integer of at least 2, got "1"}}
 

@@ -33,6 +33,17 @@ recycling current-mirror OTA, and two matched class-AB buffers form X and Z.
 | band-pass | VSS | VCM | IN |
 | notch | IN | IN | VSS |
 
+| cell | form | content |
+| --- | --- | --- |
+| gebq_bias | xschem | reference diode on IREF (10 nA), tail mirror of pfet_01v8_lvt (3 nA), bias of the push cap |
+| gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.2 um) driven at their n-wells, each gate coupled by 1.8 pF and held at VSS by a SETTLE-gated nfet; parts B and C recycled into the other side's A node |
+| gebq_xbuf | xschem | class-AB buffer at 1.5 nA: pfet_01v8_lvt push with a 3 nA cap, nfet_01v8 pull whose gate is coupled to the push gate, Miller capacitor with a nulling resistor |
+| gebq_zbuf | xschem | matched copy of gebq_xbuf |
+| gebq_rstring | xschem | 141 units of res_xhigh_po, 0.35 by 50 um (51.7 Mohm at tt), with the kit's temperature coefficient and thermal noise restored for simulation |
+| gebq_cbank | xschem | 20 pF unit, 63.6 pF extension and its nfet_01v8_lvt T switch |
+| gebq_ccii | SPICE | the core: bias, OTA and both buffers |
+| gebq_channel | SPICE | the core, two strings and two banks |
+
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/gebq.toml`, kind
@@ -107,7 +118,7 @@ make typ     # netlists from the schematics, then the channel at typical in both
 make test    # the tcltest suite, then signoff run on every configuration in signoff/
 ```
 
-`make corners` and `make mc` run the same benches at every corner and the
+`make corners` (best with -j) and `make mc` run the same benches at every corner and the
 fixed-seed mismatch samples of the offset bench, and record the results in
 build/reports whether met or not. `bash .ci/run` is what CI runs.
 
