@@ -22,11 +22,12 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Recovery is counted from the RNG change until OUT is within 2 mV and every
-* quasi-floating gate within 10 mV of its level at the end of the run.
+* Recovery is counted from the RNG change until OUT is within 2 mV of its level
+* at the end of the run and the errors of all eight quasi-floating gates sum to
+* less than 10 mV.
 .control
 set num_threads=1
-save v(out) v(xdut.xccii.xota.gla) v(xdut.xccii.xota.gra) v(xdut.xccii.xota.glb) v(xdut.xccii.xota.grb) v(xdut.xccii.xxbuf.gn) v(xdut.xccii.xzbuf.gn)
+save v(out) v(xdut.xccii.xota.gla) v(xdut.xccii.xota.gra) v(xdut.xccii.xota.glb) v(xdut.xccii.xota.grb) v(xdut.xccii.xota.glc) v(xdut.xccii.xota.grc) v(xdut.xccii.xxbuf.gn) v(xdut.xccii.xzbuf.gn)
 tran 100u 450m
 let last = length(time) - 1
 let out_err = abs(v(out) - v(out)[last])
@@ -34,6 +35,8 @@ let gate_err = abs(v(xdut.xccii.xota.gla) - v(xdut.xccii.xota.gla)[last])
 let gate_err = gate_err + abs(v(xdut.xccii.xota.gra) - v(xdut.xccii.xota.gra)[last])
 let gate_err = gate_err + abs(v(xdut.xccii.xota.glb) - v(xdut.xccii.xota.glb)[last])
 let gate_err = gate_err + abs(v(xdut.xccii.xota.grb) - v(xdut.xccii.xota.grb)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota.glc) - v(xdut.xccii.xota.glc)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota.grc) - v(xdut.xccii.xota.grc)[last])
 let gate_err = gate_err + abs(v(xdut.xccii.xxbuf.gn) - v(xdut.xccii.xxbuf.gn)[last])
 let gate_err = gate_err + abs(v(xdut.xccii.xzbuf.gn) - v(xdut.xccii.xzbuf.gn)[last])
 let outside = (out_err gt 2m) + (gate_err gt 10m)
