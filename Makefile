@@ -7,7 +7,6 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIG := signoff/gebq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd noise power loop startup mode string
-CORNERS := tt ss_cold ff_hot
 REPORTS := build/reports
 
 .PHONY: all netlists typ corners mc test clean FORCE

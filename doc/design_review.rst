@@ -133,7 +133,9 @@ added to both buffers, and the loop bench holds Y at VCM. The amendment was
 reviewed apart from the design, from the specification, the plan and the
 amendment alone. Cases were worked by hand and with small device-level
 ngspice decks, and the channel was not simulated. The findings and their
-status follow.
+status follow. The figures in the fix and covered-by columns are from
+``signoff run signoff/gebq.toml`` on the schematic, except that GN's level
+is an operating point of the offset bench with no mismatch.
 
 .. list-table::
    :header-rows: 1

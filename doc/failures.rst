@@ -1,23 +1,29 @@
 Design failures
 ===============
 
-Each failure met while designing gebq, with its cause and its fix. The runs
-named are ``signoff sim signoff/gebq.toml BENCH --corner tt`` on the
-schematic unless a note says otherwise.
+Each failure met while designing gebq, with its cause and its fix. Every
+figure is from an ngspice simulation of the schematic with the kit's models,
+except those credited to the design review, which are its hand calculations
+and device decks.
+A named bench means ``signoff sim signoff/gebq.toml BENCH`` at tt unless
+another corner is given. A device deck or block deck is a short deck run
+outside signoff while designing, with the kit's tt, ss or ff section.
 
 Core
 ----
 
 Reference diode left unconnected
    The first bias netlist put the reference diode on its own VBN net, and IREF
-   reached no device, so VBN sat at 0 V and every branch was off. The diode is
+   reached no device, so VBN sat at 0 V and every branch was off (block deck
+   of the core with ideal 54 Mohm and 20 pF passives). The diode is
    now drawn on IREF itself, and IREF is also the buffers' VBN.
 
 Pull gate drifting to 0.22 V
    The class-AB pull gate GN was held at VBN by an nfet switch alone. With
    SETTLE low that device sits at Vgs = -VBN and conducts less than GN's own
    drain junction leaks, so the operating point put GN at 0.22 V against
-   0.36 V and the buffers carried almost no current (X at 0.59 V). A
+   0.36 V and the buffers carried almost no current (X at 0.59 V, same block
+   deck). A
    pfet_01v8_lvt with its well on VBN now holds GN, so GN carries no junction
    at all.
 
@@ -28,22 +34,25 @@ Pull-gate pseudo-resistor too low and too noisy
    2.8 kHz left the pull half a fixed current in band (design review, F3 and
    F4). An inverter of SETTLE now drives its gate: to VSS while SETTLE is high,
    so the same device resets GN, and to VDD otherwise, which leaves it deeply
-   off. The nfet switch on GN is gone, and GN sits exactly on VBN at tt.
+   off. The nfet switch on GN is gone, and GN sits exactly on VBN at tt (an
+   operating point of the offset bench with no mismatch).
 
 X loop unstable at ss_cold
-   The first full run gave a margin of -33 degrees at ss_cold, and every
-   function failed there. With the old pull-gate network GN sat at 0.20 V
+   The first full ``signoff run`` gave a margin of -33 degrees at ss_cold,
+   and every function failed there. With the old pull-gate network GN sat at 0.20 V
    against VBN at 0.40 V at ss_cold, because the SETTLE switch's n+ junction
    leaked more than the Vgs = 0 pseudo-resistor conducted in the cold, so the
    pull half was almost off. The new network leaves no junction on GN, and
    the margin at ss_cold is 59 degrees (60 with the 141-unit strings). The old
-   buffers with the new strings still gave -29 degrees.
+   buffers with the new strings still gave -29 degrees (loop bench at
+   ss_cold, and an operating point of the offset bench for GN).
 
 Input parts at L = 0.15 um
    At 0.3 nA a 10 um part at L = 0.15 um needs only 0.03 V of source-gate
    voltage at ff_hot (0.18 V at tt), which leaves no room for the diodes
    under its drain. L = 0.2 um needs 0.20, 0.33 and 0.42 V at ff_hot, tt and
-   ss_cold, and the lvt diodes sit 0.12 V or more below that.
+   ss_cold, and the lvt diodes sit 0.12 V or more below that (device decks at
+   the three corners).
 
 Second DC state with X and A at VDD
    In the first offset run (30 mismatch samples at tt) half of the operating
@@ -56,7 +65,7 @@ Second DC state with X and A at VDD
 
 Noise of 6.4 uV/rtHz
    With the buffers at 3 nA the input-referred noise at 100 Hz was
-   6.4 uV/rtHz (limit 5). The buffers dominate, because the X buffer's current
+   6.4 uV/rtHz (limit 5, noise bench with ideal 54 Mohm strings). The buffers dominate, because the X buffer's current
    noise returns through the loop into Z and both reach A through R2. Four
    times the input-part area changed nothing, while halving the buffer current
    gave 4.5 uV/rtHz. The buffers now run at 1.5 nA on longer devices, and the
@@ -65,7 +74,8 @@ Noise of 6.4 uV/rtHz
 Margin of 40 degrees at 1.5 nA
    Halving the buffer current halved their gm, and the margin fell from 56 to
    40 degrees. The nulling resistor went from 5.9 to 17.7 Mohm and the Miller
-   capacitor from 20 to 22 um a side, which gives 60 degrees at 3.3 kHz.
+   capacitor from 20 to 22 um a side, which gives 60 degrees at 3.3 kHz
+   (loop bench with ideal strings).
 
 f0 below the typical window
    With 147 string units (53.9 Mohm) range L came out at 34.95 Hz at tt,
@@ -79,7 +89,7 @@ Passive network
 Kit resistor without temperature coefficient or noise
    An operating point at 0, 27 and 70 C gave 368.53, 368.53 and 368.52 kohm
    for one 50 um unit of res_xhigh_po, and .noise saw only the heads
-   (1.9 nV/rtHz against 78 nV/rtHz for the body). The kit's body is a
+   (1.9 nV/rtHz against 78 nV/rtHz for the body, device deck). The kit's body is a
    behavioural resistor. ``gebq_rstring`` now adds, once per string, a linear
    resistor of the body's nominal value with the kit's tc1, tc2 and tnom, in
    series with a noiseless resistor of minus that value. The string bench
@@ -107,7 +117,7 @@ Node E set by gmin
    In range H, E's DC level is set by ngspice's default gmin (1 pS on every
    junction), which exceeds the kit's diffusion leakage: E settles at 67 mV
    (tt) and 181 mV (ff_hot) with the default and at 0.21 and 0.23 V with
-   gmin = 1e-15. The thd bench uses the default gmin, so its range-H figure
+   gmin = 1e-15 (block decks of the bank). The thd bench uses the default gmin, so its range-H figure
    does not yet model the leakage-set level of E.
 
 Measurements
@@ -140,9 +150,9 @@ Loop gain with Y tied to Z
 Tian's formula taken on trust
    The textbook form of the two-injection formula gave -2.9 dB on a test loop
    of known gain 0 dB, because ngspice counts the source current the other
-   way. The bench now solves the two runs for the driver impedance, the load
-   impedance and the forward gain, and checks out at -3.52 dB on a loaded loop
-   whose exact value is -3.52 dB.
+   way (block deck of a known loop). The bench now solves the two runs for
+   the driver impedance, the load impedance and the forward gain, and gives
+   -3.52 dB on a loaded loop whose exact value is -3.52 dB.
 
 Operating point from a PWL source
    The first ac deck drove RNG from a PWL, whose value at time zero (0 V) is
