@@ -6,18 +6,17 @@ proc fail {message} {
 }
 
 proc usage {} {
-    return "usage: thd_post.tcl ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N? ?--lp-stop S? ?--bp-stop S?"
+    return "usage: thd_post.tcl --lp-stop S --bp-stop S ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N?"
 }
 
 # OPTIONS
 
-# The stop times are the bench's run length, so that a record cut short fails
-set options [dict create --lp-hz 40 --bp-hz 40 --periods 4 --lp-stop 0.5 --bp-stop 0.5]
+set options [dict create --lp-hz 40 --bp-hz 40 --periods 4]
 if {[llength $::argv] % 2} {
     fail "option without a value in \"$::argv\"\n[usage]"
 }
 foreach {key value} $::argv {
-    if {![dict exists $options $key]} {
+    if {$key ni {--lp-hz --bp-hz --periods --lp-stop --bp-stop}} {
         fail "unknown option \"$key\"\n[usage]"
     }
     dict set options $key $value
@@ -28,7 +27,12 @@ foreach key {--lp-hz --bp-hz} {
         fail "$key must be a positive frequency in Hz, got \"$value\""
     }
 }
+
+# The stop times are the bench's run length, demanded so that a record cut short fails
 foreach key {--lp-stop --bp-stop} {
+    if {![dict exists $options $key]} {
+        fail "$key is required\n[usage]"
+    }
     set value [dict get $options $key]
     if {![string is double -strict $value] || $value <= 0} {
         fail "$key must be a positive time in s, got \"$value\""

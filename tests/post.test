@@ -245,6 +245,11 @@ test thd_post-2.5 {fails on an unknown option} -body {
     list $status [string match "thd_post: unknown option \"--tone\"*" $stderr]
 } -result {1 1}
 
+test thd_post-2.8 {fails when a stop time is not given} -body {
+    lassign [run_post thd_post.tcl [make_thd_dir thd_2.8 40] --lp-stop 0.249975] status stdout stderr
+    list $status [string match "thd_post: --bp-stop is required*" $stderr]
+} -result {1 1}
+
 test thd_post-2.6 {fails on a period count below 2} -body {
     lassign [run_post thd_post.tcl [make_thd_dir thd_2.6 40] --periods 1 {*}$stops] status stdout stderr
     list $status [string trim $stderr]

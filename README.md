@@ -118,9 +118,9 @@ make typ     # netlists from the schematics, then the channel at typical in both
 make test    # the tcltest suite, then signoff run on every configuration in signoff/
 ```
 
-`make corners` (best with -j) and `make mc` run the same benches at every corner and the
-fixed-seed mismatch samples of the offset bench, and record the results in
-build/reports whether met or not. `bash .ci/run` is what CI runs.
+`make corners` (best with -j) and `make mc` run the same benches at every
+corner and the fixed-seed mismatch samples of the offset bench, and record the
+results in build/reports whether met or not. `bash .ci/run` is what CI runs.
 
 ## Tools
 
