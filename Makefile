@@ -6,13 +6,33 @@ LEAVES := gebq_bias gebq_ota gebq_xbuf gebq_zbuf gebq_rstring gebq_cbank
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIG := signoff/gebq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd noise power loop startup mode string
+BENCHES := ac thd noise power loop startup startup_fast mode overload release prnoise string
 REPORTS := build/reports
 
-.PHONY: all netlists typ corners mc test clean FORCE
+.PHONY: all netlists layout core typ corners mc test clean FORCE
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/gebq_ccii.spice
+
+# the core's schematic for LVS and extraction: its four leaves and the level above
+CORE_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,gebq_bias gebq_ota gebq_xbuf gebq_zbuf))
+build/xschem/gebq_ccii.spice: $(CORE_LEAVES) cells/gebq_ccii.spice
+	cat $^ > $@
+
+# DRAWN CORE
+# The script writes the cell and its generated subcells into build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/gebq_ccii.gds
+
+build/layout/gebq_ccii.gds: layout/gebq_ccii.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
+doc/gebq_ccii.png: build/layout/gebq_ccii.gds scripts/gebq_ccii_png.py
+	$(PYTHON_EXE) scripts/gebq_ccii_png.py
+
+core: netlists layout
+	signoff run signoff/gebq_ccii.toml
 
 # xschem needs ~/.xschem, and runs started together need the memory undo
 build/xschem/%.spice: cells/%.sch
@@ -33,28 +53,28 @@ RECORD = status=0; signoff sim $(1) > $(2) || status=$$?; cat $(2); \
 corners: $(CORNER_LOGS)
 	cat $(CORNER_LOGS) > $(REPORTS)/corners.log
 
-$(REPORTS)/corners/offset.log: $(NETLISTS) FORCE
+$(REPORTS)/corners/offset.log: netlists layout FORCE
 	@mkdir -p $(REPORTS)/corners
 	@$(call RECORD,$(CONFIG) offset --samples 0,$@)
 
-$(REPORTS)/corners/%.log: $(NETLISTS) FORCE
+$(REPORTS)/corners/%.log: netlists layout FORCE
 	@mkdir -p $(REPORTS)/corners
 	@$(call RECORD,$(CONFIG) $*,$@)
 
 FORCE:
 
-mc: netlists
+mc: netlists layout
 	@mkdir -p $(REPORTS)
 	@$(call RECORD,$(CONFIG) offset --corner tt,$(REPORTS)/mc.log)
 
-typ: netlists
+typ: netlists layout
 	@mkdir -p $(REPORTS)
 	@$(call RECORD,$(CONFIG) ac --corner tt,$(REPORTS)/typ.log)
 
 # TESTS AND SIGN-OFF
-test: netlists
+test: netlists layout
 	tclsh tests/all.tcl
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

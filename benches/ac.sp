@@ -25,6 +25,7 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
+.option gmin=1e-18
 .control
 set num_threads=1
 set wr_vecnames

@@ -1,10 +1,11 @@
 gebq loop: X-terminal loop gain under R1, C1 and the OUT load, both ranges
+.include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
 
-* The core is wired here from its blocks as in gebq_ccii, with the loop broken
-* between the X buffer and the X node for Tian's two injections. Y is held at
-* VCM through the source resistance and Z drives its own R2 and C2, so the Z-Y
-* feedback that forms the filter poles stays out of the X loop.
+* The loop is broken between the core's X output and its XS sense input, which
+* the channel joins, for Tian's two injections. Y is held at VCM through the
+* source resistance and Z drives its own R2 and C2, so the Z-Y feedback that
+* forms the filter poles stays out of the X loop.
 .param rangel=1 inject=1
 .param vcm={vdd/2}
 
@@ -17,10 +18,7 @@ rsy scm y 10k
 rs2 scm v2 10k
 
 * CORE WITH THE BREAK
-xbias iref bias_p tail vdd 0 gebq_bias
-xota y x drive tail settle vdd 0 gebq_ota
-xxbuf drive xo iref bias_p settle vdd 0 gebq_xbuf
-xzbuf drive z iref bias_p settle vdd 0 gebq_zbuf
+xccii xo x y z iref settle vdd 0 gebq_ccii
 vinj xo x dc 0 ac {inject}
 iinj 0 x dc 0 ac {1-inject}
 
@@ -31,6 +29,7 @@ cload out 0 0.3p
 xr2 v2 z 0 gebq_rstring
 xc2 z 0 rng vdd 0 gebq_cbank
 
+.option gmin=1e-18
 .control
 set num_threads=1
 

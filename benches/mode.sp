@@ -25,20 +25,21 @@ cload out 0 0.3p
 * Recovery is counted from the RNG change until OUT is within 2 mV of its level
 * at the end of the run and the errors of all eight quasi-floating gates sum to
 * less than 10 mV.
+.option gmin=1e-18
 .control
 set num_threads=1
-save v(out) v(xdut.xccii.xota.gla) v(xdut.xccii.xota.gra) v(xdut.xccii.xota.glb) v(xdut.xccii.xota.grb) v(xdut.xccii.xota.glc) v(xdut.xccii.xota.grc) v(xdut.xccii.xxbuf.gn) v(xdut.xccii.xzbuf.gn)
+save v(out) v(xdut.xccii.xota_gla) v(xdut.xccii.xota_gra) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_glc) v(xdut.xccii.xota_grc) v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn)
 tran 100u 450m
 let last = length(time) - 1
 let out_err = abs(v(out) - v(out)[last])
-let gate_err = abs(v(xdut.xccii.xota.gla) - v(xdut.xccii.xota.gla)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.gra) - v(xdut.xccii.xota.gra)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.glb) - v(xdut.xccii.xota.glb)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.grb) - v(xdut.xccii.xota.grb)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.glc) - v(xdut.xccii.xota.glc)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.grc) - v(xdut.xccii.xota.grc)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xxbuf.gn) - v(xdut.xccii.xxbuf.gn)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xzbuf.gn) - v(xdut.xccii.xzbuf.gn)[last])
+let gate_err = abs(v(xdut.xccii.xota_gla) - v(xdut.xccii.xota_gla)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota_gra) - v(xdut.xccii.xota_gra)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota_glb) - v(xdut.xccii.xota_glb)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota_grb) - v(xdut.xccii.xota_grb)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota_glc) - v(xdut.xccii.xota_glc)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xota_grc) - v(xdut.xccii.xota_grc)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xxbuf_gn) - v(xdut.xccii.xxbuf_gn)[last])
+let gate_err = gate_err + abs(v(xdut.xccii.xzbuf_gn) - v(xdut.xccii.xzbuf_gn)[last])
 let outside = (out_err gt 2m) + (gate_err gt 10m)
 let outside = outside gt 0.5
 meas tran recovered when outside=0.5 fall=last

@@ -18,10 +18,119 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
+* PSEUDO-RESISTOR NOISE
+* BSIM4 gives a cut-off MOS at zero drain-source voltage a few percent of the
+* 4kTg that thermal equilibrium requires. Each input gate gets a noisy resistor
+* of the measured conductance of its path to its follower, in parallel with a
+* noiseless negative copy, which restores the noise and leaves the conductance
+* as it was. The test sources probe that conductance at DC, and each gate and
+* its follower level are brought out under the gate's own name.
+vgate_la g_la xdut.xccii.xota_gla dc 0
+vgate_lb g_lb xdut.xccii.xota_glb dc 0
+vgate_lc g_lc xdut.xccii.xota_glc dc 0
+vgate_ra g_ra xdut.xccii.xota_gra dc 0
+vgate_rb g_rb xdut.xccii.xota_grb dc 0
+vgate_rc g_rc xdut.xccii.xota_grc dc 0
+vref_la ref_la xdut.xccii.xota_ry dc 0
+vref_lb ref_lb xdut.xccii.xota_ry dc 0
+vref_lc ref_lc xdut.xccii.xota_ry dc 0
+vref_ra ref_ra xdut.xccii.xota_rx dc 0
+vref_rb ref_rb xdut.xccii.xota_rx dc 0
+vref_rc ref_rc xdut.xccii.xota_rx dc 0
+itest_la 0 xdut.xccii.xota_gla dc 0
+itest_lb 0 xdut.xccii.xota_glb dc 0
+itest_lc 0 xdut.xccii.xota_glc dc 0
+itest_ra 0 xdut.xccii.xota_gra dc 0
+itest_rb 0 xdut.xccii.xota_grb dc 0
+itest_rc 0 xdut.xccii.xota_grc dc 0
+rnoise_la xdut.xccii.xota_gla ref_la 1e12
+rnoise_lb xdut.xccii.xota_glb ref_lb 1e12
+rnoise_lc xdut.xccii.xota_glc ref_lc 1e12
+rnoise_ra xdut.xccii.xota_gra ref_ra 1e12
+rnoise_rb xdut.xccii.xota_grb ref_rb 1e12
+rnoise_rc xdut.xccii.xota_grc ref_rc 1e12
+rcancel_la xdut.xccii.xota_gla ref_la -1e12 noisy=0
+rcancel_lb xdut.xccii.xota_glb ref_lb -1e12 noisy=0
+rcancel_lc xdut.xccii.xota_glc ref_lc -1e12 noisy=0
+rcancel_ra xdut.xccii.xota_gra ref_ra -1e12 noisy=0
+rcancel_rb xdut.xccii.xota_grb ref_rb -1e12 noisy=0
+rcancel_rc xdut.xccii.xota_grc ref_rc -1e12 noisy=0
+
+* A lone copy of one pseudo-resistor, held at the Y follower's level by its own
+* source, gives the share of the noise that the kit already models.
+vrep ref_rep 0 dc 0.2
+xrep_a g_rep m_rep m_rep m_rep sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
+xrep_b ref_rep m_rep m_rep m_rep sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
+crep g_rep 0 1.8p
+itest_rep 0 g_rep dc 0 ac 0
+rnoise_rep g_rep ref_rep 1e30 noisy=0
+rcancel_rep g_rep ref_rep -1e30 noisy=0
+
+.option gmin=1e-18
 .control
 set num_threads=1
+
+* PROBE
+* A first probe of 1 fA finds the scale of a gate's resistance to its
+* follower, and a second one sized for about 1 mV measures it, well inside the
+* pseudo-resistor's linear range. The lone copy is probed last.
+op
+let level = v(xdut.xccii.xota_ry)
+alter vrep dc = $&level
+foreach gate la lb lc ra rb rc rep
+  set probe = 1e-15
+  foreach pass 1 2
+    alter itest_$gate dc = 0
+    op
+    let rest = v(g_$gate) - v(ref_$gate)
+    set rest = "$&rest"
+    alter itest_$gate dc = $probe
+    op
+    let step = v(g_$gate) - v(ref_$gate) - $rest
+    if step <= 0
+      echo "noise: gate $gate does not rise under its probe"
+      quit 1
+    end
+    let resistance = step/$probe
+    let next = 1e-3/resistance
+    set probe = "$&next"
+  end
+  alter itest_$gate dc = 0
+  echo "gate_r_$gate = $&resistance"
+  alter rnoise_$gate = $&resistance
+  let negative = -resistance
+  alter rcancel_$gate = $&negative
+end
+
+* SHARE THAT THE KIT ALREADY GIVES
+* The copy's own noise a decade below its corner against 4kT Re(Z) there;
+* the restoration then adds only the rest.
+let celsius = @rnoise_la[temp]
+let kt4 = 4*1.380649e-23*(celsius + 273.15)
+set kt4 = "$&kt4"
+let spot = 0.1/(2*3.14159265*resistance*1.8p)
+set spot = "$&spot"
+alter v2s acmag = 0
+alter itest_rep acmag = 1
+ac lin 1 $spot $spot
+let resistive = real(v(g_rep))
+set resistive = "$&resistive"
+alter itest_rep acmag = 0
+alter v2s acmag = 1
+noise v(g_rep) v2s lin 1 $spot $spot
+let share = onoise_spectrum*onoise_spectrum/($kt4*$resistive)
+set own = "$&share"
+echo "kit_share = $&share"
+
+foreach gate la lb lc ra rb rc
+  let restored = @rnoise_$gate[resistance]/(1 - $own)
+  alter rnoise_$gate = $&restored
+  let negative = -restored
+  alter rcancel_$gate = $&negative
+end
+
+* NOISE
 noise v(out) v2s lin 1 100 100
-setplot noise1
 let vn_uv = inoise_spectrum*1e6
 let vn_out_uv = onoise_spectrum*1e6
 

@@ -1,4 +1,4 @@
-gebq startup: supply ramp with SETTLE held for 100 ms after it, range L low-pass
+gebq startup: supply ramps of 1 ms and 50 ms with SETTLE held for 100 ms after each, range L low-pass
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
 .param ramp=1m hold=100m edge=10u
@@ -23,27 +23,46 @@ cload out 0 0.3p
 
 * Settled means OUT within 2 mV of its level at the end of the run and the
 * errors of all eight quasi-floating gates summed within 10 mV, which holds
-* each gate within 10 mV. The time is counted from the end of the ramp.
+* each gate within 10 mV. The time is counted from the end of the ramp, and
+* the worst of the two ramps is the figure. Each run starts from the operating
+* point with every source at its value at time zero, the supply at 0 V.
+.option gmin=1e-18
 .control
 set num_threads=1
-save v(out) v(xdut.xccii.xota.gla) v(xdut.xccii.xota.gra) v(xdut.xccii.xota.glb) v(xdut.xccii.xota.grb) v(xdut.xccii.xota.glc) v(xdut.xccii.xota.grc) v(xdut.xccii.xxbuf.gn) v(xdut.xccii.xzbuf.gn)
-tran 100u 600m uic
-let last = length(time) - 1
-let out_err = abs(v(out) - v(out)[last])
-let gate_err = abs(v(xdut.xccii.xota.gla) - v(xdut.xccii.xota.gla)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.gra) - v(xdut.xccii.xota.gra)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.glb) - v(xdut.xccii.xota.glb)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.grb) - v(xdut.xccii.xota.grb)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.glc) - v(xdut.xccii.xota.glc)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xota.grc) - v(xdut.xccii.xota.grc)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xxbuf.gn) - v(xdut.xccii.xxbuf.gn)[last])
-let gate_err = gate_err + abs(v(xdut.xccii.xzbuf.gn) - v(xdut.xccii.xzbuf.gn)[last])
-let outside = (out_err gt 2m) + (gate_err gt 10m)
-let outside = outside gt 0.5
-meas tran settled when outside=0.5 fall=last
-let settle_ms = (settled - 1m)*1000
-let gate_residue_mv = 1000*abs(v(xdut.xccii.xota.gla)[last])
-let out_final = v(out)[last]
-print settle_ms gate_residue_mv out_final
+save v(out) v(xdut.xccii.xota_gla) v(xdut.xccii.xota_gra) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_glc) v(xdut.xccii.xota_grc) v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn) v(xdut.xccii.xota_ry)
+set worst = 0
+foreach ramp 1m 50m
+  alterparam ramp=$ramp
+  reset
+  tran 100u 700m
+  let last = length(time) - 1
+  let out_err = abs(v(out) - v(out)[last])
+  let gate_err = abs(v(xdut.xccii.xota_gla) - v(xdut.xccii.xota_gla)[last])
+  let gate_err = gate_err + abs(v(xdut.xccii.xota_gra) - v(xdut.xccii.xota_gra)[last])
+  let gate_err = gate_err + abs(v(xdut.xccii.xota_glb) - v(xdut.xccii.xota_glb)[last])
+  let gate_err = gate_err + abs(v(xdut.xccii.xota_grb) - v(xdut.xccii.xota_grb)[last])
+  let gate_err = gate_err + abs(v(xdut.xccii.xota_glc) - v(xdut.xccii.xota_glc)[last])
+  let gate_err = gate_err + abs(v(xdut.xccii.xota_grc) - v(xdut.xccii.xota_grc)[last])
+  let gate_err = gate_err + abs(v(xdut.xccii.xxbuf_gn) - v(xdut.xccii.xxbuf_gn)[last])
+  let gate_err = gate_err + abs(v(xdut.xccii.xzbuf_gn) - v(xdut.xccii.xzbuf_gn)[last])
+  let outside = (out_err gt 2m) + (gate_err gt 10m)
+  let outside = outside gt 0.5
+
+  * a run that never settles keeps the sentinel, which fails the row
+  let settled = 10
+  meas tran settled when outside=0.5 fall=last
+  let ramp_ms = (settled - $ramp)*1000
+  echo "settle_ramp_$ramp = $&ramp_ms"
+  let worst = $worst
+  if ramp_ms > worst
+    set worst = "$&ramp_ms"
+  end
+  let gate_offset_mv = 1000*(v(xdut.xccii.xota_gla)[last] - v(xdut.xccii.xota_ry)[last])
+  let out_final = v(out)[last]
+  echo "gate_offset_$ramp = $&gate_offset_mv"
+  echo "out_final_$ramp = $&out_final"
+end
+let settle_ms = $worst
+print settle_ms
 .endc
 .end

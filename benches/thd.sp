@@ -23,15 +23,20 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Each run starts from the operating point and runs 20 periods, and the last 4
-* are measured, which leaves 0.4 s for node E of both banks to settle under the
-* signal. Note that ngspice's default gmin exceeds the kit's diffusion leakage
-* and so sets E's level in range H.
+* Each run starts from the operating point, whose gate and node-E levels are
+* the rest levels that the kit's leakage sets with gmin far below it, and runs
+* 20 periods, of which the last 4 are measured. The gates' mean over the
+* measured periods is printed against their rest level (shift) and between the
+* first and last measured period (drift), so that a record still walking away
+* from its steady state shows.
+.option gmin=1e-18
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(out) v(xdut.xccii.tail) v(vdd)
++ v(xdut.xccii.xota_gla) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_glc)
++ v(xdut.xccii.xota_gra) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_grc)
 
 alterparam rangel=0
 reset
@@ -39,6 +44,28 @@ tran 125u 500m 0 125u
 let tail_vsd = v(vdd) - v(xdut.xccii.tail)
 meas tran tail_vsd_min min tail_vsd from=400m to=500m
 print tail_vsd_min
+
+* GATE SHIFT AND DRIFT
+let gate_shift_mv = 0
+let gate_drift_mv = 0
+foreach gate gla glb glc gra grb grc
+  let rest = v(xdut.xccii.xota_$gate)[0]
+  let mean_all = 1e3
+  let mean_first = 1e3
+  let mean_last = -1e3
+  meas tran mean_all avg v(xdut.xccii.xota_$gate) from=400m to=500m
+  meas tran mean_first avg v(xdut.xccii.xota_$gate) from=400m to=425m
+  meas tran mean_last avg v(xdut.xccii.xota_$gate) from=475m to=500m
+  let shift = 1000*(mean_all - rest)
+  let drift = 1000*(mean_last - mean_first)
+  if abs(shift) > abs(gate_shift_mv)
+    let gate_shift_mv = shift
+  end
+  if abs(drift) > abs(gate_drift_mv)
+    let gate_drift_mv = drift
+  end
+end
+print gate_shift_mv gate_drift_mv
 linearize v(out)
 wrdata thd_lp_h.txt v(out)
 destroy all

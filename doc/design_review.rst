@@ -152,18 +152,24 @@ is an operating point of the offset bench with no mismatch.
        tail falls from 2.83 to 1.95 nA. At ff_hot a part has 72 mV across it
        at rest. No L fixes this while the gates rest at VSS.
      - serious
-     - Open. Corner closure of the core will take the gates' DC level from a
-       replica and widen the recycling diodes.
-     - ``lp_thd`` row at every corner (pending at ff_hot); ``thd`` prints
-       the tail's least source-drain voltage (38 mV at ss_cold)
+     - Partly closed. The gates now rest at a follower of their own well and
+       the parts run at L = 0.18 um, which keeps the parts 0.17 to 0.25 V
+       above the drain diodes. The tail is left 20 mV at the positive peak at
+       ss_cold and 78 mV at tt, under the 0.1 V budget, because giving the
+       tail its budget crushed the parts and cost 40 dB of THD (doc/failures.rst,
+       parts crushed at the negative peak).
+     - ``tail_headroom`` row (pending), ``lp_thd`` at every corner
    * - F2
      - The input-gate pseudo-resistor conducts one way more than the other,
        so a 104 mV tone at ff_hot lifts the gates by 57 mV within a second,
        and it is 23 Gohm at ff_hot against the plan's 100 Gohm.
      - serious
-     - Open. A balanced pseudo-resistor of higher resistance is planned for
-       corner closure.
-     - ``lp_thd`` row at every corner (pending at ff_hot) and ``startup``
+     - Fixed. Each gate returns through two pfet_01v8 halves in anti-series,
+       gates and wells on their middle node, to a follower of its own well,
+       so the element is symmetric and sees only about 15 mV of the tone.
+       It is 6.6 Gohm at ff_hot, under the plan's 100 Gohm, which the
+       follower makes harmless for the high-pass corner (see A4).
+     - ``thd_gate_shift`` and ``thd_gate_drift`` rows, ``lp_thd``
    * - F3
      - The class-AB pull gate's pseudo-resistor at Vgs = 0 is 65 to 73 Mohm at
        ff_hot, which puts the coupling corner at 2.8 kHz, so the pull half is
@@ -179,19 +185,18 @@ is an operating point of the offset bench with no mismatch.
        through both pull halves and R2, and ngspice reports only part of it
        (18 uV rms on GN against the 69 uV of kT/C).
      - serious
-     - Fixed with F3: the device is now deeply off, so its noise lies far
-       below the band. The input-gate pseudo-resistors are not yet checked
-       the same way.
-     - ``lp_noise`` row; a kT/C check of the quasi-floating nodes is still to
-       be written
+     - Fixed with F3 for the pull gate. The input-gate pseudo-resistors' noise
+       is restored in the noise bench (C5).
+     - ``lp_noise`` row; ``pr_noise`` row
    * - F5
      - Offset: the DC transconductance is bulk-only (11.2 nS against 47.8 nS
        at AC), so mismatch is amplified about 4.3 times; sigma is 14.5 mV at
        tt from the OTA and 4.9 mV from the Z current error.
      - serious
-     - Open. Larger input parts and mirrors, or offset stored on the gate
-       capacitors during SETTLE.
-     - ``offset`` row, 30 samples at tt (pending, 13.7 mV sigma)
+     - Fixed. The gates' DC now follows their well, so the pair has its full
+       transconductance at DC, and the parts, mirrors and buffers were sized
+       by area (C6).
+     - ``offset`` row, 30 samples at tt
    * - F6
      - The plan's loop rule (buffer gm above 1.73 (Gm + 4 pi fu C_X)) fails
        at every corner: buffer gm is 39 to 51 nS against 73 to 89 nS needed,
@@ -204,14 +209,18 @@ is an operating point of the offset bench with no mismatch.
      - At ff_hot the push device needs only 27 mV of gate drive, so the OTA
        output sits 46 mV under VDD and its sourcing mirror is in triode.
      - minor
-     - Open, for corner closure.
+     - Fixed. The push device is now pfet_01v8_lvt at W/L = 2, so the OTA
+       output sits 0.55 V at ff_hot and 0.08 V at ss_cold (operating point).
      - ``ac`` and ``loop`` rows at ff_hot
    * - F8
      - The push cap does not track R2: the range-L band-pass at ff_hot needs
        2.4 to 2.8 nA of the 3 nA cap.
      - minor
-     - Open, for corner closure.
-     - ``thd`` range-L band-pass tone at ff_hot
+     - Open. The push cap must stay under the 4.5 nA that R2 can draw at
+       ss_cold, so the range-L band-pass tone at 100 mV still clips the push
+       half; it reads -22 to -36 dB (printed, no row, as the specification
+       binds only the low-pass THD).
+     - ``thd`` and ``release`` range-L band-pass figures
    * - F9
      - f0 of 34.7 Hz at tt is below the 35.8 to 36.9 Hz window, so ss_cold
        would fall under 26 Hz.
@@ -227,3 +236,181 @@ is an operating point of the offset bench with no mismatch.
      - None needed. The loop bench keeps Y held and uses the real strings
        at every corner.
      - ``loop_pm`` row
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a designer reads it at review, and each case
+below was measured on it with short decks, one corner each. Each now has a
+bench of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - A 100 mV, 40 Hz low-pass tone at ff_hot lifts the input gates by 55 to
+       68 mV within a second, because the cut-off nfet holding each gate at
+       VSS conducts far more below VSS than above it; THD falls to -18 dB.
+     - serious
+     - Each gate returns through a symmetric pseudo-resistor to a follower of
+       its own well, and no junction on a gate forward-biases. The thd bench
+       starts from the operating point, which is the rest level, and prints
+       the gates' shift and drift over its measured periods.
+     - ``lp_thd``, ``thd_gate_shift`` and ``thd_gate_drift`` at every corner
+   * - C2
+     - SETTLE released at the negative peak of a 100 mV tone leaves the gates
+       0.10 V high at ss_cold and THD at -38 dB.
+     - serious
+     - The gates are reset to their follower, which carries the signal, so a
+       release stores only the follower's shortfall (A5). The port table
+       still asks for the inputs at VCM when SETTLE falls.
+     - ``release_thd`` row on the release bench
+   * - C3
+     - An overload with SETTLE low leaves OUT 5 to 13 mV off; no bench showed
+       the SETTLE pulse's recovery or a latch at a rail.
+     - serious
+     - The overload bench drives V2 to each rail for 100 ms inside the port
+       table's pulse, with 10 mV either way in series with Y, and prints the
+       residue without the pulse.
+     - ``overload_recovery`` row
+   * - C4
+     - A 10 us supply ramp at ff_hot stops ngspice at 1.7 ms.
+     - serious
+     - The stop lies in the simulator (doc/failures.rst, start-up from zero
+       initial conditions). Ramps of 1 ms and 50 ms are the startup row; the
+       10 us ramp has its own row.
+     - ``startup`` and ``startup_fast`` rows
+   * - C5
+     - BSIM4 gives a cut-off nfet at zero drain-source voltage 0.26 to 4 % of
+       its thermal noise, so the noise row leaves out the input
+       pseudo-resistors.
+     - serious
+     - The noise bench measures each gate's resistance to its follower and
+       adds a noisy resistor of that value in parallel with a noiseless
+       negative copy, less the share that the kit already gives.
+     - ``lp_noise``; ``pr_noise`` on its own bench
+   * - C6
+     - Offset 46.5 mV as mean plus 3 sigma (sigma 13.7 mV).
+     - serious
+     - The DC gain is restored (F5) and each group is sized by area; with
+       its mismatch alone the OTA gave 3.4 mV sigma and the buffers 1.9 mV
+       in an intermediate sizing, and gmin had to come down (A1).
+     - ``offset`` row
+   * - C7
+     - Range-L f0 keeps 1.5 % of margin at ss_cold and 4.0 % at ff_hot.
+     - minor
+     - Not re-centred. With the new X loop both corners keep about the same
+       margin, 1.6 % at ss_cold and 1.1 % at ff_hot (26.41 and 53.40 Hz,
+       ac bench on the extracted core).
+     - ``bp_f0_l`` row
+   * - C8
+     - In range H node E's level is set by ngspice's default gmin.
+     - serious
+     - Every bench sets gmin to 1e-18, far below the kit's leakage.
+     - ``f0_ratio``, ``bp_q_h``, ``lp_thd``
+   * - C9
+     - Each leaf schematic is a grid of devices joined by labels.
+     - minor
+     - Not built yet; the schematics are redrawn with the datasheet.
+     - listed in signoff/pending
+
+Second review of the plan
+-------------------------
+
+Four cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - An OTA offset with the LNA saturated low could latch A and X at VSS
+       through the Y-Z positive feedback, and SETTLE clamps only the gates.
+     - serious
+     - No latch was found. The SETTLE switches now reset the gates to a
+       follower of each well, so the OTA works during the pulse, and the push
+       cap limits what Z can hold against R2.
+     - ``overload_recovery`` with -10 and +10 mV at Y, both rails
+   * - 2
+     - Releasing SETTLE with a signal present stores it on the gates.
+     - serious
+     - The gates return to a follower of their well (C2, A5).
+     - ``release_thd``
+   * - 3
+     - A sustained tone is rectified by the pseudo-resistors and uses up the
+       headroom.
+     - serious
+     - As C1.
+     - ``thd_gate_shift``, ``thd_gate_drift``
+   * - 4
+     - The THD and noise rows could pass on the schematic core.
+     - serious
+     - The core is drawn, and gebq_ccii is a listed leaf with its layout in
+       signoff/gebq.toml, so every bench of the channel simulates it
+       extracted; signoff/gebq_ccii.toml holds the core's own noise row.
+     - ``lp_thd``, ``lp_noise``, ``core_lp_noise``
+
+Review of the corner-closure amendment
+--------------------------------------
+
+The amendment (gates referred to a follower of their well, the symmetric
+pseudo-resistor, and the sizes for corners and mismatch) was given with the
+specification and the plan to a reviewer who had no part in it, who checked
+it with device decks of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - A1
+     - The gates' rest levels came from gmin: with the default 1 pS a lone
+       gate sat 79 to 92 mV below its follower at ss_cold and tt, and 1 mV
+       below it with gmin at 1e-21.
+     - serious
+     - gmin is 1e-18 in every bench, and the headroom and THD were measured
+       again at that level.
+     - every bench
+   * - A2
+     - The offset sat on its limit (0.52 mV plus 3 times 3.83 mV), mostly from
+       the pseudo-resistors' spread under gmin.
+     - serious
+     - Fixed by A1 and by matched lengths in the buffers.
+     - ``offset`` row
+   * - A3
+     - An overload to VSS without SETTLE leaves the gates 100 mV high for
+       minutes at ss_cold, because the follower clips at VSS.
+     - serious
+     - The port table's SETTLE pulse around every overload is required; the
+       overload bench shows recovery with it and prints the residue without.
+     - ``overload_recovery``
+   * - A4
+     - The pseudo-resistor is 13.7 Gohm at ff_hot against the plan's
+       100 Gohm.
+     - minor
+     - The budget line no longer holds, and need not: the gate's DC comes
+       from the follower, so the high-pass corner does not shape the band.
+       Its noise is in the noise row.
+     - ``lp_noise`` at ff_hot
+   * - A5
+     - A release still stores 8 to 14 % of the input, because the follower's
+       gain is 0.81 to 0.82.
+     - minor
+     - The port table keeps the rule that the inputs sit at VCM when SETTLE
+       falls.
+     - ``release_thd``

@@ -180,3 +180,112 @@ THD of a record cut between rows
    A tone file cut at a row boundary that still held four periods would have
    been measured on the wrong stretch. thd_post.tcl now demands the bench's
    stop time (0.5 s) as the record's last time.
+
+Corner and mismatch closure
+---------------------------
+
+Gates set by gmin
+   With ngspice's default gmin (1 pS on every junction) the input gates sat
+   50 to 90 mV below their follower at tt and ss_cold, because the
+   pseudo-resistor is 1e12 to 1e14 ohm there. Thirty mismatch samples then
+   gave 11.7 mV sigma, since each pseudo-resistor's own threshold spread set
+   how far its gate was pulled. Every bench now sets gmin to 1e-18, far
+   below the kit's diffusion leakage, which also lets node E of each bank
+   settle where that leakage puts it (offset bench at tt; an independent
+   single-gate deck agreed within 1 mV).
+
+Parts crushed at the negative peak
+   A sizing with the pair's source 70 mV lower than now (input parts at
+   L = 0.15 um) met the tail's 0.1 V budget at ss_cold but left the parts
+   20 to 30 mV across them at the negative peak of a 100 mV tone. The X
+   loop's tracking error went asymmetric (+1.4 and -3.6 mV) and THD read
+   -29 dB at tt and -27 dB at ss_cold (0.3 s transients, last period). At
+   L = 0.18 um the source sits 0.17 to 0.25 V above the drain diodes and THD
+   reads -68 dB (tt), -52 dB (ss_cold) and -72 dB (ff_hot) on the thd bench.
+   The tail is left short of headroom at ss_cold instead (tail_headroom).
+
+Second DC state with OUT at VSS
+   With the push device as a regular-threshold pfet_01v8 (W = 32, L = 4) the
+   OTA output had to sit near 0.03 V at ss_cold, and the operating point at
+   tt came out with OUT, X and the OTA output at VSS (300 mV of error). The
+   push device is now pfet_01v8_lvt at W/L = 2, which puts the OTA output at
+   0.08 V (ss_cold) to 0.55 V (ff_hot).
+
+Loop margin of 42 degrees
+   Scaling the Miller capacitor to 7.7 pF for the 24 nA OTA with the old
+   17.7 Mohm nulling resistor gave 42 degrees at tt (loop bench). A
+   26.5 Mohm resistor puts the zero below the crossover and gives 65 to 79
+   degrees over the corners.
+
+Pseudo-resistor widened
+   Widening the pseudo-resistor halves to 4 um pulled the gate 68 mV below
+   its follower at tt, because their wells and junctions leak more than the
+   wider channel conducts. Two fingers of 0.42 um hold it within 1.3 mV
+   (block deck at tt).
+
+Start-up from zero initial conditions
+   With uic, a 1 ms ramp at ff_hot stopped ngspice with "timestep too small"
+   on vsettle#branch at 0.58 ms, after every node had run off the rails (OUT
+   at -319 kV). The first nodes to leave the rails, at 63 ns, are the two
+   inner nodes of each string's restoration, where a noisy copy of the body
+   meets its noiseless negative copy; their difference is only the
+   temperature term, so a fast edge at X is magnified about fifteen times
+   there at 70 C. No circuit on a 0.66 V rail reaches such levels, so the
+   stop lies in the simulator and the restoration, not in the channel.
+   reltol 1e-4, trap integration, a 10 us step limit and 1 fF on both inner
+   nodes all stopped the same way. Started from the operating point at zero
+   supply instead, the 1 ms and 50 ms ramps settle; the 10 us ramp still
+   stops at ff_hot on the schematic, and on the extracted core it ran for
+   more than 28 minutes without finishing, with branch currents of 1e-172 A
+   at its first point (startup_fast bench). At tt and ss_cold it settles in
+   116 and 100 ms.
+
+X stuck low at ss_cold after start-up
+   With the push cap drawn as one pfet_01v8_lvt of W = 16, L = 16 and the
+   pull half as one nfet_01v8 of W = 8, L = 11, the startup bench ended at
+   ss_cold with OUT 30 mV under VCM and the OTA output at VSS (0.002 V): the
+   long push cap gave far less than its 3 nA, because its threshold differs
+   from that of the L = 4 um tail mirror it copies. Both are now stacks of
+   L = 4 um devices, four W = 16 in series for the cap and three W = 8 in
+   series for the pull half, which keeps the mirror ratios at every corner
+   and the area for matching.
+
+Q of range H at ff_hot
+   The Miller capacitor of 7.7 pF put the X loop's crossover at 2.4 kHz at
+   ff_hot, and its phase lag raised the range-H Q to 1.136 and the notch
+   response error to 13.1 % there (ac bench at ff_hot, schematic). With
+   5.6 pF and the 26.5 Mohm nulling resistor the crossover is 2.8 to
+   6.0 kHz, the margin 49 to 62 degrees, Q_H 1.09 and the error 7.3 % at
+   ff_hot (loop and ac benches, schematic); 5.0 pF with a larger resistor
+   left 38 degrees at ss_cold.
+
+Unnamed nets of parts B and C
+   In the extracted core the gate and drain nets of parts B and C came out
+   with names made of coordinates, because the two parts are alike and LVS
+   cannot say which is which. The layout script labels those eight nets
+   with their schematic names.
+
+Probes of the extracted core
+   signoff rewrites neither probes nor element nodes that name an inner net
+   of a listed leaf, and the extracted core is flat, so the benches name its
+   inner nets as x_net (xdut.xccii.xota_gla), and the noise bench's
+   restoration elements reach the gates by the same names. A wrong name
+   leaves an element on a floating node, which ngspice reports as a
+   singular matrix.
+
+Restored noise counted twice
+   The first restoration added the full 4kT/R at each gate, which at ff_hot
+   came to 13.6 % above thermal equilibrium, because BSIM4 already gives
+   13.4 % of it there (0.13 % at tt, 0.002 % at ss_cold; prnoise bench). The
+   benches now take the kit's share from a lone copy of the pseudo-resistor
+   and add only the rest, which puts one device within 2 % of 4kT Re(Z).
+
+SETTLE stepping the gates
+   On the extracted core, SETTLE's 1.8 V fall stepped the six quasi-floating
+   gates by 7 to 11 mV, unequally on the two sides, and OUT by 2.4 mV at tt;
+   the gates then took seconds to return, so the startup bench read 696 ms
+   at tt and the overload bench 18 mV. The SETTLE track ran beside the gate
+   tracks in the routing channel, at 0.4 um spacing for about 200 um. The
+   layout script now keeps three empty tracks between them, which leaves
+   steps of 2 to 4 mV and 0.4 mV at OUT (a short release deck at tt on the
+   extracted core).

@@ -1,0 +1,77 @@
+gebq overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 10 mV either way at Y, range L low-pass
+.include $ROOT/cells/gebq_ccii.spice
+.param vcm={vdd/2} edge=10u
+.param high=0 vos=10m pulse=1
+.param rise=50m start=60m stop=160m fall=270m
+
+* The channel is wired here as in gebq_channel, with a source in series with Y
+* that stands for an offset of the OTA, so that either sign of offset can be
+* tried against the Y-Z positive feedback that a rail could latch.
+vdd vdd 0 {vdd}
+iref vdd iref 10n
+vrng rng 0 dc {vctl}
+vsettle settle 0 pwl(0 0 {rise} 0 {rise+edge} {vctl*pulse} {fall} {vctl*pulse} {fall+edge} 0)
+
+v1s s1 0 dc 0
+v2s s2 0 pwl(0 {vcm} {start} {vcm} {start+edge} {high*vdd} {stop} {high*vdd} {stop+edge} {vcm})
+v3s s3 0 dc 0
+rs1 s1 v1 10k
+rs2 s2 v2 10k
+rs3 s3 v3 10k
+
+xccii x x y a iref settle vdd 0 gebq_ccii
+vos y a dc {vos}
+xr1 x out 0 gebq_rstring
+xc1 out v1 rng vdd 0 gebq_cbank
+xr2 v2 a 0 gebq_rstring
+xc2 a v3 rng vdd 0 gebq_cbank
+cload out 0 0.3p
+
+* Each case starts from the operating point and is judged by OUT 430 ms after
+* SETTLE falls against OUT before the pulse. The case without the pulse is
+* printed and gates nothing.
+.option method=gear gmin=1e-18
+.control
+set num_threads=1
+save v(out)
+set worst = 0
+foreach case 1 2 3 4 5
+  if $case = 1
+    alterparam high=0
+    alterparam vos=-10m
+  end
+  if $case = 2
+    alterparam vos=10m
+  end
+  if $case = 3
+    alterparam high=1
+    alterparam vos=-10m
+  end
+  if $case = 4
+    alterparam vos=10m
+  end
+  if $case = 5
+    alterparam high=0
+    alterparam vos=0
+    alterparam pulse=0
+  end
+  reset
+  tran 100u 700m
+  meas tran out_before find v(out) at=45m
+  meas tran out_after find v(out) at=700m
+  let error_mv = 1000*abs(out_after - out_before)
+  echo "overload_case_$case = $&error_mv"
+  if $case < 5
+    let worst = $worst
+    if error_mv > worst
+      set worst = "$&error_mv"
+    end
+  else
+    let overload_nopulse_mv = error_mv
+    print overload_nopulse_mv
+  end
+end
+let overload_err_mv = $worst
+print overload_err_mv
+.endc
+.end
