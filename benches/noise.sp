@@ -59,8 +59,8 @@ rcancel_rc xdut.xccii.xota_grc ref_rc -1e12 noisy=0
 * A lone copy of one pseudo-resistor, held at the Y follower's level by its own
 * source, gives the share of the noise that the kit already models.
 vrep ref_rep 0 dc 0.2
-xrep_a g_rep m_rep m_rep m_rep sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
-xrep_b ref_rep m_rep m_rep m_rep sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
+xrep_a g_rep m_rep m_rep m_rep sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
+xrep_b ref_rep m_rep m_rep m_rep sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
 crep g_rep 0 1.8p
 itest_rep 0 g_rep dc 0 ac 0
 rnoise_rep g_rep ref_rep 1e30 noisy=0
@@ -122,12 +122,31 @@ let share = onoise_spectrum*onoise_spectrum/($kt4*$resistive)
 set own = "$&share"
 echo "kit_share = $&share"
 
-foreach gate la lb lc ra rb rc
-  let restored = @rnoise_$gate[resistance]/(1 - $own)
-  alter rnoise_$gate = $&restored
-  let negative = -restored
-  alter rcancel_$gate = $&negative
-end
+* ngspice reads $gate[ as an index of gate, so each gate is named in full.
+let restored = @rnoise_la[resistance]/(1 - $own)
+alter rnoise_la = $&restored
+let negative = -restored
+alter rcancel_la = $&negative
+let restored = @rnoise_lb[resistance]/(1 - $own)
+alter rnoise_lb = $&restored
+let negative = -restored
+alter rcancel_lb = $&negative
+let restored = @rnoise_lc[resistance]/(1 - $own)
+alter rnoise_lc = $&restored
+let negative = -restored
+alter rcancel_lc = $&negative
+let restored = @rnoise_ra[resistance]/(1 - $own)
+alter rnoise_ra = $&restored
+let negative = -restored
+alter rcancel_ra = $&negative
+let restored = @rnoise_rb[resistance]/(1 - $own)
+alter rnoise_rb = $&restored
+let negative = -restored
+alter rcancel_rb = $&negative
+let restored = @rnoise_rc[resistance]/(1 - $own)
+alter rnoise_rc = $&restored
+let negative = -restored
+alter rcancel_rc = $&negative
 
 * NOISE
 noise v(out) v2s lin 1 100 100

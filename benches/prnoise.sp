@@ -5,8 +5,8 @@ gebq prnoise: one input-gate pseudo-resistor, its restored noise against thermal
 * and a source at the rest level. The restoration is the noise bench's own.
 .param rest={vdd/3}
 vrest ref 0 dc {rest} ac 1
-xhalf_a g m m m sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
-xhalf_b ref m m m sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
+xhalf_a g m m m sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
+xhalf_b ref m m m sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.74 ps=3.48
 cgate g 0 1.8p
 itest 0 g dc 0 ac 0
 rnoise g ref 1e12

@@ -228,73 +228,73 @@ C {lab_pin.sym} 380 1800 0 0 {name=l138 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 1830 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1800 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {as SX1} 460 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=QLAA W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=QLAA W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l141 sig_type=std_logic lab=MLA}
 C {lab_pin.sym} 780 1800 0 0 {name=l142 sig_type=std_logic lab=MLA}
 C {lab_pin.sym} 820 1830 0 1 {name=l143 sig_type=std_logic lab=GLA}
 C {lab_pin.sym} 820 1800 0 1 {name=l144 sig_type=std_logic lab=MLA}
-T {pseudo-resistor half; two in anti-series with gates and wells on their middle node conduct alike either way, and L = 0.2 um makes them 1e11 ohm at tt, strong enough against the gate junctions to settle within the SETTLE pulse rules and weak enough at ff_hot for the noise row} 860 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=QLAB W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pseudo-resistor half; two in anti-series with gates and wells on their middle node conduct alike either way, and L = 0.15 um makes them strong enough at tt that the gates settle to their leakage level within the start-up row, while the noise row holds at ff_hot} 860 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=QLAB W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l145 sig_type=std_logic lab=MLA}
 C {lab_pin.sym} 1180 1800 0 0 {name=l146 sig_type=std_logic lab=MLA}
 C {lab_pin.sym} 1220 1830 0 1 {name=l147 sig_type=std_logic lab=RY}
 C {lab_pin.sym} 1220 1800 0 1 {name=l148 sig_type=std_logic lab=MLA}
 T {as QLAA} 1260 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=QLBA W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=QLBA W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l149 sig_type=std_logic lab=MLB}
 C {lab_pin.sym} -20 2000 0 0 {name=l150 sig_type=std_logic lab=MLB}
 C {lab_pin.sym} 20 2030 0 1 {name=l151 sig_type=std_logic lab=GLB}
 C {lab_pin.sym} 20 2000 0 1 {name=l152 sig_type=std_logic lab=MLB}
 T {as QLAA} 60 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=QLBB W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=QLBB W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 1 {name=l153 sig_type=std_logic lab=MLB}
 C {lab_pin.sym} 380 2000 0 0 {name=l154 sig_type=std_logic lab=MLB}
 C {lab_pin.sym} 420 2030 0 1 {name=l155 sig_type=std_logic lab=RY}
 C {lab_pin.sym} 420 2000 0 1 {name=l156 sig_type=std_logic lab=MLB}
 T {as QLAA} 460 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=QLCA W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=QLCA W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 1 {name=l157 sig_type=std_logic lab=MLC}
 C {lab_pin.sym} 780 2000 0 0 {name=l158 sig_type=std_logic lab=MLC}
 C {lab_pin.sym} 820 2030 0 1 {name=l159 sig_type=std_logic lab=GLC}
 C {lab_pin.sym} 820 2000 0 1 {name=l160 sig_type=std_logic lab=MLC}
 T {as QLAA} 860 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=QLCB W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=QLCB W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 1 {name=l161 sig_type=std_logic lab=MLC}
 C {lab_pin.sym} 1180 2000 0 0 {name=l162 sig_type=std_logic lab=MLC}
 C {lab_pin.sym} 1220 2030 0 1 {name=l163 sig_type=std_logic lab=RY}
 C {lab_pin.sym} 1220 2000 0 1 {name=l164 sig_type=std_logic lab=MLC}
 T {as QLAA} 1260 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=QRAA W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=QRAA W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l165 sig_type=std_logic lab=MRA}
 C {lab_pin.sym} -20 2200 0 0 {name=l166 sig_type=std_logic lab=MRA}
 C {lab_pin.sym} 20 2230 0 1 {name=l167 sig_type=std_logic lab=GRA}
 C {lab_pin.sym} 20 2200 0 1 {name=l168 sig_type=std_logic lab=MRA}
 T {as QLAA} 60 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=QRAB W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=QRAB W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2170 0 1 {name=l169 sig_type=std_logic lab=MRA}
 C {lab_pin.sym} 380 2200 0 0 {name=l170 sig_type=std_logic lab=MRA}
 C {lab_pin.sym} 420 2230 0 1 {name=l171 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 420 2200 0 1 {name=l172 sig_type=std_logic lab=MRA}
 T {as QLAA} 460 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2200 0 0 {name=QRBA W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2200 0 0 {name=QRBA W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2170 0 1 {name=l173 sig_type=std_logic lab=MRB}
 C {lab_pin.sym} 780 2200 0 0 {name=l174 sig_type=std_logic lab=MRB}
 C {lab_pin.sym} 820 2230 0 1 {name=l175 sig_type=std_logic lab=GRB}
 C {lab_pin.sym} 820 2200 0 1 {name=l176 sig_type=std_logic lab=MRB}
 T {as QLAA} 860 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=QRBB W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=QRBB W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2170 0 1 {name=l177 sig_type=std_logic lab=MRB}
 C {lab_pin.sym} 1180 2200 0 0 {name=l178 sig_type=std_logic lab=MRB}
 C {lab_pin.sym} 1220 2230 0 1 {name=l179 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 1220 2200 0 1 {name=l180 sig_type=std_logic lab=MRB}
 T {as QLAA} 1260 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=QRCA W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=QRCA W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l181 sig_type=std_logic lab=MRC}
 C {lab_pin.sym} -20 2400 0 0 {name=l182 sig_type=std_logic lab=MRC}
 C {lab_pin.sym} 20 2430 0 1 {name=l183 sig_type=std_logic lab=GRC}
 C {lab_pin.sym} 20 2400 0 1 {name=l184 sig_type=std_logic lab=MRC}
 T {as QLAA} 60 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=QRCB W=0.84 L=0.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=QRCB W=0.84 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 1 {name=l185 sig_type=std_logic lab=MRC}
 C {lab_pin.sym} 380 2400 0 0 {name=l186 sig_type=std_logic lab=MRC}
 C {lab_pin.sym} 420 2430 0 1 {name=l187 sig_type=std_logic lab=RX}

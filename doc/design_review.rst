@@ -167,8 +167,9 @@ is an operating point of the offset bench with no mismatch.
      - Fixed. Each gate returns through two pfet_01v8 halves in anti-series,
        gates and wells on their middle node, to a follower of its own well,
        so the element is symmetric and sees only about 15 mV of the tone.
-       It is 6.6 Gohm at ff_hot, under the plan's 100 Gohm, which the
-       follower makes harmless for the high-pass corner (see A4).
+       At L = 0.15 um it is 0.19 Gohm at ff_hot, far under the plan's
+       100 Gohm, which the follower makes harmless for the high-pass corner
+       (see A4); its noise is restored in the noise bench.
      - ``thd_gate_shift`` and ``thd_gate_drift`` rows, ``lp_thd``
    * - F3
      - The class-AB pull gate's pseudo-resistor at Vgs = 0 is 65 to 73 Mohm at
@@ -401,7 +402,7 @@ it with device decks of their own.
      - ``overload_recovery``
    * - A4
      - The pseudo-resistor is 13.7 Gohm at ff_hot against the plan's
-       100 Gohm.
+       100 Gohm (0.19 Gohm in the final sizing, which start-up at tt needs).
      - minor
      - The budget line no longer holds, and need not: the gate's DC comes
        from the follower, so the high-pass corner does not shape the band.

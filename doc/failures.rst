@@ -289,3 +289,25 @@ SETTLE stepping the gates
    layout script now keeps three empty tracks between them, which leaves
    steps of 2 to 4 mV and 0.4 mV at OUT (a short release deck at tt on the
    extracted core).
+
+Gates slow to settle at tt
+   With the pseudo-resistor halves at L = 0.25 um (6.8e11 ohm at tt) and
+   then 0.2 um (about 2e11 ohm), the gates kept drifting after SETTLE fell
+   toward the level that the kit's junction leakage sets, with time
+   constants of 0.4 to 4 s, and the startup bench read 699 ms and then
+   650 ms at tt (50 ms ramp). At L = 0.15 um the halves are 1.6e12 ohm at
+   ss_cold and 1.9e8 ohm at ff_hot (prnoise bench), and the noise bench
+   restores their larger noise at ff_hot.
+
+Variable before a bracket in ngspice
+   ``@rnoise_$gate[resistance]`` was read as an index of the variable gate,
+   so the noise bench's correction for the kit's own share failed on every
+   gate and the run was void. Each gate is now named in full there.
+
+Response error at ff_hot with the stronger pseudo-resistor
+   At L = 0.15 um the pseudo-resistor is 0.19 Gohm at ff_hot, which puts the
+   gates' coupling corner at 150 Hz (part A) and 420 Hz (parts B and C),
+   inside range H. The worst response error there rose from 9.96 % to
+   10.66 % (notch, range H), against 10 %, and the overload bench read
+   20.8 mV at tt (ac and overload benches on the extracted core). Neither is
+   closed yet.

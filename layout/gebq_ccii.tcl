@@ -11,7 +11,7 @@ array set size {
     follower    {nfet_01v8_lvt  40    0.5   8}
     sink        {nfet_01v8      4     20    1}
     settle      {nfet_01v8      0.42  1     1}
-    pseudo      {pfet_01v8      1.68  0.2   4}
+    pseudo      {pfet_01v8      1.68  0.15  4}
     MP          {pfet_01v8_lvt  32    16    2}
     ML          {pfet_01v8_lvt  16    4     1}
     MN          {nfet_01v8      8     4     1}

@@ -42,7 +42,7 @@ bench simulates it extracted.
 | cell | form | content |
 | --- | --- | --- |
 | gebq_bias | xschem | reference diode on IREF (10 nA), 24 nA tail mirror of pfet_01v8_lvt, bias of the push cap |
-| gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.18 um, 64 um a unit, part A three units) driven at their n-wells, each gate coupled by 1.8 pF a unit and returned through a symmetric pseudo-resistor to a 0.2 nA nfet_01v8_lvt follower of its well, reset to it by a SETTLE-gated nfet; parts B and C recycled into the other side's A node |
+| gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.18 um, 64 um a unit, part A three units) driven at their n-wells, each gate coupled by 1.8 pF a unit and returned through a symmetric pseudo-resistor (two pfet_01v8 of L = 0.15 um) to a 0.2 nA nfet_01v8_lvt follower of its well, reset to it by a SETTLE-gated nfet; parts B and C recycled into the other side's A node |
 | gebq_xbuf | xschem | class-AB buffer at 1.3 nA: pfet_01v8_lvt push with a 3 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate, 5.6 pF Miller capacitor with a 26.5 Mohm nulling resistor |
 | gebq_zbuf | xschem | matched copy of gebq_xbuf |
 | gebq_rstring | xschem | 141 units of res_xhigh_po, 0.35 by 50 um (51.7 Mohm at tt), with the kit's temperature coefficient and thermal noise restored for simulation |
@@ -54,23 +54,32 @@ bench simulates it extracted.
 
 ## Results
 
-Every figure below is from the extracted core (gebq_ccii drawn, extracted by
-signoff with its capacitance) with the strings and banks as schematics, at
-tt, ss_cold and ff_hot, from `signoff sim signoff/gebq.toml BENCH` runs of
-this tree; the offset draws 30 fixed-seed mismatch samples at tt.
+Every figure below is from the extracted core (gebq_ccii drawn and
+extracted by signoff with its capacitance) with the strings and banks as
+schematics, from `signoff sim signoff/gebq.toml BENCH` runs of this tree at
+tt, ss_cold and ff_hot; the offset draws 30 fixed-seed mismatch samples at
+tt. A blank cell is a run that had not finished when these notes were written.
+The channel does not sign off yet: the response error at ff_hot misses its
+row, and the other misses stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Band-pass f0, range L | 26 to 54 Hz | 36.52 | 26.41 | 53.40 |
-| Ratio of f0, H over L | 3.84 to 4.16 | 4.00 | 4.01 | 3.95 |
-| Band-pass Q, range H | 0.85 to 1.15 | 1.08 | 1.06 | 1.12 |
-| Worst response error | 10 % | 7.3 | 5.8 | 9.96 |
-| X loop phase margin | 45 deg or more | 55.9 | 48.2 | 45.6 |
-| Offset, mean and 3 sigma | 12 mV | 7.2 | | |
+| Band-pass f0, range L | 26 to 54 Hz | 36.52 | 26.41 | 53.09 |
+| Ratio of f0, H over L | 3.84 to 4.16 | 4.00 | 4.01 | 3.96 |
+| Band-pass Q, range L | 0.85 to 1.15 | 1.014 | 1.011 | 1.015 |
+| Band-pass Q, range H | 0.85 to 1.15 | 1.081 | 1.064 | 1.112 |
+| Worst response error of the three functions | 10 % | 7.27 | 5.97 | 10.66 (missed) |
+| X loop phase margin | 45 deg or more | 55.9 | 48.3 | 46.1 |
+| Low-pass THD, range H, 100 mV at 40 Hz | -40 dB | -73.0 | | -68.0 |
+| Tail source-drain voltage at the positive peak | 0.1 V | 0.092 | | 0.211 |
+| Offset, mean and 3 sigma | 12 mV | 5.19 | | |
+| Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.35 | 0.41 | 0.03 |
+| Start-up, 1 ms and 50 ms ramps | 500 ms | | 100.2 | 100.6 |
+| Start-up, 10 us ramp | 500 ms | 127.9 | 100.2 | |
 
-The remaining rows and the full table are those of the CI run, which prints
-signoff/pending: the rows that are not met or not built stand there with
-their figures.
+An earlier sizing of the pseudo-resistor (L = 0.2 um, the commit before
+this one) met the response error at ff_hot (9.96 %) but left the start-up at
+tt at 650 ms. The supply power at tt is 0.039 uW (power bench).
 
 ## Ports
 
