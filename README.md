@@ -73,7 +73,7 @@ row, and the other misses stand in signoff/pending.
 | Low-pass THD, range H, 100 mV at 40 Hz | -40 dB | -73.0 | | -68.0 |
 | Tail source-drain voltage at the positive peak | 0.1 V | 0.092 | | 0.211 |
 | Offset, mean and 3 sigma | 12 mV | 5.19 | | |
-| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.62 | | |
+| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.62 | 3.03 | 3.22 |
 | Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.35 | 0.41 | 0.03 |
 | Start-up, 1 ms and 50 ms ramps | 500 ms | | 100.2 | 100.6 |
 | Start-up, 10 us ramp | 500 ms | 127.9 | 100.2 | |
