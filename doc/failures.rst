@@ -257,7 +257,11 @@ Q of range H at ff_hot
    5.6 pF and the 26.5 Mohm nulling resistor the crossover is 2.8 to
    6.0 kHz, the margin 49 to 62 degrees, Q_H 1.09 and the error 7.3 % at
    ff_hot (loop and ac benches, schematic); 5.0 pF with a larger resistor
-   left 38 degrees at ss_cold.
+   left 38 degrees at ss_cold. On the extracted core 5.6 pF left 41 degrees
+   at ff_hot, so the capacitor is now 6.3 pF with a 40 um follower, which
+   gives 46 to 56 degrees and 10.66 % of response error at ff_hot (loop and
+   ac benches on the extracted core; 5.9 and 6.1 pF gave 43.7 and 44.9
+   degrees).
 
 Unnamed nets of parts B and C
    In the extracted core the gate and drain nets of parts B and C came out
