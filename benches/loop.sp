@@ -29,6 +29,9 @@ cload out 0 0.3p
 xr2 v2 z 0 gebq_rstring
 xc2 z 0 rng vdd 0 gebq_cbank
 
+* Newton's first guess: without it, range H at ss_cold on the extracted core
+* converged to a false point with Z at -0.93 V and IREF at 0.1 V.
+.nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
 .option gmin=1e-18
 .control
 set num_threads=1

@@ -23,8 +23,8 @@ cload out 0 0.3p
 * 4kTg that thermal equilibrium requires. Each input gate gets a noisy resistor
 * of the measured conductance of its path to its follower, in parallel with a
 * noiseless negative copy, which restores the noise and leaves the conductance
-* as it was. The test sources probe that conductance at DC, and each gate and
-* its follower level are brought out under the gate's own name.
+* as it was. The test sources probe that conductance, and each gate and its
+* follower level are brought out under the gate's own name.
 vgate_la g_la xdut.xccii.xota_gla dc 0
 vgate_lb g_lb xdut.xccii.xota_glb dc 0
 vgate_lc g_lc xdut.xccii.xota_glc dc 0
@@ -37,12 +37,12 @@ vref_lc ref_lc xdut.xccii.xota_ry dc 0
 vref_ra ref_ra xdut.xccii.xota_rx dc 0
 vref_rb ref_rb xdut.xccii.xota_rx dc 0
 vref_rc ref_rc xdut.xccii.xota_rx dc 0
-itest_la 0 xdut.xccii.xota_gla dc 0
-itest_lb 0 xdut.xccii.xota_glb dc 0
-itest_lc 0 xdut.xccii.xota_glc dc 0
-itest_ra 0 xdut.xccii.xota_gra dc 0
-itest_rb 0 xdut.xccii.xota_grb dc 0
-itest_rc 0 xdut.xccii.xota_grc dc 0
+itest_la 0 xdut.xccii.xota_gla dc 0 ac 0
+itest_lb 0 xdut.xccii.xota_glb dc 0 ac 0
+itest_lc 0 xdut.xccii.xota_glc dc 0 ac 0
+itest_ra 0 xdut.xccii.xota_gra dc 0 ac 0
+itest_rb 0 xdut.xccii.xota_grb dc 0 ac 0
+itest_rc 0 xdut.xccii.xota_grc dc 0 ac 0
 rnoise_la xdut.xccii.xota_gla ref_la 1e12
 rnoise_lb xdut.xccii.xota_glb ref_lb 1e12
 rnoise_lc xdut.xccii.xota_glc ref_lc 1e12
@@ -66,41 +66,39 @@ itest_rep 0 g_rep dc 0 ac 0
 rnoise_rep g_rep ref_rep 1e30 noisy=0
 rcancel_rep g_rep ref_rep -1e30 noisy=0
 
+* Newton's first guess at the channel's mid-rail nodes: without it, an
+* operating point on the extracted core can converge to a false point or fail.
+.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
 .option gmin=1e-18
 .control
 set num_threads=1
 
 * PROBE
-* A first probe of 1 fA finds the scale of a gate's resistance to its
-* follower, and a second one sized for about 1 mV measures it, well inside the
-* pseudo-resistor's linear range. The lone copy is probed last.
+* Each gate's resistance to its follower is the real part of its voltage
+* against the follower under a unit AC test current at 1 uHz, where the
+* coupling capacitors are 1e4 times its resistance or more. Every probe is one
+* linearisation of one operating point: the earlier pair of DC solutions,
+* differenced, came apart at ss_cold when one of them fell back to a
+* transient operating point. The lone copy is probed last.
 op
 let level = v(xdut.xccii.xota_ry)
 alter vrep dc = $&level
+alter v2s acmag = 0
 foreach gate la lb lc ra rb rc rep
-  set probe = 1e-15
-  foreach pass 1 2
-    alter itest_$gate dc = 0
-    op
-    let rest = v(g_$gate) - v(ref_$gate)
-    set rest = "$&rest"
-    alter itest_$gate dc = $probe
-    op
-    let step = v(g_$gate) - v(ref_$gate) - $rest
-    if step <= 0
-      echo "noise: gate $gate does not rise under its probe"
-      quit 1
-    end
-    let resistance = step/$probe
-    let next = 1e-3/resistance
-    set probe = "$&next"
+  alter itest_$gate acmag = 1
+  ac lin 1 1e-6 1e-6
+  let resistance = real(v(g_$gate) - v(ref_$gate))
+  if resistance <= 0
+    echo "noise: gate $gate shows no resistance to its follower"
+    quit 1
   end
-  alter itest_$gate dc = 0
+  alter itest_$gate acmag = 0
   echo "gate_r_$gate = $&resistance"
   alter rnoise_$gate = $&resistance
   let negative = -resistance
   alter rcancel_$gate = $&negative
 end
+alter v2s acmag = 1
 
 * SHARE THAT THE KIT ALREADY GIVES
 * The copy's own noise a decade below its corner against 4kT Re(Z) there;

@@ -19,6 +19,9 @@ xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
 * The low-pass gain is exactly 1 at DC, so OUT minus the V2 source is the offset.
+* Newton's first guess at the channel's mid-rail nodes: without it, an
+* operating point on the extracted core can converge to a false point or fail.
+.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
 .option gmin=1e-18
 .control
 set num_threads=1

@@ -29,6 +29,9 @@ cload out 0 0.3p
 * measured periods is printed against their rest level (shift) and between the
 * first and last measured period (drift), so that a record still walking away
 * from its steady state shows.
+* Newton's first guess at the channel's mid-rail nodes: without it, an
+* operating point on the extracted core can converge to a false point or fail.
+.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
 .option gmin=1e-18
 .control
 set num_threads=1

@@ -20,16 +20,16 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {24 nA for the tail, 2.4 times the reference} 460 40 0 0 0.2 0.2 {}
+T {24 nA into the tail mirror diode, 2.4 times the reference} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MTD W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {tail mirror diode; lvt for 0.27 V Vsg at 3 nA; also sets the buffers' push limit} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MTAIL W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MTAIL W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {pair tail, 24 nA; it runs short of headroom at the positive peak at ss_cold, which the parts below it tolerate better than a crushed part} 1260 40 0 0 0.2 0.2 {}
+T {pair tail, 30 nA, 1.25 times the mirror diode, for the X-loop gain at the range-H centre at ff_hot; it runs short of headroom at the positive peak at ss_cold, which the parts below it tolerate better than a crushed part} 1260 40 0 0 0.2 0.2 {}

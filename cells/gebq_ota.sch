@@ -108,85 +108,85 @@ C {lab_pin.sym} 380 800 0 0 {name=l58 sig_type=std_logic lab=SETTLE}
 C {lab_pin.sym} 420 830 0 1 {name=l59 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 420 800 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {as P1A} 460 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=N3L W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=N3L W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l61 sig_type=std_logic lab=DAL}
 C {lab_pin.sym} 780 800 0 0 {name=l62 sig_type=std_logic lab=DAL}
 C {lab_pin.sym} 820 830 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 800 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {A diode, 2.4 nA; W/L = 4 keeps it 0.14 V or more above VSS, which the recycling copies need at ff_hot} 860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=N3R W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {A diode; W/L = 4 keeps it 0.14 V or more above VSS, which the recycling copies need at ff_hot, and L = 2 um, a quarter of the gate area at L = 4 um, lifts the mirror poles out of the X-loop crossover} 860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=N3R W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l65 sig_type=std_logic lab=DAR}
 C {lab_pin.sym} 1180 800 0 0 {name=l66 sig_type=std_logic lab=DAR}
 C {lab_pin.sym} 1220 830 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {as N3L} 1260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=N7L W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=N7L W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l69 sig_type=std_logic lab=DBL}
 C {lab_pin.sym} -20 1000 0 0 {name=l70 sig_type=std_logic lab=DBL}
 C {lab_pin.sym} 20 1030 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {B diode, same size so the recycled copy is 1:1} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=N7R W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=N7R W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l73 sig_type=std_logic lab=DBR}
 C {lab_pin.sym} 380 1000 0 0 {name=l74 sig_type=std_logic lab=DBR}
 C {lab_pin.sym} 420 1030 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1000 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {as N7L} 460 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=N11L W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=N11L W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l77 sig_type=std_logic lab=DCL}
 C {lab_pin.sym} 780 1000 0 0 {name=l78 sig_type=std_logic lab=DCL}
 C {lab_pin.sym} 820 1030 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1000 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {C diode} 860 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=N11R W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=N11R W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l81 sig_type=std_logic lab=DCR}
 C {lab_pin.sym} 1180 1000 0 0 {name=l82 sig_type=std_logic lab=DCR}
 C {lab_pin.sym} 1220 1030 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {as N11L} 1260 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=N9L W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=N9L W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l85 sig_type=std_logic lab=DAR}
 C {lab_pin.sym} -20 1200 0 0 {name=l86 sig_type=std_logic lab=DBL}
 C {lab_pin.sym} 20 1230 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {recycles part B into the other A node} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=N9R W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=N9R W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l89 sig_type=std_logic lab=DAL}
 C {lab_pin.sym} 380 1200 0 0 {name=l90 sig_type=std_logic lab=DBR}
 C {lab_pin.sym} 420 1230 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {as N9L} 460 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=N13L W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=N13L W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l93 sig_type=std_logic lab=DAR}
 C {lab_pin.sym} 780 1200 0 0 {name=l94 sig_type=std_logic lab=DCL}
 C {lab_pin.sym} 820 1230 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {recycles part C into the other A node} 860 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=N13R W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=N13R W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l97 sig_type=std_logic lab=DAL}
 C {lab_pin.sym} 1180 1200 0 0 {name=l98 sig_type=std_logic lab=DCR}
 C {lab_pin.sym} 1220 1230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {as N13L} 1260 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=N5L W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=N5L W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l101 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -20 1400 0 0 {name=l102 sig_type=std_logic lab=DAL}
 C {lab_pin.sym} 20 1430 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1400 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {Y-side output path, 1:1 from the A node} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=N5R W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=N5R W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l105 sig_type=std_logic lab=O}
 C {lab_pin.sym} 380 1400 0 0 {name=l106 sig_type=std_logic lab=DAR}
 C {lab_pin.sym} 420 1430 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1400 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {X-side output sink} 460 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=P15 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=P15 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1430 0 1 {name=l109 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 780 1400 0 0 {name=l110 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 1370 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1400 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {output mirror diode; L = 4 um for output resistance} 860 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1400 0 0 {name=P16 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output mirror diode; L = 2 um, as the nfet mirrors, for its pole} 860 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1400 0 0 {name=P16 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1430 0 1 {name=l113 sig_type=std_logic lab=O}
 C {lab_pin.sym} 1180 1400 0 0 {name=l114 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1220 1370 0 1 {name=l115 sig_type=std_logic lab=VDD}

@@ -33,12 +33,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CB W=35 L=35 MF=1 model=cap_m
 C {lab_pin.sym} 1200 -30 0 1 {name=l13 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1200 30 0 1 {name=l14 sig_type=std_logic lab=IN}
 T {2.45 pF couples the pull gate to the push gate for class-AB drive, three times the pull gate} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MH W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MH W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=GN}
 C {lab_pin.sym} -20 200 0 0 {name=l16 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 200 0 1 {name=l18 sig_type=std_logic lab=VBN}
-T {holds the pull gate at VBN: reset while SETTLE is high, off with its gate at VDD otherwise; its well on VBN leaves no junction on GN} 60 240 0 0 0.2 0.2 {}
+T {holds the pull gate at VBN: reset while SETTLE is high, off with its gate at VDD otherwise; its well on VBN leaves no junction on GN; L = 8 um keeps it weak enough that while it resets GN, CB still couples the pull gate near the X-loop crossover, and strong enough to bring GN to VBN within the SETTLE pulse at every corner} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MIN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l19 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 380 200 0 0 {name=l20 sig_type=std_logic lab=SETTLE}
@@ -54,12 +54,12 @@ T {SETTLE inverter, pulls HOLD to VDD; lvt for a firm pull at ss_cold, off at th
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CC W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 1 {name=l27 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1200 230 0 1 {name=l28 sig_type=std_logic lab=MC}
-T {Miller capacitor, 6.3 pF for the OTA at 24 nA; with the extracted core it leaves 45 degrees at ff_hot and keeps the range-H Q there near 1.1} 1260 240 0 0 0.2 0.2 {}
+T {Miller capacitor, 6.3 pF for the OTA at 30 nA; with the extracted core it leaves 45 degrees at ff_hot and keeps the range-H Q there near 1.1} 1260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 400 0 0 {name=RZ1 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 0 430 0 1 {name=l29 sig_type=std_logic lab=MC}
 C {lab_pin.sym} 0 370 0 1 {name=l30 sig_type=std_logic lab=RZ1}
 C {lab_pin.sym} -20 400 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {nulling resistor, three units, 26.5 Mohm, about 2.3/gm of the buffer, which puts the zero under the crossover with the 3.84 pF Miller capacitor} 60 440 0 0 0.2 0.2 {}
+T {nulling resistor, three units, 26.5 Mohm, about 2.3/gm of the buffer, which puts the zero under the crossover with the 6.3 pF Miller capacitor} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 400 0 0 {name=RZ2 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 400 430 0 1 {name=l32 sig_type=std_logic lab=RZ1}
 C {lab_pin.sym} 400 370 0 1 {name=l33 sig_type=std_logic lab=RZ2}

@@ -308,10 +308,60 @@ Variable before a bracket in ngspice
    so the noise bench's correction for the kit's own share failed on every
    gate and the run was void. Each gate is now named in full there.
 
-Response error at ff_hot with the stronger pseudo-resistor
-   At L = 0.15 um the pseudo-resistor is 0.19 Gohm at ff_hot, which puts the
-   gates' coupling corner at 150 Hz (part A) and 420 Hz (parts B and C),
-   inside range H. The worst response error there rose from 9.96 % to
-   10.66 % (notch, range H), against 10 %, and the overload bench read
-   20.8 mV at tt (ac and overload benches on the extracted core). Neither is
-   closed yet.
+Response error at ff_hot from the X-loop gain
+   At L = 0.15 um the worst response error at ff_hot read 10.66 % against
+   10 % (ac bench, ff_hot). It was the range-H notch alone: its floor was
+   0.119 at 209 Hz, while every other response stayed within 1.2 %. The
+   floor followed the OTA's current and not the pseudo-resistor: with the
+   reference at 8, 10 and 12 nA it read 0.165, 0.119 and 0.091 (notch
+   deck, ff_hot, extracted core). The X loop there crossed over at 2.3 kHz,
+   only 11 times the range-H centre, and it could not be widened because
+   its phase fell from -124 to -235 degrees between 4 and 16 kHz: the
+   poles of the L = 4 um mirrors, 64 um2 each at 2 to 7 nA. The mirrors and
+   the output loads are now W = 8, L = 2 um, at the same W/L, and the tail
+   runs at 30 nA instead of 24 nA. The worst response error is 7.32 % at
+   ff_hot and 5.19 % at ss_cold (ac bench at both corners on the extracted
+   core), and the offset is -8.34 mV at 3 sigma (offset bench).
+
+X loop oscillating while SETTLE is high
+   With the 50 ms supply ramp, the startup bench read 650 ms at tt, and the
+   gates were not drifting: X was in a 680 Hz limit cycle of 190 mV peak to
+   peak, which began at 37 ms, with the supply at 0.44 V, and lasted
+   through the SETTLE pulse and after it (a copy of the startup deck at tt
+   that wrote the waveforms, extracted core). While SETTLE is high, MH
+   joins the pull gate to VBN, and at L = 1 um it was a low impedance
+   beside CB at the loop's frequencies, so the pull lost its class-AB
+   drive: the X loop's margin with SETTLE high was -1 degree at tt and
+   -8.5 degrees at ff_hot (loop deck with SETTLE high). The overload bench
+   at tt, which holds SETTLE high for 200 ms, ran past its time limit in
+   the same state. MH is now L = 8 um. It still brings GN to VBN within
+   the pulse at all three corners (0.348, 0.399 and 0.276 V), no cycle
+   starts, and the startup bench reads 123.6 ms at tt for both ramps. The
+   margin with SETTLE high is still low at ff_hot (8 degrees in the loop
+   deck with SETTLE high; 58.7 at ss_cold), which no run has shown as an
+   oscillation; it is an open weakness of the hold switch.
+
+Operating point off the rails
+   On the new extracted core, the loop bench at ss_cold in range H
+   converged to a false operating point with Z at -0.93 V and IREF at
+   0.1 V, and its loop gain never reached 0 dB; the ac bench at ss_cold
+   read a range-H band-pass at 80 Hz with Q 1.49, and two offset samples
+   failed with a singular matrix. The channel benches now give Newton a
+   first guess with ``.nodeset`` at VCM on X, A and OUT.
+
+Planted fault that missed the extracted core
+   The Z pull fault patched only the schematic, while every bench of the
+   channel simulates the extracted core, so the faulty copy ran the same
+   circuit and the fault went uncaught in CI. The layout script now lists
+   the X and Z pull stacks as two sizes, MN_X and MN_Z, and the fault
+   widens both the schematic and the MN_Z row, with the layout rebuilt in
+   its build step.
+
+Noise probe split across two operating points
+   The noise bench measured each gate's resistance as the difference of two
+   DC solutions, without and with a small test current. On the new core at
+   ss_cold, one of them fell back to a transient operating point after gmin
+   and source stepping failed, the difference came out negative and the run
+   stopped (noise bench, ss_cold). Each gate is now probed by a unit AC
+   current at 1 uHz on a single operating point, and the bench reads
+   3.01 uV/rtHz there.

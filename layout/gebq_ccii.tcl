@@ -5,17 +5,18 @@ array set size {
     MREF        {nfet_01v8      20    4     1}
     MTN         {nfet_01v8      48    4     3}
     MTD         {pfet_01v8_lvt  32    4     2}
-    MTAIL       {pfet_01v8_lvt  32    4     2}
-    mirror      {nfet_01v8_lvt  16    4     1}
-    load        {pfet_01v8_lvt  16    4     1}
+    MTAIL       {pfet_01v8_lvt  40    4     2}
+    mirror      {nfet_01v8_lvt  8     2     1}
+    load        {pfet_01v8_lvt  8     2     1}
     follower    {nfet_01v8_lvt  40    0.5   8}
     sink        {nfet_01v8      4     20    1}
     settle      {nfet_01v8      0.42  1     1}
     pseudo      {pfet_01v8      1.68  0.15  4}
     MP          {pfet_01v8_lvt  32    16    2}
     ML          {pfet_01v8_lvt  16    4     1}
-    MN          {nfet_01v8      8     4     1}
-    MH          {pfet_01v8_lvt  0.42  1     1}
+    MN_X        {nfet_01v8      8     4     1}
+    MN_Z        {nfet_01v8      8     4     1}
+    MH          {pfet_01v8_lvt  0.42  8     1}
     MIN         {nfet_01v8      0.42  1     1}
     MIP         {pfet_01v8_lvt  0.42  1     1}
 }
@@ -360,8 +361,9 @@ proc snake {name segments length a b} {
 }
 
 # BUFFER
-# gebq_xbuf and gebq_zbuf are one drawing, placed twice in the same orientation.
-proc buffer {tag in out vbn vbp settle} {
+# gebq_xbuf and gebq_zbuf are one drawing, placed twice in the same orientation;
+# pull names the size of the pull stack, which the two cells list apart.
+proc buffer {tag in out vbn vbp settle pull} {
     global hold_side miller_side rz_segments rz_length
     set ps ${tag}_PS
     set gn ${tag}_GN
@@ -373,9 +375,9 @@ proc buffer {tag in out vbn vbp settle} {
     sized ML ${tag}_ML2 ${tag}_PC2 $vbp ${tag}_PC1 VDD
     sized ML ${tag}_ML3 ${tag}_PC3 $vbp ${tag}_PC2 VDD
     sized ML ${tag}_ML4 $ps $vbp ${tag}_PC3 VDD
-    sized MN ${tag}_MN $out $gn ${tag}_PN1 VSS
-    sized MN ${tag}_MN2 ${tag}_PN1 $gn ${tag}_PN2 VSS
-    sized MN ${tag}_MN3 ${tag}_PN2 $gn VSS VSS
+    sized $pull ${tag}_MN $out $gn ${tag}_PN1 VSS
+    sized $pull ${tag}_MN2 ${tag}_PN1 $gn ${tag}_PN2 VSS
+    sized $pull ${tag}_MN3 ${tag}_PN2 $gn VSS VSS
     sized MH ${tag}_MH $gn $hold $vbn $vbn
     sized MIN ${tag}_MIN $hold $settle VSS VSS
     sized MIP ${tag}_MIP $hold $settle VDD VDD
@@ -465,8 +467,8 @@ foreach letter {A B C} {
 }
 end_row
 
-buffer xbuf drive X IREF bias_p SETTLE
-buffer zbuf drive Z IREF bias_p SETTLE
+buffer xbuf drive X IREF bias_p SETTLE MN_X
+buffer zbuf drive Z IREF bias_p SETTLE MN_Z
 
 draw_channels
 

@@ -41,9 +41,9 @@ bench simulates it extracted.
 
 | cell | form | content |
 | --- | --- | --- |
-| gebq_bias | xschem | reference diode on IREF (10 nA), 24 nA tail mirror of pfet_01v8_lvt, bias of the push cap |
-| gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.18 um, 64 um a unit, part A three units) driven at their n-wells, each gate coupled by 1.8 pF a unit and returned through a symmetric pseudo-resistor (two pfet_01v8 of L = 0.15 um) to a 0.2 nA nfet_01v8_lvt follower of its well, reset to it by a SETTLE-gated nfet; parts B and C recycled into the other side's A node |
-| gebq_xbuf | xschem | class-AB buffer at 1.3 nA: pfet_01v8_lvt push with a 3 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate, 6.3 pF Miller capacitor with a 26.5 Mohm nulling resistor |
+| gebq_bias | xschem | reference diode on IREF (10 nA), 24 nA mirror diode of pfet_01v8_lvt with a 30 nA tail copy, bias of the push cap |
+| gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.18 um, 64 um a unit, part A three units) driven at their n-wells, each gate coupled by 1.8 pF a unit and returned through a symmetric pseudo-resistor (two pfet_01v8 of L = 0.15 um) to a 0.2 nA nfet_01v8_lvt follower of its well, reset to it by a SETTLE-gated nfet; parts B and C recycled into the other side's A node; mirrors nfet_01v8_lvt and output loads pfet_01v8_lvt at W = 8, L = 2 um |
+| gebq_xbuf | xschem | class-AB buffer at 1.3 nA: pfet_01v8_lvt push with a 3 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate and reset to the reference level through an L = 8 um switch while SETTLE is high, 6.3 pF Miller capacitor with a 26.5 Mohm nulling resistor |
 | gebq_zbuf | xschem | matched copy of gebq_xbuf |
 | gebq_rstring | xschem | 141 units of res_xhigh_po, 0.35 by 50 um (51.7 Mohm at tt), with the kit's temperature coefficient and thermal noise restored for simulation |
 | gebq_cbank | xschem | 20 pF unit, 63.6 pF extension and its nfet_01v8_lvt T switch |
@@ -56,31 +56,39 @@ bench simulates it extracted.
 
 Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
-schematics, from `signoff sim signoff/gebq.toml BENCH` runs of this tree at
-tt, ss_cold and ff_hot; the offset draws 30 fixed-seed mismatch samples at
-tt. A blank cell is a run that had not finished when these notes were written.
-The channel does not sign off yet: the response error at ff_hot misses its
-row, and the other misses stand in signoff/pending.
+schematics. The ac, loop, noise and pseudo-resistor noise figures are from
+`signoff sim signoff/gebq.toml BENCH` runs of this tree at each corner, and
+so are the tt figures of the other benches and THD at ss_cold. The other
+corners of startup, startup_fast, THD, mode, release and overload are
+signoff's own deck of that bench, written by the tt run (ss_cold for THD),
+rerun with the corner's model sections, supply and temperature; the offset
+draws 30 fixed-seed mismatch samples at tt. A blank cell is a run that had not finished when these notes
+were written. The misses stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Band-pass f0, range L | 26 to 54 Hz | 36.52 | 26.41 | 53.09 |
-| Ratio of f0, H over L | 3.84 to 4.16 | 4.00 | 4.01 | 3.96 |
-| Band-pass Q, range L | 0.85 to 1.15 | 1.014 | 1.011 | 1.015 |
-| Band-pass Q, range H | 0.85 to 1.15 | 1.081 | 1.064 | 1.112 |
-| Worst response error of the three functions | 10 % | 7.27 | 5.97 | 10.66 (missed) |
-| X loop phase margin | 45 deg or more | 55.9 | 48.3 | 46.1 |
-| Low-pass THD, range H, 100 mV at 40 Hz | -40 dB | -73.0 | | -68.0 |
-| Tail source-drain voltage at the positive peak | 0.1 V | 0.092 | | 0.211 |
-| Offset, mean and 3 sigma | 12 mV | 5.19 | | |
-| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.62 | 3.03 | 3.22 |
-| Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.35 | 0.41 | 0.03 |
-| Start-up, 1 ms and 50 ms ramps | 500 ms | | 100.2 | 100.6 |
-| Start-up, 10 us ramp | 500 ms | 127.9 | 100.2 | |
+| Band-pass f0, range L | 26 to 54 Hz | 36.54 | 26.42 | 53.10 |
+| Ratio of f0, H over L | 3.84 to 4.16 | 4.01 | 4.02 | 3.97 |
+| Band-pass Q, range L | 0.85 to 1.15 | 1.012 | 1.009 | 1.009 |
+| Band-pass Q, range H | 0.85 to 1.15 | 1.069 | 1.059 | 1.089 |
+| Worst response error of the three functions | 10 % | 5.96 | 5.19 | 7.32 |
+| X loop phase margin | 45 deg or more | 58.0 | 50.5 | 48.4 |
+| Low-pass THD, range H, 100 mV at 40 Hz | -40 dB | -70.2 | -56.2 | -65.5 |
+| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.0 | -48.8 | -43.0 |
+| Tail source-drain voltage at the positive peak | 0.1 V | 0.085 (missed) | 0.024 (missed) | 0.202 |
+| Offset, mean and 3 sigma | 12 mV | -8.34 | | |
+| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.61 | SS_NOISE | 3.20 |
+| Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
+| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.6 | 100.2 | 100.6 |
+| Start-up, 10 us ramp | 500 ms | 123.6 | 100.2 | (no run completes) |
+| Recovery after an RNG change inside SETTLE | 500 ms | 123.2 | 100.2 | 100.6 |
+| OUT error after overload inside SETTLE | 2 mV | 0.10 | 0.45 | 0.07 |
 
-An earlier sizing of the pseudo-resistor (L = 0.2 um, the commit before
-this one) met the response error at ff_hot (9.96 %) but left the start-up at
-tt at 650 ms. The supply power at tt is 0.039 uW (power bench).
+The supply power at tt is 0.043 uW (power bench). While SETTLE is high the
+X loop has less margin than in use, 8 degrees at ff_hot in a loop deck with
+SETTLE high, because the pull gate's reset switch then loads its coupling;
+no start-up, mode or overload run has shown it oscillating, and it is open
+(doc/failures.rst, X loop oscillating while SETTLE is high).
 
 ## Ports
 
