@@ -77,7 +77,7 @@ were written. The misses stand in signoff/pending.
 | Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.0 | -48.8 | -43.0 |
 | Tail source-drain voltage at the positive peak | 0.1 V | 0.085 (missed) | 0.024 (missed) | 0.202 |
 | Offset, mean and 3 sigma | 12 mV | -8.34 | | |
-| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.61 | SS_NOISE | 3.20 |
+| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.61 | 3.01 | 3.20 |
 | Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
 | Start-up, 1 ms and 50 ms ramps | 500 ms | 123.6 | 100.2 | 100.6 |
 | Start-up, 10 us ramp | 500 ms | 123.6 | 100.2 | (no run completes) |
