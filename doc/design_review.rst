@@ -154,10 +154,11 @@ is an operating point of the offset bench with no mismatch.
      - serious
      - Partly closed. The gates now rest at a follower of their own well and
        the parts run at L = 0.18 um, which keeps the parts 0.17 to 0.25 V
-       above the drain diodes. The tail is left 20 mV at the positive peak at
-       ss_cold and 78 mV at tt, under the 0.1 V budget, because giving the
-       tail its budget crushed the parts and cost 40 dB of THD (doc/failures.rst,
-       parts crushed at the negative peak).
+       above the drain diodes. The tail is left 24 mV at the positive peak at
+       ss_cold and 85 mV at tt (thd bench on the extracted core), under the
+       0.1 V budget, because giving the
+       tail its budget crushed the parts and cost 40 dB of THD (Design failures,
+       "Parts crushed at the negative peak").
      - ``tail_headroom`` row (pending), ``lp_thd`` at every corner
    * - F2
      - The input-gate pseudo-resistor conducts one way more than the other,
@@ -283,8 +284,8 @@ bench of the project's own.
    * - C4
      - A 10 us supply ramp at ff_hot stops ngspice at 1.7 ms.
      - serious
-     - The stop lies in the simulator (doc/failures.rst, start-up from zero
-       initial conditions). Ramps of 1 ms and 50 ms are the startup row; the
+     - The stop lies in the simulator (Design failures, "Start-up from zero
+       initial conditions"). Ramps of 1 ms and 50 ms are the startup row; the
        10 us ramp has its own row.
      - ``startup`` and ``startup_fast`` rows
    * - C5
@@ -307,8 +308,8 @@ bench of the project's own.
      - Range-L f0 keeps 1.5 % of margin at ss_cold and 4.0 % at ff_hot.
      - minor
      - Not re-centred. With the new X loop both corners keep about the same
-       margin, 1.6 % at ss_cold and 1.1 % at ff_hot (26.41 and 53.40 Hz,
-       ac bench on the extracted core).
+       margin, 1.6 % at ss_cold and 1.7 % at ff_hot (26.42 and 53.10 Hz,
+       ac bench at each corner on the extracted core).
      - ``bp_f0_l`` row
    * - C8
      - In range H node E's level is set by ngspice's default gmin.

@@ -17,7 +17,8 @@ of two pfet_01v8 halves in anti-series to a source follower of its own well,
 so its DC follows the input and the pair keeps its full transconductance at
 DC. They feed a double recycling current-mirror OTA, and two matched class-AB
 buffers form X and Z. The core (bias, OTA and both buffers) is drawn in Magic
-with the split pair in common centroid in 87388 um2, and every
+with the split pair in common centroid in 89267 um2 (the area that
+signoff reports for the layout of this tree), and every
 bench simulates it extracted.
 
 ```
@@ -88,7 +89,7 @@ The supply power at tt is 0.043 uW (power bench). While SETTLE is high the
 X loop has less margin than in use, 8 degrees at ff_hot in a loop deck with
 SETTLE high, because the pull gate's reset switch then loads its coupling;
 no start-up, mode or overload run has shown it oscillating, and it is open
-(doc/failures.rst, X loop oscillating while SETTLE is high).
+(Design failures, "X loop oscillating while SETTLE is high").
 
 ## Ports
 
@@ -106,7 +107,7 @@ and for at least 100 ms around every change of RNG, every change of function
 and every input overload. The inputs should sit at VCM when SETTLE falls:
 the gates are reset to their followers, whose gain is about 0.8, so a release
 during a 100 mV peak stores up to 14 mV of offset, which the pseudo-resistor
-bleeds off over minutes at ss_cold (doc/design_review.rst, A5).
+bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure amendment", A5).
 
 ## Use
 
