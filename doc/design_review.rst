@@ -220,8 +220,9 @@ is an operating point of the offset bench with no mismatch.
      - minor
      - Open. The push cap must stay under the 4.5 nA that R2 can draw at
        ss_cold, so the range-L band-pass tone at 100 mV still clips the push
-       half; it reads -22 to -36 dB (printed, no row, as the specification
-       binds only the low-pass THD).
+       half; it reads -43 to -55 dB in the thd bench and -28 to -56 dB in
+       the release bench over the three corners on the extracted core
+       (printed, no row, as the specification binds only the low-pass THD).
      - ``thd`` and ``release`` range-L band-pass figures
    * - F9
      - f0 of 34.7 Hz at tt is below the 35.8 to 36.9 Hz window, so ss_cold
