@@ -30,8 +30,6 @@ cload out 0 0.3p
 * Each case starts from the operating point and is judged by OUT 430 ms after
 * SETTLE falls against OUT before the pulse. The case without the pulse is
 * printed and gates nothing.
-* Newton's first guess at the mid-rail nodes, as in the channel benches.
-.nodeset v(x)={vcm} v(a)={vcm} v(out)={vcm}
 .option method=gear gmin=1e-18
 .control
 set num_threads=1

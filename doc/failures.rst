@@ -365,3 +365,10 @@ Noise probe split across two operating points
    stopped (noise bench, ss_cold). Each gate is now probed by a unit AC
    current at 1 uHz on a single operating point, and the bench reads
    3.01 uV/rtHz there.
+
+Overload bench past its time limit at ss_cold
+   With the first guess at VCM that the channel benches now carry, the
+   overload bench at ss_cold ran past signoff's 30 minutes in the full run,
+   while the same deck without it had taken 23.5 minutes, and 19 to 20
+   minutes at tt and ff_hot. Its operating point had never failed, so the
+   bench keeps no first guess, and its runs may take 60 minutes.
