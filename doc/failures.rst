@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while designing gebq, with its cause and its fix. Every
-figure is from an ngspice simulation of the schematic with the kit's models,
+figure is from an ngspice simulation with the kit's models, of the schematic
+in the sections up to corner and mismatch closure and of the extracted core
+(strings and banks as schematics) from "Probes of the extracted core" on,
 except those credited to the design review, which are its hand calculations
 and device decks.
 A named bench means ``signoff sim signoff/gebq.toml BENCH`` at tt unless
@@ -332,13 +334,13 @@ X loop oscillating while SETTLE is high
    joins the pull gate to VBN, and at L = 1 um it was a low impedance
    beside CB at the loop's frequencies, so the pull lost its class-AB
    drive: the X loop's margin with SETTLE high was -1 degree at tt and
-   -8.5 degrees at ff_hot (loop deck with SETTLE high). The overload bench
+   -8.5 degrees at ff_hot (loop deck with SETTLE high, extracted core). The overload bench
    at tt, which holds SETTLE high for 200 ms, ran past its time limit in
    the same state. MH is now L = 8 um. It still brings GN to VBN within
    the pulse at all three corners (0.348, 0.399 and 0.276 V), no cycle
    starts, and the startup bench reads 123.6 ms at tt for both ramps. The
    margin with SETTLE high is still low at ff_hot (8 degrees in the loop
-   deck with SETTLE high; 58.7 at ss_cold), which no run has shown as an
+   deck with SETTLE high on the extracted core; 58.7 at ss_cold), which no run has shown as an
    oscillation; it is an open weakness of the hold switch.
 
 Operating point off the rails
@@ -362,7 +364,7 @@ Noise probe split across two operating points
    DC solutions, without and with a small test current. On the new core at
    ss_cold, one of them fell back to a transient operating point after gmin
    and source stepping failed, the difference came out negative and the run
-   stopped (noise bench, ss_cold). Each gate is now probed by a unit AC
+   stopped (noise bench, ss_cold, extracted core). Each gate is now probed by a unit AC
    current at 1 uHz on a single operating point, and the bench reads
    3.01 uV/rtHz there.
 

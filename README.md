@@ -57,14 +57,14 @@ bench simulates it extracted.
 
 Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
-schematics. The ac, loop, noise and pseudo-resistor noise figures are from
-`signoff sim signoff/gebq.toml BENCH` runs of this tree at each corner, and
-so are the tt figures of the other benches and THD at ss_cold. The other
-corners of startup, startup_fast, THD, mode, release and overload are
-signoff's own deck of that bench, written by the tt run (ss_cold for THD),
-rerun with the corner's model sections, supply and temperature; the offset
-draws 30 fixed-seed mismatch samples at tt. A blank cell is a run that had not finished when these notes
-were written. The misses stand in signoff/pending.
+schematics, which is why signoff marks each row "on the schematic". The
+figures are those of the full `signoff run signoff/gebq.toml` that `.ci/run`
+made of this commit on a clean clone (its spec/values.csv), except the 10 us
+start-up at tt and ss_cold: that row's ff_hot run never completes, so the full
+run records no figure for it, and its two cells are from the bench's own
+deck, written by a `signoff sim` run at tt and rerun at ss_cold with that
+corner's model sections, supply and temperature. The offset draws 30
+fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -72,10 +72,10 @@ were written. The misses stand in signoff/pending.
 | Ratio of f0, H over L | 3.84 to 4.16 | 4.01 | 4.02 | 3.97 |
 | Band-pass Q, range L | 0.85 to 1.15 | 1.012 | 1.009 | 1.009 |
 | Band-pass Q, range H | 0.85 to 1.15 | 1.069 | 1.059 | 1.089 |
-| Worst response error of the three functions | 10 % | 5.96 | 5.19 | 7.32 |
+| Worst response error of the three functions | 10 % | 5.96 | 5.19 | 7.31 |
 | X loop phase margin | 45 deg or more | 58.0 | 50.5 | 48.4 |
 | Low-pass THD, range H, 100 mV at 40 Hz | -40 dB | -70.2 | -56.2 | -65.5 |
-| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.0 | -48.8 | -43.0 |
+| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.0 | -48.8 | -65.5 |
 | Tail source-drain voltage at the positive peak | 0.1 V | 0.085 (missed) | 0.024 (missed) | 0.202 |
 | Offset, mean and 3 sigma | 12 mV | -8.34 | | |
 | Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.61 | 3.01 | 3.20 |
@@ -85,9 +85,9 @@ were written. The misses stand in signoff/pending.
 | Recovery after an RNG change inside SETTLE | 500 ms | 123.2 | 100.2 | 100.6 |
 | OUT error after overload inside SETTLE | 2 mV | 0.10 | 0.45 | 0.07 |
 
-The supply power at tt is 0.043 uW (power bench). While SETTLE is high the
-X loop has less margin than in use, 8 degrees at ff_hot in a loop deck with
-SETTLE high, because the pull gate's reset switch then loads its coupling;
+The supply power at tt is 0.043 uW (power bench, same run). While SETTLE is
+high the X loop has less margin than in use, 8 degrees at ff_hot in a loop
+deck with SETTLE high on the extracted core, because the pull gate's reset switch then loads its coupling;
 no start-up, mode or overload run has shown it oscillating, and it is open
 (Design failures, "X loop oscillating while SETTLE is high").
 
