@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd noise power loop startup startup_fast mode overload release prnoise string
 REPORTS := build/reports
 
-.PHONY: all netlists layout core typ corners mc test clean FORCE
+.PHONY: all netlists layout core typ corners mc model osdi test clean FORCE
 all: netlists
 
 netlists: $(NETLISTS) build/xschem/gebq_ccii.spice
@@ -33,6 +33,15 @@ doc/gebq_ccii.png: build/layout/gebq_ccii.gds scripts/gebq_ccii_png.py
 
 core: netlists layout
 	signoff run signoff/gebq_ccii.toml
+
+# BEHAVIOURAL MODEL
+OSDI := build/models/gebq_ccii.osdi
+osdi: $(OSDI)
+
+$(OSDI): models/gebq_ccii.va
+	@mkdir -p build/models
+	openvaf $< -o $@
+	@test -s $@
 
 # xschem needs ~/.xschem, and runs started together need the memory undo
 build/xschem/%.spice: cells/%.sch
@@ -72,7 +81,7 @@ typ: netlists layout
 	@$(call RECORD,$(CONFIG) ac --corner tt,$(REPORTS)/typ.log)
 
 # TESTS AND SIGN-OFF
-test: netlists layout
+test: netlists layout $(OSDI)
 	tclsh tests/all.tcl
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
