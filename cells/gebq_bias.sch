@@ -4,32 +4,58 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=IREF}
-C {opin.sym} -400 30 0 0 {name=p2 lab=VBP}
-C {opin.sym} -400 60 0 0 {name=p3 lab=TAIL}
-C {iopin.sym} -400 90 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 120 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {reference diode at 10 nA; L = 4 um, as the buffer sinks it sets} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MTN W=48 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {24 nA into the tail mirror diode, 2.4 times the reference} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MTD W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {tail mirror diode; lvt for 0.27 V Vsg at 3 nA; also sets the buffers' push limit} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MTAIL W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {pair tail, 30 nA, 1.25 times the mirror diode, for the X-loop gain at the range-H centre at ff_hot; it runs short of headroom at the positive peak at ss_cold, which the parts below it tolerate better than a crushed part} 1260 40 0 0 0.2 0.2 {}
+C {ipin.sym} 0 40 0 0 {name=p1 lab=IREF}
+C {opin.sym} 840 40 0 0 {name=p2 lab=VBP}
+C {opin.sym} 840 0 0 0 {name=p3 lab=TAIL}
+C {iopin.sym} 40 -260 0 1 {name=p4 lab=VDD}
+C {iopin.sym} 40 260 0 1 {name=p5 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 1 {name=MREF W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 100 0 0 {name=MTN W=48 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 100 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 100 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {reference diode at 10 nA;
+L = 4 um, as the buffer
+sinks it sets} 20 150 0 0 0.2 0.2 {}
+T {24 nA into the tail mirror diode,
+2.4 times the reference} 400 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 1 {name=MTD W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MTAIL W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 -100 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {tail mirror diode; lvt for 0.27 V Vsg
+at 3 nA; also sets the buffers' push limit} 120 -200 0 0 0.2 0.2 {}
+T {pair tail, 30 nA, 1.25 times the mirror diode,
+for the X-loop gain at the range-H centre at ff_hot;
+it runs short of headroom at the positive peak
+at ss_cold, which the parts below it tolerate
+better than a crushed part} 740 -200 0 0 0.2 0.2 {}
+N 40 -260 380 -260 {}
+N 380 -260 620 -260 {}
+N 620 -260 660 -260 {}
+N 40 260 180 260 {}
+N 180 260 380 260 {}
+N 380 260 660 260 {}
+N 0 40 180 40 {}
+N 180 40 260 40 {}
+N 180 40 180 70 {}
+N 220 100 260 100 {}
+N 260 100 340 100 {}
+N 260 40 260 100 {}
+N 180 130 180 260 {}
+N 380 130 380 260 {}
+N 100 100 180 100 {}
+N 380 100 460 100 {}
+N 380 -260 380 -130 {}
+N 620 -260 620 -130 {}
+N 380 -70 380 -40 {}
+N 380 -40 380 70 {}
+N 380 -40 460 -40 {}
+N 420 -100 460 -100 {}
+N 460 -100 580 -100 {}
+N 460 -100 460 -40 {}
+N 460 -40 460 40 {}
+N 460 40 840 40 {}
+N 620 -70 620 0 {}
+N 620 0 840 0 {}
+N 300 -100 380 -100 {}
+N 620 -100 700 -100 {}
