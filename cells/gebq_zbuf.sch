@@ -4,99 +4,177 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=IN}
-C {opin.sym} -400 30 0 0 {name=p2 lab=OUT}
-C {ipin.sym} -400 60 0 0 {name=p3 lab=VBN}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=VBP}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=SETTLE}
-C {iopin.sym} -400 150 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -400 180 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP W=32 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=PS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {push half, matched to the X buffer so that Iz follows Ix} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=ML W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=PC1}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {push cap, four W = 16, L = 4 in series: 3 nA from the tail mirror, whose length it keeps so that the ratio holds at every corner, and 256 um2 for matching; it keeps Z from holding A at VDD against R2} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=PN1}
-C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {pull half, three W = 8, L = 4 in series: 1.33 nA quiescent from the 10 nA reference, whose length it keeps, and 96 um2 for matching; 8qI of both buffers reaches A through R2} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CB W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l13 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1200 30 0 1 {name=l14 sig_type=std_logic lab=IN}
-T {2.45 pF couples the pull gate to the push gate for class-AB drive, three times the pull gate} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MH W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=GN}
-C {lab_pin.sym} -20 200 0 0 {name=l16 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 200 0 1 {name=l18 sig_type=std_logic lab=VBN}
-T {holds the pull gate at VBN: reset while SETTLE is high, off with its gate at VDD otherwise; its well on VBN leaves no junction on GN; L = 8 um keeps it weak enough that while it resets GN, CB still couples the pull gate near the X-loop crossover, and strong enough to bring GN to VBN within the SETTLE pulse at every corner} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MIN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l19 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 380 200 0 0 {name=l20 sig_type=std_logic lab=SETTLE}
-C {lab_pin.sym} 420 230 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {SETTLE inverter, pulls HOLD to VSS} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MIP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 230 0 1 {name=l23 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 780 200 0 0 {name=l24 sig_type=std_logic lab=SETTLE}
-C {lab_pin.sym} 820 170 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 200 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {SETTLE inverter, pulls HOLD to VDD; lvt for a firm pull at ss_cold, off at the 1.8 V level} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CC W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 1 {name=l27 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1200 230 0 1 {name=l28 sig_type=std_logic lab=MC}
-T {Miller capacitor, 6.3 pF for the OTA at 30 nA; with the extracted core it leaves 45 degrees at ff_hot and keeps the range-H Q there near 1.1} 1260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 400 0 0 {name=RZ1 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 430 0 1 {name=l29 sig_type=std_logic lab=MC}
-C {lab_pin.sym} 0 370 0 1 {name=l30 sig_type=std_logic lab=RZ1}
-C {lab_pin.sym} -20 400 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {nulling resistor, three units, 26.5 Mohm, about 2.3/gm of the buffer, which puts the zero under the crossover with the 6.3 pF Miller capacitor} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 400 0 0 {name=RZ2 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 400 430 0 1 {name=l32 sig_type=std_logic lab=RZ1}
-C {lab_pin.sym} 400 370 0 1 {name=l33 sig_type=std_logic lab=RZ2}
-C {lab_pin.sym} 380 400 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {as RZ1} 460 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 400 0 0 {name=RZ3 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 800 430 0 1 {name=l35 sig_type=std_logic lab=RZ2}
-C {lab_pin.sym} 800 370 0 1 {name=l36 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 780 400 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {as RZ1} 860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=ML2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l38 sig_type=std_logic lab=PC1}
-C {lab_pin.sym} -20 600 0 0 {name=l39 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 630 0 1 {name=l40 sig_type=std_logic lab=PC2}
-C {lab_pin.sym} 20 600 0 1 {name=l41 sig_type=std_logic lab=VDD}
-T {as ML} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=ML3 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l42 sig_type=std_logic lab=PC2}
-C {lab_pin.sym} 380 600 0 0 {name=l43 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 420 630 0 1 {name=l44 sig_type=std_logic lab=PC3}
-C {lab_pin.sym} 420 600 0 1 {name=l45 sig_type=std_logic lab=VDD}
-T {as ML} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=ML4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l46 sig_type=std_logic lab=PC3}
-C {lab_pin.sym} 780 600 0 0 {name=l47 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 820 630 0 1 {name=l48 sig_type=std_logic lab=PS}
-C {lab_pin.sym} 820 600 0 1 {name=l49 sig_type=std_logic lab=VDD}
-T {as ML} 860 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l50 sig_type=std_logic lab=PN1}
-C {lab_pin.sym} 1180 600 0 0 {name=l51 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1220 630 0 1 {name=l52 sig_type=std_logic lab=PN2}
-C {lab_pin.sym} 1220 600 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {as MN} 1260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN3 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l54 sig_type=std_logic lab=PN2}
-C {lab_pin.sym} -20 800 0 0 {name=l55 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 20 830 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 800 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {as MN} 60 840 0 0 0.2 0.2 {}
+C {ipin.sym} 0 -60 0 0 {name=p1 lab=IN}
+C {opin.sym} 1300 150 0 0 {name=p2 lab=OUT}
+C {ipin.sym} 380 430 0 0 {name=p3 lab=VBN}
+C {ipin.sym} 0 -310 0 0 {name=p4 lab=VBP}
+C {ipin.sym} 0 520 0 0 {name=p5 lab=SETTLE}
+C {iopin.sym} 0 -560 0 1 {name=p6 lab=VDD}
+C {iopin.sym} 0 700 0 1 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -460 0 0 {name=ML W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -360 0 0 {name=ML2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -260 0 0 {name=ML3 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=ML4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -60 0 0 {name=MP W=32 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_wire.sym} 720 -400 0 1 {name=l1 sig_type=std_logic lab=PC1}
+C {lab_wire.sym} 720 -300 0 1 {name=l2 sig_type=std_logic lab=PC2}
+C {lab_wire.sym} 720 -200 0 1 {name=l3 sig_type=std_logic lab=PC3}
+C {lab_wire.sym} 720 -100 0 1 {name=l4 sig_type=std_logic lab=PS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=MN W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 0 {name=MN2 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 560 0 0 {name=MN3 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 720 420 0 1 {name=l5 sig_type=std_logic lab=PN1}
+C {lab_wire.sym} 720 520 0 1 {name=l6 sig_type=std_logic lab=PN2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 2 0 {name=CB W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_wire.sym} 300 380 0 0 {name=l7 sig_type=std_logic lab=GN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 40 0 0 {name=RZ3 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 140 0 0 {name=RZ2 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 240 0 0 {name=RZ1 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_wire.sym} 470 300 0 0 {name=l8 sig_type=std_logic lab=MC}
+C {lab_wire.sym} 540 200 0 1 {name=l9 sig_type=std_logic lab=RZ1}
+C {lab_wire.sym} 540 100 0 1 {name=l10 sig_type=std_logic lab=RZ2}
+C {lab_pin.sym} 520 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 140 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 240 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 520 0 0 {name=MH W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 560 520 0 1 {name=l14 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 470 0 0 {name=MIP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 570 0 0 {name=MIN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 420 520 0 0 {name=l15 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 300 420 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 470 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 570 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {push half, matched to the X buffer
+so that Iz follows Ix} 870 -90 0 0 0.2 0.2 {}
+T {push cap, four W = 16, L = 4 in series: 3 nA
+from the tail mirror, whose length it keeps
+so that the ratio holds at every corner, and
+256 um2 for matching; it keeps Z from holding
+A at VDD against R2} 870 -500 0 0 0.2 0.2 {}
+T {as ML} 870 -370 0 0 0.2 0.2 {}
+T {as ML} 870 -270 0 0 0.2 0.2 {}
+T {as ML} 870 -170 0 0 0.2 0.2 {}
+T {pull half, three W = 8, L = 4 in series:
+1.33 nA quiescent from the 10 nA reference,
+whose length it keeps, and 96 um2 for
+matching; 8qI of both buffers reaches A
+through R2} 870 320 0 0 0.2 0.2 {}
+T {as MN} 870 450 0 0 0.2 0.2 {}
+T {as MN} 870 550 0 0 0.2 0.2 {}
+T {2.45 pF couples the pull gate
+to the push gate for class-AB
+drive, three times the pull gate} 20 70 0 0 0.2 0.2 {}
+T {Miller capacitor, 6.3 pF for
+the OTA at 30 nA; with the
+extracted core it leaves 48.4
+degrees of phase margin at
+ff_hot and keeps the range-H
+Q there near 1.1} 215 60 0 0 0.2 0.2 {}
+T {nulling resistor, three units, 26.5 Mohm,
+about 2.3/gm of the buffer, which puts
+the zero under the crossover with the
+6.3 pF Miller capacitor} 415 316 0 0 0.2 0.2 {}
+T {as RZ1} 600 170 0 0 0.2 0.2 {}
+T {as RZ1} 600 70 0 0 0.2 0.2 {}
+T {holds the pull gate at VBN: reset while SETTLE is high, off with its gate
+at VDD otherwise; its well on VBN leaves no junction on GN; L = 8 um
+keeps it weak enough that while it resets GN, CB still couples the pull
+gate near the X-loop crossover, and strong enough to bring GN to VBN
+within the SETTLE pulse at every corner} 320 622 0 0 0.2 0.2 {}
+T {SETTLE inverter, pulls HOLD
+to VDD; lvt for a firm pull
+at ss_cold, off at the 1.8 V level} 20 420 0 0 0.2 0.2 {}
+T {SETTLE inverter,
+pulls HOLD to VSS} 20 600 0 0 0.2 0.2 {}
+N 0 -560 720 -560 {}
+N 720 -560 840 -560 {}
+N 0 700 300 700 {}
+N 300 700 720 700 {}
+N 720 700 840 700 {}
+N 720 -460 840 -460 {}
+N 720 -360 840 -360 {}
+N 720 -260 840 -260 {}
+N 720 -160 840 -160 {}
+N 720 -60 840 -60 {}
+N 720 -560 720 -490 {}
+N 840 -560 840 -460 {}
+N 840 -460 840 -360 {}
+N 840 -360 840 -260 {}
+N 840 -260 840 -160 {}
+N 840 -160 840 -60 {}
+N 720 -430 720 -400 {}
+N 720 -400 720 -390 {}
+N 720 -330 720 -300 {}
+N 720 -300 720 -290 {}
+N 720 -230 720 -200 {}
+N 720 -200 720 -190 {}
+N 720 -130 720 -100 {}
+N 720 -100 720 -90 {}
+N 640 -460 640 -360 {}
+N 640 -360 640 -310 {}
+N 640 -310 640 -260 {}
+N 640 -260 640 -160 {}
+N 640 -460 680 -460 {}
+N 640 -360 680 -360 {}
+N 640 -260 680 -260 {}
+N 640 -160 680 -160 {}
+N 0 -310 640 -310 {}
+N 0 -60 200 -60 {}
+N 200 -60 400 -60 {}
+N 400 -60 680 -60 {}
+N 720 360 840 360 {}
+N 720 460 840 460 {}
+N 720 560 840 560 {}
+N 840 360 840 460 {}
+N 840 460 840 560 {}
+N 840 560 840 700 {}
+N 720 -30 720 0 {}
+N 720 0 720 150 {}
+N 720 150 720 330 {}
+N 720 150 1300 150 {}
+N 720 390 720 420 {}
+N 720 420 720 430 {}
+N 720 490 720 520 {}
+N 720 520 720 530 {}
+N 720 590 720 700 {}
+N 620 360 620 380 {}
+N 620 380 620 460 {}
+N 620 460 620 560 {}
+N 620 560 620 600 {}
+N 620 360 680 360 {}
+N 620 460 680 460 {}
+N 620 560 680 560 {}
+N 200 -60 200 -30 {}
+N 200 30 200 380 {}
+N 200 380 300 380 {}
+N 300 380 620 380 {}
+N 400 -60 400 -30 {}
+N 400 30 400 300 {}
+N 400 300 470 300 {}
+N 470 300 540 300 {}
+N 540 270 540 300 {}
+N 540 170 540 200 {}
+N 540 200 540 210 {}
+N 540 70 540 100 {}
+N 540 100 540 110 {}
+N 540 0 540 10 {}
+N 540 0 720 0 {}
+N 480 430 480 490 {}
+N 380 430 480 430 {}
+N 480 550 480 600 {}
+N 480 600 620 600 {}
+N 480 520 560 520 {}
+N 300 500 300 520 {}
+N 300 520 300 540 {}
+N 300 520 420 520 {}
+N 420 520 440 520 {}
+N 200 470 260 470 {}
+N 200 470 200 520 {}
+N 200 520 200 570 {}
+N 200 570 260 570 {}
+N 0 520 200 520 {}
+N 300 420 300 440 {}
+N 300 600 300 700 {}
+N 300 470 380 470 {}
+N 300 570 380 570 {}
