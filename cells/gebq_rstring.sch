@@ -4,26 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {141 units of res_xhigh_po_0p35, L = 50 um
-366.7 kohm each at tt and 27 C, 51.7 Mohm in all,
-which centres range-L f0 near 36.4 Hz at tt
-To change the count, edit the width of R and of
-both labels together. The code block reads it back.} 60 -60 0 0 0.3 0.3 {}
-T {The 0p35 symbol fixes the width at 0.35 um.
-Its kit model calls the generic one with w = 0.35,
-and Magic and netgen both carry a 0p35 device.} 60 60 0 0 0.25 0.25 {}
-C {iopin.sym} -400 -60 0 0 {name=p1 lab=A}
-C {iopin.sym} -400 -30 0 0 {name=p2 lab=B}
-C {iopin.sym} -400 0 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 0 0 0 {name=R[140:0]
+C {iopin.sym} 0 -60 0 1 {name=p1 lab=A}
+C {iopin.sym} 0 -30 0 1 {name=p2 lab=B}
+C {iopin.sym} 0 0 0 1 {name=p3 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 0 0 0 {name=R[140:0]
 L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=B,n[140:1]}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=n[140:1],t}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/code_shown.sym} -400 160 0 0 {name=RESTORE only_toplevel=false value="tcleval(* RESTORATION AND WIRE LOADS
+C {lab_pin.sym} 400 -30 0 0 {name=l1 sig_type=std_logic lab=B,n[140:1]}
+C {lab_pin.sym} 400 30 0 0 {name=l2 sig_type=std_logic lab=n[140:1],t}
+C {lab_pin.sym} 380 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
+T {141 units of res_xhigh_po_0p35, L = 50 um
+366.7 kohm each at tt and 27 C, 51.7 Mohm in all,
+which centres range-L f0 near 36.4 Hz at tt
+To change the count, edit the width of R and of
+both labels together. The code block reads it back.} 560 -110 0 0 0.3 0.3 {}
+T {The 0p35 symbol fixes the width at 0.35 um.
+Its kit model calls the generic one with w = 0.35,
+and Magic and netgen both carry a 0p35 device.} 560 0 0 0 0.25 0.25 {}
+C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tcleval(* RESTORATION AND WIRE LOADS
 * The kit's body resistor is behavioural in ngspice, so it has lost its tc1, tc2 and
 * thermal noise. A noisy copy with the kit's temperature terms is put in series with
 * a noiseless negative copy, which adds exactly the missing terms. Drop this block
