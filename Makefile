@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd noise power loop startup startup_fast mode overload release prnoise string
 REPORTS := build/reports
 
-.PHONY: all netlists layout core typ corners mc test clean FORCE
+.PHONY: all netlists layout core typ corners mc test clean schematic-plots FORCE
 all: netlists
 
 netlists: $(NETLISTS) build/xschem/gebq_ccii.spice
@@ -40,6 +40,21 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# SCHEMATIC PLOTS
+# xschem writes SVG without a display but not PNG, so the SVG is rasterised on
+# white and cut to 16 colours to keep each image small.
+PLOTS := $(addprefix doc/schematics/,$(addsuffix .png,$(LEAVES)))
+schematic-plots: $(PLOTS)
+
+doc/schematics/%.png: cells/%.sch scripts/schematic_plot.tcl
+	@mkdir -p build/schematics doc/schematics $(HOME)/.xschem
+	@command -v rsvg-convert > /dev/null || apt-get install -y --no-install-recommends librsvg2-bin
+	@command -v pngquant > /dev/null || apt-get install -y --no-install-recommends pngquant
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory; set plot_svg build/schematics/$*.svg' \
+	  --script scripts/schematic_plot.tcl $< < /dev/null
+	rsvg-convert --background-color white -o build/schematics/$*.png build/schematics/$*.svg
+	pngquant --force --speed 1 --strip --output $@ 16 build/schematics/$*.png
 
 # CORNERS AND MISMATCH
 # signoff sim runs every corner of a bench; each bench has its own folder, so
