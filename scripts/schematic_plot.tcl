@@ -52,4 +52,16 @@ proc sheet_area {path} {
 lassign [sheet_area [xschem get schname]] x1 y1 x2 y2
 set scale 1.4
 xschem print svg $plot_svg [expr {round(($x2 - $x1) * $scale)}] [expr {round(($y2 - $y1) * $scale)}] $x1 $y1 $x2 $y2
+
+# xschem draws lines under a pixel wide, which antialias to a pale blur, and
+# antialiased text defeats the 16-colour palette. Thicker lines and plain text
+# keep the large sheets under 100 kB.
+set fh [open $plot_svg]
+set svg [read $fh]
+close $fh
+set rules "path { stroke-width: 1.4px !important; }\ntext { text-rendering: optimizeSpeed; }"
+regsub {<style type="text/css">} $svg "&\n$rules" svg
+set fh [open $plot_svg w]
+puts -nonewline $fh $svg
+close $fh
 exit
