@@ -6,14 +6,15 @@
 module gebq_ccii_va(x, y, z, iref, vdd, vss);
     inout x, y, z, iref, vdd, vss;
     electrical x, y, z, iref, vdd, vss;
-    electrical ylow;   // Y below the gates' corner, in volts from mid-rail
+    electrical ylow;   // Y below alpha_corner, in volts from mid-rail
     electrical xloop;  // X target after the loop's pole, in volts above VSS
     electrical xdrive; // X before its output impedance
+    electrical xl;     // between the inductive and the resistive part of it
     electrical zc;     // Z capacitance behind its series resistance
 
     // PARAMETERS
     parameter real alpha = 1.0 from (0:inf);                 // X over Y, DC
-    parameter real alpha_band = 1.0 from (0:inf);            // X over Y above the gates' corner
+    parameter real alpha_band = 1.0 from (0:inf);            // X over Y in band
     parameter real alpha_corner = 0.1 from (0:inf);          // Hz, where alpha moves to its in-band value
     parameter real x_ugf = 4e3 from (0:inf);                 // Hz, unity-gain frequency of the X loop
     parameter real x_resistance = 1e5 from (0:inf);          // ohm, in band
@@ -21,6 +22,8 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
     parameter real offset = 0.0;                             // V, X minus Y at mid-rail
     parameter real x_low = 0.05;                             // V above VSS, where alpha halves
     parameter real x_high = 0.55;                            // V above VSS, where alpha halves
+    parameter real x_source_limit = 2e-9 from (0:inf);       // A, most current out of X
+    parameter real x_sink_limit = 2e-9 from (0:inf);         // A, most current into X
     parameter real beta = 1.0;                               // current out of Z over current out of X
     parameter real z_current = 0.0;                          // A out of Z at the X level with no X current
     parameter real z_conductance = 1e-10 from [0:inf);       // S
@@ -35,10 +38,10 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
     parameter real supply_current = 5e-8 from [0:inf);       // A from VDD, IREF excluded
     parameter real swing_smoothing = 5e-3 from (0:inf);      // V, width of the knees at the limits
 
-    real mid, target, x_out, z_window;
+    real mid, target, x_out, z_window, current_smoothing;
 
-    // Ramp with a hyperbolic knee of the given width, so the clamp below has
-    // continuous derivatives and still halves its slope at each limit
+    // Ramp with a hyperbolic knee of the given width, so the clamps below
+    // have continuous derivatives and still halve their slope at each limit
     analog function real ramp;
         input u, width;
         real u, width;
@@ -53,9 +56,9 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
                      + y_capacitance * ddt(V(y, vss));
 
         // TERMINAL X
-        // The gates' coupling adds to the wells' drive above alpha_corner, so
-        // alpha is a shelf from its DC value to its in-band value. Node ylow
-        // holds the part of Y below that corner.
+        // alpha is a shelf from its DC value to its in-band value, which it
+        // reaches above alpha_corner. Node ylow holds the part of Y below
+        // that corner.
         I(ylow, vss) <+ V(ylow, vss) - (V(y, vss) - mid);
         I(ylow, vss) <+ ddt(V(ylow, vss)) / (2 * `M_PI * alpha_corner);
         target = mid + offset + alpha * V(ylow, vss)
@@ -64,8 +67,14 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
         I(xloop, vss) <+ ddt(V(xloop, vss)) / (2 * `M_PI * x_ugf);
         V(xdrive, vss) <+ x_low + ramp(V(xloop, vss) - x_low, swing_smoothing)
                          - ramp(V(xloop, vss) - x_high, swing_smoothing);
-        V(xdrive, x) <+ x_resistance * I(xdrive, x) + x_inductance * ddt(I(xdrive, x));
-        x_out = I(xdrive, x);
+        // The class-AB buffer's push cap and pull stack bound its current,
+        // so the resistive part is a Norton branch clamped to those limits.
+        current_smoothing = 0.02 * min(x_source_limit, x_sink_limit);
+        V(xdrive, xl) <+ x_inductance * ddt(I(xdrive, xl));
+        x_out = -x_sink_limit
+                + ramp(V(xl, x) / x_resistance + x_sink_limit, current_smoothing)
+                - ramp(V(xl, x) / x_resistance - x_source_limit, current_smoothing);
+        I(xl, x) <+ x_out;
 
         // TERMINAL Z
         // Z is a replica of the X buffer on the same drive, so its output

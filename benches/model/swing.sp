@@ -1,0 +1,75 @@
+gebq model: CCII+ transfer, offset, rest currents and swing limits
+* The model bench includes the corner's header and netlist ahead of this deck.
+* At DC the channel's X sees only R1 into C1, an open end. Here X returns
+* through rxl, of R1's size, to a source: opened for the transfer, it sets the
+* X current for the current limits and the Z sweeps. rxl is a bench resistor
+* and no string, and Z is held without R2, because under the sign-off's
+* ngspice settings a DC sweep through the strings' behavioural bodies needs
+* gmin stepping at every point (13 points in 92 s against 12 s without them).
+.param vcm={vdd/2}
+
+vdd vdd 0 {vdd}
+iref vdd iref 10n
+vrng rng 0 dc 0
+vsettle settle 0 0
+
+* TERMINAL Y THROUGH 10 KOHM
+vys sy 0 dc {vcm}
+rsy sy y 10k
+
+* CORE WITH AMMETERS AT X AND Z
+xccii xo x y z iref settle vdd 0 gebq_ccii
+vxm xo x dc 0
+vzm z zm dc 0
+
+* X LOAD
+vxl sl 0 dc {vcm}
+rxl sl x 51.7meg
+
+* Z HOLD
+vzh zm 0 dc {vcm}
+
+.nodeset v(x)={vcm} v(z)={vcm}
+.option gmin=1e-18
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+let supply = @vdd[dc]
+let mid = @vys[dc]
+let low = mid - 0.05
+let high = mid + 0.05
+let fine = supply/60
+let coarse = supply/24
+
+* Y SWEPT, X UNLOADED, Z AT VCM
+alter rxl = 1e15
+dc vys 0 $&supply $&fine
+let y_current = -i(vys)
+let supply_current = -i(vdd)
+let x_current = i(vxm)
+let z_current = i(vzm)
+wrdata transfer.txt v(y) v(x) y_current x_current z_current supply_current v(iref)
+destroy all
+
+* X LOAD SWEPT, Y AT VCM
+alter rxl = 51.7meg
+dc vxl 0 $&supply $&coarse
+let x_current = i(vxm)
+wrdata xload.txt v(x) x_current
+destroy all
+
+* Z SWEPT AT TWO X CURRENTS
+alter vxl dc = $&low
+dc vzh 0 $&supply $&coarse
+let x_current = i(vxm)
+let z_current = i(vzm)
+wrdata zswing_low.txt x_current z_current
+destroy all
+alter vxl dc = $&high
+dc vzh 0 $&supply $&coarse
+let x_current = i(vxm)
+let z_current = i(vzm)
+wrdata zswing_high.txt x_current z_current
+.endc
+.end

@@ -1,0 +1,95 @@
+gebq model: CCII+ terminals and X loop, small signal, range H
+* The model bench includes the corner's header and netlist ahead of this deck.
+
+* DRIVE
+* ay drives Y, ax injects current into X, az drives Z through its hold;
+* zhold holds Z at VCM through 1 ohm, else Z carries the channel's R2 and C2;
+* inject selects Tian's voltage (1) or current (0) injection at the X break.
+.param ay=0 ax=0 az=0 zhold=1 tian=0 inject=1
+.param vcm={vdd/2}
+
+vdd vdd 0 {vdd}
+iref vdd iref 10n
+vrng rng 0 dc 0
+vsettle settle 0 0
+
+* TERMINAL Y THROUGH 10 KOHM
+vys sy 0 dc {vcm} ac {ay}
+rsy sy y 10k
+
+* CORE, X BROKEN FROM XS FOR THE LOOP
+xccii xo x y z iref settle vdd 0 gebq_ccii
+vinj xo x dc 0 ac {tian*inject}
+iinj 0 x dc 0 ac {ax + tian*(1-inject)}
+
+* X LOAD AS IN THE CHANNEL
+xr1 x out 0 gebq_rstring
+xc1 out v1 rng vdd 0 gebq_cbank
+cload out 0 0.3p
+v1s s1 0 dc 0
+rs1 s1 v1 10k
+
+* Z LOAD AS IN THE CHANNEL, WITH ITS HOLD
+vzm z zm dc 0
+xr2 v2 zm 0 gebq_rstring
+xc2 zm v3 rng vdd 0 gebq_cbank
+v2s s2 0 dc {vcm}
+rs2 s2 v2 10k
+v3s s3 0 dc 0
+rs3 s3 v3 10k
+rzh zm zh {zhold > 0.5 ? 1 : 1e15}
+vzh zh 0 dc {vcm} ac {az}
+
+.nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
+.option gmin=1e-18
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* Y DRIVEN: alpha and Y admittance
+alterparam ay=1
+reset
+ac dec 20 1m 1meg
+let alpha = v(x)/v(y)
+let y_admittance = -i(vys)/v(y)
+wrdata follow.txt alpha y_admittance
+destroy all
+
+* X DRIVEN: X impedance and beta
+alterparam ay=0
+alterparam ax=1
+reset
+ac dec 20 1m 1meg
+let x_impedance = -v(x)/i(vinj)
+let beta = i(vzm)/i(vinj)
+wrdata xdrive.txt x_impedance beta
+destroy all
+
+* Z DRIVEN: Z admittance
+alterparam ax=0
+alterparam az=1
+reset
+ac dec 20 1m 1meg
+let z_admittance = -i(vzm)/v(z)
+wrdata zdrive.txt z_admittance
+destroy all
+
+* X LOOP, Z ON ITS OWN LOAD
+alterparam az=0
+alterparam zhold=0
+alterparam tian=1
+alterparam inject=1
+reset
+ac dec 20 1 1meg
+set voltage_plot = $curplot
+alterparam inject=0
+reset
+ac dec 20 1 1meg
+let z2 = {$voltage_plot}.v(x)/{$voltage_plot}.i(vinj)
+let z1 = -v(x)/{$voltage_plot}.v(x)
+let forward = -1/{$voltage_plot}.v(x) - 1 - z1/z2
+let loop_gain = forward*z2/(z1+z2)
+wrdata loop.txt loop_gain
+.endc
+.end

@@ -1,0 +1,216 @@
+source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
+
+proc fail {message} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set run_dir $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set supply $::env(SIGNOFF_VDD)
+set corner $::env(SIGNOFF_CORNER)
+if {![string is double -strict $supply] || $supply <= 0} {
+    fail "SIGNOFF_VDD is \"$supply\""
+}
+
+set source [file join $root models gebq_ccii.va]
+set osdi [file join $root build models gebq_ccii.osdi]
+if {![file exists $osdi]} {
+    fail "$osdi is missing (make osdi)"
+}
+if {[file mtime $osdi] < [file mtime $source]} {
+    fail "$osdi is older than $source (make osdi)"
+}
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+}
+
+# FILES
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Each deck is the bench's title line, the includes, then the bench without
+# its own title; a line of the bench can be swapped for others.
+proc compose {bench includes {swaps {}}} {
+    set lines [split [slurp $bench] \n]
+    set body [lrange $lines 1 end]
+    foreach {old new} $swaps {
+        set index [lsearch -exact $body $old]
+        if {$index < 0 || [lsearch -exact -start [expr {$index + 1}] $body $old] >= 0} {
+            error "$bench: line \"$old\" is not there exactly once"
+        }
+        set body [lreplace $body $index $index {*}$new]
+    }
+    set deck [list [lindex $lines 0]]
+    foreach path $includes {
+        lappend deck ".include $path"
+    }
+    return [join [concat $deck $body] \n]
+}
+
+# ngspice -b exits 0 after many errors, so its log is read as well
+proc simulate {folder name deck} {
+    file mkdir $folder
+    spit [file join $folder $name.sp] $deck
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message options]
+    cd $here
+    if {$status && [dict get $options -errorcode] ne "NONE"} {
+        error "$name: ngspice failed ($message); see $log"
+    }
+    foreach line [split [slurp $log] \n] {
+        if {[regexp -nocase {^\s*error\b|fatal|timestep too small|failed!} $line]} {
+            error "$name: \"[string trim $line]\" in $log"
+        }
+    }
+}
+
+# The passives alone, for the model view: the netlist less the core
+proc passives {netlist} {
+    set lines [split [slurp $netlist] \n]
+    set kept {}
+    set inside 0
+    set found 0
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+gebq_ccii\s} $line]} {
+            incr found
+            set inside 1
+            continue
+        }
+        if {$inside} {
+            if {[regexp -nocase {^\.ends} $line]} {
+                set inside 0
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    if {$found != 1 || $inside} {
+        error "$netlist: the core gebq_ccii is not there exactly once"
+    }
+    foreach cell {gebq_rstring gebq_cbank} {
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" [join $kept \n]]} {
+            error "$netlist: no $cell"
+        }
+    }
+    return [join $kept \n]
+}
+
+cd $run_dir
+
+# BLOCK BENCHES
+
+set blocks [list $header $netlist]
+if {[catch {
+    simulate blocks terminals [compose [file join $root benches model terminals.sp] $blocks]
+    simulate blocks swing [compose [file join $root benches model swing.sp] $blocks]
+} message]} {
+    fail $message
+}
+
+if {[catch {fit::read_blocks blocks $supply} data]} {
+    fail $data
+}
+
+# FIT
+
+if {[catch {fit::parameters $data $supply} result]} {
+    fail $result
+}
+lassign $result parameters report
+set card_path [file join $run_dir gebq_ccii_fit.card]
+spit $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
+
+# CHANNEL, BOTH VIEWS
+
+set channel [file join $root cells gebq_channel.spice]
+set ac_bench [file join $root benches ac.sp]
+set core_line {.include $ROOT/cells/gebq_ccii.spice}
+set channel_line {.include $ROOT/cells/gebq_channel.spice}
+if {[catch {
+    spit passives.spice [passives $netlist]
+    simulate core ac [compose $ac_bench [list $header $netlist] \
+        [list $core_line {} $channel_line [list ".include $channel"]]]
+    simulate model ac [compose $ac_bench [list $header [file join $run_dir passives.spice]] \
+        [list $core_line [list ".include [file join $root models gebq_ccii_model.spice]" \
+                               ".include $card_path"] \
+              $channel_line [list ".include $channel"] \
+              .control [list .control "pre_osdi $osdi"]]]
+} message]} {
+    fail $message
+}
+
+# MEASURE
+
+set figures {}
+set core_f0 [dict create]
+set model_f0 [dict create]
+foreach range {l h} {
+    foreach view {core model} {
+        foreach function {lp bp notch} {
+            set path [file join $view ac_${function}_${range}.txt]
+            if {[catch {
+                measure::read_wrdata $path frequency {v(out)} -complex 1 \
+                    -first 1.0 -last 1e4 -tolerance 0.01 -min-rows 81
+            } response]} {
+                fail $response
+            }
+            file copy -force $path response_${view}_${function}_${range}.txt
+            if {$function ne "bp"} {
+                continue
+            }
+            if {[catch {
+                measure::bandpass [dict get $response frequency] [dict get $response v(out)]
+            } result]} {
+                fail "$path: $result"
+            }
+            dict set ${view}_f0 $range [dict get $result f0]
+            set q($view) [dict get $result q]
+        }
+    }
+    lappend figures f0_core_${range}_hz [dict get $core_f0 $range] \
+        f0_model_${range}_hz [dict get $model_f0 $range] \
+        q_core_${range} $q(core) q_model_${range} $q(model)
+}
+if {[catch {fit::f0_errors $core_f0 $model_f0} result]} {
+    fail $result
+}
+lassign $result worst worst_range errors
+lappend figures f0_err_pct $worst
+dict for {range value} $errors {
+    lappend figures f0_err_${range}_pct $value
+}
+
+# REPORT
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}
+dict for {name value} $parameters {
+    puts [format "%s = %.6g" $name $value]
+}
+dict for {name value} $report {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,438 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval fit {
+    namespace export sample slope limit complex_at unity_gain parameters card
+
+    # In-band and near-DC points of the fit: between the two ranges' centres,
+    # and above the gates' corner
+    variable band_hz 100.0
+    variable low_hz 0.1
+    variable reference_current 10e-9
+}
+
+# SWEEPS
+
+proc fit::CheckSweep {caller xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "$caller: [llength $xs] points against [llength $ys] values"
+    }
+    if {[llength $xs] < 3} {
+        error "$caller: [llength $xs] points, at least 3 needed"
+    }
+    set previous {}
+    foreach x $xs {
+        if {![string is double -strict $x]} {
+            error "$caller: \"$x\" is not a number"
+        }
+        if {$previous ne "" && $x <= $previous} {
+            error "$caller: sweep must rise strictly, got $x after $previous"
+        }
+        set previous $x
+    }
+}
+
+# Linear interpolation of ys at x, which must lie inside the sweep
+proc fit::sample {xs ys x} {
+    CheckSweep sample $xs $ys
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "sample: $x lies outside the sweep [lindex $xs 0] to [lindex $xs end]"
+    }
+    set last [expr {[llength $xs] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set x0 [lindex $xs $i]
+        set x1 [lindex $xs [expr {$i + 1}]]
+        if {$x <= $x1} {
+            set y0 [lindex $ys $i]
+            set y1 [lindex $ys [expr {$i + 1}]]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# Least-squares slope of ys against xs over the points within span of x
+proc fit::slope {xs ys x span} {
+    CheckSweep slope $xs $ys
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach xi $xs yi $ys {
+        if {abs($xi - $x) <= $span} {
+            incr n
+            set sx [expr {$sx + $xi}]
+            set sy [expr {$sy + $yi}]
+            set sxx [expr {$sxx + $xi * $xi}]
+            set sxy [expr {$sxy + $xi * $yi}]
+        }
+    }
+    if {$n < 3} {
+        error "slope: $n points within $span of $x, at least 3 needed"
+    }
+    set denominator [expr {$n * $sxx - $sx * $sx}]
+    return [expr {($n * $sxy - $sx * $sy) / $denominator}]
+}
+
+# Where the incremental gain of ys over xs first falls under half its value
+# at start, walking from start towards the low or high end. It returns the
+# x of that point, interpolated, or the sweep's end when the gain holds
+# there, which is then the limit.
+proc fit::limit {xs ys start direction} {
+    CheckSweep limit $xs $ys
+    if {$direction ni {low high}} {
+        error "limit: direction must be low or high, got \"$direction\""
+    }
+    set count [llength $xs]
+    set centre -1
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {[lindex $xs $i] <= $start && $start <= [lindex $xs [expr {$i + 1}]]} {
+            set centre $i
+            break
+        }
+    }
+    if {$centre < 0} {
+        error "limit: start $start lies outside the sweep"
+    }
+    set gains {}
+    set middles {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set dx [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs $i]}]
+        lappend gains [expr {([lindex $ys [expr {$i + 1}]] - [lindex $ys $i]) / $dx}]
+        lappend middles [expr {([lindex $xs [expr {$i + 1}]] + [lindex $xs $i]) / 2.0}]
+    }
+    set reference [lindex $gains $centre]
+    if {$reference == 0} {
+        error "limit: no gain at the start $start"
+    }
+    set half [expr {$reference / 2.0}]
+    set step [expr {$direction eq "high" ? 1 : -1}]
+    set previous $centre
+    for {set i [expr {$centre + $step}]} {$i >= 0 && $i < $count - 1} {incr i $step} {
+        set gain [lindex $gains $i]
+        if {$gain / $reference < 0.5} {
+            set g0 [lindex $gains $previous]
+            set m0 [lindex $middles $previous]
+            set m1 [lindex $middles $i]
+            return [expr {$m0 + ($m1 - $m0) * ($g0 - $half) / ($g0 - $gain)}]
+        }
+        set previous $i
+    }
+    return [expr {$direction eq "high" ? [lindex $xs end] : [lindex $xs 0]}]
+}
+
+# FREQUENCY RESPONSES
+
+# Complex value at f, interpolated against log f
+proc fit::complex_at {freqs values f} {
+    if {$f <= 0} {
+        error "complex_at: frequency must be positive, got $f"
+    }
+    set logs {}
+    set reals {}
+    set imags {}
+    foreach freq $freqs value $values {
+        if {[llength $value] != 2} {
+            error "complex_at: \"$value\" is not a complex pair"
+        }
+        if {$freq <= 0} {
+            error "complex_at: sweep frequency $freq is not positive"
+        }
+        lappend logs [expr {log10($freq)}]
+        lassign $value re im
+        lappend reals $re
+        lappend imags $im
+    }
+    set x [expr {log10($f)}]
+    return [list [sample $logs $reals $x] [sample $logs $imags $x]]
+}
+
+# Unity-gain frequency of a loop gain (the last fall of |T| through 1, on
+# log axes) and its phase margin, with 180 degrees of the negative feedback
+# taken out as the loop bench does
+proc fit::unity_gain {freqs values} {
+    measure::CheckResponse unity_gain $freqs $values
+    set mags [measure::magnitudes $values]
+    set phases [measure::phases $values]
+    set found -1
+    for {set i [expr {[llength $mags] - 2}]} {$i >= 0} {incr i -1} {
+        if {[lindex $mags $i] >= 1.0 && [lindex $mags [expr {$i + 1}]] < 1.0} {
+            set found $i
+            break
+        }
+    }
+    if {$found < 0} {
+        error "unity_gain: |T| never falls through 1 in the sweep"
+    }
+    set j [expr {$found + 1}]
+    set l0 [expr {log10([lindex $mags $found])}]
+    set l1 [expr {log10([lindex $mags $j])}]
+    set share [expr {$l0 / ($l0 - $l1)}]
+    set f0 [expr {log10([lindex $freqs $found])}]
+    set f1 [expr {log10([lindex $freqs $j])}]
+    set ugf [expr {10 ** ($f0 + $share * ($f1 - $f0))}]
+    set p0 [lindex $phases $found]
+    set p1 [lindex $phases $j]
+    set margin [expr {180.0 + $p0 + $share * ($p1 - $p0)}]
+    while {$margin > 180.0} {set margin [expr {$margin - 360.0}]}
+    while {$margin <= -180.0} {set margin [expr {$margin + 360.0}]}
+    return [list $ugf $margin]
+}
+
+# PARAMETERS
+
+proc fit::Magnitude {pair} {
+    lassign $pair re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc fit::Column {data name} {
+    if {![dict exists $data $name]} {
+        error "no vector \"$name\" in the block bench's results"
+    }
+    return [dict get $data $name]
+}
+
+# data holds the block benches' results as read_wrdata gives them, under the
+# keys follow, xdrive, zdrive, loop (AC) and transfer, xload, zlow, zhigh (DC)
+proc fit::parameters {data supply} {
+    variable band_hz
+    variable low_hz
+    variable reference_current
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2 * $pi * $band_hz}]
+    set mid [expr {$supply / 2.0}]
+    foreach key {follow xdrive zdrive loop transfer xload zlow zhigh} {
+        if {![dict exists $data $key]} {
+            error "parameters: no \"$key\" result"
+        }
+    }
+    set p [dict create]
+
+    # X LOOP
+    set loop [dict get $data loop]
+    lassign [unity_gain [Column $loop frequency] [Column $loop loop_gain]] ugf margin
+    dict set p x_ugf $ugf
+    set report [dict create x_pm_deg $margin]
+
+    # ALPHA
+    set follow [dict get $data follow]
+    set freqs [Column $follow frequency]
+    set alphas [Column $follow alpha]
+    set alpha_low [Magnitude [complex_at $freqs $alphas $low_hz]]
+    set alpha_band [expr {[Magnitude [complex_at $freqs $alphas $band_hz]]
+                          * sqrt(1 + ($band_hz / $ugf) ** 2)}]
+    dict set p alpha_band $alpha_band
+
+    # The shelf's corner is where alpha first passes half way from its
+    # near-DC value to its in-band value; the band point itself is the last.
+    set corner $band_hz
+    set previous_f {}
+    set previous_share {}
+    foreach f $freqs value $alphas {
+        if {$f < $low_hz || $f > $band_hz} {
+            continue
+        }
+        if {$alpha_band == $alpha_low} {
+            break
+        }
+        set share [expr {([Magnitude $value] - $alpha_low) / ($alpha_band - $alpha_low)}]
+        if {$share >= 0.5} {
+            if {$previous_f eq ""} {
+                set corner $f
+            } else {
+                set t [expr {(0.5 - $previous_share) / ($share - $previous_share)}]
+                set corner [expr {10 ** (log10($previous_f) + $t * (log10($f) - log10($previous_f)))}]
+            }
+            break
+        }
+        set previous_f $f
+        set previous_share $share
+    }
+    dict set p alpha_corner $corner
+
+    # Y ADMITTANCE
+    lassign [complex_at $freqs [Column $follow y_admittance] $band_hz] g b
+    if {$b <= 0} {
+        error "parameters: Y admittance is not capacitive at $band_hz Hz ($g, $b)"
+    }
+    dict set p y_conductance [expr {max($g, 0.0)}]
+    dict set p y_capacitance [expr {$b / $omega}]
+
+    # X IMPEDANCE AND BETA
+    set xdrive [dict get $data xdrive]
+    set freqs [Column $xdrive frequency]
+    lassign [complex_at $freqs [Column $xdrive x_impedance] $band_hz] r x
+    if {$r <= 0 || $x < 0} {
+        error "parameters: X impedance at $band_hz Hz is not a resistance with a rising part ($r, $x)"
+    }
+    dict set p x_resistance $r
+    dict set p x_inductance [expr {$x / $omega}]
+    set beta [lindex [complex_at $freqs [Column $xdrive beta] $band_hz] 0]
+    dict set p beta $beta
+
+    # Z ADMITTANCE, TO X
+    # Its conductance is taken near DC; the rest at the band is a capacitance
+    # behind a series resistance (the Miller branch).
+    set zdrive [dict get $data zdrive]
+    set freqs [Column $zdrive frequency]
+    set admittances [Column $zdrive z_admittance]
+    set gz [lindex [complex_at $freqs $admittances $low_hz] 0]
+    if {$gz < 0} {
+        error "parameters: Z conductance near DC is negative ($gz)"
+    }
+    lassign [complex_at $freqs $admittances $band_hz] g b
+    set g [expr {$g - $gz}]
+    set magnitude [expr {$g * $g + $b * $b}]
+    if {$magnitude == 0} {
+        error "parameters: Z admittance at $band_hz Hz is only its conductance"
+    }
+    set rs [expr {$g / $magnitude}]
+    set xs [expr {-$b / $magnitude}]
+    if {$rs <= 0 || $xs >= 0} {
+        error "parameters: Z admittance at $band_hz Hz is not a series RC ($g, $b)"
+    }
+    dict set p z_conductance $gz
+    dict set p z_series_resistance $rs
+    dict set p z_capacitance [expr {-1.0 / ($omega * $xs)}]
+
+    # TRANSFER AT DC
+    set transfer [dict get $data transfer]
+    set ys [Column $transfer v(y)]
+    set xvs [Column $transfer v(x)]
+    set vx_mid [sample $ys $xvs $mid]
+    set alpha [slope $ys $xvs $mid [expr {0.02 * $supply}]]
+    dict set p alpha $alpha
+    dict set p offset [expr {$vx_mid - $mid}]
+    set knee_low [limit $ys $xvs $mid low]
+    set knee_high [limit $ys $xvs $mid high]
+    dict set p x_low [expr {$vx_mid + $alpha * ($knee_low - $mid)}]
+    dict set p x_high [expr {$vx_mid + $alpha * ($knee_high - $mid)}]
+    dict set p y_current [sample $ys [Column $transfer y_current] $mid]
+    dict set p supply_current [expr {[sample $ys [Column $transfer supply_current] $mid]
+                                     - $reference_current}]
+    dict set p iref_resistance [expr {[sample $ys [Column $transfer v(iref)] $mid]
+                                      / $reference_current}]
+    set iz [sample $ys [Column $transfer z_current] $mid]
+    set ix [sample $ys [Column $transfer x_current] $mid]
+    dict set p z_current [expr {$iz + $gz * ($mid - $vx_mid) - $beta * $ix}]
+    if {[dict get $p supply_current] <= 0 || [dict get $p iref_resistance] <= 0} {
+        error "parameters: supply current or reference voltage is not positive"
+    }
+
+    # CURRENT LIMITS
+    # The sweep must drive X out of its current range at both ends, which
+    # shows as X leaving its own level by more than 5 % of the supply.
+    set xload [dict get $data xload]
+    set loads [Column $xload v-sweep]
+    set levels [Column $xload v(x)]
+    set currents [Column $xload x_current]
+    foreach end {0 end} {
+        if {abs([lindex $levels $end] - $vx_mid) < 0.05 * $supply} {
+            error "parameters: X still holds its level at a load of [lindex $loads $end] V, so no current limit was reached"
+        }
+    }
+    set source [lindex [measure::worst largest $currents] 0]
+    set sink [expr {-[lindex [measure::worst smallest $currents] 0]}]
+    if {$source <= 0 || $sink <= 0} {
+        error "parameters: current limits not of both signs ($source, $sink)"
+    }
+    dict set p x_source_limit $source
+    dict set p x_sink_limit $sink
+
+    # Z SWING
+    set low [dict get $data zlow]
+    set high [dict get $data zhigh]
+    set vz [Column $low v-sweep]
+    if {$vz ne [Column $high v-sweep]} {
+        error "parameters: the two Z sweeps differ in their points"
+    }
+    set gains {}
+    foreach i1 [Column $low x_current] i2 [Column $high x_current] \
+            z1 [Column $low z_current] z2 [Column $high z_current] {
+        if {$i1 == $i2} {
+            error "parameters: the two Z sweeps have the same X current"
+        }
+        lappend gains [expr {($z1 - $z2) / ($i1 - $i2)}]
+    }
+    # Integrate the incremental beta so that limit can walk it like a transfer
+    set cumulative [list 0.0]
+    set total 0.0
+    for {set i 1} {$i < [llength $vz]} {incr i} {
+        set step [expr {[lindex $vz $i] - [lindex $vz [expr {$i - 1}]]}]
+        set total [expr {$total + $step * ([lindex $gains $i] + [lindex $gains [expr {$i - 1}]]) / 2.0}]
+        lappend cumulative $total
+    }
+    dict set p z_low [limit $vz $cumulative $vx_mid low]
+    dict set p z_high [limit $vz $cumulative $vx_mid high]
+
+    dict set report beta_dc [sample $vz $gains $vx_mid]
+    dict set report alpha_low $alpha_low
+    return [list $p $report]
+}
+
+# BLOCK RESULTS
+
+# The files that the block benches write: their scale, vectors, whether
+# they are complex, and their first point, last point and count
+proc fit::read_blocks {folder supply} {
+    set results [list \
+        follow   [list follow.txt frequency {alpha y_admittance} 1 1e-3 1e6 181] \
+        xdrive   [list xdrive.txt frequency {x_impedance beta} 1 1e-3 1e6 181] \
+        zdrive   [list zdrive.txt frequency {z_admittance} 1 1e-3 1e6 181] \
+        loop     [list loop.txt frequency {loop_gain} 1 1 1e6 121] \
+        transfer [list transfer.txt v-sweep \
+                      {v(y) v(x) y_current x_current z_current supply_current v(iref)} 0 0 $supply 61] \
+        xload    [list xload.txt v-sweep {v(x) x_current} 0 0 $supply 25] \
+        zlow     [list zswing_low.txt v-sweep {x_current z_current} 0 0 $supply 25] \
+        zhigh    [list zswing_high.txt v-sweep {x_current z_current} 0 0 $supply 25]]
+    set data [dict create]
+    dict for {key spec} $results {
+        lassign $spec file scale vectors complex first last rows
+        dict set data $key [measure::read_wrdata [file join $folder $file] $scale $vectors \
+                                -complex $complex -first $first -last $last -min-rows $rows]
+    }
+    return $data
+}
+
+# AGREEMENT
+
+# f0 of the model against the core in each range, in percent, and the worst
+proc fit::f0_errors {core model} {
+    if {[dict size $core] == 0 || [lsort [dict keys $core]] ne [lsort [dict keys $model]]} {
+        error "f0_errors: the views name different ranges ([dict keys $core]; [dict keys $model])"
+    }
+    set errors [dict create]
+    dict for {range f0} $core {
+        set other [dict get $model $range]
+        foreach value [list $f0 $other] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "f0_errors: f0 \"$value\" in range $range is not a positive number"
+            }
+        }
+        dict set errors $range [expr {100.0 * abs($other / $f0 - 1.0)}]
+    }
+    lassign [measure::worst largest [dict values $errors]] worst index
+    return [list $worst [lindex [dict keys $errors] $index] $errors]
+}
+
+# MODEL CARD
+
+proc fit::card {name parameters} {
+    set line ".model $name gebq_ccii_va"
+    set lines {}
+    dict for {key value} $parameters {
+        if {![string is double -strict $value]} {
+            error "card: $key is \"$value\", not a number"
+        }
+        append line [format " %s=%.6g" $key $value]
+        if {[string length $line] > 72} {
+            lappend lines $line
+            set line "+"
+        }
+    }
+    if {$line ne "+"} {
+        lappend lines $line
+    }
+    return [join $lines \n]
+}

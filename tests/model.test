@@ -1,0 +1,240 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_fit.tcl]
+source [file join $root tests cases model_synth.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc relative {value expected share} {
+    expr {abs($value - $expected) <= $share * abs($expected)}
+}
+
+# KNOWN PARAMETERS
+
+set synthetic [makeDirectory model_synthetic]
+synth::blocks $synthetic
+lassign [fit::parameters [fit::read_blocks $synthetic $synth::supply] $synth::supply] fitted fit_report
+set known $synth::known
+
+test model-fit-1 {small-signal parameters come back from their responses} -body {
+    set misses {}
+    foreach {name share} {
+        alpha_band 1e-3 x_ugf 0.02 y_conductance 0.02 y_capacitance 0.02
+        x_resistance 0.02 x_inductance 0.02 beta 1e-3 z_conductance 0.02
+        z_capacitance 0.02 z_series_resistance 0.02
+    } {
+        if {![relative [dict get $fitted $name] [dict get $known $name] $share]} {
+            lappend misses $name [dict get $fitted $name] [dict get $known $name]
+        }
+    }
+    set misses
+} -result {}
+
+test model-fit-2 {loop phase margin of a two-pole loop} -body {
+    near [dict get $fit_report x_pm_deg] [dict get $known x_pm_deg] 1.0
+} -result 1
+
+test model-fit-3 {DC parameters come back from the transfer} -body {
+    set misses {}
+    foreach {name tolerance} {
+        alpha 1e-4 offset 1e-5 y_current 1e-15 supply_current 1e-11
+        iref_resistance 1e3 z_current 1e-14 x_source_limit 1e-12 x_sink_limit 1e-12
+    } {
+        if {![near [dict get $fitted $name] [dict get $known $name] $tolerance]} {
+            lappend misses $name [dict get $fitted $name] [dict get $known $name]
+        }
+    }
+    set misses
+} -result {}
+
+test model-fit-4 {swing limits within one sweep step} -body {
+    set misses {}
+    foreach {name tolerance} {x_low 0.011 x_high 0.011 z_low 0.026 z_high 0.026} {
+        if {![near [dict get $fitted $name] [dict get $known $name] $tolerance]} {
+            lappend misses $name [dict get $fitted $name] [dict get $known $name]
+        }
+    }
+    set misses
+} -result {}
+
+test model-fit-5 {the shelf corner lies near its known frequency} -body {
+    relative [dict get $fitted alpha_corner] [dict get $known alpha_corner] 0.25
+} -result 1
+
+test model-fit-6 {a factor of two in the Z capacitance shows} -body {
+    set folder [makeDirectory model_double]
+    set saved $synth::known
+    dict set synth::known z_capacitance [expr {2 * [dict get $saved z_capacitance]}]
+    synth::blocks $folder
+    set synth::known $saved
+    lassign [fit::parameters [fit::read_blocks $folder $synth::supply] $synth::supply] doubled
+    relative [dict get $doubled z_capacitance] [expr {2 * [dict get $known z_capacitance]}] 0.02
+} -result 1
+
+# SWEEP HELPERS
+
+test model-limit-1 {a clamped line gives both knees} -body {
+    set xs {}
+    set ys {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set x [expr {$i / 100.0}]
+        lappend xs $x
+        lappend ys [expr {min(max($x, 0.2), 0.7)}]
+    }
+    list [near [fit::limit $xs $ys 0.5 low] 0.2 0.011] [near [fit::limit $xs $ys 0.5 high] 0.7 0.011]
+} -result {1 1}
+
+test model-limit-2 {a line with no knee gives the sweep's ends} -body {
+    list [fit::limit {0 0.1 0.2 0.3 0.4} {0 0.1 0.2 0.3 0.4} 0.2 low] \
+         [fit::limit {0 0.1 0.2 0.3 0.4} {0 0.1 0.2 0.3 0.4} 0.2 high]
+} -result {0 0.4}
+
+test model-limit-3 {a falling gain is judged against its own sign} -body {
+    near [fit::limit {0 0.1 0.2 0.3 0.4 0.5} {0.5 0.4 0.3 0.2 0.2 0.2} 0.1 high] 0.3 0.051
+} -result 1
+
+test model-limit-4 {a start outside the sweep fails} -body {
+    fit::limit {0 0.1 0.2} {0 0.1 0.2} 0.5 high
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test model-slope-1 {slope of a known line} -body {
+    near [fit::slope {0 1 2 3 4 5 6} {1 3 5 7 9 11 13} 3 1.5] 2.0 1e-12
+} -result 1
+
+test model-sample-1 {interpolation and its range} -body {
+    list [fit::sample {0 1 2} {0 10 40} 1.5] [catch {fit::sample {0 1 2} {0 10 40} 3}]
+} -result {25.0 1}
+
+test model-unity-1 {unity-gain frequency of an integrator} -body {
+    lassign [fit::unity_gain {100 1000 10000 100000} {{0 -40} {0 -4} {0 -0.4} {0 -0.04}}] ugf margin
+    list [relative $ugf 4000 1e-9] [near $margin 90 1e-9]
+} -result {1 1}
+
+test model-unity-2 {a loop that never falls through unity fails} -body {
+    fit::unity_gain {1 10 100} {{100 0} {50 0} {20 0}}
+} -returnCodes error -match glob -result {*never falls through 1*}
+
+# WORST OF BOTH RANGES
+
+test model-worst-1 {the worse range is picked with range H worse} -body {
+    lassign [fit::f0_errors {l 40.0 h 160.0} {l 40.4 h 164.8}] worst range
+    list [near $worst 3.0 1e-9] $range
+} -result {1 h}
+
+test model-worst-2 {the worse range is picked with range L worse} -body {
+    lassign [fit::f0_errors {l 40.0 h 160.0} {l 41.2 h 161.6}] worst range
+    list [near $worst 3.0 1e-9] $range
+} -result {1 l}
+
+test model-worst-3 {an error below is as bad as one above} -body {
+    lassign [fit::f0_errors {l 40.0 h 160.0} {l 38.0 h 161.6}] worst range
+    list [near $worst 5.0 1e-9] $range
+} -result {1 l}
+
+test model-worst-4 {views with different ranges fail} -body {
+    fit::f0_errors {l 40.0 h 160.0} {l 40.0}
+} -returnCodes error -match glob -result {*different ranges*}
+
+test model-worst-5 {a missing f0 fails} -body {
+    fit::f0_errors {l 40.0 h {}} {l 40.0 h 160.0}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+# MISSING AND GARBLED RESULTS
+
+proc copy_blocks {name} {
+    set folder [makeDirectory $name]
+    foreach path [glob -directory $::synthetic *.txt] {
+        file copy -force $path $folder
+    }
+    return $folder
+}
+
+test model-read-1 {a missing block result fails} -body {
+    set folder [copy_blocks model_missing]
+    file delete [file join $folder loop.txt]
+    fit::read_blocks $folder $synth::supply
+} -returnCodes error -match glob -result {*loop.txt: file not found*}
+
+test model-read-2 {a truncated block result fails} -body {
+    set folder [copy_blocks model_truncated]
+    set path [file join $folder transfer.txt]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2}]]
+    close $channel
+    fit::read_blocks $folder $synth::supply
+} -returnCodes error -match glob -result {*transfer.txt: line * fields*}
+
+test model-read-3 {a garbled value fails} -body {
+    set folder [copy_blocks model_garbled]
+    set path [file join $folder zdrive.txt]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines 5 [regsub {\S+$} [lindex $lines 5] nan]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    fit::read_blocks $folder $synth::supply
+} -returnCodes error -match glob -result {*zdrive.txt: line 6 holds "nan"*}
+
+test model-read-5 {a sweep cut short fails} -body {
+    set folder [copy_blocks model_short]
+    set path [file join $folder loop.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [lrange $lines 0 end-10] \n]
+    close $channel
+    fit::read_blocks $folder $synth::supply
+} -returnCodes error -match glob -result {*loop.txt: 111 data rows*}
+
+test model-read-4 {a result without its vector fails} -body {
+    set folder [copy_blocks model_header]
+    set path [file join $folder xload.txt]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {x_current i_current} $text]
+    close $channel
+    fit::read_blocks $folder $synth::supply
+} -returnCodes error -match glob -result {*xload.txt: header names*}
+
+test model-parameters-1 {a result left out of the set fails} -body {
+    set data [fit::read_blocks $synthetic $synth::supply]
+    fit::parameters [dict remove $data zhigh] $synth::supply
+} -returnCodes error -match glob -result {*no "zhigh" result*}
+
+test model-parameters-2 {a current sweep that never saturates X fails} -body {
+    set data [fit::read_blocks $synthetic $synth::supply]
+    set xload [dict get $data xload]
+    set levels {}
+    foreach level [dict get $xload v(x)] {
+        lappend levels 0.298
+    }
+    dict set xload v(x) $levels
+    dict set data xload $xload
+    fit::parameters $data $synth::supply
+} -returnCodes error -match glob -result {*no current limit was reached*}
+
+test model-card-1 {the card holds every parameter and no garbled value} -body {
+    set card [fit::card gebq_ccii_fit $fitted]
+    set missing {}
+    dict for {name value} $fitted {
+        if {![regexp "\\m$name=" $card]} {
+            lappend missing $name
+        }
+    }
+    list [string match {.model gebq_ccii_fit gebq_ccii_va *} $card] $missing \
+         [catch {fit::card gebq_ccii_fit {alpha nan}}]
+} -result {1 {} 1}
+
+cleanupTests
