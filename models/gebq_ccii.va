@@ -11,12 +11,14 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
     electrical xdrive; // X before its output impedance
     electrical xl;     // between the inductive and the resistive part of it
     electrical zc;     // Z capacitance behind its series resistance
+    electrical yc;     // Y capacitance behind its series resistance
 
     // PARAMETERS
     parameter real alpha = 1.0 from (0:inf);                 // X over Y, DC
     parameter real alpha_band = 1.0 from (0:inf);            // X over Y in band
     parameter real alpha_corner = 0.1 from (0:inf);          // Hz, where alpha moves to its in-band value
     parameter real x_ugf = 4e3 from (0:inf);                 // Hz, unity-gain frequency of the X loop
+    parameter real x_zero = 1e9 from (0:inf);                // Hz, zero of the gates' feed-forward from Y
     parameter real x_resistance = 1e5 from (0:inf);          // ohm, in band
     parameter real x_inductance = 1e3 from [0:inf);          // H, the loop's rise of X impedance in band
     parameter real offset = 0.0;                             // V, X minus Y at mid-rail
@@ -33,7 +35,8 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
     parameter real z_high = 0.55;                            // V above VSS, where beta halves
     parameter real y_current = 0.0;                          // A into Y at mid-rail
     parameter real y_conductance = 1e-13 from [0:inf);       // S
-    parameter real y_capacitance = 1e-12 from [0:inf);       // F
+    parameter real y_capacitance = 1e-12 from [0:inf);       // F, in series with y_series_resistance
+    parameter real y_series_resistance = 1e6 from (0:inf);   // ohm
     parameter real iref_resistance = 3e7 from (0:inf);       // ohm, the reference input
     parameter real supply_current = 5e-8 from [0:inf);       // A from VDD, IREF excluded
     parameter real swing_smoothing = 5e-3 from (0:inf);      // V, width of the knees at the limits
@@ -52,8 +55,9 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
         mid = 0.5 * V(vdd, vss);
 
         // TERMINAL Y
-        I(y, vss) <+ y_current + y_conductance * (V(y, vss) - mid)
-                     + y_capacitance * ddt(V(y, vss));
+        I(y, vss) <+ y_current + y_conductance * (V(y, vss) - mid);
+        I(y, yc) <+ V(y, yc) / y_series_resistance;
+        I(yc, vss) <+ y_capacitance * ddt(V(yc, vss));
 
         // TERMINAL X
         // alpha is a shelf from its DC value to its in-band value, which it
@@ -61,9 +65,11 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
         // that corner.
         I(ylow, vss) <+ V(ylow, vss) - (V(y, vss) - mid);
         I(ylow, vss) <+ ddt(V(ylow, vss)) / (2 * `M_PI * alpha_corner);
+        // Y also reaches the pair's gates through their coupling, ahead of
+        // the loop, which leaves X a zero above the loop's pole.
         target = mid + offset + alpha * V(ylow, vss)
                  + alpha_band * (V(y, vss) - mid - V(ylow, vss));
-        I(xloop, vss) <+ V(xloop, vss) - target;
+        I(xloop, vss) <+ V(xloop, vss) - target - ddt(target) / (2 * `M_PI * x_zero);
         I(xloop, vss) <+ ddt(V(xloop, vss)) / (2 * `M_PI * x_ugf);
         V(xdrive, vss) <+ x_low + ramp(V(xloop, vss) - x_low, swing_smoothing)
                          - ramp(V(xloop, vss) - x_high, swing_smoothing);

@@ -186,6 +186,33 @@ proc fit::Magnitude {pair} {
     return [expr {hypot($re, $im)}]
 }
 
+# An admittance as a conductance near DC in parallel with a series RC that
+# meets it at the band: {conductance resistance capacitance}
+proc fit::SeriesBranch {terminal freqs admittances} {
+    variable band_hz
+    variable low_hz
+    set omega [expr {2 * acos(-1.0) * $band_hz}]
+    set g0 [lindex [complex_at $freqs $admittances $low_hz] 0]
+    if {$g0 < 0} {
+        error "parameters: $terminal conductance near DC is negative ($g0)"
+    }
+    lassign [complex_at $freqs $admittances $band_hz] g b
+    set g [expr {$g - $g0}]
+    if {$b <= 0} {
+        error "parameters: $terminal admittance at $band_hz Hz is not capacitive ($g, $b)"
+    }
+
+    # No conductance beyond the DC one leaves a plain capacitance, which
+    # the branch carries behind 1 ohm
+    if {$g <= 0} {
+        return [list $g0 1.0 [expr {$b / $omega}]]
+    }
+    set magnitude [expr {$g * $g + $b * $b}]
+    set r [expr {$g / $magnitude}]
+    set x [expr {-$b / $magnitude}]
+    return [list $g0 $r [expr {-1.0 / ($omega * $x)}]]
+}
+
 proc fit::Column {data name} {
     if {![dict exists $data $name]} {
         error "no vector \"$name\" in the block bench's results"
@@ -251,13 +278,20 @@ proc fit::parameters {data supply} {
     }
     dict set p alpha_corner $corner
 
+    # The zero takes back the share of the loop pole's lag at the band that
+    # the gates' feed-forward cancels, after the shelf's own phase.
+    lassign [complex_at $freqs $alphas $band_hz] re im
+    set lag [expr {-atan2($im, $re)}]
+    set shelf_lead [expr {atan($band_hz * $alpha_band / ($corner * $alpha_low)) - atan($band_hz / $corner)}]
+    set lead [expr {atan($band_hz / $ugf) - $lag - $shelf_lead}]
+    dict set p x_zero [expr {$lead > 0 ? $band_hz / tan($lead) : 1e12}]
+
     # Y ADMITTANCE
-    lassign [complex_at $freqs [Column $follow y_admittance] $band_hz] g b
-    if {$b <= 0} {
-        error "parameters: Y admittance is not capacitive at $band_hz Hz ($g, $b)"
-    }
-    dict set p y_conductance [expr {max($g, 0.0)}]
-    dict set p y_capacitance [expr {$b / $omega}]
+    # As at Z, a conductance near DC and a series RC at the band
+    lassign [SeriesBranch Y $freqs [Column $follow y_admittance]] gy ry cy
+    dict set p y_conductance $gy
+    dict set p y_series_resistance $ry
+    dict set p y_capacitance $cy
 
     # X IMPEDANCE AND BETA
     set xdrive [dict get $data xdrive]
@@ -275,26 +309,10 @@ proc fit::parameters {data supply} {
     # Its conductance is taken near DC; the rest at the band is a capacitance
     # behind a series resistance (the Miller branch).
     set zdrive [dict get $data zdrive]
-    set freqs [Column $zdrive frequency]
-    set admittances [Column $zdrive z_admittance]
-    set gz [lindex [complex_at $freqs $admittances $low_hz] 0]
-    if {$gz < 0} {
-        error "parameters: Z conductance near DC is negative ($gz)"
-    }
-    lassign [complex_at $freqs $admittances $band_hz] g b
-    set g [expr {$g - $gz}]
-    set magnitude [expr {$g * $g + $b * $b}]
-    if {$magnitude == 0} {
-        error "parameters: Z admittance at $band_hz Hz is only its conductance"
-    }
-    set rs [expr {$g / $magnitude}]
-    set xs [expr {-$b / $magnitude}]
-    if {$rs <= 0 || $xs >= 0} {
-        error "parameters: Z admittance at $band_hz Hz is not a series RC ($g, $b)"
-    }
+    lassign [SeriesBranch Z [Column $zdrive frequency] [Column $zdrive z_admittance]] gz rs cz
     dict set p z_conductance $gz
     dict set p z_series_resistance $rs
-    dict set p z_capacitance [expr {-1.0 / ($omega * $xs)}]
+    dict set p z_capacitance $cz
 
     # TRANSFER AT DC
     set transfer [dict get $data transfer]

@@ -23,9 +23,9 @@ set known $synth::known
 test model-fit-1 {small-signal parameters come back from their responses} -body {
     set misses {}
     foreach {name share} {
-        alpha_band 1e-3 x_ugf 0.02 y_conductance 0.02 y_capacitance 0.02
-        x_resistance 0.02 x_inductance 0.02 beta 1e-3 z_conductance 0.02
-        z_capacitance 0.02 z_series_resistance 0.02
+        alpha_band 1e-3 x_ugf 0.02 x_zero 0.1 y_conductance 0.02 y_capacitance 0.02
+        y_series_resistance 0.02 x_resistance 0.02 x_inductance 0.02 beta 1e-3
+        z_conductance 0.02 z_capacitance 0.02 z_series_resistance 0.02
     } {
         if {![relative [dict get $fitted $name] [dict get $known $name] $share]} {
             lappend misses $name [dict get $fitted $name] [dict get $known $name]
@@ -64,6 +64,17 @@ test model-fit-4 {swing limits within one sweep step} -body {
 test model-fit-5 {the shelf corner lies near its known frequency} -body {
     relative [dict get $fitted alpha_corner] [dict get $known alpha_corner] 0.25
 } -result 1
+
+test model-fit-7 {a Y with no loss beyond DC is a plain capacitance} -body {
+    set folder [makeDirectory model_plain]
+    set saved $synth::known
+    dict set synth::known y_series_resistance 1e-3
+    synth::blocks $folder
+    set synth::known $saved
+    lassign [fit::parameters [fit::read_blocks $folder $synth::supply] $synth::supply] plain
+    list [relative [dict get $plain y_capacitance] [dict get $known y_capacitance] 0.02] \
+         [expr {[dict get $plain y_series_resistance] <= 1.0}]
+} -result {1 1}
 
 test model-fit-6 {a factor of two in the Z capacitance shows} -body {
     set folder [makeDirectory model_double]

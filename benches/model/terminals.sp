@@ -3,7 +3,9 @@ gebq model: CCII+ terminals and X loop, small signal, range H
 
 * DRIVE
 * ay drives Y, ax injects current into X, az drives Z through its hold;
-* zhold holds Z at VCM through 1 ohm, else Z carries the channel's R2 and C2;
+* zhold holds Z at VCM through 1 ohm, else Z carries the channel's R2 and C2.
+* Z moves with Y while Y is driven, because the channel joins them: a
+* capacitance between the two would otherwise count as Y's own.
 * inject selects Tian's voltage (1) or current (0) injection at the X break.
 .param ay=0 ax=0 az=0 zhold=1 tian=0 inject=1
 .param vcm={vdd/2}
@@ -38,7 +40,7 @@ rs2 s2 v2 10k
 v3s s3 0 dc 0
 rs3 s3 v3 10k
 rzh zm zh {zhold > 0.5 ? 1 : 1e15}
-vzh zh 0 dc {vcm} ac {az}
+vzh zh 0 dc {vcm} ac {az + ay}
 
 .nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
 .option gmin=1e-18

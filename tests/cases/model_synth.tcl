@@ -3,12 +3,13 @@
 
 namespace eval synth {
     variable known {
-        alpha 0.995 alpha_band 1.004 alpha_corner 2.0 x_ugf 4000.0 x_pm_deg 60.0
+        alpha 0.995 alpha_band 1.004 alpha_corner 2.0 x_ugf 4000.0 x_zero 7000.0 x_pm_deg 60.0
         x_resistance 1e5 x_inductance 800.0 offset -0.002 x_low 0.02 x_high 0.57
         x_source_limit 1.8e-9 x_sink_limit 1.4e-9 beta 1.003 z_current 5e-12
         z_conductance 2e-10 z_capacitance 7e-12 z_series_resistance 2e7
         z_low 0.03 z_high 0.56 y_current -3e-13 y_conductance 3e-11
-        y_capacitance 5e-13 iref_resistance 3.5e7 supply_current 6.2e-8
+        y_capacitance 5e-13 y_series_resistance 3e8 iref_resistance 3.5e7
+        supply_current 6.2e-8
     }
     variable supply 0.6
     variable r1 5.17e7
@@ -87,8 +88,9 @@ proc synth::blocks {folder} {
         set shelf [cdiv [list 0 [expr {$f / $alpha_corner}]] [list 1 [expr {$f / $alpha_corner}]]]
         set gain [list [expr {$alpha_low + ($alpha_band - $alpha_low) * [lindex $shelf 0]}] \
                        [expr {($alpha_band - $alpha_low) * [lindex $shelf 1]}]]
-        set gain [cdiv $gain [list 1 [expr {$f / $x_ugf}]]]
-        set y [list $y_conductance [expr {$w * $y_capacitance}]]
+        set gain [cdiv [cmul $gain [list 1 [expr {$f / $x_zero}]]] [list 1 [expr {$f / $x_ugf}]]]
+        set y [cdiv {1 0} [list $y_series_resistance [expr {-1.0 / ($w * $y_capacitance)}]]]
+        set y [list [expr {$y_conductance + [lindex $y 0]}] [lindex $y 1]]
         lappend follow [concat $f $gain $y]
         lappend xdrive [list $f $x_resistance [expr {$w * $x_inductance}] $beta 0.0]
         set branch [cdiv {1 0} [list $z_series_resistance [expr {-1.0 / ($w * $z_capacitance)}]]]
