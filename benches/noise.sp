@@ -158,5 +158,15 @@ if (vn_uv > 0) & (vn_out_uv > 0)
 else
   echo "noise: no noise at the output, nothing printed"
 end
+
+* SPECTRUM
+* A second sweep, after the figures are printed, writes the input-referred
+* spectrum. A swept noise analysis leaves its integrated plot current, so the
+* spectrum is the plot before it.
+set wr_vecnames
+set wr_singlescale
+noise v(out) v2s dec 20 1 1k
+setplot previous
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end
