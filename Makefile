@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd noise power loop startup startup_fast mode overload release prnoise string
 REPORTS := build/reports
 
-.PHONY: all netlists layout core typ corners mc model osdi test clean FORCE
+.PHONY: all netlists layout core typ corners mc model osdi datasheet test clean FORCE
 all: netlists
 
 netlists: $(NETLISTS) build/xschem/gebq_ccii.spice
@@ -79,6 +79,32 @@ mc: netlists layout
 typ: netlists layout
 	@mkdir -p $(REPORTS)
 	@$(call RECORD,$(CONFIG) ac --corner tt,$(REPORTS)/typ.log)
+
+# DATASHEET
+# Each bench runs into its own folder under build/datasheet with SIM_CORES
+# cores, one bench after another, so make datasheet is run without -j. A run
+# that fails loses its values.csv, so the next make runs it again.
+DATASHEET := build/datasheet
+SIM_CORES ?= 3
+CHANNEL_INPUTS := $(NETLISTS) build/layout/gebq_ccii.gds cells/gebq_ccii.spice cells/gebq_channel.spice
+DATASHEET_SIM = mkdir -p $(DATASHEET); \
+  ( $(call RECORD,$(CONFIG) $(1) -j $(SIM_CORES) --out $(DATASHEET)/$(1) $(2),$(DATASHEET)/$(1).log) ) \
+  || { rm -f $(DATASHEET)/$(1)/spec/values.csv; exit 1; }
+DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,model thd noise offset startup))
+
+datasheet: $(DATASHEET_RUNS) model doc/gebq_ccii.png
+	command -v gnuplot > /dev/null || apt-get install -y --no-install-recommends gnuplot-nox \
+	  || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh scripts/datasheet.tcl
+
+$(DATASHEET)/model/spec/values.csv: $(CHANNEL_INPUTS) $(OSDI) $(CONFIG)
+	@$(call DATASHEET_SIM,model)
+
+$(DATASHEET)/offset/spec/values.csv: $(CHANNEL_INPUTS) benches/offset.sp
+	@$(call DATASHEET_SIM,offset,--corner tt)
+
+$(DATASHEET)/%/spec/values.csv: $(CHANNEL_INPUTS) benches/%.sp
+	@$(call DATASHEET_SIM,$*)
 
 # TESTS AND SIGN-OFF
 test: netlists layout $(OSDI)
