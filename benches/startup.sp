@@ -29,7 +29,9 @@ cload out 0 0.3p
 .option gmin=1e-18
 .control
 set num_threads=1
-save v(out) v(xdut.xccii.xota_gla) v(xdut.xccii.xota_gra) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_glc) v(xdut.xccii.xota_grc) v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn) v(xdut.xccii.xota_ry)
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(out) v(xdut.xccii.xota_gla) v(xdut.xccii.xota_gra) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_glc) v(xdut.xccii.xota_grc) v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn) v(xdut.xccii.xota_ry)
 set worst = 0
 foreach ramp 1m 50m
   alterparam ramp=$ramp
@@ -61,6 +63,7 @@ foreach ramp 1m 50m
   let out_final = v(out)[last]
   echo "gate_offset_$ramp = $&gate_offset_mv"
   echo "out_final_$ramp = $&out_final"
+  wrdata startup_{$ramp}.txt v(vdd) v(out) v(xdut.xccii.xota_gla) v(xdut.xccii.xota_gra) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_glc) v(xdut.xccii.xota_grc) v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn)
 end
 let settle_ms = $worst
 print settle_ms
