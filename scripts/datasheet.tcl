@@ -11,7 +11,7 @@ namespace eval datasheet {
     variable colours {tt "#000000" ss_cold "#1060c0" ff_hot "#c03010"}
     variable functions {lp low-pass bp band-pass notch notch}
     variable ranges {l L h H}
-    variable max_bytes 100000
+    variable max_bytes 80000
 }
 
 # READING
@@ -228,20 +228,24 @@ proc datasheet::read_response {path} {
     return $rows
 }
 
-# Three functions in two ranges, extracted core solid and model dashed
+# The three functions in one range a plot, extracted core solid and model
+# dashed
 proc datasheet::plot_responses {runs work out} {
     variable corners
     variable colours
     variable functions
     variable ranges
     set bench_dir [file join $runs model spec model]
-    set script [preamble [file join $out responses.png] 760 860 0.012]
-    append script "\nset multiplot layout 3,2 margins 0.09,0.96,0.09,0.96 spacing 0.08,0.07"
-    append script "\nset logscale x\nset xrange \[1:1e4\]\nset yrange \[-80:10\]\nset ytics 20"
-    append script "\nset xtics (\"1\" 1, \"10\" 10, \"100\" 100, \"1k\" 1000, \"10k\" 10000)"
-    set panel 0
-    foreach {short name} $functions {
-        foreach {range label} $ranges {
+    set written {}
+    foreach {range label} $ranges {
+        set output [file join $out responses_$range.png]
+        set script [preamble $output 960 360]
+        append script "\nset multiplot layout 1,3 title \"Responses in range $label, extracted core against the model\" margins 0.06,0.98,0.14,0.80 spacing 0.05,0"
+        append script "\nset logscale x\nset xrange \[1:1e4\]\nset yrange \[-80:10\]\nset ytics 20"
+        append script "\nset xtics (\"1\" 1, \"10\" 10, \"100\" 100, \"1k\" 1000, \"10k\" 10000)"
+        append script "\nset xlabel \"frequency (Hz)\""
+        set panel 0
+        foreach {short name} $functions {
             set curves {}
             foreach corner $corners {
                 foreach {kind dash title} {core 1 "core" model 2 "model"} {
@@ -252,9 +256,8 @@ proc datasheet::plot_responses {runs work out} {
                     lappend curves "\"$data\" using 1:2 with lines dt $dash lw 1.2 lc rgb \"[dict get $colours $corner]\" $key"
                 }
             }
-            append script "\nset title \"$name, range $label\""
-            append script "\nset xlabel [expr {$panel >= 4 ? {"frequency (Hz)"} : {""}}]"
-            append script "\nset ylabel [expr {$panel % 2 ? {""} : {"gain (dB)"}}]"
+            append script "\nset title \"$name\""
+            append script "\nset ylabel [expr {$panel ? {""} : {"gain (dB)"}}]"
             append script "\nset key [expr {$panel ? "off" : "bottom left"}]"
             append script "\nplot [join $curves {, }]"
             if {!$panel} {
@@ -262,9 +265,11 @@ proc datasheet::plot_responses {runs work out} {
             }
             incr panel
         }
+        append script "\nunset multiplot"
+        run_gnuplot $work responses_$range $script $output
+        lappend written $output
     }
-    append script "\nunset multiplot"
-    run_gnuplot $work responses $script [file join $out responses.png]
+    return $written
 }
 
 # Model THD against amplitude, with the transistor figure at 100 mV
@@ -306,6 +311,7 @@ set arrow from 10, -40 to 300, -40 nohead lc rgb \"#c00000\" dt 2
 set label \"limit\" at 12, -38.5 textcolor rgb \"#c00000\" font \",8\"
 plot [join [concat $curves $marks] {, }]"
     run_gnuplot $work thd $script [file join $out thd.png]
+    return [list [file join $out thd.png]]
 }
 
 # Input-referred noise density of the low-pass output in range H
@@ -342,6 +348,7 @@ set object 1 circle at 100, 5 size screen 0.006 fc rgb \"#c00000\" fs solid
 set label \"limit at 100 Hz\" at 110, 5.4 textcolor rgb \"#c00000\" font \",8\"
 plot [join $curves {, }]"
     run_gnuplot $work noise $script [file join $out noise.png]
+    return [list [file join $out noise.png]]
 }
 
 # Offset of the mismatch samples at tt
@@ -375,9 +382,11 @@ plot \"$file\" using 1:2 with boxes lc rgb \"#8090a0\" title \"samples\", \\
     NaN with lines lc rgb \"#1060c0\" dt 2 lw 1.5 title \"[format {mean and 3 sigma, %.2f and %.2f mV} $low $high]\", \\
     NaN with lines lc rgb \"#c00000\" lw 1.5 title \"limit\""
     run_gnuplot $work offset $script [file join $out offset.png]
+    return [list [file join $out offset.png]]
 }
 
-# Supply, OUT and the eight reset gates after the 1 ms supply ramp
+# Supply, OUT and the eight reset gates after the 1 ms supply ramp, and in a
+# second plot the errors that the bench holds to 2 mV and 10 mV
 proc datasheet::plot_startup {runs work out} {
     variable corners
     set bench_dir [file join $runs startup spec startup]
@@ -386,29 +395,46 @@ proc datasheet::plot_startup {runs work out} {
     set vectors [list v(vdd) v(out) {*}[lmap gate $gates {string cat v( $gate )}]]
     set ramp_ms 1.0
     set hold_ms 100.0
-    set script [preamble [file join $out startup.png] 640 820]
-    append script "\nset multiplot layout 3,1 margins 0.10,0.97,0.06,0.97 spacing 0,0.07"
-    append script "\nset xrange \[0:400\]\nset yrange \[-0.05:0.75\]\nset ylabel \"V\""
-    set panel 0
+    set release [expr {$ramp_ms + $hold_ms}]
+
+    # data
+    set files {}
+    set settles {}
     foreach corner $corners {
         set dir [file join $bench_dir $corner]
         set data [measure::read_wrdata [file join $dir startup_1m.txt] time $vectors -first 0 -last 0.7 -tolerance 1e-3]
-        set settle [read_figure [file join $dir run.log] settle_ramp_1m]
-        set rows {}
+        lappend settles [read_figure [file join $dir run.log] settle_ramp_1m]
         set columns [lmap vector $vectors {dict get $data $vector}]
+        set finals [lmap column $columns {lindex $column end}]
+        set rows {}
         set index 0
         foreach time [dict get $data time] {
             set row [list [expr {$time * 1e3}]]
-            foreach column $columns {
-                lappend row [lindex $column $index]
+            set errors {}
+            foreach column $columns final $finals {
+                set value [lindex $column $index]
+                lappend row $value
+                lappend errors [expr {($value - $final) * 1e3}]
             }
-            lappend rows $row
+            set gate_sum 0.0
+            foreach error [lrange $errors 2 end] {
+                set gate_sum [expr {$gate_sum + abs($error)}]
+            }
+            lappend rows [concat $row [list [expr {abs([lindex $errors 1])}] $gate_sum]]
             incr index
         }
         set file [file join $work startup_$corner.dat]
         write_rows $file $rows
-        set release [expr {$ramp_ms + $hold_ms}]
-        set settled [expr {$ramp_ms + $settle}]
+        lappend files $file
+    }
+
+    # levels
+    set levels [file join $out startup.png]
+    set script [preamble $levels 960 360]
+    append script "\nset multiplot layout 1,3 title \"Start-up from a 1 ms supply ramp, extracted core\" margins 0.06,0.98,0.14,0.80 spacing 0.05,0"
+    append script "\nset xrange \[0:400\]\nset yrange \[-0.05:0.75\]\nset xlabel \"time (ms)\""
+    set panel 0
+    foreach corner $corners file $files {
         set curves [list \
             "\"$file\" using 1:2 with lines lw 1.2 lc rgb \"#909090\" title \"VDD\"" \
             "\"$file\" using 1:3 with lines lw 1.6 lc rgb \"#000000\" title \"OUT\""]
@@ -418,13 +444,11 @@ proc datasheet::plot_startup {runs work out} {
         }
         lappend curves "\"$file\" using 1:10 with lines lw 1 lc rgb \"#20a040\" title \"pull gates\"" \
             "\"$file\" using 1:11 with lines lw 1 lc rgb \"#20a040\" notitle"
-        append script "\nset title \"$corner, 1 ms supply ramp, settled [format %.1f $settle] ms after it\""
-        append script "\nset xlabel [expr {$panel == 2 ? {"time (ms)"} : {""}}]"
+        append script "\nset title \"$corner\""
+        append script "\nset ylabel [expr {$panel ? {""} : {"V"}}]"
         append script "\nset key [expr {$panel ? "off" : "center right"}]"
-        append script "\nunset arrow"
         append script "\nset arrow 1 from $release, graph 0 to $release, graph 1 nohead dt 2 lc rgb \"#c06000\""
-        append script "\nset arrow 2 from $settled, graph 0 to $settled, graph 1 nohead dt 3 lc rgb \"#000000\""
-        append script "\nunset label 1\nset label 1 \"SETTLE falls\" at [expr {$release + 4}], graph 0.1 textcolor rgb \"#c06000\" font \",8\""
+        append script "\nset label 1 \"SETTLE falls\" at [expr {$release + 6}], graph 0.06 textcolor rgb \"#c06000\" font \",8\""
         append script "\nplot [join $curves {, }]"
         if {!$panel} {
             append script "\nunset label 99"
@@ -432,7 +456,35 @@ proc datasheet::plot_startup {runs work out} {
         incr panel
     }
     append script "\nunset multiplot"
-    run_gnuplot $work startup $script [file join $out startup.png]
+    run_gnuplot $work startup $script $levels
+
+    # settling
+    set settling [file join $out startup_settling.png]
+    set script [preamble $settling 960 360]
+    append script "\nset multiplot layout 1,3 title \"Settling after SETTLE falls, against the final levels\" margins 0.06,0.98,0.14,0.80 spacing 0.05,0"
+    append script "\nset xrange \[80:240\]\nset logscale y\nset yrange \[0.001:100\]\nset format y \"%g\"\nset xlabel \"time (ms)\""
+    set panel 0
+    foreach corner $corners file $files settle $settles {
+        set settled [expr {$ramp_ms + $settle}]
+        set curves [list \
+            "\"$file\" using 1:12 with lines lw 1.6 lc rgb \"#000000\" title \"OUT error\"" \
+            "\"$file\" using 1:13 with lines lw 1.2 lc rgb \"#1060c0\" title \"gate errors summed\""]
+        append script "\nset title \"$corner, settled [format %.1f $settle] ms after the ramp\""
+        append script "\nset ylabel [expr {$panel ? {""} : {"mV"}}]"
+        append script "\nset key [expr {$panel ? "off" : "top right"}]"
+        append script "\nset arrow 1 from $release, graph 0 to $release, graph 1 nohead dt 2 lc rgb \"#c06000\""
+        append script "\nset arrow 2 from $settled, graph 0 to $settled, graph 1 nohead dt 3 lw 1.5 lc rgb \"#000000\""
+        append script "\nset arrow 3 from 80, 2 to 240, 2 nohead dt 3 lc rgb \"#000000\""
+        append script "\nset arrow 4 from 80, 10 to 240, 10 nohead dt 3 lc rgb \"#1060c0\""
+        append script "\nplot [join $curves {, }]"
+        if {!$panel} {
+            append script "\nunset label 99"
+        }
+        incr panel
+    }
+    append script "\nunset multiplot"
+    run_gnuplot $work startup_settling $script $settling
+    return [list $levels $settling]
 }
 
 # MAIN
@@ -472,7 +524,9 @@ proc datasheet::main {arguments} {
             puts stderr "datasheet: $plot: $message"
             set failed 1
         } else {
-            puts "datasheet: wrote [file join ${--out} $plot.png]"
+            foreach file $message {
+                puts "datasheet: wrote $file ([file size $file] bytes)"
+            }
         }
     }
     return $failed
