@@ -86,7 +86,8 @@ typ: netlists layout
 # that fails loses its values.csv, so the next make runs it again.
 DATASHEET := build/datasheet
 SIM_CORES ?= 3
-CHANNEL_INPUTS := $(NETLISTS) build/layout/gebq_ccii.gds cells/gebq_ccii.spice cells/gebq_channel.spice
+CHANNEL_INPUTS := $(NETLISTS) build/layout/gebq_ccii.gds cells/gebq_ccii.spice cells/gebq_channel.spice \
+  signoff/gebq.limits.toml scripts/measure.tcl
 DATASHEET_SIM = mkdir -p $(DATASHEET); \
   ( $(call RECORD,$(CONFIG) $(1) -j $(SIM_CORES) --out $(DATASHEET)/$(1) $(2),$(DATASHEET)/$(1).log) ) \
   || { rm -f $(DATASHEET)/$(1)/spec/values.csv; exit 1; }
@@ -105,6 +106,8 @@ $(DATASHEET)/offset/spec/values.csv: $(CHANNEL_INPUTS) benches/offset.sp
 
 $(DATASHEET)/%/spec/values.csv: $(CHANNEL_INPUTS) benches/%.sp
 	@$(call DATASHEET_SIM,$*)
+
+$(DATASHEET)/thd/spec/values.csv: scripts/thd_post.tcl
 
 # TESTS AND SIGN-OFF
 test: netlists layout $(OSDI)
