@@ -510,15 +510,16 @@ proc datasheet::main {arguments} {
     if {![llength $plots]} {
         set plots {responses thd noise offset startup}
     }
-    dict with options {}
-    file mkdir ${--work} ${--out}
+    foreach {name key} {runs --runs records --records values --values work --work out --out} {
+        set $name [dict get $options $key]
+    }
+    file mkdir $work $out
 
     set failed 0
     foreach plot $plots {
         switch -- $plot {
-            responses {set command [list plot_responses ${--runs} ${--work} ${--out}]}
-            thd {set command [list plot_thd ${--records} $::thd_table ${--values} ${--work} ${--out}]}
-            default {set command [list plot_$plot ${--runs} ${--work} ${--out}]}
+            thd {set command [list plot_thd $records $::thd_table $values $work $out]}
+            default {set command [list plot_$plot $runs $work $out]}
         }
         if {[catch $command message]} {
             puts stderr "datasheet: $plot: $message"
