@@ -98,7 +98,8 @@ typ: netlists layout
 # DATASHEET
 # Each bench runs into its own folder under build/datasheet with SIM_CORES
 # cores, one bench after another, so make datasheet is run without -j. A run
-# that fails loses its values.csv, so the next make runs it again.
+# that fails loses its values.csv, so the next make runs it again. The
+# responses and THD records come from make model.
 DATASHEET := build/datasheet
 SIM_CORES ?= 3
 CHANNEL_INPUTS := $(NETLISTS) build/layout/gebq_ccii.gds cells/gebq_ccii.spice cells/gebq_channel.spice \
@@ -106,15 +107,12 @@ CHANNEL_INPUTS := $(NETLISTS) build/layout/gebq_ccii.gds cells/gebq_ccii.spice c
 DATASHEET_SIM = mkdir -p $(DATASHEET); \
   ( $(call RECORD,$(CONFIG) $(1) -j $(SIM_CORES) --out $(DATASHEET)/$(1) $(2),$(DATASHEET)/$(1).log) ) \
   || { rm -f $(DATASHEET)/$(1)/spec/values.csv; exit 1; }
-DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,model thd noise offset startup))
+DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,thd noise offset startup))
 
 datasheet: $(DATASHEET_RUNS) model doc/gebq_ccii.png
 	command -v gnuplot > /dev/null || apt-get install -y --no-install-recommends gnuplot-nox \
 	  || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	tclsh scripts/datasheet.tcl
-
-$(DATASHEET)/model/spec/values.csv: $(CHANNEL_INPUTS) $(OSDI) $(CONFIG)
-	@$(call DATASHEET_SIM,model)
 
 $(DATASHEET)/offset/spec/values.csv: $(CHANNEL_INPUTS) benches/offset.sp
 	@$(call DATASHEET_SIM,offset,--corner tt)

@@ -516,33 +516,116 @@ its run folders for those two corners.
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The Verilog-A model of the CCII+ takes its parameters from the block benches
-at each corner and carries the long records. It is judged against the
-transistors on the band-pass f0.
+The Verilog-A model (models/gebq_ccii.va, compiled by OpenVAF) stands for
+the CCII+ in the records that are too long for CI. The model bench fits it
+afresh at each corner from block benches on the extracted core, each with
+the core loaded as in the channel, and then runs the channel's AC bench
+twice, once on the core and once on the model. Its equations are those of
+a second-generation conveyor:
+
+- X follows Y through alpha, a shelf from its DC value to its in-band value
+  above alpha_corner, with the X loop's pole at x_ugf and a zero at x_zero
+  where Y reaches the pair's gates ahead of the loop. The class-AB buffer
+  bounds X's voltage (x_low, x_high) and current (x_source_limit,
+  x_sink_limit). X's impedance is x_resistance in series with
+  x_inductance, the rise that the loop's falling gain gives in band.
+- Z delivers beta times the X current, fading where Z leaves
+  z_low to z_high. Its admittance, a conductance beside a series RC, is
+  taken to X rather than to VSS, because Z is a replica of the X buffer on
+  the same drive and its Miller branch cancels in the copy when X and Z move
+  together.
+- Y draws y_current at mid-rail and presents a conductance beside a series
+  RC. The reference input is a resistance and the supply a constant current.
+
+The small-signal parameters are taken at 100 Hz, between the two ranges'
+centres, and the conductances at 0.1 Hz. The agreement and the main fitted
+parameters below are from ``signoff sim signoff/gebq.toml model`` at each
+corner on commit 8f585a3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 36 14 12 12 12
+   :widths: 30 24 14 14 14
 
-   * - row
-     - parameter
+   * - figure
      - limit
      - tt
      - ss_cold
      - ff_hot
-   * - model_f0
-     - model against the extracted core, band-pass f0, both ranges (%)
+   * - model_f0, band-pass f0, worse range (%)
      - at most 3
-     - pending
-     - pending
-     - pending
+     - 1.24
+     - 0.28
+     - 1.51
+   * - f0 range L, core and model (Hz)
+     -
+     - 36.54, 36.49
+     - 26.42, 26.41
+     - 53.10, 52.61
+   * - f0 range H, core and model (Hz)
+     -
+     - 146.4, 144.6
+     - 106.2, 105.9
+     - 210.9, 207.8
+   * - Q range H, core and model
+     -
+     - 1.069, 1.080
+     - 1.059, 1.049
+     - 1.089, 1.072
+   * - alpha, DC and in band
+     -
+     - 0.9999, 1.0052
+     - 1.0000, 1.0039
+     - 0.9996, 1.0008
+   * - beta in band
+     -
+     - 1.0020
+     - 1.0022
+     - 1.0016
+   * - x_ugf (kHz) and loop phase margin (deg)
+     -
+     - 4.10, 58.0
+     - 5.58, 50.3
+     - 2.79, 48.4
+   * - X current limits, out and in (nA)
+     -
+     - 1.87, 1.45
+     - 1.65, 2.01
+     - 2.18, 1.19
+   * - x_resistance (kohm), x_inductance (H)
+     -
+     - 105, 782
+     - 118, 883
+     - 581, 803
+   * - z_capacitance (pF) behind z_series_resistance (Mohm)
+     -
+     - 6.93, 17.5
+     - 7.74, 21.8
+     - 6.19, 12.7
+   * - y_capacitance (pF)
+     -
+     - 0.51
+     - 0.52
+     - 1.57
+   * - offset, X minus Y at mid-rail (mV)
+     -
+     - -0.12
+     - -0.15
+     - -0.40
+
+The model holds f0 in range L within 0.9 % and in range H within 1.6 %.
+It reads Q in range H within 2 % but does not model Q's rise with frequency
+that the core shows, because it takes its small-signal parameters at one
+frequency. The planted fault "zbuf_miller_undersized" draws the Z copy's
+Miller capacitor at the size of its coupling capacitor, so Z no longer
+matches X in band. The core's range-H f0 then moves to 172 Hz at tt while
+the model, fitted with Z as a replica of X, stays at 145 Hz, and model_f0
+reads 15.9 % (a model bench run of that patch at tt).
 
 Unmet rows
 ~~~~~~~~~~
 
 These rows stand open in the pending list:
 
-- model_f0 has no figure yet, because the model bench is not built.
 - tail_headroom reads 85 mV at tt and 24 mV at ss_cold against 0.1 V, and is
   out of reach after three recorded attempts. At 0.57 V the tail, the 230 mV
   peak-to-peak common-mode swing, the input part and its drain diode leave

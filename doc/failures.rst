@@ -374,3 +374,44 @@ Overload bench past its time limit at ss_cold
    while the same deck without it had taken 23.5 minutes, and 19 to 20
    minutes at tt and ff_hot. Its operating point had never failed, so the
    bench keeps no first guess, and its runs may take 60 minutes.
+
+Behavioural model
+-----------------
+
+Z capacitance taken to VSS
+   The first model card took Z's output admittance, measured with Z driven
+   and X held, as a conductance and a 6.9 pF capacitance behind 17.5 Mohm
+   to VSS. With it the model put the range-H band-pass f0 at 127 Hz
+   against the transistors' 146 Hz (13 %), and at 145.6 Hz with the
+   capacitance left out. The capacitance is the Z buffer's Miller branch to
+   the shared drive node. In the channel X and Z move together, so the X
+   buffer's own Miller branch draws the same current and the two cancel in
+   the copy. The model now takes Z's admittance to X, and the model bench
+   reads 1.1 % at tt (block benches of the model bench at tt, with the
+   channel run by hand decks first).
+
+DC block sweeps past the time limit
+   The first swing deck swept the core with X returned through the R1 string
+   and Z held with R2 attached, and the model bench had not finished after
+   30 minutes at tt. Under the sign-off's ngspice settings (its .spiceinit
+   sets ngbehavior=hsa) every DC point through the strings' behavioural
+   bodies needs gmin stepping: 13 points took 92 s with the strings and
+   12 s without them, and the whole deck took 57 s with the strings when
+   run without those settings, with the same AC results to six digits. At
+   DC the strings only set the X current, so X now returns through a bench
+   resistor of R1's size and Z is held without R2, on 61, 25 and 2 x 25
+   points; the deck takes about 3 minutes at tt.
+
+Model f0 off by 4.6 % at ff_hot
+   With Y fitted as a conductance beside a capacitance, and X following Y
+   through the loop's pole alone, the model put the range-H band-pass f0 at
+   201.3 Hz against the core's 210.9 Hz at ff_hot (model bench, all three
+   corners; tt and ss_cold were within 1.2 %). At ff_hot the Y admittance
+   is no plain capacitance: its real part rises from 72 pS at 25 Hz to
+   690 pS at 200 Hz. alpha also lags less than the loop's pole would make
+   it (2.5 against 4.1 degrees at 200 Hz), because Y reaches the pair's
+   gates through their coupling ahead of the loop. Y is now a conductance
+   beside a series RC, like Z, X has a zero fitted from alpha's phase at
+   the band, and while Y is driven Z moves with it, as the channel joins
+   them. The model bench now reads 1.24, 0.28 and 1.51 % (tt, ss_cold,
+   ff_hot).

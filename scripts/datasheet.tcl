@@ -235,7 +235,7 @@ proc datasheet::plot_responses {runs work out} {
     variable colours
     variable functions
     variable ranges
-    set bench_dir [file join $runs model spec model]
+    set bench_dir [file join $runs spec model]
     set written {}
     foreach {range label} $ranges {
         set output [file join $out responses_$range.png]
@@ -490,7 +490,7 @@ proc datasheet::plot_startup {runs work out} {
 # MAIN
 
 proc datasheet::main {arguments} {
-    set options [dict create --runs build/datasheet --records build/reports/model \
+    set options [dict create --runs build/datasheet --model build/model --records build/reports/model \
         --values build/datasheet/thd/spec/values.csv --work build/datasheet/plots --out doc/plots]
     set plots {}
     while {[llength $arguments]} {
@@ -510,7 +510,7 @@ proc datasheet::main {arguments} {
     if {![llength $plots]} {
         set plots {responses thd noise offset startup}
     }
-    foreach {name key} {runs --runs records --records values --values work --work out --out} {
+    foreach {name key} {runs --runs model --model records --records values --values work --work out --out} {
         set $name [dict get $options $key]
     }
     file mkdir $work $out
@@ -519,6 +519,7 @@ proc datasheet::main {arguments} {
     foreach plot $plots {
         switch -- $plot {
             thd {set command [list plot_thd $records $::thd_table $values $work $out]}
+            responses {set command [list plot_responses $model $work $out]}
             default {set command [list plot_$plot $runs $work $out]}
         }
         if {[catch $command message]} {

@@ -59,7 +59,8 @@ Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
 schematics, which is why signoff marks each row "on the schematic". The
 figures are those of the full `signoff run signoff/gebq.toml` that `.ci/run`
-made of this commit on a clean clone (its spec/values.csv), except the 10 us
+made of commit b34c8e8 on a clean clone (its spec/values.csv), whose
+circuit this tree keeps device for device, except the 10 us
 start-up at tt and ss_cold: that row's ff_hot run never completes, so the full
 run records no figure for it, and its two cells are from the bench's own
 deck, written by a `signoff sim` run at tt and rerun at ss_cold with that
@@ -84,8 +85,11 @@ fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
 | Start-up, 10 us ramp | 500 ms | 123.6 | 100.2 | (no run completes) |
 | Recovery after an RNG change inside SETTLE | 500 ms | 123.2 | 100.2 | 100.6 |
 | OUT error after overload inside SETTLE | 2 mV | 0.10 | 0.45 | 0.07 |
+| Model against transistors, band-pass f0, worse range | 3 % | 1.24 | 0.28 | 1.51 |
 
-The supply power at tt is 0.043 uW (power bench, same run). While SETTLE is
+The model row is from `signoff sim signoff/gebq.toml model` at each corner
+on commit 8f585a3, and CI runs the same bench. The supply power at tt is
+0.043 uW (power bench, same run as the table). While SETTLE is
 high the X loop has less margin than in use, 8 degrees at ff_hot in a loop
 deck with SETTLE high on the extracted core, because the pull gate's reset switch then loads its coupling;
 no start-up, mode or overload run has shown it oscillating, and it is open
@@ -120,14 +124,36 @@ make test    # the tcltest suite, then signoff run on every configuration in sig
 Magic, LVS with netgen, extraction and its noise row). `make corners` (best
 with -j) and `make mc` run the channel's benches at every corner and the
 fixed-seed mismatch samples of the offset bench, and record the results in
-build/reports whether met or not. `make doc/gebq_ccii.png` redraws the plot of
-the core. `bash .ci/run` is what CI runs.
+build/reports whether met or not. `make model` compiles the Verilog-A model
+of the CCII+ with OpenVAF, runs the model bench at every corner (block
+benches on the extracted core, the fit, and the channel on both views) and
+then the long records through the fitted model, whose results go to
+build/reports/model whether met or not. `make datasheet` remakes the plots
+of doc/datasheet.rst from runs that it makes, `make schematic-plots` the
+schematic plots, and `make doc/gebq_ccii.png` the plot of the core.
+`bash .ci/run` is what CI runs.
+
+## The model
+
+models/gebq_ccii.va is a behavioural CCII+ that reads like the conveyor's
+equations: X follows Y through alpha with the X loop's pole and the
+pair's feed-forward zero, behind its own impedance and inside its voltage
+and current limits, Z delivers beta times the X current with its
+admittance taken to X, and Y presents its own admittance. The model bench
+(scripts/model_bench.tcl, with the fit in scripts/model_fit.tcl and the
+block decks in benches/model) fits it afresh at every corner and compares
+the band-pass f0 of the channel on the model with that on the core, and
+doc/datasheet.rst gives the fitted parameters. The model carries no SETTLE
+behaviour and no gates, so the long records judge the filter, not the
+resets.
 
 ## Tools
 
-The project needs xschem, ngspice, Magic, tclsh with tcltest and tcllib, GNU
-make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command
-installed on the chip machine. signoff's last line is its verdict, and only
+The project needs xschem, ngspice, Magic, OpenVAF, tclsh with tcltest and
+tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the chip machine. `make datasheet` installs
+Debian's gnuplot-nox where it is missing, and `make schematic-plots`
+librsvg2-bin and pngquant. signoff's last line is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which CI prints. The plot of the core is drawn by
 KLayout's Python module in `$PYTHON_EXE`, because Magic writes blank images
@@ -139,8 +165,9 @@ without a display and the machine has none.
 | --- | --- |
 | cells | xschem leaf cells and the hand-written levels above them (gebq_ccii, gebq_channel) |
 | layout | the Magic Tcl script that draws gebq_ccii |
-| benches | ngspice decks, one a bench |
-| scripts | Tcl measurements run after the decks, and the plot of the core |
+| benches | ngspice decks, one a bench; the model's block decks and long records in their own folders |
+| scripts | Tcl measurements run after the decks, the model bench and its fit, the long records, the datasheet's plots and the plots of the core and schematics |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest suite, its cases and the planted faults |
-| doc | design review and failure notes |
+| models | the Verilog-A CCII+ and its view under the core's name |
+| doc | datasheet and its plots, design review and failure notes |
