@@ -43,6 +43,23 @@ $(OSDI): models/gebq_ccii.va
 	openvaf $< -o $@
 	@test -s $@
 
+# MODEL RECORDS
+# Each corner runs its records through the Verilog-A model on one ngspice
+# process, so make -j runs the corners side by side. A corner's run exits 1
+# when one of its records failed; the target then only asks that it wrote its
+# summary, and the summary step fails on any FAILED line or missing summary.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_FITS ?= build/signoff/gebq.sim.model/spec/model
+MODEL_REPORTS := $(REPORTS)/model
+
+.PHONY: model-records
+model-records: $(addprefix $(MODEL_REPORTS)/,$(addsuffix /summary.log,$(MODEL_CORNERS)))
+	@status=0; tclsh scripts/records.tcl summary $(MODEL_REPORTS) $(MODEL_CORNERS) \
+	  > $(REPORTS)/model.log || status=$$?; cat $(REPORTS)/model.log; exit $$status
+
+$(MODEL_REPORTS)/%/summary.log: $(OSDI) FORCE
+	tclsh scripts/records.tcl corner $* $(MODEL_FITS) $(MODEL_REPORTS) || test -s $@
+
 # xschem needs ~/.xschem, and runs started together need the memory undo
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
