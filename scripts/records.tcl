@@ -325,7 +325,7 @@ proc records::record_ac {run out corner} {
         lappend items [list 1 [format "ac: band-pass f0 ratio H over L = %.4f" $ratio]]
     }
     Table [file join $out ac.txt] $corner "function range f0_hz q gain" $rows
-    lappend items [list 1 "ac: [RunNote $info "6 sweeps of [dict get $sweep rows] points from [dict get $sweep first] Hz to [expr {[dict get $sweep last] / 1e3}] kHz"]"]
+    lappend items [list 1 "ac: [RunNote $info "6 sweeps of [dict get $sweep rows] points from [dict get $sweep first] Hz to [format %g [expr {[dict get $sweep last] / 1e3}]] kHz"]"]
     return $items
 }
 
@@ -419,7 +419,7 @@ proc records::record_overload {run out corner} {
         lappend items [list 1 [format "overload: worst error of cases 1 to 4 = %.4f mV" $worst]]
     }
     Table [file join $out overload.txt] $corner "case error_mv recovery_ms" $rows
-    lappend items [list 1 "overload: [RunNote $info "5 cases of 700 ms at 250 us"]"]
+    lappend items [list 1 "overload: [RunNote $info "5 cases of 700 ms at 500 us"]"]
     return $items
 }
 

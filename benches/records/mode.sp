@@ -20,9 +20,13 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* A 250 us step keeps OUT within 0.1 mV of a 100 us run after the change
+* The model's X inductance holds a flux of hundreds of henries times a current
+* at noise level, which the default chgtol takes for a charge error, cutting
+* the step to microseconds once OUT is quiet. chgtol=1e-11 keeps the 250 us
+* step there and moves OUT by 0.01 mV. The 250 us step keeps OUT within 0.1 mV
+* of a 100 us run from 1 ms after the change.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
-.option method=gear gmin=1e-18
+.option method=gear gmin=1e-18 chgtol=1e-11
 .control
 pre_osdi $ROOT/build/models/gebq_ccii.osdi
 set num_threads=1

@@ -28,9 +28,11 @@ xr2 v2 a 0 gebq_rstring
 xc2 a v3 rng vdd 0 gebq_cbank
 cload out 0 0.3p
 
-* Every case starts from the operating point and runs 0.7 s at a 250 us step,
-* which keeps OUT within 0.2 mV of a 100 us run after V2 returns.
-.option method=gear gmin=1e-18
+* Every case starts from the operating point and runs 0.7 s at a 500 us step,
+* which puts the recovery within 0.1 ms of a 100 us run. chgtol is raised
+* because the model's X inductance otherwise cuts the step to microseconds
+* wherever OUT is quiet.
+.option method=gear gmin=1e-18 chgtol=1e-11
 .control
 pre_osdi $ROOT/build/models/gebq_ccii.osdi
 set num_threads=1
@@ -58,7 +60,7 @@ foreach case 1 2 3 4 5
     alterparam pulse=0
   end
   reset
-  tran 250u 700m
+  tran 500u 700m
   linearize v(out)
   wrdata model_overload_case{$case}.txt v(out)
   destroy all
