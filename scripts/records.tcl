@@ -13,7 +13,12 @@ namespace eval records {
 
     # THD record of the deck: 10 periods of 40 Hz ending at 250 ms
     variable tone {hz 40 stop 0.25 periods 4 min_amplitudes 8 required_mv {10 100 300}}
-    variable tone_settle_pct 0.1
+
+    # A record has settled when its THD moves by 1 dB at most between the
+    # two windows, or when its harmonics move by less than -100 dB of the
+    # fundamental, which is the simulator's own floor
+    variable tone_settle_db 1.0
+    variable tone_floor_db -100.0
 
     # Times of the overload deck, with the 2 mV band that the mode bench uses
     variable overload {before 0.045 after 0.7 release 0.16001 band 0.002}
@@ -213,8 +218,8 @@ proc records::recovery {times values start level band} {
     return 0.0
 }
 
-# THD of the last periods, and the change of THD and of the fundamental
-# against the same count of periods just before them
+# THD of the last periods, and how far the THD, the fundamental and the
+# harmonics moved against the same count of periods just before them
 proc records::tone_figures {times values freq periods} {
     CheckWaveform thd $times $values
     set held [expr {([lindex $times end] - [lindex $times 0]) * $freq}]
@@ -227,9 +232,15 @@ proc records::tone_figures {times values freq periods} {
     set early [measure::harmonic_amplitudes [lrange $times 0 $last] [lrange $values 0 $last] $freq $periods]
     set thd [measure::thd $times $values $freq $periods]
     set thd_before [measure::thd [lrange $times 0 $last] [lrange $values 0 $last] $freq $periods]
-    set change [expr {100.0 * ([lindex $late 0] - [lindex $early 0]) / [lindex $late 0]}]
-    return [dict create thd $thd thd_before $thd_before fundamental [lindex $late 0] \
-                fundamental_change_pct $change]
+    set fundamental [lindex $late 0]
+    set change [expr {100.0 * ($fundamental - [lindex $early 0]) / $fundamental}]
+    set power 0.0
+    foreach a [lrange $late 1 end] b [lrange $early 1 end] {
+        set power [expr {$power + ($a - $b) * ($a - $b)}]
+    }
+    set moved [expr {$power > 0 ? 10.0 * log10($power) - 20.0 * log10($fundamental) : -Inf}]
+    return [dict create thd $thd thd_before $thd_before fundamental $fundamental \
+                fundamental_change_pct $change harmonic_change_db $moved]
 }
 
 # SUMMARY
@@ -331,7 +342,8 @@ proc records::record_ac {run out corner} {
 
 proc records::record_thd {run out corner} {
     variable tone
-    variable tone_settle_pct
+    variable tone_settle_db
+    variable tone_floor_db
     set info [simulate $run thd.sp]
     set items {}
 
@@ -363,12 +375,14 @@ proc records::record_thd {run out corner} {
             lappend items [list 0 "thd lp_h $mv mV: FAILED ($result)"]
             continue
         }
-        set change [dict get $result fundamental_change_pct]
-        set text [format "thd lp_h %d mV: %.2f dB over the last %d periods (%.2f dB over the %d before, fundamental %.4g %% apart)" \
-            $mv [dict get $result thd] [dict get $tone periods] [dict get $result thd_before] \
-            [dict get $tone periods] $change]
-        if {abs($change) > $tone_settle_pct} {
-            lappend items [list 0 "$text: FAILED (not settled, the fundamental moved by more than $tone_settle_pct %)"]
+        set thd [dict get $result thd]
+        set thd_before [dict get $result thd_before]
+        set moved [dict get $result harmonic_change_db]
+        set text [format "thd lp_h %d mV: %.2f dB over the last %d periods (%.2f dB over the %d before, harmonics moved by %.1f dB and the fundamental by %.2g %%)" \
+            $mv $thd [dict get $tone periods] $thd_before [dict get $tone periods] $moved \
+            [dict get $result fundamental_change_pct]]
+        if {abs($thd - $thd_before) > $tone_settle_db && $moved > $tone_floor_db} {
+            lappend items [list 0 "$text: FAILED (not settled, THD moved by more than $tone_settle_db dB)"]
             continue
         }
         lappend rows [format "%6d %10.3f" $mv [dict get $result thd]]

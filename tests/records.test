@@ -209,8 +209,9 @@ test records-5.1 {a settled tone with a third harmonic at -60 dB} -body {
     set data [measure::read_wrdata $path time {v(out)}]
     set figures [records::tone_figures [dict get $data time] [dict get $data v(out)] 40 4]
     list [near [dict get $figures thd] -60.0 0.01] [near [dict get $figures thd_before] -60.0 0.01] \
-        [near [dict get $figures fundamental] 0.1 1e-6] [near [dict get $figures fundamental_change_pct] 0.0 1e-6]
-} -result {1 1 1 1}
+        [near [dict get $figures fundamental] 0.1 1e-6] [near [dict get $figures fundamental_change_pct] 0.0 1e-6] \
+        [expr {[dict get $figures harmonic_change_db] < -150.0}]
+} -result {1 1 1 1 1}
 
 # Amplitude 0.1 (1 + t/s): 0.12 over 0.15 to 0.25 s against 0.11 before it
 test records-5.2 {a growing tone shows its change with the right sign} -body {
@@ -220,6 +221,19 @@ test records-5.2 {a growing tone shows its change with the right sign} -body {
     set figures [records::tone_figures $times $values 40 4]
     near [dict get $figures fundamental_change_pct] [expr {100.0 / 12.0}] 0.05
 } -result 1
+
+# Third harmonic 1e-4 (1 + 10 t/s): 3e-4 over the last periods against 2e-4,
+# so the harmonics move by -60 dB of the fundamental and THD by 3.52 dB
+test records-5.4 {a growing harmonic shows in THD and in the harmonic change} -body {
+    lassign [samples 0.0 0.25 250e-6 {
+        set w [expr {2.0 * acos(-1.0) * 40.0}]
+        expr {0.3 + 0.1 * sin($w * $t) + 1e-4 * (1.0 + 10.0 * $t) * sin(3.0 * $w * $t)}
+    }] times values
+    set figures [records::tone_figures $times $values 40 4]
+    list [near [dict get $figures thd] [expr {20.0 * log10(3e-3)}] 0.01] \
+        [near [dict get $figures thd_before] [expr {20.0 * log10(2e-3)}] 0.01] \
+        [near [dict get $figures harmonic_change_db] -60.0 0.05]
+} -result {1 1 1}
 
 test records-5.3 {a record shorter than twice the periods fails} -body {
     lassign [samples 0.0 0.175 250e-6 {expr {0.3 + 0.1 * sin(2.0 * acos(-1.0) * 40.0 * $t)}}] times values
@@ -331,17 +345,31 @@ test records-7.5 {a garbled and a cut record fail their own amplitudes only} -bo
         [lsearch -inline [failed_items $items] {thd lp_h 200 mV: FAILED (*cut short*)}]
 } -match glob -result {2 8 {thd lp_h 50 mV: FAILED (*)} {thd lp_h 200 mV: FAILED (*)}}
 
-test records-7.6 {a tone still growing fails as not settled} -body {
-    set files [tone_files thd_growing $amplitudes]
-    set path [file join $scratch thd_growing_100.txt]
-    lassign [samples 0.0 0.25 250e-6 {
-        expr {0.3 + 0.1 * (1.0 + 0.1 * $t) * sin(2.0 * acos(-1.0) * 40.0 * $t)}
-    }] times values
+# A harmonic of growth rate per second over a 100 mV tone
+proc growing_harmonic {label level rate} {
+    set path [file join $::scratch $label.txt]
+    lassign [samples 0.0 0.25 250e-6 [format {
+        set w [expr {2.0 * acos(-1.0) * 40.0}]
+        expr {0.3 + 0.1 * sin($w * $t) + %s * (1.0 + %s * $t) * sin(3.0 * $w * $t)}
+    } $level $rate]] times values
     write_waveform $path $times $values
-    dict set files model_thd_lp_h_100mv.txt $path
+    return $path
+}
+
+test records-7.6 {a THD still moving by 3.5 dB fails as not settled} -body {
+    set files [tone_files thd_growing $amplitudes]
+    dict set files model_thd_lp_h_100mv.txt [growing_harmonic thd_growing 1e-4 10.0]
     lassign [fake_run thd_growing $files] run out
     failed_items [records::record_thd $run $out tt]
 } -match glob -result {{thd lp_h 100 mV: *: FAILED (not settled, *)}}
+
+test records-7.7 {a THD moving by 3.5 dB at the simulator's floor passes} -body {
+    set files [tone_files thd_floor $amplitudes]
+    dict set files model_thd_lp_h_100mv.txt [growing_harmonic thd_floor 1e-9 10.0]
+    lassign [fake_run thd_floor $files] run out
+    list [failed_items [records::record_thd $run $out tt]] \
+        [lindex [table_rows [file join $out thd_lp_h.txt]] 5]
+} -match glob -result {{} {   100   -150.*}}
 
 # OVERLOAD RECORD
 
