@@ -43,13 +43,21 @@ $(OSDI): models/gebq_ccii.va
 	openvaf $< -o $@
 	@test -s $@
 
+# make model: the model bench at every corner into build/model, then the long
+# records through the cards that it fitted there
+MODEL_RUNS := build/model
+model: netlists layout $(OSDI)
+	@mkdir -p $(REPORTS)
+	@$(call RECORD,$(CONFIG) model --out $(MODEL_RUNS),$(REPORTS)/model_bench.log)
+	$(MAKE) -j3 model-records MODEL_FITS=$(MODEL_RUNS)/spec/model
+
 # MODEL RECORDS
 # Each corner runs its records through the Verilog-A model on one ngspice
 # process, so make -j runs the corners side by side. A corner's run exits 1
 # when one of its records failed; the target then only asks that it wrote its
 # summary, and the summary step fails on any FAILED line or missing summary.
 MODEL_CORNERS := tt ss_cold ff_hot
-MODEL_FITS ?= build/signoff/gebq.sim.model/spec/model
+MODEL_FITS ?= $(MODEL_RUNS)/spec/model
 MODEL_REPORTS := $(REPORTS)/model
 
 .PHONY: model-records

@@ -4,7 +4,7 @@ package require csv
 # SOURCES
 # The model's THD records leave this table, amplitude in mV against THD in dB,
 # in build/reports/model/CORNER/.
-set thd_table thd_amplitude.txt
+set thd_table thd_lp_h.txt
 
 namespace eval datasheet {
     variable corners {tt ss_cold ff_hot}
@@ -77,7 +77,7 @@ proc datasheet::read_table {path columns} {
     foreach line [split $text \n] {
         incr line_number
         set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields] || [string index [lindex $fields 0] 0] eq "#"} {
+        if {![llength $fields] || [string index [lindex $fields 0] 0] in {# *}} {
             continue
         }
         if {[llength $fields] != $columns} {

@@ -89,6 +89,16 @@ test table-1.1 {reads a table with a header and comments} -body {
     datasheet::read_table $path 2
 } -result {{10.0 -82.5} {100.0 -70.2} {300.0 -48.0}}
 
+test table-1.3 {reads a table under a SPICE comment line} -body {
+    set path [write_lines table_spice.txt {
+        {* from the Verilog-A model gebq_ccii_va, corner tt}
+        {amplitude_mv thd_db}
+        {10 -118.7}
+        {300 -19.1}
+    }]
+    datasheet::read_table $path 2
+} -result {{10.0 -118.7} {300.0 -19.1}}
+
 test table-1.2 {reads a table without a header} -body {
     set path [write_lines table_bare.txt {{1.0e1 -8.25e1} {3.0e2 -4.8e1}}]
     datasheet::read_table $path 2
