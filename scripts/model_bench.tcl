@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -87,37 +88,6 @@ proc simulate {folder name deck} {
     }
 }
 
-# The passives alone, for the model view: the netlist less the core
-proc passives {netlist} {
-    set lines [split [slurp $netlist] \n]
-    set kept {}
-    set inside 0
-    set found 0
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+gebq_ccii\s} $line]} {
-            incr found
-            set inside 1
-            continue
-        }
-        if {$inside} {
-            if {[regexp -nocase {^\.ends} $line]} {
-                set inside 0
-            }
-            continue
-        }
-        lappend kept $line
-    }
-    if {$found != 1 || $inside} {
-        error "$netlist: the core gebq_ccii is not there exactly once"
-    }
-    foreach cell {gebq_rstring gebq_cbank} {
-        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" [join $kept \n]]} {
-            error "$netlist: no $cell"
-        }
-    }
-    return [join $kept \n]
-}
-
 cd $run_dir
 
 # BLOCK BENCHES
@@ -150,7 +120,7 @@ set ac_bench [file join $root benches ac.sp]
 set core_line {.include $ROOT/cells/gebq_ccii.spice}
 set channel_line {.include $ROOT/cells/gebq_channel.spice}
 if {[catch {
-    spit passives.spice [passives $netlist]
+    spit passives.spice [records::extract_subcircuits [slurp $netlist] {gebq_rstring gebq_cbank}]
     simulate core ac [compose $ac_bench [list $header $netlist] \
         [list $core_line {} $channel_line [list ".include $channel"]]]
     simulate model ac [compose $ac_bench [list $header [file join $run_dir passives.spice]] \
