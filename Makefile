@@ -127,7 +127,7 @@ typ: netlists layout
 # responses and THD records come from make model.
 DATASHEET := build/datasheet
 SIM_CORES ?= 3
-CHANNEL_INPUTS := $(NETLISTS) build/layout/gebq_ccii.gds cells/gebq_ccii.spice cells/gebq_channel.spice \
+CHANNEL_INPUTS := $(NETLISTS) build/xschem/gebq_ccii.spice build/layout/gebq_ccii.gds cells/gebq_channel.spice \
   signoff/gebq.limits.toml scripts/measure.tcl
 DATASHEET_SIM = mkdir -p $(DATASHEET); \
   ( $(call RECORD,$(CONFIG) $(1) -j $(SIM_CORES) --out $(DATASHEET)/$(1) $(2),$(DATASHEET)/$(1).log) ) \

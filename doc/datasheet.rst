@@ -202,8 +202,9 @@ pseudo-resistors take over. The pull-gate switches are then held off with
 their gates at VDD.
 
 SETTLE must be high during the supply ramp and for at least 100 ms after it,
-and for at least 100 ms around every change of RNG, every change of function
-and every input overload. The benches use these pulses, with 10 us edges on
+and for at least 100 ms around every change of RNG and every input overload.
+A change of function moves the inputs' DC levels as an overload does, so it
+takes the same pulse, although no bench changes the function while running. The benches use these pulses, with 10 us edges on
 SETTLE and RNG:
 
 .. list-table::
@@ -230,8 +231,6 @@ SETTLE and RNG:
      - high from the start
      - at the negative peak of a 100 mV, 40 Hz tone
      - release
-
-No bench changes the function while running.
 
 The inputs should sit at VCM when SETTLE falls. The gates are reset to their
 followers, whose gain is about 0.8, so a release during a 100 mV peak stores

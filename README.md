@@ -107,8 +107,9 @@ no start-up, mode or overload run has shown it oscillating, and it is open
 | IREF | input | 10 nA into the pin | reference current |
 
 SETTLE must be high during the supply ramp and for at least 100 ms after it,
-and for at least 100 ms around every change of RNG, every change of function
-and every input overload. The inputs should sit at VCM when SETTLE falls:
+and for at least 100 ms around every change of RNG and every input overload.
+A change of function moves the inputs' DC levels as an overload does, so it
+takes the same pulse, although no bench changes the function while running. The inputs should sit at VCM when SETTLE falls:
 the gates are reset to their followers, whose gain is about 0.8, so a release
 during a 100 mV peak stores up to 14 mV of offset, which the pseudo-resistor
 bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure amendment", A5).
