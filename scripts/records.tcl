@@ -11,9 +11,10 @@ namespace eval records {
     # AC sweep of the deck: 0.1 Hz to 10 kHz at 100 points a decade
     variable sweep {first 0.1 last 1e4 rows 501}
 
-    # THD record of the deck: 20 periods of 40 Hz ending at 500 ms, as long as
-    # the transistor bench, because node E settles in about 0.46 s at ff_hot
-    variable tone {hz 40 stop 0.5 periods 4 min_amplitudes 8 required_mv {10 100 300}}
+    # THD record of the deck: 40 periods of 40 Hz ending at 1 s, because node E
+    # settles in about 0.46 s at ff_hot and 20 periods left the 250 mV record
+    # there moving by 1.1 dB
+    variable tone {hz 40 stop 1.0 periods 4 min_amplitudes 8 required_mv {10 100 300}}
 
     # A record has settled when its THD moves by 1 dB at most between the
     # two windows, or when its harmonics move by less than -100 dB of the

@@ -299,7 +299,7 @@ proc tone_files {label amplitudes {body {}}} {
     foreach mv $amplitudes {
         set name model_thd_lp_h_${mv}mv.txt
         set path [file join $::scratch $label-$name]
-        synth::tone_file $path 40 [expr {$mv / 1000.0}] {3 -60 0} 250e-6 2001 0.3
+        synth::tone_file $path 40 [expr {$mv / 1000.0}] {3 -60 0} 250e-6 4001 0.3
         lappend files $name $path
     }
     return $files
@@ -335,7 +335,7 @@ test records-7.5 {a garbled and a cut record fail their own amplitudes only} -bo
     set garbled [file join $scratch thd_bad_garbled.txt]
     set cut [file join $scratch thd_bad_cut.txt]
     synth::garble [dict get $files model_thd_lp_h_50mv.txt] $garbled 300 1 0.3x
-    synth::cut_after_row [dict get $files model_thd_lp_h_200mv.txt] $cut 1900
+    synth::cut_after_row [dict get $files model_thd_lp_h_200mv.txt] $cut 3900
     dict set files model_thd_lp_h_50mv.txt $garbled
     dict set files model_thd_lp_h_200mv.txt $cut
     lassign [fake_run thd_bad $files] run out
@@ -345,12 +345,12 @@ test records-7.5 {a garbled and a cut record fail their own amplitudes only} -bo
         [lsearch -inline [failed_items $items] {thd lp_h 200 mV: FAILED (*cut short*)}]
 } -match glob -result {2 8 {thd lp_h 50 mV: FAILED (*)} {thd lp_h 200 mV: FAILED (*)}}
 
-# A harmonic of growth rate per second over a 100 mV tone
+# A harmonic growing by rate nepers a second over a 100 mV tone
 proc growing_harmonic {label level rate} {
     set path [file join $::scratch $label.txt]
-    lassign [samples 0.0 0.5 250e-6 [format {
+    lassign [samples 0.0 1.0 250e-6 [format {
         set w [expr {2.0 * acos(-1.0) * 40.0}]
-        expr {0.3 + 0.1 * sin($w * $t) + %s * (1.0 + %s * $t) * sin(3.0 * $w * $t)}
+        expr {0.3 + 0.1 * sin($w * $t) + %s * exp(%s * $t) * sin(3.0 * $w * $t)}
     } $level $rate]] times values
     write_waveform $path $times $values
     return $path
@@ -358,18 +358,18 @@ proc growing_harmonic {label level rate} {
 
 test records-7.6 {a THD still moving by more than 1 dB fails as not settled} -body {
     set files [tone_files thd_growing $amplitudes]
-    dict set files model_thd_lp_h_100mv.txt [growing_harmonic thd_growing 1e-4 10.0]
+    dict set files model_thd_lp_h_100mv.txt [growing_harmonic thd_growing 1e-4 3.0]
     lassign [fake_run thd_growing $files] run out
     failed_items [records::record_thd $run $out tt]
 } -match glob -result {{thd lp_h 100 mV: *: FAILED (not settled, *)}}
 
 test records-7.7 {a THD moving by more than 1 dB at the simulator's floor passes} -body {
     set files [tone_files thd_floor $amplitudes]
-    dict set files model_thd_lp_h_100mv.txt [growing_harmonic thd_floor 1e-9 10.0]
+    dict set files model_thd_lp_h_100mv.txt [growing_harmonic thd_floor 1e-9 3.0]
     lassign [fake_run thd_floor $files] run out
     list [failed_items [records::record_thd $run $out tt]] \
         [lindex [table_rows [file join $out thd_lp_h.txt]] 5]
-} -match glob -result {{} {   100   -145.*}}
+} -match glob -result {{} {   100   -135.*}}
 
 # OVERLOAD RECORD
 

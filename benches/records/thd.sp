@@ -18,7 +18,7 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Each amplitude starts from the operating point and runs 20 periods at a
+* Each amplitude starts from the operating point and runs 40 periods at a
 * 250 us step. The last 4 periods are measured and the 4 before them show
 * whether the record has settled.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
@@ -32,7 +32,7 @@ save v(out)
 foreach amp 10 20 30 50 70 100 150 200 250 300
   alterparam amp={$amp}m
   reset
-  tran 250u 500m 0 250u
+  tran 250u 1 0 250u
   linearize v(out)
   wrdata model_thd_lp_h_{$amp}mv.txt v(out)
   destroy all
