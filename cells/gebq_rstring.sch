@@ -35,16 +35,16 @@ C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tc
 .param body = \{sw_sky130_fd_pr__res_xhigh_po_rs*(unit_length - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*(0.69 - 0.35))\}
 
 * temperature terms
-* The units in series with Rseries, shunted by Rshunt, give the kit's body R(1 + d)
-* at every temperature, with Rseries = R(1 + (1 + k)d)/k and Rshunt = (1 + k)R(1 + d)
-* for k = shunt_ratio. Both stay positive while (1 + k)|d| < 1 (d reaches -0.11 at 70 C).
-* A negative resistor in series would need no shunt, but between the string's
-* capacitances it makes a growing mode that a fast supply ramp at 70 C sets off.
-.param shunt_ratio = 4
-Rseries A t resbody_series r=\{body*units/shunt_ratio\} noisy=0
-Rshunt A B resbody_tc r=\{body*units*(1 + shunt_ratio)\} noisy=0
-.model resbody_series r tc1=\{(1 + shunt_ratio)*(-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)\}
-+ tc2=\{(1 + shunt_ratio)*2.7e-6\} tnom=25
+* The body term d is tc1 (T - 25) + tc2 (T - 25)^2 with the kit's coefficients.
+* Above 25 C, where d is negative, Rshunt lowers the string to R(1 + d), and the
+* units then carry 1 + d of the current, so that their capacitance loads the string
+* as it would a body of R(1 + d). Below 25 C Rseries adds R d. A negative resistor
+* in series would need neither, but between the string's capacitances it makes a
+* growing mode that a fast supply ramp at 70 C sets off. Because of temper, ngspice
+* makes both elements behavioural and noiseless.
+.param body_term = \{(-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper - 25) + 2.7e-6*(temper - 25)^2\}
+Rseries A t r=\{body*units*max(body_term, 1e-9)\}
+Rshunt A B r=\{body*units*(1 + body_term)/max(-body_term, 1e-9)\}
 .model resbody_tc r tc1=\{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2=2.7e-6 tnom=25
 
 * thermal noise
