@@ -377,23 +377,23 @@ Overload bench past its time limit at ss_cold
 
 String restoration running away after the 10 us ramp
    At ff_hot the startup_fast bench never finished on the extracted core.
-   Short runs of its deck showed why: the node between each string's noisy
-   copy and its negative copy left the rails at 0.4 us and reached -630 kV
-   by the end of the ramp, OUT followed to -226 kV by 0.48 ms, and there
-   the step fell to 1 ps (a run to 2 ms had not finished after 290 s). The
-   two copies add up to a negative resistor of the body's temperature term
-   (-4.4 Mohm at ff_hot) between the capacitance at the string's end and
-   that of its first unit. Such a resistor between two capacitances always
-   has a growing mode, here with a time constant of about 75 ns. Gear
-   integration damps such a mode only with steps several times longer,
-   which a slow ramp allows and a 10 us ramp does not. The restoration is
-   now made of positive resistors only: the units in series with R/4 at five
-   times the kit's tc1 and tc2, the whole shunted by 5R with the kit's own
-   terms, which gives the kit's body at every temperature. Its noise comes
-   from a noisy copy of the restored string and a noiseless negative copy,
-   both across the string, which add 4kTR and no conductance. The
-   startup_fast bench now reads 100.55 ms at ff_hot in 5 minutes, and
-   123.54 ms at tt and 100.22 ms at ss_cold (123.6 and 100.2 ms before).
-   The string bench reads within 0.04 % of the kit's equation and 0.08 % of
-   4kTR at all three corners, and the ac and noise benches read 36.53 Hz
-   and 2.605 uV/rtHz at tt.
+   In short runs of its deck the node between each string's noisy copy and
+   its negative copy left the rails at 0.4 us and reached -630 kV by the
+   end of the ramp, OUT followed to -226 kV by 0.48 ms, and there the step
+   fell to 1 ps. The two copies add up to a negative resistor of the body's
+   temperature term (-4.4 Mohm at ff_hot) between the capacitance at the
+   string's end and that of its first unit, which always gives a growing
+   mode, here of about 75 ns. Gear integration damps it only with steps
+   several times longer, as in a slow ramp. The restoration now has no
+   negative resistance in series: above 25 C a shunt lowers the string to
+   the kit's R(1 + d), with d taken from the circuit temperature, and below
+   25 C a series resistor adds R d. The noise comes from a noisy copy of
+   the restored string beside a noiseless negative copy, both across the
+   string. A first version with a fixed shunt of 5R(1 + d) was exact at DC
+   too, but it took a fifth of the current past the units' capacitance and
+   moved the range-H notch error at tt from 5.96 to 6.15 % (ac bench). The
+   startup_fast bench now reads 100.56 ms at ff_hot in 4 minutes, and
+   123.55 and 100.23 ms at tt and ss_cold as before. The string bench reads
+   within 0.03 % of the kit's equation and 0.11 % of 4kTR at all three
+   corners, and the ac and noise benches read 36.54 Hz and 2.605 uV/rtHz at
+   tt, as before.
