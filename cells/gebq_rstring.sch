@@ -25,7 +25,9 @@ Its kit model calls the generic one with w = 0.35,
 and Magic and netgen both carry a 0p35 device.} 560 0 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tcleval(* RESTORATION AND WIRE LOADS
 * The kit's body resistor is behavioural in ngspice, so it has lost its tc1, tc2 and
-* thermal noise. Drop this block once the string is drawn, and join t to A.
+* thermal noise. A noisy copy with the kit's temperature terms is put in series with
+* a noiseless negative copy, which adds exactly the missing terms. Drop this block
+* once the string is drawn, and join t to A.
 
 * string size, read from the drawn bus
 .param units = [set units 0; for \{set i 0\} \{$i < [xschem get instances]\} \{incr i\} \{if \{[xschem getprop instance $i model] eq \{res_xhigh_po_0p35\}\} \{set units [expr \{[scan [xschem getprop instance $i name] R%*c%d] + 1\}]; set unit_length [xschem getprop instance $i L]\}\}; set units]
@@ -34,25 +36,10 @@ C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tc
 * body of one unit, from the kit's own equation
 .param body = \{sw_sky130_fd_pr__res_xhigh_po_rs*(unit_length - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*(0.69 - 0.35))\}
 
-* temperature terms
-* The body term d is tc1 (T - 25) + tc2 (T - 25)^2 with the kit's coefficients.
-* Above 25 C, where d is negative, Rshunt lowers the string to R(1 + d), and the
-* units then carry 1 + d of the current, so that their capacitance loads the string
-* as it would a body of R(1 + d). Below 25 C Rseries adds R d. A negative resistor
-* in series would need neither, but between the string's capacitances it makes a
-* growing mode that a fast supply ramp at 70 C sets off. Because of temper, ngspice
-* makes both elements behavioural and noiseless.
-.param body_term = \{(-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper - 25) + 2.7e-6*(temper - 25)^2\}
-Rseries A t r=\{body*units*max(body_term, 1e-9)\}
-Rshunt A B r=\{body*units*(1 + body_term)/max(-body_term, 1e-9)\}
+* ngspice ignores l and w beside r, and the string bench reads them back
+Rtc A tc resbody_tc r=\{body\} scale=\{units\} l=\{unit_length\} w=0.35
+Rcancel tc t r=\{-body\} scale=\{units\} noisy=0
 .model resbody_tc r tc1=\{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2=2.7e-6 tnom=25
-
-* thermal noise
-* A noisy copy of the restored string and a noiseless negative copy, both across A
-* and B, add its 4kTR and no conductance. ngspice ignores l and w beside r, and the
-* string bench reads them back.
-Rtc A B resbody_tc r=\{body\} scale=\{units\} l=\{unit_length\} w=0.35
-Rcancel A B resbody_tc r=\{-body\} scale=\{units\} noisy=0
 
 * li1 jumpers between units, 0.24 fF each (Magic sky130A.tech, locali 36.99 aF/um2 and
 * 40.70 aF/um over 2.0 x 0.5 um), lumped half at each end

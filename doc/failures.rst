@@ -96,7 +96,9 @@ Kit resistor without temperature coefficient or noise
    resistor of the body's nominal value with the kit's tc1, tc2 and tnom, in
    series with a noiseless resistor of minus that value. The string bench
    reads the result within 0.02 % of the kit's equation at 0 and 70 C and
-   within 0.02 % of 4kTR.
+   within 0.02 % of 4kTR. That series pair was later replaced, because it
+   ran away after a fast supply ramp at 70 C ("String restoration running
+   away after the 10 us ramp" below).
 
 Resistor model inside a subcircuit
    ``R a b {expr} model`` inside a subcircuit failed with "unknown parameter
@@ -376,27 +378,23 @@ Overload bench past its time limit at ss_cold
    bench keeps no first guess, and its runs may take 60 minutes.
 
 String restoration running away after the 10 us ramp
-   At ff_hot the startup_fast bench never finished on the extracted core.
+   At ff_hot the startup_fast bench never finishes on the extracted core.
    In short runs of its deck the node between each string's noisy copy and
    its negative copy left the rails at 0.4 us and reached -630 kV by the
    end of the ramp, OUT followed to -226 kV by 0.48 ms, and there the step
    fell to 1 ps. The two copies add up to a negative resistor of the body's
    temperature term (-4.4 Mohm at ff_hot) between the capacitance at the
-   string's end and that of its first unit, which always gives a growing
-   mode, here of about 75 ns. Gear integration damps it only with steps
-   several times longer, as in a slow ramp. The restoration now has no
-   negative resistance in series: above 25 C a shunt lowers the string to
-   the kit's R(1 + d), with d taken from the circuit temperature, and below
-   25 C a series resistor adds R d. The noise comes from a noisy copy of
-   the restored string beside a noiseless negative copy, both across the
-   string. A first version with a fixed shunt of 5R(1 + d) was exact at DC
-   too, but it took a fifth of the current past the units' capacitance and
-   moved the range-H notch error at tt from 5.96 to 6.15 % (ac bench). The
-   startup_fast bench now reads 100.56 ms at ff_hot in 4 minutes, and
-   123.55 and 100.23 ms at tt and ss_cold as before. The string bench reads
-   within 0.03 % of the kit's equation and 0.11 % of 4kTR at all three
-   corners, and the ac and noise benches read 36.54 Hz and 2.605 uV/rtHz at
-   tt, as before.
+   string's end and that of its first unit, which gives a growing mode,
+   here of about 75 ns. A restoration with no negative resistance in series
+   was tried: above 25 C a shunt lowered the string to the kit's R(1 + d),
+   below 25 C a series resistor added R d, and the noise came from a noisy
+   and a noiseless negative copy side by side across the string. It ran
+   the 10 us ramp at ff_hot in 4 minutes (100.56 ms) and kept tt, ss_cold,
+   the string bench and the ac and noise benches at tt and ff_hot, but in
+   the full run the noise bench's operating points at ss_cold failed
+   (gmin and source stepping) and read 5.68 uV/rtHz against 3.01. It was
+   taken out, and the row stays open.
+
 Behavioural model
 -----------------
 
