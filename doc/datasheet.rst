@@ -630,10 +630,13 @@ These rows stand open in the pending list:
   peak-to-peak common-mode swing, the input part and its drain diode leave
   about 80 mV for tail and part together, and a crushed part costs far more
   THD than a crushed tail. THD holds at every corner.
-- startup_fast_ramp has no run at ff_hot that completes. On the schematic
-  that run stops with a timestep too small once the string restoration's
-  inner nodes leave the rails, and on the extracted core it runs past the
-  bench's time limit.
+- startup_fast_ramp has no run at ff_hot that completes. The string's
+  simulation-only restoration puts a negative resistor of its temperature
+  term between the string's capacitances, which gives a growing mode of
+  about 75 ns that the 10 us ramp at 70 C sets off. A restoration without
+  it ran the ramp in 100.56 ms but broke the noise bench's operating point
+  at ss_cold, so it was taken out (Design failures, "String restoration
+  running away after the 10 us ramp").
 
 Plots
 -----
