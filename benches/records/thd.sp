@@ -22,7 +22,10 @@ cload out 0 0.3p
 * 250 us step. The last 4 periods are measured and the 4 before them show
 * whether the record has settled.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
-.option gmin=1e-18
+* Gear integration and a raised chgtol, as in the mode record: with the
+* default trapezoidal rule the 300 mV record at ss_cold stopped at 0.63 s with
+* the step too small at the model's X inductance node.
+.option method=gear gmin=1e-18 chgtol=1e-11
 .control
 pre_osdi $ROOT/build/models/gebq_ccii.osdi
 set num_threads=1
