@@ -539,7 +539,8 @@ a second-generation conveyor:
 The small-signal parameters are taken at 100 Hz, between the two ranges'
 centres, and the conductances at 0.1 Hz. The agreement and the main fitted
 parameters below are from ``signoff sim signoff/gebq.toml model`` at each
-corner on commit 8f585a3.
+corner on commit 8f585a3. The clean-clone CI run of 34a3bdf read the same
+model_f0 figures.
 
 .. list-table::
    :header-rows: 1
@@ -616,12 +617,12 @@ corner (scripts/records.tcl with the decks in benches/records), and writes
 them to build/reports/model with a summary in build/reports/model.log, where
 every line says that it comes from the Verilog-A model. A record that fails
 or has not settled is written as FAILED and fails the target. A run on a
-fresh clone of 1bdd342, with the THD record of d87f36f (40 periods at 250 us,
+fresh clone of 34a3bdf, with the THD record of d87f36f (40 periods at 250 us,
 gear integration), read:
 
 - low-pass THD in range H at 100 mV and 40 Hz: -95.0, -91.0 and -79.1 dB
-  (tt, ss_cold, ff_hot), and -26.8, -22.0 and -29.7 dB at 300 mV, where X
-  reaches its current limit;
+  (tt, ss_cold, ff_hot), and -26.8, -22.0 and -29.7 dB at 300 mV, where the
+  model's swing and current limits set in;
 - OUT back within 2 mV 37.8, 51.2 and 26.5 ms after an RNG change;
 - no error after the overload sequence, because the model has no gates and
   no SETTLE, so those two records show the filter alone and not the resets.

@@ -87,8 +87,9 @@ fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
 | OUT error after overload inside SETTLE | 2 mV | 0.10 | 0.45 | 0.07 |
 | Model against transistors, band-pass f0, worse range | 3 % | 1.24 | 0.28 | 1.51 |
 
-The model row is from `signoff sim signoff/gebq.toml model` at each corner
-on commit 8f585a3, and CI runs the same bench. The supply power at tt is
+The model row is from the clean-clone CI run of 34a3bdf, whose model bench
+read the same figures as a `signoff sim` run of it at each corner on
+8f585a3. The supply power at tt is
 0.043 uW (power bench, same run as the table). While SETTLE is
 high the X loop has less margin than in use, 8 degrees at ff_hot in a loop
 deck with SETTLE high on the extracted core, because the pull gate's reset switch then loads its coupling;
