@@ -37,23 +37,10 @@ foreach path [list $header $netlist] {
 
 # FILES
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Each deck is the bench's title line, the includes, then the bench without
 # its own title; a line of the bench can be swapped for others.
 proc compose {bench includes {swaps {}}} {
-    set lines [split [slurp $bench] \n]
+    set lines [split [records::read_text $bench] \n]
     set body [lrange $lines 1 end]
     foreach {old new} $swaps {
         set index [lsearch -exact $body $old]
@@ -72,7 +59,7 @@ proc compose {bench includes {swaps {}}} {
 # ngspice -b exits 0 after many errors, so its log is read as well
 proc simulate {folder name deck} {
     file mkdir $folder
-    spit [file join $folder $name.sp] $deck
+    records::write_text [file join $folder $name.sp] $deck
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
@@ -81,7 +68,7 @@ proc simulate {folder name deck} {
     if {$status && [dict get $options -errorcode] ne "NONE"} {
         error "$name: ngspice failed ($message); see $log"
     }
-    foreach line [split [slurp $log] \n] {
+    foreach line [split [records::read_text $log] \n] {
         if {[regexp -nocase {^\s*error\b|fatal|timestep too small|failed!} $line]} {
             error "$name: \"[string trim $line]\" in $log"
         }
@@ -111,7 +98,7 @@ if {[catch {fit::parameters $data $supply} result]} {
 }
 lassign $result parameters report
 set card_path [file join $run_dir gebq_ccii_fit.card]
-spit $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
+records::write_text $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
 
 # CHANNEL, BOTH VIEWS
 
@@ -120,7 +107,7 @@ set ac_bench [file join $root benches ac.sp]
 set core_line {.include $ROOT/cells/gebq_ccii.spice}
 set channel_line {.include $ROOT/cells/gebq_channel.spice}
 if {[catch {
-    spit passives.spice [records::extract_subcircuits [slurp $netlist] {gebq_rstring gebq_cbank}]
+    records::write_text passives.spice [records::extract_subcircuits [records::read_text $netlist] {gebq_rstring gebq_cbank}]
     simulate core ac [compose $ac_bench [list $header $netlist] \
         [list $core_line {} $channel_line [list ".include $channel"]]]
     simulate model ac [compose $ac_bench [list $header [file join $run_dir passives.spice]] \
