@@ -17,9 +17,9 @@ set num_threads=1
 * CORNER TEMPERATURE
 op
 let r_corner = (v(a) - v(b))/100p
-let celsius = @r.xstring.rtc[temp]
-let units = @r.xstring.rtc[scale]
-let unit_length = @r.xstring.rtc[l]*1e6
+let celsius = @r.xstring.rnoise[temp]
+let units = @r.xstring.rnoise[scale]
+let unit_length = @r.xstring.rnoise[l]*1e6
 set r_corner = $&r_corner
 set celsius = $&celsius
 set units = $&units

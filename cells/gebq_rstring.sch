@@ -25,9 +25,9 @@ Its kit model calls the generic one with w = 0.35,
 and Magic and netgen both carry a 0p35 device.} 560 0 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tcleval(* RESTORATION AND WIRE LOADS
 * The kit's body resistor is behavioural in ngspice, so it has lost its tc1, tc2 and
-* thermal noise. A noisy copy with the kit's temperature terms is put in series with
-* a noiseless negative copy, which adds exactly the missing terms. Drop this block
-* once the string is drawn, and join t to A.
+* thermal noise. Both are restored with positive resistors and a noise injector, so
+* that no element of the restoration has negative resistance. Drop this block once
+* the string is drawn, and join t to A.
 
 * string size, read from the drawn bus
 .param units = [set units 0; for \{set i 0\} \{$i < [xschem get instances]\} \{incr i\} \{if \{[xschem getprop instance $i model] eq \{res_xhigh_po_0p35\}\} \{set units [expr \{[scan [xschem getprop instance $i name] R%*c%d] + 1\}]; set unit_length [xschem getprop instance $i L]\}\}; set units]
@@ -35,11 +35,33 @@ C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tc
 
 * body of one unit, from the kit's own equation
 .param body = \{sw_sky130_fd_pr__res_xhigh_po_rs*(unit_length - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*(0.69 - 0.35))\}
+.param body_tc1 = \{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\}
 
-* ngspice ignores l and w beside r, and the string bench reads them back
-Rtc A tc resbody_tc r=\{body\} scale=\{units\} l=\{unit_length\} w=0.35
-Rcancel tc t r=\{-body\} scale=\{units\} noisy=0
-.model resbody_tc r tc1=\{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2=2.7e-6 tnom=25
+* temperature terms
+* The units R in series with Rseries = R(1 + (1 + k)d)/k, all shunted by
+* Rshunt = (1 + k)R(1 + d), give the kit's body R(1 + d) at every temperature,
+* with d = tc1 (T - 25) + tc2 (T - 25)^2. Both follow the circuit temperature
+* through their models and stay positive while (1 + k)|d| < 1. d reaches -0.112
+* at 70 C with the high sheet resistance, so k = 5 leaves Rseries at 0.33 of its
+* value there. A negative resistor in series would need no shunt, but between
+* the string's capacitances it gives a growing mode of about 75 ns above 25 C.
+* Writing the terms with temper instead makes ngspice turn them into behavioural
+* sources, with which the operating points of the noise bench at ss_cold failed.
+.param shunt_ratio = 5
+Rseries A t resbody_series r=\{body*units/shunt_ratio\} noisy=0
+Rshunt A B resbody_tc r=\{body*units*(1 + shunt_ratio)\} noisy=0
+.model resbody_series r tc1=\{(1 + shunt_ratio)*body_tc1\} tc2=\{(1 + shunt_ratio)*2.7e-6\} tnom=25
+.model resbody_tc r tc1=\{body_tc1\} tc2=2.7e-6 tnom=25
+
+* thermal noise
+* Rnoise, a copy of the restored body, is shorted by Vnoise, and Fnoise drives its
+* short-circuit noise current 4kT/R(1 + d) across the string, which gives the
+* string its 4kTR(1 + d). No current flows in that loop outside a noise analysis,
+* so the injector adds no conductance. ngspice ignores l and w beside r, and the
+* string bench reads them back.
+Rnoise noise VSS resbody_tc r=\{body\} scale=\{units\} l=\{unit_length\} w=0.35
+Vnoise noise VSS dc 0
+Fnoise A B Vnoise 1
 
 * li1 jumpers between units, 0.24 fF each (Magic sky130A.tech, locali 36.99 aF/um2 and
 * 40.70 aF/um over 2.0 x 0.5 um), lumped half at each end
