@@ -30,6 +30,12 @@ cload out 0 0.3p
 * Each case starts from the operating point and is judged by OUT 430 ms after
 * SETTLE falls against OUT before the pulse. The case without the pulse is
 * printed and gates nothing.
+* INTEGRATION
+* Gear's rule with at most 100 us a step. The 10 us edges of V2 and SETTLE
+* excite modes far faster than the step, which the trapezoidal rule would
+* leave ringing from point to point. Gear damps them, and would damp a growing
+* mode too, so the operating point's stability is shown by the kick bench at
+* 20 ns steps, not here.
 .option method=gear gmin=1e-18
 .control
 set num_threads=1
@@ -56,7 +62,7 @@ foreach case 1 2 3 4 5
     alterparam pulse=0
   end
   reset
-  tran 100u 700m
+  tran 100u 700m 0 100u
   meas tran out_before find v(out) at=45m
   meas tran out_after find v(out) at=700m
   let error_mv = 1000*abs(out_after - out_before)

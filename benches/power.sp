@@ -23,6 +23,10 @@ cload out 0 0.3p
 * operating point on the extracted core can converge to a false point or fail.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
 .option gmin=1e-18
+
+* The quiet channel from its operating point, with ngspice's default
+* (trapezoidal) rule and at most 100 us a step; the supply current is averaged
+* over the last 20 ms.
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(out)

@@ -29,6 +29,8 @@ cload out 0 0.3p
 
 * The last 4 periods, from 0.5 to 0.6 s, are measured, which is 380 ms after
 * the release.
+* ngspice's default (trapezoidal) rule with at most 125 us a step, 200 points a
+* period of the tone. The rule damps no mode, so a mode that grew would show.
 * Newton's first guess at the channel's mid-rail nodes: without it, an
 * operating point on the extracted core can converge to a false point or fail.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}

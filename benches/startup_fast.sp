@@ -17,6 +17,12 @@ rs1 s1 v1 10k
 rs2 s2 v2 10k
 rs3 s3 v3 10k
 
+* INTEGRATION
+* Gear's rule with at most 100 us a step. The supply ramp and the 10 us SETTLE
+* edges excite modes far faster than the step, which the trapezoidal rule would
+* leave ringing from point to point. Gear damps them, and would damp a growing
+* mode too, so the operating point's stability is shown by the kick bench at
+* 20 ns steps, not here.
 .option method=gear
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
@@ -34,7 +40,7 @@ set worst = 0
 foreach ramp 10u
   alterparam ramp=$ramp
   reset
-  tran 100u 700m
+  tran 100u 700m 0 100u
   let last = length(time) - 1
   let out_err = abs(v(out) - v(out)[last])
   let gate_err = abs(v(xdut.xccii.xota_gla) - v(xdut.xccii.xota_gla)[last])
