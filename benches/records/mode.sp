@@ -26,6 +26,8 @@ cload out 0 0.3p
 * step there and moves OUT by 0.01 mV. The 250 us step keeps OUT within 0.1 mV
 * of a 100 us run from 1 ms after the change.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+* Gear's rule at at most 250 us a step, as the mode bench on the core uses for
+* the same edges.
 .option method=gear gmin=1e-18 chgtol=1e-11
 .control
 pre_osdi $ROOT/build/models/gebq_ccii.osdi
@@ -33,7 +35,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(out)
-tran 250u 450m
+tran 250u 450m 0 250u
 linearize v(out)
 wrdata model_mode_out.txt v(out)
 .endc

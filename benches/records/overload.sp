@@ -32,6 +32,8 @@ cload out 0 0.3p
 * which puts the recovery within 0.1 ms of a 100 us run. chgtol is raised
 * because the model's X inductance otherwise cuts the step to microseconds
 * wherever OUT is quiet.
+* Gear's rule at at most 500 us a step, as the overload bench on the core uses
+* Gear for the same edges.
 .option method=gear gmin=1e-18 chgtol=1e-11
 .control
 pre_osdi $ROOT/build/models/gebq_ccii.osdi
@@ -60,7 +62,7 @@ foreach case 1 2 3 4 5
     alterparam pulse=0
   end
   reset
-  tran 500u 700m
+  tran 500u 700m 0 500u
   linearize v(out)
   wrdata model_overload_case{$case}.txt v(out)
   destroy all
