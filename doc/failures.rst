@@ -378,22 +378,72 @@ Overload bench past its time limit at ss_cold
    bench keeps no first guess, and its runs may take 60 minutes.
 
 String restoration running away after the 10 us ramp
-   At ff_hot the startup_fast bench never finishes on the extracted core.
+   At ff_hot the startup_fast bench never finished on the extracted core.
    In short runs of its deck the node between each string's noisy copy and
    its negative copy left the rails at 0.4 us and reached -630 kV by the
    end of the ramp, OUT followed to -226 kV by 0.48 ms, and there the step
    fell to 1 ps. The two copies add up to a negative resistor of the body's
    temperature term (-4.4 Mohm at ff_hot) between the capacitance at the
    string's end and that of its first unit, which gives a growing mode,
-   here of about 75 ns. A restoration with no negative resistance in series
-   was tried: above 25 C a shunt lowered the string to the kit's R(1 + d),
-   below 25 C a series resistor added R d, and the noise came from a noisy
-   and a noiseless negative copy side by side across the string. It ran
-   the 10 us ramp at ff_hot in 4 minutes (100.56 ms) and kept tt, ss_cold,
-   the string bench and the ac and noise benches at tt and ff_hot, but in
-   the full run the noise bench's operating points at ss_cold failed
-   (gmin and source stepping) and read 5.68 uV/rtHz against 3.01. It was
-   taken out, and the row stays open.
+   here of about 75 ns. The stop at 1.7 ms and the runaway after a 1 ms
+   ramp with uic (above, "Start-up from zero initial conditions") were the
+   same mode, which that note took for the simulator's fault. The fix is
+   below, "Restoration passive at every temperature".
+
+Growing mode under a sustained tone at ff_hot
+   The same mode broke every long transient above 25 C. The trapezoidal
+   rule at a step h far longer than the mode's time constant tau grows a
+   pole in the right half-plane by one e-fold every h^2/(4 tau) of
+   simulated time, 33 ms at 100 us, so the runs looked clean until about
+   0.5 s and the 0.5 s thd window hid it. Runs of 1 s at ff_hot, low-pass in
+   range H with ngspice's default rule and a 100 us step (the thd deck with
+   the tone at zero and X saved, run on the tree before the fix): X stayed
+   within 0.14 uV peak to peak in each 0.1 s window up to 0.3 s, then grew
+   to 3.0 uV in the window ending at 0.4 s, 63 uV at 0.5 s, 1.3 mV at 0.6 s,
+   28 mV at 0.7 s and 98 mV at 0.8 s, with OUT at 12 mV peak to peak.
+   At 20 ns steps the kick bench on the same tree read a departure of
+   99 kV at OUT at 300 us at ff_hot, and at tt it stopped at 4.0 us with
+   the step too small, because at 27 C the term is -0.26 Mohm and its mode
+   faster still. Gear's rule damped the mode, so the start-up and overload
+   benches, which use it, never showed it. With the passive restoration the
+   same quiet run holds X within 0.05 uV peak to peak in every 0.1 s window
+   from 0.1 to 1 s and within 0.5 uV of its operating point, and the kick
+   bench returns at every corner.
+
+Shunt restoration losing the noise bench's operating points at ss_cold
+   The first restoration without a negative series resistor shunted the
+   string above 25 C and added a series resistor below, both chosen by the
+   sign of the temperature term and written with temper, and took its noise
+   from a noisy and a noiseless negative copy side by side across the
+   string. It ran the 10 us ramp at ff_hot in 100.56 ms, but in the full run
+   the noise bench's operating points at ss_cold failed (gmin and source
+   stepping) and it read 5.68 uV/rtHz against 3.01. Because of temper,
+   ngspice turned both elements into behavioural sources (i = v/expr, with
+   max() to choose the side), and with them Newton hit singular matrices at
+   the string units' inner nodes. The noise bench at ss_cold, rerun with the
+   string's netlist edited one part at a time: the behavioural pair without
+   the noise copies still needed true gmin stepping at every operating
+   point; linear resistors of the same values at 0 C with the noise copies
+   converged at every operating point after the first and read 3.008
+   uV/rtHz. The behavioural elements were the cause.
+
+Restoration passive at every temperature
+   The string's units R are now in series with Rseries = R(1 + (1 + k)d)/k
+   and shunted by Rshunt = (1 + k)R(1 + d), both linear resistors whose
+   models carry the temperature terms, so that they follow the circuit
+   temperature without temper and stay positive while (1 + k)|d| < 1
+   (k = 5, d down to -0.112 at 70 C). The noise is injected by a current
+   source that copies the short-circuit current of a shorted noisy copy of
+   the body, which adds no conductance. No element of the restoration has
+   negative resistance. On the extracted core (each bench at the corner
+   named): the string bench reads the kit's equation within 0.034 % at 0
+   and 70 C and 4kTR within 0.08 % at every corner; noise reads 3.011
+   uV/rtHz at ss_cold and 3.204 at ff_hot; the 10 us ramp at ff_hot
+   settles in 100.55 ms in 4 minutes; the kick bench returns to within
+   19 to 60 uV of the operating point 250 us after a 10 mV kick at every
+   corner in both ranges. The ac bench at ff_hot moved by at most 0.23 % of
+   its response error (7.54 against 7.31 %), from the shunt's bypass of the
+   units' capacitance.
 
 Behavioural model
 -----------------
