@@ -1,21 +1,17 @@
-gebq thd: low-pass in range H and band-pass in range L, 100 mV peak
+gebq thd: low-pass in range H, 100 mV peak at 40 Hz
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
-
-* SELECTION
-* rangel = 1 runs the band-pass tone in range L, 0 the low-pass tone in range H
-.param rangel=0
 .param vcm={vdd/2} amp=0.1 tone=40
 
 vdd vdd 0 {vdd}
 iref vdd iref 10n
-vrng rng 0 dc {vctl*rangel}
+vrng rng 0 dc 0
 vsettle settle 0 0
 
 * INPUTS THROUGH 10 KOHM
 v1s s1 0 dc 0
-v2s s2 0 dc {vcm} sin({vcm} {amp*(1-rangel)} {tone})
-v3s s3 0 dc {vcm*rangel} sin({vcm*rangel} {amp*rangel} {tone})
+v2s s2 0 dc {vcm} sin({vcm} {amp} {tone})
+v3s s3 0 dc 0
 rs1 s1 v1 10k
 rs2 s2 v2 10k
 rs3 s3 v3 10k
@@ -23,12 +19,17 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Each run starts from the operating point, whose gate and node-E levels are
+* The run starts from the operating point, whose gate and node-E levels are
 * the rest levels that the kit's leakage sets with gmin far below it, and runs
-* 20 periods, of which the last 4 are measured. The gates' mean over the
-* measured periods is printed against their rest level (shift) and between the
-* first and last measured period (drift), so that a record still walking away
-* from its steady state shows.
+* 60 periods. The last 4 (1.4 to 1.5 s) are measured. The post script also
+* reads THD over the 4 periods ending at 0.5 s and at 1.0 s, and the gates are
+* compared with the period ending at 0.5 s, so that a record still walking
+* away from its steady state shows.
+* The integration is ngspice's default trapezoidal rule, because Gear's damps
+* a growing mode and a record that is clean only under Gear proves nothing.
+* The operating point's own stability is shown at 20 ns steps by the kick
+* bench. The 100 us maximum step puts 250 points in a period of the tone,
+* which resolves it and its harmonics well.
 * Newton's first guess at the channel's mid-rail nodes: without it, an
 * operating point on the extracted core can converge to a false point or fail.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
@@ -40,43 +41,70 @@ set wr_singlescale
 save v(out) v(xdut.xccii.tail) v(vdd)
 + v(xdut.xccii.xota_gla) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_glc)
 + v(xdut.xccii.xota_gra) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_grc)
++ v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn)
 
-alterparam rangel=0
-reset
-tran 125u 500m 0 125u
+tran 100u 1.5 0 100u
+
+* TAIL HEADROOM
 let tail_vsd = v(vdd) - v(xdut.xccii.tail)
-meas tran tail_vsd_min min tail_vsd from=400m to=500m
+let tail_vsd_min = -1
+meas tran tail_vsd_min min tail_vsd from=1.4 to=1.5
 print tail_vsd_min
 
 * GATE SHIFT AND DRIFT
+* Each mean starts at a sentinel that fails its row, because a failed measure
+* keeps the value it had.
 let gate_shift_mv = 0
 let gate_drift_mv = 0
+let gate_run_drift_mv = 0
 foreach gate gla glb glc gra grb grc
   let rest = v(xdut.xccii.xota_$gate)[0]
   let mean_all = 1e3
   let mean_first = 1e3
   let mean_last = -1e3
-  meas tran mean_all avg v(xdut.xccii.xota_$gate) from=400m to=500m
-  meas tran mean_first avg v(xdut.xccii.xota_$gate) from=400m to=425m
-  meas tran mean_last avg v(xdut.xccii.xota_$gate) from=475m to=500m
+  let mean_early = 1e3
+  meas tran mean_all avg v(xdut.xccii.xota_$gate) from=1.4 to=1.5
+  meas tran mean_first avg v(xdut.xccii.xota_$gate) from=1.4 to=1.425
+  meas tran mean_last avg v(xdut.xccii.xota_$gate) from=1.475 to=1.5
+  meas tran mean_early avg v(xdut.xccii.xota_$gate) from=0.475 to=0.5
   let shift = 1000*(mean_all - rest)
   let drift = 1000*(mean_last - mean_first)
+  let run_drift = 1000*(mean_last - mean_early)
   if abs(shift) > abs(gate_shift_mv)
     let gate_shift_mv = shift
   end
   if abs(drift) > abs(gate_drift_mv)
     let gate_drift_mv = drift
   end
+  if abs(run_drift) > abs(gate_run_drift_mv)
+    let gate_run_drift_mv = run_drift
+  end
 end
-print gate_shift_mv gate_drift_mv
+print gate_shift_mv gate_drift_mv gate_run_drift_mv
+
+* PULL GATES
+let pull_shift_mv = 0
+let pull_run_drift_mv = 0
+foreach pull xxbuf_gn xzbuf_gn
+  let rest = v(xdut.xccii.$pull)[0]
+  let mean_all = 1e3
+  let mean_last = -1e3
+  let mean_early = 1e3
+  meas tran mean_all avg v(xdut.xccii.$pull) from=1.4 to=1.5
+  meas tran mean_last avg v(xdut.xccii.$pull) from=1.475 to=1.5
+  meas tran mean_early avg v(xdut.xccii.$pull) from=0.475 to=0.5
+  let shift = 1000*(mean_all - rest)
+  let run_drift = 1000*(mean_last - mean_early)
+  if abs(shift) > abs(pull_shift_mv)
+    let pull_shift_mv = shift
+  end
+  if abs(run_drift) > abs(pull_run_drift_mv)
+    let pull_run_drift_mv = run_drift
+  end
+end
+print pull_shift_mv pull_run_drift_mv
+
 linearize v(out)
 wrdata thd_lp_h.txt v(out)
-destroy all
-
-alterparam rangel=1
-reset
-tran 125u 500m 0 125u
-linearize v(out)
-wrdata thd_bp_l.txt v(out)
 .endc
 .end

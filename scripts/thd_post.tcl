@@ -6,7 +6,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    return "usage: thd_post.tcl --lp-stop S --bp-stop S ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N?"
+    return "usage: thd_post.tcl ?--lp-stop S? ?--bp-stop S? ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N? ?--windows S,S...?"
 }
 
 # OPTIONS
@@ -16,7 +16,7 @@ if {[llength $::argv] % 2} {
     fail "option without a value in \"$::argv\"\n[usage]"
 }
 foreach {key value} $::argv {
-    if {$key ni {--lp-hz --bp-hz --periods --lp-stop --bp-stop}} {
+    if {$key ni {--lp-hz --bp-hz --periods --lp-stop --bp-stop --windows}} {
         fail "unknown option \"$key\"\n[usage]"
     }
     dict set options $key $value
@@ -28,19 +28,44 @@ foreach key {--lp-hz --bp-hz} {
     }
 }
 
-# The stop times are the bench's run length, demanded so that a record cut short fails
-foreach key {--lp-stop --bp-stop} {
+# A record is measured only when its stop time is given. The stop time is the
+# bench's run length, demanded so that a record cut short fails.
+set records {}
+foreach {key name file tone} {--lp-stop thd_db thd_lp_h.txt --lp-hz --bp-stop thd_bp_l_db thd_bp_l.txt --bp-hz} {
     if {![dict exists $options $key]} {
-        fail "$key is required\n[usage]"
+        continue
     }
     set value [dict get $options $key]
     if {![string is double -strict $value] || $value <= 0} {
         fail "$key must be a positive time in s, got \"$value\""
     }
+    lappend records $name $file [dict get $options $tone] $value
+}
+if {![llength $records]} {
+    fail "--lp-stop or --bp-stop is required\n[usage]"
 }
 set periods [dict get $options --periods]
 if {![string is integer -strict $periods] || $periods < 2} {
     fail "--periods must be an integer of at least 2, got \"$periods\""
+}
+
+# Each window end names its figures in whole milliseconds (0.5 gives _500ms)
+set windows {}
+if {[dict exists $options --windows]} {
+    set text [dict get $options --windows]
+    foreach value [split $text ,] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "--windows must list positive times in s, got \"$text\""
+        }
+        set ms [expr {round($value * 1000.0)}]
+        if {abs($value * 1000.0 - $ms) > 1e-6} {
+            fail "--windows: $value s is not a whole number of milliseconds"
+        }
+        if {[dict exists $windows $ms]} {
+            fail "--windows: $value s is listed twice"
+        }
+        dict set windows $ms $value
+    }
 }
 
 if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
@@ -51,20 +76,39 @@ set run_dir $::env(SIGNOFF_DIR)
 # MEASURE
 
 set figures {}
-foreach {name file key stop} {thd_db thd_lp_h.txt --lp-hz --lp-stop thd_bp_l_db thd_bp_l.txt --bp-hz --bp-stop} {
+foreach {name file tone stop} $records {
     set path [file join $run_dir $file]
     if {[catch {
-        measure::read_wrdata $path time {v(out)} -last [dict get $options $stop] -tolerance 1e-3
+        measure::read_wrdata $path time {v(out)} -last $stop -tolerance 1e-3
     } data]} {
         fail $data
     }
-    set tone [dict get $options $key]
-    if {[catch {
-        measure::thd [dict get $data time] [dict get $data v(out)] $tone $periods
-    } result]} {
+    set times [dict get $data time]
+    set values [dict get $data v(out)]
+    if {[catch {measure::thd $times $values $tone $periods} result]} {
         fail "$path: $result"
     }
     lappend figures $name $result
+
+    # A window must end on a sample, because the measure counts its periods
+    # back from the last sample it is given
+    set count [llength $times]
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    dict for {ms end} $windows {
+        if {$end > [lindex $times end] + 1e-3 * $step} {
+            fail "$path: window ending at $end s lies beyond the record, which ends at [lindex $times end] s"
+        }
+        set last [expr {int(round(($end - [lindex $times 0]) / $step))}]
+        if {$last < 0 || abs([lindex $times $last] - $end) > 1e-3 * $step} {
+            fail "$path: window ending at $end s does not end on a sample"
+        }
+        if {[catch {
+            measure::thd [lrange $times 0 $last] [lrange $values 0 $last] $tone $periods
+        } result]} {
+            fail "$path: window ending at $end s: $result"
+        }
+        lappend figures ${name}_${ms}ms $result
+    }
 }
 
 # REPORT

@@ -245,15 +245,139 @@ test thd_post-2.5 {fails on an unknown option} -body {
     list $status [string match "thd_post: unknown option \"--tone\"*" $stderr]
 } -result {1 1}
 
-test thd_post-2.8 {fails when a stop time is not given} -body {
-    lassign [run_post thd_post.tcl [make_thd_dir thd_2.8 40] --lp-stop 0.249975] status stdout stderr
-    list $status [string match "thd_post: --bp-stop is required*" $stderr]
-} -result {1 1}
+test thd_post-2.8 {fails when no stop time is given} -body {
+    lassign [run_post thd_post.tcl [make_thd_dir thd_2.8 40]] status stdout stderr
+    list $status $stdout [string match "thd_post: --lp-stop or --bp-stop is required*" $stderr]
+} -result {1 {} 1}
 
 test thd_post-2.6 {fails on a period count below 2} -body {
     lassign [run_post thd_post.tcl [make_thd_dir thd_2.6 40] --periods 1 {*}$stops] status stdout stderr
     list $status [string trim $stderr]
 } -result {1 {thd_post: --periods must be an integer of at least 2, got "1"}}
+
+# ONE RECORD ALONE
+
+# A run folder that holds only the record named
+proc make_one_thd_dir {name record} {
+    set run_dir [file join $::scratch $name]
+    file mkdir $run_dir
+    switch -- $record {
+        lp {synth::tone_file [file join $run_dir thd_lp_h.txt] 40 0.1 $::lp_harmonics 25e-6 10000}
+        bp {synth::tone_file [file join $run_dir thd_bp_l.txt] 40 0.1 $::bp_harmonics 10e-6 20000 0.3}
+    }
+    return $run_dir
+}
+
+test thd_post-3.1 {measures the low-pass record alone} -body {
+    set run_dir [make_one_thd_dir thd_3.1 lp]
+    lassign [run_post thd_post.tcl $run_dir --lp-stop 0.249975] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] [expr {abs([dict get $figures thd_db] - $lp_db) < 0.2}]
+} -result {0 {} thd_db 1}
+
+test thd_post-3.2 {measures the band-pass record alone} -body {
+    set run_dir [make_one_thd_dir thd_3.2 bp]
+    lassign [run_post thd_post.tcl $run_dir --bp-stop 0.19999] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] [expr {abs([dict get $figures thd_bp_l_db] + 46.0) < 0.2}]
+} -result {0 {} thd_bp_l_db 1}
+
+test thd_post-3.3 {prints the low-pass record first whichever stop time comes first} -body {
+    set run_dir [make_thd_dir thd_3.3 40]
+    lassign [run_post thd_post.tcl $run_dir --bp-stop 0.19999 --lp-stop 0.249975] status stdout stderr
+    list $status $stderr [dict keys [figures $stdout]]
+} -result {0 {} {thd_db thd_bp_l_db}}
+
+foreach {number record other} {3.4 lp thd_bp_l.txt 3.5 bp thd_lp_h.txt} {
+    test thd_post-$number "fails when the record of a given stop time is missing ($record)" -body {
+        set run_dir [make_one_thd_dir thd_$number $record]
+        lassign [run_post thd_post.tcl $run_dir {*}$stops] status stdout stderr
+        list $status $stdout [string trim $stderr]
+    } -result [list 1 {} "thd_post: [file join $scratch thd_$number $other]: file not found"]
+}
+
+# WINDOWS
+
+# 12 periods of 40 Hz whose harmonics change every 4 periods, and the THD of
+# each 4 periods in dB
+set sections {
+    lp_h {0.1 {2 -40 30} 0.2 {3 -52 0} 0.3 {2 -46 0 3 -60 90}}
+    bp_l {0.1 {3 -58 0} 0.2 {2 -44 120} 0.3 {2 -50 0}}
+}
+set lp_section_db [list -40.0 -52.0 [expr {10.0 * log10(pow(10.0, -4.6) + pow(10.0, -6.0))}]]
+set bp_section_db {-58.0 -44.0 -50.0}
+set windows {--windows 0.1,0.2}
+
+proc make_windows_dir {name records} {
+    set run_dir [file join $::scratch $name]
+    file mkdir $run_dir
+    foreach record $records {
+        synth::sectioned_tone_file [file join $run_dir thd_${record}.txt] 40 0.1 \
+            [dict get $::sections $record] 25e-6 12001
+    }
+    return $run_dir
+}
+
+# Each figure against its section's THD, so that a window moved by one section,
+# swapped with another or off by a factor of 2 shows
+proc section_misses {figures names targets} {
+    set misses {}
+    foreach name $names target $targets {
+        if {![dict exists $figures $name] || abs([dict get $figures $name] - $target) > 0.1} {
+            lappend misses $name
+        }
+    }
+    return $misses
+}
+
+test thd_post-4.1 {measures the low-pass record in each window} -body {
+    set run_dir [make_windows_dir thd_4.1 lp_h]
+    lassign [run_post thd_post.tcl $run_dir --lp-stop 0.3 {*}$windows] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] \
+         [section_misses $figures {thd_db_100ms thd_db_200ms thd_db} $lp_section_db]
+} -result {0 {} {thd_db thd_db_100ms thd_db_200ms} {}}
+
+test thd_post-4.2 {measures the band-pass record in each window} -body {
+    set run_dir [make_windows_dir thd_4.2 bp_l]
+    lassign [run_post thd_post.tcl $run_dir --bp-stop 0.3 {*}$windows] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] \
+         [section_misses $figures {thd_bp_l_db_100ms thd_bp_l_db_200ms thd_bp_l_db} $bp_section_db]
+} -result {0 {} {thd_bp_l_db thd_bp_l_db_100ms thd_bp_l_db_200ms} {}}
+
+test thd_post-4.3 {measures both records in each window, each record's figures together} -body {
+    set run_dir [make_windows_dir thd_4.3 {lp_h bp_l}]
+    lassign [run_post thd_post.tcl $run_dir --lp-stop 0.3 --bp-stop 0.3 --windows 0.2,0.1] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] \
+         [section_misses $figures {thd_db_100ms thd_db_200ms thd_db} $lp_section_db] \
+         [section_misses $figures {thd_bp_l_db_100ms thd_bp_l_db_200ms thd_bp_l_db} $bp_section_db]
+} -result {0 {} {thd_db thd_db_200ms thd_db_100ms thd_bp_l_db thd_bp_l_db_200ms thd_bp_l_db_100ms} {} {}}
+
+test thd_post-5.1 {fails on a window beyond the record and names the file} -body {
+    set run_dir [make_windows_dir thd_5.1 lp_h]
+    lassign [run_post thd_post.tcl $run_dir --lp-stop 0.3 --windows 0.1,0.5] status stdout stderr
+    list $status $stdout [string trim $stderr]
+} -result [list 1 {} "thd_post: [file join $scratch thd_5.1 thd_lp_h.txt]: window ending at 0.5 s lies beyond the record, which ends at 0.3 s"]
+
+test thd_post-5.2 {fails on a window that ends before the first full set of periods} -body {
+    set run_dir [make_windows_dir thd_5.2 bp_l]
+    lassign [run_post thd_post.tcl $run_dir --bp-stop 0.3 --windows 0.05] status stdout stderr
+    list $status $stdout [string trim $stderr]
+} -result [list 1 {} "thd_post: [file join $scratch thd_5.2 thd_bp_l.txt]: window ending at 0.05 s: thd: record holds 2.000 periods of 40 Hz, fewer than 4"]
+
+foreach {number label list pattern} {
+        5.3 {an empty entry} 0.1,,0.2 {--windows must list positive times in s, got "0.1,,0.2"}
+        5.4 {a negative time} -0.1 {--windows must list positive times in s, got "-0.1"}
+        5.5 {a time between milliseconds} 0.1005 {--windows: 0.1005 s is not a whole number of milliseconds}
+        5.6 {a time listed twice} 0.1,0.100 {--windows: 0.100 s is listed twice}} {
+    test thd_post-$number "fails on a window list with $label" -body {
+        set run_dir [make_windows_dir thd_$number lp_h]
+        lassign [run_post thd_post.tcl $run_dir --lp-stop 0.3 --windows $list] status stdout stderr
+        list $status $stdout [string trim $stderr]
+    } -result [list 1 {} "thd_post: $pattern"]
+}
 
 file delete -force $scratch
 cleanupTests

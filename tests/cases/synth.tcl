@@ -89,6 +89,31 @@ proc synth::tone_file {path freq amplitude harmonics step count {offset 0.0} {ve
     close $channel
 }
 
+# A tone whose harmonics change in sections given as {until harmonics ...},
+# each section holding the samples before its until time
+proc synth::sectioned_tone_file {path freq amplitude sections step count {vector v(out)}} {
+    set pi [expr {acos(-1.0)}]
+    set channel [open $path w]
+    puts $channel [format " %-15s %-15s" time $vector]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {$i * $step}]
+        set harmonics [lindex $sections end]
+        foreach {until section} $sections {
+            if {$t < $until - 0.5 * $step} {
+                set harmonics $section
+                break
+            }
+        }
+        set x [expr {$amplitude * sin(2.0 * $pi * $freq * $t)}]
+        foreach {order db phase} $harmonics {
+            set x [expr {$x + $amplitude * pow(10.0, $db / 20.0)
+                         * sin(2.0 * $pi * $order * $freq * $t + $phase * $pi / 180.0)}]
+        }
+        puts $channel [format "% .8e % .8e " $t $x]
+    }
+    close $channel
+}
+
 # DAMAGED COPIES
 
 # Keep the header and rows, then half of the next row without its newline

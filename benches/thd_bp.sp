@@ -1,0 +1,45 @@
+gebq thd_bp: band-pass in range L, 100 mV peak at 40 Hz
+.include $ROOT/cells/gebq_ccii.spice
+.include $ROOT/cells/gebq_channel.spice
+.param vcm={vdd/2} amp=0.1 tone=40
+
+vdd vdd 0 {vdd}
+iref vdd iref 10n
+vrng rng 0 dc {vctl}
+vsettle settle 0 0
+
+* INPUTS THROUGH 10 KOHM
+v1s s1 0 dc 0
+v2s s2 0 dc {vcm}
+v3s s3 0 dc {vcm} sin({vcm} {amp} {tone})
+rs1 s1 v1 10k
+rs2 s2 v2 10k
+rs3 s3 v3 10k
+
+xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
+cload out 0 0.3p
+
+* The run starts from the operating point and runs 60 periods. The post
+* script reads THD over the last 4 (1.4 to 1.5 s) and over the 4 ending at
+* 0.5 s and at 1.0 s, so that a record still walking away from its steady
+* state shows.
+* The integration is ngspice's default trapezoidal rule, because Gear's damps
+* a growing mode and a record that is clean only under Gear proves nothing.
+* The operating point's own stability is shown at 20 ns steps by the kick
+* bench. The 100 us maximum step puts 250 points in a period of the tone,
+* which resolves it and its harmonics well.
+* Newton's first guess at the channel's mid-rail nodes: without it, an
+* operating point on the extracted core can converge to a false point or fail.
+.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.option gmin=1e-18
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(out)
+
+tran 100u 1.5 0 100u
+linearize v(out)
+wrdata thd_bp_l.txt v(out)
+.endc
+.end
