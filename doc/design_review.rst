@@ -417,3 +417,78 @@ it with device decks of their own.
      - The port table keeps the rule that the inputs sit at VCM when SETTLE
        falls.
      - ``release_thd``
+
+Review of the release candidate
+-------------------------------
+
+The landed channel, with every binding row met on the extracted core, was
+read as a designer reads it at review: the netlists, the string
+restoration, the long benches and waveforms of decks kept apart from the
+project, each run on the extracted core at one corner. The findings below
+are those taken first, because every transient figure above 25 C rested
+on them. Each case was reproduced with a bench of the project's before the
+fix (Design failures, "Growing mode under a sustained tone at ff_hot").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - At ff_hot a 100 mV low-pass tone in range H, with ngspice's default
+       integration at a 100 us step, runs clean for 0.5 s, then OUT, X, A
+       and the gates rise together until OUT sits at VDD, fall back at
+       0.92 s, and the cycle repeats; the period ending at 1.0 s reads
+       -5.4 dB. The quiet channel breaks into bursts at X. At 20 ns steps
+       X leaves its operating point at once and OUT reaches -159 kV; at tt
+       such a run stops at 4 us. The cause is the string restoration's
+       negative series resistor (E3), whose pole near +1/(75 ns) the
+       trapezoidal rule grows one e-fold every h^2/(4 tau).
+     - serious
+     - The restoration is passive at every temperature (E3). The kick
+       bench runs the quiet channel from its operating point at 20 ns
+       steps for 300 us in both ranges; the thd bench runs 1.5 s with the
+       default rule and measures its last four periods.
+     - ``kick_return`` at every corner in both ranges; ``lp_thd``,
+       ``thd_gate_shift``, ``thd_gate_drift`` on the 1.5 s record, with
+       the THD of the windows ending at 0.5 and 1.0 s and the gates' and
+       pull gates' drift printed
+   * - E3
+     - The 10 us supply ramp at ff_hot never completes, and in CI its run
+       waits out signoff's time-out. The restoration's two copies add a
+       net negative resistor (-4.4 Mohm at 70 C) between capacitances. The
+       passive form tried earlier lost the noise bench's operating points
+       at ss_cold.
+     - serious
+     - A positive series resistor and shunt whose models carry the kit's
+       temperature terms, and a noise injector with no conductance. The
+       earlier form's failure came from its behavioural elements (Design
+       failures, "Shunt restoration losing the noise bench's operating
+       points at ss_cold").
+     - ``startup_fast_ramp`` at every corner; ``string_r_0c``,
+       ``string_r_70c``, ``string_noise``; ``lp_noise``
+   * - P1
+     - E1 appears only above 25 C and grows sooner at a finer step, which
+       is the trapezoidal rule acting on a pole in the right half-plane. A
+       fix in the circuit or a change to Gear would have worked round a
+       simulation-only element, and Gear damps a real mode too.
+     - serious
+     - The restoration was fixed first, then E1's cases were rerun at the
+       default integration. Every long bench states its integration and
+       maximum step, and why.
+     - ``kick_return``; the tone at ff_hot over 1.5 s (thd bench) and
+       the quiet channel for 1 s at ff_hot, both at a 100 us step
+   * - P5
+     - About 12 s of channel time a corner at 5 to 7 core-minutes a
+       simulated second puts CI above 20 minutes however it is split, and
+       a coarser step hides growing modes.
+     - minor
+     - Each bench's run time at each corner and the total core-minutes
+       are recorded in the README from the CI run. No step was made
+       coarser, and a quiet bench of 1.5 s was left out in favour of the
+       kick bench.
+     - the README's run-time table

@@ -445,6 +445,17 @@ Restoration passive at every temperature
    its response error (7.54 against 7.31 %), from the shunt's bypass of the
    units' capacitance.
 
+Injectors for the pseudo-resistors' noise
+   The same current injector was tried in the noise and prnoise benches in
+   place of each gate's noisy resistor and noiseless negative copy. At tt
+   and ff_hot every figure held to the fourth digit, but at ss_cold every
+   one of the noise bench's twelve operating points then failed dynamic
+   gmin stepping with a singular matrix at the string units' inner nodes
+   and converged only by true gmin stepping, the run took 402 to 456 s
+   against 222 s, and lp_noise moved from 3.011 to 3.016 uV/rtHz. The
+   pairs stay. They sit in parallel, carry no net conductance and run only
+   in operating point, AC and noise analyses, so they give no mode.
+
 Behavioural model
 -----------------
 
