@@ -26,8 +26,11 @@ cload out 0 0.3p
 * The integration is ngspice's default trapezoidal rule, because Gear's damps
 * a growing mode and a record that is clean only under Gear proves nothing.
 * The operating point's own stability is shown at 20 ns steps by the kick
-* bench. The 100 us maximum step puts 250 points in a period of the tone,
-* which resolves it and its harmonics well.
+* bench. The 100 us maximum step puts 250 points in a period of the tone.
+* At 100 mV the range-L band-pass swings A to 0.45 V, where the X buffer's push
+* half clips at each positive peak. Such an event needs steps of 20 us or less
+* to be resolved, so the swing of A and the largest lead of X over A are
+* printed beside THD to show whether a record has stayed on the rails.
 * Newton's first guess at the channel's mid-rail nodes: without it, an
 * operating point on the extracted core can converge to a false point or fail.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
@@ -36,9 +39,21 @@ cload out 0 0.3p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out)
+save v(out) v(xdut.a) v(xdut.x)
 
 tran 100u 1.5 0 100u
+
+* SWING AT A AND TRACKING OF X
+let a_min = 1
+let a_max = -1
+let x_lead = -1
+let lead = v(xdut.x) - v(xdut.a)
+meas tran a_min min v(xdut.a) from=1.4 to=1.5
+meas tran a_max max v(xdut.a) from=1.4 to=1.5
+meas tran x_lead max lead from=1.4 to=1.5
+let x_lead_mv = 1000*x_lead
+print a_min a_max x_lead_mv
+
 linearize v(out)
 wrdata thd_bp_l.txt v(out)
 .endc

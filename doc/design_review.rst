@@ -44,7 +44,7 @@ Plan review
      - RNG and SETTLE are 1.8 V CMOS inputs (corner parameter vctl), which
        gives every switch at least 1.1 V of drive.
      - ``ac`` bench (band-pass and notch in range L) and the range-L band-pass
-       tone of the ``thd`` bench
+       tone of the ``thd_bp`` bench
    * - R4
      - Node E of each extension and the switch junctions hang on OUT and A in
        range H, and the ratio falls to 3.79 at ff_hot.
@@ -72,7 +72,7 @@ Plan review
        the first 0.15 to 0.5 s of a transient.
      - serious
      - A narrow switch with E only on a shared inner drain (1 pA or less at
-       ff_hot); the ``thd`` bench runs 0.4 s before its measured periods.
+       ff_hot); the ``thd`` bench runs 1.4 s before its measured periods.
      - ``lp_thd`` row at every corner
    * - R8
      - The kit's res_xhigh_po body is behavioural in ngspice: it keeps one
@@ -180,7 +180,7 @@ is an operating point of the offset bench with no mismatch.
      - Fixed. The pseudo-resistor's gate is now driven by an inverter of
        SETTLE: VSS while SETTLE is high (reset), VDD otherwise, which leaves it
        deeply off, and no n+ diffusion is on GN. GN sits exactly on VBN at tt.
-     - ``thd`` bench (range-L band-pass tone) and ``ac`` at ff_hot
+     - ``thd_bp`` bench (range-L band-pass tone) and ``ac`` at ff_hot
    * - F4
      - That same device's thermal noise at tt (12.8 Gohm, corner 14.5 Hz)
        puts 2.1 uV/rtHz on GN at 100 Hz, which is 5.5 uV/rtHz at the input
@@ -220,10 +220,14 @@ is an operating point of the offset bench with no mismatch.
      - minor
      - Open. The push cap must stay under the 4.5 nA that R2 can draw at
        ss_cold, so the range-L band-pass tone at 100 mV still clips the push
-       half; it reads -43 to -55 dB in the thd bench and -28 to -56 dB in
-       the release bench over the three corners on the extracted core
-       (printed, no row, as the specification binds only the low-pass THD).
-     - ``thd`` and ``release`` range-L band-pass figures
+       half (printed, no row, as the specification binds only the low-pass
+       THD). At steps that resolve it the clipping is worse than the 100 us
+       records show: at tt, at every positive peak from 50 ms on, the OTA output
+       falls to 10 mV and X runs 0.11 V above A, in runs at 5 us with both
+       integration rules (Design failures, "Push half of X clipping on the
+       range-L band-pass tone").
+     - ``thd_bp`` and ``release`` range-L band-pass figures, with the swing
+       of A and the lead of X over A printed
    * - F9
      - f0 of 34.7 Hz at tt is below the 35.8 to 36.9 Hz window, so ss_cold
        would fall under 26 Hz.

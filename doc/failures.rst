@@ -445,6 +445,25 @@ Restoration passive at every temperature
    its response error (7.54 against 7.31 %), from the shunt's bypass of the
    units' capacitance.
 
+Push half of X clipping on the range-L band-pass tone
+   Split into a bench of its own and run for 1.5 s at a 100 us step with
+   the default rule, the 100 mV band-pass tone in range L read -2.68 dB at
+   tt, while ss_cold and ff_hot read -54.7 and -51.3 dB. From 0.30 s the tt
+   record sat in a state that no circuit on a 0.6 V rail reaches, with A at
+   -0.87 V and the OTA output at 1.61 V. Runs of the first 100 ms of the
+   same deck at tt, saving the OTA output, X, A and the push source: at
+   5 us steps the trapezoidal and Gear rules agree, and at every positive
+   peak from 50 ms on the OTA output falls to 10 mV, the push source
+   to 0.36 V and X runs 0.11 V above A's 0.455 V peak. C1's current at that
+   swing exceeds the 3 nA push cap (design review F8), the OTA saturates
+   driving the push, the coupled pull gate falls with it, and X cannot
+   follow A down until the OTA recovers. A 20 us step shows the same
+   events; at 100 us the trapezoidal rule skips past them, and the earlier
+   thd deck at 125 us read -58.9 dB at tt because of it. The specification
+   binds only the low-pass THD, so no row gates this tone. It is open with
+   F8, and the thd_bp bench now prints A's swing and X's largest lead over
+   A beside THD, so that a record that has left the rails shows.
+
 Injectors for the pseudo-resistors' noise
    The same current injector was tried in the noise and prnoise benches in
    place of each gate's noisy resistor and noiseless negative copy. At tt
