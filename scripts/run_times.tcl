@@ -55,6 +55,7 @@ set first {}
 set last {}
 set rows {}
 set total 0
+set events {}
 foreach config $configs {
     set spec [file join $config spec]
     if {![file isdirectory $spec]} {
@@ -73,6 +74,7 @@ foreach config $configs {
             dict incr seconds $corner [expr {$end - $start}]
             dict incr counts $corner
             set total [expr {$total + $end - $start}]
+            lappend events [list $start 1] [list $end -1]
             if {$first eq "" || $start < $first} {
                 set first $start
             }
@@ -106,6 +108,17 @@ puts "| --- |[string repeat { --- |} [llength $corners]]"
 foreach row $rows {
     puts "| [join $row { | }] |"
 }
+# Runs that end in the second that another starts are not counted as overlapping
+set running 0
+set most 0
+foreach event [lsort -index 0 -integer [lsort -index 1 -integer $events]] {
+    incr running [lindex $event 1]
+    if {$running > $most} {
+        set most $running
+    }
+}
+
 puts ""
 puts "core-minutes: [minutes $total]"
+puts "most runs at once: $most"
 puts "span, first start to last end: [minutes [expr {$last - $first}]] minutes"

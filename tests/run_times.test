@@ -45,9 +45,9 @@ test run_times-1.1 {sums each corner's runs and counts the core-minutes} -setup 
     make_run alpha offset tt_sample_2 [expr {$base + 60}] [expr {$base + 600}]
 } -body {
     lassign [run_times [file join $scratch alpha]] status output
-    list $status [lrange [split $output \n] 2 3] [lindex [split $output \n] end-1] [lindex [split $output \n] end]
+    list $status [lrange [split $output \n] 2 3] [lrange [split $output \n] end-2 end]
 } -result [list 0 {{| alpha ac | 2.0 | 5.0 | 0.5 |} {| alpha offset | 10.0 (2 runs) | - | - |}} \
-    {core-minutes: 17.5} {span, first start to last end: 10.0 minutes}]
+    {{core-minutes: 17.5} {most runs at once: 4} {span, first start to last end: 10.0 minutes}}]
 
 test run_times-1.2 {takes a corner whose name holds another's as its own} -setup {
     make_run beta kick ss_cold_rangel_1 $base [expr {$base + 30}]
