@@ -1,6 +1,7 @@
 gebq noise: low-pass in range H, input-referred at 100 Hz
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
+.include $ROOT/benches/string_noise.spice
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -17,6 +18,12 @@ rs3 s3 v3 10k
 
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
+
+* STRING NOISE
+* The kit's string bodies are noiseless, so each string gets its injector, which
+* transient decks leave out.
+xnoise_r1 xdut.x out 0 gebq_rstring_noise
+xnoise_r2 v2 xdut.a 0 gebq_rstring_noise
 
 * PSEUDO-RESISTOR NOISE
 * BSIM4 gives a cut-off MOS at zero drain-source voltage a few percent of the

@@ -6,8 +6,11 @@ gebq_rstring resistance and noise against the kit's res_xhigh_po equations
 .csparam head_factor = {sw_poly_head_res}
 
 * STRING BETWEEN MID-RAIL AND A CURRENT PROBE
-* The probe leaves B open for .noise, so the output is the string's own voltage noise.
+* The probe leaves B open for .noise, so the output is the string's own voltage noise,
+* with the body's noise from the injector that every noise deck puts across a string.
 Xstring a b 0 gebq_rstring
+xnoise a b 0 gebq_rstring_noise
+.include $ROOT/benches/string_noise.spice
 Vmid a 0 dc {vdd/2} ac 1
 Iprobe b 0 dc 100p
 
@@ -17,9 +20,9 @@ set num_threads=1
 * CORNER TEMPERATURE
 op
 let r_corner = (v(a) - v(b))/100p
-let celsius = @r.xstring.rnoise[temp]
-let units = @r.xstring.rnoise[scale]
-let unit_length = @r.xstring.rnoise[l]*1e6
+let celsius = @r.xnoise.rnoise[temp]
+let units = @r.xnoise.rnoise[scale]
+let unit_length = @r.xnoise.rnoise[l]*1e6
 set r_corner = $&r_corner
 set celsius = $&celsius
 set units = $&units

@@ -25,17 +25,16 @@ Its kit model calls the generic one with w = 0.35,
 and Magic and netgen both carry a 0p35 device.} 560 0 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tcleval(* RESTORATION AND WIRE LOADS
 * The kit's body resistor is behavioural in ngspice, so it has lost its tc1, tc2 and
-* thermal noise. Both are restored with positive resistors and a noise injector, so
-* that no element of the restoration has negative resistance. Drop this block once
-* the string is drawn, and join t to A.
+* thermal noise. The temperature terms are restored here with positive resistors,
+* and the noise by gebq_rstring_noise (benches/string_noise.spice), which the decks
+* of noise analyses put across each string. No element of either has negative
+* resistance.
+* Drop both once the string is drawn, and join t to A.
 
-* string size, read from the drawn bus
-.param units = [set units 0; for \{set i 0\} \{$i < [xschem get instances]\} \{incr i\} \{if \{[xschem getprop instance $i model] eq \{res_xhigh_po_0p35\}\} \{set units [expr \{[scan [xschem getprop instance $i name] R%*c%d] + 1\}]; set unit_length [xschem getprop instance $i L]\}\}; set units]
-.param unit_length = [set unit_length]
-
-* body of one unit, from the kit's own equation
-.param body = \{sw_sky130_fd_pr__res_xhigh_po_rs*(unit_length - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*(0.69 - 0.35))\}
-.param body_tc1 = \{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\}
+* string size and body of one unit, from the header block
+.param units = \{string_units\}
+.param body = \{string_body\}
+.param body_tc1 = \{string_tc1\}
 
 * temperature terms
 * The units R in series with Rseries = R(1 + (1 + k)d)/k, all shunted by
@@ -53,18 +52,19 @@ Rshunt A B resbody_tc r=\{body*units*(1 + shunt_ratio)\} noisy=0
 .model resbody_series r tc1=\{(1 + shunt_ratio)*body_tc1\} tc2=\{(1 + shunt_ratio)*2.7e-6\} tnom=25
 .model resbody_tc r tc1=\{body_tc1\} tc2=2.7e-6 tnom=25
 
-* thermal noise
-* Rnoise, a copy of the restored body, is shorted by Vnoise, and Fnoise drives its
-* short-circuit noise current 4kT/R(1 + d) across the string, which gives the
-* string its 4kTR(1 + d). No current flows in that loop outside a noise analysis,
-* so the injector adds no conductance. ngspice ignores l and w beside r, and the
-* string bench reads them back.
-Rnoise noise VSS resbody_tc r=\{body\} scale=\{units\} l=\{unit_length\} w=0.35
-Vnoise noise VSS dc 0
-Fnoise A B Vnoise 1
 
 * li1 jumpers between units, 0.24 fF each (Magic sky130A.tech, locali 36.99 aF/um2 and
 * 40.70 aF/um over 2.0 x 0.5 um), lumped half at each end
 Cjumper_a A VSS \{units*0.12f\}
 Cjumper_b B VSS \{units*0.12f\}
+)"}
+C {devices/code_shown.sym} 0 -460 0 0 {name=SIZE only_toplevel=false place=header value="tcleval(* STRING SIZE AND BODY
+* Read from the drawn bus, with the body of one unit from the kit's own equation, at
+* the top level, so that the noise injector of benches/string_noise.spice sizes itself
+* from the same figures.
+.param string_units = [set units 0; for \{set i 0\} \{$i < [xschem get instances]\} \{incr i\} \{if \{[xschem getprop instance $i model] eq \{res_xhigh_po_0p35\}\} \{set units [expr \{[scan [xschem getprop instance $i name] R%*c%d] + 1\}]; set unit_length [xschem getprop instance $i L]\}\}; set units]
+.param string_unit_length = [set unit_length]
+.param string_body = \{sw_sky130_fd_pr__res_xhigh_po_rs*(string_unit_length - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*(0.69 - 0.35))\}
+.param string_tc1 = \{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\}
+
 )"}
