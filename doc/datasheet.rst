@@ -327,7 +327,7 @@ Stretch rows are printed and gate nothing.
      - ac
    * - lp_thd
      - low-pass THD, range H (dB)
-     - 100 mV peak at 40 Hz, last 4 of 20 periods
+     - 100 mV peak at 40 Hz, last 4 of 60 periods (1.4 to 1.5 s)
      - at most -40
      - -70.2
      - -56.2
@@ -618,7 +618,9 @@ them to build/reports/model with a summary in build/reports/model.log, where
 every line says that it comes from the Verilog-A model. A record that fails
 or has not settled is written as FAILED and fails the target. A run on a
 fresh clone of 34a3bdf, with the THD record of d87f36f (40 periods at 250 us,
-gear integration), read:
+gear integration), read the figures below. That tree still had the string
+restoration with a negative series resistor, and the records have not been
+rerun since it was made passive.
 
 - low-pass THD in range H at 100 mV and 40 Hz: -95.0, -91.0 and -79.1 dB
   (tt, ss_cold, ff_hot), and -26.8, -22.0 and -29.7 dB at 300 mV, where the

@@ -410,6 +410,22 @@ Growing mode under a sustained tone at ff_hot
    from 0.1 to 1 s and within 0.5 uV of its operating point, and the kick
    bench returns at every corner.
 
+Noise injector slowing the overload bench
+   With the injector inside gebq_rstring, 31 minutes into the full run the
+   overload bench had finished one of its five cases at ss_cold and none at
+   ff_hot, against 16 minutes for all five at tt and 19 to 24 minutes a
+   corner before. The first 200 ms of its first case at ss_cold, run
+   alone, took 2089 points in 77 s without the injector (2090 in 82 s with
+   the old restoration), while with it the run advanced about five times
+   more slowly in simulated time from the quiet start. It was as fast with
+   the injector and no temperature network, and as slow with the injector
+   at zero gain, or with a voltage-controlled injector in its place, so the
+   injector's presence alone, not its current, changes how the matrix of
+   this poorly conditioned circuit is solved. Its cause in the solver was
+   not found. The injector now lives in benches/string_noise.spice, which
+   only the noise and string benches include, and takes the string's size
+   and body from top-level parameters of the string's own netlist.
+
 Shunt restoration losing the noise bench's operating points at ss_cold
    The first restoration without a negative series resistor shunted the
    string above 25 C and added a series resistor below, both chosen by the
@@ -434,9 +450,11 @@ Restoration passive at every temperature
    temperature without temper and stay positive while (1 + k)|d| < 1
    (k = 5, d down to -0.112 at 70 C). The noise is injected by a current
    source that copies the short-circuit current of a shorted noisy copy of
-   the body, which adds no conductance. No element of the restoration has
-   negative resistance. On the extracted core (each bench at the corner
-   named): the string bench reads the kit's equation within 0.034 % at 0
+   the body, which adds no conductance; the decks of noise analyses put it
+   across each string (below, "Noise injector slowing the overload bench").
+   No element of the restoration has negative resistance. On the extracted
+   core, with the injector still inside the string (each bench at the
+   corner named): the string bench reads the kit's equation within 0.034 % at 0
    and 70 C and 4kTR within 0.08 % at every corner; noise reads 3.011
    uV/rtHz at ss_cold and 3.204 at ff_hot; the 10 us ramp at ff_hot
    settles in 100.55 ms in 4 minutes; the kick bench returns to within
