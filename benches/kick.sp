@@ -30,7 +30,10 @@ cload out 0 0.3p
 * Newton's first guess at the channel's mid-rail nodes: without it, an
 * operating point on the extracted core can converge to a false point or fail.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
-.option gmin=1e-18
+* KLU in place of the default sparse solver, because in range L at ss_cold the
+* latter's pivoting on this poorly conditioned matrix made each factorisation
+* about 150 times slower than in range H, and the run passed its time limit.
+.option gmin=1e-18 klu
 
 * Each run starts from the operating point and uses ngspice's default
 * (trapezoidal) integration with at most 20 ns a step, which resolves the

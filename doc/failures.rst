@@ -422,9 +422,22 @@ Noise injector slowing the overload bench
    at zero gain, or with a voltage-controlled injector in its place, so the
    injector's presence alone, not its current, changes how the matrix of
    this poorly conditioned circuit is solved. Its cause in the solver was
-   not found. The injector now lives in benches/string_noise.spice, which
+   not measured; the kick bench's slowdown below, of the same kind, lay in
+   the sparse solver's factorisation. The injector now lives in benches/string_noise.spice, which
    only the noise and string benches include, and takes the string's size
    and body from top-level parameters of the string's own netlist.
+
+Kick bench past its time limit in range L at ss_cold
+   In the full run after the injector moved out of the string, the kick
+   bench's range-L run at ss_cold passed signoff's 30 minutes, while the
+   other five took 6.5 to 7 minutes. Its first 3 us, run alone, took 26.6 s
+   of transient time for 159 points, of which 20.9 s went to factorising
+   the matrix, 66 ms a factorisation against 0.46 ms in range H: the
+   default sparse solver's pivoting on this poorly conditioned matrix had
+   filled it in. With KLU the same 3 us took 4.0 s (0.08 s of
+   factorisation), and the operating point converged without gmin
+   stepping. The kick bench now uses KLU. The noise decks keep the default
+   solver, because KLU breaks noise analysis in ngspice.
 
 Shunt restoration losing the noise bench's operating points at ss_cold
    The first restoration without a negative series resistor shunted the
