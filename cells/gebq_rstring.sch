@@ -31,10 +31,14 @@ C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tc
 * resistance.
 * Drop both once the string is drawn, and join t to A.
 
-* string size and body of one unit, from the header block
-.param units = \{string_units\}
-.param body = \{string_body\}
-.param body_tc1 = \{string_tc1\}
+* string size, read from the drawn bus as in the header block, because readers of
+* this subcircuit alone (the model bench) do not take the header's parameters
+.param units = [set units 0; for \{set i 0\} \{$i < [xschem get instances]\} \{incr i\} \{if \{[xschem getprop instance $i model] eq \{res_xhigh_po_0p35\}\} \{set units [expr \{[scan [xschem getprop instance $i name] R%*c%d] + 1\}]; set unit_length [xschem getprop instance $i L]\}\}; set units]
+.param unit_length = [set unit_length]
+
+* body of one unit, from the kit's own equation
+.param body = \{sw_sky130_fd_pr__res_xhigh_po_rs*(unit_length - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*(0.69 - 0.35))\}
+.param body_tc1 = \{-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs\}
 
 * temperature terms
 * The units R in series with Rseries = R(1 + (1 + k)d)/k, all shunted by
