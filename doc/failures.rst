@@ -439,6 +439,16 @@ Kick bench past its time limit in range L at ss_cold
    stepping. The kick bench now uses KLU. The noise decks keep the default
    solver, because KLU breaks noise analysis in ngspice.
 
+String size taken from the netlist's header
+   When the injector moved out, the string's size and body became
+   top-level parameters in a header of its netlist, and the subcircuit
+   read them from there. The model bench and the model's records copy the
+   gebq_rstring subcircuit alone, so in the full run of cc6fdd6 the
+   channel on the model failed to parse at every corner ("Formula()
+   error") and model_f0 had no figure. The subcircuit reads its size from
+   the drawn bus again, and the header keeps the same figures for the
+   injector.
+
 Shunt restoration losing the noise bench's operating points at ss_cold
    The first restoration without a negative series resistor shunted the
    string above 25 C and added a series resistor below, both chosen by the
