@@ -54,9 +54,9 @@ keeps its mid-rail operating point.
      - V1
      - V2
      - V3
-   * - low-pass
-     - VSS
-     - IN
+     - 6.12
+     - 4.98
+     - 7.54
      - VSS
    * - band-pass
      - VSS
@@ -248,10 +248,14 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification and every row that the project adds is
-listed, with its limit and its figure at each corner. Unless a note says
-otherwise, the figures are from the clean-clone CI run of b34c8e8 (the full
-``signoff run`` on each configuration), and the circuit has not changed
-since. The benches hold the extracted core with the strings and banks as
+listed, with its limit and its figure at each corner. The figures are from
+the clean-clone CI run of cc6fdd6 (the full ``signoff run`` of
+signoff/gebq.toml), read from its run folders. core_lp_noise is not,
+because that run had not reached the core's own configuration; it keeps
+the figures of the run of b34c8e8, where the same deck read the same
+lp_noise figures as in cc6fdd6. The model's agreement, whose bench failed
+in the run of cc6fdd6 (Design failures, "String size taken from the
+netlist's header"), is given below with its own run. The benches hold the extracted core with the strings and banks as
 schematics, which signoff reports as "on the schematic". The corners are tt
 (0.6 V, 27 C), ss_cold (0.57 V, 0 C, high resistance and capacitance) and
 ff_hot (0.66 V, 70 C, low resistance and capacitance). Each input is driven
@@ -275,18 +279,18 @@ Stretch rows are printed and gate nothing.
      - band-pass f0, range L (Hz)
      - AC, 1 Hz to 10 kHz
      - 26 to 54
-     - 36.54
-     - 26.42
-     - 53.10
+     - 36.53
+     - 26.41
+     - 53.09
      - extracted core
      - ac
    * - f0_ratio
      - band-pass f0, range H over range L
      - AC, 1 Hz to 10 kHz
      - 3.84 to 4.16
-     - 4.006
-     - 4.020
-     - 3.973
+     - 4.002
+     - 4.011
+     - 3.969
      - extracted core
      - ac
    * - bp_q_l
@@ -294,7 +298,7 @@ Stretch rows are printed and gate nothing.
      - AC, 1 Hz to 10 kHz
      - 0.85 to 1.15
      - 1.012
-     - 1.009
+     - 1.011
      - 1.009
      - extracted core
      - ac
@@ -303,7 +307,7 @@ Stretch rows are printed and gate nothing.
      - AC, 1 Hz to 10 kHz
      - 0.85 to 1.15
      - 1.069
-     - 1.059
+     - 1.051
      - 1.089
      - extracted core
      - ac
@@ -311,7 +315,7 @@ Stretch rows are printed and gate nothing.
      - worst response error of the three functions in both ranges (%)
      - against the ideal biquad at the band-pass f0 and Q, tt alone
      - at most 10
-     - 5.96
+     - 6.12
      -
      -
      - extracted core
@@ -320,27 +324,27 @@ Stretch rows are printed and gate nothing.
      - worst response error of the three functions in both ranges (%)
      - as function_typ, every corner
      - at most 10
-     - 5.96
-     - 5.19
-     - 7.31
+     - 6.12
+     - 4.98
+     - 7.54
      - extracted core
      - ac
    * - lp_thd
      - low-pass THD, range H (dB)
      - 100 mV peak at 40 Hz, last 4 of 60 periods (1.4 to 1.5 s)
      - at most -40
-     - -70.2
-     - -56.2
-     - -65.5
+     - -70.3
+     - -56.1
+     - -65.4
      - extracted core
      - thd
    * - thd_stretch
      - low-pass THD, range H (dB), stretch
      - as lp_thd
      - at most -46
-     - -70.2
-     - -56.2
-     - -65.5
+     - -70.3
+     - -56.1
+     - -65.4
      - extracted core
      - thd
    * - lp_noise
@@ -365,7 +369,7 @@ Stretch rows are printed and gate nothing.
      - input-referred offset, mean and 3 sigma (mV)
      - low-pass at DC, 30 fixed-seed mismatch samples at tt
      - -12 to 12
-     - -8.34 and 7.95
+     - 8.32
      -
      -
      - extracted core
@@ -374,7 +378,7 @@ Stretch rows are printed and gate nothing.
      - supply power, range H (uW)
      - mean over 20 to 40 ms, tt alone
      - at most 2.0
-     - 0.0435
+     - 0.043
      -
      -
      - extracted core
@@ -383,7 +387,7 @@ Stretch rows are printed and gate nothing.
      - supply power, range H (uW), stretch
      - as power
      - at most 1.2
-     - 0.0435
+     - 0.043
      -
      -
      - extracted core
@@ -392,9 +396,9 @@ Stretch rows are printed and gate nothing.
      - X-terminal loop phase margin, worse range (deg)
      - loop broken between X and XS, under R1, C1 and the OUT load
      - at least 45
-     - 58.0
-     - 50.5
-     - 48.4
+     - 58.3
+     - 50.6
+     - 48.6
      - extracted core
      - loop
    * - startup
@@ -410,11 +414,20 @@ Stretch rows are printed and gate nothing.
      - settling after a 10 us supply ramp (ms)
      - as startup
      - at most 500
-     - 123.5 (1)
-     - 100.2 (1)
-     - no run completes (unmet)
+     - 123.5
+     - 100.2
+     - 100.6
      - extracted core
      - startup_fast
+   * - kick_return
+     - largest departure of nine nodes from the operating point (uV), range H / range L
+     - quiet low-pass channel, 10 mV for 2 us at V3, 20 ns steps, 250 to 300 us
+     - at most 200
+     - 60 / 60
+     - 44 / 49
+     - 19 / 31
+     - extracted core
+     - kick
    * - rng_recovery
      - recovery after an RNG change inside its SETTLE pulse (ms)
      - H to L, counted from the change
@@ -428,8 +441,8 @@ Stretch rows are printed and gate nothing.
      - OUT error after an overload inside its SETTLE pulse (mV)
      - V2 at either rail for 100 ms, 10 mV either way in series with Y
      - at most 2
-     - 0.102
-     - 0.451
+     - 0.103
+     - 0.413
      - 0.066
      - extracted core
      - overload
@@ -437,17 +450,17 @@ Stretch rows are printed and gate nothing.
      - low-pass THD, range H, after SETTLE falls at the tone's negative peak (dB)
      - 100 mV peak at 40 Hz, measured 380 ms after the release
      - at most -40
-     - -70.0
+     - -70.1
      - -48.8
-     - -65.5
+     - -64.3
      - extracted core
      - release
    * - thd_gate_shift
      - input-gate mean under the THD tone against its rest level (mV)
      - as lp_thd
      - -10 to 10
-     - 0.339
-     - -0.027
+     - 0.342
+     - 0.175
      - 0.318
      - extracted core
      - thd
@@ -455,9 +468,9 @@ Stretch rows are printed and gate nothing.
      - input-gate mean, first against last measured period (mV)
      - as lp_thd
      - -1 to 1
-     - -0.0057
-     - -0.0251
-     - 0.0180
+     - -0.0075
+     - -0.0184
+     - 0.0149
      - extracted core
      - thd
    * - tail_headroom
@@ -482,35 +495,31 @@ Stretch rows are printed and gate nothing.
      - string resistance at 0 C against the kit's tc1 and tc2 (%)
      - gebq_rstring alone
      - -1 to 1
-     - -0.0147
-     - -0.0139
-     - -0.0163
+     - -0.0277
+     - -0.0266
+     - -0.0294
      - schematic
      - string
    * - string_r_70c
      - string resistance at 70 C against the kit's tc1 and tc2 (%)
      - gebq_rstring alone
      - -1 to 1
-     - -0.0175
-     - -0.0168
-     - -0.0192
+     - -0.0320
+     - -0.0311
+     - -0.0335
      - schematic
      - string
    * - string_noise
      - string noise density against 4kTR (%)
      - gebq_rstring alone
      - -10 to 10
-     - 0.0150
-     - 0.0117
-     - 0.0193
+     - 0.0724
+     - 0.0643
+     - 0.0783
      - schematic
      - string
 
-The offset samples have a mean of -0.20 mV and a sigma of 2.71 mV. Note (1):
-the startup_fast_ramp row has no figure in the CI run, because its ff_hot run
-did not finish within its 30 minutes and signoff then records the row at no
-corner. The tt and ss_cold cells are the figures that the same run printed in
-its run folders for those two corners.
+The offset samples have a mean of 0.17 mV and a sigma of 2.72 mV.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,7 +549,8 @@ The small-signal parameters are taken at 100 Hz, between the two ranges'
 centres, and the conductances at 0.1 Hz. The agreement and the main fitted
 parameters below are from ``signoff sim signoff/gebq.toml model`` at each
 corner on commit 8f585a3. The clean-clone CI run of 34a3bdf read the same
-model_f0 figures.
+model_f0 figures, and the same bench on f116a34, with the passive string
+restoration, read 1.23, 0.17 and 1.51 %.
 
 .. list-table::
    :header-rows: 1
@@ -718,7 +728,8 @@ The testbenches run one after another, each on three cores (SIM_CORES), so
 ``make datasheet`` is run without ``-j``. A testbench reruns only when its
 deck, the netlists, the drawn core or the measurements change. On three cores
 of a shared machine the startup testbench took about 8 minutes for its three
-corners, thd 5 minutes, the 30 offset samples 3.5 minutes and noise
-2 minutes, and the plots take a few seconds. The model bench takes about
+corners, the 30 offset samples 3.5 minutes and noise 2 minutes, and the plots
+take a few seconds. The thd testbench, whose record is now 1.5 s long, takes
+about 7 minutes a corner on one core (README, "Run time"). The model bench takes about
 11 minutes for its three corners and the model's records about 20 minutes a
 corner, the corners side by side.

@@ -59,42 +59,91 @@ Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
 schematics, which is why signoff marks each row "on the schematic". The
 figures are those of the full `signoff run signoff/gebq.toml` that `.ci/run`
-made of commit b34c8e8 on a clean clone (its spec/values.csv), whose
-circuit this tree keeps device for device, except the 10 us
-start-up at tt and ss_cold: that row's ff_hot run never completes, so the full
-run records no figure for it, and its two cells are from the bench's own
-deck, written by a `signoff sim` run at tt and rerun at ss_cold with that
-corner's model sections, supply and temperature. The offset draws 30
-fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
+made of commit cc6fdd6 on a clean clone with an empty HOME, read from its
+run folders, except the model row. In that run the model bench failed at
+every corner, because its reader of the string's subcircuit did not take
+the string's size from the netlist's header; the string now carries its
+own size again, and the model row is from `signoff sim signoff/gebq.toml
+model` on the fixed tree. The offset draws 30 fixed-seed mismatch samples
+at tt. The misses stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Band-pass f0, range L | 26 to 54 Hz | 36.54 | 26.42 | 53.10 |
-| Ratio of f0, H over L | 3.84 to 4.16 | 4.01 | 4.02 | 3.97 |
-| Band-pass Q, range L | 0.85 to 1.15 | 1.012 | 1.009 | 1.009 |
-| Band-pass Q, range H | 0.85 to 1.15 | 1.069 | 1.059 | 1.089 |
-| Worst response error of the three functions | 10 % | 5.96 | 5.19 | 7.31 |
-| X loop phase margin | 45 deg or more | 58.0 | 50.5 | 48.4 |
-| Low-pass THD, range H, 100 mV at 40 Hz | -40 dB | -70.2 | -56.2 | -65.5 |
-| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.0 | -48.8 | -65.5 |
+| Band-pass f0, range L | 26 to 54 Hz | 36.53 | 26.41 | 53.09 |
+| Ratio of f0, H over L | 3.84 to 4.16 | 4.00 | 4.01 | 3.97 |
+| Band-pass Q, range L | 0.85 to 1.15 | 1.012 | 1.011 | 1.009 |
+| Band-pass Q, range H | 0.85 to 1.15 | 1.069 | 1.051 | 1.089 |
+| Worst response error of the three functions | 10 % | 6.12 | 4.98 | 7.54 |
+| X loop phase margin | 45 deg or more | 58.3 | 50.6 | 48.6 |
+| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.3 | -56.1 | -65.4 |
+| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.1 | -48.8 | -64.3 |
 | Tail source-drain voltage at the positive peak | 0.1 V | 0.085 (missed) | 0.024 (missed) | 0.202 |
-| Offset, mean and 3 sigma | 12 mV | -8.34 | | |
+| Offset, mean and 3 sigma | 12 mV | 8.32 | | |
 | Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.61 | 3.01 | 3.20 |
 | Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
-| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.6 | 100.2 | 100.6 |
-| Start-up, 10 us ramp | 500 ms | 123.6 | 100.2 | (no run completes) |
-| Recovery after an RNG change inside SETTLE | 500 ms | 123.2 | 100.2 | 100.6 |
-| OUT error after overload inside SETTLE | 2 mV | 0.10 | 0.45 | 0.07 |
-| Model against transistors, band-pass f0, worse range | 3 % | 1.24 | 0.28 | 1.51 |
+| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.5 | 100.2 | 100.6 |
+| Start-up, 10 us ramp | 500 ms | 123.5 | 100.2 | 100.6 |
+| Recovery after an RNG change inside SETTLE | 500 ms | 123.1 | 100.2 | 100.6 |
+| OUT error after overload inside SETTLE | 2 mV | 0.10 | 0.41 | 0.07 |
+| Return 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 59.7 / 60.3 | 44.4 / 49.0 | 19.0 / 30.9 |
+| Model against transistors, band-pass f0, worse range | 3 % | 1.23 | 0.17 | 1.51 |
 
-The model row is from the clean-clone CI run of 34a3bdf, whose model bench
-read the same figures as a `signoff sim` run of it at each corner on
-8f585a3. The supply power at tt is
-0.043 uW (power bench, same run as the table). While SETTLE is
-high the X loop has less margin than in use, 8 degrees at ff_hot in a loop
-deck with SETTLE high on the extracted core, because the pull gate's reset switch then loads its coupling;
-no start-up, mode or overload run has shown it oscillating, and it is open
-(Design failures, "X loop oscillating while SETTLE is high").
+The supply power at tt is 0.043 uW (power bench, same run). Every
+transient figure comes from a circuit whose string restoration has no
+negative resistance, and whose operating point the kick bench shows to be
+stable at 20 ns steps at every corner in both ranges (Design failures,
+"Growing mode under a sustained tone at ff_hot"). The low-pass THD tone
+runs 1.5 s with ngspice's default integration at 100 us steps, and the
+windows ending at 0.5 and 1.0 s read within 0.06 dB of the last at every
+corner.
+
+Two weaknesses are open. While SETTLE is high the X loop has less margin
+than in use, 8 degrees at ff_hot in a loop deck with SETTLE high on the
+extracted core, because the pull gate's reset switch then loads its
+coupling; no start-up, mode or overload run has shown it oscillating
+(Design failures, "X loop oscillating while SETTLE is high"). The range-L
+band-pass tone at 100 mV clips the X buffer's push half at every positive
+peak at tt, which only steps of 20 us or less show (Design failures, "Push
+half of X clipping on the range-L band-pass tone"). The specification
+binds only the low-pass THD, and signoff runs only the benches behind a
+row, so the thd_bp bench that prints the band-pass figure runs with
+`make corners`, not in CI.
+
+## Run time
+
+The benches of signoff/gebq.toml in `.ci/run` on the clean clone of
+cc6fdd6 ran for 58.5 minutes on this machine's 8 cores, from the first
+start to the last end; that run's total wall time was not recorded,
+because it was still running its planted faults and the core's own
+configuration when this tree was committed, and it ends failed on
+model_f0 (above). The table gives each bench's wall time at each corner in that run,
+in minutes, from its run folders (`tclsh scripts/run_times.tcl
+build/signoff/gebq`); a bench with several runs at a corner (mismatch
+samples, both ranges of the kick bench) shows their sum. Each run is one
+ngspice thread and signoff ran at most 8 at once, so a run's wall time
+stands for its CPU time; this ngspice build's `rusage` reports elapsed
+rather than CPU time, so no separate CPU figure is given. The benches add
+up to 245.6 core-minutes, and the overload bench at ff_hot, 39.6 minutes,
+is the longest run. The model bench's times are those of runs that failed
+before their last deck, so its full runs take longer.
+
+| bench | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| gebq ac | 0.2 | 4.4 | 0.2 |
+| gebq kick | 14.8 (2 runs) | 14.4 (2 runs) | 14.1 (2 runs) |
+| gebq loop | 0.8 | 0.1 | 0.1 |
+| gebq mode | 2.2 | 2.3 | 2.4 |
+| gebq model | 5.1 | 13.7 | 2.8 |
+| gebq noise | 0.2 | 4.2 | 0.1 |
+| gebq offset | 9.6 (30 runs) | - | - |
+| gebq overload | 16.2 | 21.9 | 39.6 |
+| gebq power | 0.2 | - | - |
+| gebq prnoise | 0.0 | 0.0 | 0.0 |
+| gebq release | 9.3 | 7.7 | 4.8 |
+| gebq startup | 6.1 | 8.7 | 6.2 |
+| gebq startup_fast | 3.0 | 4.1 | 3.0 |
+| gebq string | 0.0 | 0.0 | 0.0 |
+| gebq thd | 7.5 | 7.8 | 7.5 |
 
 ## Ports
 
