@@ -1,4 +1,5 @@
 gebq_rstring resistance and noise against the kit's res_xhigh_po equations
+.include $ROOT/benches/string_noise.spice
 
 * KIT CORNER PARAMETERS
 .csparam rs = {sw_sky130_fd_pr__res_xhigh_po_rs}
@@ -10,7 +11,6 @@ gebq_rstring resistance and noise against the kit's res_xhigh_po equations
 * with the body's noise from the injector that every noise deck puts across a string.
 Xstring a b 0 gebq_rstring
 xnoise a b 0 gebq_rstring_noise
-.include $ROOT/benches/string_noise.spice
 Vmid a 0 dc {vdd/2} ac 1
 Iprobe b 0 dc 100p
 

@@ -31,9 +31,10 @@ C {devices/code_shown.sym} 0 140 0 0 {name=RESTORE only_toplevel=false value="tc
 * resistance.
 * Drop both once the string is drawn, and join t to A.
 
-* string size, read from the drawn bus as in the header block, because readers of
-* this subcircuit alone (the model bench) do not take the header's parameters
-.param units = [set units 0; for \{set i 0\} \{$i < [xschem get instances]\} \{incr i\} \{if \{[xschem getprop instance $i model] eq \{res_xhigh_po_0p35\}\} \{set units [expr \{[scan [xschem getprop instance $i name] R%*c%d] + 1\}]; set unit_length [xschem getprop instance $i L]\}\}; set units]
+* string size, as the header block read it from the drawn bus, repeated here
+* because readers of this subcircuit alone (the model bench) do not take the
+* header's parameters
+.param units = [set units]
 .param unit_length = [set unit_length]
 
 * body of one unit, from the kit's own equation
