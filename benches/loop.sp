@@ -1,6 +1,7 @@
 gebq loop: X-terminal loop gain under R1, C1 and the OUT load, both ranges
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
+.include $ROOT/benches/kit_terms.spice
 
 * The loop is broken between the core's X output and its XS sense input, which
 * the channel joins, for Tian's two injections. Y is held at VCM through the
