@@ -1,6 +1,7 @@
 gebq ac: low-pass, band-pass and notch in ranges L and H
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
+.include $ROOT/benches/kit_terms.spice
 
 * SELECTION
 * rangel: 1 for range L; lp, bp, nt pick the function (one of them 1)

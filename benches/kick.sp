@@ -1,6 +1,7 @@
 gebq kick: the quiet low-pass channel kicked at V3 from its operating point, resolved steps, ranges H and L
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
+.include $ROOT/benches/kit_terms.spice
 
 * SELECTION
 * rangel: 1 for range L, set by the row for each range

@@ -1,5 +1,6 @@
 gebq overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 10 mV either way at Y, range L low-pass
 .include $ROOT/cells/gebq_ccii.spice
+.include $ROOT/benches/kit_terms.spice
 .param vcm={vdd/2} edge=10u
 .param high=0 vos=10m pulse=1
 .param rise=50m start=60m stop=160m fall=270m

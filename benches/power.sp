@@ -1,6 +1,7 @@
 gebq power: supply power in range H after settling
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
+.include $ROOT/benches/kit_terms.spice
 .param vcm={vdd/2}
 
 * The reference current is drawn from the same rail, so it counts in the supply power.

@@ -1,4 +1,5 @@
 gebq prnoise: one input-gate pseudo-resistor, its restored noise against thermal equilibrium
+.include $ROOT/benches/kit_terms.spice
 
 * One gate's pseudo-resistor as in gebq_ota: two pfet_01v8 halves in
 * anti-series with gates and wells on their middle node, between a 1.8 pF gate

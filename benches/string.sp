@@ -1,5 +1,6 @@
 gebq_rstring resistance and noise against the kit's res_xhigh_po equations
 .include $ROOT/benches/string_noise.spice
+.include $ROOT/benches/kit_terms.spice
 
 * KIT CORNER PARAMETERS
 .csparam rs = {sw_sky130_fd_pr__res_xhigh_po_rs}
