@@ -35,27 +35,6 @@ foreach path [list $header $netlist] {
     }
 }
 
-# FILES
-
-# Each deck is the bench's title line, the includes, then the bench without
-# its own title; a line of the bench can be swapped for others.
-proc compose {bench includes {swaps {}}} {
-    set lines [split [records::read_text $bench] \n]
-    set body [lrange $lines 1 end]
-    foreach {old new} $swaps {
-        set index [lsearch -exact $body $old]
-        if {$index < 0 || [lsearch -exact -start [expr {$index + 1}] $body $old] >= 0} {
-            error "$bench: line \"$old\" is not there exactly once"
-        }
-        set body [lreplace $body $index $index {*}$new]
-    }
-    set deck [list [lindex $lines 0]]
-    foreach path $includes {
-        lappend deck ".include $path"
-    }
-    return [join [concat $deck $body] \n]
-}
-
 # ngspice -b exits 0 after many errors, so its log is read as well
 proc simulate {folder name deck} {
     file mkdir $folder
@@ -79,10 +58,12 @@ cd $run_dir
 
 # BLOCK BENCHES
 
-set blocks [list $header $netlist]
+set card_path [file join $run_dir gebq_ccii_fit.card]
+
 if {[catch {
-    simulate blocks terminals [compose [file join $root benches model terminals.sp] $blocks]
-    simulate blocks swing [compose [file join $root benches model swing.sp] $blocks]
+    set decks [records::model_decks $header $netlist [file join $run_dir passives.spice] $card_path $osdi]
+    simulate blocks terminals [dict get $decks terminals]
+    simulate blocks swing [dict get $decks swing]
 } message]} {
     fail $message
 }
@@ -97,24 +78,14 @@ if {[catch {fit::parameters $data $supply} result]} {
     fail $result
 }
 lassign $result parameters report
-set card_path [file join $run_dir gebq_ccii_fit.card]
 records::write_text $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
 
 # CHANNEL, BOTH VIEWS
 
-set channel [file join $root cells gebq_channel.spice]
-set ac_bench [file join $root benches ac.sp]
-set core_line {.include $ROOT/cells/gebq_ccii.spice}
-set channel_line {.include $ROOT/cells/gebq_channel.spice}
 if {[catch {
     records::write_text passives.spice [records::extract_subcircuits [records::read_text $netlist] {gebq_rstring gebq_cbank}]
-    simulate core ac [compose $ac_bench [list $header $netlist] \
-        [list $core_line {} $channel_line [list ".include $channel"]]]
-    simulate model ac [compose $ac_bench [list $header [file join $run_dir passives.spice]] \
-        [list $core_line [list ".include [file join $root models gebq_ccii_model.spice]" \
-                               ".include $card_path"] \
-              $channel_line [list ".include $channel"] \
-              .control [list .control "pre_osdi $osdi"]]]
+    simulate core ac [dict get $decks core]
+    simulate model ac [dict get $decks model]
 } message]} {
     fail $message
 }

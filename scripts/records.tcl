@@ -2,6 +2,10 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval records {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # res_xhigh_po's sheet at the corner's temperature, which every deck
+    # composed here includes after the corner's header
+    variable kit_terms [file join $root benches kit_terms.spice]
     variable source_line "* from the Verilog-A model gebq_ccii_va, corner"
     variable records {ac thd overload mode}
 
@@ -459,6 +463,51 @@ proc records::record_mode {run out corner} {
         [list 1 "mode: [RunNote $info "450 ms at 250 us"]"]]
 }
 
+# MODEL BENCH DECKS
+
+# Each deck is the bench's title line, the includes, then the bench without
+# its own title; a line of the bench can be swapped for others.
+proc records::compose {bench includes {swaps {}}} {
+    set lines [split [read_text $bench] \n]
+    set body [lrange $lines 1 end]
+    foreach {old new} $swaps {
+        set index [lsearch -exact $body $old]
+        if {$index < 0 || [lsearch -exact -start [expr {$index + 1}] $body $old] >= 0} {
+            error "$bench: line \"$old\" is not there exactly once"
+        }
+        set body [lreplace $body $index $index {*}$new]
+    }
+    set deck [list [lindex $lines 0]]
+    foreach path $includes {
+        lappend deck ".include $path"
+    }
+    return [join [concat $deck $body] \n]
+}
+
+# The model bench's decks: the block benches on the core, and the ac bench on
+# the core and on the model, whose $ROOT includes are swapped for the files
+# of the run.
+proc records::model_decks {header netlist passives card osdi} {
+    variable root
+    variable kit_terms
+    set ac_bench [file join $root benches ac.sp]
+    set core_line {.include $ROOT/cells/gebq_ccii.spice}
+    set channel_line {.include $ROOT/cells/gebq_channel.spice}
+    set kit_line {.include $ROOT/benches/kit_terms.spice}
+    set channel [list ".include [file join $root cells gebq_channel.spice]"]
+    set blocks [list $header $kit_terms $netlist]
+    dict set decks terminals [compose [file join $root benches model terminals.sp] $blocks]
+    dict set decks swing [compose [file join $root benches model swing.sp] $blocks]
+    dict set decks core [compose $ac_bench $blocks \
+        [list $core_line {} $channel_line $channel $kit_line {}]]
+    dict set decks model [compose $ac_bench [list $header $kit_terms $passives] \
+        [list $core_line [list ".include [file join $root models gebq_ccii_model.spice]" \
+                               ".include $card"] \
+              $channel_line $channel $kit_line {} \
+              .control [list .control "pre_osdi $osdi"]]]
+    return $decks
+}
+
 # CORNER
 
 # The run folder takes copies of the model bench's header and card, and only
@@ -466,6 +515,7 @@ proc records::record_mode {run out corner} {
 # gebq_ccii in the circuit.
 proc records::prepare {corner fits run} {
     variable root
+    variable kit_terms
     set folder [file join $fits $corner]
     if {![file isdirectory $folder]} {
         error "model-bench folder $folder not found"
@@ -482,7 +532,7 @@ proc records::prepare {corner fits run} {
         error "$osdi not found (make osdi)"
     }
     set lines {}
-    foreach path [list [file join $run header.spice] [file join $run passives.spice] \
+    foreach path [list [file join $run header.spice] $kit_terms [file join $run passives.spice] \
                       [file join $root models gebq_ccii_model.spice] \
                       [file join $root cells gebq_channel.spice] \
                       [file join $run gebq_ccii_fit.card]] {

@@ -1,5 +1,5 @@
 gebq model: CCII+ transfer, offset, rest currents and swing limits
-* The model bench includes the corner's header and netlist ahead of this deck.
+* The model bench includes the corner's header, the kit terms and the netlist ahead of this deck.
 * At DC the channel's X sees only R1 into C1, an open end. Here X returns
 * through rxl, of R1's size, to a source: opened for the transfer, it sets the
 * X current for the current limits and the Z sweeps. rxl is a bench resistor

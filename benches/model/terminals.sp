@@ -1,5 +1,5 @@
 gebq model: CCII+ terminals and X loop, small signal, range H
-* The model bench includes the corner's header and netlist ahead of this deck.
+* The model bench includes the corner's header, the kit terms and the netlist ahead of this deck.
 
 * DRIVE
 * ay drives Y, ax injects current into X, az drives Z through its hold;
