@@ -41,7 +41,9 @@ cload out 0 0.3p
 * strings' and the buffers' modes, so that a mode in the right half-plane grows
 * at its own rate instead of being damped by Gear's rule or stretched by a long
 * step. The figure is the largest departure from the operating point of the
-* watched nodes over the last 50 us of 300 us, against 100 uV, 1 % of the kick.
+* watched nodes over the last 50 us of 300 us, against the row's 200 uV, 2 % of the
+* kick. The channel's own response to the kick has not decayed by then, so the
+* figure bounds a departure, not a return.
 .control
 set num_threads=1
 save v(out) v(xdut.x) v(xdut.a) v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn)
