@@ -30,7 +30,7 @@ rxl sl x 51.7meg
 vzh zm 0 dc {vcm}
 
 .nodeset v(x)={vcm} v(z)={vcm}
-.option gmin=1e-18
+.option gmin=1e-18 itl2=400
 .control
 set num_threads=1
 set wr_vecnames
