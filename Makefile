@@ -118,9 +118,14 @@ mc: netlists layout
 	@mkdir -p $(REPORTS)
 	@$(call RECORD,$(CONFIG) offset --corner tt,$(REPORTS)/mc.log)
 
+# The table reads the post script's own figure lines in the run folder,
+# because signoff's log line cuts the list short after 30 figures
+TYP_RUN := build/typ
 typ: netlists layout
 	@mkdir -p $(REPORTS)
-	@$(call RECORD,$(CONFIG) ac --corner tt,$(REPORTS)/typ.log)
+	@rm -rf $(TYP_RUN)
+	@$(call RECORD,$(CONFIG) ac --corner tt --out $(TYP_RUN),$(REPORTS)/typ.log)
+	@tclsh scripts/typ_table.tcl $(TYP_RUN)/spec/ac/tt/post.log | tee $(REPORTS)/typ_table.txt
 
 # DATASHEET
 # Each bench runs into its own folder under build/datasheet with SIM_CORES

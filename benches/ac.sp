@@ -1,12 +1,13 @@
-gebq ac: low-pass, band-pass and notch in ranges L and H
+gebq ac: low-pass, band-pass, notch and high-pass in ranges L and H, notch depth
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
 .include $ROOT/benches/kit_terms.spice
 
 * SELECTION
-* rangel: 1 for range L; lp, bp, nt pick the function (one of them 1)
-.param rangel=1 lp=1 bp=0 nt=0
+* rangel: 1 for range L; lp, bp, nt, hp pick the function (one of them 1)
+.param rangel=1 lp=1 bp=0 nt=0 hp=0
 .param vcm={vdd/2}
+.param cl=0.3p
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
@@ -16,7 +17,7 @@ vsettle settle 0 0
 
 * INPUTS THROUGH 10 KOHM
 * an unused input sits at VSS, except V2, which holds VCM
-v1s s1 0 dc {vcm*nt} ac {nt}
+v1s s1 0 dc {vcm*(nt+hp)} ac {nt+hp}
 v2s s2 0 dc {vcm} ac {lp+nt}
 v3s s3 0 dc {vcm*bp} ac {bp}
 rs1 s1 v1 10k
@@ -24,7 +25,7 @@ rs2 s2 v2 10k
 rs3 s3 v3 10k
 
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
-cload out 0 0.3p
+cload out 0 {cl}
 
 * Newton's first guess at the channel's mid-rail nodes: without it, an
 * operating point on the extracted core can converge to a false point or fail.
@@ -40,25 +41,75 @@ foreach rl 1 0
   if $rl = 1
     set range = l
   end
-  foreach code 1 2 3
+
+  * codes 1 to 4 at the full OUT load, code 5 the notch again with none
+  foreach code 1 2 3 4 5
     alterparam lp=0
     alterparam bp=0
     alterparam nt=0
+    alterparam hp=0
+    alterparam cl=0.3p
+    set fine = 0
     if $code = 1
       alterparam lp=1
-      set function = lp
+      set name = lp_{$range}
     end
     if $code = 2
       alterparam bp=1
-      set function = bp
+      set name = bp_{$range}
     end
     if $code = 3
       alterparam nt=1
-      set function = notch
+      set name = notch_{$range}
+      set load = cl300f
+      set fine = 1
+    end
+    if $code = 4
+      alterparam hp=1
+      set name = hp_{$range}
+    end
+    if $code = 5
+      alterparam nt=1
+      alterparam cl=0
+      set name = notch_{$range}_cl0
+      set load = cl0
+      set fine = 1
     end
     reset
     ac dec 100 1 10k
-    wrdata ac_{$function}_{$range}.txt v(out)
+    wrdata ac_{$name}.txt v(out)
+
+    * NOTCH MINIMUM
+    * Two linear passes, each across the two neighbours of the previous
+    * pass's least point, because the 100 point a decade grid reads the
+    * range L notch up to 4 dB shallow. The neighbours are clamped inside the
+    * sweep so that a minimum at an end reaches the post script, which
+    * refuses it.
+    if $fine = 1
+      foreach pass 1 2
+        let magnitude = mag(v(out))
+        let least = vecmin(magnitude)
+        let count = length(magnitude)
+        let index = 0
+        let at = 1
+        while index < count
+          if magnitude[index] = least
+            let at = index
+          end
+          let index = index + 1
+        end
+        if at < 1
+          let at = 1
+        end
+        if at > count - 2
+          let at = count - 2
+        end
+        let below = real(frequency[at - 1])
+        let above = real(frequency[at + 1])
+        ac lin 101 $&below $&above
+      end
+      wrdata notch_fine_{$range}_{$load}.txt v(out)
+    end
     destroy all
   end
 end

@@ -1,6 +1,6 @@
 namespace eval measure {
-    namespace export read_wrdata magnitudes phases lowpass bandpass notch \
-        ideal_magnitude response_error worst harmonic_amplitudes thd
+    namespace export read_wrdata magnitudes phases lowpass bandpass notch highpass \
+        notch_depth ideal_magnitude response_error worst harmonic_amplitudes thd
 
     # Plain decimal or exponent form only, so nan, inf and hex are refused
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -385,6 +385,88 @@ proc measure::notch {freqs values} {
     return [dict create f0 $f0 q [expr {$f0 / ($f2 - $f1)}] gain $gain f1 $f1 f2 $f2 depth $depth]
 }
 
+proc measure::highpass {freqs values} {
+    CheckResponse highpass $freqs $values
+    set mags [magnitudes $values]
+    set phases [phases $values]
+    set gain [lindex $mags end]
+    if {$gain <= 0} {
+        error "highpass: |H| is zero at the highest frequency"
+    }
+
+    # Mirror of the low-pass: the reference is the phase at the top of the
+    # sweep snapped to 0 or 180, and f0 lies where it has turned by +90
+    set reference [expr {round([lindex $phases end] / 180.0) * 180.0}]
+    set target [expr {$reference + 90.0}]
+
+    set count [llength $phases]
+    for {set i [expr {$count - 2}]} {$i >= 0} {incr i -1} {
+        if {[lindex $phases $i] >= $target} {
+            break
+        }
+    }
+    if {$i < 0} {
+        error "highpass: phase never turns by +90 degrees within the sweep (last turn [format %.3g [expr {[lindex $phases 0] - $reference}]] degrees)"
+    }
+    set indices [Triple $count [expr {$i + 1}] $i]
+    set xs [Column $freqs $indices log]
+    lassign [Column $phases $indices] pa pb
+    lassign $xs xa xb
+    set x [expr {$xa + ($target - $pa) / ($pb - $pa) * ($xb - $xa)}]
+    set f0 [expr {exp($x)}]
+    set magnitude [Quadratic $xs [Column $mags $indices] $x]
+    return [dict create f0 $f0 q [expr {$magnitude / $gain}] gain $gain]
+}
+
+# NOTCH DEPTH
+
+# Depth in dB of the notch below its own gain, from the coarse sweep and a
+# fine sweep that lies between the coarse least point's two neighbours. The
+# floor is the least fine sample, and both its neighbours must lie within
+# resolution_db of it, so that on a parabola the true floor lies at most an
+# eighth of that below it. A fitted vertex is not used, because the solver's
+# noise of a few parts per million tilts a parabola through points that
+# close together.
+proc measure::notch_depth {coarse_freqs coarse_values fine_freqs fine_values {resolution_db 0.01}} {
+    set gain [dict get [notch $coarse_freqs $coarse_values] gain]
+    CheckResponse notch_depth $fine_freqs $fine_values
+    if {![string is double -strict $resolution_db] || $resolution_db <= 0} {
+        error "notch_depth: resolution must be a positive number of dB, got \"$resolution_db\""
+    }
+
+    # Placement against the coarse minimum
+    lassign [worst smallest [magnitudes $coarse_values]] coarse_least index
+    set below [lindex $coarse_freqs [expr {$index - 1}]]
+    set above [lindex $coarse_freqs [expr {$index + 1}]]
+    set first [lindex $fine_freqs 0]
+    set last [lindex $fine_freqs end]
+    set slack 1e-9
+    if {$first < $below * (1.0 - $slack) || $last > $above * (1.0 + $slack)} {
+        error "notch_depth: fine sweep $first to $last Hz lies outside the coarse minimum's neighbours $below to $above Hz"
+    }
+
+    # Floor
+    set mags [magnitudes $fine_values]
+    lassign [worst smallest $mags] floor index
+    if {$index == 0 || $index == [llength $mags] - 1} {
+        error "notch_depth: minimum |H| lies at the fine sweep's end ([lindex $fine_freqs $index] Hz)"
+    }
+    if {$floor <= 0} {
+        error "notch_depth: |H| is zero at [lindex $fine_freqs $index] Hz"
+    }
+    if {$floor > 1.01 * $coarse_least} {
+        error "notch_depth: fine minimum |H| $floor lies above the coarse one $coarse_least"
+    }
+    set hz [lindex $fine_freqs $index]
+    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+        set excess [expr {20.0 * log10([lindex $mags $neighbour] / $floor)}]
+        if {$excess > $resolution_db} {
+            error "notch_depth: fine step too coarse, a neighbour of the minimum at $hz Hz lies [format %.3g $excess] dB above it, more than $resolution_db dB"
+        }
+    }
+    return [dict create depth [expr {20.0 * log10($gain / $floor)}] hz $hz floor $floor gain $gain]
+}
+
 # RESPONSE ERROR
 
 proc measure::ideal_magnitude {function f f0 q gain} {
@@ -396,14 +478,15 @@ proc measure::ideal_magnitude {function f f0 q gain} {
         lowpass  {return [expr {abs($gain) / $denominator}]}
         bandpass {return [expr {abs($gain) * $im / $denominator}]}
         notch    {return [expr {abs($gain) * abs($re) / $denominator}]}
-        default  {error "ideal_magnitude: unknown function \"$function\", expected lowpass, bandpass or notch"}
+        highpass {return [expr {abs($gain) * $x * $x / $denominator}]}
+        default  {error "ideal_magnitude: unknown function \"$function\", expected lowpass, bandpass, notch or highpass"}
     }
 }
 
 # Worst deviation from the ideal over f0/10 to 10 f0, in percent of gain
 proc measure::response_error {function freqs values f0 q gain} {
-    if {$function ni {lowpass bandpass notch}} {
-        error "response_error: unknown function \"$function\", expected lowpass, bandpass or notch"
+    if {$function ni {lowpass bandpass notch highpass}} {
+        error "response_error: unknown function \"$function\", expected lowpass, bandpass, notch or highpass"
     }
     CheckResponse $function $freqs $values
     foreach {name value} [list f0 $f0 q $q gain $gain] {

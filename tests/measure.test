@@ -186,7 +186,7 @@ set number 0
 foreach {f0 q gain per_decade} $responses {
     incr number
     set freqs [synth::sweep 1.0 1e4 $per_decade]
-    foreach function {lowpass bandpass notch} {
+    foreach function {lowpass bandpass notch highpass} {
         set values [synth::values $function $freqs $f0 $q $gain]
         set result [measure::$function $freqs $values]
         test $function-1.$number.f0 "$function f0 of $f0 Hz at $per_decade points a decade" -body {
@@ -238,6 +238,34 @@ test lowpass-1.6 {figures survive the round trip through a result file} -body {
     dict get [measure::lowpass [dict get $data frequency] [dict get $data v(out)]] f0
 } -match relative -result {145.6 0.005}
 
+test highpass-1.5 {an inverting high-pass gives the same f0 and Q} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    set values {}
+    foreach value [synth::values highpass $freqs 145.6 1.08 1.0] {
+        lassign $value re im
+        lappend values [list [expr {-$re}] [expr {-$im}]]
+    }
+    set result [measure::highpass $freqs $values]
+    list [expr {abs([dict get $result f0] / 145.6 - 1.0) < 0.005}] \
+         [expr {abs([dict get $result q] / 1.08 - 1.0) < 0.01}]
+} -result {1 1}
+
+test highpass-1.6 {the gain is read at the top of the sweep, not at its peak} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    set result [measure::highpass $freqs [synth::values highpass $freqs 36.4 1.4 0.8]]
+    format %.4f [dict get $result gain]
+} -result 0.8000
+
+test highpass-2.1 {a high-pass with the wrong sign of phase fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::highpass $freqs [synth::values highpass $freqs 36.4 0.93 1.0 -conjugate 1]
+} -returnCodes error -match glob -result "highpass: phase never turns by +90 degrees*"
+
+test highpass-2.2 {a high-pass f0 below the sweep fails} -body {
+    set freqs [synth::sweep 1.0 1e4 100]
+    measure::highpass $freqs [synth::values highpass $freqs 0.2 0.93 1.0]
+} -returnCodes error -match glob -result "highpass: phase never turns by +90 degrees*"
+
 test lowpass-2.1 {a low-pass with the wrong sign of phase fails} -body {
     set freqs [synth::sweep 1.0 1e4 100]
     measure::lowpass $freqs [synth::values lowpass $freqs 36.4 0.93 1.0 -conjugate 1]
@@ -280,7 +308,7 @@ test notch-2.2 {a notch edge beyond the sweep end fails} -body {
 # RESPONSE ERROR
 
 set number 0
-foreach function {lowpass bandpass notch} {
+foreach function {lowpass bandpass notch highpass} {
     incr number
     test response-1.$number "an ideal $function response has no error" -body {
         set freqs [synth::sweep 1.0 1e4 100]
@@ -311,13 +339,90 @@ test response-4.1 {a window beyond the sweep fails} -body {
 } -returnCodes error -match glob -result "response_error: window 200.0 to 20000.0 Hz runs beyond the sweep*"
 
 test response-4.2 {an unknown function fails} -body {
-    measure::response_error highpass {1 2 3} {{1 0} {1 0} {1 0}} 2 1 1
-} -returnCodes error -match glob -result "response_error: unknown function \"highpass\"*"
+    measure::response_error allpass {1 2 3} {{1 0} {1 0} {1 0}} 2 1 1
+} -returnCodes error -match glob -result "response_error: unknown function \"allpass\"*"
 
 test response-4.3 {a zero gain fails} -body {
     set freqs [synth::sweep 1.0 1e4 100]
     measure::response_error lowpass $freqs [synth::values lowpass $freqs 36.4 0.93 1.0] 36.4 0.93 0
 } -returnCodes error -result {response_error: gain must be a positive number, got "0"}
+
+test response-4.4 {the ideal high-pass is Q times the gain at f0 and the gain far above} -body {
+    list [format %.6f [measure::ideal_magnitude highpass 145.6 145.6 1.08 0.9]] \
+         [format %.4f [measure::ideal_magnitude highpass 1e6 145.6 1.08 0.9]] \
+         [format %.2e [measure::ideal_magnitude highpass 1.456 145.6 1.08 0.9]]
+} -result {0.972000 0.9000 9.00e-05}
+
+# NOTCH DEPTH
+
+# A notch of known depth below its gain at 1 Hz, its coarse sweep at 100
+# points a decade and the bench's two fine passes across its least point
+proc depth_case {f0 q gain depth_db} {
+    set freqs [synth::sweep 1.0 1e4 100]
+    set floor [synth::notch_floor $freqs $f0 $q $depth_db]
+    set coarse [synth::values notch $freqs $f0 $q $gain -floor $floor]
+    list $freqs $coarse {*}[synth::notch_passes $freqs $f0 $q $gain $floor]
+}
+
+set number 0
+foreach {f0 q gain depth_db} {
+    36.4  1.00 1.00 40.0
+    145.6 1.08 0.97 23.5
+    37.0  0.93 1.02 60.0
+} {
+    incr number
+    set result [measure::notch_depth {*}[depth_case $f0 $q $gain $depth_db]]
+    test notch_depth-1.$number.depth "a notch $depth_db dB deep at $f0 Hz" -body {
+        dict get $result depth
+    } -match absolute -result [list $depth_db 0.005]
+    test notch_depth-1.$number.hz "the minimum of a notch $depth_db dB deep lies at $f0 Hz" -body {
+        dict get $result hz
+    } -match relative -result [list $f0 1e-5]
+}
+
+# 36.73 Hz lies midway between two points of the coarse sweep
+test notch_depth-1.4 {a notch between coarse points reads its depth, the coarse least point 6 dB less} -body {
+    lassign [depth_case 36.73 1.0 1.0 40.0] freqs coarse
+    set least [lindex [measure::worst smallest [measure::magnitudes $coarse]] 0]
+    list [format %.2f [dict get [measure::notch_depth {*}[depth_case 36.73 1.0 1.0 40.0]] depth]] \
+         [expr {20.0 * log10([lindex [measure::magnitudes $coarse] 0] / $least) < 34.0}]
+} -result {40.00 1}
+
+test notch_depth-2.1 {a fine sweep away from the coarse minimum fails} -body {
+    lassign [depth_case 36.4 1.0 1.0 40.0] freqs coarse
+    lassign [depth_case 38.2 1.0 1.0 40.0] - - fine_freqs fine_values
+    measure::notch_depth $freqs $coarse $fine_freqs $fine_values
+} -returnCodes error -match glob -result "notch_depth: fine sweep * Hz lies outside the coarse minimum's neighbours *"
+
+test notch_depth-2.2 {a fine sweep that ends before the minimum fails} -body {
+    lassign [depth_case 36.4 1.0 1.0 40.0] freqs coarse fine_freqs fine_values
+    measure::notch_depth $freqs $coarse [lrange $fine_freqs 0 40] [lrange $fine_values 0 40]
+} -returnCodes error -match glob -result "notch_depth: minimum |H| lies at the fine sweep's end*"
+
+test notch_depth-2.3 {a fine sweep of five points is too coarse} -body {
+    lassign [depth_case 36.4 1.0 1.0 40.0] freqs coarse
+    set floor [synth::notch_floor $freqs 36.4 1.0 40.0]
+    set fine_freqs [synth::linear [lindex $freqs 155] [lindex $freqs 157] 5]
+    set fine_values [synth::values notch $fine_freqs 36.4 1.0 1.0 -floor $floor]
+    measure::notch_depth $freqs $coarse $fine_freqs $fine_values
+} -returnCodes error -match glob -result "notch_depth: fine step too coarse*"
+
+test notch_depth-2.4 {a fine sweep of a shallower notch than the coarse one fails} -body {
+    lassign [depth_case 36.4 1.0 1.0 40.0] freqs coarse
+    lassign [depth_case 36.4 1.0 1.0 30.0] - - fine_freqs fine_values
+    measure::notch_depth $freqs $coarse $fine_freqs $fine_values
+} -returnCodes error -match glob -result "notch_depth: fine minimum |H| * lies above the coarse one *"
+
+test notch_depth-2.5 {unequal lists fail} -body {
+    lassign [depth_case 36.4 1.0 1.0 40.0] freqs coarse fine_freqs fine_values
+    measure::notch_depth $freqs $coarse $fine_freqs [lrange $fine_values 1 end]
+} -returnCodes error -result "notch_depth: 101 frequencies but 100 values"
+
+test notch_depth-2.6 {a coarse sweep whose notch cannot be measured fails} -body {
+    set freqs [synth::sweep 10.0 1e4 100]
+    lassign [depth_case 36.4 1.0 1.0 40.0] - - fine_freqs fine_values
+    measure::notch_depth $freqs [synth::values notch $freqs 5.0 1.0 1.0] $fine_freqs $fine_values
+} -returnCodes error -match glob -result "notch: minimum |H| lies at the sweep end*"
 
 # WORST OF
 

@@ -55,22 +55,47 @@ proc near {value target tolerance} {
 
 # Range L and range H, each with its own f0 and Q, and a gain for each function
 set ranges {l 36.4 0.93 h 145.6 1.08}
-set gains {lp 0.98 bp 1.02 notch 0.95}
-set functions {lp lowpass bp bandpass notch notch}
+set gains {lp 0.98 bp 1.02 notch 0.95 hp 1.03}
+set functions {lp lowpass bp bandpass notch notch hp highpass}
 
-# The notch of range H carries a bump of 3 % of its gain near 2 f0
-proc make_ac_dir {name} {
+# Notch depths in dB by range and OUT load, shallowest in range H with no load
+set depths {l,cl0 55.0 l,cl300f 52.0 h,cl0 44.0 h,cl300f 47.0}
+
+# The notch of range H carries a bump of 3 % of its gain near 2 f0, and the
+# high-pass of the range given by -hp-bump one of 4 % in its passband, which
+# resp_err_pct must leave out
+proc make_ac_dir {name args} {
+    set options [dict merge [list -depths $::depths -hp-bump l] $args]
+    set depths [dict get $options -depths]
     set run_dir [file join $::scratch $name]
     file mkdir $run_dir
     set freqs [synth::sweep 1.0 1e4 100]
     foreach {range f0 q} $::ranges {
         foreach {short function} $::functions {
-            set options {}
+            set extra {}
             if {$short eq "notch" && $range eq "h"} {
-                set options [list -bump [list [lindex $freqs 246] 0.03 0.1]]
+                set extra [list -bump [list [lindex $freqs 246] 0.03 0.1]]
+            }
+            if {$short eq "notch"} {
+                lappend extra -floor [synth::notch_floor $freqs $f0 $q [dict get $depths $range,cl300f]]
+            }
+            if {$short eq "hp" && $range eq [dict get $options -hp-bump]} {
+                set extra [list -bump [list [lindex $freqs [dict get {l 200 h 300} $range]] 0.04 0.1]]
             }
             synth::write_ac [file join $run_dir ac_${short}_${range}.txt] $freqs \
-                [synth::values $function $freqs $f0 $q [dict get $::gains $short] {*}$options]
+                [synth::values $function $freqs $f0 $q [dict get $::gains $short] {*}$extra]
+        }
+
+        # Notch at each load, coarse with no load and fine at both
+        set gain [dict get $::gains notch]
+        foreach load {cl0 cl300f} {
+            set floor [synth::notch_floor $freqs $f0 $q [dict get $depths $range,$load]]
+            if {$load eq "cl0"} {
+                synth::write_ac [file join $run_dir ac_notch_${range}_cl0.txt] $freqs \
+                    [synth::values notch $freqs $f0 $q $gain -floor $floor]
+            }
+            synth::write_ac [file join $run_dir notch_fine_${range}_${load}.txt] \
+                {*}[synth::notch_passes $freqs $f0 $q $gain $floor]
         }
     }
     return $run_dir
@@ -78,9 +103,15 @@ proc make_ac_dir {name} {
 
 set ac_names [list {*}{
     f0_lp_l_hz q_lp_l gain_lp_l f0_bp_l_hz q_bp_l gain_bp_l f0_notch_l_hz q_notch_l gain_notch_l
+    f0_hp_l_hz q_hp_l gain_hp_l
     f0_lp_h_hz q_lp_h gain_lp_h f0_bp_h_hz q_bp_h gain_bp_h f0_notch_h_hz q_notch_h gain_notch_h
-    f0_l_hz f0_h_hz f0_ratio q_l q_h
+    f0_hp_h_hz q_hp_h gain_hp_h
+    f0_l_hz f0_h_hz notch_f_l_hz notch_f_h_hz f0_ratio q_l q_h
+    notch_depth_db notch_depth_l_db notch_depth_h_db
+    notch_depth_l_cl0_db notch_depth_l_cl300f_db notch_f_l_cl0_hz
+    notch_depth_h_cl0_db notch_depth_h_cl300f_db notch_f_h_cl0_hz
     resp_err_pct err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct err_notch_h_pct
+    resp_err_hp_pct err_hp_l_pct err_hp_h_pct
 }]
 
 set ac_dir [make_ac_dir ac_good]
@@ -98,7 +129,7 @@ test ac_post-1.3 {recovers f0, Q and gain of every function and range} -body {
     set figures [figures $ac_stdout]
     set misses {}
     foreach {range f0 q} $ranges {
-        foreach short {lp bp notch} {
+        foreach short {lp bp notch hp} {
             if {![near [dict get $figures f0_${short}_${range}_hz] $f0 0.005]
                     || ![near [dict get $figures q_${short}_${range}] $q 0.01]
                     || ![near [dict get $figures gain_${short}_${range}] [dict get $gains $short] 0.005]} {
@@ -126,6 +157,50 @@ test ac_post-1.5 {the response error is the bump on the range H notch} -body {
     list [format %.2f [dict get $figures resp_err_pct]] \
          [expr {[dict get $figures resp_err_pct] == [dict get $figures err_notch_h_pct]}] $others
 } -result {3.00 1 {1 1 1 1 1}}
+
+# The high-pass gain is read at 10 kHz, which lies 1e-4 above its passband in
+# range H, so the bump reads 0.01 % low there
+test ac_post-1.6 {the high-pass error is its own bump and stays out of resp_err_pct} -body {
+    set figures [figures $ac_stdout]
+    list [format %.2f [dict get $figures resp_err_hp_pct]] \
+         [expr {[dict get $figures resp_err_hp_pct] == [dict get $figures err_hp_l_pct]}] \
+         [expr {[dict get $figures err_hp_h_pct] < 0.1}] [format %.2f [dict get $figures resp_err_pct]]
+} -result {4.00 1 1 3.00}
+
+test ac_post-1.7 {the high-pass error picks range H when its bump is there} -body {
+    lassign [run_post ac_post.tcl [make_ac_dir ac_1.7 -hp-bump h]] status stdout stderr
+    set figures [figures $stdout]
+    list $status [expr {abs([dict get $figures resp_err_hp_pct] - 4.0) < 0.02}] \
+         [expr {[dict get $figures resp_err_hp_pct] == [dict get $figures err_hp_h_pct]}] \
+         [expr {[dict get $figures err_hp_l_pct] < 0.1}]
+} -result {0 1 1 1}
+
+# Depth figures rounded to 0.01 dB
+proc depth_figures {figures} {
+    set result {}
+    foreach name {notch_depth_db notch_depth_l_db notch_depth_h_db notch_depth_l_cl0_db
+                  notch_depth_l_cl300f_db notch_depth_h_cl0_db notch_depth_h_cl300f_db} {
+        lappend result [format %.2f [dict get $figures $name]]
+    }
+    return $result
+}
+
+test ac_post-1.8 {notch depths by range and load, shallowest in range H with no load} -body {
+    depth_figures [figures $ac_stdout]
+} -result {44.00 52.00 44.00 55.00 52.00 44.00 47.00}
+
+test ac_post-1.9 {notch depths, shallowest in range L with no load, range H at full load} -body {
+    set run_dir [make_ac_dir ac_1.9 -depths {l,cl0 41.0 l,cl300f 45.0 h,cl0 48.0 h,cl300f 43.0}]
+    lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+    list $status [depth_figures [figures $stdout]]
+} -result {0 {41.00 41.00 43.00 41.00 45.00 48.00 43.00}}
+
+test ac_post-1.10 {the notch's frequency in each range and load} -body {
+    set figures [figures $ac_stdout]
+    lmap {name target} {notch_f_l_hz 36.4 notch_f_l_cl0_hz 36.4 notch_f_h_hz 145.6 notch_f_h_cl0_hz 145.6} {
+        near [dict get $figures $name] $target 1e-4
+    }
+} -result {1 1 1 1}
 
 # A run folder with one file replaced by a case, or removed
 proc damaged_ac_dir {name file source} {
@@ -170,6 +245,49 @@ test ac_post-2.8 {fails on a sweep coarser than 20 points a decade} -body {
     lassign [run_post ac_post.tcl $run_dir] status stdout stderr
     list $status [string match "*ac_lp_l.txt: 41 data rows, at least 81 needed*" $stderr]
 } -result {1 1}
+
+# NOTCH DEPTH AND HIGH-PASS DAMAGE
+
+# A run folder with one file damaged in place, removed or rewritten
+proc damaged_notch_dir {name file damage} {
+    set run_dir [make_ac_dir $name]
+    set path [file join $run_dir $file]
+    switch -- $damage {
+        cut     {synth::cut_in_row $path $path 60}
+        short   {synth::cut_after_row $path $path 80}
+        garble  {synth::garble $path $path 51 1 -1.2O5e-03}
+        missing {file delete $path}
+        other   {file copy -force [file join $run_dir notch_fine_l_cl300f.txt] $path}
+        edge {
+            set coarse [synth::sweep 1.0 1e4 100]
+            set freqs [synth::linear [lindex $coarse 215] 145.58 101]
+            set floor [synth::notch_floor $coarse 145.6 1.08 47.0]
+            synth::write_ac $path $freqs [synth::values notch $freqs 145.6 1.08 0.95 -floor $floor]
+        }
+        conjugate {
+            set freqs [synth::sweep 1.0 1e4 100]
+            synth::write_ac $path $freqs [synth::values highpass $freqs 36.4 0.93 1.03 -conjugate 1]
+        }
+    }
+    return $run_dir
+}
+
+foreach {number label file damage pattern} {
+        3.1 {a fine sweep cut inside a row} notch_fine_h_cl300f.txt cut "*line 62 has ? fields, the header has 3*"
+        3.2 {a fine sweep cut between rows} notch_fine_l_cl300f.txt short "*80 data rows, at least 101 needed"
+        3.3 {a garbled fine sweep} notch_fine_h_cl0.txt garble "*line 52 holds \"-1.2O5e-03\", which is not a number"
+        3.4 {a missing fine sweep} notch_fine_l_cl0.txt missing "*file not found"
+        3.5 {a missing coarse notch with no load} ac_notch_h_cl0.txt missing "*file not found"
+        3.6 {the other range's fine sweep} notch_fine_h_cl300f.txt other "notch_depth: fine sweep * lies outside the coarse minimum's neighbours *"
+        3.7 {a fine sweep that stops short of the minimum} notch_fine_h_cl300f.txt edge "notch_depth: minimum |H| lies at the fine sweep's end (145.58 Hz)"
+        3.8 {a missing high-pass sweep} ac_hp_h.txt missing "*file not found"
+        3.9 {a high-pass with the wrong sign of phase} ac_hp_l.txt conjugate "highpass: phase never turns by +90 degrees*"} {
+    test ac_post-$number "fails on $label and names the file" -body {
+        set run_dir [damaged_notch_dir ac_$number $file $damage]
+        lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+        list $status $stdout [string match "ac_post: [file join $run_dir $file]: $pattern" [string trim $stderr]]
+    } -result {1 {} 1}
+}
 
 # THD RUN FOLDER
 

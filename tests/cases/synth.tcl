@@ -12,15 +12,18 @@ proc synth::sweep {start stop per_decade} {
     return $freqs
 }
 
-# Ideal second-order response {re im} at f
-proc synth::response {function f f0 q gain} {
+# Ideal second-order response {re im} at f. A notch's floor adds floor * x
+# to the numerator's imaginary part, which leaves the minimum exactly at f0
+# with |H| = gain * floor * q there.
+proc synth::response {function f f0 q gain {floor 0.0}} {
     set x [expr {double($f) / $f0}]
     set dre [expr {1.0 - $x * $x}]
     set dim [expr {$x / $q}]
     switch -- $function {
-        lowpass  {set nre $gain;               set nim 0.0}
-        bandpass {set nre 0.0;                 set nim [expr {$gain * $dim}]}
-        notch    {set nre [expr {$gain * $dre}]; set nim 0.0}
+        lowpass  {set nre $gain;                      set nim 0.0}
+        bandpass {set nre 0.0;                        set nim [expr {$gain * $dim}]}
+        notch    {set nre [expr {$gain * $dre}];      set nim [expr {$gain * $floor * $x}]}
+        highpass {set nre [expr {-$gain * $x * $x}];  set nim 0.0}
         default  {error "synth: unknown function $function"}
     }
     set d2 [expr {$dre * $dre + $dim * $dim}]
@@ -31,11 +34,12 @@ proc synth::response {function f f0 q gain} {
 # Response values over freqs. Options:
 #   -bump {hz amplitude width}  add amplitude * gain to |H| as a Gaussian in ln f
 #   -conjugate 1                flip the sign of every phase
+#   -floor e                    a notch's floor, as in response
 proc synth::values {function freqs f0 q gain args} {
-    set options [dict merge {-bump {} -conjugate 0} $args]
+    set options [dict merge {-bump {} -conjugate 0 -floor 0.0} $args]
     set values {}
     foreach f $freqs {
-        lassign [response $function $f $f0 $q $gain] re im
+        lassign [response $function $f $f0 $q $gain [dict get $options -floor]] re im
         if {[dict get $options -bump] ne ""} {
             lassign [dict get $options -bump] hz amplitude width
             set magnitude [expr {hypot($re, $im)}]
@@ -50,6 +54,44 @@ proc synth::values {function freqs f0 q gain args} {
         lappend values [list $re $im]
     }
     return $values
+}
+
+# Floor that puts a notch depth_db below its own gain at the first of freqs
+proc synth::notch_floor {freqs f0 q depth_db} {
+    set x [expr {[lindex $freqs 0] / $f0}]
+    set passband [expr {abs(1.0 - $x * $x) / hypot(1.0 - $x * $x, $x / $q)}]
+    expr {$passband * pow(10.0, -$depth_db / 20.0) / $q}
+}
+
+# Linear sweep of count points from start to stop
+proc synth::linear {start stop count} {
+    set freqs {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend freqs [expr {$start + ($stop - $start) * $i / ($count - 1.0)}]
+    }
+    return $freqs
+}
+
+# The ac bench's fine sweep of a floored notch: two linear passes of count
+# points, each across the two neighbours of the previous least point
+proc synth::notch_passes {freqs f0 q gain floor {count 101}} {
+    foreach pass {1 2} {
+        set values [values notch $freqs $f0 $q $gain -floor $floor]
+        set least {}
+        set at 0
+        set index 0
+        foreach value $values {
+            set m [expr {hypot([lindex $value 0], [lindex $value 1])}]
+            if {$least eq "" || $m < $least} {
+                set least $m
+                set at $index
+            }
+            incr index
+        }
+        set at [expr {min(max($at, 1), [llength $freqs] - 2)}]
+        set freqs [linear [lindex $freqs [expr {$at - 1}]] [lindex $freqs [expr {$at + 1}]] $count]
+    }
+    list $freqs [values notch $freqs $f0 $q $gain -floor $floor]
 }
 
 # FILES IN WRDATA FORMAT
