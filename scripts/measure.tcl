@@ -8,6 +8,39 @@ namespace eval measure {
 
 # RESULT FILES
 
+# The figures of a post script's log, one "name = number" a line. Every line
+# must be a figure, because a post script writes nothing else there and
+# anything more is an error message or a cut line.
+proc measure::read_figures {path} {
+    if {![file isfile $path]} {
+        error "$path: file not found"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        error "$path: cannot read ($message)"
+    }
+    if {[string trim $text] eq ""} {
+        error "$path: file is empty"
+    }
+    set figures [dict create]
+    set line_number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr line_number
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
+                || ![regexp $measure::number_pattern $value]} {
+            error "$path: line $line_number is not a figure: \"$line\""
+        }
+        if {[dict exists $figures $name]} {
+            error "$path: line $line_number gives $name a second time"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 proc measure::read_wrdata {path scale vectors args} {
     variable number_pattern
 

@@ -15,34 +15,8 @@ set ranges {l L h H}
 
 # READ
 
-if {![file isfile $path]} {
-    fail "$path: file not found"
-}
-if {[catch {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-} message]} {
-    fail "$path: cannot read ($message)"
-}
-if {[string trim $text] eq ""} {
-    fail "$path: file is empty"
-}
-
-# Every line must be a figure, because the post script writes nothing else
-# there and anything more is an error message or a cut line
-set figures [dict create]
-set line_number 0
-foreach line [split [string trimright $text \n] \n] {
-    incr line_number
-    if {![regexp {^(\w+) = (\S+)$} $line -> name value]
-            || ![regexp $measure::number_pattern $value]} {
-        fail "$path: line $line_number is not a figure: \"$line\""
-    }
-    if {[dict exists $figures $name]} {
-        fail "$path: line $line_number gives $name a second time"
-    }
-    dict set figures $name $value
+if {[catch {measure::read_figures $path} figures]} {
+    fail $figures
 }
 
 # TABLE
