@@ -44,8 +44,10 @@ Block diagram
   X (buffer output) and XS (the pair's X side) are joined at the channel
 
 The function follows from the inputs that carry the signal. An unused input
-is tied to VSS, except V2 in band-pass, which holds VCM so that the channel
-keeps its mid-rail operating point.
+is tied to VSS, except V2 in band-pass and high-pass, which holds VCM so
+that the channel keeps its mid-rail operating point. The high-pass response
+is V1 s^2 R1 R2 C1 C2 over the same denominator, so it shares f0 and Q with
+the other three.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +56,9 @@ keeps its mid-rail operating point.
      - V1
      - V2
      - V3
-     - 6.12
-     - 4.98
-     - 7.54
+   * - low-pass
+     - VSS
+     - IN
      - VSS
    * - band-pass
      - VSS
@@ -65,6 +67,10 @@ keeps its mid-rail operating point.
    * - notch
      - IN
      - IN
+     - VSS
+   * - high-pass
+     - IN
+     - VCM
      - VSS
 
 Blocks

@@ -3,9 +3,10 @@
 gebq is the channel filter of a wearable biopotential monitor chip, hard IP on
 SKY130. One CCII+ and a passive network of two poly resistor strings and two
 switched MIM banks form a multiple-input single-output biquad. The chip applies
-the LNA output to the inputs that select low-pass, band-pass or notch, and pin
-RNG selects range L (EEG, about 36 Hz) or range H (ECG, four times higher). It
-runs from a 0.57 to 0.66 V rail over 0 to 70 C, untrimmed.
+the LNA output to the inputs that select low-pass, band-pass, notch or
+high-pass, and pin RNG selects range L (EEG, about 36 Hz) or range H (ECG,
+four times higher). It runs from a 0.57 to 0.66 V rail over 0 to 70 C,
+untrimmed.
 
 The CCII+ follows the bulk-cum-quasi-floating-gate technique of Gautam and
 Sharan, "Bulk Cum QFG-Driven FVF Double Recycling Current Mirror Subthreshold
@@ -39,6 +40,7 @@ bench simulates it extracted.
 | low-pass | VSS | IN | VSS |
 | band-pass | VSS | VCM | IN |
 | notch | IN | IN | VSS |
+| high-pass | IN | VCM | VSS |
 
 | cell | form | content |
 | --- | --- | --- |
