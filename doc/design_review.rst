@@ -496,3 +496,64 @@ fix (Design failures, "Growing mode under a sustained tone at ff_hot").
        coarser, and a quiet bench of 1.5 s was left out in favour of the
        kick bench.
      - the README's run-time table
+
+Review of the X loop on the kit's real resistors
+------------------------------------------------
+
+The release candidate's review and the review of the passive restoration
+found the X loop's weaknesses: its margin with SETTLE high, the notch's
+depth, the nulling resistors' lost temperature terms and the push's
+capacity on the band-pass tone. The plan for them was reviewed twice
+before it was built, first as a plan of work from the specification, the
+plan, the locked corners and the netlists, then as a plan of the change
+from the specification and the plan alone. Both were worked by hand, and
+nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E8
+     - The nulling resistors of both buffers (26.5 Mohm of res_xhigh_po)
+       kept their 25 C value, because ngspice drops the kit body's tc1 and
+       tc2 and the string restoration covered only the strings. With every
+       res_xhigh_po at the kit's terms the loop margin was 39.3 degrees at
+       ff_hot and 44.3 at ss_cold.
+     - serious
+     - Every deck, and every deck that a script composes, includes
+       benches/kit_terms.spice, which redefines the kit's sheet parameter
+       as the corner's xhigh_po_rs with the kit's GAUSS term. The
+       string's series and shunt are gone.
+     - tcltest kit-1.1 to kit-1.4; ``string_r``; ``loop_pm``
+   * - Q2
+     - The string rows took the kit's equation from the same redefined
+       parameter, so a lost redefinition read 0 % while the string sat
+       11 % high at ff_hot, and a test that only looked for the include
+       passed a plain redefinition.
+     - serious
+     - ``string_r`` takes its expected body from the corner's xhigh_po_rs
+       (a lost redefinition reads +10.95 % at ff_hot). The tcltest checks
+       the GAUSS term against the kit's own line, the model bench's and
+       the records' composed decks, and the locked sheets against the
+       kit's nominal sheets and terms.
+     - ``string_r``; tcltest kit-1.2, kit-1.3, kit-1.4, kit-2.1
+   * - Q3
+     - The noise injector kept its model's tc1 and tc2, so with its body
+       on the corrected sheet it would count the temperature twice
+       (+10.5 % at ff_hot, -6.5 % at ss_cold).
+     - serious
+     - The injector's model carries no temperature terms.
+     - ``string_noise``
+   * - Q15
+     - 3 x 1200 um of 0.35 um poly at 1990 ohm/sq would be 20.5 Mohm, not
+       the 26.5 Mohm given.
+     - minor
+     - The kit's effective width of the 0p35 device is 0.27 um
+       (0.35 - 0.056 + 2 polycd - 0.0672 x 0.34), which gives the
+       26.5 Mohm that the string bench's equation and ngspice read.
+     - ``string_r``

@@ -556,3 +556,39 @@ Model f0 off by 4.6 % at ff_hot
    the band, and while Y is driven Z moves with it, as the channel joins
    them. The model bench now reads 1.24, 0.28 and 1.51 % (tt, ss_cold,
    ff_hot).
+
+Kit terms and the X loop
+------------------------
+
+Nulling resistors at their 25 C value
+   ngspice drops the tc1 and tc2 of every res_xhigh_po body, and the string
+   restoration covered only the strings, so the buffers' 26.5 Mohm nulling
+   resistors sat at their 25 C value at every corner. With every deck on
+   the corner's sheet at its temperature (benches/kit_terms.spice) and the
+   string's series and shunt removed, the loop bench on the buffers as
+   they were read 58.1, 44.8 and 38.4 degrees (tt, ss_cold, ff_hot, full
+   spec run of fb97dbb on the extracted core), against 58.3, 50.6 and
+   48.6 before. The margin rested on the nulling zero cancelling the
+   buffer's output pole, and the resistor times the buffer's gm spreads
+   about 2 to 1 over the corners.
+
+Model's swing sweep on false points
+   With the kit terms in its decks, the model bench at tt read 4.86 %
+   against 1.23 %: the channel on the model had Q of 0.87 in both ranges
+   against the core's 1.01 and 1.07. The swing deck's DC sweep of Y had
+   stepped onto false points (X at -0.87 V with Y at 0.20 V, 1.54 V at
+   0.28 V), and the fit took the swing limit at 0.295 V, the operating
+   point. The same deck run by hand without signoff's settings
+   (ngbehavior=hsa in its .spiceinit) had none, and under those settings
+   400 Newton iterations a point (itl2) removed them, as did a lower
+   abstol; the default 50 ran out at those points, and the fallback
+   landed on a false solution. The swing deck now sets itl2=400, and the
+   model bench reads 1.26 % at tt.
+
+Nulling resistors' thermal noise
+   The kit's behavioural body also drops the nulling resistors' thermal
+   noise. By hand, 26.5 Mohm gives 0.66 uV/rtHz in series with the 6.3 pF
+   Miller capacitor. In the X buffer the loop suppresses it; in the Z copy
+   it drives about 2.6 fA/rtHz into A at 100 Hz, 0.11 uV/rtHz across R2
+   and C2 in range H, which is 0.2 % of the noise power at the input at
+   tt (2.61 uV/rtHz). It is left out of the noise bench.
