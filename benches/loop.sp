@@ -7,13 +7,13 @@ gebq loop: X-terminal loop gain under R1, C1 and the OUT load, both ranges
 * the channel joins, for Tian's two injections. Y is held at VCM through the
 * source resistance and Z drives its own R2 and C2, so the Z-Y feedback that
 * forms the filter poles stays out of the X loop.
-.param rangel=1 inject=1
+.param rangel=1 inject=1 settle=0
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
 iref vdd iref 10n
 vrng rng 0 dc {vctl*rangel}
-vsettle settle 0 0
+vsettle settle 0 dc {vctl*settle}
 vcms scm 0 dc {vcm}
 rsy scm y 10k
 rs2 scm v2 10k
@@ -83,5 +83,53 @@ if $pm_h < $pm_l
   let pm_deg = $pm_h
 end
 print pm_deg
+
+* RANGE L, SETTLE HIGH
+alterparam settle=1
+alterparam rangel=1
+alterparam inject=1
+reset
+ac dec 40 1 1meg
+alterparam inject=0
+reset
+ac dec 40 1 1meg
+let z2 = ac5.v(x)/ac5.i(vinj)
+let z1 = -v(x)/ac5.v(x)
+let forward = -1/ac5.v(x) - 1 - z1/z2
+let gain = forward*z2/(z1+z2)
+let gain_db = db(gain)
+let phase = 180*cph(gain)/pi
+meas ac fu_ls_hz when gain_db=0 fall=last
+meas ac phase_ls find phase at=fu_ls_hz
+let pm_ls_deg = 180 + phase_ls
+print pm_ls_deg
+set pm_ls = "$&pm_ls_deg"
+
+* RANGE H, SETTLE HIGH
+alterparam rangel=0
+alterparam inject=1
+reset
+ac dec 40 1 1meg
+alterparam inject=0
+reset
+ac dec 40 1 1meg
+let z2 = ac7.v(x)/ac7.i(vinj)
+let z1 = -v(x)/ac7.v(x)
+let forward = -1/ac7.v(x) - 1 - z1/z2
+let gain = forward*z2/(z1+z2)
+let gain_db = db(gain)
+let phase = 180*cph(gain)/pi
+meas ac fu_hs_hz when gain_db=0 fall=last
+meas ac phase_hs find phase at=fu_hs_hz
+let pm_hs_deg = 180 + phase_hs
+print pm_hs_deg
+set pm_hs = "$&pm_hs_deg"
+
+* WORST OF BOTH, SETTLE HIGH
+let pm_settle_deg = $pm_ls
+if $pm_hs < $pm_ls
+  let pm_settle_deg = $pm_hs
+end
+print pm_settle_deg
 .endc
 .end

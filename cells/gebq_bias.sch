@@ -59,3 +59,57 @@ N 620 -70 620 0 {}
 N 620 0 840 0 {}
 N 300 -100 380 -100 {}
 N 620 -100 700 -100 {}
+C {opin.sym} 1180 40 0 0 {name=p6 lab=VBN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -20 0 0 {name=MB W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 -80 0 0 {name=RB3 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 -140 0 0 {name=RB2 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 -200 0 0 {name=RB1 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 70 0 0 {name=NB W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=NB2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 210 0 0 {name=NB3 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 -80 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 -140 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 -200 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 -20 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1100 70 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 140 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 210 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1020 -110 0 1 {name=l12 sig_type=std_logic lab=RB2}
+C {lab_wire.sym} 1020 -170 0 1 {name=l13 sig_type=std_logic lab=RB1}
+C {lab_wire.sym} 1020 -50 0 1 {name=l14 sig_type=std_logic lab=SB}
+C {lab_wire.sym} 1020 110 0 1 {name=l15 sig_type=std_logic lab=NB1}
+C {lab_wire.sym} 1020 180 0 1 {name=l16 sig_type=std_logic lab=NB2}
+T {buffer bias: a copy of the tail mirror diode
+whose source sits I x RB below VDD, so that
+its 2.7 nA at tt goes as Vt ln(24 nA / I) / RB;
+the buffers' gm then follows their nulling
+resistor, drawn as RB, over process and
+temperature} 1130 -150 0 0 0.2 0.2 {}
+T {three units of the buffers' nulling-resistor poly} 1060 -250 0 0 0.2 0.2 {}
+T {buffer pull reference, three units of the
+pull stack's length at twice its width, so
+the pull gates rest at half its current} 1130 60 0 0 0.2 0.2 {}
+T {as NB} 1130 140 0 0 0.2 0.2 {}
+T {as NB} 1130 200 0 0 0.2 0.2 {}
+N 660 -260 1020 -260 {}
+N 660 260 1020 260 {}
+N 1020 -260 1020 -230 {}
+N 1020 10 1020 40 {}
+N 960 40 1020 40 {}
+N 1020 40 1180 40 {}
+N 960 40 960 70 {}
+N 960 70 980 70 {}
+N 960 70 960 140 {}
+N 960 140 980 140 {}
+N 960 140 960 210 {}
+N 960 210 980 210 {}
+N 1020 100 1020 110 {}
+N 1020 170 1020 180 {}
+N 1020 240 1020 260 {}
+N 1020 -20 1100 -20 {}
+N 1020 70 1100 70 {}
+N 1020 140 1100 140 {}
+N 1020 210 1100 210 {}
+N 840 40 900 40 {}
+N 900 -20 900 40 {}
+N 900 -20 980 -20 {}

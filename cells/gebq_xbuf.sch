@@ -11,11 +11,11 @@ C {ipin.sym} 0 -310 0 0 {name=p4 lab=VBP}
 C {ipin.sym} 0 520 0 0 {name=p5 lab=SETTLE}
 C {iopin.sym} 0 -560 0 1 {name=p6 lab=VDD}
 C {iopin.sym} 0 700 0 1 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -460 0 0 {name=ML W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -360 0 0 {name=ML2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -260 0 0 {name=ML3 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=ML4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -60 0 0 {name=MP W=32 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -460 0 0 {name=ML W=27 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -360 0 0 {name=ML2 W=27 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -260 0 0 {name=ML3 W=27 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=ML4 W=27 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -60 0 0 {name=MP W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 720 -400 0 1 {name=l1 sig_type=std_logic lab=PC1}
 C {lab_wire.sym} 720 -300 0 1 {name=l2 sig_type=std_logic lab=PC2}
 C {lab_wire.sym} 720 -200 0 1 {name=l3 sig_type=std_logic lab=PC3}
@@ -28,16 +28,16 @@ C {lab_wire.sym} 720 520 0 1 {name=l6 sig_type=std_logic lab=PN2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 2 0 {name=CB W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_wire.sym} 300 380 0 0 {name=l7 sig_type=std_logic lab=GN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC W=56 L=56 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 40 0 0 {name=RZ3 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 140 0 0 {name=RZ2 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 240 0 0 {name=RZ1 L=1200 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 40 0 0 {name=RZ3 L=1160 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 140 0 0 {name=RZ2 L=1160 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 240 0 0 {name=RZ1 L=1160 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_wire.sym} 470 300 0 0 {name=l8 sig_type=std_logic lab=MC}
 C {lab_wire.sym} 540 200 0 1 {name=l9 sig_type=std_logic lab=RZ1}
 C {lab_wire.sym} 540 100 0 1 {name=l10 sig_type=std_logic lab=RZ2}
 C {lab_pin.sym} 520 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 140 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 240 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 520 0 0 {name=MH W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 520 0 0 {name=MH W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 520 0 1 {name=l14 sig_type=std_logic lab=VBN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 470 0 0 {name=MIP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 280 570 0 0 {name=MIN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,48 +46,56 @@ C {lab_pin.sym} 300 420 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 470 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 570 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {push half; lvt at W/L = 2 puts the OTA output
-0.08 to 0.55 V over the corners, and 512 um2
-holds its share of the Z current error under 25 pA} 870 -100 0 0 0.2 0.2 {}
-T {push cap, four W = 16, L = 4 in series: 3 nA
+between 0.19 V (ss_cold) and 0.58 V (ff_hot); 128 um2
+keeps its gate, the largest load on the OTA output,
+small enough for the X loop's second pole and large
+enough for its share of the Z current error} 870 -100 0 0 0.2 0.2 {}
+T {push cap, four W = 27, L = 4 in series: 5 nA
 from the tail mirror, whose length it keeps
-so that the ratio holds at every corner, and
-256 um2 for matching; it keeps Z from holding
-A at VDD against R2} 870 -500 0 0 0.2 0.2 {}
+so that the ratio holds at every corner; it
+passes the quiescent current and the range-L
+band-pass tone's peak at every corner, and
+keeps Z from holding A at VDD against R2} 870 -500 0 0 0.2 0.2 {}
 T {as ML} 870 -370 0 0 0.2 0.2 {}
 T {as ML} 870 -270 0 0 0.2 0.2 {}
 T {as ML} 870 -170 0 0 0.2 0.2 {}
 T {pull half, three W = 8, L = 4 in series:
-1.33 nA quiescent from the 10 nA reference,
-whose length it keeps, and 96 um2 for
-matching; 8qI of both buffers reaches A
-through R2} 870 320 0 0 0.2 0.2 {}
+1.4 nA quiescent at tt, half the buffer
+bias, which follows Vt/R so that gm times RZ
+holds over the corners; 96 um2 for matching;
+8qI of both buffers reaches A through R2} 870 320 0 0 0.2 0.2 {}
 T {as MN} 870 450 0 0 0.2 0.2 {}
 T {as MN} 870 550 0 0 0.2 0.2 {}
 T {2.45 pF couples the pull gate
 to the push gate for class-AB
 drive, three times the pull gate} 20 70 0 0 0.2 0.2 {}
-T {Miller capacitor, 6.3 pF for
-the OTA at 30 nA; with the
-extracted core it leaves 48.4
-degrees of phase margin at
-ff_hot and keeps the range-H
-Q there near 1.1} 215 60 0 0 0.2 0.2 {}
-T {nulling resistor, three units, 26.5 Mohm,
-about 2.3/gm of the buffer, which puts
-the zero under the crossover with the
-6.3 pF Miller capacitor} 415 316 0 0 0.2 0.2 {}
+T {Miller capacitor, 6.3 pF;
+with RZ it leaves 60 to 69
+degrees of X-loop margin on
+the extracted core, crossing
+over at 2.8 to 6.0 kHz} 215 60 0 0 0.2 0.2 {}
+T {nulling resistor, three units, 20 Mohm at tt,
+about 1.4/gm of the buffer, so its zero meets
+the buffer's output pole; the buffer bias is
+drawn with the same resistor, so the two stay
+together over process and temperature} 415 316 0 0 0.2 0.2 {}
 T {as RZ1} 600 170 0 0 0.2 0.2 {}
 T {as RZ1} 600 70 0 0 0.2 0.2 {}
-T {holds the pull gate at VBN: reset while SETTLE is high, off with its gate
-at VDD otherwise; its well on VBN leaves no junction on GN; L = 8 um
-keeps it weak enough that while it resets GN, CB still couples the pull
-gate near the X-loop crossover, and strong enough to bring GN to VBN
-within the SETTLE pulse at every corner} 320 622 0 0 0.2 0.2 {}
+T {holds the pull gate at VBN: resets it while SETTLE is high, and is off with
+its gate at VDD otherwise; its well on VBN leaves no junction on GN; while it
+resets, its gate sits at MR's level, so it conducts MR's current over Vt
+(about 6 nS at tt), well below CB's admittance near the X-loop crossover,
+and still brings GN to VBN within a few ms at every corner} 320 622 0 0 0.2 0.2 {}
 T {SETTLE inverter, pulls HOLD
 to VDD; lvt for a firm pull
 at ss_cold, off at the 1.8 V level} 20 420 0 0 0.2 0.2 {}
 T {SETTLE inverter,
-pulls HOLD to VSS} 20 600 0 0 0.2 0.2 {}
+pulls HOLD to HREF} 20 600 0 0 0.2 0.2 {}
+T {replica of MH at MS's current, so that MH's
+forward current equals that current at every
+corner} 700 770 0 0 0.2 0.2 {}
+T {MR's sink, 0.1 to 0.25 nA from the
+buffer bias; its level needs no accuracy} 700 890 0 0 0.2 0.2 {}
 N 0 -560 720 -560 {}
 N 720 -560 840 -560 {}
 N 0 700 300 700 {}
@@ -176,6 +184,27 @@ N 200 520 200 570 {}
 N 200 570 260 570 {}
 N 0 520 200 520 {}
 N 300 420 300 440 {}
-N 300 600 300 700 {}
+N 300 600 240 600 {}
+N 240 600 240 850 {}
+N 240 850 520 850 {}
 N 300 470 380 470 {}
 N 300 570 380 570 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 800 0 0 {name=MR W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 900 0 0 {name=MS W=0.42 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 770 0 1 {name=l19 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 660 800 0 1 {name=l20 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 480 900 0 0 {name=l21 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 660 900 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 950 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 400 850 0 0 {name=l24 sig_type=std_logic lab=HREF}
+N 580 770 660 770 {}
+N 580 800 660 800 {}
+N 520 800 540 800 {}
+N 520 800 520 850 {}
+N 520 850 580 850 {}
+N 580 830 580 850 {}
+N 580 850 580 870 {}
+N 480 900 540 900 {}
+N 580 900 660 900 {}
+N 580 930 580 950 {}
+N 580 950 660 950 {}

@@ -6,25 +6,30 @@ array set size {
     MTN         {nfet_01v8      48    4     3}
     MTD         {pfet_01v8_lvt  32    4     2}
     MTAIL       {pfet_01v8_lvt  40    4     2}
+    MB          {pfet_01v8_lvt  32    4     2}
+    NB          {nfet_01v8      16    4     1}
     mirror      {nfet_01v8_lvt  8     2     1}
     load        {pfet_01v8_lvt  8     2     1}
     follower    {nfet_01v8_lvt  40    0.5   8}
     sink        {nfet_01v8      4     20    1}
     settle      {nfet_01v8      0.42  1     1}
     pseudo      {pfet_01v8      1.68  0.15  4}
-    MP          {pfet_01v8_lvt  32    16    2}
-    ML          {pfet_01v8_lvt  16    4     1}
+    MP          {pfet_01v8_lvt  16    8     2}
+    ML          {pfet_01v8_lvt  27    4     1}
     MN_X        {nfet_01v8      8     4     1}
     MN_Z        {nfet_01v8      8     4     1}
-    MH          {pfet_01v8_lvt  0.42  8     1}
+    MH          {pfet_01v8_lvt  1     1     1}
+    MS          {nfet_01v8      0.42  6     1}
     MIN         {nfet_01v8      0.42  1     1}
     MIP         {pfet_01v8_lvt  0.42  1     1}
 }
 set coupling_side 30    ;# C1x and C2x units
 set hold_side 35        ;# CB
 set miller_side 56      ;# CC
-set rz_segments 60      ;# RZ1 to RZ3 in series, 3600 um in all
+set rz_segments 58      ;# RZ1 to RZ3 in series, 3480 um in all
 set rz_length 60
+set rb_segments 60      ;# RB1 to RB3 in series, 3600 um in all
+set rb_length 60
 
 # PLACEMENT RULES
 set device_gap 1.5      ;# clears n-well to n-well spacing between separate wells
@@ -369,6 +374,7 @@ proc buffer {tag in out vbn vbp settle pull} {
     set gn ${tag}_GN
     set hold ${tag}_HOLD
     set mc ${tag}_MC
+    set href ${tag}_HREF
     start_row
     sized MP ${tag}_MP $out $in $ps VDD
     sized ML ${tag}_ML ${tag}_PC1 $vbp VDD VDD
@@ -379,7 +385,9 @@ proc buffer {tag in out vbn vbp settle pull} {
     sized $pull ${tag}_MN2 ${tag}_PN1 $gn ${tag}_PN2 VSS
     sized $pull ${tag}_MN3 ${tag}_PN2 $gn VSS VSS
     sized MH ${tag}_MH $gn $hold $vbn $vbn
-    sized MIN ${tag}_MIN $hold $settle VSS VSS
+    sized MH ${tag}_MR $href $href $vbn $vbn
+    sized MS ${tag}_MS $href $vbn VSS VSS
+    sized MIN ${tag}_MIN $hold $settle $href VSS
     sized MIP ${tag}_MIP $hold $settle VDD VDD
     mim ${tag}_CB $hold_side 1 $gn $in
     mim ${tag}_CC $miller_side 1 $in $mc
@@ -447,6 +455,15 @@ sized MREF MREF IREF IREF VSS VSS
 sized MTN MTN bias_p IREF VSS VSS
 sized MTD MTD bias_p bias_p VDD VDD
 sized MTAIL MTAIL tail bias_p VDD VDD
+sized MB MB bias_n bias_p bias_sb VDD
+sized NB NB bias_n bias_n bias_nb1 VSS
+sized NB NB2 bias_nb1 bias_n bias_nb2 VSS
+sized NB NB3 bias_nb2 bias_n VSS VSS
+end_row
+
+# buffer bias resistor, drawn as the buffers' nulling resistor
+start_row
+snake RB $rb_segments $rb_length VDD bias_sb
 end_row
 
 # input followers, their sinks, the settle switches and the pseudo-resistors
@@ -467,8 +484,8 @@ foreach letter {A B C} {
 }
 end_row
 
-buffer xbuf drive X IREF bias_p SETTLE MN_X
-buffer zbuf drive Z IREF bias_p SETTLE MN_Z
+buffer xbuf drive X bias_n bias_p SETTLE MN_X
+buffer zbuf drive Z bias_n bias_p SETTLE MN_Z
 
 draw_channels
 
