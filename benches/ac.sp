@@ -80,13 +80,13 @@ foreach rl 1 0
     wrdata ac_{$name}.txt v(out)
 
     * NOTCH MINIMUM
-    * Two linear passes, each across the two neighbours of the previous
+    * Three linear passes, each across the two neighbours of the previous
     * pass's least point, because the 100 point a decade grid reads the
     * range L notch up to 4 dB shallow. The neighbours are clamped inside the
     * sweep so that a minimum at an end reaches the post script, which
     * refuses it.
     if $fine = 1
-      foreach pass 1 2
+      foreach pass 1 2 3
         let magnitude = mag(v(out))
         let least = vecmin(magnitude)
         let count = length(magnitude)

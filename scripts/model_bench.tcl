@@ -83,7 +83,7 @@ records::write_text $card_path "* fitted by the model bench at $corner\n[fit::ca
 # CHANNEL, BOTH VIEWS
 
 if {[catch {
-    records::write_text passives.spice [records::extract_subcircuits [records::read_text $netlist] {gebq_rstring gebq_cbank}]
+    records::write_text passives.spice [records::extract_subcircuits [records::read_text $netlist] $records::passive_cells]
     simulate core ac [dict get $decks core]
     simulate model ac [dict get $decks model]
 } message]} {

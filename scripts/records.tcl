@@ -6,6 +6,10 @@ namespace eval records {
     # res_xhigh_po's sheet at the corner's temperature, which every deck
     # composed here includes after the corner's header
     variable kit_terms [file join $root benches kit_terms.spice]
+
+    # the passive network, which the model's decks take from the cells file
+    variable passive_cells {gebq_rstring gebq_cbank}
+
     variable source_line "* from the Verilog-A model gebq_ccii_va, corner"
     variable records {ac thd overload mode}
 
@@ -523,7 +527,7 @@ proc records::prepare {corner fits run} {
     set header [read_text [file join $folder header.spice]]
     set cells [read_text [file join $folder cells.spice]]
     set card [check_card [read_text [file join $folder gebq_ccii_fit.card]]]
-    set passives [extract_subcircuits $cells {gebq_rstring gebq_cbank}]
+    set passives [extract_subcircuits $cells $records::passive_cells]
     write_text [file join $run header.spice] $header
     write_text [file join $run passives.spice] $passives
     write_text [file join $run gebq_ccii_fit.card] $card
