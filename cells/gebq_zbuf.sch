@@ -71,8 +71,8 @@ with RZ it leaves 60 to 69
 degrees of X-loop margin on
 the extracted core, crossing
 over at 2.8 to 6.0 kHz} 215 60 0 0 0.2 0.2 {}
-T {nulling resistor, three units, 20 Mohm at tt,
-about 1.4/gm of the buffer, so its zero meets
+T {nulling resistor, three units, 25.6 Mohm at tt,
+about twice 1/gm of the buffer, so its zero meets
 the buffer's output pole; the buffer bias is
 drawn with the same resistor, so the two stay
 together over process and temperature} 415 316 0 0 0.2 0.2 {}

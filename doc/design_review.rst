@@ -557,3 +557,138 @@ nothing was simulated.
        (0.35 - 0.056 + 2 polycd - 0.0672 x 0.34), which gives the
        26.5 Mohm that the string bench's equation and ngspice read.
      - ``string_r``
+   * - E2
+     - With SETTLE high the pull gate's reset switch (pfet_01v8_lvt 0.42/8
+       from GN to VBN) shorted the class-AB coupling capacitor at the
+       loop's frequencies: 8.2 degrees at ff_hot (3.1 with the kit's
+       terms), a ring near 1 kHz with a Q near 7 through every SETTLE
+       pulse.
+     - serious
+     - The reset switch's gate sits at HREF, the level of a diode-connected
+       replica fed by 0.1 to 0.25 nA, so it conducts about 6 nS, far below
+       CB's admittance at the crossover, and GN still rests at VBN.
+     - ``loop_pm_settle`` (both ranges, every corner)
+   * - Q1
+     - A triode-MOS nulling element cannot track the buffer's gm on this
+       rail (its resistance moves 29 to 70 times over a half-cycle).
+     - serious
+     - The nulling resistor stays poly, and the buffers' current now
+       follows a resistor of the same poly (Q8, Q9).
+     - ``loop_pm``
+   * - Q5, P2
+     - Cutting the loop's lag about three times with bandwidth triples the
+       Z copy's DC error (about 14 mV at 3 sigma against 12) and raises
+       the Z noise by the square root of 3.
+     - serious
+     - No bandwidth was bought for the notch. The buffers carry about
+       1.4 nA at tt as before, the offset reads 7.71 mV and the noise 2.49
+       to 3.24 uV/rtHz on the redesigned loop.
+     - ``offset``; ``lp_noise``
+   * - Q8, Q9
+     - The margin rested on the nulling zero cancelling the buffer's output
+       pole, inside a window about 10 % wide (the OTA's Gm is about 390 nS
+       against 60 nS for the buffer), while the nulling resistor times the
+       buffer's gm spreads 2 to 1 over the corners and the resistor's own
+       pole at the drive node sits near the crossover.
+     - serious
+     - The buffers are biased from a Widlar branch in gebq_bias whose
+       source resistor is the nulling resistor's poly, so their gm goes as
+       1/R and R gm spreads 1.23 to 1; the push is 16/8 (was 32/16), which
+       lifts the second pole. Margins 65.0, 58.9 and 60.2 degrees (tt,
+       ss_cold, ff_hot) in use, 74.4, 66.9 and 73.8 with SETTLE high.
+     - ``loop_pm``; ``loop_pm_settle``
+   * - Q11
+     - The push cap degenerates the push's gm (1.59 at 1.3 nA of a 3 nA
+       cap) and couples the cap to the loop's centring.
+     - minor
+     - The cap is 5 nA, fixed before the loop was centred.
+     - ``loop_pm``
+   * - E9, Q10
+     - The range-L band-pass tone at 100 mV clipped the X push at every
+       positive peak at tt, because C1's current exceeded the 3 nA cap.
+       The band-pass swing at A is 1.4 times the input near f0 and is
+       common mode at the pair, so at ss_cold the input pair's headroom,
+       not the push, bounds the band-pass input.
+     - serious
+     - The cap is 5 nA against a peak demand of 1.6 to 2.1 nA. The largest
+       band-pass input that keeps -40 dB is to be stated from runs at
+       resolved steps after 1.5 s of tone.
+     - pending (``bandpass_range`` in signoff/pending)
+   * - E6, Q4, Q13, Q14
+     - The notch was 21 to 25 dB deep in range H. The floor is the odd
+       part of the numerator left at f0 (the loop's lag, Re Zx over R1,
+       1 - beta, the strings, node E), not the OUT load, which moves only
+       the poles. A lead capacitor across R1 adds +j Cp/C1 against the lag.
+     - serious
+     - Three leads were tried and recorded (doc/attempts). The best missed
+       40 dB in range H and raised the notch's zero 4 to 5 % above the
+       poles, which lost the function row, so none is kept. The row is
+       pending.
+     - ``notch_depth``, read by three linear passes about the minimum, at
+       0 and 0.3 pF (the same to 0.01 dB)
+   * - P4, Q16
+     - A 400 point a decade grid reads a true -40 dB notch as -38.7 dB, the
+       Z copy's gain error caps the depth under mismatch near -33 dB at 3
+       sigma, and |mean| + 3 sigma of a depth in dB is optimistic.
+     - serious
+     - The depth is read on a fine local sweep, with tcltest cases of known
+       depth. The mismatch figure is to be mean + 3 sigma of the linear
+       floor.
+     - tcltest measure and post cases; pending (``notch_mismatch``)
+   * - P3
+     - Fixing the SETTLE-high loop and the notch in separate changes sizes
+       the loop twice.
+     - minor
+     - Both were sized in one change on the corrected sheet.
+     - ``loop_pm``; ``loop_pm_settle``; ``notch_depth``
+   * - Q6, Q17
+     - With SETTLE low each pull gate keeps its DC only through the reset
+       switch's zero-bias drain junction, so a supply change inside the
+       rail's range after SETTLE falls moves the buffers' current (x0.28
+       for 0.66 to 0.57 V at tt by hand), and no operating-point bench
+       can see it.
+     - serious
+     - Not built yet: an always-on reset, symmetric and current-limited
+       both ways, with a bench that droops VDD with SETTLE low.
+     - pending (``pull_gate_bias``)
+   * - Q7
+     - Separate reset replicas for X and Z would store different gate
+       levels, and each mV costs 38.7 pA of Z current error.
+     - serious
+     - With SETTLE high each reset switch carries no DC and joins GN to the
+       one VBN, so the replicas set only the switches' drive.
+     - ``offset`` (7.71 mV)
+   * - Q12, Q18
+     - Above VBN the reset switch's GN terminal becomes its source, so a
+       large swing with SETTLE high pumps GN down (59 mV for a 100 mV
+       swing at tt by hand), and from below only the replica's current
+       pulls it in.
+     - serious
+     - Not built yet, with Q17.
+     - pending (``pull_gate_bias``)
+   * - Q19
+     - After a large disturbance the loop can settle into a relaxation
+       near 0.7 kHz at ss_cold and tt (seen in design runs with X or GN
+       forced off at the start, and on the buffers as they were); every
+       bench starts from an operating point or one supply ramp.
+     - serious
+     - Not built yet: a kicked bench from both rails in both SETTLE states,
+       then the fix.
+     - pending (``loop_relaxation``)
+   * - Q20, Q21
+     - One lead capacitor cannot serve every corner (its best value spreads
+       2.65 to 1 with fu R1) nor both ranges, and it lowers Q and the
+       high-pass gain, moves the zero by Cp/2C and loads X.
+     - serious
+     - Borne out by attempts 2 and 3; no lead is kept. Feeding the OTA's
+       tail from the same Widlar would make fu track 1/R and is left for
+       a later change.
+     - ``notch_depth`` (pending)
+   * - Q22, Q23
+     - The Widlar follows IREF only as its 0.28th power while the OTA's Gm
+       follows it directly, so over 7 to 13 nA R gm spreads 1.45 to 1; the
+       Widlar pfet's headroom at 0.57 V was not stated.
+     - minor
+     - Not run yet: the loop bench at 7 and 13 nA at ss_cold and ff_hot,
+       and VBN and the Widlar's drain-source voltage at ss_cold.
+     - loop bench runs still to be made

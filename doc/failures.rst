@@ -592,3 +592,57 @@ Nulling resistors' thermal noise
    it drives about 2.6 fA/rtHz into A at 100 Hz, 0.11 uV/rtHz across R2
    and C2 in range H, which is 0.2 % of the noise power at the input at
    tt (2.61 uV/rtHz). It is left out of the noise bench.
+
+Fixed bias against the nulling window
+   The OTA's Gm is about 390 nS at every corner against about 60 nS for the
+   buffers' gm, so the nulling resistor held the margin only inside a
+   window of roughly 1/gm < Rz < 1/gm + 0.7/Gm, while Rz gm spreads 2 to 1
+   over the corners. Doubling the buffer current and sweeping Rz gave
+   47.6 degrees at best, and a 10 % step in Rz moved ss_cold or ff_hot by
+   15 to 30 degrees (loop decks kept out of the project, extracted core).
+   Scaling the buffer current by T/R at each corner by hand gave 58, 58.6
+   and 63 degrees. The buffers are now biased from a Widlar branch whose
+   source resistor is the nulling resistor's poly, so their gm follows
+   1/R, and the loop bench reads 65.0, 58.9 and 60.2 degrees (tt, ss_cold,
+   ff_hot).
+
+Nulling snake with an odd segment count
+   With 57 segments the snake put RZ's two ends on opposite sides, and LVS
+   failed on X and Z. It has 58 segments of 60 um.
+
+Smaller push against the offset
+   A push of 8/4 gave one to seven degrees more margin than 16/8, but the
+   offset rose to 9.9 mV (30 samples at tt, design run). The push is 16/8,
+   with 7.71 mV.
+
+Reset switch shorting the coupling with SETTLE high
+   The pull-gate reset of L = 8 um still conducted several times CB's
+   admittance at the crossover at ff_hot, so with SETTLE high the pull had
+   no class-AB drive and the margin was 3 degrees with the kit's terms.
+   The switch is now 1/1 with its gate at the level of a diode-connected
+   replica fed by 0.1 to 0.25 nA, which makes it about 6 nS; the margin
+   with SETTLE high reads 74.4, 66.9 and 73.8 degrees.
+
+Relaxation after a large disturbance
+   In design runs at 5 us steps at ss_cold, with X or GN forced off at the
+   start, the loop locked into a relaxation near 0.7 kHz, X swinging 0.16
+   to 0.45 V and the OTA output rail to rail, with either SETTLE level. The
+   buffers as they were did the same at ss_cold, and the redesigned ones
+   do it at tt too. The start-up, mode and overload benches do not start
+   it. Its likely cause is the buffer's gm falling at large swing (push
+   cap, and the reset pumping GN down, design review Q18), which takes the
+   nulling zero into the right half-plane. It is open.
+
+Notch lead raising the zero
+   A lead of 1.0 pF from X to OUT and 0.5 pF from X to node E of C1's bank
+   deepened the notch to 44 dB at tt, but the numerator's s^2 term becomes
+   1 - Cp/C1 while the denominator's stays 1, so the range-H notch sat 4 to
+   5 % above the band-pass f0 and the worst response error rose to 10.15 %
+   at tt and 10.35 % at ss_cold against 10 %. The lead took 13 degrees of
+   loop margin at tt too. It is not kept (Notch depth, attempt 3).
+
+Notch minimum too sharp for two passes
+   With the lead, the range-L notch at tt was 83 dB deep, and two linear
+   passes left the least point's neighbours 0.054 dB above it, so the post
+   script refused the sweep as too coarse. The ac bench now makes three
+   passes.
