@@ -503,11 +503,14 @@ Review of the X loop on the kit's real resistors
 The release candidate's review and the review of the passive restoration
 found the X loop's weaknesses: its margin with SETTLE high, the notch's
 depth, the nulling resistors' lost temperature terms and the push's
-capacity on the band-pass tone. The plan for them was reviewed twice
-before it was built, first as a plan of work from the specification, the
-plan, the locked corners and the netlists, then as a plan of the change
-from the specification and the plan alone. Both were worked by hand, and
-nothing was simulated.
+capacity on the band-pass tone. The plan for them was reviewed before it
+was built, first as a plan of work from the specification, the plan, the
+locked corners and the netlists (P2 to P4, Q1 to Q5), then as a plan of
+the change from the specification and the plan alone (Q6 to Q16). The
+changes made after that review, the Widlar bias and the replica-driven
+reset (Q17 to Q23), and the two-part notch lead (Q30 to Q34), were each
+reviewed in the same way before they were kept. Every review was worked by
+hand, and nothing was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -629,7 +632,7 @@ nothing was simulated.
    * - P4, Q16
      - A 400 point a decade grid reads a true -40 dB notch as -38.7 dB, the
        Z copy's gain error caps the depth under mismatch near -33 dB at 3
-       sigma, and |mean| + 3 sigma of a depth in dB is optimistic.
+       sigma, and the absolute mean plus 3 sigma of a depth in dB is optimistic.
      - serious
      - The depth is read on a fine local sweep, with tcltest cases of known
        depth. The mismatch figure is to be mean + 3 sigma of the linear
@@ -692,3 +695,37 @@ nothing was simulated.
      - Not run yet: the loop bench at 7 and 13 nA at ss_cold and ff_hot,
        and VBN and the Widlar's drain-source voltage at ss_cold.
      - loop bench runs still to be made
+   * - Q30
+     - In range L the capacitor from X to C1's node E draws a current that
+       the Z copy repeats into A, so it acts as a negative lead there: the
+       two-part lead gave Cp - Cq in range L and Cp + Cq in range H, which
+       took range L at tt from 83 to 44 dB.
+     - serious
+     - The lead was not kept (Q31, Q32). A later lead would be sized as
+       Cp = (L + H)/2 and Cq = (H - L)/2 from each range's best lead.
+     - Notch depth, attempt 3
+   * - Q31
+     - Above f0 the lead forms a divider with C1, so the notch's upper
+       passband and the high-pass gain fall by about 7 % in range H, and
+       with the zero 5 % above the poles the notch's response error
+       reaches the 10 % limit.
+     - serious
+     - Borne out: 10.15 % at tt and 10.35 % at ss_cold. The lead is not
+       kept. A capacitor from V1 to A in place of part of the lead would
+       fade above f0, and needs its own check.
+     - ``function``; Notch depth, attempt 3
+   * - Q32
+     - The lead adds about 1.5 pF at X, which lowers the buffer's output
+       pole, and a loop bench without it would judge a lighter loop.
+     - serious
+     - Borne out: 13 degrees less at tt with the lead in the loop bench
+       too. The lead is not kept.
+     - ``loop_pm``; Notch depth, attempt 3
+   * - Q33, Q34
+     - The lead's shifts of Q, f0 and the ratio were not stated, and the
+       model's agreement row would not see a lead missing from the model's
+       channel.
+     - minor
+     - No lead is kept; the model's channel and the core's share one
+       passive netlist.
+     - ``model_f0``
