@@ -169,7 +169,7 @@ bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure
 ## Use
 
 ```
-make typ     # netlists, the drawn core, then the channel at typical in both ranges
+make typ     # netlists, the drawn core, then f0, Q and gain of the four functions in both ranges at typical
 make test    # the tcltest suite, then signoff run on every configuration in signoff/
 ```
 
