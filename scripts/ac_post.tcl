@@ -11,7 +11,6 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
 set run_dir $::env(SIGNOFF_DIR)
 
 set functions {lp lowpass bp bandpass notch notch hp highpass}
-set loads {cl0 _cl0 cl300f {}}
 set ranges {l h}
 
 # Demand 20 points a decade at least, because the interpolated edges move Q
@@ -19,17 +18,14 @@ set ranges {l h}
 set sweep_first 1.0
 set sweep_last 1e4
 set min_rows 81
-set fine_rows 101
-
-proc read_ac {path args} {
-    if {[catch {measure::read_wrdata $path frequency {v(out)} -complex 1 {*}$args} data]} {
-        fail $data
-    }
-    list [dict get $data frequency] [dict get $data v(out)]
-}
 
 proc read_sweep {path} {
-    read_ac $path -first $::sweep_first -last $::sweep_last -tolerance 0.01 -min-rows $::min_rows
+    if {[catch {
+        measure::read_response $path -first $::sweep_first -last $::sweep_last -tolerance 0.01 -min-rows $::min_rows
+    } result]} {
+        fail $result
+    }
+    return $result
 }
 
 # READ AND MEASURE
@@ -50,49 +46,12 @@ foreach range $ranges {
     }
 }
 
-# NOTCH DEPTH
-
-set depth_figures {}
-set all_depths {}
-foreach range $ranges {
-    set depths {}
-    foreach {load suffix} $loads {
-        set coarse_path [file join $run_dir ac_notch_${range}${suffix}.txt]
-        lassign [read_sweep $coarse_path] coarse_freqs coarse_values
-        if {[catch {measure::notch $coarse_freqs $coarse_values} result]} {
-            fail "$coarse_path: $result"
-        }
-        set fine_path [file join $run_dir notch_fine_${range}_${load}.txt]
-        lassign [read_ac $fine_path -min-rows $fine_rows] fine_freqs fine_values
-        if {[catch {
-            measure::notch_depth $coarse_freqs $coarse_values $fine_freqs $fine_values
-        } result]} {
-            fail "$fine_path: $result"
-        }
-        set depth($range,$load) [dict get $result depth]
-        set notch_hz($range,$load) [dict get $result hz]
-        lappend depths [dict get $result depth]
-    }
-    set shallowest($range) [lindex [measure::worst smallest $depths] 0]
-    lappend all_depths {*}$depths
-    lappend depth_figures notch_depth_${range}_db $shallowest($range)
-}
-foreach range $ranges {
-    foreach {load suffix} $loads {
-        lappend depth_figures notch_depth_${range}_${load}_db $depth($range,$load)
-    }
-    lappend depth_figures notch_f_${range}_cl0_hz $notch_hz($range,cl0)
-}
-
 # BAND-PASS CENTRE
 
 set f0_l [dict get $measured(bp,l) f0]
 set f0_h [dict get $measured(bp,h) f0]
-lappend figures f0_l_hz $f0_l f0_h_hz $f0_h \
-                notch_f_l_hz $notch_hz(l,cl300f) notch_f_h_hz $notch_hz(h,cl300f) \
-                f0_ratio [expr {$f0_h / $f0_l}] \
-                q_l [dict get $measured(bp,l) q] q_h [dict get $measured(bp,h) q] \
-                notch_depth_db [lindex [measure::worst smallest $all_depths] 0] {*}$depth_figures
+lappend figures f0_l_hz $f0_l f0_h_hz $f0_h f0_ratio [expr {$f0_h / $f0_l}] \
+                q_l [dict get $measured(bp,l) q] q_h [dict get $measured(bp,h) q]
 
 # RESPONSE ERROR
 

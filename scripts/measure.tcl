@@ -41,6 +41,12 @@ proc measure::read_figures {path} {
     return $figures
 }
 
+# The frequency and complex v(out) columns of an ac wrdata file, as a list
+proc measure::read_response {path args} {
+    set data [read_wrdata $path frequency {v(out)} -complex 1 {*}$args]
+    list [dict get $data frequency] [dict get $data v(out)]
+}
+
 proc measure::read_wrdata {path scale vectors args} {
     variable number_pattern
 

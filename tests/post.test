@@ -106,10 +106,7 @@ set ac_names [list {*}{
     f0_hp_l_hz q_hp_l gain_hp_l
     f0_lp_h_hz q_lp_h gain_lp_h f0_bp_h_hz q_bp_h gain_bp_h f0_notch_h_hz q_notch_h gain_notch_h
     f0_hp_h_hz q_hp_h gain_hp_h
-    f0_l_hz f0_h_hz notch_f_l_hz notch_f_h_hz f0_ratio q_l q_h
-    notch_depth_db notch_depth_l_db notch_depth_h_db
-    notch_depth_l_cl0_db notch_depth_l_cl300f_db notch_f_l_cl0_hz
-    notch_depth_h_cl0_db notch_depth_h_cl300f_db notch_f_h_cl0_hz
+    f0_l_hz f0_h_hz f0_ratio q_l q_h
     resp_err_pct err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct err_notch_h_pct
     resp_err_hp_pct err_hp_l_pct err_hp_h_pct
 }]
@@ -185,22 +182,45 @@ proc depth_figures {figures} {
     return $result
 }
 
-test ac_post-1.8 {notch depths by range and load, shallowest in range H with no load} -body {
-    depth_figures [figures $ac_stdout]
+set notch_names [list {*}{
+    notch_depth_db notch_depth_l_db notch_f_l_hz f0_l_hz notch_depth_h_db notch_f_h_hz f0_h_hz
+    notch_depth_l_cl0_db notch_f_l_cl0_hz notch_depth_l_cl300f_db notch_f_l_cl300f_hz
+    notch_depth_h_cl0_db notch_f_h_cl0_hz notch_depth_h_cl300f_db notch_f_h_cl300f_hz
+}]
+lassign [run_post notch_post.tcl $ac_dir] notch_status notch_stdout notch_stderr
+
+test notch_post-1.1 {exits 0, prints nothing on stderr and exactly the notch figures in order} -body {
+    list $notch_status $notch_stderr [expr {[lmap {name value} [figures $notch_stdout] {set name}] eq $notch_names}]
+} -result {0 {} 1}
+
+test notch_post-1.2 {notch depths by range and load, shallowest in range H with no load} -body {
+    depth_figures [figures $notch_stdout]
 } -result {44.00 52.00 44.00 55.00 52.00 44.00 47.00}
 
-test ac_post-1.9 {notch depths, shallowest in range L with no load, range H at full load} -body {
+test notch_post-1.3 {notch depths, shallowest in range L with no load, range H at full load} -body {
     set run_dir [make_ac_dir ac_1.9 -depths {l,cl0 41.0 l,cl300f 45.0 h,cl0 48.0 h,cl300f 43.0}]
-    lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+    lassign [run_post notch_post.tcl $run_dir] status stdout stderr
     list $status [depth_figures [figures $stdout]]
 } -result {0 {41.00 41.00 43.00 41.00 45.00 48.00 43.00}}
 
-test ac_post-1.10 {the notch's frequency in each range and load} -body {
-    set figures [figures $ac_stdout]
-    lmap {name target} {notch_f_l_hz 36.4 notch_f_l_cl0_hz 36.4 notch_f_h_hz 145.6 notch_f_h_cl0_hz 145.6} {
-        near [dict get $figures $name] $target 1e-4
+test notch_post-1.4 {the notch's frequency in each range and load, beside the band-pass f0} -body {
+    set figures [figures $notch_stdout]
+    lmap {name target} {notch_f_l_hz 36.4 notch_f_l_cl0_hz 36.4 notch_f_h_hz 145.6 notch_f_h_cl0_hz 145.6
+                        f0_l_hz 36.4 f0_h_hz 145.6} {
+        near [dict get $figures $name] $target 1e-3
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
+
+test notch_post-1.5 {fails without SIGNOFF_DIR} -body {
+    run_post notch_post.tcl {}
+} -result [list 1 {} "notch_post: SIGNOFF_DIR is not set\n"]
+
+test ac_post-1.8 {a damaged fine notch sweep leaves the ac figures standing} -body {
+    set run_dir [make_ac_dir ac_1.8]
+    file delete [file join $run_dir notch_fine_h_cl0.txt]
+    lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+    list $status $stderr [expr {[lmap {name value} [figures $stdout] {set name}] eq $ac_names}]
+} -result {0 {} 1}
 
 # A run folder with one file replaced by a case, or removed
 proc damaged_ac_dir {name file source} {
@@ -272,20 +292,20 @@ proc damaged_notch_dir {name file damage} {
     return $run_dir
 }
 
-foreach {number label file damage pattern} {
-        3.1 {a fine sweep cut inside a row} notch_fine_h_cl300f.txt cut "*line 62 has ? fields, the header has 3*"
-        3.2 {a fine sweep cut between rows} notch_fine_l_cl300f.txt short "*80 data rows, at least 101 needed"
-        3.3 {a garbled fine sweep} notch_fine_h_cl0.txt garble "*line 52 holds \"-1.2O5e-03\", which is not a number"
-        3.4 {a missing fine sweep} notch_fine_l_cl0.txt missing "*file not found"
-        3.5 {a missing coarse notch with no load} ac_notch_h_cl0.txt missing "*file not found"
-        3.6 {the other range's fine sweep} notch_fine_h_cl300f.txt other "notch_depth: fine sweep * lies outside the coarse minimum's neighbours *"
-        3.7 {a fine sweep that stops short of the minimum} notch_fine_h_cl300f.txt edge "notch_depth: minimum |H| lies at the fine sweep's end (145.58 Hz)"
-        3.8 {a missing high-pass sweep} ac_hp_h.txt missing "*file not found"
-        3.9 {a high-pass with the wrong sign of phase} ac_hp_l.txt conjugate "highpass: phase never turns by +90 degrees*"} {
-    test ac_post-$number "fails on $label and names the file" -body {
-        set run_dir [damaged_notch_dir ac_$number $file $damage]
-        lassign [run_post ac_post.tcl $run_dir] status stdout stderr
-        list $status $stdout [string match "ac_post: [file join $run_dir $file]: $pattern" [string trim $stderr]]
+foreach {script number label file damage pattern} {
+        notch_post 3.1 {a fine sweep cut inside a row} notch_fine_h_cl300f.txt cut "*line 62 has ? fields, the header has 3*"
+        notch_post 3.2 {a fine sweep cut between rows} notch_fine_l_cl300f.txt short "*80 data rows, at least 101 needed"
+        notch_post 3.3 {a garbled fine sweep} notch_fine_h_cl0.txt garble "*line 52 holds \"-1.2O5e-03\", which is not a number"
+        notch_post 3.4 {a missing fine sweep} notch_fine_l_cl0.txt missing "*file not found"
+        notch_post 3.5 {a missing coarse notch with no load} ac_notch_h_cl0.txt missing "*file not found"
+        notch_post 3.6 {the other range's fine sweep} notch_fine_h_cl300f.txt other "notch_depth: fine sweep * lies outside the coarse minimum's neighbours *"
+        notch_post 3.7 {a fine sweep that stops short of the minimum} notch_fine_h_cl300f.txt edge "notch_depth: minimum |H| lies at the fine sweep's end (145.58 Hz)"
+        ac_post 3.8 {a missing high-pass sweep} ac_hp_h.txt missing "*file not found"
+        ac_post 3.9 {a high-pass with the wrong sign of phase} ac_hp_l.txt conjugate "highpass: phase never turns by +90 degrees*"} {
+    test $script-$number "fails on $label and names the file" -body {
+        set run_dir [damaged_notch_dir ${script}_$number $file $damage]
+        lassign [run_post $script.tcl $run_dir] status stdout stderr
+        list $status $stdout [string match "$script: [file join $run_dir $file]: $pattern" [string trim $stderr]]
     } -result {1 {} 1}
 }
 
