@@ -646,3 +646,12 @@ Notch minimum too sharp for two passes
    passes left the least point's neighbours 0.054 dB above it, so the post
    script refused the sweep as too coarse. The ac bench now makes three
    passes.
+
+Unreadable notch hiding the Z pull fault
+   With the notch's depth read by the ac bench's own post script, the
+   planted Z pull fault broke the notch so that its least point lay at the
+   fine sweep's end. The post script then refused the whole run, the
+   function row had no figure, and signoff counted the fault as not
+   caught, because only a failed row catches one (fault check of the
+   tree of 166f1e0). The depth now has a bench of its own on the same
+   deck, and the fault reads 33.8 % on the function row at tt.
