@@ -37,7 +37,11 @@ cload out 0 0.3p
 * leave ringing from point to point. Gear damps them, and would damp a growing
 * mode too, so the operating point's stability is shown by the kick bench at
 * 20 ns steps, not here.
-.option method=gear gmin=1e-18
+* The absolute current tolerance is 1 fA, because at the default 1 pA, on
+* branches of tens of pA, Newton accepted a point after V2 came back from
+* VDD and the run jumped to a false state with X at 1.56 V and the OTA
+* output at -0.86 V, which it kept to the end.
+.option method=gear gmin=1e-18 abstol=1e-15
 .control
 set num_threads=1
 save v(out)

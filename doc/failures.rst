@@ -655,3 +655,16 @@ Unreadable notch hiding the Z pull fault
    caught, because only a failed row catches one (fault check of the
    tree of 166f1e0). The depth now has a bench of its own on the same
    deck, and the fault reads 33.8 % on the function row at tt.
+
+Overload run on a false state
+   In the clean-clone CI run of 87a5e03 the overload bench at tt read
+   1271.8 mV in its third case (V2 at VDD, -10 mV at Y). A copy of its run
+   deck that wrote the waveforms showed the channel following V2 to VDD and
+   back, then at 0.185 s, with SETTLE still high, jumping to X at 1.56 V and
+   the OTA output at -0.86 V, beyond both rails, which it kept to the end.
+   With the absolute current tolerance at 1 fA instead of the default 1 pA,
+   or the relative tolerance at 1e-4, the same case read 0.05 and 0.03 mV
+   with X never above 0.585 V; at 100 iterations a time point (itl4) it
+   still jumped. Branch currents here are tens of pA, so a 1 pA tolerance
+   let Newton accept points that were not solutions. The overload deck now
+   sets abstol to 1 fA.

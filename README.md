@@ -59,57 +59,31 @@ bench simulates it extracted.
 
 Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
-schematics, which is why signoff marks each row "on the schematic". The
-figures are those of the full `signoff run signoff/gebq.toml` that `.ci/run`
-made of commit cc6fdd6 on a clean clone with an empty HOME, read from its
-run folders, except the model row. In that run the model bench failed at
-every corner, because its reader of the string's subcircuit did not take
-the string's size from the netlist's header; the string now carries its
-own size again, and the model row is from `signoff sim signoff/gebq.toml
-model` on the fixed tree. The offset draws 30 fixed-seed mismatch samples
-at tt. The misses stand in signoff/pending.
+schematics, which is why signoff marks each row "on the schematic". Every
+res_xhigh_po carries the kit's sheet at the corner's temperature. The
+figures are those of the full `signoff run signoff/gebq.toml` that
+`.ci/run` made of commit 87a5e03 on a clean clone with an empty HOME, read
+from its run folders. The offset draws 30 fixed-seed mismatch samples at
+tt. The misses stand in signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| Band-pass f0, range L | 26 to 54 Hz | 36.53 | 26.41 | 53.09 |
-| Ratio of f0, H over L | 3.84 to 4.16 | 4.00 | 4.01 | 3.97 |
-| Band-pass Q, range L | 0.85 to 1.15 | 1.012 | 1.011 | 1.009 |
-| Band-pass Q, range H | 0.85 to 1.15 | 1.069 | 1.051 | 1.089 |
-| Worst response error of the three functions | 10 % | 6.12 | 4.98 | 7.54 |
-| X loop phase margin | 45 deg or more | 58.3 | 50.6 | 48.6 |
-| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.3 | -56.1 | -65.4 |
-| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.1 | -48.8 | -64.3 |
-| Tail source-drain voltage at the positive peak | 0.1 V | 0.085 (missed) | 0.024 (missed) | 0.202 |
-| Offset, mean and 3 sigma | 12 mV | 8.32 | | |
-| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.61 | 3.01 | 3.20 |
-| Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
-| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.5 | 100.2 | 100.6 |
-| Start-up, 10 us ramp | 500 ms | 123.5 | 100.2 | 100.6 |
-| Recovery after an RNG change inside SETTLE | 500 ms | 123.1 | 100.2 | 100.6 |
-| OUT error after overload inside SETTLE | 2 mV | 0.10 | 0.41 | 0.07 |
-| Return 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 59.7 / 60.3 | 44.4 / 49.0 | 19.0 / 30.9 |
-| Model against transistors, band-pass f0, worse range | 3 % | 1.23 | 0.17 | 1.51 |
+RESULTS_TABLE
 
-The supply power at tt is 0.043 uW (power bench, same run). Every
-transient figure comes from a circuit whose string restoration has no
-negative resistance, and whose operating point the kick bench shows to be
-stable at 20 ns steps at every corner in both ranges (Design failures,
-"Growing mode under a sustained tone at ff_hot"). The low-pass THD tone
-runs 1.5 s with ngspice's default integration at 100 us steps, and the
-windows ending at 0.5 and 1.0 s read within 0.06 dB of the last at every
-corner.
+The supply power at tt is POWER uW (power bench, same run). Every transient
+figure comes from a circuit whose operating point the kick bench shows to
+be stable at 20 ns steps at every corner in both ranges. The low-pass THD
+tone runs 1.5 s with ngspice's default integration at 100 us steps, and is
+read over its last four periods.
 
-Two weaknesses are open. While SETTLE is high the X loop has less margin
-than in use, 8 degrees at ff_hot in a loop deck with SETTLE high on the
-extracted core, because the pull gate's reset switch then loads its
-coupling; no start-up, mode or overload run has shown it oscillating
-(Design failures, "X loop oscillating while SETTLE is high"). The range-L
-band-pass tone at 100 mV clips the X buffer's push half at every positive
-peak at tt, which only steps of 20 us or less show (Design failures, "Push
-half of X clipping on the range-L band-pass tone"). The specification
-binds only the low-pass THD, and signoff runs only the benches behind a
-row, so the thd_bp bench that prints the band-pass figure runs with
-`make corners`, not in CI.
+The notch row is pending after three recorded attempts (doc/attempts):
+the X loop's lag leaves 22 to 25 dB in range H, and no lead capacitor
+reached 40 dB there without moving the notch off f0. Three weaknesses of
+the buffers' pull gates and the X loop are open and listed in
+signoff/pending with the design review's findings: with SETTLE low each
+pull gate is held only by a junction, a large swing with SETTLE high
+pumps it down, and after a large disturbance the loop can settle into a
+relaxation near 0.7 kHz that no bench of the channel starts. The largest
+band-pass input that keeps -40 dB has not been run at resolved steps
+yet.
 
 ## Run time
 
