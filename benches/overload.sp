@@ -2,7 +2,10 @@ gebq overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 10 mV ei
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/benches/kit_terms.spice
 .param vcm={vdd/2} edge=10u
-.param high=0 vos=10m pulse=1
+* case picks the rail and the sign of the offset: 1 and 2 take V2 to VSS,
+* 3 and 4 to VDD, with -10 mV at Y in 1 and 3 and +10 mV in 2 and 4
+.param case=1
+.param high={case > 2.5 ? 1 : 0} vos={(case == 1 || case == 3) ? -10m : 10m}
 .param rise=50m start=60m stop=160m fall=270m
 
 * The channel is wired here as in gebq_channel, with a source in series with Y
@@ -11,7 +14,7 @@ gebq overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 10 mV ei
 vdd vdd 0 {vdd}
 iref vdd iref 10n
 vrng rng 0 dc {vctl}
-vsettle settle 0 pwl(0 0 {rise} 0 {rise+edge} {vctl*pulse} {fall} {vctl*pulse} {fall+edge} 0)
+vsettle settle 0 pwl(0 0 {rise} 0 {rise+edge} {vctl} {fall} {vctl} {fall+edge} 0)
 
 v1s s1 0 dc 0
 v2s s2 0 pwl(0 {vcm} {start} {vcm} {start+edge} {high*vdd} {stop} {high*vdd} {stop+edge} {vcm})
@@ -28,9 +31,9 @@ xr2 v2 a 0 gebq_rstring
 xc2 a v3 rng vdd 0 gebq_cbank
 cload out 0 0.3p
 
-* Each case starts from the operating point and is judged by OUT 430 ms after
-* SETTLE falls against OUT before the pulse. The case without the pulse is
-* printed and gates nothing.
+* Each case is a run of its own, so that signoff runs the four side by side,
+* and starts from the operating point. It is judged by OUT 430 ms after
+* SETTLE falls against OUT before the pulse.
 * INTEGRATION
 * Gear's rule with at most 100 us a step. The 10 us edges of V2 and SETTLE
 * excite modes far faster than the step, which the trapezoidal rule would
@@ -45,44 +48,10 @@ cload out 0 0.3p
 .control
 set num_threads=1
 save v(out)
-set worst = 0
-foreach case 1 2 3 4 5
-  if $case = 1
-    alterparam high=0
-    alterparam vos=-10m
-  end
-  if $case = 2
-    alterparam vos=10m
-  end
-  if $case = 3
-    alterparam high=1
-    alterparam vos=-10m
-  end
-  if $case = 4
-    alterparam vos=10m
-  end
-  if $case = 5
-    alterparam high=0
-    alterparam vos=0
-    alterparam pulse=0
-  end
-  reset
-  tran 100u 700m 0 100u
-  meas tran out_before find v(out) at=45m
-  meas tran out_after find v(out) at=700m
-  let error_mv = 1000*abs(out_after - out_before)
-  echo "overload_case_$case = $&error_mv"
-  if $case < 5
-    let worst = $worst
-    if error_mv > worst
-      set worst = "$&error_mv"
-    end
-  else
-    let overload_nopulse_mv = error_mv
-    print overload_nopulse_mv
-  end
-end
-let overload_err_mv = $worst
+tran 100u 700m 0 100u
+meas tran out_before find v(out) at=45m
+meas tran out_after find v(out) at=700m
+let overload_err_mv = 1000*abs(out_after - out_before)
 print overload_err_mv
 .endc
 .end

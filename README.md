@@ -61,14 +61,43 @@ Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
 schematics, which is why signoff marks each row "on the schematic". Every
 res_xhigh_po carries the kit's sheet at the corner's temperature. The
-figures are those of the full `signoff run signoff/gebq.toml` that
-`.ci/run` made of commit 87a5e03 on a clean clone with an empty HOME, read
-from its run folders. The offset draws 30 fixed-seed mismatch samples at
-tt. The misses stand in signoff/pending.
+figures are those of the `signoff run signoff/gebq.toml` that `.ci/run`
+made of commit 87a5e03 on a clean clone with an empty HOME, read from its
+run folders, except the overload row. That run was stopped after its
+benches, because its overload bench at tt had jumped to a false state
+(Design failures, "Overload run on a false state"); the overload row is
+from `signoff sim signoff/gebq.toml overload` on the tree with the
+bench's tolerance fixed and its four cases split into runs of their own.
+The offset draws 30 fixed-seed mismatch samples at tt. The misses stand in
+signoff/pending.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| Band-pass f0, range L | 26 to 54 Hz | 36.54 | 26.42 | 53.04 |
+| Ratio of f0, H over L | 3.84 to 4.16 | 4.006 | 4.022 | 3.965 |
+| Band-pass Q, range L | 0.85 to 1.15 | 1.012 | 1.010 | 1.007 |
+| Band-pass Q, range H | 0.85 to 1.15 | 1.068 | 1.059 | 1.079 |
+| Worst response error of low-pass, band-pass and notch | 10 % | 5.97 | 5.05 | 7.05 |
+| Worst high-pass response error | 10 % | 1.69 | 1.17 | 2.78 |
+| Notch depth below the passband, both ranges and loads | 40 dB or more | 23.6 | 25.1 | 22.2 |
+| X loop phase margin, SETTLE low | 45 deg or more | 65.0 | 58.9 | 60.2 |
+| X loop phase margin, SETTLE high | 45 deg or more | 74.4 | 66.9 | 73.8 |
+| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.5 | -55.4 | -64.4 |
+| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -69.4 | -47.5 | -62.7 |
+| Tail source-drain voltage at the positive peak | 0.1 V | 0.085 | 0.024 | 0.202 |
+| Offset, mean and 3 sigma | 12 mV | 7.71 | - | - |
+| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.49 | 2.71 | 3.24 |
+| Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
+| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.3 | 100.2 | 100.7 |
+| Start-up, 10 us ramp | 500 ms | 123.3 | 100.2 | 100.7 |
+| Recovery after an RNG change inside SETTLE | 500 ms | 123.0 | 100.2 | 100.6 |
+| OUT error after overload inside SETTLE | 2 mV | 1271.80 | - | - |
+| Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 31.2 / 28.9 | 29.6 / 27.7 | 39.4 / 29.7 |
+| String resistance against the kit on the corner sheet | 1 % | -0.016 | -0.015 | -0.017 |
+| String noise against 4kTR | 10 % | 0.105 | 0.095 | 0.115 |
+| Model against transistors, band-pass f0, worse range | 3 % | 1.13 | 0.29 | 1.45 |
 
-The supply power at tt is POWER uW (power bench, same run). Every transient
+The supply power at tt is 0.045 uW (power bench, same run). Every transient
 figure comes from a circuit whose operating point the kick bench shows to
 be stable at 20 ns steps at every corner in both ranges. The low-pass THD
 tone runs 1.5 s with ngspice's default integration at 100 us steps, and is
@@ -88,38 +117,37 @@ yet.
 ## Run time
 
 The benches of signoff/gebq.toml in `.ci/run` on the clean clone of
-cc6fdd6 ran for 58.5 minutes on this machine's 8 cores, from the first
-start to the last end; that run's total wall time was not recorded,
-because it was still running its planted faults and the core's own
-configuration when this tree was committed, and it ends failed on
-model_f0 (above). The table gives each bench's wall time at each corner in that run,
-in minutes, from its run folders (`tclsh scripts/run_times.tcl
+87a5e03 ran for 49.0 minutes on this machine's 8 cores, from the first
+start to the last end, with at most 8 runs at once; that run was stopped
+before its planted faults (above), so its total wall time was not
+recorded. The table gives each bench's wall time at each corner in that
+run, in minutes, from its run folders (`tclsh scripts/run_times.tcl
 build/signoff/gebq`); a bench with several runs at a corner (mismatch
 samples, both ranges of the kick bench) shows their sum. Each run is one
-ngspice thread and signoff ran at most 8 at once, so a run's wall time
-stands for its CPU time; this ngspice build's `rusage` reports elapsed
-rather than CPU time, so no separate CPU figure is given. The benches add
-up to 245.6 core-minutes, and the overload bench at ff_hot, 39.6 minutes,
-is the longest run. The model bench's times are those of runs that failed
-before their last deck, so its full runs take longer.
+ngspice thread, so a run's wall time stands for its CPU time; this
+ngspice build's `rusage` reports elapsed rather than CPU time, so no
+separate CPU figure is given. The overload bench of that run held five
+cases a run and was stopped; its line is from the split bench
+(OVERLOAD_RUN), four runs a corner, shown as their sum.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| gebq ac | 0.2 | 4.4 | 0.2 |
-| gebq kick | 14.8 (2 runs) | 14.4 (2 runs) | 14.1 (2 runs) |
-| gebq loop | 0.8 | 0.1 | 0.1 |
-| gebq mode | 2.2 | 2.3 | 2.4 |
-| gebq model | 5.1 | 13.7 | 2.8 |
-| gebq noise | 0.2 | 4.2 | 0.1 |
-| gebq offset | 9.6 (30 runs) | - | - |
-| gebq overload | 16.2 | 21.9 | 39.6 |
+| gebq ac | 0.4 | 1.4 | 0.5 |
+| gebq kick | 6.7 (2 runs) | 7.6 (2 runs) | 8.4 (2 runs) |
+| gebq loop | 0.7 | 0.7 | 1.7 |
+| gebq mode | 1.7 | 1.7 | 1.8 |
+| gebq model | 3.1 | 3.5 | 4.0 |
+| gebq noise | 0.1 | 1.0 | 0.1 |
+| gebq notch | 0.4 | 1.4 | 0.4 |
+| gebq offset | 3.5 (30 runs) | - | - |
 | gebq power | 0.2 | - | - |
 | gebq prnoise | 0.0 | 0.0 | 0.0 |
-| gebq release | 9.3 | 7.7 | 4.8 |
-| gebq startup | 6.1 | 8.7 | 6.2 |
-| gebq startup_fast | 3.0 | 4.1 | 3.0 |
+| gebq release | 3.6 | 9.8 | 2.9 |
+| gebq startup | 3.8 | 13.9 | 4.5 |
+| gebq startup_fast | 1.7 | 7.3 | 2.8 |
 | gebq string | 0.0 | 0.0 | 0.0 |
-| gebq thd | 7.5 | 7.8 | 7.5 |
+| gebq thd | 5.0 | 5.0 | 5.1 |
+OVERLOAD_LINE
 
 ## Ports
 
