@@ -667,4 +667,8 @@ Overload run on a false state
    with X never above 0.585 V; at 100 iterations a time point (itl4) it
    still jumped. Branch currents here are tens of pA, so a 1 pA tolerance
    let Newton accept points that were not solutions. The overload deck now
-   sets abstol to 1 fA.
+   sets abstol to 1 fA. In the same CI run the bench had finished two of
+   its five cases at ss_cold after 37 minutes, against about 22 minutes for
+   all five on the buffers as they were, so each case is now a run of its
+   own and the four run side by side. The fifth case, without the SETTLE
+   pulse, printed a figure and gated nothing, and is no longer run.
