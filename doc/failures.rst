@@ -135,8 +135,9 @@ Integer division in the THD window
 Coarse -3 dB edges
    Two-point interpolation of the -3 dB edges in dB moved the notch Q by 1 to
    10 % at 20 points a decade. The edges are now found from a quadratic in
-   |H|^2 over ln f through three points, and the notch minimum is fitted on
-   |H|^2, whose floor is smooth where |H| has a V shape.
+   the squared magnitude over ln f through three points, and the notch
+   minimum is fitted on the squared magnitude, whose floor is smooth where
+   the magnitude has a V shape.
 
 NaN accepted as a number
    ``string is double`` accepts NaN and Inf, so a garbled file could pass. The
