@@ -673,3 +673,13 @@ Overload run on a false state
    all five on the buffers as they were, so each case is now a run of its
    own and the four run side by side. The fifth case, without the SETTLE
    pulse, printed a figure and gated nothing, and is no longer run.
+
+   On the split bench the fourth case at ss_cold (V2 at VDD, +10 mV at Y)
+   still ended with OUT at -0.89 V, 1188 mV from its level before the
+   pulse, with abstol at 1 fA (``signoff sim signoff/gebq.toml overload``
+   on f3c9de6). Runs of that case's deck with the relative tolerance at
+   1e-4 or 1e-5 broke off before 700 ms, and with gmin at 1e-15 OUT reached
+   -4.5 MV. Tolerances do not remove it, so its cause is in the circuit or
+   in the kit's behavioural poly bodies, and it is open; the buffers'
+   pull-gate bias (Design review, Q18) and the X loop's relaxation (Q19)
+   are the first suspects.

@@ -91,7 +91,7 @@ signoff/pending.
 | Start-up, 1 ms and 50 ms ramps | 500 ms | 123.3 | 100.2 | 100.7 |
 | Start-up, 10 us ramp | 500 ms | 123.3 | 100.2 | 100.7 |
 | Recovery after an RNG change inside SETTLE | 500 ms | 123.0 | 100.2 | 100.6 |
-| OUT error after overload inside SETTLE | 2 mV | 1271.80 | - | - |
+| OUT error after overload inside SETTLE, worst case | 2 mV | 0.056 | 1188 (missed, case 4) | 0.034 |
 | Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 31.2 / 28.9 | 29.6 / 27.7 | 39.4 / 29.7 |
 | String resistance against the kit on the corner sheet | 1 % | -0.016 | -0.015 | -0.017 |
 | String noise against 4kTR | 10 % | 0.105 | 0.095 | 0.115 |
@@ -102,6 +102,15 @@ figure comes from a circuit whose operating point the kick bench shows to
 be stable at 20 ns steps at every corner in both ranges. The low-pass THD
 tone runs 1.5 s with ngspice's default integration at 100 us steps, and is
 read over its last four periods.
+
+The overload row is missed at ss_cold: its fourth case (V2 at VDD, +10 mV
+at Y) ends with OUT at -0.89 V, beyond the rail, so the run landed on a
+false state that 1 fA of current tolerance did not remove; at 1e-4 and
+1e-5 of relative tolerance, and at a gmin of 1e-15, that case broke off
+or blew up (runs of its deck kept out of the project). Its cases 1 and 2
+read 0.35 and 0.37 mV. The row is not pending, so CI fails on it until
+the cause is found (Design review, Q18 and Q19, are the first
+suspects).
 
 The notch row is pending after three recorded attempts (doc/attempts):
 the X loop's lag leaves 22 to 25 dB in range H, and no lead capacitor
@@ -128,7 +137,7 @@ ngspice thread, so a run's wall time stands for its CPU time; this
 ngspice build's `rusage` reports elapsed rather than CPU time, so no
 separate CPU figure is given. The overload bench of that run held five
 cases a run and was stopped; its line is from the split bench
-(OVERLOAD_RUN), four runs a corner, shown as their sum.
+(`signoff sim signoff/gebq.toml overload` on f3c9de6), four runs a corner, shown as their sum.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -147,7 +156,7 @@ cases a run and was stopped; its line is from the split bench
 | gebq startup_fast | 1.7 | 7.3 | 2.8 |
 | gebq string | 0.0 | 0.0 | 0.0 |
 | gebq thd | 5.0 | 5.0 | 5.1 |
-OVERLOAD_LINE
+| gebq overload | 12.3 (4 runs) | 63.6 (4 runs, case 3 still running) | 45.6 (4 runs) |
 
 ## Ports
 
