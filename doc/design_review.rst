@@ -283,8 +283,10 @@ bench of the project's own.
        the SETTLE pulse's recovery or a latch at a rail.
      - serious
      - The overload bench drives V2 to each rail for 100 ms inside the port
-       table's pulse, with 10 mV either way in series with Y, and prints the
-       residue without the pulse.
+       table's pulse, with 10 mV either way in series with Y. It printed
+       the residue without the pulse too until it was split into one run a
+       case, and that case is no longer run (Design failures, "Overload run
+       on a false state").
      - ``overload_recovery`` row
    * - C4
      - A 10 us supply ramp at ff_hot stops ngspice at 1.7 ms.
