@@ -4,6 +4,6 @@
 .subckt gebq_ccii X XS Y Z IREF SETTLE VDD VSS
 xbias IREF bias_p tail VDD VSS bias_n gebq_bias
 xota Y XS drive tail SETTLE VDD VSS IREF gebq_ota
-xxbuf drive X bias_n bias_p SETTLE VDD VSS gebq_xbuf
-xzbuf drive Z bias_n bias_p SETTLE VDD VSS gebq_zbuf
+xxbuf drive X bias_n bias_p SETTLE VDD VSS IREF gebq_xbuf
+xzbuf drive Z bias_n bias_p SETTLE VDD VSS IREF gebq_zbuf
 .ends gebq_ccii

@@ -37,14 +37,6 @@ C {lab_wire.sym} 540 100 0 1 {name=l10 sig_type=std_logic lab=RZ2}
 C {lab_pin.sym} 520 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 140 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 240 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 520 0 0 {name=MH W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 560 520 0 1 {name=l14 sig_type=std_logic lab=VBN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 470 0 0 {name=MIP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 280 570 0 0 {name=MIN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 420 520 0 0 {name=l15 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 300 420 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 470 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 570 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {push half, matched to the X buffer
 so that Iz follows Ix} 870 -90 0 0 0.2 0.2 {}
 T {push cap, four W = 27, L = 4 in series: 5 nA
@@ -78,21 +70,6 @@ drawn with the same resistor, so the two stay
 together over process and temperature} 415 316 0 0 0.2 0.2 {}
 T {as RZ1} 600 170 0 0 0.2 0.2 {}
 T {as RZ1} 600 70 0 0 0.2 0.2 {}
-T {holds the pull gate at VBN: resets it while SETTLE is high, and is off with
-its gate at VDD otherwise; its well on VBN leaves no junction on GN; while it
-resets, its gate sits at MR's level, so it conducts MR's current over Vt
-(about 6 nS at tt), well below CB's admittance near the X-loop crossover,
-and still brings GN to VBN within a few ms at every corner} 320 622 0 0 0.2 0.2 {}
-T {SETTLE inverter, pulls HOLD
-to VDD; lvt for a firm pull
-at ss_cold, off at the 1.8 V level} 20 420 0 0 0.2 0.2 {}
-T {SETTLE inverter,
-pulls HOLD to HREF} 20 600 0 0 0.2 0.2 {}
-T {replica of MH at MS's current, so that MH's
-forward current equals that current at every
-corner} 700 770 0 0 0.2 0.2 {}
-T {MR's sink, 0.1 to 0.25 nA from the
-buffer bias; its level needs no accuracy} 700 890 0 0 0.2 0.2 {}
 N 0 -560 720 -560 {}
 N 720 -560 840 -560 {}
 N 0 700 300 700 {}
@@ -147,7 +124,6 @@ N 720 590 720 700 {}
 N 620 360 620 380 {}
 N 620 380 620 460 {}
 N 620 460 620 560 {}
-N 620 560 620 600 {}
 N 620 360 680 360 {}
 N 620 460 680 460 {}
 N 620 560 680 560 {}
@@ -166,42 +142,58 @@ N 540 70 540 100 {}
 N 540 100 540 110 {}
 N 540 0 540 10 {}
 N 540 0 720 0 {}
-N 480 430 480 490 {}
-N 380 430 480 430 {}
-N 480 550 480 600 {}
-N 480 600 620 600 {}
-N 480 520 560 520 {}
-N 300 500 300 520 {}
-N 300 520 300 540 {}
-N 300 520 420 520 {}
-N 420 520 440 520 {}
-N 200 470 260 470 {}
-N 200 470 200 520 {}
-N 200 520 200 570 {}
-N 200 570 260 570 {}
-N 0 520 200 520 {}
-N 300 420 300 440 {}
-N 300 600 240 600 {}
-N 240 600 240 850 {}
-N 240 850 520 850 {}
-N 300 470 380 470 {}
-N 300 570 380 570 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 800 0 0 {name=MR W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 900 0 0 {name=MS W=0.42 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 770 0 1 {name=l19 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 660 800 0 1 {name=l20 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 480 900 0 0 {name=l21 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 660 900 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 950 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 400 850 0 0 {name=l24 sig_type=std_logic lab=HREF}
-N 580 770 660 770 {}
-N 580 800 660 800 {}
-N 520 800 540 800 {}
-N 520 800 520 850 {}
-N 520 850 580 850 {}
-N 580 830 580 850 {}
-N 580 850 580 870 {}
-N 480 900 540 900 {}
-N 580 900 660 900 {}
-N 580 930 580 950 {}
-N 580 950 660 950 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1000 0 0 {name=HA W=8.4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 140 970 0 1 {name=l30 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 100 1000 0 0 {name=l31 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 140 1030 0 1 {name=l32 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 140 1000 0 1 {name=l33 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1000 0 0 {name=HB W=8.4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 970 0 1 {name=l34 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 500 1000 0 0 {name=l35 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 540 1030 0 1 {name=l36 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 540 1000 0 1 {name=l37 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1000 0 0 {name=HD W=3.36 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 970 0 1 {name=l38 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 900 1000 0 0 {name=l39 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 940 1030 0 1 {name=l40 sig_type=std_logic lab=HDR}
+C {lab_pin.sym} 940 1000 0 1 {name=l41 sig_type=std_logic lab=VBN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1340 0 0 {name=HU W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 140 1310 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1340 0 0 {name=l43 sig_type=std_logic lab=SETTLE}
+C {lab_pin.sym} 140 1370 0 1 {name=l44 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 140 1340 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1340 0 0 {name=HX W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1310 0 1 {name=l46 sig_type=std_logic lab=HDR}
+C {lab_pin.sym} 500 1340 0 0 {name=l47 sig_type=std_logic lab=SETTLE}
+C {lab_pin.sym} 540 1370 0 1 {name=l48 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 540 1340 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1340 0 0 {name=HS W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1310 0 1 {name=l50 sig_type=std_logic lab=HDR}
+C {lab_pin.sym} 900 1340 0 0 {name=l51 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 940 1370 0 1 {name=l52 sig_type=std_logic lab=HS2}
+C {lab_pin.sym} 940 1340 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1480 0 0 {name=HT W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1450 0 1 {name=l54 sig_type=std_logic lab=HS2}
+C {lab_pin.sym} 900 1480 0 0 {name=l55 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 940 1510 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1480 0 1 {name=l57 sig_type=std_logic lab=VSS}
+T {hold pair, two 8.4/2 in anti-series about HM: whichever
+way the current flows, the device with its source on HM
+carries at most ten times HD's current, so GN is pulled
+back alike from above and below and a large swing on CB
+cannot pump it; about 5 nS at rest, far below CB near the
+X-loop crossover; wells on VBN, so GN keeps only a
+zero-bias junction to VBN while SETTLE is low} 40 1080 0 0 0.2 0.2 {}
+T {reference of the pair, W/L a tenth of HA's and
+27 um2 for matching; as a diode from HM it sets
+HG one drop below HM} 840 1080 0 0 0.2 0.2 {}
+T {HD's current, two 0.42/15 mirrored from IREF:
+28 pA at every corner, which the pair's own
+current cannot move} 1060 1330 0 0 0.2 0.2 {}
+T {joins HD's drain to HG while SETTLE is high} 440 1420 0 0 0.2 0.2 {}
+T {lifts HG to VDD while SETTLE is low, which
+cuts the pair off} 40 1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 430 0 1 {name=l58 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 0 520 0 1 {name=l59 sig_type=std_logic lab=SETTLE}
+C {ipin.sym} 0 1200 0 0 {name=p8 lab=IREF}
+C {lab_pin.sym} 0 1200 0 1 {name=l60 sig_type=std_logic lab=IREF}

@@ -18,10 +18,11 @@ array set size {
     ML          {pfet_01v8_lvt  27    4     1}
     MN_X        {nfet_01v8      8     4     1}
     MN_Z        {nfet_01v8      8     4     1}
-    MH          {pfet_01v8_lvt  1     1     1}
-    MS          {nfet_01v8      0.42  6     1}
-    MIN         {nfet_01v8      0.42  1     1}
-    MIP         {pfet_01v8_lvt  0.42  1     1}
+    HA          {pfet_01v8_lvt  8.4   2     1}
+    HD          {pfet_01v8_lvt  3.36  8     1}
+    HS          {nfet_01v8      0.42  15    1}
+    HX          {nfet_01v8      0.42  1     1}
+    HU          {pfet_01v8_lvt  0.42  1     1}
 }
 set coupling_side 30    ;# C1x and C2x units
 set hold_side 35        ;# CB
@@ -368,13 +369,14 @@ proc snake {name segments length a b} {
 # BUFFER
 # gebq_xbuf and gebq_zbuf are one drawing, placed twice in the same orientation;
 # pull names the size of the pull stack, which the two cells list apart.
-proc buffer {tag in out vbn vbp settle pull} {
+proc buffer {tag in out vbn vbp settle iref pull} {
     global hold_side miller_side rz_segments rz_length
     set ps ${tag}_PS
     set gn ${tag}_GN
-    set hold ${tag}_HOLD
     set mc ${tag}_MC
-    set href ${tag}_HREF
+    set hm ${tag}_HM
+    set hg ${tag}_HG
+    set hdr ${tag}_HDR
     start_row
     sized MP ${tag}_MP $out $in $ps VDD
     sized ML ${tag}_ML ${tag}_PC1 $vbp VDD VDD
@@ -384,11 +386,13 @@ proc buffer {tag in out vbn vbp settle pull} {
     sized $pull ${tag}_MN $out $gn ${tag}_PN1 VSS
     sized $pull ${tag}_MN2 ${tag}_PN1 $gn ${tag}_PN2 VSS
     sized $pull ${tag}_MN3 ${tag}_PN2 $gn VSS VSS
-    sized MH ${tag}_MH $gn $hold $vbn $vbn
-    sized MH ${tag}_MR $href $href $vbn $vbn
-    sized MS ${tag}_MS $href $vbn VSS VSS
-    sized MIN ${tag}_MIN $hold $settle $href VSS
-    sized MIP ${tag}_MIP $hold $settle VDD VDD
+    sized HA ${tag}_HA $hm $hg $vbn $vbn
+    sized HA ${tag}_HB $hm $hg $gn $vbn
+    sized HD ${tag}_HD $hdr $hg $hm $vbn
+    sized HX ${tag}_HX $hdr $settle $hg VSS
+    sized HS ${tag}_HS $hdr $iref ${tag}_HS2 VSS
+    sized HS ${tag}_HT ${tag}_HS2 $iref VSS VSS
+    sized HU ${tag}_HU $hg $settle VDD VDD
     mim ${tag}_CB $hold_side 1 $gn $in
     mim ${tag}_CC $miller_side 1 $in $mc
     snake ${tag}_RZ $rz_segments $rz_length $mc $out
@@ -484,8 +488,8 @@ foreach letter {A B C} {
 }
 end_row
 
-buffer xbuf drive X bias_n bias_p SETTLE MN_X
-buffer zbuf drive Z bias_n bias_p SETTLE MN_Z
+buffer xbuf drive X bias_n bias_p SETTLE IREF MN_X
+buffer zbuf drive Z bias_n bias_p SETTLE IREF MN_Z
 
 draw_channels
 
