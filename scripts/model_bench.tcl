@@ -95,9 +95,11 @@ if {[catch {
 set figures {}
 set core_f0 [dict create]
 set model_f0 [dict create]
+set core_hp [dict create]
+set model_hp [dict create]
 foreach range {l h} {
     foreach view {core model} {
-        foreach function {lp bp notch} {
+        foreach function {lp bp notch hp} {
             set path [file join $view ac_${function}_${range}.txt]
             if {[catch {
                 measure::read_wrdata $path frequency {v(out)} -complex 1 \
@@ -106,21 +108,31 @@ foreach range {l h} {
                 fail $response
             }
             file copy -force $path response_${view}_${function}_${range}.txt
-            if {$function ne "bp"} {
+            if {$function ni {bp hp}} {
                 continue
             }
+            set measure [dict get {bp bandpass hp highpass} $function]
             if {[catch {
-                measure::bandpass [dict get $response frequency] [dict get $response v(out)]
+                measure::$measure [dict get $response frequency] [dict get $response v(out)]
             } result]} {
                 fail "$path: $result"
             }
-            dict set ${view}_f0 $range [dict get $result f0]
-            set q($view) [dict get $result q]
+            if {$function eq "bp"} {
+                dict set ${view}_f0 $range [dict get $result f0]
+                set q($view) [dict get $result q]
+            } else {
+                dict set ${view}_hp $range [dict filter $result key f0 q gain]
+            }
         }
     }
     lappend figures f0_core_${range}_hz [dict get $core_f0 $range] \
         f0_model_${range}_hz [dict get $model_f0 $range] \
         q_core_${range} $q(core) q_model_${range} $q(model)
+    foreach quantity {f0 q gain} unit {_hz {} {}} {
+        foreach view {core model} {
+            lappend figures ${quantity}_hp_${view}_${range}$unit [dict get [set ${view}_hp] $range $quantity]
+        }
+    }
 }
 if {[catch {fit::f0_errors $core_f0 $model_f0} result]} {
     fail $result
@@ -129,6 +141,17 @@ lassign $result worst worst_range errors
 lappend figures f0_err_pct $worst
 dict for {range value} $errors {
     lappend figures f0_err_${range}_pct $value
+}
+
+# The high-pass is read as the ac bench reads it, and its worst of f0, Q and
+# gain over both ranges is one figure
+if {[catch {fit::response_errors $core_hp $model_hp} result]} {
+    fail $result
+}
+lassign $result worst worst_item errors
+lappend figures hp_err_pct $worst
+dict for {item value} $errors {
+    lappend figures hp_err_${item}_pct $value
 }
 
 # REPORT

@@ -434,6 +434,34 @@ proc fit::f0_errors {core model} {
     return [list $worst [lindex [dict keys $errors] $index] $errors]
 }
 
+# f0, Q and gain of a response on the model against the core in each
+# range, in percent, and the worst with its quantity and range. Each view
+# is a dict of range to a dict that holds f0, q and gain.
+proc fit::response_errors {core model} {
+    if {[dict size $core] == 0 || [lsort [dict keys $core]] ne [lsort [dict keys $model]]} {
+        error "response_errors: the views name different ranges ([dict keys $core]; [dict keys $model])"
+    }
+    set errors [dict create]
+    dict for {range figures} $core {
+        foreach quantity {f0 q gain} {
+            set values {}
+            foreach view [list $figures [dict get $model $range]] {
+                if {[catch {dict get $view $quantity} value]} {
+                    error "response_errors: no $quantity in range $range"
+                }
+                if {![regexp $measure::number_pattern $value] || $value <= 0} {
+                    error "response_errors: $quantity \"$value\" in range $range is not a positive number"
+                }
+                lappend values $value
+            }
+            lassign $values reference other
+            dict set errors ${quantity}_$range [expr {100.0 * abs($other / $reference - 1.0)}]
+        }
+    }
+    lassign [measure::worst largest [dict values $errors]] worst index
+    return [list $worst [lindex [dict keys $errors] $index] $errors]
+}
+
 # MODEL CARD
 
 proc fit::card {name parameters} {

@@ -154,6 +154,42 @@ test model-worst-5 {a missing f0 fails} -body {
     fit::f0_errors {l 40.0 h {}} {l 40.0 h 160.0}
 } -returnCodes error -match glob -result {*not a positive number*}
 
+# HIGH-PASS AGREEMENT
+
+set hp_core {l {f0 36.0 q 1.00 gain 1.00} h {f0 144.0 q 1.08 gain 1.00}}
+
+test model-hp-1 {the worst of f0, Q and gain is picked with range H worse} -body {
+    lassign [fit::response_errors $hp_core {l {f0 36.36 q 1.01 gain 1.005} h {f0 144.0 q 1.1016 gain 0.99}}] \
+        worst item errors
+    list [near $worst 2.0 1e-9] $item [near [dict get $errors f0_l] 1.0 1e-9] \
+        [near [dict get $errors gain_h] 1.0 1e-9] [dict size $errors]
+} -result {1 q_h 1 1 6}
+
+test model-hp-2 {the worst of f0, Q and gain is picked with range L worse} -body {
+    lassign [fit::response_errors $hp_core {l {f0 36.72 q 1.01 gain 1.005} h {f0 144.0 q 1.0908 gain 0.99}}] \
+        worst item
+    list [near $worst 2.0 1e-9] $item
+} -result {1 f0_l}
+
+test model-hp-3 {a gain below is as bad as one above} -body {
+    lassign [fit::response_errors $hp_core {l {f0 36.0 q 1.00 gain 0.95} h {f0 144.0 q 1.08 gain 1.02}}] \
+        worst item
+    list [near $worst 5.0 1e-9] $item
+} -result {1 gain_l}
+
+test model-hp-4 {views with different ranges fail} -body {
+    fit::response_errors $hp_core {l {f0 36.0 q 1.00 gain 1.00}}
+} -returnCodes error -match glob -result {*different ranges*}
+
+test model-hp-5 {a view without its gain fails} -body {
+    fit::response_errors $hp_core {l {f0 36.0 q 1.00 gain 1.00} h {f0 144.0 q 1.08}}
+} -returnCodes error -result {response_errors: no gain in range h}
+
+test model-hp-6 {a garbled or zero value fails} -body {
+    list [catch {fit::response_errors $hp_core {l {f0 nan q 1.00 gain 1.00} h {f0 144.0 q 1.08 gain 1.00}}} first] $first \
+        [catch {fit::response_errors {l {f0 36.0 q 0 gain 1.00}} {l {f0 36.0 q 1.00 gain 1.00}}} second] $second
+} -result {1 {response_errors: f0 "nan" in range l is not a positive number} 1 {response_errors: q "0" in range l is not a positive number}}
+
 # MISSING AND GARBLED RESULTS
 
 proc copy_blocks {name} {
