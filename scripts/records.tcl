@@ -320,7 +320,7 @@ proc records::record_ac {run out corner} {
     set items {}
     set rows {}
     foreach range {l h} {
-        foreach {short function} {lp lowpass bp bandpass notch notch} {
+        foreach {short function} {lp lowpass bp bandpass notch notch hp highpass} {
             set name model_ac_${short}_${range}.txt
             set path [file join $run $name]
             if {[catch {
@@ -346,7 +346,7 @@ proc records::record_ac {run out corner} {
         lappend items [list 1 [format "ac: band-pass f0 ratio H over L = %.4f" $ratio]]
     }
     Table [file join $out ac.txt] $corner "function range f0_hz q gain" $rows
-    lappend items [list 1 "ac: [RunNote $info "6 sweeps of [dict get $sweep rows] points from [dict get $sweep first] Hz to [format %g [expr {[dict get $sweep last] / 1e3}]] kHz"]"]
+    lappend items [list 1 "ac: [RunNote $info "8 sweeps of [dict get $sweep rows] points from [dict get $sweep first] Hz to [format %g [expr {[dict get $sweep last] / 1e3}]] kHz"]"]
     return $items
 }
 

@@ -245,7 +245,7 @@ test records-5.3 {a record shorter than twice the periods fails} -body {
 proc ac_files {label {skip {}}} {
     set files {}
     foreach {range f0 q} {l 36.4 1.01 h 145.6 1.08} {
-        foreach {short function} {lp lowpass bp bandpass notch notch} {
+        foreach {short function} {lp lowpass bp bandpass notch notch hp highpass} {
             set name model_ac_${short}_${range}.txt
             if {$name in $skip} {
                 continue
@@ -263,14 +263,17 @@ test records-6.1 {the AC record gives f0, Q, gain and the ratio of every respons
     set items [records::record_ac $run $out tt]
     set rows [table_rows [file join $out ac.txt]]
     set checks {}
-    foreach row [lrange $rows 0 end-1] {f0 q} {36.4 1.01 36.4 1.01 36.4 1.01 145.6 1.08 145.6 1.08 145.6 1.08} {
+    foreach row [lrange $rows 0 end-1] {f0 q} {
+        36.4 1.01 36.4 1.01 36.4 1.01 36.4 1.01 145.6 1.08 145.6 1.08 145.6 1.08 145.6 1.08
+    } {
         lassign $row short range f0_measured q_measured gain_measured
         lappend checks [near $f0_measured $f0 [expr {1e-4 * $f0}]] [near $q_measured $q 1e-3] \
             [near $gain_measured 0.99 1e-3]
     }
     list [failed_items $items] [llength [glob -directory $out model_ac_*.txt]] \
-        [lsort -unique $checks] [llength $checks] [lindex $rows end]
-} -result {{} 6 1 18 {band-pass f0 ratio H over L 4.0000}}
+        [lsort -unique $checks] [llength $checks] [lsearch -all -inline -index 0 $rows hp] \
+        [lindex $rows end]
+} -match glob -result {{} 8 1 24 {{hp * l *} {hp * h *}} {band-pass f0 ratio H over L 4.0000}}
 
 test records-6.2 {the AC table says where it comes from} -body {
     lassign [fake_run ac [ac_files ac]] run out
@@ -283,6 +286,13 @@ test records-6.3 {a missing band-pass file fails its item and drops the ratio} -
     set items [records::record_ac $run $out tt]
     list [failed_items $items] [llength [lsearch -all [item_texts $items] *ratio*]]
 } -match glob -result {{{ac bp_h: FAILED (*model_ac_bp_h.txt: file not found)}} 0}
+
+test records-6.5 {a missing high-pass file fails its own item and keeps the ratio} -body {
+    lassign [fake_run ac_no_hp [ac_files ac_no_hp model_ac_hp_l.txt]] run out
+    set items [records::record_ac $run $out tt]
+    list [failed_items $items] [llength [lsearch -all [item_texts $items] *ratio*]] \
+        [llength [table_rows [file join $out ac.txt]]]
+} -match glob -result {{{ac hp_l: FAILED (*model_ac_hp_l.txt: file not found)}} 1 8}
 
 test records-6.4 {a sweep that stops short fails} -body {
     set files [ac_files ac_short model_ac_lp_l.txt]

@@ -1,9 +1,9 @@
-gebq records ac: low-pass, band-pass and notch in ranges L and H through the Verilog-A model
+gebq records ac: low-pass, band-pass, notch and high-pass in ranges L and H through the Verilog-A model
 .include corner.spice
 
 * SELECTION
-* rangel: 1 for range L; lp, bp, nt pick the function (one of them 1)
-.param rangel=1 lp=1 bp=0 nt=0
+* rangel: 1 for range L; lp, bp, nt, hp pick the function (one of them 1)
+.param rangel=1 lp=1 bp=0 nt=0 hp=0
 .param vcm={vdd/2}
 
 * SUPPLY AND CONTROL
@@ -14,7 +14,7 @@ vsettle settle 0 0
 
 * INPUTS THROUGH 10 KOHM
 * an unused input sits at VSS, except V2, which holds VCM
-v1s s1 0 dc {vcm*nt} ac {nt}
+v1s s1 0 dc {vcm*(nt+hp)} ac {nt+hp}
 v2s s2 0 dc {vcm} ac {lp+nt}
 v3s s3 0 dc {vcm*bp} ac {bp}
 rs1 s1 v1 10k
@@ -39,10 +39,11 @@ foreach rl 1 0
   if $rl = 1
     set range = l
   end
-  foreach code 1 2 3
+  foreach code 1 2 3 4
     alterparam lp=0
     alterparam bp=0
     alterparam nt=0
+    alterparam hp=0
     if $code = 1
       alterparam lp=1
       set function = lp
@@ -54,6 +55,10 @@ foreach rl 1 0
     if $code = 3
       alterparam nt=1
       set function = notch
+    end
+    if $code = 4
+      alterparam hp=1
+      set function = hp
     end
     reset
     ac dec 100 0.1 10k
