@@ -206,10 +206,10 @@ and current limits, Z delivers beta times the X current with its
 admittance taken to X, and Y presents its own admittance. The model bench
 (scripts/model_bench.tcl, with the fit in scripts/model_fit.tcl and the
 block decks in benches/model) fits it afresh at every corner and compares
-the band-pass f0 of the channel on the model with that on the core, and
-doc/datasheet.rst gives the fitted parameters. The model carries no SETTLE
-behaviour and no gates, so the long records judge the filter, not the
-resets.
+the channel on the model with that on the core, on the band-pass f0 and on
+the high-pass f0, Q and gain, and doc/datasheet.rst gives the fitted
+parameters. The model carries no SETTLE behaviour and no gates, so the
+long records judge the filter, not the resets.
 
 ## Tools
 
