@@ -68,7 +68,9 @@ foreach range $ranges {
         set notch_hz($range,$load) [dict get $result hz]
     }
     lappend all_depths {*}$depths
-    lappend figures notch_depth_${range}_db [lindex [measure::worst smallest $depths] 0] \
+    set shallowest [lindex [measure::worst smallest $depths] 0]
+    lappend figures notch_depth_${range}_db $shallowest \
+                    notch_floor_${range}_pct [expr {100.0 * pow(10.0, -$shallowest / 20.0)}] \
                     notch_f_${range}_hz $notch_hz($range,cl300f) f0_${range}_hz $f0($range)
 }
 

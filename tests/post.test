@@ -183,8 +183,8 @@ proc depth_figures {figures} {
 }
 
 set notch_names [list {*}{
-    notch_depth_db notch_depth_l_db notch_f_l_hz f0_l_hz notch_depth_h_db notch_f_h_hz f0_h_hz
-    notch_depth_l_cl0_db notch_f_l_cl0_hz notch_depth_l_cl300f_db notch_f_l_cl300f_hz
+    notch_depth_db notch_depth_l_db notch_floor_l_pct notch_f_l_hz f0_l_hz
+    notch_depth_h_db notch_floor_h_pct notch_f_h_hz f0_h_hz notch_depth_l_cl0_db notch_f_l_cl0_hz notch_depth_l_cl300f_db notch_f_l_cl300f_hz
     notch_depth_h_cl0_db notch_f_h_cl0_hz notch_depth_h_cl300f_db notch_f_h_cl300f_hz
 }]
 lassign [run_post notch_post.tcl $ac_dir] notch_status notch_stdout notch_stderr
@@ -210,6 +210,13 @@ test notch_post-1.4 {the notch's frequency in each range and load, beside the ba
         near [dict get $figures $name] $target 1e-3
     }
 } -result {1 1 1 1 1 1}
+
+test notch_post-1.6 {each range's linear floor, in percent of its gain, from its shallower load} -body {
+    set run_dir [make_ac_dir ac_1.10 -depths {l,cl0 41.0 l,cl300f 45.0 h,cl0 48.0 h,cl300f 43.0}]
+    lassign [run_post notch_post.tcl $run_dir] status stdout stderr
+    set figures [figures $stdout]
+    list $status [format %.3f [dict get $figures notch_floor_l_pct]] [format %.3f [dict get $figures notch_floor_h_pct]]
+} -result {0 0.891 0.708}
 
 test notch_post-1.5 {fails without SIGNOFF_DIR} -body {
     run_post notch_post.tcl {}
