@@ -114,9 +114,15 @@ $(REPORTS)/corners/%.log: netlists layout FORCE
 
 FORCE:
 
+# The notch bench's sample folders hold the post logs from which the notch
+# floor's depth in dB is taken, because signoff prints its statistic only as a
+# linear floor. MC_SAMPLES is the rows' own sample count.
+MC_RUN := build/mc
+MC_SAMPLES := 30
 mc: netlists layout
 	@mkdir -p $(REPORTS)
-	@$(call RECORD,$(CONFIG) offset --corner tt,$(REPORTS)/mc.log)
+	@$(call RECORD,$(CONFIG) offset notch --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
+	tclsh scripts/notch_mc.tcl $(MC_RUN)/spec/notch $(MC_SAMPLES) | tee $(REPORTS)/notch_mc.txt
 
 # The table reads the post script's own figure lines in the run folder,
 # because signoff's log line cuts the list short after 30 figures
