@@ -97,16 +97,17 @@ doc/schematics/%.png: cells/%.sch scripts/schematic_plot.tcl
 # make -j runs the benches side by side. signoff sim exits 1 on a missed row
 # as well as on a run that gave no figure, so a missed row is recorded and a
 # run with no figure, or any other exit status, fails the target.
-CORNER_LOGS := $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(BENCHES) offset))
+SAMPLED_BENCHES := offset notch
+CORNER_LOGS := $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(BENCHES) $(SAMPLED_BENCHES)))
 RECORD = status=0; signoff sim $(1) > $(2) || status=$$?; cat $(2); \
   test $$status -le 1 && ! grep -qE 'not measured|gave no value' $(2)
 
 corners: $(CORNER_LOGS)
 	cat $(CORNER_LOGS) > $(REPORTS)/corners.log
 
-$(REPORTS)/corners/offset.log: netlists layout FORCE
+$(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(SAMPLED_BENCHES))): netlists layout FORCE
 	@mkdir -p $(REPORTS)/corners
-	@$(call RECORD,$(CONFIG) offset --samples 0,$@)
+	@$(call RECORD,$(CONFIG) $(basename $(@F)) --samples 0,$@)
 
 $(REPORTS)/corners/%.log: netlists layout FORCE
 	@mkdir -p $(REPORTS)/corners
