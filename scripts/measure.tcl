@@ -487,17 +487,27 @@ proc measure::notch_depth {coarse_freqs coarse_values fine_freqs fine_values {re
     # Floor
     set mags [magnitudes $fine_values]
     lassign [worst smallest $mags] floor index
-    if {$index == 0 || $index == [llength $mags] - 1} {
-        error "notch_depth: minimum |H| lies at the fine sweep's end ([lindex $fine_freqs $index] Hz)"
-    }
     if {$floor <= 0} {
         error "notch_depth: |H| is zero at [lindex $fine_freqs $index] Hz"
+    }
+    set last [expr {[llength $mags] - 1}]
+    if {$index == 0 || $index == $last} {
+        # A last pass about a shallow notch can be flatter than the solver's
+        # noise, which then puts its least point at an end. Such a sweep is
+        # taken as read when all of it lies within the resolution of the floor.
+        set highest [lindex [worst largest $mags] 0]
+        if {20.0 * log10($highest / $floor) > $resolution_db} {
+            error "notch_depth: minimum |H| lies at the fine sweep's end ([lindex $fine_freqs $index] Hz)"
+        }
     }
     if {$floor > 1.01 * $coarse_least} {
         error "notch_depth: fine minimum |H| $floor lies above the coarse one $coarse_least"
     }
     set hz [lindex $fine_freqs $index]
     foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$neighbour < 0 || $neighbour > $last} {
+            continue
+        }
         set excess [expr {20.0 * log10([lindex $mags $neighbour] / $floor)}]
         if {$excess > $resolution_db} {
             error "notch_depth: fine step too coarse, a neighbour of the minimum at $hz Hz lies [format %.3g $excess] dB above it, more than $resolution_db dB"

@@ -399,6 +399,21 @@ test notch_depth-2.2 {a fine sweep that ends before the minimum fails} -body {
     measure::notch_depth $freqs $coarse [lrange $fine_freqs 0 40] [lrange $fine_values 0 40]
 } -returnCodes error -match glob -result "notch_depth: minimum |H| lies at the fine sweep's end*"
 
+# A last pass of 2 mHz about a shallow notch, as the bench's third pass, with
+# the least point put at either end by a change of one part in 10^7
+foreach {number end} {1.5 0 1.6 end} {
+    test notch_depth-$number "a flat last pass with its least point at index $end reads its depth" -body {
+        lassign [depth_case 145.6 1.08 0.97 23.5] freqs coarse
+        set floor [synth::notch_floor $freqs 145.6 1.08 23.5]
+        set fine_freqs [synth::linear 145.599 145.601 101]
+        set fine_values [synth::values notch $fine_freqs 145.6 1.08 0.97 -floor $floor]
+        lassign [lindex $fine_values $end] re im
+        lset fine_values $end [list [expr {$re * (1.0 - 1e-7)}] [expr {$im * (1.0 - 1e-7)}]]
+        set result [measure::notch_depth $freqs $coarse $fine_freqs $fine_values]
+        list [format %.3f [dict get $result depth]] [dict get $result hz]
+    } -result [list 23.500 [lindex {145.599 145.601} [expr {$end eq "end"}]]]
+}
+
 test notch_depth-2.3 {a fine sweep of five points is too coarse} -body {
     lassign [depth_case 36.4 1.0 1.0 40.0] freqs coarse
     set floor [synth::notch_floor $freqs 36.4 1.0 40.0]
