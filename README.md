@@ -80,6 +80,7 @@ signoff/pending.
 | Worst response error of low-pass, band-pass and notch | 10 % | 5.97 | 5.05 | 7.05 |
 | Worst high-pass response error | 10 % | 1.69 | 1.17 | 2.78 |
 | Notch depth below the passband, both ranges and loads | 40 dB or more | 23.6 | 25.1 | 22.2 |
+| Notch floor under mismatch, mean + 3 sigma, range L / H | none | 27.8 / 19.6 dB | - | - |
 | X loop phase margin, SETTLE low | 45 deg or more | 65.0 | 58.9 | 60.2 |
 | X loop phase margin, SETTLE high | 45 deg or more | 74.4 | 66.9 | 73.8 |
 | Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.5 | -55.4 | -64.4 |
@@ -114,7 +115,15 @@ suspects).
 
 The notch row is pending after three recorded attempts (doc/attempts):
 the X loop's lag leaves 22 to 25 dB in range H, and no lead capacitor
-reached 40 dB there without moving the notch off f0. Three weaknesses of
+reached 40 dB there without moving the notch off f0. Under mismatch the
+notch is shallower still. Over the 30 fixed-seed samples at tt the floor
+(|H| at the notch over the passband gain, mean + 3 sigma of its linear
+value) lies 27.8 dB below the passband in range L and 19.6 dB in range H,
+and the mean floor 38.3 and 23.8 dB. These rows carry no limit, and come
+from `signoff sim signoff/gebq.toml notch --corner tt` on commit 571ec9b,
+read by `tclsh scripts/notch_mc.tcl` as `make mc` does, not from the CI
+run above. The Z copy's matching accounts for nearly all of that floor
+(Design budget, "Notch floor", in the datasheet). Three weaknesses of
 the buffers' pull gates and the X loop are open and listed in
 signoff/pending with the design review's findings: with SETTLE low each
 pull gate is held only by a junction, a large swing with SETTLE high
@@ -158,6 +167,12 @@ cases a run and was stopped; its line is from the split bench
 | gebq thd | 5.0 | 5.0 | 5.1 |
 | gebq overload | 12.3 (4 runs) | 63.6 (4 runs, case 3 still running) | 45.6 (4 runs) |
 
+The notch bench's 30 mismatch samples at tt came after that run and are
+not in the table. In `signoff sim signoff/gebq.toml notch --corner tt -j 2`
+on 571ec9b the nominal run and the samples took 61.5 core-minutes (2.0
+minutes a run) while the machine carried other work, against 0.4 minutes
+for the notch run at tt above.
+
 ## Ports
 
 | port | direction | level | note |
@@ -187,8 +202,10 @@ make test    # the tcltest suite, then signoff run on every configuration in sig
 `make core` draws the core and signs it off on its own (DRC in KLayout and
 Magic, LVS with netgen, extraction and its noise row). `make corners` (best
 with -j) and `make mc` run the channel's benches at every corner and the
-fixed-seed mismatch samples of the offset bench, and record the results in
-build/reports whether met or not. `make model` compiles the Verilog-A model
+fixed-seed mismatch samples of the offset and notch benches, and record the
+results in build/reports whether met or not. `make mc` then reads the notch
+samples' run folders and prints the notch floor's depth in dB
+(build/reports/notch_mc.txt). `make model` compiles the Verilog-A model
 of the CCII+ with OpenVAF, runs the model bench at every corner (block
 benches on the extracted core, the fit, and the channel on both views) and
 then the long records through the fitted model, whose results go to
