@@ -6,7 +6,7 @@ gebq overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 10 mV ei
 * 3 and 4 to VDD, with -10 mV at Y in 1 and 3 and +10 mV in 2 and 4
 .param case=1
 .param high={case > 2.5 ? 1 : 0} vos={(case == 1 || case == 3) ? -10m : 10m}
-.param rise=50m start=60m stop=160m fall=270m
+.param first=10m rise=50m start=60m stop=160m fall=270m
 
 * The channel is wired here as in gebq_channel, with a source in series with Y
 * that stands for an offset of the OTA, so that either sign of offset can be
@@ -14,7 +14,12 @@ gebq overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 10 mV ei
 vdd vdd 0 {vdd}
 iref vdd iref 10n
 vrng rng 0 dc {vctl}
-vsettle settle 0 pwl(0 0 {rise} 0 {rise+edge} {vctl} {fall} {vctl} {fall+edge} 0)
+* SETTLE is high at the operating point and falls at 10 ms, as after
+* power-up, so that the level before the pulse is taken with every
+* quasi-floating gate at the charge that a SETTLE pulse leaves; the
+* operating point with SETTLE low puts them at their leakage levels instead,
+* which the channel never reaches in use.
+vsettle settle 0 pwl(0 {vctl} {first} {vctl} {first+edge} 0 {rise} 0 {rise+edge} {vctl} {fall} {vctl} {fall+edge} 0)
 
 v1s s1 0 dc 0
 v2s s2 0 pwl(0 {vcm} {start} {vcm} {start+edge} {high*vdd} {stop} {high*vdd} {stop+edge} {vcm})

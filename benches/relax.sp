@@ -13,7 +13,11 @@ gebq relax: the low-pass channel in range L with X pulled to a rail for 2 ms, SE
 vdd vdd 0 {vdd}
 iref vdd iref 10n
 vrng rng 0 dc {vctl}
-vsettle settle 0 dc {vctl*settle}
+* SETTLE is high at the operating point in every case and, where it is to be
+* low, falls at 0.2 ms, so that the quasi-floating gates start from the
+* charge that a SETTLE pulse leaves, as in use, and not from their leakage
+* levels.
+vsettle settle 0 pwl(0 {vctl} 0.2m {vctl} 0.21m {vctl*settle})
 
 * INPUTS THROUGH 10 KOHM
 v1s s1 0 dc 0
@@ -42,9 +46,12 @@ ikick 0 x dc 0 pulse(0 {sign*100n} 1m 10u 10u 2m 1)
 
 * Gear's rule at most 10 us a step resolves the X loop's large-signal modes
 * (a relaxation near 0.7 kHz takes 140 steps a period) and damps the 10 ns
-* modes that the release excites. The figure is the peak-to-peak swing of X
-* and of the OTA output over the last 20 ms of 120 ms, when the channel's own
-* response (range L, 40 Hz, Q near 1) has decayed by more than 60 dB.
+* modes that the release excites. The figure is the peak-to-peak swing of the
+* OTA output over the last 20 ms of 120 ms, when the channel's own response
+* (range L, 40 Hz, Q near 1) has decayed by more than 60 dB; a relaxation
+* swings it nearly rail to rail. X's swing is printed beside it but not
+* judged, because with SETTLE low the pull to a rail also moves the input
+* pair's quasi-floating gates, and X then drifts as they recover.
 .control
 set num_threads=1
 save v(out) v(x) v(xccii.drive) v(xccii.xxbuf_gn) v(xccii.xzbuf_gn)
@@ -62,10 +69,7 @@ meas tran d_max max v(xccii.drive) from=100m to=120m
 meas tran d_min min v(xccii.drive) from=100m to=120m
 let x_ptp_uv = 1e6*(x_max - x_min)
 let drive_ptp_uv = 1e6*(d_max - d_min)
-let ptp_uv = x_ptp_uv
-if drive_ptp_uv > ptp_uv
-  let ptp_uv = drive_ptp_uv
-end
+let ptp_uv = drive_ptp_uv
 meas tran gn_x_before find v(xccii.xxbuf_gn) at=0.9m
 meas tran gn_x_after find v(xccii.xxbuf_gn) at=120m
 meas tran x_before find v(x) at=0.9m
