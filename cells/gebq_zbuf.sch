@@ -59,10 +59,11 @@ T {2.45 pF couples the pull gate
 to the push gate for class-AB
 drive, three times the pull gate} 20 70 0 0 0.2 0.2 {}
 T {Miller capacitor, 6.3 pF;
-with RZ it leaves 60 to 69
-degrees of X-loop margin on
-the extracted core, crossing
-over at 2.8 to 6.0 kHz} 215 60 0 0 0.2 0.2 {}
+with RZ it leaves 57 to 67
+degrees of X-loop margin in
+use and 75 to 79 with SETTLE
+high on the extracted core,
+crossing over at 2.2 to 5.6 kHz} 215 60 0 0 0.2 0.2 {}
 T {nulling resistor, three units, 25.6 Mohm at tt,
 about twice 1/gm of the buffer, so its zero meets
 the buffer's output pole; the buffer bias is
@@ -197,3 +198,10 @@ C {lab_pin.sym} 380 430 0 1 {name=l58 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 0 520 0 1 {name=l59 sig_type=std_logic lab=SETTLE}
 C {ipin.sym} 0 1200 0 0 {name=p8 lab=IREF}
 C {lab_pin.sym} 0 1200 0 1 {name=l60 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1600 0 0 {name=HV W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 140 1570 0 1 {name=l61 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 100 1600 0 0 {name=l62 sig_type=std_logic lab=SETTLE}
+C {lab_pin.sym} 140 1630 0 1 {name=l63 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 140 1600 0 1 {name=l64 sig_type=std_logic lab=VBN}
+T {ties HM to VBN while SETTLE is low, so that
+the cut-off pair sits between two defined levels} 40 1660 0 0 0.2 0.2 {}

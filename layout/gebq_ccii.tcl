@@ -393,6 +393,7 @@ proc buffer {tag in out vbn vbp settle iref pull} {
     sized HS ${tag}_HS $hdr $iref ${tag}_HS2 VSS
     sized HS ${tag}_HT ${tag}_HS2 $iref VSS VSS
     sized HU ${tag}_HU $hg $settle VDD VDD
+    sized HU ${tag}_HV $vbn $settle $hm $vbn
     mim ${tag}_CB $hold_side 1 $gn $in
     mim ${tag}_CC $miller_side 1 $in $mc
     snake ${tag}_RZ $rz_segments $rz_length $mc $out
