@@ -34,11 +34,7 @@ cload out 0 0.3p
 * KLU in place of the default sparse solver, because in range L at ss_cold the
 * latter's pivoting on this poorly conditioned matrix made each factorisation
 * about 150 times slower than in range H, and the run passed its time limit.
-.option gmin=1e-18 klu abstol=1e-15
-* The absolute current tolerance is 1 fA, because at the default 1 pA the
-* operating point may leave that much unbalanced on the buffers' pull gates,
-* which hold only junction currents with SETTLE low, and the run then starts
-* with A and the input gates drifting by about 0.6 uV/us.
+.option gmin=1e-18 klu
 
 * Each run starts from the operating point and uses ngspice's default
 * (trapezoidal) integration with at most 20 ns a step, which resolves the
