@@ -59,11 +59,11 @@ T {2.45 pF couples the pull gate
 to the push gate for class-AB
 drive, three times the pull gate} 20 70 0 0 0.2 0.2 {}
 T {Miller capacitor, 6.3 pF;
-with RZ it leaves 57 to 67
+with RZ it leaves 52 to 68
 degrees of X-loop margin in
 use and 75 to 79 with SETTLE
 high on the extracted core,
-crossing over at 2.2 to 5.6 kHz} 215 60 0 0 0.2 0.2 {}
+crossing over at 2.2 to 6.5 kHz} 215 60 0 0 0.2 0.2 {}
 T {nulling resistor, three units, 25.6 Mohm at tt,
 about twice 1/gm of the buffer, so its zero meets
 the buffer's output pole; the buffer bias is

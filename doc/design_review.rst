@@ -669,17 +669,18 @@ hand, and nothing was simulated.
        swing at tt by hand), and from below only the replica's current
        pulls it in.
      - serious
-     - Not built yet, with Q17.
-     - pending (``pull_gate_bias``)
+     - The reset is a hold pair limited to the same current either way
+       (Review of the pull-gate hold).
+     - ``loop_relaxation``; ``overload_recovery``
    * - Q19
      - After a large disturbance the loop can settle into a relaxation
        near 0.7 kHz at ss_cold and tt (seen in design runs with X or GN
        forced off at the start, and on the buffers as they were); every
        bench starts from an operating point or one supply ramp.
      - serious
-     - Not built yet: a kicked bench from both rails in both SETTLE states,
-       then the fix.
-     - pending (``loop_relaxation``)
+     - The relax bench pulls X to each rail in both SETTLE states; the
+       cause was the reset's rectification (Q18), fixed by the hold pair.
+     - ``loop_relaxation``
    * - Q20, Q21
      - One lead capacitor cannot serve every corner (its best value spreads
        2.65 to 1 with fu R1) nor both ranges, and it lowers Q and the
@@ -731,3 +732,111 @@ hand, and nothing was simulated.
      - No lead is kept; the model's channel and the core's share one
        passive netlist.
      - ``model_f0``
+
+
+Review of the pull-gate hold
+----------------------------
+
+The overload bench's miss at ss_cold and the relaxation of Q19 had one
+cause, the reset's rectification of Q18. Two changes were reviewed, each
+from the specification, the plan and a note of the change alone, worked by
+hand with the kit's model files and nothing simulated: a hard switch that
+makes the buffer class A while SETTLE is high, with a nulling resistor 10 %
+larger (R1 to R5), and then the hold pair that was built (S1 to S7). The
+switch that ties the pair's middle node to VBN while SETTLE is low was
+added after that review, to give the operating point a defined level
+(Design failures, "Hold's middle node floating with SETTLE low"), and has
+not been reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - VBN is a soft node (the diode stack at about 2 nA, near 16 Mohm), so
+       a hard switch to it does not hold GN near the crossover, and large
+       drive swings would pump VBN itself.
+     - serious
+     - The hard switch was not kept. The hold pair conducts about 5 nS,
+       far below CB's admittance, and is limited either way.
+     - ``loop_pm_settle``; ``loop_relaxation``
+   * - R2
+     - At the sf corner the switch's drive falls by 10 to 20 times.
+     - serious
+     - The hard switch was not kept. The sf and fs corners are not signed
+       off.
+     - not run
+   * - R3
+     - The larger nulling resistor leaves 47.8 degrees in use at ss_cold,
+       and no value leaves more than about 3 degrees in both states.
+     - serious
+     - The hard switch and the larger resistor were not kept.
+     - ``loop_pm``; ``loop_pm_settle``
+   * - R4, S7
+     - A kick bench that only swings X and the OTA output, with no stated
+       size, length, step or bound, cannot show that no relaxation
+       persists; a stuck, starved state has no swing.
+     - serious
+     - The relax bench pulls X to each rail with 100 nA for 2 ms with
+       SETTLE high and low, at 10 us steps, and bounds the peak-to-peak
+       swing of X and the OTA output over 97 to 117 ms at 1 mV; it prints
+       GN before and after and OUT's return. Other kick sizes and lengths,
+       starts from a pumped state, the opposite supply ends and mismatch
+       seeds are not run, and OUT's return is not bounded, because with
+       SETTLE low a large X excursion also moves the input pair's
+       quasi-floating gates, which only SETTLE resets.
+     - ``loop_relaxation``
+   * - R5
+     - After a full-rail step at A in range L, 100 ms of SETTLE leaves
+       0.13 to 0.16 mV by hand.
+     - minor
+     - No change; the overload bench's V3 case is not run.
+     - ``overload_recovery`` (V2 only)
+   * - S1
+     - With the hold's sink biased from VBN, the hold current moves VBN
+       and with it the sink, so the limits become 2 to 3.7 to 1 with the
+       real bias branch.
+     - serious
+     - The sink is mirrored from IREF (28 pA at every corner), which the
+       hold current does not reach. VBN still moves with the hold current
+       through the pair's own source.
+     - ``loop_relaxation``; ``overload_recovery``
+   * - S2
+     - With the wells on VBN, GN's p+ drain forms a diode to VBN that
+       conducts 0.17 to 2 nA for GN 0.25 to 0.35 V above VBN at ff_hot,
+       and only that way.
+     - serious
+     - Kept: with the wells on the middle node GN drifted to 0.54 V with
+       SETTLE low (Design failures). The diode conducts only beyond
+       0.25 V at ff_hot, where the pair already passes its limit.
+     - ``loop_relaxation`` and ``overload_recovery`` at ff_hot
+   * - S3, S4
+     - The reference device at 0.42/4 has 8.4 mV of threshold mismatch
+       and a narrow-width shift, so GN's rest level with SETTLE high
+       differs between X and Z by 0.6 to 1.0 mV at 1 sigma (19 to 39 pA
+       of Z current error), which SETTLE's fall stores; the offset bench
+       reads an operating point and cannot see it.
+     - serious
+     - The reference is 3.36/8 (27 um2) with a pair of 8.4/2, k = 10. The
+       stored error is not measured: an offset run through SETTLE's fall
+       with mismatch is not built.
+     - pending (``pull_gate_bias``)
+   * - S5
+     - G sits about 2.5 thermal voltages above VSS at ss_cold, near the
+       sink's knee.
+     - minor
+     - G reads 0.077 V at ss_cold (channel operating point, SETTLE high).
+     - not run as a bench
+   * - S6
+     - The loop's evidence lacked the SETTLE-high margin at ss_cold and
+       the in-use margin at ff_hot fell 6 degrees without explanation.
+     - minor
+     - Both rows are run at every corner on the drawn hold. The in-use
+       figure depends on GN's leakage level in the operating point, which
+       at ff_hot is 3.2 mV below VBN.
+     - ``loop_pm``; ``loop_pm_settle``

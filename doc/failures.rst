@@ -627,12 +627,87 @@ Reset switch shorting the coupling with SETTLE high
 Relaxation after a large disturbance
    In design runs at 5 us steps at ss_cold, with X or GN forced off at the
    start, the loop locked into a relaxation near 0.7 kHz, X swinging 0.16
-   to 0.45 V and the OTA output rail to rail, with either SETTLE level. The
-   buffers as they were did the same at ss_cold, and the redesigned ones
-   do it at tt too. The start-up, mode and overload benches do not start
-   it. Its likely cause is the buffer's gm falling at large swing (push
-   cap, and the reset pumping GN down, design review Q18), which takes the
-   nulling zero into the right half-plane. It is open.
+   to 0.45 V and the OTA output rail to rail. The cause was the pull-gate
+   reset. With its gate at a replica's level it passed at most the
+   replica's current when GN was below VBN, where VBN is its source, but an
+   exponentially growing one when GN was above VBN, where GN becomes its
+   source. A large swing of the OTA output, coupled to GN through CB, was
+   therefore rectified and pumped GN down until the pull starved. The relax
+   bench, which pulls X to a rail with 100 nA for 2 ms, read 465 mV peak to
+   peak on the OTA output 97 to 117 ms after the pull (X to VDD, SETTLE
+   high, ss_cold), with GN pumped from 0.387 V to 0.011 V. In copies of the
+   run with the reset replaced by an ideal 300 Mohm or 30 Gohm, or with GN
+   tied to VBN, the loop came back with no relaxation. The reset is now a
+   hold pair whose gates are referred to its own middle node (gebq_xbuf),
+   limited to the same current whichever way it conducts.
+
+Class-A reset against the relaxation
+   A hard switch from GN to VBN (pfet_01v8_lvt 2/0.5 with its gate at VSS
+   while SETTLE is high) removed the relaxation and the overload miss
+   (0.40 mV in the failing case), but it makes the buffer class A while
+   SETTLE is high, and the loop then kept 40.8 degrees at ff_hot. A
+   nulling resistor 10 % larger gave 48.2 degrees there but only 47.8 in
+   use at ss_cold, and no value gave more than about 3 degrees of margin in
+   both states (runs of the loop bench on copies of the extracted netlist).
+   It was not kept.
+
+Hold pair with its wells on the middle node
+   With the pair's n-wells on its middle node and its gate node lifted to
+   VDD while SETTLE is low, the reference device's drain junction, on the
+   gate node, was forward biased into the shared well, and the channel's
+   operating point put GN at 0.54 V instead of VBN (0.34 V at tt). The wells
+   are now on VBN, so GN keeps the zero-bias junction to VBN that held it
+   before, and a SETTLE switch disconnects the reference's drain from the
+   gate node while SETTLE is low.
+
+Hold's middle node floating with SETTLE low
+   With SETTLE low the first drawn hold left both its middle node HM and
+   the pull gate GN held only by cut-off devices and junctions, and the THD
+   bench's operating point at ss_cold fell through dynamic gmin, true gmin
+   and source stepping; the point that ngspice then took put the input
+   gates 20.4 mV off their rest level, against the 10 mV of thd_gate_shift
+   (``signoff sim signoff/gebq.toml thd`` on 4955451). A pfet_01v8_lvt
+   0.42/1 gated by SETTLE now ties HM to VBN while SETTLE is low, so GN sits
+   behind one cut-off device on a defined level, as it did behind the
+   earlier reset switch, and the same operating point converges in dynamic
+   gmin stepping.
+
+Kick bench reading the operating point's residual
+   On the drawn hold the kick bench read 174 uV in range H at tt against
+   its 200 uV (``signoff sim signoff/gebq.toml kick`` on 2c6a317), where
+   the buffers as they were read 31 uV. A copy of the run that wrote the
+   waveforms showed A and the input gates drifting by about 0.6 uV/us from
+   the start, before the kick: at ngspice's default 1 pA the operating
+   point leaves that much unbalanced on nodes that hold only junction
+   currents. With 1 fA the same run read 23.6 uV, but the operating point
+   then failed its gmin and source stepping at ss_cold and the runs read
+   31 to 34 mV there, and 12.6 mV in range L at tt, so the bench stays at
+   the default tolerance and its figure includes that drift.
+
+Overload level taken in the leakage state
+   With the hold pair drawn, the overload bench read 3.55 to 3.65 mV in all
+   four cases at ss_cold (``signoff sim signoff/gebq.toml overload`` on
+   b314086). A copy of its run deck that printed the pull gates showed GN
+   25 mV above VBN at 45 ms, where the bench took OUT's level before the
+   pulse: the bench started from an operating point with SETTLE low, which
+   leaves every quasi-floating node at its leakage level, and on the drawn
+   hold that level is not VBN. After the pulse GN sat 6 mV below VBN, where
+   the hold leaves it, and OUT had moved by the buffers' changed current.
+   The channel never reaches the leakage state in use, because SETTLE is
+   high through power-up, so the bench now starts with SETTLE high and lets
+   it fall at 10 ms, and takes the level before the pulse from the state
+   that a SETTLE pulse leaves.
+
+Relax bench reading the input gates' recovery
+   In its first form the relax bench judged the swing of X as well as of
+   the OTA output, and read 10 mV at tt with X pulled to VSS and SETTLE low
+   (``signoff sim signoff/gebq.toml relax`` on b314086), while the OTA
+   output moved 45 uV. With SETTLE low, a pull of X to a rail drives the X
+   side's wells there, the input gates follow through their coupling
+   capacitors beyond the rails, and they lose charge through their
+   junctions; X then drifts as the pseudo-resistors restore them, with no
+   swing in the loop. The bench now judges the OTA output alone, which a
+   relaxation swings nearly rail to rail, and prints X's swing.
 
 Notch lead raising the zero
    A lead of 1.0 pF from X to OUT and 0.5 pF from X to node E of C1's bank
@@ -679,7 +754,7 @@ Overload run on a false state
    pulse, with abstol at 1 fA (``signoff sim signoff/gebq.toml overload``
    on f3c9de6). Runs of that case's deck with the relative tolerance at
    1e-4 or 1e-5 broke off before 700 ms, and with gmin at 1e-15 OUT reached
-   -4.5 MV. Tolerances do not remove it, so its cause is in the circuit or
-   in the kit's behavioural poly bodies, and it is open; the buffers'
-   pull-gate bias (Design review, Q18) and the X loop's relaxation (Q19)
-   are the first suspects.
+   -4.5 MV. A copy of its run deck that wrote the waveforms showed the X
+   loop in the relaxation above from 0.19 s, with SETTLE still high, and
+   the jump to the false state at 0.203 s. With the hold pair the case
+   reads 0.37 mV in a copy of its deck (extracted netlist edited).
