@@ -134,25 +134,25 @@ foreach range {l h} {
         }
     }
 }
-if {[catch {fit::f0_errors $core_f0 $model_f0} result]} {
-    fail $result
+# a comparison's worst error and each of its parts, as figures NAME_err_pct
+# and NAME_err_PART_pct
+proc report_errors {name comparison} {
+    upvar #0 figures figures
+    if {[catch {uplevel #0 $comparison} result]} {
+        fail $result
+    }
+    lassign $result worst where errors
+    lappend figures ${name}_err_pct $worst
+    dict for {part value} $errors {
+        lappend figures ${name}_err_${part}_pct $value
+    }
 }
-lassign $result worst worst_range errors
-lappend figures f0_err_pct $worst
-dict for {range value} $errors {
-    lappend figures f0_err_${range}_pct $value
-}
+
+report_errors f0 {fit::f0_errors $core_f0 $model_f0}
 
 # The high-pass is read as the ac bench reads it, and its worst of f0, Q and
 # gain over both ranges is one figure
-if {[catch {fit::response_errors $core_hp $model_hp} result]} {
-    fail $result
-}
-lassign $result worst worst_item errors
-lappend figures hp_err_pct $worst
-dict for {item value} $errors {
-    lappend figures hp_err_${item}_pct $value
-}
+report_errors hp {fit::response_errors $core_hp $model_hp}
 
 # REPORT
 
