@@ -684,6 +684,15 @@ Kick bench reading the operating point's residual
    31 to 34 mV there, and 12.6 mV in range L at tt, so the bench stays at
    the default tolerance and its figure includes that drift.
 
+Model's swing sweep losing its operating point at ss_cold
+   On the drawn hold the model bench stopped at ss_cold: the swing deck's
+   sweep of Z with X held low lost its operating point near 0.31 V, after
+   gmin and source stepping and the transient operating point had all
+   failed (``signoff sim signoff/gebq.toml model`` on 9dea280). The deck
+   held SETTLE low, which leaves the pull gates on junction currents alone.
+   It now holds SETTLE high, so the hold pairs define them; at DC the input
+   gates sit at their followers' level in either state.
+
 Overload level taken in the leakage state
    With the hold pair drawn, the overload bench read 3.55 to 3.65 mV in all
    four cases at ss_cold (``signoff sim signoff/gebq.toml overload`` on

@@ -11,7 +11,11 @@ gebq model: CCII+ transfer, offset, rest currents and swing limits
 vdd vdd 0 {vdd}
 iref vdd iref 10n
 vrng rng 0 dc 0
-vsettle settle 0 0
+* SETTLE is high, so that the buffers' pull gates are held through the sweeps.
+* With SETTLE low they rest on junction currents alone, and at ss_cold the Z
+* sweep with X held low lost its operating point near mid-rail. At DC the
+* input gates sit at their followers' level in either state.
+vsettle settle 0 {vctl}
 
 * TERMINAL Y THROUGH 10 KOHM
 vys sy 0 dc {vcm}
