@@ -46,7 +46,7 @@ bench simulates it extracted.
 | --- | --- | --- |
 | gebq_bias | xschem | reference diode on IREF (10 nA), 24 nA mirror diode of pfet_01v8_lvt with a 30 nA tail copy, and the buffers' bias: a Widlar copy of the mirror diode whose source resistor is three units of the nulling resistor's poly, about 2.7 nA at tt into the pull reference VBN, so that the buffers' gm follows 1/R |
 | gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.18 um, 64 um a unit, part A three units) driven at their n-wells, each gate coupled by 1.8 pF a unit and returned through a symmetric pseudo-resistor (two pfet_01v8 of L = 0.15 um) to a 0.2 nA nfet_01v8_lvt follower of its well, reset to it by a SETTLE-gated nfet; parts B and C recycled into the other side's A node; mirrors nfet_01v8_lvt and output loads pfet_01v8_lvt at W = 8, L = 2 um |
-| gebq_xbuf | xschem | class-AB buffer at 1.4 nA: pfet_01v8_lvt push of 16/8 with a 5 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate by 2.45 pF and reset to VBN while SETTLE is high through a weak switch driven from a replica's level, 6.3 pF Miller capacitor with a 25.6 Mohm nulling resistor |
+| gebq_xbuf | xschem | class-AB buffer at 1.4 nA: pfet_01v8_lvt push of 16/8 with a 5 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate by 2.45 pF and held to VBN while SETTLE is high by a pfet_01v8_lvt pair limited to the same current (about 0.3 nA) either way, 6.3 pF Miller capacitor with a 25.6 Mohm nulling resistor |
 | gebq_zbuf | xschem | matched copy of gebq_xbuf |
 | gebq_rstring | xschem | 141 units of res_xhigh_po, 0.35 by 50 um (51.7 Mohm at tt); every deck gives res_xhigh_po the kit's sheet at the corner's temperature (benches/kit_terms.spice), and the noise decks put a noise injector across each string (benches/string_noise.spice) |
 | gebq_cbank | xschem | 20 pF unit, 63.6 pF extension and its nfet_01v8_lvt T switch |
@@ -60,15 +60,16 @@ bench simulates it extracted.
 Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
 schematics, which is why signoff marks each row "on the schematic". Every
-res_xhigh_po carries the kit's sheet at the corner's temperature. The
-figures are those of the `signoff run signoff/gebq.toml` that `.ci/run`
-made of commit 87a5e03 on a clean clone with an empty HOME, read from its
-run folders, except the overload row. That run was stopped after its
-benches, because its overload bench at tt had jumped to a false state
-(Design failures, "Overload run on a false state"); the overload row is
-from `signoff sim signoff/gebq.toml overload` on the tree with the
-bench's tolerance fixed and its four cases split into runs of their own.
-The offset draws 30 fixed-seed mismatch samples at tt. The misses stand in
+res_xhigh_po carries the kit's sheet at the corner's temperature. The rows
+that the buffers' pull-gate hold can move were run on the drawn hold, one
+bench at a time with `signoff sim signoff/gebq.toml BENCH --corner C` on
+commit 2c6a317: the loop, overload, relax, THD, release, start-up, mode, kick
+and offset rows, and the model agreement on eb9f234, whose swing deck holds
+SETTLE high. The other rows (ac, notch, noise,
+prnoise, string and power benches) are from the `signoff run
+signoff/gebq.toml` that `.ci/run` made of commit 87a5e03 on a clean clone,
+on the earlier pull-gate reset, and have not been remade on the hold. The
+offset draws 30 fixed-seed mismatch samples at tt. The misses stand in
 signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
@@ -81,37 +82,30 @@ signoff/pending.
 | Worst high-pass response error | 10 % | 1.69 | 1.17 | 2.78 |
 | Notch depth below the passband, both ranges and loads | 40 dB or more | 23.6 | 25.1 | 22.2 |
 | Notch floor under mismatch, mean + 3 sigma, range L / H | none | 27.8 / 19.6 dB | - | - |
-| X loop phase margin, SETTLE low | 45 deg or more | 65.0 | 58.9 | 60.2 |
-| X loop phase margin, SETTLE high | 45 deg or more | 74.4 | 66.9 | 73.8 |
-| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.5 | -55.4 | -64.4 |
-| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -69.4 | -47.5 | -62.7 |
+| X loop phase margin, SETTLE low | 45 deg or more | 63.7 | 52.1 | 68.3 |
+| X loop phase margin, SETTLE high | 45 deg or more | 75.3 | 79.1 | 78.5 |
+| OTA output swing 97 to 117 ms after X is pulled to a rail, worst of four cases | 1000 uV | 97.7 | 157.8 | 178.4 |
+| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.7 | -55.4 | -68.4 |
+| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -69.2 | -46.6 | -64.0 |
 | Tail source-drain voltage at the positive peak | 0.1 V | 0.085 | 0.024 | 0.202 |
-| Offset, mean and 3 sigma | 12 mV | 7.71 | - | - |
+| Offset, mean and 3 sigma | 12 mV | 7.76 | - | - |
 | Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.49 | 2.71 | 3.24 |
 | Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
-| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.3 | 100.2 | 100.7 |
-| Start-up, 10 us ramp | 500 ms | 123.3 | 100.2 | 100.7 |
-| Recovery after an RNG change inside SETTLE | 500 ms | 123.0 | 100.2 | 100.6 |
-| OUT error after overload inside SETTLE, worst case | 2 mV | 0.056 | 1188 (missed, case 4) | 0.034 |
-| Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 31.2 / 28.9 | 29.6 / 27.7 | 39.4 / 29.7 |
+| Start-up, 1 ms and 50 ms ramps | 500 ms | 124.2 | 100.2 | 101.3 |
+| Start-up, 10 us ramp | 500 ms | 124.2 | 100.2 | 101.3 |
+| Recovery after an RNG change inside SETTLE | 500 ms | 123.3 | 100.2 | 100.9 |
+| OUT error after overload inside SETTLE, worst case | 2 mV | 0.259 | 0.017 | 0.089 |
+| Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 174.1 / 54.3 | 30.7 / 33.4 | 22.5 / 15.8 |
 | String resistance against the kit on the corner sheet | 1 % | -0.016 | -0.015 | -0.017 |
 | String noise against 4kTR | 10 % | 0.105 | 0.095 | 0.115 |
-| Model against transistors, band-pass f0, worse range | 3 % | 1.13 | 0.29 | 1.45 |
+| Model against transistors, band-pass f0, worse range | 3 % | 0.62 | 0.22 | 0.86 |
+| Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 0.51 | 1.51 | 3.64 (missed, pending) |
 
 The supply power at tt is 0.045 uW (power bench, same run). Every transient
 figure comes from a circuit whose operating point the kick bench shows to
 be stable at 20 ns steps at every corner in both ranges. The low-pass THD
 tone runs 1.5 s with ngspice's default integration at 100 us steps, and is
 read over its last four periods.
-
-The overload row is missed at ss_cold: its fourth case (V2 at VDD, +10 mV
-at Y) ends with OUT at -0.89 V, beyond the rail, so the run landed on a
-false state that 1 fA of current tolerance did not remove; at 1e-4 and
-1e-5 of relative tolerance, and at a gmin of 1e-15, that case broke off
-or blew up (runs of its deck kept out of the project). Its cases 1 and 2
-read 0.35 and 0.37 mV. The row is not pending, so CI fails on it until
-the cause is found (Design review, Q18 and Q19, are the first
-suspects).
 
 The notch row is pending after three recorded attempts (doc/attempts):
 the X loop's lag leaves 22 to 25 dB in range H, and no lead capacitor
@@ -123,12 +117,10 @@ and the mean floor 38.3 and 23.8 dB. These rows carry no limit, and come
 from `signoff sim signoff/gebq.toml notch --corner tt` on commit 571ec9b,
 read by `tclsh scripts/notch_mc.tcl` as `make mc` does, not from the CI
 run above. The Z copy's matching accounts for nearly all of that floor
-(Design budget, "Notch floor", in the datasheet). Three weaknesses of
-the buffers' pull gates and the X loop are open and listed in
-signoff/pending with the design review's findings: with SETTLE low each
-pull gate is held only by a junction, a large swing with SETTLE high
-pumps it down, and after a large disturbance the loop can settle into a
-relaxation near 0.7 kHz that no bench of the channel starts. The largest
+(Design budget, "Notch floor", in the datasheet). With SETTLE low each
+buffer's pull gate is still held only by a junction, and the mismatch of
+its rest level, which SETTLE's fall stores, is not measured; both are
+listed in signoff/pending with the design review's findings. The largest
 band-pass input that keeps -40 dB has not been run at resolved steps
 yet.
 
@@ -166,6 +158,13 @@ cases a run and was stopped; its line is from the split bench
 | gebq string | 0.0 | 0.0 | 0.0 |
 | gebq thd | 5.0 | 5.0 | 5.1 |
 | gebq overload | 12.3 (4 runs) | 63.6 (4 runs, case 3 still running) | 45.6 (4 runs) |
+
+The relax bench (four runs a corner) and the notch bench's 30 mismatch
+samples at tt are newer than that run and are not in the table; on the
+loaded machine of the design work the relax bench took 20.6, 26.7 and
+27.5 core-minutes at ss_cold, tt and ff_hot (four runs each, 5.3 to 7.1
+minutes side by side; `tclsh scripts/run_times.tcl` on the runs of
+`signoff sim` on 2c6a317), and the notch samples about 2 minutes each.
 
 The notch bench's 30 mismatch samples at tt came after that run and are
 not in the table. In `signoff sim signoff/gebq.toml notch --corner tt -j 2`
