@@ -415,51 +415,49 @@ proc fit::read_blocks {folder supply} {
 
 # AGREEMENT
 
-# f0 of the model against the core in each range, in percent, and the worst
-proc fit::f0_errors {core model} {
+# Each quantity of the model against the core in each range, in percent,
+# and the worst with its key. Each view is a dict of range to a dict of
+# quantity to value; a key is the range alone when one quantity is compared,
+# else QUANTITY_RANGE. caller names the procedure in the errors.
+proc fit::compare {caller core model quantities} {
     if {[dict size $core] == 0 || [lsort [dict keys $core]] ne [lsort [dict keys $model]]} {
-        error "f0_errors: the views name different ranges ([dict keys $core]; [dict keys $model])"
+        error "$caller: the views name different ranges ([dict keys $core]; [dict keys $model])"
     }
     set errors [dict create]
-    dict for {range f0} $core {
-        set other [dict get $model $range]
-        foreach value [list $f0 $other] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "f0_errors: f0 \"$value\" in range $range is not a positive number"
+    dict for {range figures} $core {
+        foreach quantity $quantities {
+            set values {}
+            foreach view [list $figures [dict get $model $range]] {
+                if {[catch {dict get $view $quantity} value]} {
+                    error "$caller: no $quantity in range $range"
+                }
+                if {![regexp $measure::number_pattern $value] || $value <= 0} {
+                    error "$caller: $quantity \"$value\" in range $range is not a positive number"
+                }
+                lappend values $value
             }
+            lassign $values reference other
+            set key [expr {[llength $quantities] == 1 ? $range : "${quantity}_$range"}]
+            dict set errors $key [expr {100.0 * abs($other / $reference - 1.0)}]
         }
-        dict set errors $range [expr {100.0 * abs($other / $f0 - 1.0)}]
     }
     lassign [measure::worst largest [dict values $errors]] worst index
     return [list $worst [lindex [dict keys $errors] $index] $errors]
 }
 
-# f0, Q and gain of a response on the model against the core in each
-# range, in percent, and the worst with its quantity and range. Each view
-# is a dict of range to a dict that holds f0, q and gain.
+# band-pass f0 of the model against the core; each view is a dict of range
+# to f0
+proc fit::f0_errors {core model} {
+    set views {}
+    foreach view [list $core $model] {
+        lappend views [dict map {range f0} $view {dict create f0 $f0}]
+    }
+    fit::compare f0_errors {*}$views f0
+}
+
+# high-pass f0, Q and gain of the model against the core
 proc fit::response_errors {core model} {
-    if {[dict size $core] == 0 || [lsort [dict keys $core]] ne [lsort [dict keys $model]]} {
-        error "response_errors: the views name different ranges ([dict keys $core]; [dict keys $model])"
-    }
-    set errors [dict create]
-    dict for {range figures} $core {
-        foreach quantity {f0 q gain} {
-            set values {}
-            foreach view [list $figures [dict get $model $range]] {
-                if {[catch {dict get $view $quantity} value]} {
-                    error "response_errors: no $quantity in range $range"
-                }
-                if {![regexp $measure::number_pattern $value] || $value <= 0} {
-                    error "response_errors: $quantity \"$value\" in range $range is not a positive number"
-                }
-                lappend values $value
-            }
-            lassign $values reference other
-            dict set errors ${quantity}_$range [expr {100.0 * abs($other / $reference - 1.0)}]
-        }
-    }
-    lassign [measure::worst largest [dict values $errors]] worst index
-    return [list $worst [lindex [dict keys $errors] $index] $errors]
+    fit::compare response_errors $core $model {f0 q gain}
 }
 
 # MODEL CARD
