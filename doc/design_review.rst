@@ -830,13 +830,17 @@ not been reviewed.
      - G sits about 2.5 thermal voltages above VSS at ss_cold, near the
        sink's knee.
      - minor
-     - G reads 0.077 V at ss_cold (channel operating point, SETTLE high).
+     - G reads 0.080 V at ss_cold (operating point of the loop bench's
+       circuit with SETTLE high on the extracted core of 2c6a317, from a
+       copy of its deck kept out of the project).
      - not run as a bench
    * - S6
      - The loop's evidence lacked the SETTLE-high margin at ss_cold and
        the in-use margin at ff_hot fell 6 degrees without explanation.
      - minor
-     - Both rows are run at every corner on the drawn hold. The in-use
-       figure depends on GN's leakage level in the operating point, which
-       at ff_hot is 3.2 mV below VBN.
+     - Both rows are run at every corner on the drawn hold (loop bench on
+       2c6a317). The in-use figure depends on GN's leakage level in the
+       operating point; before the middle node was tied to VBN that level
+       was 3.2 mV below VBN at ff_hot, and on 2c6a317 it is within 0.1 mV
+       of VBN at every corner (same operating-point runs as S5).
      - ``loop_pm``; ``loop_pm_settle``

@@ -635,7 +635,9 @@ Relaxation after a large disturbance
    therefore rectified and pumped GN down until the pull starved. The relax
    bench, which pulls X to a rail with 100 nA for 2 ms, read 465 mV peak to
    peak on the OTA output 97 to 117 ms after the pull (X to VDD, SETTLE
-   high, ss_cold), with GN pumped from 0.387 V to 0.011 V. In copies of the
+   high, ss_cold), with GN pumped from 0.387 V to 0.011 V (a copy of the
+   bench's deck on the extracted core of b0fe0cf, kept out of the
+   project). In copies of the
    run with the reset replaced by an ideal 300 Mohm or 30 Gohm, or with GN
    tied to VBN, the loop came back with no relaxation. The reset is now a
    hold pair whose gates are referred to its own middle node (gebq_xbuf),
@@ -655,7 +657,9 @@ Hold pair with its wells on the middle node
    With the pair's n-wells on its middle node and its gate node lifted to
    VDD while SETTLE is low, the reference device's drain junction, on the
    gate node, was forward biased into the shared well, and the channel's
-   operating point put GN at 0.54 V instead of VBN (0.34 V at tt). The wells
+   operating point put GN at 0.54 V instead of VBN (0.34 V at tt; operating
+   point of the loop bench's circuit on a copy of the extracted core of
+   b0fe0cf with the hold edited in, kept out of the project). The wells
    are now on VBN, so GN keeps the zero-bias junction to VBN that held it
    before, and a SETTLE switch disconnects the reference's drain from the
    gate node while SETTLE is low.

@@ -46,7 +46,7 @@ bench simulates it extracted.
 | --- | --- | --- |
 | gebq_bias | xschem | reference diode on IREF (10 nA), 24 nA mirror diode of pfet_01v8_lvt with a 30 nA tail copy, and the buffers' bias: a Widlar copy of the mirror diode whose source resistor is three units of the nulling resistor's poly, about 2.7 nA at tt into the pull reference VBN, so that the buffers' gm follows 1/R |
 | gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.18 um, 64 um a unit, part A three units) driven at their n-wells, each gate coupled by 1.8 pF a unit and returned through a symmetric pseudo-resistor (two pfet_01v8 of L = 0.15 um) to a 0.2 nA nfet_01v8_lvt follower of its well, reset to it by a SETTLE-gated nfet; parts B and C recycled into the other side's A node; mirrors nfet_01v8_lvt and output loads pfet_01v8_lvt at W = 8, L = 2 um |
-| gebq_xbuf | xschem | class-AB buffer at 1.4 nA: pfet_01v8_lvt push of 16/8 with a 5 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate by 2.45 pF and held to VBN while SETTLE is high by a pfet_01v8_lvt pair limited to the same current (about 0.3 nA) either way, 6.3 pF Miller capacitor with a 25.6 Mohm nulling resistor |
+| gebq_xbuf | xschem | class-AB buffer at 1.4 nA: pfet_01v8_lvt push of 16/8 with a 5 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate by 2.45 pF and held to VBN while SETTLE is high by a pfet_01v8_lvt pair limited to the same current (about 0.3 nA by hand) either way, 6.3 pF Miller capacitor with a 25.6 Mohm nulling resistor |
 | gebq_zbuf | xschem | matched copy of gebq_xbuf |
 | gebq_rstring | xschem | 141 units of res_xhigh_po, 0.35 by 50 um (51.7 Mohm at tt); every deck gives res_xhigh_po the kit's sheet at the corner's temperature (benches/kit_terms.spice), and the noise decks put a noise injector across each string (benches/string_noise.spice) |
 | gebq_cbank | xschem | 20 pF unit, 63.6 pF extension and its nfet_01v8_lvt T switch |
