@@ -14,7 +14,7 @@ array set size {
     sink        {nfet_01v8      4     20    1}
     settle      {nfet_01v8      0.42  1     1}
     pseudo      {pfet_01v8      1.68  0.15  4}
-    MP          {pfet_01v8_lvt  16    8     2}
+    MP          {pfet_01v8_lvt  8     8     1}
     ML          {pfet_01v8_lvt  27    4     1}
     MN_X        {nfet_01v8      8     4     1}
     MN_Z        {nfet_01v8      8     4     1}
@@ -366,26 +366,63 @@ proc snake {name segments length a b} {
     lift $b [expr {$cx + $half}] $y
 }
 
-# BUFFER
-# gebq_xbuf and gebq_zbuf are one drawing, placed twice in the same orientation;
-# pull names the size of the pull stack, which the two cells list apart.
-proc buffer {tag in out vbn vbp settle iref pull} {
+# BUFFERS
+# The units of both buffers' push devices, push caps and pull stacks share one
+# row, in the order that names them (buffer letter, then device; - a dummy).
+# Each buffer's units of one kind have their centroid on the row's centre:
+# MP's two units and the push caps' outer and inner units are mirrored about
+# it, and the pull stacks, three units a buffer, take slots -3, 1, 2 (X) and
+# -2, -1, 3 (Z) of seven about a dummy, so both need the pull units' one pitch.
+array set buffer_out {x X z Z}
+array set buffer_pull {x MN_X z MN_Z}
+
+proc buffer_unit {name letter device in vbp} {
+    global buffer_out buffer_pull
+    set tag ${letter}buf
+    set out $buffer_out($letter)
+    set pull $buffer_pull($letter)
+    set gn ${tag}_GN
+    switch $device {
+        MP  {sized MP $name $out $in ${tag}_PS VDD}
+        ML  {sized ML $name ${tag}_PC1 $vbp VDD VDD}
+        ML2 {sized ML $name ${tag}_PC2 $vbp ${tag}_PC1 VDD}
+        ML3 {sized ML $name ${tag}_PC3 $vbp ${tag}_PC2 VDD}
+        ML4 {sized ML $name ${tag}_PS $vbp ${tag}_PC3 VDD}
+        MN  {sized $pull $name $out $gn ${tag}_PN1 VSS}
+        MN2 {sized $pull $name ${tag}_PN1 $gn ${tag}_PN2 VSS}
+        MN3 {sized $pull $name ${tag}_PN2 $gn VSS VSS}
+    }
+}
+
+proc buffer_pair {order in vbp} {
+    start_row
+    sized ML buffers_dummy_left VDD VDD VDD VDD
+    set unit 0
+    foreach part $order {
+        incr unit
+        if {$part eq "-"} {
+            sized MN_X buffers_${unit}_dummy VSS VSS VSS VSS
+            continue
+        }
+        set letter [string index $part 0]
+        set device [string range $part 1 end]
+        buffer_unit buffers_${unit}_${letter}buf_$device $letter $device $in $vbp
+    }
+    sized ML buffers_dummy_right VDD VDD VDD VDD
+    end_row
+}
+
+# The rest of each buffer, one row a buffer: the pull-gate hold, CB, CC and
+# RZ. gebq_xbuf and gebq_zbuf are one drawing here, placed twice in the same
+# orientation.
+proc buffer {tag in out vbn settle iref} {
     global hold_side miller_side rz_segments rz_length
-    set ps ${tag}_PS
     set gn ${tag}_GN
     set mc ${tag}_MC
     set hm ${tag}_HM
     set hg ${tag}_HG
     set hdr ${tag}_HDR
     start_row
-    sized MP ${tag}_MP $out $in $ps VDD
-    sized ML ${tag}_ML ${tag}_PC1 $vbp VDD VDD
-    sized ML ${tag}_ML2 ${tag}_PC2 $vbp ${tag}_PC1 VDD
-    sized ML ${tag}_ML3 ${tag}_PC3 $vbp ${tag}_PC2 VDD
-    sized ML ${tag}_ML4 $ps $vbp ${tag}_PC3 VDD
-    sized $pull ${tag}_MN $out $gn ${tag}_PN1 VSS
-    sized $pull ${tag}_MN2 ${tag}_PN1 $gn ${tag}_PN2 VSS
-    sized $pull ${tag}_MN3 ${tag}_PN2 $gn VSS VSS
     sized HA ${tag}_HA $hm $hg $vbn $vbn
     sized HA ${tag}_HB $hm $hg $gn $vbn
     sized HD ${tag}_HD $hdr $hg $hm $vbn
@@ -489,8 +526,13 @@ foreach letter {A B C} {
 }
 end_row
 
-buffer xbuf drive X bias_n bias_p SETTLE IREF MN_X
-buffer zbuf drive Z bias_n bias_p SETTLE IREF MN_Z
+# buffers' push and pull devices, common centroid
+buffer_pair {
+    xML zML zML2 xML2 xMP zMP xMN zMN zMN2 - xMN2 xMN3 zMN3 zMP xMP xML3 zML3 zML4 xML4
+} drive bias_p
+
+buffer xbuf drive X bias_n SETTLE IREF
+buffer zbuf drive Z bias_n SETTLE IREF
 
 draw_channels
 
