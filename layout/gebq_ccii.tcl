@@ -367,12 +367,11 @@ proc snake {name segments length a b} {
 }
 
 # BUFFERS
-# The units of both buffers' push devices, push caps and pull stacks share one
-# row, in the order that names them (buffer letter, then device; - a dummy).
-# Each buffer's units of one kind have their centroid on the row's centre:
-# MP's two units and the push caps' outer and inner units are mirrored about
-# it, and the pull stacks, three units a buffer, take slots -3, 1, 2 (X) and
-# -2, -1, 3 (Z) of seven about a dummy, so both need the pull units' one pitch.
+# Both buffers' push devices, push caps and pull stacks share one row, in the
+# order given (buffer letter and device, - for a dummy), and each buffer's
+# units of a kind have their centroid on the row's centre. A stack of three
+# cannot be mirrored, so the pull units take slots -3, 1, 2 (X) and -2, -1, 3
+# (Z) of seven about a dummy, which holds only while they share one pitch.
 array set buffer_out {x X z Z}
 array set buffer_pull {x MN_X z MN_Z}
 
@@ -526,7 +525,8 @@ foreach letter {A B C} {
 }
 end_row
 
-# buffers' push and pull devices, common centroid
+# buffers' push and pull halves, common centroid: X and Z units about one
+# centre, a dummy at each end and one amid the pull stacks
 buffer_pair {
     xML zML zML2 xML2 xMP zMP xMN zMN zMN2 - xMN2 xMN3 zMN3 zMP xMP xML3 zML3 zML4 xML4
 } drive bias_p
