@@ -3,15 +3,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gebq_ccii_va(x, y, z, iref, vdd, vss);
-    inout x, y, z, iref, vdd, vss;
-    electrical x, y, z, iref, vdd, vss;
+module gebq_ccii_va(x, xs, y, z, iref, vdd, vss);
+    inout x, xs, y, z, iref, vdd, vss;
+    electrical x, xs, y, z, iref, vdd, vss;
     electrical ylow;   // Y below alpha_corner, in volts from mid-rail
     electrical xloop;  // X target after the loop's pole, in volts above VSS
     electrical xdrive; // X before its output impedance
     electrical xl;     // between the inductive and the resistive part of it
     electrical zc;     // Z capacitance behind its series resistance
     electrical yc;     // Y capacitance behind its series resistance
+    electrical xsc;    // XS capacitance behind its series resistance
 
     // PARAMETERS
     parameter real alpha = 1.0 from (0:inf);                 // X over Y, DC
@@ -37,6 +38,9 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
     parameter real y_conductance = 1e-13 from [0:inf);       // S
     parameter real y_capacitance = 1e-12 from [0:inf);       // F, in series with y_series_resistance
     parameter real y_series_resistance = 1e6 from (0:inf);   // ohm
+    parameter real xs_conductance = 1e-13 from [0:inf);      // S
+    parameter real xs_capacitance = 1e-12 from [0:inf);      // F, in series with xs_series_resistance
+    parameter real xs_series_resistance = 1e6 from (0:inf);  // ohm
     parameter real iref_resistance = 3e7 from (0:inf);       // ohm, the reference input
     parameter real supply_current = 5e-8 from [0:inf);       // A from VDD, IREF excluded
     parameter real swing_smoothing = 5e-3 from (0:inf);      // V, width of the knees at the limits
@@ -58,6 +62,13 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
         I(y, vss) <+ y_current + y_conductance * (V(y, vss) - mid);
         I(y, yc) <+ V(y, yc) / y_series_resistance;
         I(yc, vss) <+ y_capacitance * ddt(V(yc, vss));
+
+        // TERMINAL XS
+        // The X side of the input pair mirrors Y's side, and the channel
+        // joins it to X, where it loads the buffer as much as Y loads A.
+        I(xs, vss) <+ xs_conductance * (V(xs, vss) - mid);
+        I(xs, xsc) <+ V(xs, xsc) / xs_series_resistance;
+        I(xsc, vss) <+ xs_capacitance * ddt(V(xsc, vss));
 
         // TERMINAL X
         // alpha is a shelf from its DC value to its in-band value, which it
@@ -84,13 +95,15 @@ module gebq_ccii_va(x, y, z, iref, vdd, vss);
 
         // TERMINAL Z
         // Z is a replica of the X buffer on the same drive, so its output
-        // admittance (the Miller branch included) is taken to X, not to VSS.
+        // admittance (the Miller branch included) acts on Z against X. Its
+        // current returns through the drive, which the loop holds, and not
+        // through X, so the branch ends on VSS.
         z_window = 0.25 * (1 + tanh(2 * (V(z, vss) - z_low) / swing_smoothing))
                         * (1 + tanh(2 * (z_high - V(z, vss)) / swing_smoothing));
         I(z, vss) <+ -(beta * x_out + z_current) * z_window;
-        I(z, x) <+ z_conductance * V(z, x);
+        I(z, vss) <+ z_conductance * V(z, x);
         I(z, zc) <+ V(z, zc) / z_series_resistance;
-        I(zc, x) <+ z_capacitance * ddt(V(zc, x));
+        I(zc, vss) <+ z_capacitance * ddt(V(zc, x));
 
         // BIAS AND SUPPLY
         I(iref, vss) <+ V(iref, vss) / iref_resistance;

@@ -1,8 +1,8 @@
 * gebq_ccii, behavioural view
 * The Verilog-A conveyor under the core's own name and ports, so that the
-* channel and its decks take either view. XS and SETTLE stay open: the channel
-* joins XS to X, and the model has no gates to reset. The card gebq_ccii_fit
-* comes from the model bench at the same corner.
+* channel and its decks take either view. SETTLE stays open, because the model
+* has no gates to reset. The card gebq_ccii_fit comes from the model bench at
+* the same corner.
 .subckt gebq_ccii X XS Y Z IREF SETTLE VDD VSS
-nconveyor X Y Z IREF VDD VSS gebq_ccii_fit
+nconveyor X XS Y Z IREF VDD VSS gebq_ccii_fit
 .ends gebq_ccii

@@ -186,6 +186,12 @@ proc fit::Magnitude {pair} {
     return [expr {hypot($re, $im)}]
 }
 
+proc fit::Product {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
 # An admittance as a conductance near DC in parallel with a series RC that
 # meets it at the band: {conductance resistance capacitance}
 proc fit::SeriesBranch {terminal freqs admittances} {
@@ -242,10 +248,48 @@ proc fit::parameters {data supply} {
     dict set p x_ugf $ugf
     set report [dict create x_pm_deg $margin]
 
+    # X IMPEDANCE
+    set xdrive [dict get $data xdrive]
+    set x_freqs [Column $xdrive frequency]
+    set impedances [Column $xdrive x_impedance]
+    set impedance [complex_at $x_freqs $impedances $band_hz]
+    lassign $impedance r x
+    if {$r <= 0 || $x < 0} {
+        error "parameters: X impedance at $band_hz Hz is not a resistance with a rising part ($r, $x)"
+    }
+    dict set p x_resistance $r
+    dict set p x_inductance [expr {$x / $omega}]
+
+    # Z ADMITTANCE, TO X
+    # Its conductance is taken near DC; the rest at the band is a capacitance
+    # behind a series resistance (the Miller branch).
+    set zdrive [dict get $data zdrive]
+    set z_freqs [Column $zdrive frequency]
+    set z_admittances [Column $zdrive z_admittance]
+    lassign [SeriesBranch Z $z_freqs $z_admittances] gz rs cz
+    dict set p z_conductance $gz
+    dict set p z_series_resistance $rs
+    dict set p z_capacitance $cz
+
+    # BETA
+    # The bench holds Z while X moves, so the Z admittance draws Yz Zx of the
+    # X current against it, which is put back here.
+    set measured [complex_at $x_freqs [Column $xdrive beta] $band_hz]
+    set share [Product [complex_at $z_freqs $z_admittances $band_hz] $impedance]
+    set beta [expr {[lindex $measured 0] + [lindex $share 0]}]
+    dict set p beta $beta
+
     # ALPHA
+    # alpha belongs to the loop's target, which X follows behind its own
+    # impedance: the target is X plus the drop of the X current across it.
     set follow [dict get $data follow]
     set freqs [Column $follow frequency]
-    set alphas [Column $follow alpha]
+    set alphas {}
+    foreach f $freqs value [Column $follow alpha] current [Column $follow x_current] {
+        lassign [Product [complex_at $x_freqs $impedances $f] $current] drop_re drop_im
+        lassign $value re im
+        lappend alphas [list [expr {$re + $drop_re}] [expr {$im + $drop_im}]]
+    }
     set alpha_low [Magnitude [complex_at $freqs $alphas $low_hz]]
     set alpha_band [expr {[Magnitude [complex_at $freqs $alphas $band_hz]]
                           * sqrt(1 + ($band_hz / $ugf) ** 2)}]
@@ -286,33 +330,14 @@ proc fit::parameters {data supply} {
     set lead [expr {atan($band_hz / $ugf) - $lag - $shelf_lead}]
     dict set p x_zero [expr {$lead > 0 ? $band_hz / tan($lead) : 1e12}]
 
-    # Y ADMITTANCE
+    # Y AND XS ADMITTANCES
     # As at Z, a conductance near DC and a series RC at the band
-    lassign [SeriesBranch Y $freqs [Column $follow y_admittance]] gy ry cy
-    dict set p y_conductance $gy
-    dict set p y_series_resistance $ry
-    dict set p y_capacitance $cy
-
-    # X IMPEDANCE AND BETA
-    set xdrive [dict get $data xdrive]
-    set freqs [Column $xdrive frequency]
-    lassign [complex_at $freqs [Column $xdrive x_impedance] $band_hz] r x
-    if {$r <= 0 || $x < 0} {
-        error "parameters: X impedance at $band_hz Hz is not a resistance with a rising part ($r, $x)"
+    foreach {terminal name} {Y y XS xs} {
+        lassign [SeriesBranch $terminal $freqs [Column $follow ${name}_admittance]] g r c
+        dict set p ${name}_conductance $g
+        dict set p ${name}_series_resistance $r
+        dict set p ${name}_capacitance $c
     }
-    dict set p x_resistance $r
-    dict set p x_inductance [expr {$x / $omega}]
-    set beta [lindex [complex_at $freqs [Column $xdrive beta] $band_hz] 0]
-    dict set p beta $beta
-
-    # Z ADMITTANCE, TO X
-    # Its conductance is taken near DC; the rest at the band is a capacitance
-    # behind a series resistance (the Miller branch).
-    set zdrive [dict get $data zdrive]
-    lassign [SeriesBranch Z [Column $zdrive frequency] [Column $zdrive z_admittance]] gz rs cz
-    dict set p z_conductance $gz
-    dict set p z_series_resistance $rs
-    dict set p z_capacitance $cz
 
     # TRANSFER AT DC
     set transfer [dict get $data transfer]
@@ -395,7 +420,7 @@ proc fit::parameters {data supply} {
 # they are complex, and their first point, last point and count
 proc fit::read_blocks {folder supply} {
     set results [list \
-        follow   [list follow.txt frequency {alpha y_admittance} 1 1e-3 1e6 181] \
+        follow   [list follow.txt frequency {alpha y_admittance xs_admittance x_current} 1 1e-3 1e6 181] \
         xdrive   [list xdrive.txt frequency {x_impedance beta} 1 1e-3 1e6 181] \
         zdrive   [list zdrive.txt frequency {z_admittance} 1 1e-3 1e6 181] \
         loop     [list loop.txt frequency {loop_gain} 1 1 1e6 121] \

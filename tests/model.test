@@ -24,7 +24,8 @@ test model-fit-1 {small-signal parameters come back from their responses} -body 
     set misses {}
     foreach {name share} {
         alpha_band 1e-3 x_ugf 0.02 x_zero 0.1 y_conductance 0.02 y_capacitance 0.02
-        y_series_resistance 0.02 x_resistance 0.02 x_inductance 0.02 beta 1e-3
+        y_series_resistance 0.02 xs_conductance 0.02 xs_capacitance 0.02
+        xs_series_resistance 0.02 x_resistance 0.02 x_inductance 0.02 beta 1e-4
         z_conductance 0.02 z_capacitance 0.02 z_series_resistance 0.02
     } {
         if {![relative [dict get $fitted $name] [dict get $known $name] $share]} {
@@ -85,6 +86,45 @@ test model-fit-6 {a factor of two in the Z capacitance shows} -body {
     lassign [fit::parameters [fit::read_blocks $folder $synth::supply] $synth::supply] doubled
     relative [dict get $doubled z_capacitance] [expr {2 * [dict get $known z_capacitance]}] 0.02
 } -result 1
+
+test model-fit-8 {alpha comes back behind a large X impedance} -body {
+    set folder [makeDirectory model_divider]
+    set saved $synth::known
+    dict set synth::known x_resistance 2e6
+    dict set synth::known x_inductance 4000.0
+    synth::blocks $folder
+    set synth::known $saved
+    set data [fit::read_blocks $folder $synth::supply]
+    lassign [fit::parameters $data $synth::supply] divided
+    set follow [dict get $data follow]
+    set raw [fit::Magnitude [fit::complex_at [dict get $follow frequency] [dict get $follow alpha] 100.0]]
+    list [relative [dict get $divided alpha_band] [dict get $known alpha_band] 1e-3] \
+         [relative [dict get $divided x_zero] [dict get $known x_zero] 0.1] \
+         [expr {abs($raw / [dict get $known alpha_band] - 1) > 0.01}]
+} -result {1 1 1}
+
+test model-fit-9 {beta comes back when the Z admittance against X is large} -body {
+    set folder [makeDirectory model_miller]
+    set saved $synth::known
+    dict set synth::known z_capacitance 3e-11
+    synth::blocks $folder
+    set synth::known $saved
+    set data [fit::read_blocks $folder $synth::supply]
+    lassign [fit::parameters $data $synth::supply] heavy
+    set xdrive [dict get $data xdrive]
+    set raw [lindex [fit::complex_at [dict get $xdrive frequency] [dict get $xdrive beta] 100.0] 0]
+    list [relative [dict get $heavy beta] [dict get $known beta] 1e-4] \
+         [expr {abs($raw - [dict get $known beta]) > 5e-3}]
+} -result {1 1}
+
+test model-fit-10 {an XS admittance that is not capacitive at the band fails} -body {
+    set folder [makeDirectory model_inductive]
+    set saved $synth::known
+    dict set synth::known xs_capacitance -5e-13
+    synth::blocks $folder
+    set synth::known $saved
+    fit::parameters [fit::read_blocks $folder $synth::supply] $synth::supply
+} -returnCodes error -match glob -result {*XS admittance at 100.0 Hz is not capacitive*}
 
 # SWEEP HELPERS
 
@@ -254,6 +294,18 @@ test model-read-4 {a result without its vector fails} -body {
     close $channel
     fit::read_blocks $folder $synth::supply
 } -returnCodes error -match glob -result {*xload.txt: header names*}
+
+test model-read-6 {a follow result without the X current fails} -body {
+    set folder [copy_blocks model_no_current]
+    set path [file join $folder follow.txt]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {x_current i_current} $text]
+    close $channel
+    fit::read_blocks $folder $synth::supply
+} -returnCodes error -match glob -result {*follow.txt: header names*}
 
 test model-parameters-1 {a result left out of the set fails} -body {
     set data [fit::read_blocks $synthetic $synth::supply]

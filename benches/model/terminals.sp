@@ -20,8 +20,11 @@ vys sy 0 dc {vcm} ac {ay}
 rsy sy y 10k
 
 * CORE, X BROKEN FROM XS FOR THE LOOP
-xccii xo x y z iref settle vdd 0 gebq_ccii
+* vxs carries the current of the X side of the input pair, which the channel
+* joins to X.
+xccii xo xs y z iref settle vdd 0 gebq_ccii
 vinj xo x dc 0 ac {tian*inject}
+vxs x xs dc 0
 iinj 0 x dc 0 ac {ax + tian*(1-inject)}
 
 * X LOAD AS IN THE CHANNEL
@@ -49,13 +52,15 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* Y DRIVEN: alpha and Y admittance
+* Y DRIVEN: alpha, the Y and XS admittances and the X current
 alterparam ay=1
 reset
 ac dec 20 1m 1meg
 let alpha = v(x)/v(y)
 let y_admittance = -i(vys)/v(y)
-wrdata follow.txt alpha y_admittance
+let xs_admittance = i(vxs)/v(x)
+let x_current = i(vinj)/v(y)
+wrdata follow.txt alpha y_admittance xs_admittance x_current
 destroy all
 
 * X DRIVEN: X impedance and beta

@@ -8,11 +8,13 @@ namespace eval synth {
         x_source_limit 1.8e-9 x_sink_limit 1.4e-9 beta 1.003 z_current 5e-12
         z_conductance 2e-10 z_capacitance 7e-12 z_series_resistance 2e7
         z_low 0.03 z_high 0.56 y_current -3e-13 y_conductance 3e-11
-        y_capacitance 5e-13 y_series_resistance 3e8 iref_resistance 3.5e7
+        y_capacitance 5e-13 y_series_resistance 3e8 xs_conductance 3.4e-11
+        xs_capacitance 5.6e-13 xs_series_resistance 2.7e8 iref_resistance 3.5e7
         supply_current 6.2e-8
     }
     variable supply 0.6
     variable r1 5.17e7
+    variable c1 2e-11
 }
 
 proc synth::clamp {value low high} {
@@ -24,6 +26,10 @@ proc synth::cmul {a b} {
     lassign $a ar ai
     lassign $b br bi
     return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc synth::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
 }
 
 proc synth::cdiv {a b} {
@@ -64,11 +70,19 @@ proc synth::sweep {points} {
     return $result
 }
 
-# Writes the eight result files into folder
+# A conductance beside a series RC
+proc synth::branch {w conductance resistance capacitance} {
+    set y [cdiv {1 0} [list $resistance [expr {-1.0 / ($w * $capacitance)}]]]
+    return [list [expr {$conductance + [lindex $y 0]}] [lindex $y 1]]
+}
+
+# Writes the eight result files into folder. X follows the target behind its
+# impedance into R1, C1 and XS, and beta is read with Z held while X moves.
 proc synth::blocks {folder} {
     variable known
     variable supply
     variable r1
+    variable c1
     dict with known {}
     set pi [expr {acos(-1.0)}]
     set mid [expr {$supply / 2.0}]
@@ -89,19 +103,22 @@ proc synth::blocks {folder} {
         set gain [list [expr {$alpha_low + ($alpha_band - $alpha_low) * [lindex $shelf 0]}] \
                        [expr {($alpha_band - $alpha_low) * [lindex $shelf 1]}]]
         set gain [cdiv [cmul $gain [list 1 [expr {$f / $x_zero}]]] [list 1 [expr {$f / $x_ugf}]]]
-        set y [cdiv {1 0} [list $y_series_resistance [expr {-1.0 / ($w * $y_capacitance)}]]]
-        set y [list [expr {$y_conductance + [lindex $y 0]}] [lindex $y 1]]
-        lappend follow [concat $f $gain $y]
-        lappend xdrive [list $f $x_resistance [expr {$w * $x_inductance}] $beta 0.0]
-        set branch [cdiv {1 0} [list $z_series_resistance [expr {-1.0 / ($w * $z_capacitance)}]]]
-        lappend zdrive [list $f [expr {$z_conductance + [lindex $branch 0]}] [lindex $branch 1]]
+        set y [branch $w $y_conductance $y_series_resistance $y_capacitance]
+        set xs [branch $w $xs_conductance $xs_series_resistance $xs_capacitance]
+        set load [cadd [cdiv {1 0} [list $r1 [expr {-1.0 / ($w * $c1)}]]] $xs]
+        set impedance [list $x_resistance [expr {$w * $x_inductance}]]
+        set vx [cdiv $gain [cadd {1 0} [cmul $impedance $load]]]
+        lappend follow [concat $f $vx $y $xs [cmul $vx $load]]
+        set z [branch $w $z_conductance $z_series_resistance $z_capacitance]
+        lappend xdrive [concat $f $impedance [cadd [list $beta 0] [cmul {-1 0} [cmul $z $impedance]]]]
+        lappend zdrive [concat $f $z]
         if {$f >= 1.0} {
             set t [cdiv [list $scale 0] [cmul [list 0 $f] [list 1 [expr {$f / $second}]]]]
             lappend loop [concat $f $t]
         }
     }
     write [file join $folder follow.txt] \
-        {frequency alpha alpha y_admittance y_admittance} $follow
+        {frequency alpha alpha y_admittance y_admittance xs_admittance xs_admittance x_current x_current} $follow
     write [file join $folder xdrive.txt] {frequency x_impedance x_impedance beta beta} $xdrive
     write [file join $folder zdrive.txt] {frequency z_admittance z_admittance} $zdrive
     write [file join $folder loop.txt] {frequency loop_gain loop_gain} $loop
