@@ -558,6 +558,36 @@ Model f0 off by 4.6 % at ff_hot
    them. The model bench now reads 1.24, 0.28 and 1.51 % (tt, ss_cold,
    ff_hot).
 
+Model's high-pass Q short at ff_hot
+   The model put range H's high-pass Q at 1.048 against the core's 1.087
+   at ff_hot (model_hp 3.64 %, model bench at ff_hot on 53c2779), and its
+   band-pass gain at 0.937 against 0.996. A copy of the channel with zero
+   volt sources in X, XS, Y and Z, run on both views at ff_hot with three
+   inputs, gave each term of the conveyor as the channel sees it. On the
+   core, X followed Vx = T Vy - Zx Ix and Z followed Iz = Ix - Yz (Vz - Vx)
+   exactly, with T as the follow bench gives it, Zx about 3 % above the X
+   bench's and beta at 1.0000. Cards with Zx, Yz, Yy and beta set to those
+   channel values at 200 Hz moved the model's Q only to 1.015, and the loop's
+   unity-gain frequency from 3.85 to 4.5 kHz moved it by 0.4 %, so neither
+   the loop's lag, X's inductive rise, the Z copy's or Y's admittance nor
+   the fit's 100 Hz explained the miss (hand decks of the model's channel
+   on the card of that run). The term that the model lacked was XS. The X
+   side of the input pair draws 0.71 + j1.06 nS at 200 Hz from X, as Y's
+   side draws 0.68 + j1.04 nS from A, and the model left XS open. Z copies
+   that current into A although it never passes R1 and C1, so beta times
+   R1's share of the X current rises with frequency, and so does Q.
+
+   Two smaller errors had masked part of it. The Z admittance's current ran
+   through X, so the model doubled it whenever X was held, and the fit took
+   alpha and beta from the benches as they read, although the model then
+   adds X's own impedance and Z's admittance against X a second time. With
+   only these corrected, range H's high-pass Q fell to 1.005. The model now
+   has an XS terminal with its own admittance, the Z branch ends on VSS,
+   and the fit takes the drop across Zx out of alpha and the share Yz Zx
+   out of beta. The model bench on 134ff8e reads model_hp at 0.98, 1.06 and
+   1.47 % and model_f0 at 0.42, 0.71 and 0.35 % (tt, ss_cold, ff_hot), with
+   range H's high-pass Q at 1.071 against 1.087 at ff_hot.
+
 Kit terms and the X loop
 ------------------------
 
