@@ -7,7 +7,10 @@ gebq offset: low-pass, input-referred offset at DC
 vdd vdd 0 {vdd}
 iref vdd iref 10n
 vrng rng 0 dc 0
-vsettle settle 0 0
+* SETTLE is high at the operating point and falls at 0.2 ms, so that each
+* pull gate keeps the level its hold leaves, as after a SETTLE pulse in use,
+* with the X and Z holds' own mismatch stored.
+vsettle settle 0 pwl(0 {vctl} 0.2m {vctl} 0.21m 0)
 
 v1s s1 0 dc 0
 v2s s2 0 dc {vcm}
@@ -19,15 +22,31 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* The low-pass gain is exactly 1 at DC, so OUT minus the V2 source is the offset.
+* The low-pass gain is exactly 1 at DC, so OUT minus the V2 source is the
+* offset. It is read twice: 0.45 to 0.5 s after SETTLE falls, with the level
+* that SETTLE left on the pull gates, and at the operating point with SETTLE
+* low, where the gates sit at their leakage balance.
 * Newton's first guess at the channel's mid-rail nodes: without it, an
 * operating point on the extracted core can converge to a false point or fail.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
 .option gmin=1e-18
 .control
 set num_threads=1
+save v(out) v(s2)
+tran 100u 0.5 0 1m
+meas tran out_end avg v(out) from=0.45 to=0.5
+meas tran out_mid avg v(out) from=0.2 to=0.25
+let vos_stored_mv = (out_end - v(s2)[0])*1000
+let vos_drift_uv = (out_end - out_mid)*1e6
+set stored = "$&vos_stored_mv"
+set drift = "$&vos_drift_uv"
+
+* OPERATING POINT WITH SETTLE LOW
+alter @vsettle[pwl] = [ 0 0 1 0 ]
 op
 let vos_mv = (v(out) - v(s2))*1000
-print vos_mv
+let vos_stored_mv = $stored
+let vos_drift_uv = $drift
+print vos_mv vos_stored_mv vos_drift_uv
 .endc
 .end
