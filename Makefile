@@ -6,7 +6,7 @@ LEAVES := gebq_bias gebq_ota gebq_xbuf gebq_zbuf gebq_rstring gebq_cbank
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIG := signoff/gebq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax
+BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop
 REPORTS := build/reports
 
 .PHONY: all netlists layout core typ corners mc model osdi datasheet test clean schematic-plots FORCE
