@@ -801,3 +801,35 @@ Overload run on a false state
    loop in the relaxation above from 0.19 s, with SETTLE still high, and
    the jump to the false state at 0.203 s. With the hold pair the case
    reads 0.37 mV in a copy of its deck (extracted netlist edited).
+
+Pull gate moved by a supply step with SETTLE low
+   With SETTLE low each pull gate keeps its level on CB and a zero-bias
+   junction alone, so a supply step moves it with the OTA output and nothing
+   brings it back. The droop bench (VDD stepped over 1 ms to the far end of
+   the rail's range, 30 ms after SETTLE falls) moves the X pull gate
+   against VBN by +22.5 mV at tt (0.60 to 0.66 V), +33.0 mV at ss_cold
+   (0.57 to 0.66 V) and -3.5 mV at ff_hot (0.66 to 0.57 V), still there
+   370 ms later, which nearly doubles the buffers' current at tt
+   (``signoff sim signoff/gebq.toml droop`` at each corner on 53c2779). Two
+   always-on holds were tried on the schematic core, each from a copy of
+   the configuration without the drawn cell, and neither was kept, so the
+   fault stands (Design review, Q17).
+
+   - The strong hold's reference left a diode at all times, with 0.3 pA
+     from a divider on VBP while SETTLE is low in place of the lift of HG.
+     The step's shift fell to 0.49, 0.54 and 0.00 mV, but at ff_hot the
+     lvt reference conducts more than 0.3 pA at zero bias, so HG sat
+     1.2 mV below HM, the pair stayed near its SETTLE-high strength, and the
+     class-AB coupling was lost in band: the range-L band-pass tone at
+     100 mV read -24.5 dB THD at ff_hot against -47.4 dB on the same
+     schematic core without the change (thd_bp at its 100 us step).
+   - A weak hold beside the strong one, a pair of 0.42/8 with a reference
+     of four 0.42/20 in series at 0.3 pA, limited to about 3 pA either
+     way. The shift fell to 0.59, 1.16 and 0.05 mV, but the band-pass tone
+     read -38.5 dB at ff_hot: CB swings GN by hundreds of mV on that tone,
+     so the hold runs at its limit through each half-period and moves GN
+     by about 20 mV against the swing (by hand, 5 pA for 12.5 ms on 3 pF). To stay clear of the tone the limit
+     must stay below about 0.5 pA at ff_hot, while the sink below the
+     reference loses its headroom at ss_cold, and the lvt threshold's
+     spread over the corners (about 0.29 V at a fixed current) leaves no
+     reference current that satisfies both.
