@@ -27,11 +27,13 @@ cload out 0 0.3p
 * The integration is ngspice's default trapezoidal rule, because Gear's damps
 * a growing mode and a record that is clean only under Gear proves nothing.
 * The operating point's own stability is shown at 20 ns steps by the kick
-* bench. The 100 us maximum step puts 250 points in a period of the tone.
-* At 100 mV the range-L band-pass swings A to 0.45 V, where the X buffer's push
-* half clips at each positive peak. Such an event needs steps of 20 us or less
-* to be resolved, so the swing of A and the largest lead of X over A are
-* printed beside THD to show whether a record has stayed on the rails.
+* bench.
+* At 100 mV the range-L band-pass swings A to about 0.45 V. A buffer that runs
+* out of push current there clips for a fraction of each positive peak, and at
+* 100 us the trapezoidal rule steps past such an event, so the maximum step
+* is 20 us (1250 points a period). The swing of A and the largest lead of X
+* over A are printed beside THD to show whether a record has stayed on the
+* rails.
 * Newton's first guess at the channel's mid-rail nodes: without it, an
 * operating point on the extracted core can converge to a false point or fail.
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
@@ -42,7 +44,7 @@ set wr_vecnames
 set wr_singlescale
 save v(out) v(xdut.a) v(xdut.x)
 
-tran 100u 1.5 0 100u
+tran 20u 1.5 0 20u
 
 * SWING AT A AND TRACKING OF X
 let a_min = 1
