@@ -1,0 +1,260 @@
+source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
+
+# BENCHES
+# Each function and range that the sweep serves names the tone bench that
+# carries it, the THD figure that its post script prints and the figures that
+# its deck prints beside it.
+namespace eval thd_sweep {
+    variable benches {
+        bp,l {bench thd_bp figure thd_bp_l_db others {a_min a_max x_lead_mv}
+            title "Band-pass THD at 40 Hz, range L"}
+        lp,h {bench thd figure thd_db others {tail_vsd_min}
+            title "Low-pass THD at 40 Hz, range H"}
+    }
+    variable limit_db -40.0
+}
+
+proc thd_sweep::bench {function range} {
+    variable benches
+    set key [string tolower $function],[string tolower $range]
+    if {![dict exists $benches $key]} {
+        set known [join [lmap name [dict keys $benches] {string map {, " in range "} $name}] ", "]
+        error "no tone bench for function \"$function\" in range \"$range\" (known: $known)"
+    }
+    return [dict get $benches $key]
+}
+
+# Amplitudes in whole mV peak, given with spaces or commas, rising
+proc thd_sweep::amplitudes {text} {
+    set values [regexp -all -inline {[^\s,]+} $text]
+    if {![llength $values]} {
+        error "no amplitudes in \"$text\""
+    }
+    set result {}
+    foreach value $values {
+        if {![string is integer -strict $value] || $value <= 0} {
+            error "amplitude \"$value\" is not a whole number of mV above 0"
+        }
+        set value [expr {int($value)}]
+        if {[llength $result] && $value <= [lindex $result end]} {
+            error "amplitudes must rise, but $value mV follows [lindex $result end] mV"
+        }
+        lappend result $value
+    }
+    if {[llength $result] < 2} {
+        error "one amplitude is no sweep"
+    }
+    return $result
+}
+
+# READING
+
+# The run folder of one corner in a signoff sim folder, which is named after
+# the corner alone or after the corner and the swept parameter
+proc thd_sweep::corner_dir {run bench corner} {
+    set bench_dir [file join $run spec $bench]
+    set found {}
+    foreach dir [glob -nocomplain -types d -directory $bench_dir *] {
+        set name [file tail $dir]
+        if {$name eq $corner || [string match ${corner}_amp_* $name]} {
+            lappend found $dir
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$bench_dir: [llength $found] run folders at $corner, expected 1"
+    }
+    return [lindex $found 0]
+}
+
+# Rows {amplitude thd other...} of every corner, one run folder an amplitude
+# under sweep (SWEEP/50mv, SWEEP/100mv, ...)
+proc thd_sweep::read_sweep {sweep bench figure others amplitudes corners} {
+    set table [dict create]
+    foreach corner $corners {
+        set rows {}
+        foreach amplitude $amplitudes {
+            set dir [corner_dir [file join $sweep ${amplitude}mv] $bench $corner]
+            set row [list $amplitude [datasheet::read_figure [file join $dir post.log] $figure]]
+            foreach name $others {
+                lappend row [datasheet::read_figure [file join $dir run.log] $name]
+            }
+            lappend rows $row
+        }
+        dict set table $corner $rows
+    }
+    return $table
+}
+
+# LARGEST INPUT
+
+# The largest amplitude below which every point keeps THD at or below the
+# limit, and where THD crosses the limit between that point and the next, by
+# straight lines in dB against the logarithm of the amplitude. The crossing
+# is empty when no point exceeds the limit. A sweep whose first point already
+# exceeds the limit has no largest input.
+proc thd_sweep::largest_input {rows limit} {
+    if {[llength $rows] < 2} {
+        error "largest_input: [llength $rows] points, at least 2 needed"
+    }
+    set kept {}
+    set crossing {}
+    set previous {}
+    foreach row $rows {
+        lassign $row amplitude thd
+        if {![regexp $::measure::number_pattern $amplitude] || $amplitude <= 0} {
+            error "largest_input: amplitude \"$amplitude\" is not above 0"
+        }
+        if {![regexp $::measure::number_pattern $thd]} {
+            error "largest_input: THD \"$thd\" at $amplitude mV is not a number"
+        }
+        if {[llength $previous] && $amplitude <= [lindex $previous 0]} {
+            error "largest_input: amplitudes must rise, but $amplitude mV follows [lindex $previous 0] mV"
+        }
+        if {$thd > $limit} {
+            if {![llength $previous]} {
+                error "largest_input: THD at the first point ($amplitude mV) is $thd dB, above $limit dB"
+            }
+            lassign $previous low low_thd
+            set fraction [expr {($limit - $low_thd) / ($thd - $low_thd)}]
+            set crossing [expr {exp(log($low) + $fraction * (log($amplitude) - log($low)))}]
+            break
+        }
+        set kept $amplitude
+        set previous $row
+    }
+    return [list $kept $crossing]
+}
+
+# The least of the corners' largest inputs and crossings, with the corner
+# that sets each. A corner without a crossing is passed over for it.
+proc thd_sweep::every_corner {table limit} {
+    if {![dict size $table]} {
+        error "every_corner: no corners"
+    }
+    set kept {}
+    set kept_corner {}
+    set crossing {}
+    set crossing_corner {}
+    dict for {corner rows} $table {
+        lassign [largest_input $rows $limit] corner_kept corner_crossing
+        if {![llength $kept] || $corner_kept < $kept} {
+            set kept $corner_kept
+            set kept_corner $corner
+        }
+        if {$corner_crossing ne "" && ($crossing eq "" || $corner_crossing < $crossing)} {
+            set crossing $corner_crossing
+            set crossing_corner $corner
+        }
+    }
+    return [list $kept $kept_corner $crossing $crossing_corner]
+}
+
+# REPORT
+
+proc thd_sweep::write_table {path table others} {
+    set channel [open $path w]
+    puts $channel "# corner amplitude_mv thd_db $others"
+    dict for {corner rows} $table {
+        foreach row $rows {
+            set others [lmap value [lrange $row 2 end] {format %.5g $value}]
+            puts $channel [format "%-8s %5d %8.2f %s" $corner {*}[lrange $row 0 1] [join $others " "]]
+        }
+    }
+    close $channel
+}
+
+proc thd_sweep::summary {table limit} {
+    lassign [every_corner $table $limit] kept kept_corner crossing crossing_corner
+    set lines [list [format "largest_input_mv = %d (%s)" $kept $kept_corner]]
+    if {$crossing ne ""} {
+        lappend lines [format "crossing_mv = %.1f (%s)" $crossing $crossing_corner]
+    }
+    return $lines
+}
+
+proc thd_sweep::plot {table limit title output work name} {
+    set curves {}
+    set low [lindex [dict get $table [lindex [dict keys $table] 0]] 0 0]
+    set high $low
+    dict for {corner rows} $table {
+        set data [file join $work ${name}_$corner.dat]
+        datasheet::write_rows $data [lmap row $rows {lrange $row 0 1}]
+        foreach row $rows {
+            set low [expr {min($low, [lindex $row 0])}]
+            set high [expr {max($high, [lindex $row 0])}]
+        }
+        set colour [dict get $datasheet::colours $corner]
+        lappend curves "\"$data\" using 1:2 with linespoints pt 7 ps 0.6 lw 1.2 lc rgb \"$colour\" title \"$corner\""
+    }
+    set left [expr {$low * 0.85}]
+    set right [expr {$high * 1.15}]
+    set script [datasheet::preamble $output 640 420]
+    append script "
+set title \"$title, extracted core\"
+set logscale x
+set xrange \[$left:$right\]
+set xtics ([join [lmap row [lindex [dict values $table] 0] {lindex $row 0}] {, }])
+set xlabel \"input amplitude (mV peak)\"
+set ylabel \"THD (dB)\"
+set key top left
+set arrow from $left, $limit to $right, $limit nohead lc rgb \"#c00000\" dt 2
+set label \"$limit dB\" at [expr {$low * 0.9}], [expr {$limit + 1.5}] textcolor rgb \"#c00000\" font \",8\"
+plot [join $curves {, }]"
+    datasheet::run_gnuplot $work $name $script $output
+}
+
+# MAIN
+
+proc thd_sweep::main {arguments} {
+    variable limit_db
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        bench {
+            if {[llength $arguments] != 2} {
+                error "usage: thd_sweep.tcl bench FUNCTION RANGE"
+            }
+            return [dict get [bench {*}$arguments] bench]
+        }
+        report {}
+        default {
+            error "usage: thd_sweep.tcl bench FUNCTION RANGE | report --function F --range R --amplitudes LIST --runs DIR --work DIR --out FILE"
+        }
+    }
+    set options [dict create --function {} --range {} --amplitudes {} --runs {} --work {} --out {}]
+    if {[llength $arguments] % 2} {
+        error "option without a value in \"$arguments\""
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option \"$key\""
+        }
+        dict set options $key $value
+    }
+    dict for {key value} $options {
+        if {$value eq ""} {
+            error "$key is required"
+        }
+    }
+    set spec [bench [dict get $options --function] [dict get $options --range]]
+    set amplitudes [amplitudes [dict get $options --amplitudes]]
+    set work [dict get $options --work]
+    set output [dict get $options --out]
+    set name [file rootname [file tail $output]]
+    file mkdir $work [file dirname $output]
+
+    set table [read_sweep [dict get $options --runs] [dict get $spec bench] [dict get $spec figure] \
+        [dict get $spec others] $amplitudes $datasheet::corners]
+    write_table [file join $work $name.txt] $table [dict get $spec others]
+    plot $table $limit_db [dict get $spec title] $output $work $name
+    set lines [summary $table $limit_db]
+    lappend lines "wrote [file join $work $name.txt] and $output ([file size $output] bytes)"
+    return [join $lines \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {thd_sweep::main $::argv} result]} {
+        puts stderr "thd_sweep: $result"
+        exit 1
+    }
+    puts $result
+}
