@@ -156,8 +156,8 @@ proc thd_sweep::write_table {path table others} {
     puts $channel "# corner amplitude_mv thd_db $others"
     dict for {corner rows} $table {
         foreach row $rows {
-            set others [lmap value [lrange $row 2 end] {format %.5g $value}]
-            puts $channel [format "%-8s %5d %8.2f %s" $corner {*}[lrange $row 0 1] [join $others " "]]
+            set columns [lmap value [lrange $row 2 end] {format %.5g $value}]
+            puts $channel [format "%-8s %5d %8.2f %s" $corner {*}[lrange $row 0 1] [join $columns " "]]
         }
     }
     close $channel
@@ -198,7 +198,7 @@ set xlabel \"input amplitude (mV peak)\"
 set ylabel \"THD (dB)\"
 set key top left
 set arrow from $left, $limit to $right, $limit nohead lc rgb \"#c00000\" dt 2
-set label \"$limit dB\" at [expr {$low * 0.9}], [expr {$limit + 1.5}] textcolor rgb \"#c00000\" font \",8\"
+set label \"[format %g $limit] dB\" at [expr {$low * 0.9}], [expr {$limit + 1.5}] textcolor rgb \"#c00000\" font \",8\"
 plot [join $curves {, }]"
     datasheet::run_gnuplot $work $name $script $output
 }
