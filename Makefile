@@ -152,10 +152,12 @@ DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,thd noi
 # One signoff sim run an amplitude, its corners side by side on SIM_CORES
 # cores, into build/datasheet/thd_sweep_F_R/NNmv. The function, range and
 # amplitudes (mV peak) are variables, so that the same target serves the
-# low-pass in range H (SWEEP_FUNCTION=lp SWEEP_RANGE=h).
+# low-pass in range H (SWEEP_FUNCTION=lp SWEEP_RANGE=h). A band-pass run of
+# 1.5 s at 20 us steps takes about 34 minutes, so the six amplitudes below
+# take over three hours.
 SWEEP_FUNCTION ?= bp
 SWEEP_RANGE ?= l
-SWEEP_AMPLITUDES ?= 50 100 150 200 300
+SWEEP_AMPLITUDES ?= 50 100 125 150 200 300
 SWEEP_NAME := thd_sweep_$(SWEEP_FUNCTION)_$(SWEEP_RANGE)
 SWEEP_BENCH := $(shell tclsh scripts/thd_sweep.tcl bench $(SWEEP_FUNCTION) $(SWEEP_RANGE))
 SWEEP := $(DATASHEET)/$(SWEEP_NAME)
