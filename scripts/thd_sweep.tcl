@@ -196,9 +196,9 @@ set xrange \[$left:$right\]
 set xtics ([join [lmap row [lindex [dict values $table] 0] {lindex $row 0}] {, }])
 set xlabel \"input amplitude (mV peak)\"
 set ylabel \"THD (dB)\"
-set key top left
+set key bottom right
 set arrow from $left, $limit to $right, $limit nohead lc rgb \"#c00000\" dt 2
-set label \"[format %g $limit] dB\" at [expr {$low * 0.9}], [expr {$limit + 1.5}] textcolor rgb \"#c00000\" font \",8\"
+set label \"[format %g $limit] dB\" at [expr {$low * 0.88}], [expr {$limit + 1.0}] textcolor rgb \"#c00000\" font \",8\"
 plot [join $curves {, }]"
     datasheet::run_gnuplot $work $name $script $output
 }
