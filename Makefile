@@ -153,7 +153,7 @@ DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,thd noi
 # cores, into build/datasheet/thd_sweep_F_R/NNmv. The function, range and
 # amplitudes (mV peak) are variables, so that the same target serves the
 # low-pass in range H (SWEEP_FUNCTION=lp SWEEP_RANGE=h). A band-pass run of
-# 1.5 s at 20 us steps takes about 34 minutes, so the six amplitudes below
+# 1.5 s at 20 us steps takes 28 to 34 minutes, so the six amplitudes below
 # take over three hours.
 SWEEP_FUNCTION ?= bp
 SWEEP_RANGE ?= l
