@@ -615,10 +615,14 @@ hand, and nothing was simulated.
        common mode at the pair, so at ss_cold the input pair's headroom,
        not the push, bounds the band-pass input.
      - serious
-     - The cap is 5 nA against a peak demand of 1.6 to 2.1 nA. The largest
-       band-pass input that keeps -40 dB is to be stated from runs at
-       resolved steps after 1.5 s of tone.
-     - pending (``bandpass_range`` in signoff/pending)
+     - The cap is 5 nA against a peak demand of 1.6 to 2.1 nA, and at
+       100 mV X leads A by 1.5 to 2.1 mV at the three corners, so the push
+       no longer clips. The largest band-pass input that keeps -40 dB at
+       every corner is 125 mV (ss_cold crosses at about 141.5 mV), from
+       the tone at 20 us steps read after 1.5 s (datasheet, "Band-pass
+       input range").
+     - ``bp_thd_l``, ``bp_swing_l_min``, ``bp_swing_l_max`` (stretch);
+       ``make datasheet``
    * - E6, Q4, Q13, Q14
      - The notch was 21 to 25 dB deep in range H. The floor is the odd
        part of the numerator left at f0 (the loop's lag, Re Zx over R1,
@@ -653,9 +657,15 @@ hand, and nothing was simulated.
        for 0.66 to 0.57 V at tt by hand), and no operating-point bench
        can see it.
      - serious
-     - Not built yet: an always-on reset, symmetric and current-limited
-       both ways, with a bench that droops VDD with SETTLE low.
-     - pending (``pull_gate_bias``)
+     - Not fixed. The droop bench steps VDD to the far end of the rail's
+       range with SETTLE low and moves GN against VBN by +22.4,
+       +32.9 and -4.1 mV (tt, ss_cold, ff_hot), which nearly
+       doubles the buffers' current at tt. Two always-on holds, symmetric
+       and limited both ways, were tried on the schematic core: each cut
+       the step's shift to about 1 mV, and each lost the class-AB coupling
+       on the range-L band-pass tone at ff_hot (Design failures, "Pull
+       gate moved by a supply step with SETTLE low").
+     - droop bench (``make corners``); pending (``pull_gate_bias``)
    * - Q7
      - Separate reset replicas for X and Z would store different gate
        levels, and each mV costs 38.7 pA of Z current error.
@@ -823,9 +833,10 @@ not been reviewed.
        reads an operating point and cannot see it.
      - serious
      - The reference is 3.36/8 (27 um2) with a pair of 8.4/2, k = 10. The
-       stored error is not measured: an offset run through SETTLE's fall
-       with mismatch is not built.
-     - pending (``pull_gate_bias``)
+       offset bench now also reads the offset 0.45 to 0.5 s after SETTLE
+       falls, with the stored levels: 8.70 mV at mean + 3 sigma
+       against 9.76 mV at the operating point.
+     - ``offset_stored``
    * - S5
      - G sits about 2.5 thermal voltages above VSS at ss_cold, near the
        sink's knee.

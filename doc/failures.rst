@@ -807,13 +807,13 @@ Pull gate moved by a supply step with SETTLE low
    junction alone, so a supply step moves it with the OTA output and nothing
    brings it back. The droop bench (VDD stepped over 1 ms to the far end of
    the rail's range, 30 ms after SETTLE falls) moves the X pull gate
-   against VBN by +22.5 mV at tt (0.60 to 0.66 V), +33.0 mV at ss_cold
-   (0.57 to 0.66 V) and -3.5 mV at ff_hot (0.66 to 0.57 V), still there
+   against VBN by +22.4 mV at tt (0.60 to 0.66 V), +32.9 mV at ss_cold
+   (0.57 to 0.66 V) and -4.1 mV at ff_hot (0.66 to 0.57 V), still there
    370 ms later, which nearly doubles the buffers' current at tt
-   (``signoff sim signoff/gebq.toml droop`` at each corner on 53c2779). Two
-   always-on holds were tried on the schematic core, each from a copy of
-   the configuration without the drawn cell, and neither was kept, so the
-   fault stands (Design review, Q17).
+   (``signoff sim signoff/gebq.toml droop`` at each corner on 7105976). Two
+   always-on holds were tried on the schematic core of 53c2779, each from a
+   copy of the configuration without the drawn cell, and neither was kept,
+   so the fault stands (Design review, Q17).
 
    - The strong hold's reference left a diode at all times, with 0.3 pA
      from a divider on VBP while SETTLE is low in place of the lift of HG.
@@ -833,3 +833,16 @@ Pull gate moved by a supply step with SETTLE low
      reference loses its headroom at ss_cold, and the lvt threshold's
      spread over the corners (about 0.29 V at a fixed current) leaves no
      reference current that satisfies both.
+
+Start-up on a false operating point at tt
+   With the buffers' push and pull devices interleaved, the start-up and
+   start-up_fast benches stopped at tt at their first step (timestep too
+   small at 0.5 ps) in the run of every bench on 7105976. The operating
+   point at time zero, with the supply at 0 V, had converged to a false
+   point with the string nodes at up to 742 V and 1.2 mA through the V2
+   source; a copy of the deck run under signoff's own .spiceinit gave the
+   same, and without it a sane point, so the ill-conditioned point at zero
+   supply (every device off, gmin at 1e-18) leaves Newton free to wander.
+   Both decks now set Newton's first guess at X, A and OUT to 0 V, their
+   level with the supply at 0 V, and the copy then started from a point
+   with every node near 0 V.

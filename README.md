@@ -18,8 +18,9 @@ of two pfet_01v8 halves in anti-series to a source follower of its own well,
 so its DC follows the input and the pair keeps its full transconductance at
 DC. They feed a double recycling current-mirror OTA, and two matched class-AB
 buffers form X and Z. The core (bias, OTA and both buffers) is drawn in Magic
-with the split pair in common centroid in 89267 um2 (the area that
-signoff reports for the layout of this tree), and every
+with the split pair in common centroid and the two buffers' push devices,
+push caps and pull stacks interleaved in one row about one centre, in
+106516 um2 (`signoff run signoff/gebq_ccii.toml` on c35e40b), and every
 bench simulates it extracted.
 
 ```
@@ -60,117 +61,115 @@ bench simulates it extracted.
 Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
 schematics, which is why signoff marks each row "on the schematic". Every
-res_xhigh_po carries the kit's sheet at the corner's temperature. The rows
-that the buffers' pull-gate hold can move were run on the drawn hold, one
-bench at a time with `signoff sim signoff/gebq.toml BENCH --corner C` on
-commit 2c6a317: the loop, overload, relax, THD, release, start-up, mode, kick
-and offset rows, and the model agreement on eb9f234, whose swing deck holds
-SETTLE high. The other rows (ac, notch, noise,
-prnoise, string and power benches) are from the `signoff run
-signoff/gebq.toml` that `.ci/run` made of commit 87a5e03 on a clean clone,
-on the earlier pull-gate reset, and have not been remade on the hold. The
-offset draws 30 fixed-seed mismatch samples at tt. The misses stand in
-signoff/pending.
+res_xhigh_po carries the kit's sheet at the corner's temperature. The
+figures are from one `signoff sim signoff/gebq.toml` of every bench at
+every corner on commit 7105976 (`-j 5`, one folder), except the start-up
+rows, which are from `signoff sim signoff/gebq.toml startup` and
+`startup_fast` on 5a64756 (the first guess that the start-up decks gained
+there, Design failures). The offset rows draw 30
+fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Band-pass f0, range L | 26 to 54 Hz | 36.54 | 26.42 | 53.04 |
-| Ratio of f0, H over L | 3.84 to 4.16 | 4.006 | 4.022 | 3.965 |
-| Band-pass Q, range L | 0.85 to 1.15 | 1.012 | 1.010 | 1.007 |
-| Band-pass Q, range H | 0.85 to 1.15 | 1.068 | 1.059 | 1.079 |
-| Worst response error of low-pass, band-pass and notch | 10 % | 5.97 | 5.05 | 7.05 |
-| Worst high-pass response error | 10 % | 1.69 | 1.17 | 2.78 |
-| Notch depth below the passband, both ranges and loads | 40 dB or more | 23.6 | 25.1 | 22.2 |
-| Notch floor under mismatch, mean + 3 sigma, range L / H | none | 27.8 / 19.6 dB | - | - |
-| X loop phase margin, SETTLE low | 45 deg or more | 63.7 | 52.1 | 68.3 |
-| X loop phase margin, SETTLE high | 45 deg or more | 75.3 | 79.1 | 78.5 |
-| OTA output swing 97 to 117 ms after X is pulled to a rail, worst of four cases | 1000 uV | 97.7 | 157.8 | 178.4 |
-| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.7 | -55.4 | -68.4 |
-| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -69.2 | -46.6 | -64.0 |
+| Band-pass f0, range L | 26 to 54 Hz | 36.52 | 26.40 | 53.15 |
+| Ratio of f0, H over L | 3.84 to 4.16 | 4.002 | 4.017 | 3.965 |
+| Band-pass Q, range L | 0.85 to 1.15 | 1.011 | 1.009 | 1.008 |
+| Band-pass Q, range H | 0.85 to 1.15 | 1.067 | 1.055 | 1.077 |
+| Worst response error of low-pass, band-pass and notch | 10 % | 6.13 | 5.06 | 6.89 |
+| Worst high-pass response error | 10 % | 1.38 | 1.02 | 2.22 |
+| Notch depth below the passband, both ranges and loads | 40 dB or more | 23.8 | 25.7 | 22.4 |
+| Notch floor under mismatch, mean + 3 sigma, range L / H | none | 28.7 / 19.8 dB | - | - |
+| X loop phase margin, SETTLE low | 45 deg or more | 63.0 | 52.5 | 67.7 |
+| X loop phase margin, SETTLE high | 45 deg or more | 74.7 | 78.3 | 78.3 |
+| OTA output swing 97 to 117 ms after X is pulled to a rail, worst of four cases | 1000 uV | 91.5 | 157.9 | 166.8 |
+| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.7 | -55.7 | -68.4 |
+| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.1 | -47.1 | -64.1 |
 | Tail source-drain voltage at the positive peak | 0.1 V | 0.085 | 0.024 | 0.202 |
-| Offset, mean and 3 sigma | 12 mV | 7.76 | - | - |
-| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.49 | 2.71 | 3.24 |
+| Band-pass THD, range L, 100 mV at 40 Hz, 20 us steps, 1.4 to 1.5 s (stretch) | none | -64.1 | -56.5 | -51.9 |
+| Swing of A under that tone, least / greatest (V, stretch) | none | 0.154 / 0.446 | 0.148 / 0.422 | 0.223 / 0.437 |
+| Offset at the operating point, mean and 3 sigma | 12 mV | 9.76 | - | - |
+| Offset 0.45 to 0.5 s after SETTLE falls, mean and 3 sigma | 12 mV | 8.70 | - | - |
+| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.57 | 2.78 | 3.30 |
 | Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
-| Start-up, 1 ms and 50 ms ramps | 500 ms | 124.2 | 100.2 | 101.3 |
-| Start-up, 10 us ramp | 500 ms | 124.2 | 100.2 | 101.3 |
-| Recovery after an RNG change inside SETTLE | 500 ms | 123.3 | 100.2 | 100.9 |
-| OUT error after overload inside SETTLE, worst case | 2 mV | 0.259 | 0.017 | 0.089 |
-| Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 174.1 / 54.3 | 30.7 / 33.4 | 22.5 / 15.8 |
+| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.9 | 100.2 | 101.2 |
+| Start-up, 10 us ramp | 500 ms | 124.2 | 100.2 | 101.2 |
+| Recovery after an RNG change inside SETTLE | 500 ms | 123.1 | 100.2 | 100.9 |
+| OUT error after overload inside SETTLE, worst case | 2 mV | 0.253 | 0.045 | 0.130 |
+| Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 159.8 / 155.9 | 32.0 / 34.0 | 22.4 / 15.7 |
 | String resistance against the kit on the corner sheet | 1 % | -0.016 | -0.015 | -0.017 |
 | String noise against 4kTR | 10 % | 0.105 | 0.095 | 0.115 |
-| Model against transistors, band-pass f0, worse range | 3 % | 0.62 | 0.22 | 0.86 |
-| Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 0.51 | 1.51 | 3.64 (missed, pending) |
+| Model against transistors, band-pass f0, worse range | 3 % | 0.51 | 0.98 | 0.21 |
+| Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 1.10 | 0.98 | 1.49 |
 
 The supply power at tt is 0.045 uW (power bench, same run). Every transient
 figure comes from a circuit whose operating point the kick bench shows to
 be stable at 20 ns steps at every corner in both ranges. The low-pass THD
-tone runs 1.5 s with ngspice's default integration at 100 us steps, and is
-read over its last four periods.
+tone runs 1.5 s with ngspice's default integration at 100 us steps, and the
+range-L band-pass tone at 20 us steps, and each is read over its last four
+periods.
 
 The notch row is pending after three recorded attempts (doc/attempts):
-the X loop's lag leaves 22 to 25 dB in range H, and no lead capacitor
+the X loop's lag leaves 22 to 26 dB in range H, and no lead capacitor
 reached 40 dB there without moving the notch off f0. Under mismatch the
 notch is shallower still. Over the 30 fixed-seed samples at tt the floor
 (|H| at the notch over the passband gain, mean + 3 sigma of its linear
-value) lies 27.8 dB below the passband in range L and 19.6 dB in range H,
-and the mean floor 38.3 and 23.8 dB. These rows carry no limit, and come
-from `signoff sim signoff/gebq.toml notch --corner tt` on commit 571ec9b,
-read by `tclsh scripts/notch_mc.tcl` as `make mc` does, not from the CI
-run above. The Z copy's matching accounts for nearly all of that floor
-(Design budget, "Notch floor", in the datasheet). With SETTLE low each
-buffer's pull gate is still held only by a junction, and the mismatch of
-its rest level, which SETTLE's fall stores, is not measured; both are
-listed in signoff/pending with the design review's findings. The largest
-band-pass input that keeps -40 dB has not been run at resolved steps
-yet.
+value) lies 28.7 dB below the passband in range L and 19.8 dB in
+range H, and the mean floor 39.4 and 24.2 dB (the same run, read
+by `tclsh scripts/notch_mc.tcl` as `make mc` does). These rows carry no
+limit. The Z copy's matching accounts for nearly all of that floor
+(Design budget, "Notch floor", in the datasheet).
+
+The largest range-L band-pass input that keeps -40 dB THD at every corner
+is 125 mV peak, set by ss_cold, where THD crosses -40 dB at about 141.5 mV
+(`make datasheet`'s sweep at 100, 125 and 150 mV on 3fba7b6 and a7b2c40,
+before the buffers were interleaved; doc/plots/thd_sweep_bp_l.png). With
+SETTLE low each buffer's pull gate is held only by CB and a junction, so a
+supply step after SETTLE falls moves it (droop bench: +22.4,
++32.9 and -4.1 mV against VBN at tt, ss_cold and ff_hot, same
+run), which stands in signoff/pending with the two holds that were tried;
+a supply change should be followed by a SETTLE pulse.
 
 ## Run time
 
-The benches of signoff/gebq.toml in `.ci/run` on the clean clone of
-87a5e03 ran for 49.0 minutes on this machine's 8 cores, from the first
-start to the last end, with at most 8 runs at once; that run was stopped
-before its planted faults (above), so its total wall time was not
-recorded. The table gives each bench's wall time at each corner in that
-run, in minutes, from its run folders (`tclsh scripts/run_times.tcl
-build/signoff/gebq`); a bench with several runs at a corner (mismatch
-samples, both ranges of the kick bench) shows their sum. Each run is one
-ngspice thread, so a run's wall time stands for its CPU time; this
-ngspice build's `rusage` reports elapsed rather than CPU time, so no
-separate CPU figure is given. The overload bench of that run held five
-cases a run and was stopped; its line is from the split bench
-(`signoff sim signoff/gebq.toml overload` on f3c9de6), four runs a corner, shown as their sum.
+`.ci/run` on a clean clone of 53c2779 exited 0 after 54 minutes on this
+machine's 8 cores. Its benches of signoff/gebq.toml ran for 40.2 minutes
+from the first start to the last end, with at most 8 runs at once and
+314.4 core-minutes in all, and the two planted faults of that
+configuration took 9.2 minutes after them. The table gives each bench's
+wall time at each corner in that run, in minutes, from its run folders
+(`tclsh scripts/run_times.tcl build/signoff/gebq`); a bench with several
+runs at a corner (mismatch samples, both ranges of the kick bench, the
+overload and relax cases) shows their sum. Each run is one ngspice thread,
+so a run's wall time stands for its CPU time; this ngspice build's
+`rusage` reports elapsed rather than CPU time, so no separate CPU figure
+is given.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| gebq ac | 0.4 | 1.4 | 0.5 |
-| gebq kick | 6.7 (2 runs) | 7.6 (2 runs) | 8.4 (2 runs) |
-| gebq loop | 0.7 | 0.7 | 1.7 |
-| gebq mode | 1.7 | 1.7 | 1.8 |
-| gebq model | 3.1 | 3.5 | 4.0 |
-| gebq noise | 0.1 | 1.0 | 0.1 |
-| gebq notch | 0.4 | 1.4 | 0.4 |
-| gebq offset | 3.5 (30 runs) | - | - |
-| gebq power | 0.2 | - | - |
+| gebq ac | 1.6 | 6.8 | 0.3 |
+| gebq kick | 10.4 (2 runs) | 10.7 (2 runs) | 9.4 (2 runs) |
+| gebq loop | 0.5 | 1.4 | 1.5 |
+| gebq mode | 1.9 | 2.0 | 1.6 |
+| gebq model | 4.5 | 14.7 | 2.8 |
+| gebq noise | 0.9 | 4.1 | 0.1 |
+| gebq notch | 70.0 (31 runs) | 6.5 | 0.3 |
+| gebq offset | 4.2 (30 runs) | - | - |
+| gebq overload | 11.7 (4 runs) | 25.4 (4 runs) | 10.3 (4 runs) |
+| gebq power | 0.3 | - | - |
 | gebq prnoise | 0.0 | 0.0 | 0.0 |
-| gebq release | 3.6 | 9.8 | 2.9 |
-| gebq startup | 3.8 | 13.9 | 4.5 |
-| gebq startup_fast | 1.7 | 7.3 | 2.8 |
+| gebq relax | 17.9 (4 runs) | 17.4 (4 runs) | 17.1 (4 runs) |
+| gebq release | 4.4 | 6.5 | 3.1 |
+| gebq startup | 4.5 | 6.8 | 6.0 |
+| gebq startup_fast | 2.3 | 3.4 | 3.0 |
 | gebq string | 0.0 | 0.0 | 0.0 |
-| gebq thd | 5.0 | 5.0 | 5.1 |
-| gebq overload | 12.3 (4 runs) | 63.6 (4 runs, case 3 still running) | 45.6 (4 runs) |
+| gebq thd | 5.9 | 6.2 | 5.8 |
 
-The relax bench (four runs a corner) and the notch bench's 30 mismatch
-samples at tt are newer than that run and are not in the table; on the
-loaded machine of the design work the relax bench took 20.6, 26.7 and
-27.5 core-minutes at ss_cold, tt and ff_hot (four runs each, 5.3 to 7.1
-minutes side by side; `tclsh scripts/run_times.tcl` on the runs of
-`signoff sim` on 2c6a317), and the notch samples about 2 minutes each.
-
-The notch bench's 30 mismatch samples at tt came after that run and are
-not in the table. In `signoff sim signoff/gebq.toml notch --corner tt -j 2`
-on 571ec9b the nominal run and the samples took 61.5 core-minutes (2.0
-minutes a run) while the machine carried other work, against 0.4 minutes
-for the notch run at tt above.
+Two benches have grown since that run: the range-L band-pass tone now runs
+at 20 us steps (thd_bp, a stretch row in CI), and the offset bench runs
+0.5 s through SETTLE's fall in each sample. In the run of every bench on
+7105976 that the results come from (at most six runs at once), thd_bp took
+28.1, 28.1 and 27.7 minutes at tt, ss_cold and ff_hot, and the offset
+bench 16.1 minutes for its 30 samples.
 
 ## Ports
 
@@ -219,7 +218,9 @@ models/gebq_ccii.va is a behavioural CCII+ that reads like the conveyor's
 equations: X follows Y through alpha with the X loop's pole and the
 pair's feed-forward zero, behind its own impedance and inside its voltage
 and current limits, Z delivers beta times the X current with its
-admittance taken to X, and Y presents its own admittance. The model bench
+admittance acting on Z against X and its current returned through the drive
+node, and Y and XS (the pair's X side, which the channel joins to X)
+present their own admittances. The model bench
 (scripts/model_bench.tcl, with the fit in scripts/model_fit.tcl and the
 block decks in benches/model) fits it afresh at every corner and compares
 the channel on the model with that on the core, on the band-pass f0 and on
