@@ -195,9 +195,19 @@ $(SWEEP)/%mv/spec/values.csv: $(CHANNEL_INPUTS) benches/$(SWEEP_BENCH).sp script
 	  || { rm -f $@; exit 1; }
 
 # TESTS AND SIGN-OFF
+# Every configuration is judged against the release bars, under which only a
+# row that is out of reach with its three records may stay open. Each
+# configuration's log goes to build/signoff-NAME.log and its wall time is
+# printed after its verdict.
+SIGNOFF_FLAGS ?= --release
 test: netlists layout $(OSDI)
 	tclsh tests/all.tcl
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); start=$$(date +%s); \
+	  signoff run $$config $(SIGNOFF_FLAGS) 2>&1 | tee build/signoff-$$name.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	  echo "test: $$name took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 clean:
 	rm -rf build
