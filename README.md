@@ -194,7 +194,7 @@ bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure
 
 ```
 make typ     # netlists, the drawn core, then f0, Q and gain of the four functions in both ranges at typical
-make test    # the tcltest suite, then signoff run on every configuration in signoff/
+make test    # the tcltest suite, then signoff run --release on every configuration in signoff/
 ```
 
 `make core` draws the core and signs it off on its own (DRC in KLayout and
@@ -235,8 +235,13 @@ tcllib, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command installed on the chip machine. `make datasheet` installs
 Debian's gnuplot-nox where it is missing, and `make schematic-plots`
 librsvg2-bin and pngquant. signoff's last line is its verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, which CI prints. The plot of the core is drawn by
+`SIGNOFF PASS` is signed off. `make test` judges every configuration
+against signoff's release bars (`--release`), under which a row may stay open
+only if it is out of reach with the records of its three attempts
+(doc/attempts). `SIGNOFF OPEN` then means that everything that failed is such
+a row and stands in `signoff/pending`, which CI prints. `.ci/run` prints each
+configuration's own verdict and wall time, and fails unless every one is
+`SIGNOFF PASS` or `SIGNOFF OPEN`. The plot of the core is drawn by
 KLayout's Python module in `$PYTHON_EXE`, because Magic writes blank images
 without a display and the machine has none.
 
