@@ -1,0 +1,87 @@
+gebq psr: gain from VDD to OUT at 50 and 100 Hz, four functions in ranges L and H
+.include $ROOT/cells/gebq_ccii.spice
+.include $ROOT/cells/gebq_channel.spice
+.include $ROOT/benches/kit_terms.spice
+
+* SELECTION
+* rangel: 1 for range L; lp, bp, nt, hp pick the function (one of them 1)
+.param rangel=1 lp=1 bp=0 nt=0 hp=0
+.param vcm={vdd/2}
+
+* SUPPLY AND CONTROL
+vdd vdd 0 dc {vdd} ac 1
+iref vdd iref 10n
+vrng rng 0 dc {vctl*rangel}
+vsettle settle 0 0
+
+* INPUTS THROUGH 10 KOHM
+* The sources hold each input's DC level and carry no AC, so that VDD alone
+* moves. VCM is a fixed source and does not follow VDD.
+v1s s1 0 dc {vcm*(nt+hp)}
+v2s s2 0 dc {vcm}
+v3s s3 0 dc {vcm*bp}
+rs1 s1 v1 10k
+rs2 s2 v2 10k
+rs3 s3 v3 10k
+
+xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
+cload out 0 0.3p
+
+* Newton's first guess at the channel's mid-rail nodes: without it, an
+* operating point on the extracted core can converge to a false point or fail.
+.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.option gmin=1e-18
+.control
+set num_threads=1
+
+* PULL GATES AT THE OPERATING POINT
+* With SETTLE low each pull gate is held only by CB and a zero-bias junction
+* to VBN, so the operating point puts it on VBN, where a SETTLE pulse leaves it
+* a few mV below. Its level is printed for comparison with psr_tran.
+op
+let gate_x_op_mv = 1000*(v(xdut.xccii.xxbuf_gn) - v(xdut.xccii.bias_n))
+let gate_z_op_mv = 1000*(v(xdut.xccii.xzbuf_gn) - v(xdut.xccii.bias_n))
+print gate_x_op_mv gate_z_op_mv
+destroy all
+
+foreach rl 1 0
+  alterparam rangel=$rl
+  set range = h
+  if $rl = 1
+    set range = l
+  end
+
+  foreach code 1 2 3 4
+    alterparam lp=0
+    alterparam bp=0
+    alterparam nt=0
+    alterparam hp=0
+    if $code = 1
+      alterparam lp=1
+      set name = lp_{$range}
+    end
+    if $code = 2
+      alterparam bp=1
+      set name = bp_{$range}
+    end
+    if $code = 3
+      alterparam nt=1
+      set name = notch_{$range}
+    end
+    if $code = 4
+      alterparam hp=1
+      set name = hp_{$range}
+    end
+    reset
+
+    * ngspice's ac lin 2 gives its first point alone, so 75 Hz rides along
+    ac lin 3 50 100
+    let gain = db(v(out)/v(vdd))
+    let psr_{$name}_50_db = gain[0]
+    let psr_{$name}_100_db = gain[2]
+    print psr_{$name}_50_db psr_{$name}_100_db
+    destroy all
+  end
+end
+.endc
+.end
