@@ -6,7 +6,7 @@ LEAVES := gebq_bias gebq_ota gebq_xbuf gebq_zbuf gebq_rstring gebq_cbank
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIG := signoff/gebq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop
+BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr
 REPORTS := build/reports
 
 .PHONY: all netlists layout core typ corners mc model osdi datasheet test clean schematic-plots FORCE
@@ -138,7 +138,9 @@ typ: netlists layout
 # Each bench runs into its own folder under build/datasheet with SIM_CORES
 # cores, one bench after another, so make datasheet is run without -j. A run
 # that fails loses its values.csv, so the next make runs it again. The
-# responses and THD records come from make model.
+# responses and THD records come from make model. The supply rejection
+# benches (psr, psr_tran) have no row, so their values.csv stays empty and
+# their figures are read from the run's log.
 DATASHEET := build/datasheet
 SIM_CORES ?= 3
 CHANNEL_INPUTS := $(NETLISTS) build/xschem/gebq_ccii.spice build/layout/gebq_ccii.gds cells/gebq_channel.spice \
@@ -146,7 +148,7 @@ CHANNEL_INPUTS := $(NETLISTS) build/xschem/gebq_ccii.spice build/layout/gebq_cci
 DATASHEET_SIM = mkdir -p $(DATASHEET); \
   ( $(call RECORD,$(CONFIG) $(1) -j $(SIM_CORES) --out $(DATASHEET)/$(1) $(2),$(DATASHEET)/$(1).log) ) \
   || { rm -f $(DATASHEET)/$(1)/spec/values.csv; exit 1; }
-DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,thd noise offset startup))
+DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,thd noise offset startup psr psr_tran))
 
 # THD SWEEP
 # One signoff sim run an amplitude, its corners side by side on SIM_CORES
