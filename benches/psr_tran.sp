@@ -26,10 +26,11 @@ xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 .nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
 
-* OUT moves by tens of uV and R1 carries pA, far inside the default reltol,
-* vntol and abstol, so all three are tightened. With SETTLE high every node
-* has a DC path, and the operating point converges at these tolerances.
-.option gmin=1e-18 reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+* OUT moves by tens of uV about 0.3 V, inside the default reltol, so reltol
+* is 1e-5. abstol stays at its default, because at 1e-14 and below the
+* operating point in range H at ss_cold fell through gmin and source stepping
+* to a transient one, which left the pull gates 82 mV below VBN.
+.option gmin=1e-18 reltol=1e-5
 
 * The response is read 0.2 to 0.3 s, at most 50 us a step under the
 * trapezoidal rule. The gates still creep there after SETTLE's fall, so OUT
