@@ -29,7 +29,7 @@ cload out 0 0.3p
 * OUT moves by tens of uV about 0.3 V, inside the default reltol, so reltol
 * is 1e-5. abstol stays at its default, because at 1e-14 and below the
 * operating point in range H at ss_cold fell through gmin and source stepping
-* to a transient one, which left the pull gates 82 mV below VBN.
+* to a transient one (at 1e-15 with the pull gates 82 mV below VBN).
 .option gmin=1e-18 reltol=1e-5
 
 * The response is read 0.2 to 0.3 s, at most 50 us a step under the

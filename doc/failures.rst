@@ -846,3 +846,29 @@ Start-up on a false operating point at tt
    Both decks now set Newton's first guess at X, A and OUT to 0 V, their
    level with the supply at 0 V, and the copy then started from a point
    with every node near 0 V.
+
+Supply rejection
+----------------
+
+Supply rejection taken in the leakage state
+   The psr bench's AC analysis linearises the channel about the operating
+   point with SETTLE low, which puts each pull gate on VBN, while a SETTLE
+   pulse leaves it 4.6 to 8.4 mV below. A 10 mV sine on VDD after a pulse
+   read -46.24 dB in range L at 50 Hz at tt against -45.38 dB in AC, and
+   -31.54 against -32.92 dB at ff_hot (``signoff sim signoff/gebq.toml psr
+   psr_tran`` on 89d6dc7). The same sine from the SETTLE-low operating point
+   matched the AC to 0.01 dB at ff_hot (a copy of the psr_tran deck). ngspice
+   takes an AC only about a DC operating point, so the AC bench stays as it
+   is, psr_tran reads two figures after a pulse at every corner, and the
+   datasheet gives both.
+
+Supply rejection transient losing its operating point
+   The first psr_tran deck tightened abstol to 1e-15 with vntol, chgtol and
+   reltol. In range H at ss_cold its operating point with SETTLE high then
+   fell through dynamic gmin, true gmin and source stepping to a transient
+   one, which left OUT 11.7 mV off VCM and the pull gates 82 mV below VBN,
+   and the run read -27.9 dB (``signoff sim signoff/gebq.toml psr_tran`` on
+   8a3ed64). A copy at abstol 1e-14 failed the same way. The deck now
+   tightens reltol alone, to 1e-5, and the same case converged in dynamic
+   gmin stepping and read -33.95 dB. At tt the two settings gave -46.26 and
+   -46.24 dB in range L at 50 Hz.
