@@ -24,7 +24,8 @@ rs3 s3 v3 10k
 
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 
 * The X pull gate's level against VBN sets the buffers' current, about a

@@ -28,9 +28,8 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 * KLU in place of the default sparse solver, because in range L at ss_cold the
 * latter's pivoting on this poorly conditioned matrix made each factorisation
 * about 150 times slower than in range H, and the run passed its time limit.

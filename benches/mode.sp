@@ -32,9 +32,8 @@ cload out 0 0.3p
 * Recovery is counted from the RNG change until OUT is within 2 mV of its level
 * at the end of the run and the errors of all eight quasi-floating gates sum to
 * less than 10 mV.
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

@@ -74,9 +74,8 @@ itest_rep 0 g_rep dc 0 ac 0
 rnoise_rep g_rep ref_rep 1e30 noisy=0
 rcancel_rep g_rep ref_rep -1e30 noisy=0
 
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

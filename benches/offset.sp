@@ -26,9 +26,8 @@ cload out 0 0.3p
 * offset. It is read twice: 0.45 to 0.5 s after SETTLE falls, with the level
 * that SETTLE left on the pull gates, and at the operating point with SETTLE
 * low, where the gates sit at their leakage balance.
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

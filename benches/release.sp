@@ -32,9 +32,8 @@ cload out 0 0.3p
 * the release.
 * ngspice's default (trapezoidal) rule with at most 125 us a step, 200 points a
 * period of the tone. The rule damps no mode, so a mode that grew would show.
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

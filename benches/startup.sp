@@ -33,11 +33,12 @@ cload out 0 0.3p
 * each gate within 10 mV. The time is counted from the end of the ramp, and
 * the worst of the two ramps is the figure. Each run starts from the operating
 * point with every source at its value at time zero, the supply at 0 V.
-* Newton's first guess at the channel's mid-rail nodes is 0 V, their level
-* with the supply at 0 V: without it, the operating point on the extracted
-* core of the interleaved buffers converged at tt to a false point with the
-* strings at hundreds of volts, and the run stopped at its first step.
-.nodeset v(xdut.x)=0 v(xdut.a)=0 v(out)=0
+* The first guess is 0 V, the mid-rail nodes' level with the supply at 0 V.
+* Without a guess the operating point on the extracted core of the
+* interleaved buffers converged at tt to a false point with the strings at
+* hundreds of volts, and the run stopped at its first step.
+.param guess=0
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

@@ -31,9 +31,8 @@ cload out 0 0.3p
 * The operating point's own stability is shown at 20 ns steps by the kick
 * bench. The 100 us maximum step puts 250 points in a period of the tone,
 * which resolves it and its harmonics well.
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

@@ -34,9 +34,8 @@ cload out 0 0.3p
 * is 20 us (1250 points a period). The swing of A and the largest lead of X
 * over A are printed beside THD to show whether a record has stayed on the
 * rails.
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

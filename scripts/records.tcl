@@ -7,6 +7,9 @@ namespace eval records {
     # composed here includes after the corner's header
     variable kit_terms [file join $root benches kit_terms.spice]
 
+    # the channel's first guess, which the ac bench includes
+    variable first_guess [file join $root benches first_guess.spice]
+
     # the passive network, which the model's decks take from the cells file
     variable passive_cells {gebq_rstring gebq_cbank}
 
@@ -494,20 +497,23 @@ proc records::compose {bench includes {swaps {}}} {
 proc records::model_decks {header netlist passives card osdi} {
     variable root
     variable kit_terms
+    variable first_guess
     set ac_bench [file join $root benches ac.sp]
     set core_line {.include $ROOT/cells/gebq_ccii.spice}
     set channel_line {.include $ROOT/cells/gebq_channel.spice}
     set kit_line {.include $ROOT/benches/kit_terms.spice}
+    set guess_line {.include $ROOT/benches/first_guess.spice}
     set channel [list ".include [file join $root cells gebq_channel.spice]"]
+    set guess [list ".include $first_guess"]
     set blocks [list $header $kit_terms $netlist]
     dict set decks terminals [compose [file join $root benches model terminals.sp] $blocks]
     dict set decks swing [compose [file join $root benches model swing.sp] $blocks]
     dict set decks core [compose $ac_bench $blocks \
-        [list $core_line {} $channel_line $channel $kit_line {}]]
+        [list $core_line {} $channel_line $channel $kit_line {} $guess_line $guess]]
     dict set decks model [compose $ac_bench [list $header $kit_terms $passives] \
         [list $core_line [list ".include [file join $root models gebq_ccii_model.spice]" \
                                ".include $card"] \
-              $channel_line $channel $kit_line {} \
+              $channel_line $channel $kit_line {} $guess_line $guess \
               .control [list .control "pre_osdi $osdi"]]]
     return $decks
 }
