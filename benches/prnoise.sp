@@ -18,24 +18,20 @@ rcancel g ref -1e12 noisy=0
 set num_threads=1
 
 * CONDUCTANCE BY PROBE
-set probe = 1e-15
-foreach pass 1 2
-  alter itest dc = 0
-  op
-  let rest = v(g) - v(ref)
-  set rest = "$&rest"
-  alter itest dc = $probe
-  op
-  let step = v(g) - v(ref) - $rest
-  if step <= 0
-    echo "prnoise: the gate does not rise under its probe"
-    quit 1
-  end
-  let resistance = step/$probe
-  let next = 1e-3/resistance
-  set probe = "$&next"
+* As in the noise bench, the gate's resistance to its source is the real part
+* of its voltage under a unit AC test current at 1 uHz, where the gate
+* capacitor's impedance is 1e4 times that resistance or more. The probe is one
+* linearisation of one operating point, so no two DC solutions are differenced.
+alter vrest acmag = 0
+alter itest acmag = 1
+ac lin 1 1e-6 1e-6
+let resistance = real(v(g) - v(ref))
+if resistance <= 0
+  echo "prnoise: the gate shows no resistance to its source"
+  quit 1
 end
-alter itest dc = 0
+alter itest acmag = 0
+alter vrest acmag = 1
 set resistance = "$&resistance"
 
 * CONDUCTANCE FROM THE DEVICES
