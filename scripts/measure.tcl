@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_wrdata magnitudes phases lowpass bandpass notch highpass \
+    namespace export read_wrdata magnitudes phases interpolate lowpass bandpass notch highpass \
         notch_depth ideal_magnitude response_error worst harmonic_amplitudes thd
 
     # Plain decimal or exponent form only, so nan, inf and hex are refused
@@ -224,6 +224,49 @@ proc measure::phases {values} {
 }
 
 # INTERPOLATION
+
+# xs and ys must pair up as numbers, with xs rising strictly over at least
+# minimum points
+proc measure::CheckSweep {caller xs ys {minimum 2}} {
+    variable number_pattern
+    if {[llength $xs] != [llength $ys]} {
+        error "$caller: [llength $xs] points against [llength $ys] values"
+    }
+    if {[llength $xs] < $minimum} {
+        error "$caller: [llength $xs] points, at least $minimum needed"
+    }
+    set previous {}
+    foreach x $xs y $ys {
+        if {![regexp $number_pattern $x] || ![regexp $number_pattern $y]} {
+            error "$caller: point \"$x $y\" is not a pair of numbers"
+        }
+        if {$previous ne "" && $x <= $previous} {
+            error "$caller: sweep must rise strictly, got $x after $previous"
+        }
+        set previous $x
+    }
+}
+
+# Value of ys at x on a straight line between the points around it, which
+# must lie inside the sweep
+proc measure::interpolate {xs ys x} {
+    CheckSweep interpolate $xs $ys
+    if {![string is double -strict $x]} {
+        error "interpolate: \"$x\" is not a number"
+    }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "interpolate: $x lies outside the sweep [lindex $xs 0] to [lindex $xs end]"
+    }
+    set i [lsearch -sorted -real -bisect $xs $x]
+    if {$i == [llength $xs] - 1} {
+        return [lindex $ys end]
+    }
+    set x0 [lindex $xs $i]
+    set x1 [lindex $xs [expr {$i + 1}]]
+    set y0 [lindex $ys $i]
+    set y1 [lindex $ys [expr {$i + 1}]]
+    return [expr {$y0 + ($y1 - $y0) * double($x - $x0) / ($x1 - $x0)}]
+}
 
 proc measure::CheckResponse {function freqs values} {
     if {[llength $freqs] != [llength $values]} {

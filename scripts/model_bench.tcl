@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 source [file join [file dirname [file normalize [info script]]] records.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -35,23 +36,10 @@ foreach path [list $header $netlist] {
     }
 }
 
-# ngspice -b exits 0 after many errors, so its log is read as well
 proc simulate {folder name deck} {
     file mkdir $folder
     records::write_text [file join $folder $name.sp] $deck
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message options]
-    cd $here
-    if {$status && [dict get $options -errorcode] ne "NONE"} {
-        error "$name: ngspice failed ($message); see $log"
-    }
-    foreach line [split [records::read_text $log] \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|timestep too small|failed!} $line]} {
-            error "$name: \"[string trim $line]\" in $log"
-        }
-    }
+    ngspice::run $folder $name.sp
 }
 
 cd $run_dir

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval fit {
-    namespace export sample slope limit complex_at unity_gain parameters card
+    namespace export slope limit complex_at unity_gain parameters card
 
     # In-band and near-DC points of the fit: between the two ranges' centres,
     # and above the gates' corner
@@ -12,47 +12,9 @@ namespace eval fit {
 
 # SWEEPS
 
-proc fit::CheckSweep {caller xs ys} {
-    if {[llength $xs] != [llength $ys]} {
-        error "$caller: [llength $xs] points against [llength $ys] values"
-    }
-    if {[llength $xs] < 3} {
-        error "$caller: [llength $xs] points, at least 3 needed"
-    }
-    set previous {}
-    foreach x $xs {
-        if {![string is double -strict $x]} {
-            error "$caller: \"$x\" is not a number"
-        }
-        if {$previous ne "" && $x <= $previous} {
-            error "$caller: sweep must rise strictly, got $x after $previous"
-        }
-        set previous $x
-    }
-}
-
-# Linear interpolation of ys at x, which must lie inside the sweep
-proc fit::sample {xs ys x} {
-    CheckSweep sample $xs $ys
-    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
-        error "sample: $x lies outside the sweep [lindex $xs 0] to [lindex $xs end]"
-    }
-    set last [expr {[llength $xs] - 1}]
-    for {set i 0} {$i < $last} {incr i} {
-        set x0 [lindex $xs $i]
-        set x1 [lindex $xs [expr {$i + 1}]]
-        if {$x <= $x1} {
-            set y0 [lindex $ys $i]
-            set y1 [lindex $ys [expr {$i + 1}]]
-            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-        }
-    }
-    return [lindex $ys end]
-}
-
 # Least-squares slope of ys against xs over the points within span of x
 proc fit::slope {xs ys x span} {
-    CheckSweep slope $xs $ys
+    measure::CheckSweep slope $xs $ys 3
     set n 0
     set sx 0.0
     set sy 0.0
@@ -79,7 +41,7 @@ proc fit::slope {xs ys x span} {
 # x of that point, interpolated, or the sweep's end when the gain holds
 # there, which is then the limit.
 proc fit::limit {xs ys start direction} {
-    CheckSweep limit $xs $ys
+    measure::CheckSweep limit $xs $ys 3
     if {$direction ni {low high}} {
         error "limit: direction must be low or high, got \"$direction\""
     }
@@ -144,7 +106,7 @@ proc fit::complex_at {freqs values f} {
         lappend imags $im
     }
     set x [expr {log10($f)}]
-    return [list [sample $logs $reals $x] [sample $logs $imags $x]]
+    return [list [measure::interpolate $logs $reals $x] [measure::interpolate $logs $imags $x]]
 }
 
 # Unity-gain frequency of a loop gain (the last fall of |T| through 1, on
@@ -343,7 +305,7 @@ proc fit::parameters {data supply} {
     set transfer [dict get $data transfer]
     set ys [Column $transfer v(y)]
     set xvs [Column $transfer v(x)]
-    set vx_mid [sample $ys $xvs $mid]
+    set vx_mid [measure::interpolate $ys $xvs $mid]
     set alpha [slope $ys $xvs $mid [expr {0.02 * $supply}]]
     dict set p alpha $alpha
     dict set p offset [expr {$vx_mid - $mid}]
@@ -351,13 +313,13 @@ proc fit::parameters {data supply} {
     set knee_high [limit $ys $xvs $mid high]
     dict set p x_low [expr {$vx_mid + $alpha * ($knee_low - $mid)}]
     dict set p x_high [expr {$vx_mid + $alpha * ($knee_high - $mid)}]
-    dict set p y_current [sample $ys [Column $transfer y_current] $mid]
-    dict set p supply_current [expr {[sample $ys [Column $transfer supply_current] $mid]
+    dict set p y_current [measure::interpolate $ys [Column $transfer y_current] $mid]
+    dict set p supply_current [expr {[measure::interpolate $ys [Column $transfer supply_current] $mid]
                                      - $reference_current}]
-    dict set p iref_resistance [expr {[sample $ys [Column $transfer v(iref)] $mid]
+    dict set p iref_resistance [expr {[measure::interpolate $ys [Column $transfer v(iref)] $mid]
                                       / $reference_current}]
-    set iz [sample $ys [Column $transfer z_current] $mid]
-    set ix [sample $ys [Column $transfer x_current] $mid]
+    set iz [measure::interpolate $ys [Column $transfer z_current] $mid]
+    set ix [measure::interpolate $ys [Column $transfer x_current] $mid]
     dict set p z_current [expr {$iz + $gz * ($mid - $vx_mid) - $beta * $ix}]
     if {[dict get $p supply_current] <= 0 || [dict get $p iref_resistance] <= 0} {
         error "parameters: supply current or reference voltage is not positive"
@@ -409,7 +371,7 @@ proc fit::parameters {data supply} {
     dict set p z_low [limit $vz $cumulative $vx_mid low]
     dict set p z_high [limit $vz $cumulative $vx_mid high]
 
-    dict set report beta_dc [sample $vz $gains $vx_mid]
+    dict set report beta_dc [measure::interpolate $vz $gains $vx_mid]
     dict set report alpha_low $alpha_low
     return [list $p $report]
 }

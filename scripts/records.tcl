@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval records {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,9 +16,6 @@ namespace eval records {
 
     variable source_line "* from the Verilog-A model gebq_ccii_va, corner"
     variable records {ac thd overload mode}
-
-    # Plain decimal or exponent form only, as in measure.tcl
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # AC sweep of the deck: 0.1 Hz to 10 kHz at 100 points a decade
     variable sweep {first 0.1 last 1e4 rows 501}
@@ -152,48 +150,11 @@ proc records::check_card {text} {
 
 # WAVEFORM FIGURES
 
-proc records::CheckWaveform {caller times values} {
-    variable number_pattern
-    if {[llength $times] != [llength $values]} {
-        error "$caller: [llength $times] times but [llength $values] values"
-    }
-    if {[llength $times] < 2} {
-        error "$caller: [llength $times] samples, at least 2 needed"
-    }
-    set previous {}
-    foreach t $times x $values {
-        if {![regexp $number_pattern $t] || ![regexp $number_pattern $x]} {
-            error "$caller: sample \"$t $x\" is not a pair of numbers"
-        }
-        if {$previous ne "" && $t <= $previous} {
-            error "$caller: time $t does not follow $previous"
-        }
-        set previous $t
-    }
-}
-
-# Value at time t, on a straight line between the samples around it
-proc records::value_at {times values t} {
-    CheckWaveform value_at $times $values
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "value_at: $t s lies outside the record ([lindex $times 0] to [lindex $times end] s)"
-    }
-    set i [lsearch -sorted -real -bisect $times $t]
-    if {$i == [llength $times] - 1} {
-        return [lindex $values end]
-    }
-    set ta [lindex $times $i]
-    set tb [lindex $times [expr {$i + 1}]]
-    set xa [lindex $values $i]
-    set xb [lindex $values [expr {$i + 1}]]
-    return [expr {$xa + ($xb - $xa) * ($t - $ta) / ($tb - $ta)}]
-}
-
 # Time from start until the signal enters the band of level +- band for the
 # last time, with the entry placed on a straight line between samples. The
 # signal must end inside the band.
 proc records::recovery {times values start level band} {
-    CheckWaveform recovery $times $values
+    measure::CheckSweep recovery $times $values
     if {$band <= 0} {
         error "recovery: band must be positive, got $band"
     }
@@ -219,7 +180,7 @@ proc records::recovery {times values start level band} {
             return [expr {$ta + ($tb - $ta) * ($da - $band) / ($da - $db) - $start}]
         }
     }
-    set entry [value_at $times $values $start]
+    set entry [measure::interpolate $times $values $start]
     if {abs($entry - $level) > $band} {
         # outside at start, inside at the next sample
         set i [lsearch -sorted -real -bisect $times $start]
@@ -234,7 +195,7 @@ proc records::recovery {times values start level band} {
 # THD of the last periods, and how far the THD, the fundamental and the
 # harmonics moved against the same count of periods just before them
 proc records::tone_figures {times values freq periods} {
-    CheckWaveform thd $times $values
+    measure::CheckSweep thd $times $values
     set held [expr {([lindex $times end] - [lindex $times 0]) * $freq}]
     if {$held < 2 * $periods - 1e-3} {
         error "thd: record holds [format %.3f $held] periods of $freq Hz, fewer than [expr {2 * $periods}]"
@@ -276,33 +237,12 @@ proc records::Table {path corner header rows} {
 
 # SIMULATION
 
-# Copy a deck of benches/records into the run folder and run it there. The
-# log is scanned as well as the exit status, because ngspice exits 0 after
-# most errors of its control block.
+# Copy a deck of benches/records into the run folder and run it there
 proc records::simulate {run deck} {
     variable root
     set text [read_text [file join $root benches records $deck]]
     write_text [file join $run $deck] [string map [list {$ROOT} $root] $text]
-    set log [file join $run [file rootname $deck].log]
-    set start [clock milliseconds]
-    set previous [pwd]
-    cd $run
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $previous
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    if {$status} {
-        error "ngspice stopped on $deck ($message), see $log"
-    }
-    set notes {}
-    foreach line [split [read_text $log] \n] {
-        if {[regexp -nocase {\m(error|fatal|aborted|too small|singular)\M} $line]} {
-            error "ngspice on $deck: [string trim $line] (see $log)"
-        }
-        if {[regexp -nocase {warning|gmin stepping|source stepping|transient op} $line]} {
-            lappend notes [string trim $line]
-        }
-    }
-    return [dict create seconds $seconds notes $notes log $log]
+    return [ngspice::run $run $deck]
 }
 
 proc records::RunNote {run_info count} {
@@ -422,8 +362,8 @@ proc records::record_overload {run out corner} {
                 -last [dict get $overload after] -tolerance 1e-3]
             set times [dict get $data time]
             set values [dict get $data v(out)]
-            set before [value_at $times $values [dict get $overload before]]
-            set after [value_at $times $values [dict get $overload after]]
+            set before [measure::interpolate $times $values [dict get $overload before]]
+            set after [measure::interpolate $times $values [dict get $overload after]]
             set recovered [recovery $times $values [dict get $overload release] $before [dict get $overload band]]
             list [expr {1e3 * abs($after - $before)}] [expr {1e3 * $recovered}]
         } result]} {

@@ -172,6 +172,57 @@ test read-2.17 {an unknown option fails} -body {
     read_ac [file join $cases ac_cut_short.txt] -last-hz 1e4
 } -returnCodes error -result {read_wrdata: unknown option "-last-hz"}
 
+# INTERPOLATION
+
+test interpolate-1.1 {a ramp between its points and at both ends} -body {
+    set xs {}
+    set ys {}
+    for {set i 0} {$i <= 10} {incr i} {
+        set x [expr {$i / 10.0}]
+        lappend xs $x
+        lappend ys [expr {2.0 * $x + 1.0}]
+    }
+    lmap x {0.0 0.35 0.5 1.0} {format %.12f [measure::interpolate $xs $ys $x]}
+} -result {1.000000000000 1.700000000000 2.000000000000 3.000000000000}
+
+test interpolate-1.2 {a point of the sweep gives its own value, and whole numbers are not truncated} -body {
+    list [measure::interpolate {0 1 2} {0 10 40} 1] [measure::interpolate {0 3} {0 10} 1]
+} -result {10.0 3.3333333333333335}
+
+test interpolate-1.3 {a rise and a fall on uneven steps} -body {
+    list [measure::interpolate {0 1 3} {0 10 -30} 2.5] [measure::interpolate {0 1 3} {0 10 -30} 0.25]
+} -result {-20.0 2.5}
+
+test interpolate-2.1 {a point outside the sweep fails, above or below} -body {
+    list [catch {measure::interpolate {0 1 2} {0 10 40} 3} above] $above \
+        [catch {measure::interpolate {0 1 2} {0 10 40} -0.5} below] $below
+} -result {1 {interpolate: 3 lies outside the sweep 0 to 2} 1 {interpolate: -0.5 lies outside the sweep 0 to 2}}
+
+test interpolate-2.2 {a garbled value fails} -body {
+    measure::interpolate {0.0 0.1 0.2} {0.3 nan 0.3} 0.15
+} -returnCodes error -result {interpolate: point "0.1 nan" is not a pair of numbers}
+
+test interpolate-2.3 {points out of order fail} -body {
+    measure::interpolate {0.0 0.2 0.1} {0.3 0.3 0.3} 0.15
+} -returnCodes error -result {interpolate: sweep must rise strictly, got 0.1 after 0.2}
+
+test interpolate-2.4 {a repeated point fails} -body {
+    measure::interpolate {0.0 0.1 0.1 0.2} {0.3 0.3 0.4 0.3} 0.15
+} -returnCodes error -result {interpolate: sweep must rise strictly, got 0.1 after 0.1}
+
+test interpolate-2.5 {unequal lists and a single point fail} -body {
+    list [catch {measure::interpolate {0 1 2} {0 10} 1} unequal] $unequal \
+        [catch {measure::interpolate {0} {0} 0} single] $single
+} -result {1 {interpolate: 3 points against 2 values} 1 {interpolate: 1 points, at least 2 needed}}
+
+test interpolate-2.6 {a garbled place fails} -body {
+    measure::interpolate {0 1 2} {0 10 40} 1x
+} -returnCodes error -result {interpolate: "1x" is not a number}
+
+test interpolate-3.1 {a sweep check of three points refuses two} -body {
+    measure::CheckSweep slope {0 1} {0 1} 3
+} -returnCodes error -result {slope: 2 points, at least 3 needed}
+
 # SECOND-ORDER FIGURES
 
 # Each case is f0, Q, gain and points a decade

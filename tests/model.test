@@ -156,10 +156,6 @@ test model-slope-1 {slope of a known line} -body {
     near [fit::slope {0 1 2 3 4 5 6} {1 3 5 7 9 11 13} 3 1.5] 2.0 1e-12
 } -result 1
 
-test model-sample-1 {interpolation and its range} -body {
-    list [fit::sample {0 1 2} {0 10 40} 1.5] [catch {fit::sample {0 1 2} {0 10 40} 3}]
-} -result {25.0 1}
-
 test model-unity-1 {unity-gain frequency of an integrator} -body {
     lassign [fit::unity_gain {100 1000 10000 100000} {{0 -40} {0 -4} {0 -0.4} {0 -0.04}}] ugf margin
     list [relative $ugf 4000 1e-9] [near $margin 90 1e-9]

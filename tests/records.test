@@ -140,27 +140,6 @@ test records-2.5 {a card with a second statement fails} -body {
     records::check_card "[synth::read_text [file join $cases records_card.card]].include other.spice\n"
 } -returnCodes error -result {card: 2 statements, expected one .model line}
 
-# VALUE AT A TIME
-
-test records-3.1 {interpolates a ramp between its samples} -body {
-    lassign [samples 0.0 1.0 0.1 {expr {2.0 * $t + 1.0}}] times values
-    list [near [records::value_at $times $values 0.35] 1.7 1e-12] \
-        [near [records::value_at $times $values 1.0] 3.0 1e-12]
-} -result {1 1}
-
-test records-3.2 {a time outside the record fails} -body {
-    lassign [samples 0.0 1.0 0.1 {expr {$t}}] times values
-    records::value_at $times $values 1.2
-} -returnCodes error -match glob -result {value_at: 1.2 s lies outside the record*}
-
-test records-3.3 {a garbled sample fails} -body {
-    records::value_at {0.0 0.1 0.2} {0.3 nan 0.3} 0.15
-} -returnCodes error -result {value_at: sample "0.1 nan" is not a pair of numbers}
-
-test records-3.4 {times out of order fail} -body {
-    records::value_at {0.0 0.2 0.1} {0.3 0.3 0.3} 0.15
-} -returnCodes error -result {value_at: time 0.1 does not follow 0.2}
-
 # RECOVERY
 
 # 150 mV above the level at 20 ms, decaying with 10 ms: inside 2 mV after

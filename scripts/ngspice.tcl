@@ -1,0 +1,56 @@
+namespace eval ngspice {
+    # A log line that voids the run, and one kept as a note. ngspice prints
+    # "Warning: singular matrix" before gmin stepping recovers the operating
+    # point, so a singular matrix voids the run only outside a warning.
+    variable fatal_pattern {\m(error|fatal|aborted)\M|too small|failed!}
+    variable singular_pattern {\msingular\M}
+    variable warning_pattern {^\s*warning\M}
+    variable note_pattern {warning|gmin stepping|source stepping|transient op}
+}
+
+# LOG SCAN
+
+# The notes of an ngspice log, or an error naming its first fatal line
+proc ngspice::scan_log {path} {
+    variable fatal_pattern
+    variable singular_pattern
+    variable warning_pattern
+    variable note_pattern
+    if {![file isfile $path]} {
+        error "$path: file not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set notes {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase $fatal_pattern $line]
+                || ([regexp -nocase $singular_pattern $line] && ![regexp -nocase $warning_pattern $line])} {
+            error "ngspice: \"[string trim $line]\" in $path"
+        }
+        if {[regexp -nocase $note_pattern $line]} {
+            lappend notes [string trim $line]
+        }
+    }
+    return $notes
+}
+
+# RUN
+
+# Runs deck, a file in folder, in batch mode there, with its log beside it
+# under the deck's root name. ngspice -b exits 0 after most errors of its
+# control block, so the log is scanned as well as the exit status.
+proc ngspice::run {folder deck} {
+    set log [file join $folder [file rootname $deck].log]
+    set start [clock milliseconds]
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck < /dev/null >& [file tail $log]} message]
+    cd $previous
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$status} {
+        error "ngspice stopped on $deck ($message), see $log"
+    }
+    set notes [scan_log $log]
+    return [dict create seconds $seconds notes $notes log $log]
+}

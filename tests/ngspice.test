@@ -1,0 +1,89 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set test_dir [file dirname [file normalize [info script]]]
+set root [file dirname $test_dir]
+source [file join $root scripts ngspice.tcl]
+source [file join $test_dir cases synth.tcl]
+
+set scratch [synth::scratch_dir ngspice]
+
+proc write_log {name lines} {
+    set path [file join $::scratch $name]
+    synth::write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+proc write_deck {folder name lines} {
+    file mkdir [file join $::scratch $folder]
+    synth::write_text [file join $::scratch $folder $name] "[join $lines \n]\n"
+    file join $::scratch $folder
+}
+
+set divider {
+    {ngspice scan test}
+    {r1 a b 1k}
+    {r2 b 0 1k}
+    {v1 a 0 dc 1}
+    {.control}
+    {set num_threads=1}
+    {op}
+    {print v(b)}
+}
+
+# LOG SCAN
+
+test scan-1.1 {warnings and convergence steps are notes, not failures} -body {
+    ngspice::scan_log [write_log notes.log {
+        {Warning: singular matrix:  check node xccii.xxbuf_gn}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}
+        {Doing analysis at TEMP = 0.000000 and TNOM = 27.000000}
+        {x_ugf = 5564.52}
+    }]
+} -result {{Warning: singular matrix:  check node xccii.xxbuf_gn} {Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}
+
+test scan-1.2 {each kind of fatal line fails and is named} -body {
+    set result {}
+    foreach line {
+        {Error: RHS "nosuchvector" invalid}
+        {doAnalyses: TRAN:  Timestep too small; time = 0.00058, timestep = 1.25e-19}
+        {tran simulation(s) aborted}
+        { meas fu_l_hz failed!}
+        {Fatal error in the netlist}
+        {*****  singular at (12,12)}
+    } {
+        set path [write_log fatal.log [list {Note: Starting dynamic gmin stepping} $line]]
+        catch {ngspice::scan_log $path} message
+        lappend result [string match "ngspice: \"[string trim $line]\" in *fatal.log" $message]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test scan-1.3 {a missing log fails} -body {
+    ngspice::scan_log [file join $scratch no_such.log]
+} -returnCodes error -match glob -result {*no_such.log: file not found}
+
+test scan-1.4 {an empty log has no notes} -body {
+    ngspice::scan_log [write_log empty.log {}]
+} -result {}
+
+# RUN
+
+test run-1.1 {a clean deck runs in its folder and leaves its log beside it} -body {
+    set folder [write_deck clean divider.sp [concat $divider {.endc .end}]]
+    set run [ngspice::run $folder divider.sp]
+    set log [synth::read_text [file join $folder divider.log]]
+    list [dict get $run log] [regexp {v\(b\) = 5\.0+e-01} $log] [string is double -strict [dict get $run seconds]]
+} -result [list [file join $scratch clean divider.log] 1 1]
+
+test run-1.2 {an error in the control block fails although ngspice exits 0} -body {
+    set folder [write_deck control divider.sp [concat $divider {{let y = nosuchvector} .endc .end}]]
+    ngspice::run $folder divider.sp
+} -returnCodes error -match glob -result {ngspice: "Error: RHS "nosuchvector" invalid" in *control/divider.log}
+
+test run-1.3 {a missing deck fails on ngspice's exit status} -body {
+    ngspice::run [write_deck missing other.sp {{* nothing}}] divider.sp
+} -returnCodes error -match glob -result {ngspice stopped on divider.sp (*), see *missing/divider.log}
+
+cleanupTests
