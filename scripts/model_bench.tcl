@@ -65,8 +65,15 @@ if {[catch {fit::read_blocks blocks $supply} data]} {
 if {[catch {fit::parameters $data $supply} result]} {
     fail $result
 }
-lassign $result parameters report
+lassign $result parameters report fallbacks
 records::write_text $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
+
+# Each fallback goes to the log as a line of words, which signoff does not
+# take for a figure
+foreach fallback $fallbacks {
+    lassign $fallback quantity reason
+    puts "model_fit: fallback for $quantity at $corner, because $reason"
+}
 
 # CHANNEL, BOTH VIEWS
 

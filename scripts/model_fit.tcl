@@ -8,6 +8,16 @@ namespace eval fit {
     variable band_hz 100.0
     variable low_hz 0.1
     variable reference_current 10e-9
+
+    # The fallbacks that the last fit took, each {quantity reason}
+    variable fallbacks {}
+}
+
+# A quantity taken by its default or by a second method, because the first
+# could not be used on these results
+proc fit::Fallback {quantity reason} {
+    variable fallbacks
+    lappend fallbacks [list $quantity $reason]
 }
 
 # SWEEPS
@@ -39,8 +49,8 @@ proc fit::slope {xs ys x span} {
 # Where the incremental gain of ys over xs first falls under half its value
 # at start, walking from start towards the low or high end. It returns the
 # x of that point, interpolated, or the sweep's end when the gain holds
-# there, which is then the limit.
-proc fit::limit {xs ys start direction} {
+# there, which is then the limit and is noted as a fallback for quantity.
+proc fit::limit {xs ys start direction {quantity limit}} {
     measure::CheckSweep limit $xs $ys 3
     if {$direction ni {low high}} {
         error "limit: direction must be low or high, got \"$direction\""
@@ -80,7 +90,9 @@ proc fit::limit {xs ys start direction} {
         }
         set previous $i
     }
-    return [expr {$direction eq "high" ? [lindex $xs end] : [lindex $xs 0]}]
+    set end [expr {$direction eq "high" ? [lindex $xs end] : [lindex $xs 0]}]
+    Fallback $quantity "the gain holds over half its value at [format %.4g $start] out to the sweep's $direction end, so that end ([format %.4g $end]) is taken as the limit"
+    return $end
 }
 
 # FREQUENCY RESPONSES
@@ -173,6 +185,8 @@ proc fit::SeriesBranch {terminal freqs admittances} {
     # No conductance beyond the DC one leaves a plain capacitance, which
     # the branch carries behind 1 ohm
     if {$g <= 0} {
+        Fallback [string tolower $terminal]_series_resistance \
+            "the conductance at $band_hz Hz is no more than the one near DC (by [format %.3g $g] S), so the branch is a plain capacitance behind 1 ohm"
         return [list $g0 1.0 [expr {$b / $omega}]]
     }
     set magnitude [expr {$g * $g + $b * $b}]
@@ -188,12 +202,47 @@ proc fit::Column {data name} {
     return [dict get $data $name]
 }
 
-# data holds the block benches' results as read_wrdata gives them, under the
-# keys follow, xdrive, zdrive, loop (AC) and transfer, xload, zlow, zhigh (DC)
+# The shelf's corner is where alpha first passes half way from its near-DC
+# value to its in-band value, between low_hz and band_hz; the band point
+# itself is the last.
+proc fit::ShelfCorner {freqs alphas alpha_low alpha_band} {
+    variable band_hz
+    variable low_hz
+    if {$alpha_band == $alpha_low} {
+        Fallback alpha_corner "alpha has no shelf, [format %.6g $alpha_low] both near DC and in band, so the corner is put at the band, $band_hz Hz"
+        return $band_hz
+    }
+    set previous_f {}
+    set previous_share {}
+    foreach f $freqs value $alphas {
+        if {$f < $low_hz || $f > $band_hz} {
+            continue
+        }
+        set share [expr {([Magnitude $value] - $alpha_low) / ($alpha_band - $alpha_low)}]
+        if {$share >= 0.5} {
+            if {$previous_f eq ""} {
+                Fallback alpha_corner "alpha is already past half its shelf at $f Hz, the first point from $low_hz Hz, so the corner is put there"
+                return $f
+            }
+            set t [expr {(0.5 - $previous_share) / ($share - $previous_share)}]
+            return [expr {10 ** (log10($previous_f) + $t * (log10($f) - log10($previous_f)))}]
+        }
+        set previous_f $f
+        set previous_share $share
+    }
+    Fallback alpha_corner "alpha does not pass half its shelf from $low_hz to $band_hz Hz, so the corner is put at the band"
+    return $band_hz
+}
+
+# The fit's parameters, its report figures and the fallbacks it took. data
+# holds the block benches' results as read_wrdata gives them, under the keys
+# follow, xdrive, zdrive, loop (AC) and transfer, xload, zlow, zhigh (DC).
 proc fit::parameters {data supply} {
     variable band_hz
     variable low_hz
     variable reference_current
+    variable fallbacks
+    set fallbacks {}
     set pi [expr {acos(-1.0)}]
     set omega [expr {2 * $pi * $band_hz}]
     set mid [expr {$supply / 2.0}]
@@ -257,31 +306,7 @@ proc fit::parameters {data supply} {
                           * sqrt(1 + ($band_hz / $ugf) ** 2)}]
     dict set p alpha_band $alpha_band
 
-    # The shelf's corner is where alpha first passes half way from its
-    # near-DC value to its in-band value; the band point itself is the last.
-    set corner $band_hz
-    set previous_f {}
-    set previous_share {}
-    foreach f $freqs value $alphas {
-        if {$f < $low_hz || $f > $band_hz} {
-            continue
-        }
-        if {$alpha_band == $alpha_low} {
-            break
-        }
-        set share [expr {([Magnitude $value] - $alpha_low) / ($alpha_band - $alpha_low)}]
-        if {$share >= 0.5} {
-            if {$previous_f eq ""} {
-                set corner $f
-            } else {
-                set t [expr {(0.5 - $previous_share) / ($share - $previous_share)}]
-                set corner [expr {10 ** (log10($previous_f) + $t * (log10($f) - log10($previous_f)))}]
-            }
-            break
-        }
-        set previous_f $f
-        set previous_share $share
-    }
+    set corner [ShelfCorner $freqs $alphas $alpha_low $alpha_band]
     dict set p alpha_corner $corner
 
     # The zero takes back the share of the loop pole's lag at the band that
@@ -290,7 +315,12 @@ proc fit::parameters {data supply} {
     set lag [expr {-atan2($im, $re)}]
     set shelf_lead [expr {atan($band_hz * $alpha_band / ($corner * $alpha_low)) - atan($band_hz / $corner)}]
     set lead [expr {atan($band_hz / $ugf) - $lag - $shelf_lead}]
-    dict set p x_zero [expr {$lead > 0 ? $band_hz / tan($lead) : 1e12}]
+    if {$lead > 0} {
+        dict set p x_zero [expr {$band_hz / tan($lead)}]
+    } else {
+        Fallback x_zero "alpha lags at $band_hz Hz by at least the loop pole's own lag after the shelf's phase (lead [format %.3g $lead] rad), so the zero is put out of band at 1e12 Hz"
+        dict set p x_zero 1e12
+    }
 
     # Y AND XS ADMITTANCES
     # As at Z, a conductance near DC and a series RC at the band
@@ -309,8 +339,8 @@ proc fit::parameters {data supply} {
     set alpha [slope $ys $xvs $mid [expr {0.02 * $supply}]]
     dict set p alpha $alpha
     dict set p offset [expr {$vx_mid - $mid}]
-    set knee_low [limit $ys $xvs $mid low]
-    set knee_high [limit $ys $xvs $mid high]
+    set knee_low [limit $ys $xvs $mid low x_low]
+    set knee_high [limit $ys $xvs $mid high x_high]
     dict set p x_low [expr {$vx_mid + $alpha * ($knee_low - $mid)}]
     dict set p x_high [expr {$vx_mid + $alpha * ($knee_high - $mid)}]
     dict set p y_current [measure::interpolate $ys [Column $transfer y_current] $mid]
@@ -368,12 +398,12 @@ proc fit::parameters {data supply} {
         set total [expr {$total + $step * ([lindex $gains $i] + [lindex $gains [expr {$i - 1}]]) / 2.0}]
         lappend cumulative $total
     }
-    dict set p z_low [limit $vz $cumulative $vx_mid low]
-    dict set p z_high [limit $vz $cumulative $vx_mid high]
+    dict set p z_low [limit $vz $cumulative $vx_mid low z_low]
+    dict set p z_high [limit $vz $cumulative $vx_mid high z_high]
 
     dict set report beta_dc [measure::interpolate $vz $gains $vx_mid]
     dict set report alpha_low $alpha_low
-    return [list $p $report]
+    return [list $p $report $fallbacks]
 }
 
 # BLOCK RESULTS

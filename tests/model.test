@@ -126,6 +126,82 @@ test model-fit-10 {an XS admittance that is not capacitive at the band fails} -b
     fit::parameters [fit::read_blocks $folder $synth::supply] $synth::supply
 } -returnCodes error -match glob -result {*XS admittance at 100.0 Hz is not capacitive*}
 
+# FALLBACKS
+
+# The fit of synthetic blocks with one known parameter changed, and the
+# quantities of the fallbacks that it took. A reason holds no "=", so that
+# signoff cannot read the model bench's line for a figure.
+proc fit_with {folder changes} {
+    set folder [makeDirectory $folder]
+    set saved $synth::known
+    foreach {name value} $changes {
+        dict set synth::known $name $value
+    }
+    synth::blocks $folder
+    set synth::known $saved
+    lassign [fit::parameters [fit::read_blocks $folder $synth::supply] $synth::supply] parameters - fallbacks
+    list $parameters $fallbacks
+}
+
+proc fallback_quantities {fallbacks} {
+    set quantities {}
+    foreach fallback $fallbacks {
+        lassign $fallback quantity reason
+        if {[string first = $reason] >= 0 || $reason eq ""} {
+            lappend quantities "$quantity (bad reason: $reason)"
+        } else {
+            lappend quantities $quantity
+        }
+    }
+    return $quantities
+}
+
+test model-fallback-1 {a fit with every quantity in reach takes no fallback} -body {
+    lindex [fit::parameters [fit::read_blocks $synthetic $synth::supply] $synth::supply] 2
+} -result {}
+
+test model-fallback-2 {a Y with no loss beyond DC takes the plain capacitance and says so} -body {
+    lassign [fit_with model_fallback_plain {y_series_resistance 1e-3}] parameters fallbacks
+    list [dict get $parameters y_series_resistance] [fallback_quantities $fallbacks]
+} -result {1.0 y_series_resistance}
+
+test model-fallback-3 {alpha lagging beyond the loop pole puts the zero out of band and says so} -body {
+    lassign [fit_with model_fallback_lag {x_zero -7000.0}] parameters fallbacks
+    list [dict get $parameters x_zero] [fallback_quantities $fallbacks]
+} -result {1e12 x_zero}
+
+test model-fallback-4 {a shelf finished below the window puts its corner at the band and says so} -body {
+    lassign [fit_with model_fallback_shelf {alpha_corner 0.01}] parameters fallbacks
+    list [dict get $parameters alpha_corner] [fallback_quantities $fallbacks]
+} -result {100.0 alpha_corner}
+
+test model-fallback-5 {alpha with no shelf, or past half at the first point, takes the default corner} -body {
+    set fit::fallbacks {}
+    set flat [fit::ShelfCorner {0.1 1 10 100} {{1.0 0} {1.0 0} {1.0 0} {1.0 0}} 1.0 1.0]
+    set early [fit::ShelfCorner {0.2 1 10 100} {{1.9 0} {2.0 0} {2.0 0} {2.0 0}} 1.0 2.0]
+    set normal [fit::ShelfCorner {0.1 1 10 100} {{1.0 0} {1.2 0} {1.8 0} {2.0 0}} 1.0 2.0]
+    list $flat $early [expr {$normal > 1 && $normal < 10}] [fallback_quantities $fit::fallbacks]
+} -result {100.0 0.2 1 {alpha_corner alpha_corner}}
+
+test model-fallback-6 {a Z swing that reaches VSS takes the sweep's end and says so} -body {
+    lassign [fit_with model_fallback_swing {z_low 0.0}] parameters fallbacks
+    list [dict get $parameters z_low] [fallback_quantities $fallbacks]
+} -result {0.0 z_low}
+
+test model-fallback-7 {a limit found inside the sweep is no fallback} -body {
+    set fit::fallbacks {}
+    set xs {}
+    set ys {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set x [expr {$i / 100.0}]
+        lappend xs $x
+        lappend ys [expr {min(max($x, 0.2), 0.7)}]
+    }
+    fit::limit $xs $ys 0.5 low x_low
+    fit::limit {0 0.1 0.2 0.3 0.4} {0 0.1 0.2 0.3 0.4} 0.2 high x_high
+    fallback_quantities $fit::fallbacks
+} -result {x_high}
+
 # SWEEP HELPERS
 
 test model-limit-1 {a clamped line gives both knees} -body {
