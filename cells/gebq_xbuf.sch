@@ -61,17 +61,19 @@ T {as MN} 870 550 0 0 0.2 0.2 {}
 T {2.45 pF couples the pull gate
 to the push gate for class-AB
 drive, three times the pull gate} 20 70 0 0 0.2 0.2 {}
-T {Miller capacitor, 6.3 pF;
-with RZ it leaves 52 to 68
-degrees of X-loop margin in
-use and 75 to 79 with SETTLE
-high on the extracted core,
-crossing over at 2.2 to 6.5 kHz} 215 60 0 0 0.2 0.2 {}
+T {Miller capacitor, 6.3 pF; with
+the OTA's Gm of about 390 nS it
+puts the X-loop crossover at 3.8
+to 6.3 kHz in use, which sets the
+loop's lag at f0; with RZ it leaves
+52 to 68 degrees of margin in use,
+least at ss_cold, and 75 to 78 with
+SETTLE high on the extracted core} 215 60 0 0 0.2 0.2 {}
 T {nulling resistor, three units, 25.6 Mohm at tt,
-about twice 1/gm of the buffer, so its zero meets
-the buffer's output pole; the buffer bias is
-drawn with the same resistor, so the two stay
-together over process and temperature} 415 316 0 0 0.2 0.2 {}
+about 1.4/gm of the buffer (48 to 62 nS), which
+puts the Miller zero near the crossover (about
+2 to 7 kHz by hand); the bias is drawn with the
+same poly, so R gm stays within 1.2 to 1.5} 415 316 0 0 0.2 0.2 {}
 T {as RZ1} 600 170 0 0 0.2 0.2 {}
 T {as RZ1} 600 70 0 0 0.2 0.2 {}
 N 0 -560 720 -560 {}

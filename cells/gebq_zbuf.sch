@@ -58,17 +58,18 @@ T {as MN} 870 550 0 0 0.2 0.2 {}
 T {2.45 pF couples the pull gate
 to the push gate for class-AB
 drive, three times the pull gate} 20 70 0 0 0.2 0.2 {}
-T {Miller capacitor, 6.3 pF;
-with RZ it leaves 52 to 68
-degrees of X-loop margin in
-use and 75 to 79 with SETTLE
-high on the extracted core,
-crossing over at 2.2 to 6.5 kHz} 215 60 0 0 0.2 0.2 {}
+T {Miller capacitor, 6.3 pF,
+as in the X buffer, so that
+the Z copy's current follows
+the X buffer's in band as at
+DC; both Miller branches load
+the OTA output, and the X-loop
+margin counts them} 215 60 0 0 0.2 0.2 {}
 T {nulling resistor, three units, 25.6 Mohm at tt,
-about twice 1/gm of the buffer, so its zero meets
-the buffer's output pole; the buffer bias is
-drawn with the same resistor, so the two stay
-together over process and temperature} 415 316 0 0 0.2 0.2 {}
+as in the X buffer and drawn with the buffer
+bias's poly, so that the copy's Miller branch
+matches the X buffer's over process and
+temperature} 415 316 0 0 0.2 0.2 {}
 T {as RZ1} 600 170 0 0 0.2 0.2 {}
 T {as RZ1} 600 70 0 0 0.2 0.2 {}
 N 0 -560 720 -560 {}
