@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 source [file join [file dirname [file normalize [info script]]] records.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -35,23 +36,10 @@ foreach path [list $header $netlist] {
     }
 }
 
-# ngspice -b exits 0 after many errors, so its log is read as well
 proc simulate {folder name deck} {
     file mkdir $folder
     records::write_text [file join $folder $name.sp] $deck
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message options]
-    cd $here
-    if {$status && [dict get $options -errorcode] ne "NONE"} {
-        error "$name: ngspice failed ($message); see $log"
-    }
-    foreach line [split [records::read_text $log] \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|timestep too small|failed!} $line]} {
-            error "$name: \"[string trim $line]\" in $log"
-        }
-    }
+    ngspice::run $folder $name.sp
 }
 
 cd $run_dir
@@ -77,8 +65,15 @@ if {[catch {fit::read_blocks blocks $supply} data]} {
 if {[catch {fit::parameters $data $supply} result]} {
     fail $result
 }
-lassign $result parameters report
+lassign $result parameters report fallbacks
 records::write_text $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
+
+# Each fallback goes to the log as a line of words, which signoff does not
+# take for a figure
+foreach fallback $fallbacks {
+    lassign $fallback quantity reason
+    puts "model_fit: fallback for $quantity at $corner, because $reason"
+}
 
 # CHANNEL, BOTH VIEWS
 
