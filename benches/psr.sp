@@ -27,9 +27,8 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Newton's first guess at the channel's mid-rail nodes: without it, an
-* operating point on the extracted core can converge to a false point or fail.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

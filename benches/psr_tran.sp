@@ -24,7 +24,8 @@ rs3 s3 v3 10k
 
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 
 * OUT moves by tens of uV about 0.3 V, inside the default reltol, so reltol
 * is 1e-5. abstol stays at its default, because at 1e-14 and below the
