@@ -2,16 +2,29 @@ source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 
 # BENCHES
 # Each function and range that the sweep serves names the tone bench that
-# carries it, the THD figure that its post script prints and the figures that
-# its deck prints beside it.
+# carries it, the THD figure that its post script prints with the windows it
+# also reads (ending at 500 and 1000 ms), the record of OUT that it measures
+# and the figures that its deck prints beside it.
 namespace eval thd_sweep {
     variable benches {
-        bp,l {bench thd_bp figure thd_bp_l_db others {a_min a_max x_lead_mv}
-            title "Band-pass THD at 40 Hz, range L"}
-        lp,h {bench thd figure thd_db others {tail_vsd_min}
-            title "Low-pass THD at 40 Hz, range H"}
+        bp,l {bench thd_bp figure thd_bp_l_db windows {500 1000} record thd_bp_l.txt
+            others {a_min a_max x_lead_mv} title "Band-pass THD at 40 Hz, range L"}
+        lp,h {bench thd figure thd_db windows {500 1000} record thd_lp_h.txt
+            others {tail_vsd_min} title "Low-pass THD at 40 Hz, range H"}
     }
     variable limit_db -40.0
+    variable tone_hz 40.0
+    variable stop_s 1.5
+    variable periods 4
+
+    # A point whose THD moves by more than settle_db between the last two
+    # windows has not reached its steady state.
+    variable settle_db 0.5
+
+    # OUT's fundamental over the input amplitude. Both functions pass the
+    # 40 Hz tone with a gain of 0.7 to 1.1 at every corner, so a ratio outside
+    # these bounds means that the run did not use the swept amplitude.
+    variable gain_bounds {0.5 2.0}
 }
 
 proc thd_sweep::bench {function range} {
@@ -66,16 +79,46 @@ proc thd_sweep::corner_dir {run bench corner} {
     return [lindex $found 0]
 }
 
-# Rows {amplitude thd other...} of every corner, one run folder an amplitude
-# under sweep (SWEEP/50mv, SWEEP/100mv, ...)
-proc thd_sweep::read_sweep {sweep bench figure others amplitudes corners} {
+# OUT's fundamental in mV peak over the measured periods of a run's record,
+# which must follow the amplitude that the sweep gave the run
+proc thd_sweep::output_mv {path amplitude} {
+    variable tone_hz
+    variable stop_s
+    variable periods
+    variable gain_bounds
+    set data [measure::read_wrdata $path time {v(out)} -last $stop_s -tolerance 1e-3]
+    if {[catch {
+        measure::harmonic_amplitudes [dict get $data time] [dict get $data v(out)] $tone_hz $periods 2
+    } amplitudes]} {
+        error "$path: $amplitudes"
+    }
+    set output [expr {1e3 * [lindex $amplitudes 0]}]
+    set gain [expr {$output / $amplitude}]
+    lassign $gain_bounds low high
+    if {$gain < $low || $gain > $high} {
+        error [format "%s: OUT carries %.3g mV at %g Hz, %.3g times the %d mV input, outside %g to %g" \
+            $path $output $tone_hz $gain $amplitude $low $high]
+    }
+    return $output
+}
+
+# Rows {amplitude thd window... out_mv other...} of every corner, one run
+# folder an amplitude under sweep (SWEEP/50mv, SWEEP/100mv, ...). The window
+# figures are the THD over the periods ending at each of the bench's windows.
+proc thd_sweep::read_sweep {sweep spec amplitudes corners} {
     set table [dict create]
     foreach corner $corners {
         set rows {}
         foreach amplitude $amplitudes {
-            set dir [corner_dir [file join $sweep ${amplitude}mv] $bench $corner]
-            set row [list $amplitude [datasheet::read_figure [file join $dir post.log] $figure]]
-            foreach name $others {
+            set dir [corner_dir [file join $sweep ${amplitude}mv] [dict get $spec bench] $corner]
+            set post [file join $dir post.log]
+            set figure [dict get $spec figure]
+            set row [list $amplitude [datasheet::read_figure $post $figure]]
+            foreach ms [dict get $spec windows] {
+                lappend row [datasheet::read_figure $post ${figure}_${ms}ms]
+            }
+            lappend row [output_mv [file join $dir [dict get $spec record]] $amplitude]
+            foreach name [dict get $spec others] {
                 lappend row [datasheet::read_figure [file join $dir run.log] $name]
             }
             lappend rows $row
@@ -149,50 +192,109 @@ proc thd_sweep::every_corner {table limit} {
     return [list $kept $kept_corner $crossing $crossing_corner]
 }
 
-# REPORT
+# STEADY STATE
 
-proc thd_sweep::write_table {path table others} {
-    set channel [open $path w]
-    puts $channel "# corner amplitude_mv thd_db $others"
+# Points whose THD moved by more than tolerance dB between the window ending
+# last before the record's end and the end itself, as {corner amplitude thd
+# window...} with the windows in the bench's order
+proc thd_sweep::unsettled {table window_count tolerance} {
+    if {![string is integer -strict $window_count] || $window_count < 1} {
+        error "unsettled: $window_count windows, at least 1 needed"
+    }
+    set result {}
     dict for {corner rows} $table {
         foreach row $rows {
-            set columns [lmap value [lrange $row 2 end] {format %.5g $value}]
-            puts $channel [format "%-8s %5d %8.2f %s" $corner {*}[lrange $row 0 1] [join $columns " "]]
+            set figures [lrange $row 1 $window_count+1]
+            if {[llength $figures] != $window_count + 1} {
+                error "unsettled: the row at $corner and [lindex $row 0] mV holds [expr {max([llength $figures] - 1, 0)}] of $window_count windows"
+            }
+            foreach value $figures {
+                if {![regexp $::measure::number_pattern $value]} {
+                    error "unsettled: THD \"$value\" at $corner and [lindex $row 0] mV is not a number"
+                }
+            }
+            if {abs([lindex $figures 0] - [lindex $figures end]) > $tolerance} {
+                lappend result [list $corner [lindex $row 0] {*}$figures]
+            }
+        }
+    }
+    return $result
+}
+
+# REPORT
+
+proc thd_sweep::write_table {path table spec note} {
+    set windows [lmap ms [dict get $spec windows] {string cat [dict get $spec figure] _ $ms ms}]
+    set channel [open $path w]
+    puts $channel "# $note"
+    puts $channel "# corner amplitude_mv thd_db $windows out_mv [dict get $spec others]"
+    set count [llength $windows]
+    dict for {corner rows} $table {
+        foreach row $rows {
+            set thd [lmap value [lrange $row 1 $count+1] {format %.2f $value}]
+            set columns [lmap value [lrange $row $count+2 end] {format %.5g $value}]
+            puts $channel [format "%-8s %5d %s %s" $corner [lindex $row 0] [join $thd " "] [join $columns " "]]
         }
     }
     close $channel
 }
 
-proc thd_sweep::summary {table limit} {
+proc thd_sweep::summary {table limit spec tolerance} {
+    variable stop_s
     lassign [every_corner $table $limit] kept kept_corner crossing crossing_corner
     set lines [list [format "largest_input_mv = %d (%s)" $kept $kept_corner]]
     if {$crossing ne ""} {
         lappend lines [format "crossing_mv = %.1f (%s)" $crossing $crossing_corner]
     }
+    dict for {corner rows} $table {
+        lassign [largest_input $rows $limit] corner_kept corner_crossing
+        if {$corner_crossing eq ""} {
+            set last [lindex $rows end]
+            lappend lines [format "%s: at or below %g dB up to %d mV, %.1f dB there" \
+                $corner $limit [lindex $last 0] [lindex $last 1]]
+        } else {
+            set next [lindex $rows [lsearch -exact -index 0 $rows $corner_kept]+1 0]
+            lappend lines [format "%s: crosses %g dB at %.1f mV, between %d and %d mV" \
+                $corner $limit $corner_crossing $corner_kept $next]
+        }
+    }
+    set windows [dict get $spec windows]
+    set ends [concat [lmap ms $windows {format %.1f [expr {$ms / 1000.0}]}] [list [format %.1f $stop_s]]]
+    foreach point [unsettled $table [llength $windows] $tolerance] {
+        set figures [lassign $point corner amplitude thd]
+        set values [lmap value [concat $figures [list $thd]] {format %.1f $value}]
+        lappend lines [format "not settled: %s at %d mV, THD %s and %s dB over the periods ending at %s and %s s" \
+            $corner $amplitude [join [lrange $values 0 end-1] ", "] [lindex $values end] \
+            [join [lrange $ends 0 end-1] ", "] [lindex $ends end]]
+    }
     return $lines
 }
 
-proc thd_sweep::plot {table limit title output work name} {
+proc thd_sweep::plot {table limit title output work name target} {
     set curves {}
     set low [lindex [dict get $table [lindex [dict keys $table] 0]] 0 0]
     set high $low
+    set worst $limit
     dict for {corner rows} $table {
         set data [file join $work ${name}_$corner.dat]
         datasheet::write_rows $data [lmap row $rows {lrange $row 0 1}]
         foreach row $rows {
             set low [expr {min($low, [lindex $row 0])}]
             set high [expr {max($high, [lindex $row 0])}]
+            set worst [expr {max($worst, [lindex $row 1])}]
         }
         set colour [dict get $datasheet::colours $corner]
         lappend curves "\"$data\" using 1:2 with linespoints pt 7 ps 0.6 lw 1.2 lc rgb \"$colour\" title \"$corner\""
     }
     set left [expr {$low * 0.85}]
     set right [expr {$high * 1.15}]
-    set script [datasheet::preamble $output 640 420]
+    set top [expr {10.0 * ceil(($worst + 2.0) / 10.0)}]
+    set script [datasheet::preamble $output 640 420 $target]
     append script "
 set title \"$title, extracted core\"
 set logscale x
 set xrange \[$left:$right\]
+set yrange \[*:$top\]
 set xtics ([join [lmap row [lindex [dict values $table] 0] {lindex $row 0}] {, }])
 set xlabel \"input amplitude (mV peak)\"
 set ylabel \"THD (dB)\"
@@ -207,6 +309,7 @@ plot [join $curves {, }]"
 
 proc thd_sweep::main {arguments} {
     variable limit_db
+    variable settle_db
     set arguments [lassign $arguments command]
     switch -- $command {
         bench {
@@ -217,10 +320,10 @@ proc thd_sweep::main {arguments} {
         }
         report {}
         default {
-            error "usage: thd_sweep.tcl bench FUNCTION RANGE | report --function F --range R --amplitudes LIST --runs DIR --work DIR --out FILE"
+            error "usage: thd_sweep.tcl bench FUNCTION RANGE | report --function F --range R --amplitudes LIST --runs DIR --work DIR --out FILE --target TARGET"
         }
     }
-    set options [dict create --function {} --range {} --amplitudes {} --runs {} --work {} --out {}]
+    set options [dict create --function {} --range {} --amplitudes {} --runs {} --work {} --out {} --target {}]
     if {[llength $arguments] % 2} {
         error "option without a value in \"$arguments\""
     }
@@ -242,11 +345,12 @@ proc thd_sweep::main {arguments} {
     set name [file rootname [file tail $output]]
     file mkdir $work [file dirname $output]
 
-    set table [read_sweep [dict get $options --runs] [dict get $spec bench] [dict get $spec figure] \
-        [dict get $spec others] $amplitudes $datasheet::corners]
-    write_table [file join $work $name.txt] $table [dict get $spec others]
-    plot $table $limit_db [dict get $spec title] $output $work $name
-    set lines [summary $table $limit_db]
+    set target [dict get $options --target]
+    set table [read_sweep [dict get $options --runs] $spec $amplitudes $datasheet::corners]
+    set note "generated by make $target from benches/[dict get $spec bench].sp"
+    write_table [file join $work $name.txt] $table $spec $note
+    plot $table $limit_db [dict get $spec title] $output $work $name $target
+    set lines [summary $table $limit_db $spec $settle_db]
     lappend lines "wrote [file join $work $name.txt] and $output ([file size $output] bytes)"
     return [join $lines \n]
 }
