@@ -10,16 +10,16 @@ namespace eval thd_sweep {
         bp,l {bench thd_bp figure thd_bp_l_db windows {500 1000} record thd_bp_l.txt
             others {a_min a_max x_lead_mv} title "Band-pass THD at 40 Hz, range L"}
         lp,h {bench thd figure thd_db windows {500 1000} record thd_lp_h.txt
-            others {tail_vsd_min} title "Low-pass THD at 40 Hz, range H"}
+            others {tail_vsd_min gate_shift_mv gate_run_drift_mv} title "Low-pass THD at 40 Hz, range H"}
     }
     variable limit_db -40.0
     variable tone_hz 40.0
     variable stop_s 1.5
     variable periods 4
 
-    # A point whose THD moves by more than settle_db between the last two
-    # windows has not reached its steady state.
-    variable settle_db 0.5
+    # A point whose THD moves by more than settle_db from the last window to
+    # the end of the record has not reached its steady state.
+    variable settle_db 0.2
 
     # OUT's fundamental over the input amplitude. Both functions pass the
     # 40 Hz tone with a gain of 0.7 to 1.1 at every corner, so a ratio outside
@@ -270,8 +270,24 @@ proc thd_sweep::summary {table limit spec tolerance} {
     return $lines
 }
 
+# Amplitude tics on the 1, 1.5, 2, 3, 5, 7 series from low to high, so that a
+# dense sweep keeps its labels apart
+proc thd_sweep::tics {low high} {
+    set result {}
+    for {set decade [expr {int(floor(log10($low)))}]} {$decade <= int(ceil(log10($high)))} {incr decade} {
+        foreach step {1 1.5 2 3 5 7} {
+            set value [expr {$step * 10.0 ** $decade}]
+            if {$value >= $low * 0.999 && $value <= $high * 1.001} {
+                lappend result [format %g $value]
+            }
+        }
+    }
+    return $result
+}
+
 proc thd_sweep::plot {table limit title output work name target} {
     set curves {}
+    set marks {}
     set low [lindex [dict get $table [lindex [dict keys $table] 0]] 0 0]
     set high $low
     set worst $limit
@@ -285,6 +301,12 @@ proc thd_sweep::plot {table limit title output work name target} {
         }
         set colour [dict get $datasheet::colours $corner]
         lappend curves "\"$data\" using 1:2 with linespoints pt 7 ps 0.6 lw 1.2 lc rgb \"$colour\" title \"$corner\""
+        set crossing [lindex [largest_input $rows $limit] 1]
+        if {$crossing ne ""} {
+            set mark [file join $work ${name}_${corner}_crossing.dat]
+            datasheet::write_rows $mark [list [list $crossing $limit]]
+            lappend marks "\"$mark\" using 1:2 with points pt 6 ps 1.4 lw 1.5 lc rgb \"$colour\" notitle"
+        }
     }
     set left [expr {$low * 0.85}]
     set right [expr {$high * 1.15}]
@@ -295,13 +317,13 @@ set title \"$title, extracted core\"
 set logscale x
 set xrange \[$left:$right\]
 set yrange \[*:$top\]
-set xtics ([join [lmap row [lindex [dict values $table] 0] {lindex $row 0}] {, }])
+set xtics ([join [tics $low $high] {, }])
 set xlabel \"input amplitude (mV peak)\"
 set ylabel \"THD (dB)\"
 set key bottom right
 set arrow from $left, $limit to $right, $limit nohead lc rgb \"#c00000\" dt 2
-set label \"[format %g $limit] dB\" at [expr {$low * 0.88}], [expr {$limit + 1.0}] textcolor rgb \"#c00000\" font \",8\"
-plot [join $curves {, }]"
+set label \"[format %g $limit] dB\" at [expr {$low * 0.88}], [expr {$limit + 2.0}] textcolor rgb \"#c00000\" font \",8\"
+plot [join [concat $curves $marks] {, }]"
     datasheet::run_gnuplot $work $name $script $output
 }
 
