@@ -24,9 +24,8 @@ rs3 s3 v3 10k
 xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
 cload out 0 0.3p
 
-* Newton's first guess at the mid-rail nodes, because the strings' behavioural
-* bodies can otherwise give a false operating point
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 .control
 pre_osdi $ROOT/build/models/gebq_ccii.osdi

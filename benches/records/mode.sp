@@ -25,7 +25,8 @@ cload out 0 0.3p
 * the step to microseconds once OUT is quiet. chgtol=1e-11 keeps the 250 us
 * step there and moves OUT by 0.01 mV. The 250 us step keeps OUT within 0.1 mV
 * of a 100 us run from 1 ms after the change.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 * Gear's rule at at most 250 us a step, as the mode bench on the core uses for
 * the same edges.
 .option method=gear gmin=1e-18 chgtol=1e-11

@@ -21,7 +21,8 @@ cload out 0 0.3p
 * Each amplitude starts from the operating point and runs 40 periods at a
 * 250 us step. The last 4 periods are measured and the 4 before them show
 * whether the record has settled.
-.nodeset v(xdut.x)={vcm} v(xdut.a)={vcm} v(out)={vcm}
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
 * Gear integration and a raised chgtol, as in the mode record: with the
 * default trapezoidal rule the 300 mV record at ss_cold stopped at 0.63 s with
 * the step too small at the model's X inductance node.
