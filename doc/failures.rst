@@ -588,6 +588,19 @@ Model's high-pass Q short at ff_hot
    1.47 % and model_f0 at 0.42, 0.71 and 0.35 % (tt, ss_cold, ff_hot), with
    range H's high-pass Q at 1.071 against 1.087 at ff_hot.
 
+Model bench blind to ngspice errors
+   The model bench's old log scan looked for "error" followed by a Tcl
+   backspace (its \b), so it never matched, and the swing deck's four and
+   five "Error: ... out of range for ^" lines at ss_cold and ff_hot passed
+   unseen. Once the scan was shared and matched whole words, make datasheet
+   on a fresh clone of ff06f6b stopped there, and the same scan then caught
+   the interleaved "Warning: singular matrix" inside a stdout line of the
+   core's ac log at ss_cold (CI's run on 8a69b69). The overflow is a trial
+   iterate of Newton in the kit's res_xhigh_po body, after which gmin
+   stepping completes, so the scan now keeps it as a note when a stepping
+   completes within eight lines and fails on it otherwise, and a singular
+   matrix is a note wherever its warning stands in the line.
+
 Kit terms and the X loop
 ------------------------
 

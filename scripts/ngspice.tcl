@@ -1,11 +1,21 @@
 namespace eval ngspice {
     # A log line that voids the run, and one kept as a note. ngspice prints
     # "Warning: singular matrix" before gmin stepping recovers the operating
-    # point, so a singular matrix voids the run only outside a warning.
+    # point, so a singular matrix voids the run only outside a warning. The
+    # warning goes to stderr and can land in the middle of a stdout line, so
+    # it is matched anywhere in the line.
     variable fatal_pattern {\m(error|fatal|aborted)\M|too small|failed!}
     variable singular_pattern {\msingular\M}
-    variable warning_pattern {^\s*warning\M}
+    variable warning_pattern {warning:}
     variable note_pattern {warning|gmin stepping|source stepping|transient op}
+
+    # A behavioural resistor body can overflow in a trial iterate of Newton
+    # (the kit's res_xhigh_po at ss_cold and ff_hot in the swing deck). That
+    # is a note when gmin or source stepping then completes within a few
+    # lines, because the point is then solved afresh, and fatal otherwise.
+    variable overflow_pattern {^\s*Error: .* out of range for \^\s*$}
+    variable recovery_pattern {\m(gmin|source) stepping completed\M}
+    variable recovery_lines 8
 }
 
 # LOG SCAN
@@ -16,6 +26,9 @@ proc ngspice::scan_log {path} {
     variable singular_pattern
     variable warning_pattern
     variable note_pattern
+    variable overflow_pattern
+    variable recovery_pattern
+    variable recovery_lines
     if {![file isfile $path]} {
         error "$path: file not found"
     }
@@ -23,7 +36,16 @@ proc ngspice::scan_log {path} {
     set text [read $channel]
     close $channel
     set notes {}
-    foreach line [split $text \n] {
+    set lines [split $text \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp $overflow_pattern $line]} {
+            set after [lrange $lines [expr {$index + 1}] [expr {$index + $recovery_lines}]]
+            if {[lsearch -regexp -nocase $after $recovery_pattern] >= 0} {
+                lappend notes [string trim $line]
+                continue
+            }
+        }
         if {[regexp -nocase $fatal_pattern $line]
                 || ([regexp -nocase $singular_pattern $line] && ![regexp -nocase $warning_pattern $line])} {
             error "ngspice: \"[string trim $line]\" in $path"

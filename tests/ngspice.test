@@ -68,6 +68,36 @@ test scan-1.4 {an empty log has no notes} -body {
     ngspice::scan_log [write_log empty.log {}]
 } -result {}
 
+test scan-1.5 {a body overflow that gmin stepping then recovers is a note} -body {
+    ngspice::scan_log [write_log overflow.log {
+        {Note: Dynamic gmin stepping completed}
+        {}
+        {Error: 7.86764e+222, 2 out of range for ^}
+        {    in line b.xccii.x260.x0.brbody}
+        {}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}
+    }]
+} -result {{Note: Dynamic gmin stepping completed} {Error: 7.86764e+222, 2 out of range for ^} {Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}
+
+test scan-1.6 {a body overflow with no stepping completed after it fails} -body {
+    set path [write_log overflow_lost.log {
+        {Error: 7.86764e+222, 2 out of range for ^}
+        {    in line b.xccii.x260.x0.brbody}
+        {Note: Starting dynamic gmin stepping}
+        {Warning: Dynamic gmin stepping failed}
+    }]
+    catch {ngspice::scan_log $path} message
+    string match {ngspice: "Error: 7.86764e+222, 2 out of range for ^" in *overflow_lost.log} $message
+} -result 1
+
+test scan-1.7 {a singular-matrix warning inside a stdout line is a note} -body {
+    ngspice::scan_log [write_log interleaved.log {
+        {Using SPARSE 1.3 as Direct Linear SWarning: singular matrix:  check node xdut.xccii.xxbuf_gn}
+        {Note: Starting dynamic gmin stepping}
+    }]
+} -result {{Using SPARSE 1.3 as Direct Linear SWarning: singular matrix:  check node xdut.xccii.xxbuf_gn} {Note: Starting dynamic gmin stepping}}
+
 # RUN
 
 test run-1.1 {a clean deck runs in its folder and leaves its log beside it} -body {
