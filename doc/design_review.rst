@@ -430,10 +430,12 @@ Review of the release candidate
 The landed channel, with every binding row met on the extracted core, was
 read as a designer reads it at review: the netlists, the string
 restoration, the long benches and waveforms of decks kept apart from the
-project, each run on the extracted core at one corner. The findings below
-are those taken first, because every transient figure above 25 C rested
+project, each run on the extracted core at one corner. E1, E3, P1 and P5
+below were taken first, because every transient figure above 25 C rested
 on them. Each case was reproduced with a bench of the project's before the
-fix (Design failures, "Growing mode under a sustained tone at ff_hot").
+fix (Design failures, "Growing mode under a sustained tone at ff_hot"). E4, E5
+and E7 concern the datasheet and the flow rather than the circuit, and were
+taken last, at the release.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +500,47 @@ fix (Design failures, "Growing mode under a sustained tone at ff_hot").
        coarser, and a quiet bench of 1.5 s was left out in favour of the
        kick bench.
      - the README's run-time table
+   * - E4
+     - The datasheet's low-pass THD against amplitude came from the
+       Verilog-A model, which is linear inside its limits (-95 dB at
+       100 mV, where the core reads -70 dB), so the curve said nothing
+       about the circuit.
+     - serious
+     - The datasheet's THD plot is now the extracted core's, from a sweep of
+       the thd testbench itself at ten inputs from 10 to 300 mV peak at
+       every corner, measured as lp_thd is and run by ``make datasheet``
+       (``make thd-sweep-lp``). THD reaches -40 dB at 182.3 mV at tt,
+       144.1 mV at ss_cold and 232.2 mV at ff_hot (``make datasheet`` on
+       a fresh clone of ff06f6b), so about 144 mV is the
+       largest low-pass input that holds -40 dB at every corner. The
+       model's curve is left out (datasheet, "Low-pass THD against input
+       level").
+     - ``make datasheet`` (the sweep's runs and plot); ``lp_thd`` at
+       100 mV in CI
+   * - E5
+     - tail_headroom's out_of_reach entries were sentences where signoff
+       expects the records of the attempts, so ``signoff run --release``
+       could not pass.
+     - serious
+     - Each attempt is a committed record (doc/attempts/tail_headroom_1 to
+       _3), named in the row's out_of_reach, as the notch row's were.
+       ``make test`` now judges both configurations against the release
+       bars.
+     - ``signoff run --release`` on both configurations, in CI
+   * - E7
+     - CI took 50 minutes, and .ci/run printed the last configuration's
+       verdict (SIGNOFF PASS gebq_ccii) as CI's while gebq was OPEN.
+     - serious
+     - signoff starts the benches in the order of the first row that reads
+       each, so the rows of the longest benches (thd_bp, release, overload,
+       relax, the notch samples, kick) now come first in signoff/gebq.toml
+       and the short benches fill the cores at the end. The overload and
+       relax cases and the kick bench's two ranges already run as separate
+       runs (the rows' at lists), and the offset and notch samples one a
+       run. No run was shortened and no step made coarser. .ci/run prints
+       each configuration's own verdict and wall time.
+     - CI's wall time and each bench's run times in the README, with the
+       run
 
 Review of the X loop on the kit's real resistors
 ------------------------------------------------
@@ -659,7 +702,8 @@ hand, and nothing was simulated.
      - serious
      - Not fixed. The droop bench steps VDD to the far end of the rail's
        range with SETTLE low and moves GN against VBN by +22.4,
-       +32.9 and -4.1 mV (tt, ss_cold, ff_hot), which nearly
+       +32.9 and -4.1 mV (tt, ss_cold, ff_hot; ``signoff sim`` on
+       7105976, extracted core), which nearly
        doubles the buffers' current at tt. Two always-on holds, symmetric
        and limited both ways, were tried on the schematic core: each cut
        the step's shift to about 1 mV, and each lost the class-AB coupling

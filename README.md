@@ -119,15 +119,26 @@ by `tclsh scripts/notch_mc.tcl` as `make mc` does). These rows carry no
 limit. The Z copy's matching accounts for nearly all of that floor
 (Design budget, "Notch floor", in the datasheet).
 
-The largest range-L band-pass input that keeps -40 dB THD at every corner
-is 125 mV peak, set by ss_cold, where THD crosses -40 dB at about 141.5 mV
-(`make datasheet`'s sweep at 100, 125 and 150 mV on 3fba7b6 and a7b2c40,
-before the buffers were interleaved; doc/plots/thd_sweep_bp_l.png). With
-SETTLE low each buffer's pull gate is held only by CB and a junction, so a
-supply step after SETTLE falls moves it (droop bench: +22.4,
-+32.9 and -4.1 mV against VBN at tt, ss_cold and ff_hot, same
-run), which stands in signoff/pending with the two holds that were tried;
-a supply change should be followed by a SETTLE pulse.
+Low-pass THD in range H reaches -40 dB at 182.3 mV peak at tt, 144.1 mV
+at ss_cold and 232.2 mV at ff_hot, so about 144 mV is the largest low-pass
+input that holds -40 dB at every corner (the sweep of the thd bench at ten
+inputs from 10 to 300 mV on the extracted core, by `make datasheet` on a
+fresh clone of ff06f6b; doc/plots/thd_sweep_lp_h.png). The largest range-L band-pass input that
+keeps -40 dB at every corner is 125 mV peak, set by ss_cold, where THD
+crosses -40 dB at about 141.5 mV (`make thd-sweep-bp` at 100, 125 and
+150 mV on 3fba7b6 and a7b2c40, before the buffers were interleaved;
+doc/plots/thd_sweep_bp_l.png).
+
+The gain from VDD to OUT is the same in all four functions. It is -45.4 dB
+at 50 Hz at tt in both ranges, and at worst -32.9 dB at ff_hot in range L
+at 50 Hz, near that corner's f0 (psr bench on the extracted core, by
+`make datasheet` on a fresh clone of ff06f6b; datasheet, "Supply
+rejection"). With SETTLE low each buffer's pull gate is
+held only by CB and a junction, so a supply step after SETTLE falls moves
+it (droop bench: +22.4, +32.9 and -4.1 mV against VBN at tt, ss_cold and
+ff_hot, `signoff sim` on 7105976, extracted core), which stands in
+signoff/pending with the two holds that were tried. A supply change should
+be followed by a SETTLE pulse.
 
 ## Run time
 
