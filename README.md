@@ -219,7 +219,9 @@ of the CCII+ with OpenVAF, runs the model bench at every corner (block
 benches on the extracted core, the fit, and the channel on both views) and
 then the long records through the fitted model, whose results go to
 build/reports/model whether met or not. `make datasheet` remakes the plots
-of doc/datasheet.rst from runs that it makes, `make schematic-plots` the
+of doc/datasheet.rst from runs that it makes (with the low-pass THD sweep
+on the extracted core), `make thd-sweep-bp` the range-L band-pass sweep,
+which takes hours and is kept out of it, `make schematic-plots` the
 schematic plots, and `make doc/gebq_ccii.png` the plot of the core.
 `bash .ci/run` is what CI runs.
 
