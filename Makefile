@@ -136,8 +136,8 @@ typ: netlists layout
 
 # DATASHEET
 # Each bench runs into its own folder under build/datasheet with SIM_CORES
-# cores, one bench after another, so make datasheet is run without -j. A run
-# that fails loses its values.csv, so the next make runs it again. The
+# cores, and make -j runs several benches side by side. A run that fails
+# loses its values.csv, so the next make runs it again. The
 # responses come from make model. The supply rejection benches (psr,
 # psr_tran) have no row, so their values.csv stays empty and their figures
 # are read from the run's log.
