@@ -525,7 +525,9 @@ taken last, at the release.
      - Each attempt is a committed record (doc/attempts/tail_headroom_1 to
        _3), named in the row's out_of_reach, as the notch row's were.
        ``make test`` now judges both configurations against the release
-       bars.
+       bars. In CI on 0967869 gebq ends SIGNOFF OPEN with only
+       tail_headroom and notch_depth open, each out of reach with its three
+       records, and gebq_ccii SIGNOFF PASS.
      - ``signoff run --release`` on both configurations, in CI
    * - E7
      - CI took 50 minutes, and .ci/run printed the last configuration's
@@ -538,7 +540,10 @@ taken last, at the release.
        relax cases and the kick bench's two ranges already run as separate
        runs (the rows' at lists), and the offset and notch samples one a
        run. No run was shortened and no step made coarser. .ci/run prints
-       each configuration's own verdict and wall time.
+       each configuration's own verdict and wall time. CI on a clean clone
+       of 0967869 took 73.6 minutes, and its benches 60.3 minutes for
+       475.8 core-minutes, at the bound that 8 cores set. 30 minutes would
+       take half the core-minutes, so the aim is not reached.
      - CI's wall time and each bench's run times in the README, with the
        run
 
@@ -879,7 +884,7 @@ not been reviewed.
      - The reference is 3.36/8 (27 um2) with a pair of 8.4/2, k = 10. The
        offset bench now also reads the offset 0.45 to 0.5 s after SETTLE
        falls, with the stored levels: 8.70 mV at mean + 3 sigma
-       against 9.76 mV at the operating point.
+       against 9.76 mV at the operating point (CI on 0967869).
      - ``offset_stored``
    * - S5
      - G sits about 2.5 thermal voltages above VSS at ss_cold, near the

@@ -62,12 +62,15 @@ Every figure below is from the extracted core (gebq_ccii drawn and
 extracted by signoff with its capacitance) with the strings and banks as
 schematics, which is why signoff marks each row "on the schematic". Every
 res_xhigh_po carries the kit's sheet at the corner's temperature. The
-figures are from one `signoff sim signoff/gebq.toml` of every bench at
-every corner on commit 7105976 (`-j 5`, one folder), except the start-up
-rows, which are from `signoff sim signoff/gebq.toml startup` and
-`startup_fast` on 5a64756 (the first guess that the start-up decks gained
-there, Design failures). The offset rows draw 30
-fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
+figures are from CI's `signoff run --release signoff/gebq.toml` on a clean
+clone of 0967869 (`.ci/run`, read from its values.csv). They equal those of
+the run of every bench on 7105976 that the README gave before, except the
+pseudo-resistor noise, whose bench now probes the gate's resistance by the
+noise bench's AC method in place of two differenced operating points
+(0.23, 0.41 and 0.03 % with the old probe, nearly all of it the probe's
+own error). The offset rows draw 30 fixed-seed mismatch samples at tt. The
+misses stand in signoff/pending, each out of reach with the records of its
+three attempts (doc/attempts).
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -90,7 +93,7 @@ fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
 | Offset at the operating point, mean and 3 sigma | 12 mV | 9.76 | - | - |
 | Offset 0.45 to 0.5 s after SETTLE falls, mean and 3 sigma | 12 mV | 8.70 | - | - |
 | Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.57 | 2.78 | 3.30 |
-| Pseudo-resistor noise against 4kT Re(Z) | 10 % | 0.23 | 0.41 | 0.03 |
+| Pseudo-resistor noise against 4kT Re(Z) | 10 % | 2.8e-05 | 0.00041 | -7.2e-05 |
 | Start-up, 1 ms and 50 ms ramps | 500 ms | 123.9 | 100.2 | 101.2 |
 | Start-up, 10 us ramp | 500 ms | 124.2 | 100.2 | 101.2 |
 | Recovery after an RNG change inside SETTLE | 500 ms | 123.1 | 100.2 | 100.9 |
@@ -101,7 +104,7 @@ fixed-seed mismatch samples at tt. The misses stand in signoff/pending.
 | Model against transistors, band-pass f0, worse range | 3 % | 0.51 | 0.98 | 0.21 |
 | Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 1.10 | 0.98 | 1.49 |
 
-The supply power at tt is 0.045 uW (power bench, same run). Every transient
+The supply power at tt is 0.045 uW (power bench, the same CI run). Every transient
 figure comes from a circuit whose operating point the kick bench shows to
 be stable at 20 ns steps at every corner in both ranges. The low-pass THD
 tone runs 1.5 s with ngspice's default integration at 100 us steps, and the
@@ -114,7 +117,7 @@ reached 40 dB there without moving the notch off f0. Under mismatch the
 notch is shallower still. Over the 30 fixed-seed samples at tt the floor
 (|H| at the notch over the passband gain, mean + 3 sigma of its linear
 value) lies 28.7 dB below the passband in range L and 19.8 dB in
-range H, and the mean floor 39.4 and 24.2 dB (the same run, read
+range H, and the mean floor 39.4 and 24.2 dB (the same CI run, read
 by `tclsh scripts/notch_mc.tcl` as `make mc` does). These rows carry no
 limit. The Z copy's matching accounts for nearly all of that floor
 (Design budget, "Notch floor", in the datasheet).
@@ -142,45 +145,58 @@ be followed by a SETTLE pulse.
 
 ## Run time
 
-`.ci/run` on a clean clone of 53c2779 exited 0 after 54 minutes on this
-machine's 8 cores. Its benches of signoff/gebq.toml ran for 40.2 minutes
-from the first start to the last end, with at most 8 runs at once and
-314.4 core-minutes in all, and the two planted faults of that
-configuration took 9.2 minutes after them. The table gives each bench's
-wall time at each corner in that run, in minutes, from its run folders
-(`tclsh scripts/run_times.tcl build/signoff/gebq`); a bench with several
-runs at a corner (mismatch samples, both ranges of the kick bench, the
-overload and relax cases) shows their sum. Each run is one ngspice thread,
-so a run's wall time stands for its CPU time; this ngspice build's
+`.ci/run` on a clean clone of 0967869 exited 0 after 73.6 minutes on this
+machine's 8 cores, with nothing else running. It judged signoff/gebq.toml
+in 70.3 minutes (SIGNOFF OPEN, with the two rows that are out of reach) and
+signoff/gebq_ccii.toml in 2.7 minutes (SIGNOFF PASS), both under the
+release bars, and the tcltest suite and the netlists took the rest. The
+benches of signoff/gebq.toml ran for 60.3 minutes from the first start to
+the last end, with at most 8 runs at once and 475.8 core-minutes in all,
+and its two planted faults took 9.9 minutes after them. The table gives
+each bench's wall time at each corner in that run, in minutes, from its run
+folders (`tclsh scripts/run_times.tcl build/signoff/gebq`). A bench with
+several runs at a corner (mismatch samples, both ranges of the kick bench,
+the overload and relax cases) shows their sum. Each run is one ngspice
+thread, so a run's wall time stands for its CPU time. This ngspice build's
 `rusage` reports elapsed rather than CPU time, so no separate CPU figure
 is given.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| gebq ac | 1.6 | 6.8 | 0.3 |
-| gebq kick | 10.4 (2 runs) | 10.7 (2 runs) | 9.4 (2 runs) |
-| gebq loop | 0.5 | 1.4 | 1.5 |
-| gebq mode | 1.9 | 2.0 | 1.6 |
-| gebq model | 4.5 | 14.7 | 2.8 |
-| gebq noise | 0.9 | 4.1 | 0.1 |
-| gebq notch | 70.0 (31 runs) | 6.5 | 0.3 |
-| gebq offset | 4.2 (30 runs) | - | - |
-| gebq overload | 11.7 (4 runs) | 25.4 (4 runs) | 10.3 (4 runs) |
-| gebq power | 0.3 | - | - |
+| gebq ac | 0.5 | 5.7 | 0.4 |
+| gebq kick | 13.3 (2 runs) | 14.1 (2 runs) | 13.4 (2 runs) |
+| gebq loop | 0.9 | 1.6 | 1.1 |
+| gebq mode | 2.2 | 2.6 | 2.0 |
+| gebq model | 4.3 | 10.7 | 3.3 |
+| gebq noise | 1.4 | 2.4 | 0.1 |
+| gebq notch | 77.7 (31 runs) | 5.3 | 0.3 |
+| gebq offset | 15.7 (30 runs) | - | - |
+| gebq overload | 14.4 (4 runs) | 15.4 (4 runs) | 41.3 (4 runs) |
+| gebq power | 0.2 | - | - |
 | gebq prnoise | 0.0 | 0.0 | 0.0 |
-| gebq relax | 17.9 (4 runs) | 17.4 (4 runs) | 17.1 (4 runs) |
-| gebq release | 4.4 | 6.5 | 3.1 |
-| gebq startup | 4.5 | 6.8 | 6.0 |
-| gebq startup_fast | 2.3 | 3.4 | 3.0 |
+| gebq relax | 21.2 (4 runs) | 20.1 (4 runs) | 18.6 (4 runs) |
+| gebq release | 5.5 | 11.9 | 4.0 |
+| gebq startup | 5.5 | 5.5 | 5.5 |
+| gebq startup_fast | 2.9 | 3.0 | 2.9 |
 | gebq string | 0.0 | 0.0 | 0.0 |
-| gebq thd | 5.9 | 6.2 | 5.8 |
+| gebq thd | 6.5 | 7.4 | 6.7 |
+| gebq thd_bp | 32.8 | 33.1 | 32.4 |
 
-Two benches have grown since that run: the range-L band-pass tone now runs
-at 20 us steps (thd_bp, a stretch row in CI), and the offset bench runs
-0.5 s through SETTLE's fall in each sample. In the run of every bench on
-7105976 that the results come from (at most six runs at once), thd_bp took
-28.1, 28.1 and 27.7 minutes at tt, ss_cold and ff_hot, and the offset
-bench 16.1 minutes for its 30 samples.
+signoff starts the benches in the order of the first row that reads each,
+so the rows of the longest benches come first in signoff/gebq.toml and the
+short ones fill the cores at the end. With that order the benches' span
+(60.3 minutes) lies at the bound that their core-minutes set on 8 cores
+(475.8 / 8 = 59.5 minutes), against 70.0 minutes for 419.6 core-minutes in
+the CI of 8a69b69, whose order left the band-pass tone to start at minute
+40. The runs took about 13 % longer each than in that CI, for reasons not
+measured here. CI does not reach 30 minutes, because that would
+take half the core-minutes, and no run is shortened below what its row
+needs and no step is made coarser. The largest shares are the range-L
+band-pass tone (1.5 s at 20 us steps, about 33 minutes a corner), the 30
+notch samples (most of each sample's time goes into operating points that
+need gmin stepping under mismatch, about 16 s each against 1.6 s without
+mismatch, read on a copy of sample 22's deck at tt from the CI of
+8a69b69), and the overload, relax and kick cases.
 
 ## Ports
 
