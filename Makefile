@@ -5,6 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := gebq_bias gebq_ota gebq_xbuf gebq_zbuf gebq_rstring gebq_cbank
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIG := signoff/gebq.toml
+# signoff/gebq.toml with the rows that carry no limit, for the targets that run them
+LONG_CONFIG := targets/gebq_long.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr
 REPORTS := build/reports
@@ -107,11 +109,11 @@ corners: $(CORNER_LOGS)
 
 $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(SAMPLED_BENCHES))): netlists layout FORCE
 	@mkdir -p $(REPORTS)/corners
-	@$(call RECORD,$(CONFIG) $(basename $(@F)) --samples 0,$@)
+	@$(call RECORD,$(LONG_CONFIG) $(basename $(@F)) --samples 0,$@)
 
 $(REPORTS)/corners/%.log: netlists layout FORCE
 	@mkdir -p $(REPORTS)/corners
-	@$(call RECORD,$(CONFIG) $*,$@)
+	@$(call RECORD,$(LONG_CONFIG) $*,$@)
 
 FORCE:
 
@@ -122,7 +124,7 @@ MC_RUN := build/mc
 MC_SAMPLES := 30
 mc: netlists layout
 	@mkdir -p $(REPORTS)
-	@$(call RECORD,$(CONFIG) offset notch --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
+	@$(call RECORD,$(LONG_CONFIG) offset notch --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
 	tclsh scripts/notch_mc.tcl $(MC_RUN)/spec/notch $(MC_SAMPLES) | tee $(REPORTS)/notch_mc.txt
 
 # The table reads the post script's own figure lines in the run folder,
@@ -204,23 +206,28 @@ $(SWEEP_PLOT): $(SWEEP_RUNS) scripts/thd_sweep.tcl scripts/datasheet.tcl
 $(SWEEP)/%mv/spec/values.csv: $(CHANNEL_INPUTS) benches/$(SWEEP_BENCH).sp scripts/thd_post.tcl
 	@test -n "$(SWEEP_BENCH)"
 	@mkdir -p $(SWEEP)
-	@( $(call RECORD,$(CONFIG) $(SWEEP_BENCH) --at amp=$*e-3 -j $(SIM_CORES) --out $(SWEEP)/$*mv,$(SWEEP)/$*mv.log) ) \
+	@( $(call RECORD,$(LONG_CONFIG) $(SWEEP_BENCH) --at amp=$*e-3 -j $(SIM_CORES) --out $(SWEEP)/$*mv,$(SWEEP)/$*mv.log) ) \
 	  || { rm -f $@; exit 1; }
 
 # TESTS AND SIGN-OFF
 # Every configuration is judged against the release bars, under which only a
-# row that is out of reach with its three records may stay open. Each
-# configuration's log goes to build/signoff-NAME.log and its wall time is
-# printed after its verdict.
+# row that is out of reach with its three records may stay open. The
+# configurations run side by side: each drawn block's own takes one core, and
+# the channel's takes the rest as its benches leave them. Each
+# configuration's log goes to build/signoff-NAME.log, which is printed once
+# all have ended, with its wall time after its verdict.
 SIGNOFF_FLAGS ?= --release
+SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff-%.log,$(CONFIGS))
+SIGNOFF_CORES = $(if $(filter gebq,$(1)),,-j 1)
 test: netlists layout $(OSDI)
 	tclsh tests/all.tcl
-	status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); start=$$(date +%s); \
-	  signoff run $$config $(SIGNOFF_FLAGS) 2>&1 | tee build/signoff-$$name.log; \
-	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
-	  echo "test: $$name took $$(( $$(date +%s) - start )) s"; \
-	done; exit $$status
+	status=0; $(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=1; \
+	  for log in $(SIGNOFF_LOGS); do cat $$log; done; exit $$status
+
+build/signoff-%.log: FORCE
+	@start=$$(date +%s); status=0; \
+	  signoff run signoff/$*.toml $(SIGNOFF_FLAGS) $(call SIGNOFF_CORES,$*) > $@ 2>&1 || status=$$?; \
+	  echo "test: $* took $$(( $$(date +%s) - start )) s" >> $@; exit $$status
 
 clean:
 	rm -rf build
