@@ -1,4 +1,4 @@
-gebq ac: low-pass, band-pass, notch and high-pass in ranges L and H, notch depth
+gebq ac: low-pass, band-pass, notch and high-pass in ranges L and H, or the notch's depth alone
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/cells/gebq_channel.spice
 .include $ROOT/benches/kit_terms.spice
@@ -8,6 +8,15 @@ gebq ac: low-pass, band-pass, notch and high-pass in ranges L and H, notch depth
 .param rangel=1 lp=1 bp=0 nt=0 hp=0
 .param vcm={vdd/2}
 .param cl=0.3p
+
+* SWEEPS
+* depth 0 sweeps the four functions at the full OUT load (the ac bench and
+* the model bench's channels), depth 1 the band-pass and the notch at both
+* loads with the notch's fine passes (the notch bench's rows set it), so that
+* each run solves only the operating points that its figures read: at ss_cold
+* each takes about 18 s of gmin stepping.
+.param depth=0
+.csparam depth = {depth}
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
@@ -42,7 +51,11 @@ foreach rl 1 0
   end
 
   * codes 1 to 4 at the full OUT load, code 5 the notch again with none
-  foreach code 1 2 3 4 5
+  set codes = ( 1 2 3 4 )
+  if depth = 1
+    set codes = ( 2 3 5 )
+  end
+  foreach code $codes
     alterparam lp=0
     alterparam bp=0
     alterparam nt=0
@@ -61,7 +74,9 @@ foreach rl 1 0
       alterparam nt=1
       set name = notch_{$range}
       set load = cl300f
-      set fine = 1
+      if depth = 1
+        set fine = 1
+      end
     end
     if $code = 4
       alterparam hp=1
