@@ -49,7 +49,7 @@ cload out 0 0.3p
 * branches of tens of pA, Newton accepted a point after V2 came back from
 * VDD and the run jumped to a false state with X at 1.56 V and the OTA
 * output at -0.86 V, which it kept to the end.
-.option method=gear gmin=1e-18 abstol=1e-15
+.option method=gear gmin=1e-18 abstol=1e-15 klu
 .control
 set num_threads=1
 save v(out)
