@@ -1,0 +1,179 @@
+namespace eval perimeter {
+    # poly perimeter capacitance to substrate, aF/um (Magic's sky130A.tech,
+    # extract style ngspice, defaultperimeter *poly)
+    variable poly_perimeter_af 55.27
+
+    # Poly of each head beyond the extracted length, in um. Magic extracts the
+    # head (xpc) with no capacitance of its own, so its outline is counted here.
+    variable head_length 2.08
+
+    variable device_pattern {^sky130_fd_pr__res_xhigh_po(_([0-9]+)p([0-9]+))?$}
+
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+}
+
+# A SPICE number with its scale suffix
+proc perimeter::value {text} {
+    variable suffixes
+    set text [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
+        error "\"$text\" is not a number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    foreach {name scale} $suffixes {
+        if {[string match $name* $suffix]} {
+            return [expr {$number * $scale}]
+        }
+    }
+    error "\"$text\" has an unknown scale"
+}
+
+# The poly outline of one res_xhigh_po in um: both long edges of body and heads,
+# and the far end of each head. The body's ends join its heads, so they are no
+# edge, and the area term stays with the kit's model.
+proc perimeter::outline {l w} {
+    variable head_length
+    return [expr {2.0 * ($l + 2.0 * $head_length) + 2.0 * $w}]
+}
+
+# Statements of a netlist with their continuation lines joined
+proc perimeter::statements {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $result]} {
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Terminals, width, length and multiplier of a res_xhigh_po instance, or an
+# empty list for any other statement
+proc perimeter::device {statement} {
+    variable device_pattern
+    set words [regexp -all -inline {\S+} $statement]
+    if {[string toupper [string index [lindex $words 0] 0]] ne "X"} {
+        return {}
+    }
+    set positional {}
+    set parameters [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.+)$} $word -> key text]} {
+            dict set parameters [string tolower $key] $text
+        } else {
+            lappend positional $word
+        }
+    }
+    set model [string tolower [lindex $positional end]]
+    if {![regexp $device_pattern $model -> fixed whole fraction]} {
+        return {}
+    }
+    set name [lindex $words 0]
+    if {[llength $positional] != 4} {
+        error "$name: [expr {[llength $positional] - 1}] terminals on $model, not 3"
+    }
+    if {![dict exists $parameters l]} {
+        error "$name: no l"
+    }
+    set l [value [dict get $parameters l]]
+    if {[dict exists $parameters w]} {
+        set w [value [dict get $parameters w]]
+    } elseif {$fixed ne ""} {
+        set w [expr "$whole.$fraction"]
+    } else {
+        error "$name: no w"
+    }
+    set m 1.0
+    if {[dict exists $parameters m]} {
+        set m [value [dict get $parameters m]]
+    }
+    if {$l <= 0 || $w <= 0 || $m <= 0} {
+        error "$name: l, w and m must be positive"
+    }
+    return [list name $name terminals [lrange $positional 0 2] w $w l $l m $m]
+}
+
+# The netlist with each res_xhigh_po body's perimeter capacitance to its
+# substrate terminal, half at each end, placed before the subcircuit's .ends.
+# A terminal on the substrate net gets none.
+proc perimeter::add {text} {
+    variable poly_perimeter_af
+    set out {}
+    set added {}
+    set devices 0
+    set inside 0
+    set closed 0
+    foreach statement [statements $text] {
+        set keyword [string tolower [lindex [regexp -all -inline {\S+} $statement] 0]]
+        if {$keyword eq ".subckt"} {
+            if {$inside} {
+                error "a .subckt inside another"
+            }
+            set inside 1
+        } elseif {$keyword eq ".ends"} {
+            if {!$inside} {
+                error ".ends with no .subckt"
+            }
+            if {[llength $added]} {
+                lappend out "* res_xhigh_po perimeter, $poly_perimeter_af aF/um, half at each end" {*}$added
+            }
+            set added {}
+            set inside 0
+            incr closed
+        } elseif {[llength [set found [device $statement]]]} {
+            if {!$inside} {
+                error "[dict get $found name] lies outside a subcircuit"
+            }
+            incr devices
+            lassign [dict get $found terminals] r0 r1 sub
+            set half [expr {[dict get $found m] * [outline [dict get $found l] [dict get $found w]] \
+                                * $poly_perimeter_af * 1e-18 / 2.0}]
+            foreach terminal [list $r0 $r1] end {a b} {
+                if {$terminal ne $sub} {
+                    lappend added [format "Cperim_%s_%s %s %s %.6g" [dict get $found name] $end $terminal $sub $half]
+                }
+            }
+        }
+        lappend out $statement
+    }
+    if {$inside} {
+        error "the netlist ends inside a subcircuit"
+    }
+    if {!$closed} {
+        error "no subcircuit"
+    }
+    if {!$devices} {
+        error "no res_xhigh_po device"
+    }
+    return [join $out \n]
+}
+
+proc perimeter::main {arguments} {
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh scripts/perimeter.tcl EXTRACTED.spice OUT.spice"
+        exit 2
+    }
+    lassign $arguments source target
+    if {[catch {
+        set channel [open $source r]
+        set text [read $channel]
+        close $channel
+        set result [add $text]
+        file mkdir [file dirname $target]
+        set channel [open $target.part w]
+        puts -nonewline $channel $result
+        close $channel
+        file rename -force $target.part $target
+    } message]} {
+        puts stderr "perimeter: $source: $message"
+        exit 1
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    perimeter::main $argv
+}

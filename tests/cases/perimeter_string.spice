@@ -1,0 +1,9 @@
+* gebq_rstring, extracted by Magic
+.subckt gebq_rstring A B VSS
+X0 A n1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X1 n1 B VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+X3 n1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=50
+Cw0 A VSS 4.7586e-16
+Cw1 A n1 2.967e-16
+.ends gebq_rstring
