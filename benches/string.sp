@@ -1,5 +1,6 @@
 gebq_rstring resistance and noise against the kit's res_xhigh_po equations
 .include $ROOT/benches/string_noise.spice
+.include $ROOT/benches/string_size.spice
 .include $ROOT/benches/kit_terms.spice
 
 * KIT CORNER PARAMETERS
@@ -57,6 +58,15 @@ if rs_corner < 1000 | rs_corner > 3000
   let ok = 0
 end
 
+* COUNT AGAINST THE DRAWN STRING
+* A unit is 0.7 % of the string, inside the resistance row, so the count that
+* benches/string_size.spice gives is held to the extracted string on its own.
+let drawn_units = r_corner/(expected/units)
+if abs(drawn_units - units) > 0.5
+  echo "string bench: the string reads as $&drawn_units units against $&units in string_size.spice"
+  let ok = 0
+end
+
 * FIGURES
 if ok = 1
   let r_err_pct = 100*(r_corner/expected - 1)
@@ -66,7 +76,7 @@ if ok = 1
   echo "noise_err_pct = $&noise_err_pct"
   echo "r_mohm = $&r_mohm"
 else
-  echo "string bench: an analysis failed, no figures printed"
+  echo "string bench: a check failed, no figures printed"
 end
 .endc
 .end

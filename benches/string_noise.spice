@@ -5,7 +5,7 @@
 * string its 4kTR. No current flows in that loop outside a noise analysis, so the
 * injector adds no conductance. It stays out of gebq_rstring itself because in a
 * transient run at ss_cold its presence held the overload bench's steps to a fifth
-* of their length. The size and body come from the string's own netlist, whose body
+* of their length. The size and body come from benches/string_size.spice, whose body
 * takes the corner's sheet resistance at its temperature (benches/kit_terms.spice),
 * so the copy's model carries no temperature terms of its own. ngspice ignores l and
 * w beside r, and the string bench reads them back.

@@ -148,12 +148,28 @@ test kit-1.4 {the records' corner file includes the kit terms after the header} 
     removeDirectory kit_terms_records
 } -result {1 1}
 
+test kit-1.5 {every deck with the string's noise injector includes the string's size once} -body {
+    set decks [glob -directory [file join $root benches] *.sp */*.sp]
+    set users {}
+    set missing {}
+    foreach deck [lsort $decks] {
+        set lines [read_lines $deck]
+        if {[count_lines $lines {.include $ROOT/benches/string_noise.spice}]} {
+            lappend users [file tail $deck]
+            if {[count_lines $lines {.include $ROOT/benches/string_size.spice}] != 1} {
+                lappend missing [file tail $deck]
+            }
+        }
+    }
+    list [expr {"string.sp" in $users && "noise.sp" in $users}] $missing
+} -result {1 {}}
+
 # LOCKED SHEETS AGAINST THE KIT
 
 test kit-2.1 {each locked corner's sheet is the kit's nominal sheet at its temperature} -body {
     lassign [kit_body_terms] a b tc2 tnom
     set result {}
-    foreach config {gebq gebq_ccii} {
+    foreach config {gebq gebq_ccii gebq_rstring} {
         foreach corner [locked_corners [file join $root signoff $config.limits.toml]] {
             set rs [kit_sheet [dict get $corner res]]
             set delta [expr {[dict get $corner temp] - $tnom}]
@@ -163,7 +179,8 @@ test kit-2.1 {each locked corner's sheet is the kit's nominal sheet at its tempe
         }
     }
     set result
-} -result {gebq tt 1 gebq ss_cold 1 gebq ff_hot 1 gebq_ccii tt 1 gebq_ccii ss_cold 1 gebq_ccii ff_hot 1}
+} -result [list gebq tt 1 gebq ss_cold 1 gebq ff_hot 1 gebq_ccii tt 1 gebq_ccii ss_cold 1 gebq_ccii ff_hot 1 \
+               gebq_rstring tt 1 gebq_rstring ss_cold 1 gebq_rstring ff_hot 1]
 
 test kit-2.2 {the kit's terms read back as the published ones} -body {
     lassign [kit_body_terms] a b tc2 tnom
