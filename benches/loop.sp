@@ -34,6 +34,11 @@ xc2 z 0 rng vdd 0 gebq_cbank
 * converged to a false point with Z at -0.93 V and IREF at 0.1 V.
 .nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
 .option gmin=1e-18
+
+* The operating point starts from gmin stepping. On the drawn strings the
+* plain Newton solve overflowed in a string unit's behavioural body at tt,
+* which voids the run, before gmin stepping found the same point.
+.option noopiter
 .control
 set num_threads=1
 

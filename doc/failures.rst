@@ -885,3 +885,25 @@ Supply rejection transient losing its operating point
    tightens reltol alone, to 1e-5, and the same case converged in dynamic
    gmin stepping and read -33.95 dB. At tt the two settings gave -46.26 and
    -46.24 dB in range L at 50 Hz.
+
+Drawn string
+------------
+
+Loop operating point overflowing on the drawn strings
+   With both strings drawn and extracted, the loop bench at tt stopped on
+   four "Error: ... out of range for ^" lines in the body of one string
+   unit (b.xr1.x140.x0.brbody), trial iterates of the plain Newton solve
+   before gmin stepping completed, and signoff voids a run on any ngspice
+   error. The schematic string had converged without them. The deck now
+   starts its operating point from gmin stepping (option noopiter), which
+   found the same point (pm_l_deg 58.254 either way) with no overflow at
+   any corner (``signoff sim signoff/gebq.toml loop``).
+
+A string one unit short passes LVS
+   signoff's LVS merges series resistors and does not compare resistor
+   bodies, so a string drawn with 140 units matched the 141-unit
+   schematic. One unit is 0.7 % of the string, inside the 1 % resistance
+   row, so the string bench now reads the count from the extracted
+   string's resistance and prints no figure when it disagrees with
+   benches/string_size.spice (139.98 units for that drawing). The planted
+   fault tests/faults/rstring_count_short.patch covers it.
