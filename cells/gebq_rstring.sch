@@ -18,10 +18,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {141 units of res_xhigh_po_0p35, L = 50 um
 366.7 kohm each at tt and 27 C, 51.7 Mohm in all,
 which centres range-L f0 near 36.4 Hz at tt
-The count is drawn by layout/gebq_rstring.tcl and given
-to the benches by benches/string_size.spice. LVS holds
-the layout to this schematic, and the string bench
-holds the bench file to the extracted string.} 560 -110 0 0 0.3 0.3 {}
+The count is also drawn by layout/gebq_rstring.tcl and
+given to the benches by benches/string_size.spice. LVS
+merges the series units, so the string bench checks
+the count against the extracted string's resistance.} 560 -130 0 0 0.3 0.3 {}
 T {The 0p35 symbol fixes the width at 0.35 um.
 Its kit model calls the generic one with w = 0.35,
-and Magic and netgen both carry a 0p35 device.} 560 0 0 0 0.25 0.25 {}
+and Magic and netgen both carry a 0p35 device.} 560 50 0 0 0.25 0.25 {}
