@@ -34,10 +34,10 @@ units internal
 snap internal
 select top cell
 
-# One generated row of separate units with a dummy at each end, because the
-# generator's dummy key draws nothing for this device. The units are not
-# drawn as a snake (snake 1), which extracts as one long device and would put
-# the kit model's area capacitance of the whole string at its two ends.
+# One generated row of separate units, the outer two drawn as the dummies,
+# because the generator's dummy key draws nothing for this device. The row is
+# not a snake (snake 1), which extracts as one long device and would put the
+# kit model's area capacitance of the whole string at its two ends.
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 string \
     w $unit_width l $unit_length nx [expr {$units + 2}] snake 0 guard 1 vias 1 full_metal 1
