@@ -42,18 +42,26 @@ core: netlists layout pex
 	signoff run signoff/gebq_ccii.toml
 
 # PERIMETER CAPACITANCE
-# Magic's netlist of each drawn block with every res_xhigh_po body's perimeter
-# term added, which the configurations' extracted keys name. signoff extract
-# runs with the key dropped (pex empty), because it refuses to start while the
-# file that it names is missing. Kept out of make layout, so that a planted
-# layout fault still builds and is left to LVS.
-pex: $(addprefix build/pex/,$(addsuffix .spice,$(DRAWN)))
+# Magic's netlist of each drawn block that holds res_xhigh_po bodies, with each
+# body's perimeter term added, which the configurations' extracted keys name.
+# The term per um is Magic's own for the drawn geometry, from an extraction of
+# the bodies drawn as plain poly (scripts/bodies.tcl). signoff extract runs
+# with the key dropped (pex empty), because it refuses to start while the file
+# that it names is missing. Kept out of make layout, so that a planted layout
+# fault still builds and is left to LVS.
+PEX_CELLS := gebq_ccii gebq_rstring
+pex: $(addprefix build/pex/,$(addsuffix .spice,$(PEX_CELLS)))
 
-build/pex/%.spice: build/extracted/%.spice scripts/perimeter.tcl
-	tclsh scripts/perimeter.tcl $< $@
+build/pex/%_bodies.ext: build/layout/%.gds scripts/bodies.tcl
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) scripts/bodies.tcl < /dev/null
+	@test -s $@
 
-EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
-.SECONDARY: $(EXTRACTED)
+build/pex/%.spice: build/extracted/%.spice build/pex/%_bodies.ext scripts/perimeter.tcl
+	tclsh scripts/perimeter.tcl $< build/pex/$*_bodies.ext $@
+
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(PEX_CELLS)))
+BODIES := $(addprefix build/pex/,$(addsuffix _bodies.ext,$(PEX_CELLS)))
+.SECONDARY: $(EXTRACTED) $(BODIES)
 $(EXTRACTED): build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
 	signoff extract signoff/$*.toml $* -D pex=
 	@test -s $@
@@ -166,7 +174,7 @@ typ: netlists layout pex
 # are read from the run's log.
 DATASHEET := build/datasheet
 SIM_CORES ?= 3
-CHANNEL_INPUTS := $(NETLISTS) build/xschem/gebq_ccii.spice $(addprefix build/pex/,$(addsuffix .spice,$(DRAWN))) cells/gebq_channel.spice \
+CHANNEL_INPUTS := $(NETLISTS) build/xschem/gebq_ccii.spice $(addprefix build/pex/,$(addsuffix .spice,$(PEX_CELLS))) cells/gebq_channel.spice \
   signoff/gebq.limits.toml scripts/measure.tcl
 DATASHEET_SIM = mkdir -p $(DATASHEET); \
   ( $(call RECORD,$(CONFIG) $(1) -j $(SIM_CORES) --out $(DATASHEET)/$(1) $(2),$(DATASHEET)/$(1).log) ) \

@@ -907,3 +907,20 @@ A string one unit short passes LVS
    string's resistance and prints no figure when it disagrees with
    benches/string_size.spice (139.98 units for that drawing). The planted
    fault tests/faults/rstring_count_short.patch covers it.
+
+Body fringe at an isolated edge's figure
+   The first perimeter netlists gave every res_xhigh_po body 55.27 aF per
+   um of outline, the figure of Magic's sky130A.tech for a poly edge with
+   no neighbour, 6.03 fF a string unit. On the drawn strings the function
+   row then read 10.59 % at ff_hot against 10 % (6.89 % before), and the
+   loop lost 4.6 degrees at tt to the nulling resistors' term. The units
+   stand 0.48 um apart and the snakes' segments as close, so each body's
+   fringe is mostly shielded by its neighbours. Magic's own extraction of
+   the bodies drawn as plain poly (scripts/bodies.tcl) gives an inner
+   string unit 5.08 fF to substrate, 2.01 fF of it the area term that the
+   kit's model already carries, and 1.81 fF to each neighbour: 28.14 aF/um
+   of fringe on the string and 28.84 aF/um on the core's snakes. The
+   perimeter script now takes that figure from the bodies' extraction of
+   each drawn cell. The neighbour coupling is left out, because adjacent
+   units differ by one unit's drop and the bridge it forms lies near
+   240 kHz.

@@ -1,7 +1,10 @@
 namespace eval perimeter {
-    # poly perimeter capacitance to substrate, aF/um (Magic's sky130A.tech,
-    # extract style ngspice, defaultperimeter *poly)
-    variable poly_perimeter_af 55.27
+    # Magic's poly capacitance to substrate (sky130A.tech, extract style
+    # ngspice(), defaultareacap and defaultperimeter *poly): the area term, which
+    # the kit's res_xhigh_po model already carries, and an edge's perimeter term
+    # with no neighbour, the most that a body's fringe can be per um
+    variable poly_area_af 106.13
+    variable poly_edge_af 55.27
 
     # Poly of each head beyond the extracted length, in um. Magic extracts the
     # head (xpc) with no capacitance of its own, so its outline is counted here.
@@ -97,11 +100,83 @@ proc perimeter::device {statement} {
     return [list name $name terminals [lrange $positional 0 2] w $w l $l m $m]
 }
 
+# The fringe of a body per um of its outline, in aF/um, from Magic's extraction
+# of the cell's resistor bodies and heads drawn as plain poly (scripts/bodies.tcl):
+# each node's capacitance to substrate less its area term, over its perimeter.
+# Neighbouring bodies shield each other's fringe, so an inner string unit reads
+# about half of an isolated edge. The median leaves out the dummies and other
+# bodies at the array's edge.
+proc perimeter::fringe {text} {
+    variable poly_area_af
+    variable poly_edge_af
+    set scale {}
+    set values {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            scale {
+                lassign $words - - capacitance_scale length_scale
+                if {[llength $words] != 4 || ![string is double -strict $capacitance_scale]
+                        || ![string is double -strict $length_scale]} {
+                    error "garbled scale line \"$line\""
+                }
+                # capacitances in units of capacitance_scale aF, lengths in
+                # units of length_scale 1e-8 um
+                set scale [expr {$length_scale * 1e-8}]
+            }
+            node {
+                if {$scale eq ""} {
+                    error "a node before the scale line"
+                }
+                set numbers [lrange $words 7 end]
+                set capacitance [lindex $words 3]
+                if {![string is double -strict $capacitance] || [llength $numbers] < 2
+                        || [llength $numbers] % 2} {
+                    error "garbled node line \"$line\""
+                }
+                set pairs {}
+                foreach {area perimeter} $numbers {
+                    if {![string is integer -strict $area] || ![string is integer -strict $perimeter]} {
+                        error "garbled node line \"$line\""
+                    }
+                    if {$area || $perimeter} {
+                        lappend pairs $area $perimeter
+                    }
+                }
+                if {[llength $pairs] != 2} {
+                    error "node [lindex $words 1] is not on one layer"
+                }
+                lassign $pairs area perimeter
+                set area_um2 [expr {$area * $scale * $scale}]
+                set perimeter_um [expr {$perimeter * $scale}]
+                if {$perimeter_um <= 0} {
+                    error "node [lindex $words 1] has no perimeter"
+                }
+                set value [expr {($capacitance * $capacitance_scale - $area_um2 * $poly_area_af) / $perimeter_um}]
+                if {$value <= 0 || $value > $poly_edge_af} {
+                    error [format "node %s has %.3g aF/um of fringe, outside 0 to %g" \
+                        [lindex $words 1] $value $poly_edge_af]
+                }
+                lappend values $value
+            }
+        }
+    }
+    if {![llength $values]} {
+        error "no node"
+    }
+    set values [lsort -real $values]
+    set count [llength $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $values $middle]
+    }
+    return [expr {([lindex $values $middle] + [lindex $values [expr {$middle - 1}]]) / 2.0}]
+}
+
 # The netlist with each res_xhigh_po body's perimeter capacitance to its
-# substrate terminal, half at each end, placed before the subcircuit's .ends.
-# A terminal on the substrate net gets none.
-proc perimeter::add {text} {
-    variable poly_perimeter_af
+# substrate terminal, fringe_af aF per um of outline, half at each end, placed
+# before the subcircuit's .ends. A terminal on the substrate net gets none.
+proc perimeter::add {text fringe_af} {
     set out {}
     set added {}
     set devices 0
@@ -119,7 +194,7 @@ proc perimeter::add {text} {
                 error ".ends with no .subckt"
             }
             if {[llength $added]} {
-                lappend out "* res_xhigh_po perimeter, $poly_perimeter_af aF/um, half at each end" {*}$added
+                lappend out [format "* res_xhigh_po perimeter, %.4g aF/um, half at each end" $fringe_af] {*}$added
             }
             set added {}
             set inside 0
@@ -131,7 +206,7 @@ proc perimeter::add {text} {
             incr devices
             lassign [dict get $found terminals] r0 r1 sub
             set half [expr {[dict get $found m] * [outline [dict get $found l] [dict get $found w]] \
-                                * $poly_perimeter_af * 1e-18 / 2.0}]
+                                * $fringe_af * 1e-18 / 2.0}]
             foreach terminal [list $r0 $r1] end {a b} {
                 if {$terminal ne $sub} {
                     lappend added [format "Cperim_%s_%s %s %s %.6g" [dict get $found name] $end $terminal $sub $half]
@@ -153,16 +228,24 @@ proc perimeter::add {text} {
 }
 
 proc perimeter::main {arguments} {
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh scripts/perimeter.tcl EXTRACTED.spice OUT.spice"
+    if {[llength $arguments] != 3} {
+        puts stderr "usage: tclsh scripts/perimeter.tcl EXTRACTED.spice BODIES.ext OUT.spice"
         exit 2
     }
-    lassign $arguments source target
+    lassign $arguments source bodies target
+    if {[catch {
+        set channel [open $bodies r]
+        set fringe_af [fringe [read $channel]]
+        close $channel
+    } message]} {
+        puts stderr "perimeter: $bodies: $message"
+        exit 1
+    }
     if {[catch {
         set channel [open $source r]
         set text [read $channel]
         close $channel
-        set result [add $text]
+        set result [add $text $fringe_af]
         file mkdir [file dirname $target]
         set channel [open $target.part w]
         puts -nonewline $channel $result
