@@ -885,3 +885,28 @@ Supply rejection transient losing its operating point
    tightens reltol alone, to 1e-5, and the same case converged in dynamic
    gmin stepping and read -33.95 dB. At tt the two settings gave -46.26 and
    -46.24 dB in range L at 50 Hz.
+
+Drawn bank
+----------
+
+Top-plate via on the MIM contact
+   The first bank drew all 81 units in one generator call and took each top
+   plate up to an m5 strap by a via4 on the plate. Magic's DRC refused every
+   such via ("Can't overlap those layers" and "This layer can't abut or
+   partially overlap between subcells"), because the generator's m4 top
+   plate lies wholly over its capm contact and Magic does not stack a via4
+   on that contact. Each column is now its own generator call, 0.44 um
+   further from the next, and each top plate reaches left on an m4 tongue
+   to a via4 in the column gap.
+
+Top plate counted twice by the extraction
+   With the generator's full top-plate contact, Magic's netlist of the bank
+   held 2.98 pF from TOP to E and 0.98 pF from TOP to BOT beside the MIM
+   devices (``signoff extract signoff/gebq_cbank.toml``): the m4 top plate
+   over the m3 bottom plate at 84 aF/um2, about 74 fF a unit, which the capm
+   between them shields in silicon. That is 4.8 % on both groups, which
+   leaves the ratio but lowers f0 by about 4.5 % at every corner and would
+   take range L's f0 at ss_cold under 26 Hz. The units now take the
+   generator's narrowest contact (0.32 um along the left edge), which left
+   0.30 and 0.10 pF with the m5 straps over them, 0.5 % of each group. The core's MIM capacitors still
+   carry their full plates and so this overlap.
