@@ -908,5 +908,5 @@ Top plate counted twice by the extraction
    leaves the ratio but lowers f0 by about 4.5 % at every corner and would
    take range L's f0 at ss_cold under 26 Hz. The units now take the
    generator's narrowest contact (0.32 um along the left edge), which left
-   0.30 and 0.10 pF with the m5 straps over them, 0.5 % of each group. The core's MIM capacitors still
-   carry their full plates and so this overlap.
+   0.30 and 0.10 pF with the m5 straps over them, 0.5 % of each group. The
+   core's MIM capacitors still carry their full plates and so this overlap.
