@@ -14,15 +14,16 @@ T {range H unit
 11 squares of 30 um, 20.0 pF
 30 um is the largest square that
 Magic's generator draws} 10 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=CX[34:0] W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {extension, 35 squares, 63.8 pF
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=CX[35:0] W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {extension, 36 squares, 65.6 pF
 needed 60 pF + 3 x 0.59 pF + 4 x 0.72 pF = 64.7 pF
 0.59 pF at OUT: load 0.30, wiring 0.03,
 drawn top-plate wiring 0.12, string end 0.14
 0.72 pF: node E as drawn, 0.60 to VSS, 0.12 to BOT,
 present in range H only, so counted four times
-a 36th square would take range L's f0 under
-26 Hz at ss_cold, so 35 are kept} 500 -250 0 0 0.2 0.2 {}
+35 squares left the channel's ratio 1 % above
+3.84 at ff_hot; the 36th centres it, and the
+strings are four units shorter to hold f0} 500 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 0 0 0 {name=MN1 L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 400 -40 0 1 {name=l1 sig_type=std_logic lab=E}
 C {lab_pin.sym} 480 0 0 1 {name=l2 sig_type=std_logic lab=VSS}

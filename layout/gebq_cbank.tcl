@@ -1,16 +1,16 @@
 # UNIT MAP
 # Seven by seven units, top row first: U the range-H unit (TOP to BOT), X the
 # extension (TOP to E), D a dummy. U is the centre unit and five pairs
-# mirrored through it; the three D sum to zero about the centre, so the 35 X
-# have their centroid there too. A ring of dummies surrounds the map.
+# mirrored through it, and the two D are a pair too, so the 36 X have their
+# centroid at the centre as well. A ring of dummies surrounds the map.
 set map {
     U X X D U X X
     X X U X X X X
     U X X X X U X
-    X X X U X X D
+    X X X U X X X
     X U X X X X U
     X X X X U X X
-    D X U X X X U
+    X X U D X X U
 }
 set side 30
 
@@ -109,7 +109,7 @@ for {set k 0} {$k < $rows * $rows} {incr k} {
         set sum($unit) [list [expr {$sx + $c - $rows / 2 - 1}] [expr {$sy + $r - $rows / 2 - 1}]]
     }
 }
-if {$sum(U) ne "0 0" || $sum(X) ne "0 0" || $count(U) != 11 || $count(X) != 35} {
+if {$sum(U) ne "0 0" || $sum(X) ne "0 0" || $count(U) != 11 || $count(X) != 36} {
     error "unit map off centre or miscounted: U $count(U) at $sum(U), X $count(X) at $sum(X)"
 }
 proc centre_x {c} { global plate pitch_x; return [expr {$plate + $c * $pitch_x}] }

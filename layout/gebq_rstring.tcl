@@ -1,5 +1,5 @@
 # STRING SIZE
-set units 141
+set units 137
 set unit_width 0.35
 set unit_length 50
 
