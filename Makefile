@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr
 REPORTS := build/reports
 
-.PHONY: all netlists layout core typ corners mc model osdi datasheet thd-sweep thd-sweep-lp thd-sweep-bp test clean schematic-plots FORCE
+.PHONY: all netlists layout core typ corners corners-iref mc model osdi datasheet thd-sweep thd-sweep-lp thd-sweep-bp test clean schematic-plots FORCE
 all: netlists
 
 netlists: $(NETLISTS) build/xschem/gebq_ccii.spice
@@ -102,7 +102,7 @@ CORNER_LOGS := $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(BENCHES) $(SAM
 RECORD = status=0; signoff sim $(1) > $(2) || status=$$?; cat $(2); \
   test $$status -le 1 && ! grep -qE 'not measured|gave no value' $(2)
 
-corners: $(CORNER_LOGS)
+corners: $(CORNER_LOGS) corners-iref
 	cat $(CORNER_LOGS) > $(REPORTS)/corners.log
 
 $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(SAMPLED_BENCHES))): netlists layout FORCE
@@ -112,6 +112,21 @@ $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(SAMPLED_BENCHES))): netlists 
 $(REPORTS)/corners/%.log: netlists layout FORCE
 	@mkdir -p $(REPORTS)/corners
 	@$(call RECORD,$(CONFIG) $*,$@)
+
+# Both ends of IREF (7 and 13 nA). The loop bench reaches them through its
+# own rows in make corners; every other bench that holds the channel runs
+# here into a folder of its own, so that make -j can run it beside the same
+# bench at 10 nA.
+IREF_ENDS := 7n,13n
+IREF_BENCHES := $(filter-out loop prnoise string,$(BENCHES)) $(SAMPLED_BENCHES)
+IREF_LOGS := $(addprefix $(REPORTS)/corners_iref/,$(addsuffix .log,$(IREF_BENCHES)))
+
+corners-iref: $(IREF_LOGS)
+	cat $(IREF_LOGS) > $(REPORTS)/corners_iref.log
+
+$(REPORTS)/corners_iref/%.log: netlists layout FORCE
+	@mkdir -p $(REPORTS)/corners_iref
+	@$(call RECORD,$(CONFIG) $* --samples 0 --at iref=$(IREF_ENDS) --out build/corners_iref/$*,$@)
 
 FORCE:
 

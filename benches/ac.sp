@@ -11,7 +11,8 @@ gebq ac: low-pass, band-pass, notch and high-pass in ranges L and H, notch depth
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 

@@ -10,7 +10,8 @@ gebq droop: supply stepped to the far end of its range with SETTLE low
 * over 1 ms at 30 ms to the other end of the rail's range (0.66 V from tt and
 * ss_cold, 0.57 V from ff_hot), while the pull gates hold what SETTLE left.
 vdd vdd 0 pwl(0 {vdd} 30m {vdd} 31m {vfar})
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc 0
 vsettle settle 0 pwl(0 {vctl} 0.2m {vctl} 0.21m 0)
 

@@ -10,7 +10,8 @@ gebq kick: the quiet low-pass channel kicked at V3 from its operating point, res
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 

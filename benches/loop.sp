@@ -11,7 +11,8 @@ gebq loop: X-terminal loop gain under R1, C1 and the OUT load, both ranges
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 dc {vctl*settle}
 vcms scm 0 dc {vcm}

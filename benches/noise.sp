@@ -6,7 +6,8 @@ gebq noise: low-pass in range H, input-referred at 100 Hz
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc 0
 vsettle settle 0 0
 

@@ -5,7 +5,8 @@ gebq offset: low-pass, input-referred offset at DC
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc 0
 * SETTLE is high at the operating point and falls at 0.2 ms, so that each
 * pull gate keeps the level its hold leaves, as after a SETTLE pulse in use,

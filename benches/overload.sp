@@ -12,7 +12,8 @@ gebq overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 10 mV ei
 * that stands for an offset of the OTA, so that either sign of offset can be
 * tried against the Y-Z positive feedback that a rail could latch.
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl}
 * SETTLE is high at the operating point and falls at 10 ms, as after
 * power-up, so that the level before the pulse is taken with every

@@ -6,7 +6,8 @@ gebq power: supply power in range H after settling
 
 * The reference current is drawn from the same rail, so it counts in the supply power.
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc 0
 vsettle settle 0 0
 

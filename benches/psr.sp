@@ -10,7 +10,8 @@ gebq psr: gain from VDD to OUT at 50 and 100 Hz, four functions in ranges L and 
 
 * SUPPLY AND CONTROL
 vdd vdd 0 dc {vdd} ac 1
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 

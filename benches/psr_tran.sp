@@ -10,7 +10,8 @@ gebq psr_tran: gain from VDD to OUT from a sine on VDD after a SETTLE pulse, low
 * gate keeps the level a SETTLE pulse leaves. A 10 mV sine then rides on VDD
 * from 100 ms.
 vdd vdd 0 dc {vdd} sin({vdd} 10m {tone} 100m)
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 pwl(0 {vctl} 0.2m {vctl} 0.21m 0)
 

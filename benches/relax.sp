@@ -11,7 +11,8 @@ gebq relax: the low-pass channel in range L with X pulled to a rail for 2 ms, SE
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl}
 * SETTLE is high at the operating point in every case and, where it is to be
 * low, falls at 0.2 ms, so that the quasi-floating gates start from the

@@ -13,7 +13,8 @@ gebq release: SETTLE falls at the negative peak of a 100 mV tone, low-pass in ra
 .param release=118.75m
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 pwl(0 {vctl} {release} {vctl} {release+edge} 0)
 

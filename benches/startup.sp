@@ -7,7 +7,8 @@ gebq startup: supply ramps of 1 ms and 50 ms with SETTLE held for 100 ms after e
 * SUPPLY RAMP AND CONTROL
 * VCM comes from the same rail, so it ramps with it.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl}
 vsettle settle 0 pwl(0 {vctl} {ramp+hold} {vctl} {ramp+hold+edge} 0)
 

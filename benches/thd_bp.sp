@@ -5,7 +5,8 @@ gebq thd_bp: band-pass in range L, 100 mV peak at 40 Hz
 .param vcm={vdd/2} amp=0.1 tone=40
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl}
 vsettle settle 0 0
 

@@ -42,12 +42,12 @@ between 0.19 V (ss_cold) and 0.58 V (ff_hot); 128 um2
 keeps its gate, the largest load on the OTA output,
 small enough for the X loop's second pole and large
 enough for its share of the Z current error} 870 -100 0 0 0.2 0.2 {}
-T {push cap, four W = 27, L = 4 in series: 5 nA
-from the tail mirror, whose length it keeps
-so that the ratio holds at every corner; it
-passes the quiescent current and the range-L
-band-pass tone's peak at every corner, and
-keeps Z from holding A at VDD against R2} 870 -500 0 0 0.2 0.2 {}
+T {push cap, four W = 27, L = 4 in series: 6 nA at
+tt from the fold diode, whose length it keeps, so
+it follows the Widlar with the pull (4.1 to 8.8 nA
+over IREF and the corners, against 2.9 nA for the
+range-L band-pass tone's peak at ff_hot); it keeps
+Z from holding A at VDD against R2} 870 -500 0 0 0.2 0.2 {}
 T {as ML} 870 -370 0 0 0.2 0.2 {}
 T {as ML} 870 -270 0 0 0.2 0.2 {}
 T {as ML} 870 -170 0 0 0.2 0.2 {}

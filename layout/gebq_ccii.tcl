@@ -8,6 +8,8 @@ array set size {
     MTAIL       {pfet_01v8_lvt  40    4     2}
     MB          {pfet_01v8_lvt  32    4     2}
     NB          {nfet_01v8      16    4     1}
+    MTF         {pfet_01v8_lvt  7.2   4     1}
+    NF          {nfet_01v8      32    4     2}
     mirror      {nfet_01v8_lvt  8     2     1}
     load        {pfet_01v8_lvt  8     2     1}
     follower    {nfet_01v8_lvt  40    0.5   8}
@@ -493,13 +495,19 @@ sized mirror N5R drive DAR VSS VSS
 sized load P15 PD PD VDD VDD
 sized load P16 drive PD VDD VDD
 sized MREF MREF IREF IREF VSS VSS
-sized MTN MTN bias_p IREF VSS VSS
-sized MTD MTD bias_p bias_p VDD VDD
+sized MTN MTN bias_m IREF VSS VSS
+sized MTD MTD bias_m bias_m VDD VDD
 sized MTAIL MTAIL tail bias_p VDD VDD
-sized MB MB bias_n bias_p bias_sb VDD
+sized MB MB bias_n bias_m bias_sb VDD
 sized NB NB bias_n bias_n bias_nb1 VSS
 sized NB NB2 bias_nb1 bias_n bias_nb2 VSS
 sized NB NB3 bias_nb2 bias_n VSS VSS
+
+# the tail's fold from the Widlar, and the push caps' bias
+sized NF NF bias_p bias_n bias_nf1 VSS
+sized NF NF2 bias_nf1 bias_n bias_nf2 VSS
+sized NF NF3 bias_nf2 bias_n VSS VSS
+sized MTF MTF bias_p bias_p VDD VDD
 end_row
 
 # buffer bias resistor, drawn as the buffers' nulling resistor

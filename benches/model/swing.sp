@@ -9,7 +9,8 @@ gebq model: CCII+ transfer, offset, rest currents and swing limits
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc 0
 * SETTLE is high, so that the buffers' pull gates are held through the sweeps.
 * With SETTLE low they rest on junction currents alone, and at ss_cold the Z

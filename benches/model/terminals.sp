@@ -11,7 +11,8 @@ gebq model: CCII+ terminals and X loop, small signal, range H
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc 0
 vsettle settle 0 0
 

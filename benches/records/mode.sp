@@ -6,7 +6,8 @@ gebq records mode: RNG from H to L while running, inside a 110 ms SETTLE pulse, 
 * CONTROL SEQUENCE
 * SETTLE rises 10 ms before RNG changes and falls 100 ms after it
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 pwl(0 0 {change} 0 {change+edge} {vctl})
 vsettle settle 0 pwl(0 0 {pulse} 0 {pulse+edge} {vctl} {release} {vctl} {release+edge} 0)
 

@@ -9,7 +9,8 @@ gebq records overload: V2 to either rail for 100 ms inside a SETTLE pulse, with 
 * positive feedback that a rail could latch. The model has no gates, so the
 * SETTLE pulse reaches nothing and case 5 runs without it as the bench does.
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc {vctl}
 vsettle settle 0 pwl(0 0 {rise} 0 {rise+edge} {vctl*pulse} {fall} {vctl*pulse} {fall+edge} 0)
 

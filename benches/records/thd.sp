@@ -3,7 +3,8 @@ gebq records thd: low-pass in range H, 10 to 300 mV peak at 40 Hz, through the V
 .param vcm={vdd/2} amp=0.1 tone=40
 
 vdd vdd 0 {vdd}
-iref vdd iref 10n
+.param iref=10n
+iref vdd iref {iref}
 vrng rng 0 dc 0
 vsettle settle 0 0
 
