@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} 0 40 0 0 {name=p1 lab=IREF}
-C {opin.sym} 1580 -40 0 0 {name=p2 lab=VBP}
+C {opin.sym} 1880 -40 0 0 {name=p2 lab=VBP}
 C {opin.sym} 840 0 0 0 {name=p3 lab=TAIL}
 C {iopin.sym} 40 -260 0 1 {name=p4 lab=VDD}
 C {iopin.sym} 40 260 0 1 {name=p5 lab=VSS}
@@ -24,13 +24,14 @@ C {lab_pin.sym} 300 -100 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {mirror diode, gate of the Widlar MB;
 lvt for its Vsg on a 0.57 V rail} 120 -200 0 0 0.2 0.2 {}
-T {pair tail, 30 nA at tt, 5.6 times the fold diode, so
-that the OTA's Gm follows the buffers' gm over IREF
-(0.70 of it at ss_cold and 7 nA, 1.50 at ff_hot and
-13 nA); undegenerated, because a source resistor would
-take about 67 mV of its headroom at ss_cold, where it
-already runs short at the positive peak, which the
-parts below it tolerate better than a crushed part} 740 -200 0 0 0.2 0.2 {}
+T {pair tail, 30 nA at tt, 5.6 times the fold
+diode, so that the OTA's Gm follows the
+buffers' gm over IREF (0.70 of it at ss_cold
+and 7 nA, 1.49 at ff_hot and 13 nA); no source
+resistor, which would take about 67 mV of its
+headroom at ss_cold, where it already runs
+short at the positive peak, which the parts
+below it tolerate better than a crushed part} 700 -250 0 0 0.2 0.2 {}
 N 40 -260 380 -260 {}
 N 380 -260 620 -260 {}
 N 620 -260 660 -260 {}
@@ -115,45 +116,45 @@ N 900 -20 900 40 {}
 N 900 -20 980 -20 {}
 C {lab_wire.sym} 700 40 0 0 {name=l17 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -100 0 1 {name=MTF W=7.2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 70 0 0 {name=NF W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 140 0 0 {name=NF2 W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 210 0 0 {name=NF3 W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -100 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 70 0 0 {name=l20 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1460 70 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 140 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 210 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1380 110 0 1 {name=l24 sig_type=std_logic lab=NF1}
-C {lab_wire.sym} 1380 180 0 1 {name=l25 sig_type=std_logic lab=NF2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -100 0 1 {name=MTF W=7.2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 70 0 0 {name=NF W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 140 0 0 {name=NF2 W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 210 0 0 {name=NF3 W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -100 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1600 70 0 0 {name=l20 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1760 70 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 140 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 210 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1680 110 0 1 {name=l24 sig_type=std_logic lab=NF1}
+C {lab_wire.sym} 1680 180 0 1 {name=l25 sig_type=std_logic lab=NF2}
 T {fold diode, lvt 7.2/4 at the mirror diode's
 current density, so the push caps on VBP keep
-their ratio to the tail and follow the Widlar too} 1480 -200 0 0 0.2 0.2 {}
+their ratio to the tail and follow the Widlar too} 1780 -200 0 0 0.2 0.2 {}
 T {fold, the NB stack at twice its width: 5.5 nA
 at tt, twice the Widlar's current at every corner
 and reference; a stack like NB, so that the copy
-holds with the fold diode's drop at its drain} 1480 20 0 0 0.2 0.2 {}
-T {as NF} 1480 130 0 0 0.2 0.2 {}
-T {as NF} 1480 200 0 0 0.2 0.2 {}
-N 1020 -260 1380 -260 {}
-N 1020 260 1380 260 {}
-N 1380 -260 1380 -130 {}
-N 1300 -100 1380 -100 {}
-N 1380 -70 1380 -40 {}
-N 1380 -40 1380 40 {}
-N 1420 -100 1460 -100 {}
-N 1460 -100 1460 -40 {}
-N 1380 -40 1460 -40 {}
-N 1460 -40 1580 -40 {}
-N 1300 70 1320 70 {}
-N 1320 70 1340 70 {}
-N 1320 70 1320 140 {}
-N 1320 140 1340 140 {}
-N 1320 140 1320 210 {}
-N 1320 210 1340 210 {}
-N 1380 100 1380 110 {}
-N 1380 170 1380 180 {}
-N 1380 240 1380 260 {}
-N 1380 70 1460 70 {}
-N 1380 140 1460 140 {}
-N 1380 210 1460 210 {}
+holds with the fold diode's drop at its drain} 1780 20 0 0 0.2 0.2 {}
+T {as NF} 1780 130 0 0 0.2 0.2 {}
+T {as NF} 1780 200 0 0 0.2 0.2 {}
+N 1020 -260 1680 -260 {}
+N 1020 260 1680 260 {}
+N 1680 -260 1680 -130 {}
+N 1600 -100 1680 -100 {}
+N 1680 -70 1680 -40 {}
+N 1680 -40 1680 40 {}
+N 1720 -100 1760 -100 {}
+N 1760 -100 1760 -40 {}
+N 1680 -40 1760 -40 {}
+N 1760 -40 1880 -40 {}
+N 1600 70 1620 70 {}
+N 1620 70 1640 70 {}
+N 1620 70 1620 140 {}
+N 1620 140 1640 140 {}
+N 1620 140 1620 210 {}
+N 1620 210 1640 210 {}
+N 1680 100 1680 110 {}
+N 1680 170 1680 180 {}
+N 1680 240 1680 260 {}
+N 1680 70 1760 70 {}
+N 1680 140 1760 140 {}
+N 1680 210 1760 210 {}
