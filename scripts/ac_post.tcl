@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 proc fail {message} {
     puts stderr "ac_post: $message"
@@ -9,6 +10,9 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
     fail "SIGNOFF_DIR is not set"
 }
 set run_dir $::env(SIGNOFF_DIR)
+if {[catch {ngspice::check_dc [file join $run_dir run.log]} message]} {
+    fail $message
+}
 
 set functions {lp lowpass bp bandpass notch notch hp highpass}
 set ranges {l h}

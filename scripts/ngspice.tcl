@@ -57,6 +57,26 @@ proc ngspice::scan_log {path} {
     return $notes
 }
 
+# DC SOLUTION
+
+# An error unless every operating point in the log was solved as a DC point.
+# When Newton and every stepping fail, ngspice takes the point from a
+# transient ramp and goes on, and that point is no DC solution, so a
+# small-signal figure about it is void.
+proc ngspice::check_dc {path} {
+    if {![file isfile $path]} {
+        error "$path: file not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {transient op started} $line]} {
+            error "the operating point fell back to a transient one (\"[string trim $line]\") in $path"
+        }
+    }
+}
+
 # RUN
 
 # Runs deck, a file in folder, in batch mode there, with its log beside it

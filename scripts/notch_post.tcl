@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 # The notch's depth from the ac bench's run: each range at both OUT loads,
 # read on the fine sweeps about the minimum, with the band-pass f0 beside
@@ -14,6 +15,9 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
     fail "SIGNOFF_DIR is not set"
 }
 set run_dir $::env(SIGNOFF_DIR)
+if {[catch {ngspice::check_dc [file join $run_dir run.log]} message]} {
+    fail $message
+}
 
 set loads {cl0 _cl0 cl300f {}}
 set ranges {l h}

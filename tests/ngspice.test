@@ -98,6 +98,45 @@ test scan-1.7 {a singular-matrix warning inside a stdout line is a note} -body {
     }]
 } -result {{Using SPARSE 1.3 as Direct Linear SWarning: singular matrix:  check node xdut.xccii.xxbuf_gn} {Note: Starting dynamic gmin stepping}}
 
+# DC SOLUTION
+
+test dc-1.1 {points solved by gmin or source stepping pass} -body {
+    ngspice::check_dc [write_log stepped.log {
+        {Note: Starting dynamic gmin stepping}
+        {Warning: Dynamic gmin stepping failed}
+        {Note: Starting true gmin stepping}
+        {Note: True gmin stepping completed}
+        {No. of Data Rows : 241}
+    }]
+} -result {}
+
+test dc-1.2 {a point taken from a transient ramp fails} -body {
+    ngspice::check_dc [write_log ramp.log {
+        {Note: Starting source stepping}
+        {Warning: source stepping failed}
+        {Note: Transient op started}
+        {Note: Transient op finished successfully}
+        {No. of Data Rows : 241}
+    }]
+} -returnCodes error -match glob -result {the operating point fell back to a transient one ("Note: Transient op started") in *ramp.log}
+
+test dc-1.3 {a missing log fails} -body {
+    ngspice::check_dc [file join $scratch no_such.log]
+} -returnCodes error -match glob -result {*no_such.log: file not found}
+
+test dc-1.4 {the post script fails on a ramp's point and passes a solved one} -body {
+    set folder [file join $scratch post]
+    file mkdir $folder
+    set results {}
+    foreach name {stepped.log ramp.log} {
+        file copy -force [file join $scratch $name] [file join $folder run.log]
+        lappend results [catch {
+            exec env SIGNOFF_DIR=$folder [info nameofexecutable] [file join $root scripts op_post.tcl] 2>@1
+        }]
+    }
+    set results
+} -result {0 1}
+
 # RUN
 
 test run-1.1 {a clean deck runs in its folder and leaves its log beside it} -body {

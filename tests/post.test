@@ -69,6 +69,8 @@ proc make_ac_dir {name args} {
     set depths [dict get $options -depths]
     set run_dir [file join $::scratch $name]
     file mkdir $run_dir
+    synth::write_text [file join $run_dir run.log] \
+        "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
     set freqs [synth::sweep 1.0 1e4 100]
     foreach {range f0 q} $::ranges {
         foreach {short function} $::functions {
@@ -264,6 +266,18 @@ test ac_post-2.6 {fails when a measurement cannot be made and names the file} -b
 test ac_post-2.7 {fails without SIGNOFF_DIR} -body {
     run_post ac_post.tcl {}
 } -result [list 1 {} "ac_post: SIGNOFF_DIR is not set\n"]
+
+test ac_post-2.9 {fails on an operating point taken from a transient ramp, in either post} -body {
+    set run_dir [make_ac_dir ac_2.9]
+    synth::write_text [file join $run_dir run.log] \
+        "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    set results {}
+    foreach script {ac_post.tcl notch_post.tcl} {
+        lassign [run_post $script $run_dir] status stdout stderr
+        lappend results $status $stdout [string match "*fell back to a transient one*" $stderr]
+    }
+    set results
+} -result {1 {} 1 1 {} 1}
 
 test ac_post-2.8 {fails on a sweep coarser than 20 points a decade} -body {
     set run_dir [make_ac_dir ac_2.8]
