@@ -904,3 +904,152 @@ not been reviewed.
        was 3.2 mV below VBN at ff_hot, and on 2c6a317 it is within 0.1 mV
        of VBN at every corner (same operating-point runs as S5).
      - ``loop_pm``; ``loop_pm_settle``
+
+Review of the drawn passives and the reference current
+--------------------------------------------------------
+
+The review of the X loop and the release (E10, E11) and the review of the
+plan for the drawn passives (T1 to T5) were worked on the landed channel
+and its plan. The amendment that followed them (IREF from 7 to 13 nA, the
+tail fed from the buffers' Widlar, the strings and banks drawn, every
+poly body's perimeter term in the netlists, CI within 45 minutes) was
+then given, with the specification and the plan alone, to a reviewer who
+had no part in it, worked by hand with the kit's model and tech files and
+nothing simulated (U1 to U9). Each finding was checked before the change
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E10
+     - IREF is the chip's untrimmed reference, but the X loop held only at
+       10 nA: in range H at 13 nA 43.4 degrees at tt and 33.9 at ss_cold,
+       because the OTA's tail followed IREF directly and the buffers'
+       Widlar as about its 0.28th power.
+     - serious
+     - IREF is 7 to 13 nA in the datasheet. The tail is fed from the
+       buffers' Widlar through an nfet fold, so Gm and gm follow one
+       reference (T3).
+     - ``loop_pm_iref`` and ``loop_pm_settle_iref`` at 7 and 13 nA,
+       every corner; the other rows at both ends by ``make corners-iref``
+   * - E11
+     - The strings' body fringe was in no netlist: the kit's model holds
+       the area term only and Magic extracts the body as a device. At
+       55.27 aF/um a unit gains 5.75 fF, which took the ratio at ff_hot
+       from 3.965 to 3.935 and the range-L notch at ss_cold from 39.6 to
+       35.9 dB.
+     - serious
+     - Every res_xhigh_po body of the drawn strings and core gets its
+       fringe from Magic's extraction of the bodies drawn as plain poly,
+       half at each end (scripts/bodies.tcl, scripts/perimeter.tcl), which
+       counts the neighbours' shielding: 28.1 aF/um on the string, 28.8 on
+       the core's snakes, against 55.27 for an isolated edge (Design
+       failures, "Body fringe at an isolated edge's figure").
+     - every channel row on the extracted strings; ``string_r``
+   * - T1
+     - With a layout key the string is simulated from Magic's netlist,
+       which carries no parameters, so the noise injector's
+       string_units, string_unit_length and string_body are undefined.
+     - serious
+     - benches/string_size.spice gives the size to the injector and the
+       string bench, which prints no figure when the extracted string's
+       resistance reads as another count.
+     - ``string_r``, ``string_noise``, ``lp_noise``; planted fault
+       rstring_count_short
+   * - T2
+     - The strings' fringe was estimated to cost 10 degrees of margin at
+       ss_cold; simulated it gains 2.2 degrees.
+     - minor
+     - As E11.
+     - ``loop_pm`` on the drawn strings
+   * - T3
+     - Feeding the buffers from the plain mirror would spread Rz gm 3.7 to
+       1 and put the zero in the right half-plane at ff_hot and 7 nA.
+     - serious
+     - The OTA's tail follows the Widlar instead (E10).
+     - as E10
+   * - T4
+     - Two channels in cascade add their offsets, 14.4 mV against 12.
+     - minor
+     - For the cascade's own work.
+     - not run
+   * - T5
+     - Moving the two figures without limits out of CI leaves about 300
+       core-minutes of benches, at least 46.6 minutes at the old packing.
+     - serious
+     - The notch floor's samples and the band-pass tone's rows went to
+       targets/gebq_long.toml (make mc, make thd-sweep-bp). The ac deck
+       solves only the operating points that each bench reads, the
+       overload bench runs on KLU, and the drawn blocks' configurations
+       run beside the channel's (README, "Run time").
+     - CI's wall time in the README, with its run
+   * - U1
+     - 141 units of 0.35 by 50 um were worked as 40.45 Mohm (50/0.35
+       squares at 2 kohm), which would put f0 at ff_hot at 67.8 Hz.
+     - not a fault
+     - The kit's equation narrows the body to its effective width: a unit
+       reads 366.7 kohm at tt (string bench), as the plan's 54 Mohm
+       assumed. No change.
+     - ``string_r``, ``bp_f0_l``
+   * - U2
+     - 11 and 35 units leave the ratio no margin once node E's parasitic
+       (0.45 to 0.65 pF) is counted: 3.82 at ff_hot with a 0.3 pF load.
+     - serious
+     - Drawn, node E carries 0.72 pF and the ratio read 3.881 at ff_hot
+       with 35 units. The extension has 36 units, and the strings 137 to
+       hold f0.
+     - ``f0_ratio``, ``bp_f0_l``, ``cbank_ratio``
+   * - U3
+     - The perimeter term left out the heads and the area.
+     - minor
+     - The term covers the whole poly outline, heads included; the area
+       term stays with the kit's model, which already carries it.
+     - tests/perimeter.test
+   * - U4
+     - The string loads X with about a third of its capacitance, which
+       the loop's budget left out.
+     - serious
+     - The loop is judged on the drawn strings with their fringe.
+     - ``loop_pm``, ``loop_pm_settle`` and both IREF rows
+   * - U5
+     - In a Widlar R gm = y with y e^y proportional to IREF R / Ut, so y
+       spans 1.52 (ff_hot, 7 nA) to 2.39 (ss_cold, 13 nA) and the
+       nulling zero moves against fu.
+     - minor
+     - The loop is run at both ends of IREF at every corner in CI.
+     - ``loop_pm_iref``, ``loop_pm_settle_iref``
+   * - U6
+     - A push cap copied from the plain mirror gives 2.1 nA at 7 nA,
+       under the 2.9 nA that the range-L band-pass tone needs at ff_hot.
+     - minor
+     - The push caps take the fold's diode with the tail, so they follow
+       the Widlar with the buffers' pull current: 5.1, 4.1 and 7.1 nA at
+       7 nA (datasheet, "Reference current").
+     - ``make corners-iref``; ``make thd-sweep-bp``
+   * - U7
+     - Node E leaks off as C nUt / t after every entry into range H, 26 pA
+       at 0.1 s, and gmin's 1e-12 S is of the same order.
+     - minor
+     - Every channel deck sets gmin to 1e-18, and the THD tone is read
+       over 1.4 to 1.5 s. No change.
+     - ``lp_thd``, ``thd_gate_drift``
+   * - U8
+     - A degenerated tail would lose 67 mV of headroom at ss_cold.
+     - minor
+     - The tail is an undegenerated pfet copy, fed through an nfet fold.
+     - ``tail_headroom`` (pending)
+   * - U9
+     - The specification's bias is a simple mirror, and now every bias
+       passes through a Widlar; rows other than the loop see the IREF
+       ends only outside CI.
+     - minor
+     - The deviation is recorded in the datasheet's design budget. The
+       other rows at both ends are a make target whose runs the datasheet
+       records.
+     - ``make corners-iref``
