@@ -745,18 +745,21 @@ hand, and nothing was simulated.
        2.65 to 1 with fu R1) nor both ranges, and it lowers Q and the
        high-pass gain, moves the zero by Cp/2C and loads X.
      - serious
-     - Borne out by attempts 2 and 3; no lead is kept. Feeding the OTA's
-       tail from the same Widlar would make fu track 1/R and is left for
-       a later change.
+     - Borne out by attempts 2 and 3; no lead is kept. The OTA's tail now
+       follows the buffers' Widlar, so fu tracks 1/R, which narrows the
+       notch's spread over the corners but does not deepen it (23.6 to
+       24.9 dB at 10 nA).
      - ``notch_depth`` (pending)
    * - Q22, Q23
      - The Widlar follows IREF only as its 0.28th power while the OTA's Gm
        follows it directly, so over 7 to 13 nA R gm spreads 1.45 to 1; the
        Widlar pfet's headroom at 0.57 V was not stated.
      - minor
-     - Not run yet: the loop bench at 7 and 13 nA at ss_cold and ff_hot,
-       and VBN and the Widlar's drain-source voltage at ss_cold.
-     - loop bench runs still to be made
+     - The tail is fed from the Widlar through an nfet fold (T3), so the
+       OTA's Gm and the buffers' gm follow IREF alike. The Widlar pfet
+       keeps 121, 109 and 100 mV of source-drain voltage at ss_cold at 7,
+       10 and 13 nA (VBN 0.39 V, bias cell's schematic).
+     - ``loop_pm_iref``, ``loop_pm_settle_iref``
    * - Q30
      - In range L the capacitor from X to C1's node E draws a current that
        the Z copy repeats into A, so it acts as a negative lead there: the
