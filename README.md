@@ -17,11 +17,17 @@ and coupled to its gate. Each gate returns through a cut-off pseudo-resistor
 of two pfet_01v8 halves in anti-series to a source follower of its own well,
 so its DC follows the input and the pair keeps its full transconductance at
 DC. They feed a double recycling current-mirror OTA, and two matched class-AB
-buffers form X and Z. The core (bias, OTA and both buffers) is drawn in Magic
-with the split pair in common centroid and the two buffers' push devices,
-push caps and pull stacks interleaved in one row about one centre, in
-106516 um2 (`signoff run signoff/gebq_ccii.toml` on c35e40b), and every
-bench simulates it extracted.
+buffers form X and Z. The pair's tail and the buffers take their bias from
+one Widlar, so the X loop holds over the reference's tolerance (IREF 7 to
+13 nA). Every block is drawn in Magic, each by a script of its own: the core
+(bias, OTA and both buffers) with the split pair in common centroid and the
+two buffers' push devices, push caps and pull stacks interleaved in one row
+about one centre, in 107105 um2; each string as one row of its units between
+dummies inside a substrate ring; each bank as a seven by seven array of MIM
+units with the unit's and the extension's centroids at its centre, inside a
+ring of dummies. Every bench simulates the channel extracted, with every
+poly resistor body's fringe capacitance added from Magic's own extraction
+of the drawn bodies (`make pex`).
 
 ```
             V2 ──R2──┐                          ┌── C1 ── V1
@@ -31,8 +37,8 @@ bench simulates it extracted.
                      ├───┤Z               │   0.3 pF load
                      │   └────────────────┘
             V3 ──C2──┘    IREF  SETTLE  VDD VSS
-  C1, C2: 20 pF unit + 64 pF extension switched by RNG (gebq_cbank)
-  R1, R2: res_xhigh_po strings (gebq_rstring)
+  C1, C2: 20 pF unit + 65.6 pF extension switched by RNG (gebq_cbank)
+  R1, R2: res_xhigh_po strings of 137 units (gebq_rstring)
   X (buffer output) and XS (the pair's X side) are joined at the channel
 ```
 
@@ -45,16 +51,20 @@ bench simulates it extracted.
 
 | cell | form | content |
 | --- | --- | --- |
-| gebq_bias | xschem | reference diode on IREF (10 nA), 24 nA mirror diode of pfet_01v8_lvt with a 30 nA tail copy, and the buffers' bias: a Widlar copy of the mirror diode whose source resistor is three units of the nulling resistor's poly, about 2.7 nA at tt into the pull reference VBN, so that the buffers' gm follows 1/R |
+| gebq_bias | xschem | reference diode on IREF (10 nA), 24 nA mirror diode of pfet_01v8_lvt, and the Widlar: a copy of the mirror diode whose source resistor is three units of the nulling resistor's poly, about 2.7 nA at tt into the pull reference VBN, so that the buffers' gm follows 1/R; an nfet fold copies twice the Widlar's current into the diode of the 30 nA tail and of the buffers' push caps, so that the OTA's Gm follows the same reference |
 | gebq_ota | xschem | three pfet_01v8 parts a side (L = 0.18 um, 64 um a unit, part A three units) driven at their n-wells, each gate coupled by 1.8 pF a unit and returned through a symmetric pseudo-resistor (two pfet_01v8 of L = 0.15 um) to a 0.2 nA nfet_01v8_lvt follower of its well, reset to it by a SETTLE-gated nfet; parts B and C recycled into the other side's A node; mirrors nfet_01v8_lvt and output loads pfet_01v8_lvt at W = 8, L = 2 um |
-| gebq_xbuf | xschem | class-AB buffer at 1.4 nA: pfet_01v8_lvt push of 16/8 with a 5 nA cap of four devices in series, nfet_01v8 pull of three in series whose gate is coupled to the push gate by 2.45 pF and held to VBN while SETTLE is high by a pfet_01v8_lvt pair limited to the same current (about 0.3 nA by hand) either way, 6.3 pF Miller capacitor with a 25.6 Mohm nulling resistor |
+| gebq_xbuf | xschem | class-AB buffer at 1.4 nA: pfet_01v8_lvt push of 16/8 with a cap of four devices in series (5 nA at tt, from the fold), nfet_01v8 pull of three in series whose gate is coupled to the push gate by 2.45 pF and held to VBN while SETTLE is high by a pfet_01v8_lvt pair limited to the same current (about 0.3 nA by hand) either way, 6.3 pF Miller capacitor with a 25.6 Mohm nulling resistor |
 | gebq_zbuf | xschem | matched copy of gebq_xbuf |
-| gebq_rstring | xschem | 141 units of res_xhigh_po, 0.35 by 50 um (51.7 Mohm at tt); every deck gives res_xhigh_po the kit's sheet at the corner's temperature (benches/kit_terms.spice), and the noise decks put a noise injector across each string (benches/string_noise.spice) |
-| gebq_cbank | xschem | 20 pF unit, 63.6 pF extension and its nfet_01v8_lvt T switch |
+| gebq_rstring | xschem | 137 units of res_xhigh_po, 0.35 by 50 um (50.2 Mohm at tt), drawn by layout/gebq_rstring.tcl; every deck gives res_xhigh_po the kit's sheet at the corner's temperature (benches/kit_terms.spice), and the noise decks put a noise injector across each string, sized by benches/string_size.spice |
+| gebq_cbank | xschem | 20 pF unit of 11 squares, 65.6 pF extension of 36 and its nfet_01v8_lvt T switch, drawn by layout/gebq_cbank.tcl |
 | gebq_ccii | SPICE | the core: bias, OTA and both buffers; drawn by layout/gebq_ccii.tcl |
 | gebq_channel | SPICE | the core, two strings and two banks |
 
 ![gebq_ccii as drawn](doc/gebq_ccii.png)
+
+![gebq_rstring as drawn](doc/gebq_rstring.png)
+
+![gebq_cbank as drawn](doc/gebq_cbank.png)
 
 ## Results
 
@@ -207,7 +217,7 @@ mismatch, read on a copy of sample 22's deck at tt from the CI of
 | OUT | output | mid-rail | high impedance; load at most 0.3 pF and no DC path |
 | RNG | input | 1.8 V CMOS (1.62 to 1.95 V) | high selects range L |
 | SETTLE | input | 1.8 V CMOS | high resets the quasi-floating gates |
-| IREF | input | 10 nA into the pin | reference current |
+| IREF | input | 10 nA +-30 % (7 to 13 nA) into the pin | reference current, untrimmed |
 
 SETTLE must be high during the supply ramp and for at least 100 ms after it,
 and for at least 100 ms around every change of RNG and every input overload.
@@ -220,26 +230,35 @@ bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure
 ## Use
 
 ```
-make typ     # netlists, the drawn core, then f0, Q and gain of the four functions in both ranges at typical
-make test    # the tcltest suite, then signoff run --release on every configuration in signoff/
+make typ     # netlists, the drawn blocks and their netlists, then f0, Q and gain of the four functions in both ranges at typical
+make test    # the tcltest suite, then signoff run --release on every configuration in signoff/, side by side
 ```
 
-`make core` draws the core and signs it off on its own (DRC in KLayout and
-Magic, LVS with netgen, extraction and its noise row). `make corners` (best
-with -j) and `make mc` run the channel's benches at every corner and the
-fixed-seed mismatch samples of the offset and notch benches, and record the
-results in build/reports whether met or not. `make mc` then reads the notch
-samples' run folders and prints the notch floor's depth in dB
-(build/reports/notch_mc.txt). `make model` compiles the Verilog-A model
-of the CCII+ with OpenVAF, runs the model bench at every corner (block
-benches on the extracted core, the fit, and the channel on both views) and
-then the long records through the fitted model, whose results go to
-build/reports/model whether met or not. `make datasheet` remakes the plots
-of doc/datasheet.rst from runs that it makes (with the low-pass THD sweep
-on the extracted core), `make thd-sweep-bp` the range-L band-pass sweep,
-which takes hours and is kept out of it, `make schematic-plots` the
-schematic plots, and `make doc/gebq_ccii.png` the plot of the core.
-`bash .ci/run` is what CI runs.
+`make layout` draws the core, the string and the bank, and `make pex`
+writes the netlists that the benches simulate: Magic's extraction of the
+core and the string (`signoff extract`) with each poly body's fringe added
+at the figure that Magic's own extraction of the drawn bodies as plain poly
+gives (scripts/bodies.tcl, scripts/perimeter.tcl). `make core` signs the
+core off on its own (DRC in KLayout and Magic, LVS with netgen, extraction
+and its noise row); signoff/gebq_rstring.toml and signoff/gebq_cbank.toml do
+the same for the string and the bank. `make corners` (best with -j) runs the
+channel's benches at every corner, and at both ends of IREF (7 and 13 nA,
+`make corners-iref`, into build/corners_iref), and `make mc` the fixed-seed
+mismatch samples of the offset and notch benches; each records its results
+in build/reports whether met or not. `make mc` then reads the notch samples'
+run folders and prints the notch floor's depth in dB
+(build/reports/notch_mc.txt). These targets run targets/gebq_long.toml,
+which is signoff/gebq.toml with the rows that carry no limit and run too
+long for CI: the notch floor under mismatch and the range-L band-pass tone.
+`make model` compiles the Verilog-A model of the CCII+ with OpenVAF, runs
+the model bench at every corner (block benches on the extracted core, the
+fit, and the channel on both views) and then the long records through the
+fitted model, whose results go to build/reports/model whether met or not.
+`make datasheet` remakes the plots of doc/datasheet.rst from runs that it
+makes (with the low-pass THD sweep on the extracted core), `make
+thd-sweep-bp` the range-L band-pass sweep, which takes hours and is kept
+out of it, `make schematic-plots` the schematic plots, and `make
+doc/CELL.png` the plot of a drawn cell. `bash .ci/run` is what CI runs.
 
 ## The model
 
@@ -270,7 +289,7 @@ only if it is out of reach with the records of its three attempts
 (doc/attempts). `SIGNOFF OPEN` then means that everything that failed is such
 a row and stands in `signoff/pending`, which CI prints. `.ci/run` prints each
 configuration's own verdict and wall time, and fails unless every one is
-`SIGNOFF PASS` or `SIGNOFF OPEN`. The plot of the core is drawn by
+`SIGNOFF PASS` or `SIGNOFF OPEN`. The plots of the drawn cells are drawn by
 KLayout's Python module in `$PYTHON_EXE`, because Magic writes blank images
 without a display and the machine has none.
 
@@ -279,10 +298,11 @@ without a display and the machine has none.
 | folder | content |
 | --- | --- |
 | cells | xschem leaf cells and the hand-written levels above them (gebq_ccii, gebq_channel) |
-| layout | the Magic Tcl script that draws gebq_ccii |
+| layout | the Magic Tcl scripts that draw gebq_ccii, gebq_rstring and gebq_cbank |
 | benches | ngspice decks, one a bench; the model's block decks and long records in their own folders |
 | scripts | Tcl measurements run after the decks, the model bench and its fit, the long records, the datasheet's plots and the plots of the core and schematics |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations, the locked limits and the pending list |
+| targets | the configuration of the rows without a limit that make mc, make corners and the THD sweeps run |
 | tests | tcltest suite, its cases and the planted faults |
 | models | the Verilog-A CCII+ and its view under the core's name |
 | doc | datasheet and its plots, design review and failure notes |
