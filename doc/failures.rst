@@ -949,3 +949,44 @@ Top plate counted twice by the extraction
    generator's narrowest contact (0.32 um along the left edge), which left
    0.30 and 0.10 pF with the m5 straps over them, 0.5 % of each group. The
    core's MIM capacitors still carry their full plates and so this overlap.
+
+Loop margin about a point from a transient ramp
+   On the drawn strings the loop bench's operating point failed at ss_cold
+   and 13 nA in range H: dynamic gmin, true gmin and source stepping each
+   ran out of iterations, and ngspice took the point from a transient ramp
+   and went on. That point is no DC solution (X 11 mV off OUT, which no DC
+   current joins), and the margin about it read 40.4 degrees while range L
+   read 50.3. With plain Newton first, the same deck overflowed in a string
+   unit's body at tt and 7 nA. The deck now starts from gmin stepping with
+   up to 1000 Newton iterations a step, which solved every case as a DC
+   point (X equal to OUT), and the loop, noise, ac and notch benches and
+   the model bench's decks refuse any run whose log shows a transient
+   operating point (``ngspice::check_dc``). That check then found the same
+   fallback, unseen until then, in every range-H point of the ac deck at
+   ss_cold on the drawn banks, in one point of the noise bench at ss_cold
+   and in the model bench's terminal deck at ss_cold. Those decks start the
+   same way now; at ss_cold the ac bench then read f0_ratio 4.023 and
+   resp_err_pct 6.86 against 4.019 and 7.73 about the ramp's points, and
+   the noise bench 2.722 against 2.723 uV/rtHz.
+
+Run time
+--------
+
+Default solver's fill-in in the overload bench
+   The overload bench runs range L on Gear's rule at abstol 1e-15. At
+   ff_hot each of its four cases took about 10 minutes (41.3 in all in the
+   CI of 0967869) against 3.6 at tt. On KLU the same case 1 at ff_hot took
+   3.1 minutes against 17.5 on the default solver side by side on this
+   machine, and read 0.1328 against 0.1304 mV. KLU gained nothing on the
+   range-H tones (thd, release) or on the start-up decks, which keep the
+   default solver.
+
+Operating points solved for no figure
+   The ac deck solves an operating point before each of its sweeps, 22 in
+   all, and at ss_cold each needs about 18 s of dynamic gmin stepping. The
+   ac bench read only the coarse sweeps of the four functions, the notch
+   bench only the band-pass and the two notch loads with their fine passes,
+   and the model bench's channels the four functions, yet each ran all 22.
+   The deck now takes the notch bench's depth = 1 from its rows and runs 8
+   points for the ac bench and the model bench and 18 for the notch bench.
+   At ss_cold the ac run fell from 405 to 160 s with equal figures.

@@ -36,10 +36,14 @@ foreach path [list $header $netlist] {
     }
 }
 
+# Each block deck and channel is an AC or DC analysis about an operating
+# point, which must be a DC solution
 proc simulate {folder name deck} {
     file mkdir $folder
     records::write_text [file join $folder $name.sp] $deck
-    ngspice::run $folder $name.sp
+    set run [ngspice::run $folder $name.sp]
+    ngspice::check_dc [dict get $run log]
+    return $run
 }
 
 cd $run_dir
