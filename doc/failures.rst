@@ -964,10 +964,13 @@ Loop margin about a point from a transient ramp
    operating point (``ngspice::check_dc``). That check then found the same
    fallback, unseen until then, in every range-H point of the ac deck at
    ss_cold on the drawn banks, in one point of the noise bench at ss_cold
-   and in the model bench's terminal deck at ss_cold. Those decks start the
-   same way now; at ss_cold the ac bench then read f0_ratio 4.023 and
-   resp_err_pct 6.86 against 4.019 and 7.73 about the ramp's points, and
-   the noise bench 2.722 against 2.723 uV/rtHz.
+   and in the model bench's terminal deck at ss_cold. The ac and noise
+   decks start the same way now; at ss_cold the ac bench then read
+   f0_ratio 4.029 and resp_err_pct 7.22 against 4.019 and 7.73 about the
+   ramp's points. The terminal deck still took 3 of its 5 points from the
+   ramp with the same options, and 813 s at ss_cold, so it keeps its
+   default stepping and the model bench holds only its channel decks to a
+   DC solution; the terminal deck stands in the pending list.
 
 Run time
 --------

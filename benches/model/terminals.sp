@@ -47,12 +47,7 @@ rzh zm zh {zhold > 0.5 ? 1 : 1e15}
 vzh zh 0 dc {vcm} ac {az + ay}
 
 .nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
-* The operating point starts from gmin stepping with up to 1000 Newton
-* iterations a step, because on the drawn passives at ss_cold the default
-* steps failed in range H and ngspice took the point from a transient ramp,
-* which is no DC solution (Design failures, "Loop margin about a point from a
-* transient ramp").
-.option gmin=1e-18 noopiter itl1=1000
+.option gmin=1e-18
 .control
 set num_threads=1
 set wr_vecnames
