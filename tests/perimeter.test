@@ -9,6 +9,24 @@ source [file join $root scripts perimeter.tcl]
 set cases [file join $test_dir cases]
 set scratch [synth::scratch_dir perimeter]
 
+# A Magic extraction of string bodies drawn as plain poly, written here: three
+# inner units and two at the array's ends
+set bodies [file join $scratch bodies.ext]
+synth::write_text $bodies "[join {
+    {timestamp 0}
+    {version 8.3}
+    {tech sky130A}
+    {style ngspice()}
+    {scale 1000 1 500000}
+    {node "a_23685_113#" 7459 6558.37 23685 113 p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 758240 21804 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    {node "a_23519_113#" 7459 5079.4 23519 113 p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 758240 21804 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    {node "a_23353_113#" 7459 5079.4 23353 113 p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 758240 21804 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    {node "a_23187_113#" 7459 5079.4 23187 113 p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 758240 21804 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    {node "a_113_113#" 7459 6558.37 113 113 p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 758240 21804 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    {cap "a_23519_113#" "a_23353_113#" 1805.33}
+    {cap "a_23353_113#" "a_23187_113#" 1805.33}
+} \n]\n"
+
 # Returns {exit_status stderr} of the script
 proc run_script {args} {
     set err [file join $::scratch stderr.txt]
@@ -82,19 +100,19 @@ test perimeter-1.5 {SPICE scale suffixes} -body {
 
 test perimeter-2.1 {the command writes the netlist with its capacitors} -body {
     set target [file join $::scratch pex gebq_rstring.spice]
-    set status [run_script [file join $cases perimeter_string.spice] [file join $cases perimeter_bodies.ext] $target]
+    set status [run_script [file join $cases perimeter_string.spice] $bodies $target]
     list $status [dict size [added [synth::read_text $target]]]
 } -result {{0 {}} 3}
 
 test perimeter-2.2 {a missing netlist fails and writes nothing} -body {
     set target [file join $::scratch missing.spice]
-    lassign [run_script [file join $::scratch no_such.spice] [file join $cases perimeter_bodies.ext] $target] status message
+    lassign [run_script [file join $::scratch no_such.spice] $bodies $target] status message
     list $status [string match "perimeter: *" $message] [file exists $target]
 } -result {1 1 0}
 
 test perimeter-2.3 {a netlist cut short inside its subcircuit fails} -body {
     set target [file join $::scratch cut.spice]
-    lassign [run_script [file join $cases perimeter_cut.spice] [file join $cases perimeter_bodies.ext] $target] status message
+    lassign [run_script [file join $cases perimeter_cut.spice] $bodies $target] status message
     list $status $message [file exists $target]
 } -result [list 1 "perimeter: [file join $cases perimeter_cut.spice]: the netlist ends inside a subcircuit" 0]
 
@@ -123,18 +141,18 @@ test perimeter-2.9 {a wrong argument count is a usage error} -body {
 } -result 2
 
 # FRINGE FROM THE BODIES' EXTRACTION
-# perimeter_bodies.ext holds three inner units of 0.35 by 50 um with heads
+# The bodies' extraction holds three inner units of 0.35 by 50 um with heads
 # (18.956 um2, 109.02 um) at 5079.4 aF, whose fringe is (5079.4 - 18.956 x
 # 106.13) / 109.02 = 28.138 aF/um, and two at the array's ends at 6558.37 aF
 # (41.70 aF/um); the median is the inner units'.
 
 test perimeter-3.1 {the median fringe per um of the bodies' nodes} -body {
-    near [perimeter::fringe [synth::read_text [file join $cases perimeter_bodies.ext]]] 28.138
+    near [perimeter::fringe [synth::read_text $bodies]] 28.138
 } -result 1
 
 test perimeter-3.2 {the command adds the bodies' fringe, not an isolated edge's} -body {
     set target [file join $::scratch pex fringe.spice]
-    run_script [file join $cases perimeter_string.spice] [file join $cases perimeter_bodies.ext] $target
+    run_script [file join $cases perimeter_string.spice] $bodies $target
     near [dict get [added [synth::read_text $target]] {A VSS}] [expr {109.02 * 28.138e-18 / 2}]
 } -result 1
 
