@@ -968,9 +968,10 @@ Loop margin about a point from a transient ramp
    decks start the same way now; at ss_cold the ac bench then read
    f0_ratio 4.029 and resp_err_pct 7.22 against 4.019 and 7.73 about the
    ramp's points. The terminal deck still took 3 of its 5 points from the
-   ramp with the same options, and 813 s at ss_cold, so it keeps its
-   default stepping and the model bench holds only its channel decks to a
-   DC solution; the terminal deck stands in the pending list.
+   ramp with the same options, in 813 s at ss_cold, and with its default
+   stepping it ran past 24 minutes with the same fallbacks, so it keeps the
+   new options, the model bench holds only its channel decks to a DC
+   solution, and the terminal deck stands in the pending list.
 
 Run time
 --------

@@ -47,7 +47,12 @@ rzh zm zh {zhold > 0.5 ? 1 : 1e15}
 vzh zh 0 dc {vcm} ac {az + ay}
 
 .nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
-.option gmin=1e-18
+
+* The operating point starts from gmin stepping with up to 1000 Newton
+* iterations a step. At ss_cold on the drawn passives the default stepping
+* ran past 24 minutes and this past 13, and either way some points still come
+* from a transient ramp (signoff/pending, model_terminals_dc).
+.option gmin=1e-18 noopiter itl1=1000
 .control
 set num_threads=1
 set wr_vecnames
