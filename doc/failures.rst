@@ -994,3 +994,12 @@ Operating points solved for no figure
    The deck now takes the notch bench's depth = 1 from its rows and runs 8
    points for the ac bench and the model bench and 18 for the notch bench.
    At ss_cold the ac run fell from 405 to 160 s with equal figures.
+
+Model fit short of the push limit at ff_hot
+   With the push caps on the Widlar's fold (about 7 nA at ff_hot), the
+   model bench's X load sweep through 51.7 Mohm drew at most 6.4 nA from X
+   and left it at its level, so the fit found no current limit and the
+   model bench stopped at ff_hot ("X still holds its level at a load of
+   0.0 V"), in the run of a clean clone of 9582541 and in the CI of
+   0dec55f. The load sweep now runs through 17 Mohm, and the Z sweeps keep
+   51.7 Mohm.

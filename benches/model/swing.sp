@@ -58,13 +58,17 @@ wrdata transfer.txt v(y) v(x) y_current x_current z_current supply_current v(ire
 destroy all
 
 * X LOAD SWEPT, Y AT VCM
-alter rxl = 51.7meg
+* rxl is a third of R1's size here, so that the sweep drives X past its push
+* cap at either end: the cap takes the Widlar's fold, near 7 nA at ff_hot,
+* which 0.33 V across 51.7 Mohm (6.4 nA) did not reach.
+alter rxl = 17meg
 dc vxl 0 $&supply $&coarse
 let x_current = i(vxm)
 wrdata xload.txt v(x) x_current
 destroy all
 
 * Z SWEPT AT TWO X CURRENTS
+alter rxl = 51.7meg
 alter vxl dc = $&low
 dc vzh 0 $&supply $&coarse
 let x_current = i(vxm)
