@@ -68,145 +68,165 @@ of the drawn bodies (`make pex`).
 
 ## Results
 
-Every figure below is from the extracted core (gebq_ccii drawn and
-extracted by signoff with its capacitance) with the strings and banks as
-schematics, which is why signoff marks each row "on the schematic". Every
-res_xhigh_po carries the kit's sheet at the corner's temperature. The
-figures are from CI's `signoff run --release signoff/gebq.toml` on a clean
-clone of 0967869 (`.ci/run`, read from its values.csv). They equal those of
-the run of every bench on 7105976 that the README gave before, except the
-pseudo-resistor noise, whose bench now probes the gate's resistance by the
-noise bench's AC method in place of two differenced operating points
-(0.23, 0.41 and 0.03 % with the old probe, nearly all of it the probe's
-own error). The offset rows draw 30 fixed-seed mismatch samples at tt. The
+Every figure below is from the extracted channel: the core, both strings
+and both banks drawn and extracted by signoff, with every poly resistor
+body's fringe added to the netlists of the core and the strings (`make
+pex`), so that no row is judged on a schematic. Every res_xhigh_po carries
+the kit's sheet at the corner's temperature. The figures are from the
+benches of CI's `signoff run --release signoff/gebq.toml` on a clean clone
+of 0dec55f (`.ci/run`), read from each run's own log, because that run did not
+end in time (Run time): the model bench at ss_cold passed signoff's time
+limit there, so the model rows give no figure at ss_cold and ff_hot, and
+the later commits changed only that bench's deck and time limit and the
+documents. A dash is a figure that the run did not give. The offset rows draw 30 fixed-seed
+mismatch samples at tt, whose draws moved with the bias's new devices. The
 misses stand in signoff/pending, each out of reach with the records of its
-three attempts (doc/attempts).
+three attempts (doc/attempts). The datasheet gives every row before and
+after the passives were drawn and the tail moved to the Widlar
+(Electrical characteristics).
 
 | row | limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Band-pass f0, range L | 26 to 54 Hz | 36.52 | 26.40 | 53.15 |
-| Ratio of f0, H over L | 3.84 to 4.16 | 4.002 | 4.017 | 3.965 |
-| Band-pass Q, range L | 0.85 to 1.15 | 1.011 | 1.009 | 1.008 |
-| Band-pass Q, range H | 0.85 to 1.15 | 1.067 | 1.055 | 1.077 |
-| Worst response error of low-pass, band-pass and notch | 10 % | 6.13 | 5.06 | 6.89 |
-| Worst high-pass response error | 10 % | 1.38 | 1.02 | 2.22 |
-| Notch depth below the passband, both ranges and loads | 40 dB or more | 23.8 | 25.7 | 22.4 |
-| Notch floor under mismatch, mean + 3 sigma, range L / H | none | 28.7 / 19.8 dB | - | - |
-| X loop phase margin, SETTLE low | 45 deg or more | 63.0 | 52.5 | 67.7 |
-| X loop phase margin, SETTLE high | 45 deg or more | 74.7 | 78.3 | 78.3 |
-| OTA output swing 97 to 117 ms after X is pulled to a rail, worst of four cases | 1000 uV | 91.5 | 157.9 | 166.8 |
-| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.7 | -55.7 | -68.4 |
-| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.1 | -47.1 | -64.1 |
-| Tail source-drain voltage at the positive peak | 0.1 V | 0.085 | 0.024 | 0.202 |
-| Band-pass THD, range L, 100 mV at 40 Hz, 20 us steps, 1.4 to 1.5 s (stretch) | none | -64.1 | -56.5 | -51.9 |
-| Swing of A under that tone, least / greatest (V, stretch) | none | 0.154 / 0.446 | 0.148 / 0.422 | 0.223 / 0.437 |
-| Offset at the operating point, mean and 3 sigma | 12 mV | 9.76 | - | - |
-| Offset 0.45 to 0.5 s after SETTLE falls, mean and 3 sigma | 12 mV | 8.70 | - | - |
-| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.57 | 2.78 | 3.30 |
+| Band-pass f0, range L | 26 to 54 Hz | 36.54 | 26.41 | 53.17 |
+| Ratio of f0, H over L | 3.84 to 4.16 | 4.008 | 4.029 | 3.974 |
+| Band-pass Q, range L | 0.85 to 1.15 | 1.014 | 1.006 | 1.008 |
+| Band-pass Q, range H | 0.85 to 1.15 | 1.078 | 1.082 | 1.075 |
+| Worst response error of low-pass, band-pass and notch | 10 % | 7.92 | 7.22 | 7.68 |
+| Worst high-pass response error | 10 % | 1.46 | 0.93 | 1.99 |
+| Notch depth below the passband, both ranges and loads | 40 dB or more | 22.9 | 22.9 | 23.5 |
+| X loop phase margin, SETTLE low | 45 deg or more | 59.2 | 60.1 | 63.8 |
+| X loop phase margin, SETTLE high | 45 deg or more | 72.0 | 80.9 | 77.9 |
+| X loop phase margin, SETTLE low, IREF 7 / 13 nA | 45 deg or more | 62.0 / 51.0 | 69.2 / 50.3 | 58.0 / 61.4 |
+| X loop phase margin, SETTLE high, IREF 7 / 13 nA | 45 deg or more | 60.1 / 76.1 | 70.4 / 82.6 | 67.5 / 84.8 |
+| OTA output swing 97 to 117 ms after X is pulled to a rail, worst of four cases | 1000 uV | 95.0 | 185.5 | 131.7 |
+| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.7 | -54.8 | -67.3 |
+| Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.3 | -46.5 | -63.9 |
+| Tail source-drain voltage at the positive peak | 0.1 V | 0.084 | 0.024 | 0.193 |
+| Offset at the operating point, mean and 3 sigma | 12 mV | 8.77 | - | - |
+| Offset 0.45 to 0.5 s after SETTLE falls, mean and 3 sigma | 12 mV | 8.14 | - | - |
+| Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.51 | 2.74 | 3.25 |
 | Pseudo-resistor noise against 4kT Re(Z) | 10 % | 2.8e-05 | 0.00041 | -7.2e-05 |
-| Start-up, 1 ms and 50 ms ramps | 500 ms | 123.9 | 100.2 | 101.2 |
-| Start-up, 10 us ramp | 500 ms | 124.2 | 100.2 | 101.2 |
-| Recovery after an RNG change inside SETTLE | 500 ms | 123.1 | 100.2 | 100.9 |
-| OUT error after overload inside SETTLE, worst case | 2 mV | 0.253 | 0.045 | 0.130 |
-| Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 159.8 / 155.9 | 32.0 / 34.0 | 22.4 / 15.7 |
+| Start-up, 1 ms and 50 ms ramps | 500 ms | 124.5 | 100.2 | 101.1 |
+| Start-up, 10 us ramp | 500 ms | 124.5 | 100.2 | 101.1 |
+| Recovery after an RNG change inside SETTLE | 500 ms | 123.7 | 100.2 | 100.9 |
+| OUT error after overload inside SETTLE, worst case | 2 mV | 0.259 | 0.011 | 0.095 |
+| Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 23.4 / 19.3 | 51.1 / 62.1 | 18.0 / 9.1 |
 | String resistance against the kit on the corner sheet | 1 % | -0.016 | -0.015 | -0.017 |
-| String noise against 4kTR | 10 % | 0.105 | 0.095 | 0.115 |
-| Model against transistors, band-pass f0, worse range | 3 % | 0.51 | 0.98 | 0.21 |
-| Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 1.10 | 0.98 | 1.49 |
+| String noise against 4kTR | 10 % | 0.099 | 0.084 | 0.111 |
+| Model against transistors, band-pass f0, worse range | 3 % | 0.37 | - | - |
+| Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 0.33 | - | - |
+| Supply power, range H | 2 uW (stretch 1.2) | 0.049 | - | - |
 
-The supply power at tt is 0.045 uW (power bench, the same CI run). Every transient
-figure comes from a circuit whose operating point the kick bench shows to
-be stable at 20 ns steps at every corner in both ranges. The low-pass THD
-tone runs 1.5 s with ngspice's default integration at 100 us steps, and the
-range-L band-pass tone at 20 us steps, and each is read over its last four
-periods.
+Every transient figure comes from a circuit whose operating point the kick
+bench shows to be stable at 20 ns steps at every corner in both ranges.
+The low-pass THD tone runs 1.5 s with ngspice's default integration at
+100 us steps and is read over its last four periods. The X loop's rows at
+7 and 13 nA run in CI. The other benches at both ends of IREF are `make
+corners-iref`, which was not run on this design; on the core of 963806a
+with the schematic passives the low-pass THD read -53.9 and -56.4 dB at
+ss_cold (7 and 13 nA) and -63.9 and -70.6 dB at ff_hot (datasheet,
+"Reference current").
 
-The notch row is pending after three recorded attempts (doc/attempts):
-the X loop's lag leaves 22 to 26 dB in range H, and no lead capacitor
-reached 40 dB there without moving the notch off f0. Under mismatch the
-notch is shallower still. Over the 30 fixed-seed samples at tt the floor
-(|H| at the notch over the passband gain, mean + 3 sigma of its linear
-value) lies 28.7 dB below the passband in range L and 19.8 dB in
-range H, and the mean floor 39.4 and 24.2 dB (the same CI run, read
-by `tclsh scripts/notch_mc.tcl` as `make mc` does). These rows carry no
-limit. The Z copy's matching accounts for nearly all of that floor
-(Design budget, "Notch floor", in the datasheet).
+The range-L band-pass tone's rows carry no limit and run under `make
+thd-sweep-bp` and `make corners` (targets/gebq_long.toml). At 100 mV they
+read -64.0, -55.9 and -50.1 dB at tt, ss_cold and ff_hot, with A between
+0.148 and 0.446 V (`signoff sim targets/gebq_long.toml thd_bp` on 9582541),
+and the ff_hot record is still moving at 1.5 s. The largest range-L
+band-pass input that kept -40 dB at every corner was 125 mV peak, set by
+ss_cold, on 3fba7b6 and a7b2c40, before the passives were drawn; the 125
+and 150 mV points were not run again.
 
-Low-pass THD in range H reaches -40 dB at 182.3 mV peak at tt, 144.1 mV
-at ss_cold and 232.2 mV at ff_hot, so about 144 mV is the largest low-pass
-input that holds -40 dB at every corner (the sweep of the thd bench at ten
-inputs from 10 to 300 mV on the extracted core, by `make datasheet` on a
-fresh clone of ff06f6b; doc/plots/thd_sweep_lp_h.png). The largest range-L band-pass input that
-keeps -40 dB at every corner is 125 mV peak, set by ss_cold, where THD
-crosses -40 dB at about 141.5 mV (`make thd-sweep-bp` at 100, 125 and
-150 mV on 3fba7b6 and a7b2c40, before the buffers were interleaved;
-doc/plots/thd_sweep_bp_l.png).
+The notch row is pending after three recorded attempts (doc/attempts): the
+X loop's lag leaves 22.9 to 23.5 dB in range H, and no lead capacitor
+reached 40 dB there without moving the notch off f0. The notch floor under
+mismatch carries no limit and runs under `make mc` (targets/gebq_long.toml),
+which was not run on this design. On the schematic passives its mean + 3
+sigma lay 28.7 dB below the passband in range L and 19.8 dB in range H
+(CI on 0967869). The Z copy's matching accounts for nearly all of that
+floor (Design budget, "Notch floor", in the datasheet).
 
-The gain from VDD to OUT is the same in all four functions. It is -45.4 dB
-at 50 Hz at tt in both ranges, and at worst -32.9 dB at ff_hot in range L
-at 50 Hz, near that corner's f0 (psr bench on the extracted core, by
-`make datasheet` on a fresh clone of ff06f6b; datasheet, "Supply
-rejection"). With SETTLE low each buffer's pull gate is
-held only by CB and a junction, so a supply step after SETTLE falls moves
-it (droop bench: +22.4, +32.9 and -4.1 mV against VBN at tt, ss_cold and
-ff_hot, `signoff sim` on 7105976, extracted core), which stands in
-signoff/pending with the two holds that were tried. A supply change should
-be followed by a SETTLE pulse.
+The low-pass THD sweep against input level (about 144 mV holds -40 dB at
+every corner), the supply rejection (-45.4 dB at 50 Hz at tt, at worst
+-32.9 dB at ff_hot in range L) and the pull gates' droop after a supply step
+(+22.4, +32.9 and -4.1 mV against VBN) were measured before the passives
+were drawn (`make datasheet` on ff06f6b, droop bench on 7105976) and were
+not run again. With SETTLE low each buffer's pull gate is held only by CB
+and a junction, which stands in signoff/pending with the two holds that
+were tried, so a supply change should be followed by a SETTLE pulse.
 
 ## Run time
 
-`.ci/run` on a clean clone of 0967869 exited 0 after 73.6 minutes on this
-machine's 8 cores, with nothing else running. It judged signoff/gebq.toml
-in 70.3 minutes (SIGNOFF OPEN, with the two rows that are out of reach) and
-signoff/gebq_ccii.toml in 2.7 minutes (SIGNOFF PASS), both under the
-release bars, and the tcltest suite and the netlists took the rest. The
-benches of signoff/gebq.toml ran for 60.3 minutes from the first start to
-the last end, with at most 8 runs at once and 475.8 core-minutes in all,
-and its two planted faults took 9.9 minutes after them. The table gives
-each bench's wall time at each corner in that run, in minutes, from its run
-folders (`tclsh scripts/run_times.tcl build/signoff/gebq`). A bench with
-several runs at a corner (mismatch samples, both ranges of the kick bench,
-the overload and relax cases) shows their sum. Each run is one ngspice
-thread, so a run's wall time stands for its CPU time. This ngspice build's
-`rusage` reports elapsed rather than CPU time, so no separate CPU figure
-is given.
+`.ci/run` on a clean clone of 0dec55f with nothing else running did not end
+within the session that made this change. `make test` runs the four
+configurations side by side under the release bars. signoff/gebq_ccii.toml
+took 10.1 minutes, signoff/gebq_rstring.toml 34 s and signoff/gebq_cbank.toml
+22 s, each SIGNOFF PASS. In signoff/gebq.toml the model bench at ss_cold
+passed signoff's 30-minute limit in its terminal deck, whose operating
+points fall back to transient ramps (signoff/pending, model_terminals_dc),
+and the model bench at ff_hot stopped in its fit (Design failures, "Model
+fit short of the push limit at ff_hot"). Both are mended in later commits
+(a 60-minute limit for the model bench, gmin stepping in the terminal deck,
+and a stronger X load sweep), which were run at tt and ff_hot alone. When
+the run was read, 49 minutes after its start, the benches of
+signoff/gebq.toml had ended after 46.4 minutes with at most 8 runs at once
+and 324.9 core-minutes in all, and the planted faults had just started.
+The table gives each bench's wall time at each corner in that run, in
+minutes, from its run folders (`tclsh scripts/run_times.tcl
+build/signoff/gebq`); a bench still running shows its time so far. A bench
+with several runs at a corner (mismatch samples, the ends of IREF, both
+ranges of the kick bench, the overload and relax cases) shows their sum.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| gebq ac | 0.5 | 5.7 | 0.4 |
-| gebq kick | 13.3 (2 runs) | 14.1 (2 runs) | 13.4 (2 runs) |
-| gebq loop | 0.9 | 1.6 | 1.1 |
-| gebq mode | 2.2 | 2.6 | 2.0 |
-| gebq model | 4.3 | 10.7 | 3.3 |
-| gebq noise | 1.4 | 2.4 | 0.1 |
-| gebq notch | 77.7 (31 runs) | 5.3 | 0.3 |
-| gebq offset | 15.7 (30 runs) | - | - |
-| gebq overload | 14.4 (4 runs) | 15.4 (4 runs) | 41.3 (4 runs) |
-| gebq power | 0.2 | - | - |
+| gebq ac | 1.1 | 2.1 | 2.2 |
+| gebq kick | 15.4 (2 runs) | 16.2 (2 runs) | 15.7 (2 runs) |
+| gebq loop | 2.3 (3 runs) | 4.8 (3 runs) | 3.2 (3 runs) |
+| gebq mode | 2.4 | 4.0 | 2.6 |
+| gebq model | 10.5 | 0.0 | 5.6 |
+| gebq noise | 1.8 | 3.8 | 3.0 |
+| gebq notch | 1.6 | 3.5 | 4.1 |
+| gebq offset | 22.9 (30 runs) | - | - |
+| gebq overload | 15.0 (4 runs) | 16.2 (4 runs) | 16.2 (4 runs) |
+| gebq power | 0.4 | - | - |
 | gebq prnoise | 0.0 | 0.0 | 0.0 |
-| gebq relax | 21.2 (4 runs) | 20.1 (4 runs) | 18.6 (4 runs) |
-| gebq release | 5.5 | 11.9 | 4.0 |
-| gebq startup | 5.5 | 5.5 | 5.5 |
-| gebq startup_fast | 2.9 | 3.0 | 2.9 |
+| gebq relax | 24.1 (4 runs) | 21.9 (4 runs) | 22.4 (4 runs) |
+| gebq release | 7.8 | 8.7 | 3.9 |
+| gebq startup | 6.8 | 6.8 | 6.6 |
+| gebq startup_fast | 3.3 | 3.5 | 3.1 |
 | gebq string | 0.0 | 0.0 | 0.0 |
-| gebq thd | 6.5 | 7.4 | 6.7 |
-| gebq thd_bp | 32.8 | 33.1 | 32.4 |
+| gebq thd | 8.7 | 11.6 | 9.0 |
 
-signoff starts the benches in the order of the first row that reads each,
-so the rows of the longest benches come first in signoff/gebq.toml and the
-short ones fill the cores at the end. With that order the benches' span
-(60.3 minutes) lies at the bound that their core-minutes set on 8 cores
-(475.8 / 8 = 59.5 minutes), against 70.0 minutes for 419.6 core-minutes in
-the CI of 8a69b69, whose order left the band-pass tone to start at minute
-40. The runs took about 13 % longer each than in that CI, for reasons not
-measured here. CI does not reach 30 minutes, because that would
-take half the core-minutes, and no run is shortened below what its row
-needs and no step is made coarser. The largest shares are the range-L
-band-pass tone (1.5 s at 20 us steps, about 33 minutes a corner), the 30
-notch samples (most of each sample's time goes into operating points that
-need gmin stepping under mismatch, about 16 s each against 1.6 s without
-mismatch, read on a copy of sample 22's deck at tt from the CI of
-8a69b69), and the overload, relax and kick cases.
+CI took 73.6 minutes on 0967869 with 475.8 core-minutes of benches. These
+changes were made for its time, each without a coarser step, a shorter
+record or a dropped case:
+
+- The notch floor's 30 mismatch samples (77.7 core-minutes in that CI) and
+  the range-L band-pass tone (98.3) carry no limit and moved to `make mc`
+  and `make thd-sweep-bp` (targets/gebq_long.toml).
+- The overload bench runs on KLU, because the default solver's fill-in on
+  range L's matrix made each case at ff_hot about five times slower: 3.1
+  against 17.5 minutes for case 1 side by side (Design failures, "Default
+  solver's fill-in in the overload bench"). KLU gained nothing on the other
+  transients, which keep the default solver.
+- The ac deck solves only the operating points that each bench reads, 8 of
+  its 22 for the ac bench and the model bench's channels and 18 for the
+  notch bench. At ss_cold the ac run fell from 405 to 160 s.
+- The drawn blocks' own configurations run beside the channel's.
+- The longest benches' rows come first in signoff/gebq.toml, because
+  signoff starts the benches in the order of the first row that reads each.
+
+Other changes cost time. The drawn passives hold more nodes than the
+schematics did, so every run takes longer (the thd tone 8.7 against 6.5
+minutes at tt, the offset samples 22.9 against 15.7). The ac, notch and
+noise benches and the model's terminal deck now start each operating point
+from gmin stepping with 1000 iterations a step, because at ss_cold the
+default stepping left points that were no DC solution, and that is slower
+at tt and ff_hot, where plain Newton had converged. The model bench at
+ss_cold takes about 14 minutes in its terminal deck alone, and the planted
+model fault reruns that bench at every corner. The loop bench runs at both
+ends of IREF. CI therefore does not reach 45 minutes, nor the aim of 30:
+the benches' core-minutes alone set about 41 minutes on 8 cores,
+before the faults.
 
 ## Ports
 
