@@ -40,11 +40,11 @@ foreach path [list $header $netlist] {
 # The terminal deck at ss_cold still takes some of its points from a
 # transient ramp on the drawn passives, whatever the stepping, so the block
 # decks are not held to it (signoff/pending, model_terminals_dc).
-proc simulate {folder name deck {dc_only 0}} {
+proc simulate {folder name deck {must_be_dc 0}} {
     file mkdir $folder
     records::write_text [file join $folder $name.sp] $deck
     set run [ngspice::run $folder $name.sp]
-    if {$dc_only} {
+    if {$must_be_dc} {
         ngspice::check_dc [dict get $run log]
     }
     return $run
