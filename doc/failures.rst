@@ -973,6 +973,41 @@ Loop margin about a point from a transient ramp
    new options, the model bench holds only its channel decks to a DC
    solution, and the terminal deck stands in the pending list.
 
+THD and mode benches about a point from a transient ramp
+   The CI of 7801806 failed thd_gate_shift at ss_cold, 11.88 mV against
+   its 10 mV. The THD bench's operating point at ss_cold had fallen through
+   dynamic gmin, true gmin and source stepping, and ngspice took it from a
+   transient ramp, so the gates' rest level that the row compares with was
+   wherever the ramp stopped. The mode bench's point at ss_cold fell back in
+   the same way, and the CI of 0dec55f shows both (its run logs). Neither
+   bench was held to a DC solution. Both decks now start from gmin stepping
+   with up to 1000 Newton iterations a step, which solved both at ss_cold in
+   dynamic gmin stepping. ``signoff sim signoff/gebq.toml thd --corner
+   ss_cold`` then read thd_gate_shift 0.191 mV, lp_thd -55.7 dB and
+   tail_headroom 26 mV, and the mode bench read rng_recovery 100.17 ms. The
+   THD and release benches' post script now takes ``--dc yes`` and the
+   mode, kick, offset, power, relax and overload benches run
+   ``scripts/op_post.tcl``, so that a run of any bench that compares a node
+   with its operating point fails when that point came from a ramp.
+
+Strings singular to the default solver in the terminal deck
+   In the model bench's terminal deck at ss_cold the default sparse solver
+   reported pairs of the string's unit nodes singular at every stepping,
+   and 3 of the 5 operating points came from a transient ramp, in 813 s,
+   with gmin stepping at 1000 iterations a step as with the default
+   stepping. The matrix holds 137 units of about 350 kohm in series between
+   a 1 ohm hold and 10 kohm sources, which the solver's pivoting does not
+   resolve at gmin = 1e-18. On KLU, with the same options, all five points
+   converged in dynamic gmin stepping and the deck took 75 s standalone at
+   ss_cold (the deck of the CI of 0dec55f run by hand in a folder of its
+   own, kept out of the project); at tt KLU and the default solver gave the
+   same responses within 1e-4 in the median and 0.6 % at worst, at 1 mHz
+   where the admittances are near 1e-12 S. The deck runs on KLU, and the
+   model bench now holds all four of its decks to a DC solution. ``signoff
+   sim signoff/gebq.toml model --corner ss_cold`` then ended in 8 minutes
+   with every point a DC solution, and read model_f0 0.73 % and model_hp
+   1.32 %.
+
 Run time
 --------
 

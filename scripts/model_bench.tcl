@@ -36,17 +36,14 @@ foreach path [list $header $netlist] {
     }
 }
 
-# The channels' AC runs about an operating point that must be a DC solution.
-# The terminal deck at ss_cold still takes some of its points from a
-# transient ramp on the drawn passives, whatever the stepping, so the block
-# decks are not held to it (signoff/pending, model_terminals_dc).
-proc simulate {folder name deck {must_be_dc 0}} {
+# Every deck's small-signal runs and sweeps start from an operating point,
+# which must be a DC solution and not one that ngspice took from a transient
+# ramp.
+proc simulate {folder name deck} {
     file mkdir $folder
     records::write_text [file join $folder $name.sp] $deck
     set run [ngspice::run $folder $name.sp]
-    if {$must_be_dc} {
-        ngspice::check_dc [dict get $run log]
-    }
+    ngspice::check_dc [dict get $run log]
     return $run
 }
 
@@ -87,8 +84,8 @@ foreach fallback $fallbacks {
 
 if {[catch {
     records::write_text passives.spice [records::extract_subcircuits [records::read_text $netlist] $records::passive_cells]
-    simulate core ac [dict get $decks core] 1
-    simulate model ac [dict get $decks model] 1
+    simulate core ac [dict get $decks core]
+    simulate model ac [dict get $decks model]
 } message]} {
     fail $message
 }

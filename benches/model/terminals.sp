@@ -48,11 +48,13 @@ vzh zh 0 dc {vcm} ac {az + ay}
 
 .nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
 
-* The operating point starts from gmin stepping with up to 1000 Newton
-* iterations a step. At ss_cold on the drawn passives the default stepping
-* ran past 24 minutes and this past 13, and either way some points still come
-* from a transient ramp (signoff/pending, model_terminals_dc).
-.option gmin=1e-18 noopiter itl1=1000
+* KLU in place of the default sparse solver, and the operating point from
+* gmin stepping with up to 1000 Newton iterations a step. At ss_cold on the
+* drawn passives the default solver's pivoting reported the strings' nodes
+* singular at every stepping, and 3 of the 5 points came from a transient
+* ramp in 13 minutes; with KLU all 5 converge in gmin stepping and the deck
+* takes about 80 s.
+.option gmin=1e-18 klu noopiter itl1=1000
 .control
 set num_threads=1
 set wr_vecnames
