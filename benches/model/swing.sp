@@ -35,7 +35,10 @@ rxl sl x 51.7meg
 vzh zm 0 dc {vcm}
 
 .nodeset v(x)={vcm} v(z)={vcm}
-.option gmin=1e-18 itl2=400
+* KLU, because at ss_cold under the sign-off's settings each of the 136 sweep
+* points takes dynamic gmin stepping, and KLU ran the deck in 406 s against
+* 516 s side by side with the same points to 0.3 uV.
+.option gmin=1e-18 itl2=400 klu
 .control
 set num_threads=1
 set wr_vecnames
