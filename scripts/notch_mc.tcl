@@ -30,9 +30,11 @@ proc notch_mc::statistics {depths} {
 
 # SAMPLE RUNS
 
-# The post logs of samples 1 to count at a corner of a bench's run folder.
-# Every sample must be there and no other, so that a run of another sample
-# count or a sample that failed cannot pass unseen.
+# The post logs of samples 1 to count at a point of a bench's run folder,
+# the point being the corner with the row's parameters as signoff names the
+# folders (tt_depth_1 for the notch rows' depth = 1 at tt). Every sample must
+# be there and no other, so that a run of another sample count or a sample
+# that failed cannot pass unseen.
 proc notch_mc::sample_logs {bench_dir count {corner tt}} {
     if {![string is integer -strict $count] || $count < 2} {
         error "sample count must be an integer of at least 2, got \"$count\""
@@ -78,11 +80,11 @@ proc notch_mc::collect {paths} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        if {[llength $argv] != 2} {
-            error "usage: notch_mc.tcl BENCH_RUN_FOLDER SAMPLES"
+        if {[llength $argv] != 3} {
+            error "usage: notch_mc.tcl BENCH_RUN_FOLDER SAMPLES POINT"
         }
-        lassign $argv bench_dir count
-        set depths [notch_mc::collect [notch_mc::sample_logs $bench_dir $count]]
+        lassign $argv bench_dir count point
+        set depths [notch_mc::collect [notch_mc::sample_logs $bench_dir $count $point]]
         set lines {}
         set bounds {}
         foreach range {l h} {

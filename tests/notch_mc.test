@@ -16,13 +16,14 @@ proc sample_log {path depth_l depth_h} {
     return $path
 }
 
-# A bench run folder with one sample folder for each pair of depths
-proc bench_dir {name pairs} {
+# A bench run folder with one sample folder for each pair of depths, named
+# as signoff names them at the point given
+proc bench_dir {name pairs {point tt}} {
     set dir [file join $::scratch $name]
     set sample 0
     foreach {depth_l depth_h} $pairs {
         incr sample
-        sample_log [file join $dir tt_sample_$sample post.log] $depth_l $depth_h
+        sample_log [file join $dir ${point}_sample_$sample post.log] $depth_l $depth_h
     }
     return $dir
 }
@@ -119,6 +120,17 @@ test notch_mc-3.3 {a sample folder more than the count fails} -body {
     notch_mc::sample_logs [bench_dir folders_3.3 {41 22 39 25 40 24}] 2
 } -returnCodes error -match glob -result {*: 3 sample folders at tt, expected 2}
 
+test notch_mc-3.5 {the samples' logs at a point that carries a row's parameter} -body {
+    set dir [bench_dir folders_3.5 {41 22 39 25} tt_depth_1]
+    lmap path [notch_mc::sample_logs $dir 2 tt_depth_1] {
+        file tail [file dirname $path]
+    }
+} -result {tt_depth_1_sample_1 tt_depth_1_sample_2}
+
+test notch_mc-3.6 {samples at another point are not taken for the corner's} -body {
+    notch_mc::sample_logs [bench_dir folders_3.6 {41 22 39 25} tt_depth_1] 2
+} -returnCodes error -match glob -result {*: 0 sample folders at tt, expected 2}
+
 test notch_mc-3.4 {a missing run folder fails} -body {
     notch_mc::sample_logs [file join $scratch none] 30
 } -returnCodes error -match glob -result {*none: no such run folder}
@@ -126,32 +138,37 @@ test notch_mc-3.4 {a missing run folder fails} -body {
 # WORST OF BOTH RANGES
 
 test notch_mc-4.1 {the shallower range is reported, range H shallower} -body {
-    lassign [run_script [bench_dir worst_4.1 {41 22 41 22}] 2] status out
+    lassign [run_script [bench_dir worst_4.1 {41 22 41 22}] 2 tt] status out
     list $status [format %.2f [figure $out notch_mc_depth_db]] [format %.2f [figure $out notch_mc_l_floor_depth_db]]
 } -result {0 22.00 41.00}
 
 test notch_mc-4.2 {the shallower range is reported, range L shallower} -body {
-    lassign [run_script [bench_dir worst_4.2 {22 41 22 41}] 2] status out
+    lassign [run_script [bench_dir worst_4.2 {22 41 22 41}] 2 tt] status out
     list $status [format %.2f [figure $out notch_mc_depth_db]] [format %.2f [figure $out notch_mc_h_floor_depth_db]]
 } -result {0 22.00 41.00}
 
 test notch_mc-4.3 {a garbled log fails the script} -body {
     set dir [bench_dir garbled_4.3 {41 22 41 22}]
     synth::write_text [file join $dir tt_sample_2 post.log] "notch_depth_l_db = 41\nnotch_depth_h_db = 2x\n"
-    lassign [run_script $dir 2] status out err
+    lassign [run_script $dir 2 tt] status out err
     list $status $out [string match "*is not a figure*" $err]
 } -result {1 {} 1}
 
 test notch_mc-4.4 {a sample run that left no post log fails the script} -body {
     set dir [bench_dir lost_4.4 {41 22 41 22}]
     file delete [file join $dir tt_sample_1 post.log]
-    lassign [run_script $dir 2] status out err
+    lassign [run_script $dir 2 tt] status out err
     list $status $out [string match "*tt_sample_1/post.log: file not found*" $err]
 } -result {1 {} 1}
 
-test notch_mc-4.5 {the script wants a folder and a count} -body {
-    run_script [file join $scratch none]
-} -result [list 1 {} "notch_mc: usage: notch_mc.tcl BENCH_RUN_FOLDER SAMPLES\n"]
+test notch_mc-4.5 {the script wants a folder, a count and a point} -body {
+    run_script [file join $scratch none] 30
+} -result [list 1 {} "notch_mc: usage: notch_mc.tcl BENCH_RUN_FOLDER SAMPLES POINT\n"]
+
+test notch_mc-4.6 {the script reads the samples at the point given} -body {
+    lassign [run_script [bench_dir point_4.6 {41 22 43 24} tt_depth_1] 2 tt_depth_1] status out
+    list $status [expr {[figure $out notch_mc_depth_db] < 24.0}]
+} -result {0 1}
 
 file delete -force $scratch
 cleanupTests
