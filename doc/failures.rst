@@ -988,7 +988,15 @@ THD and mode benches about a point from a transient ramp
    THD and release benches' post script now takes ``--dc yes`` and the
    mode, kick, offset, power, relax and overload benches run
    ``scripts/op_post.tcl``, so that a run of any bench that compares a node
-   with its operating point fails when that point came from a ramp.
+   with its operating point fails when that point came from a ramp. That
+   check then failed the offset bench at ss_cold and 13 nA in the runs at
+   the ends of IREF (``signoff sim targets/gebq_long.toml ... offset
+   --samples 0 --at iref=7n,13n`` on 9f3ccf1): its point with SETTLE low
+   came from a ramp after 634 s. With the same start the offset deck solved
+   it as a DC point in 52 s (vos_mv 0.370 mV), and at tt it took 35 s
+   against 36 s, with vos_mv -0.047 against -0.044 mV at 13 nA
+   (``signoff sim signoff/gebq.toml offset --corner ss_cold,tt --samples 0
+   --at iref=13n``).
 
 Strings singular to the default solver in the terminal deck
    In the model bench's terminal deck at ss_cold the default sparse solver

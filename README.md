@@ -75,10 +75,16 @@ pex`), so that no row is judged on a schematic. Every res_xhigh_po carries
 the kit's sheet at the corner's temperature. The figures are from the
 benches of CI's `signoff run --release signoff/gebq.toml` on a clean clone
 of 0dec55f (`.ci/run`), read from each run's own log, because that run did not
-end in time (Run time): the model bench at ss_cold passed signoff's time
-limit there, so the model rows give no figure at ss_cold and ff_hot, and
-the later commits changed only that bench's deck and time limit and the
-documents. A dash is a figure that the run did not give. The offset rows draw 30 fixed-seed
+end in time (Run time), with three benches taken from later runs, because
+their decks changed after it. In that CI the THD and mode benches' operating
+points at ss_cold came from a transient ramp, which is no DC solution, and
+the model bench at ss_cold passed signoff's time limit. The THD and mode
+benches at ss_cold are from `signoff sim signoff/gebq.toml thd --corner
+ss_cold` and `... mode --corner ss_cold` with the decks of 602ac75, and the model bench at
+every corner from `signoff sim signoff/gebq.toml model` on 9f3ccf1 (Design
+failures, "THD and mode benches about a point from a transient ramp" and
+"Strings singular to the default solver in the terminal deck"). A dash is
+a figure that the run did not give. The offset rows draw 30 fixed-seed
 mismatch samples at tt, whose draws moved with the bias's new devices. The
 misses stand in signoff/pending, each out of reach with the records of its
 three attempts (doc/attempts). The datasheet gives every row before and
@@ -99,9 +105,10 @@ after the passives were drawn and the tail moved to the Widlar
 | X loop phase margin, SETTLE low, IREF 7 / 13 nA | 45 deg or more | 62.0 / 51.0 | 69.2 / 50.3 | 58.0 / 61.4 |
 | X loop phase margin, SETTLE high, IREF 7 / 13 nA | 45 deg or more | 60.1 / 76.1 | 70.4 / 82.6 | 67.5 / 84.8 |
 | OTA output swing 97 to 117 ms after X is pulled to a rail, worst of four cases | 1000 uV | 95.0 | 185.5 | 131.7 |
-| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.7 | -54.8 | -67.3 |
+| Low-pass THD, range H, 100 mV at 40 Hz, 1.4 to 1.5 s | -40 dB | -70.7 | -55.7 | -67.3 |
 | Low-pass THD after SETTLE falls at the negative peak | -40 dB | -70.3 | -46.5 | -63.9 |
-| Tail source-drain voltage at the positive peak | 0.1 V | 0.084 | 0.024 | 0.193 |
+| Tail source-drain voltage at the positive peak | 0.1 V | 0.084 | 0.026 | 0.193 |
+| Input-gate mean under the THD tone against its rest level | 10 mV | 0.353 | 0.191 | 0.336 |
 | Offset at the operating point, mean and 3 sigma | 12 mV | 8.77 | - | - |
 | Offset 0.45 to 0.5 s after SETTLE falls, mean and 3 sigma | 12 mV | 8.14 | - | - |
 | Input-referred noise at 100 Hz, low-pass, range H | 5 uV/rtHz | 2.51 | 2.74 | 3.25 |
@@ -113,19 +120,21 @@ after the passives were drawn and the tail moved to the Widlar
 | Departure 250 to 300 us after a 10 mV kick at V3, range H / L | 200 uV | 23.4 / 19.3 | 51.1 / 62.1 | 18.0 / 9.1 |
 | String resistance against the kit on the corner sheet | 1 % | -0.016 | -0.015 | -0.017 |
 | String noise against 4kTR | 10 % | 0.099 | 0.084 | 0.111 |
-| Model against transistors, band-pass f0, worse range | 3 % | 0.37 | - | - |
-| Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 0.33 | - | - |
+| Model against transistors, band-pass f0, worse range | 3 % | 0.37 | 0.73 | 0.14 |
+| Model against transistors, high-pass f0, Q and gain, worst (project row) | 3 % | 0.31 | 1.32 | 1.09 |
 | Supply power, range H | 2 uW (stretch 1.2) | 0.049 | - | - |
 
 Every transient figure comes from a circuit whose operating point the kick
 bench shows to be stable at 20 ns steps at every corner in both ranges.
 The low-pass THD tone runs 1.5 s with ngspice's default integration at
 100 us steps and is read over its last four periods. The X loop's rows at
-7 and 13 nA run in CI. The other benches at both ends of IREF are `make
-corners-iref`, which was not run on this design; on the core of 963806a
-with the schematic passives the low-pass THD read -53.9 and -56.4 dB at
-ss_cold (7 and 13 nA) and -63.9 and -70.6 dB at ff_hot (datasheet,
-"Reference current").
+7 and 13 nA run in CI. The benches of `make corners-iref` ran at both ends
+of IREF at every corner on 602ac75 and 9f3ccf1 (datasheet, "Reference current"): every
+row met apart from the two out of reach, the low-pass THD at -53.9 and
+-56.7 dB at ss_cold (7 and 13 nA), the release THD at -43.9 dB at ss_cold
+and 7 nA, and the kick's departure at most 104.6 uV (tt, 7 nA). The offset
+deck's point with SETTLE low at ss_cold and 13 nA came from a transient
+ramp there, which fae0d75 mends.
 
 The range-L band-pass tone's rows carry no limit and run under `make
 thd-sweep-bp` and `make corners` (targets/gebq_long.toml). At 100 mV they
@@ -139,9 +148,10 @@ and 150 mV points were not run again.
 The notch row is pending after three recorded attempts (doc/attempts): the
 X loop's lag leaves 22.9 to 23.5 dB in range H, and no lead capacitor
 reached 40 dB there without moving the notch off f0. The notch floor under
-mismatch carries no limit and runs under `make mc` (targets/gebq_long.toml),
-which was not run on this design. On the schematic passives its mean + 3
-sigma lay 28.7 dB below the passband in range L and 19.8 dB in range H
+mismatch carries no limit and runs under `make mc` (targets/gebq_long.toml).
+Its mean + 3 sigma lies 28.2 dB below the passband in range L and 19.6 dB
+in range H (`make mc` on 9f3ccf1, its last step rerun with scripts/notch_mc.tcl of
+9bd8090), against 28.7 and 19.8 dB on the schematic passives
 (CI on 0967869). The Z copy's matching accounts for nearly all of that
 floor (Design budget, "Notch floor", in the datasheet).
 
@@ -155,6 +165,17 @@ and a junction, which stands in signoff/pending with the two holds that
 were tried, so a supply change should be followed by a SETTLE pulse.
 
 ## Run time
+
+`.ci/run` on a clean clone of 7801806 took 61.3 minutes and failed.
+signoff/gebq.toml ended SIGNOFF FAIL after 60.4 minutes, 42.6 of them in
+its benches, on thd_gate_shift at ss_cold (11.88 mV against 10 mV), whose
+operating point had come from a transient ramp (Design failures, "THD and
+mode benches about a point from a transient ramp"). signoff/gebq_ccii.toml
+took 9.6 minutes, signoff/gebq_rstring.toml 31 s and
+signoff/gebq_cbank.toml 15 s, each SIGNOFF PASS. In signoff/gebq.toml the
+planted faults run after the benches, and the model fault's rerun of the
+model bench at every corner took most of the last 17.8 minutes. That CI's
+run folders are not kept, so the table below is from the CI before it.
 
 `.ci/run` on a clean clone of 0dec55f with nothing else running did not end
 within the session that made this change. `make test` runs the four
@@ -221,9 +242,11 @@ minutes at tt, the offset samples 22.9 against 15.7). The ac, notch and
 noise benches and the model's terminal deck now start each operating point
 from gmin stepping with 1000 iterations a step, because at ss_cold the
 default stepping left points that were no DC solution, and that is slower
-at tt and ff_hot, where plain Newton had converged. The model bench at
-ss_cold takes about 14 minutes in its terminal deck alone, and the planted
-model fault reruns that bench at every corner. The loop bench runs at both
+at tt and ff_hot, where plain Newton had converged. The model's terminal
+deck at ss_cold took about 14 minutes on the default solver. On KLU it
+takes about a minute, and the whole model bench at ss_cold took 8 minutes
+alone (`signoff sim signoff/gebq.toml model --corner ss_cold` on 602ac75),
+which the planted model fault repeats at every corner. The loop bench runs at both
 ends of IREF. CI therefore does not reach 45 minutes, nor the aim of 30:
 the benches' core-minutes alone set about 41 minutes on 8 cores,
 before the faults.
