@@ -37,8 +37,13 @@ vzh zm 0 dc {vcm}
 .nodeset v(x)={vcm} v(z)={vcm}
 * KLU, because at ss_cold under the sign-off's settings each of the 136 sweep
 * points takes dynamic gmin stepping, and KLU ran the deck in 406 s against
-* 516 s side by side with the same points to 0.3 uV.
-.option gmin=1e-18 itl2=400 klu
+* 516 s side by side with the same points to 0.3 uV. On KLU the points that
+* Newton solves from their neighbour take fewer than 40 iterations, and the
+* others (128 of 136 at tt, all at ss_cold) take gmin stepping after 400 as
+* after 40, which every time completes, so 40 a point gives the same points
+* to 23 nV at every corner in 40 % of the time (Design failures, "Model's
+* swing sweep on false points").
+.option gmin=1e-18 itl2=40 klu
 .control
 set num_threads=1
 set wr_vecnames
