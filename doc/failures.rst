@@ -1038,6 +1038,25 @@ Operating points solved for no figure
    points for the ac bench and the model bench and 18 for the notch bench.
    At ss_cold the ac run fell from 405 to 160 s with equal figures.
 
+Newton iterations spent before each swing point's stepping
+   The CI of 2db17e2 ended green in 49.8 minutes, of which the planted
+   faults took 8.5, most of it the model fault's model bench at ss_cold
+   (7.9 minutes in the benches of the same run). Its swing deck spent most
+   of that on 136 DC sweep points, each of which ran out of its 400 Newton
+   iterations under signoff's settings (ngbehavior=hsa) and then converged
+   in dynamic gmin stepping; without those settings only 9 points stepped
+   and the deck took 12 s. On KLU every stepping completes, so the 400
+   iterations that guarded against the false points of the default solver
+   (above, "Model's swing sweep on false points") only delay it. With 40
+   a point the deck took 69 s against 175 s at ss_cold, side by side, and
+   gave the same points to 16 nV at ss_cold and 23 nV at tt and ff_hot, in
+   the same number of steppings (the decks of the model bench's run on
+   9f3ccf1, run by hand with signoff's .spiceinit in folders kept out of the
+   project). The swing deck now takes 40. With the decks of 2304f2e the whole
+   model bench took 3.0, 4.0 and 4.2 minutes at tt, ss_cold and ff_hot side
+   by side, and read model_f0 0.37, 0.73 and 0.14 % and model_hp 0.31, 1.32
+   and 1.09 % as before (``signoff sim signoff/gebq.toml model``).
+
 Model fit short of the push limit at ff_hot
    With the push caps on the Widlar's fold (about 7 nA at ff_hot), the
    model bench's X load sweep through 51.7 Mohm drew at most 6.4 nA from X

@@ -166,90 +166,90 @@ were tried, so a supply change should be followed by a SETTLE pulse.
 
 ## Run time
 
-`.ci/run` on a clean clone of 7801806 took 61.3 minutes and failed.
-signoff/gebq.toml ended SIGNOFF FAIL after 60.4 minutes, 42.6 of them in
-its benches, on thd_gate_shift at ss_cold (11.88 mV against 10 mV), whose
-operating point had come from a transient ramp (Design failures, "THD and
-mode benches about a point from a transient ramp"). signoff/gebq_ccii.toml
-took 9.6 minutes, signoff/gebq_rstring.toml 31 s and
-signoff/gebq_cbank.toml 15 s, each SIGNOFF PASS. In signoff/gebq.toml the
-planted faults run after the benches, and the model fault's rerun of the
-model bench at every corner took most of the last 17.8 minutes. That CI's
-run folders are not kept, so the table below is from the CI before it.
-
-`.ci/run` on a clean clone of 0dec55f with nothing else running did not end
-within the session that made this change. `make test` runs the four
-configurations side by side under the release bars. signoff/gebq_ccii.toml
-took 10.1 minutes, signoff/gebq_rstring.toml 34 s and signoff/gebq_cbank.toml
-22 s, each SIGNOFF PASS. In signoff/gebq.toml the model bench at ss_cold
-passed signoff's 30-minute limit in its terminal deck, whose operating
-points fall back to transient ramps (signoff/pending, model_terminals_dc),
-and the model bench at ff_hot stopped in its fit (Design failures, "Model
-fit short of the push limit at ff_hot"). Both are mended in later commits
-(a 60-minute limit for the model bench, gmin stepping in the terminal deck,
-and a stronger X load sweep), which were run at tt and ff_hot alone. When
-the run was read, 49 minutes after its start, the benches of
-signoff/gebq.toml had ended after 46.4 minutes with at most 8 runs at once
-and 324.9 core-minutes in all, and the planted faults had just started.
-The table gives each bench's wall time at each corner in that run, in
-minutes, from its run folders (`tclsh scripts/run_times.tcl
-build/signoff/gebq`); a bench still running shows its time so far. A bench
-with several runs at a corner (mismatch samples, the ends of IREF, both
-ranges of the kick bench, the overload and relax cases) shows their sum.
+`.ci/run` on a clean clone of 2db17e2 with nothing else running took 49.8
+minutes and passed. `make test` runs the four configurations side by side
+under the release bars. signoff/gebq.toml ended SIGNOFF OPEN on the two rows
+out of reach after 48.7 minutes: its benches took 40.2 minutes, 308.3
+core-minutes with at most 8 runs at once, and its planted faults 8.5,
+most of it the model fault's model bench at three corners.
+signoff/gebq_ccii.toml took 10.0 minutes, signoff/gebq_rstring.toml 31 s and
+signoff/gebq_cbank.toml 18 s, each SIGNOFF PASS. The table gives each
+bench's wall time at each corner in that run, in minutes, from its run
+folders (`tclsh scripts/run_times.tcl build/signoff/gebq`). A bench with
+several runs at a corner (mismatch samples, the ends of IREF, both ranges
+of the kick bench, the overload and relax cases) shows their sum.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| gebq ac | 1.1 | 2.1 | 2.2 |
-| gebq kick | 15.4 (2 runs) | 16.2 (2 runs) | 15.7 (2 runs) |
-| gebq loop | 2.3 (3 runs) | 4.8 (3 runs) | 3.2 (3 runs) |
-| gebq mode | 2.4 | 4.0 | 2.6 |
-| gebq model | 10.5 | 0.0 | 5.6 |
-| gebq noise | 1.8 | 3.8 | 3.0 |
-| gebq notch | 1.6 | 3.5 | 4.1 |
-| gebq offset | 22.9 (30 runs) | - | - |
-| gebq overload | 15.0 (4 runs) | 16.2 (4 runs) | 16.2 (4 runs) |
+| gebq ac | 0.9 | 1.7 | 2.0 |
+| gebq kick | 14.3 (2 runs) | 14.0 (2 runs) | 13.8 (2 runs) |
+| gebq loop | 2.2 (3 runs) | 4.5 (3 runs) | 2.9 (3 runs) |
+| gebq mode | 2.3 | 2.5 | 2.6 |
+| gebq model | 6.6 | 7.9 | 6.7 |
+| gebq noise | 1.6 | 3.6 | 3.0 |
+| gebq notch | 1.8 | 3.1 | 3.7 |
+| gebq offset | 22.3 (30 runs) | - | - |
+| gebq overload | 15.4 (4 runs) | 15.2 (4 runs) | 15.2 (4 runs) |
 | gebq power | 0.4 | - | - |
 | gebq prnoise | 0.0 | 0.0 | 0.0 |
-| gebq relax | 24.1 (4 runs) | 21.9 (4 runs) | 22.4 (4 runs) |
-| gebq release | 7.8 | 8.7 | 3.9 |
-| gebq startup | 6.8 | 6.8 | 6.6 |
-| gebq startup_fast | 3.3 | 3.5 | 3.1 |
+| gebq relax | 22.6 (4 runs) | 20.6 (4 runs) | 20.1 (4 runs) |
+| gebq release | 7.8 | 8.4 | 4.1 |
+| gebq startup | 6.4 | 6.4 | 6.2 |
+| gebq startup_fast | 2.9 | 3.1 | 2.9 |
 | gebq string | 0.0 | 0.0 | 0.0 |
-| gebq thd | 8.7 | 11.6 | 9.0 |
+| gebq thd | 8.7 | 9.0 | 8.8 |
 
-CI took 73.6 minutes on 0967869 with 475.8 core-minutes of benches. These
-changes were made for its time, each without a coarser step, a shorter
-record or a dropped case:
+CI took 73.6 minutes on 0967869 with 475.8 core-minutes of benches, and
+61.3 minutes on 7801806, where it failed on thd_gate_shift at ss_cold
+(Design failures, "THD and mode benches about a point from a transient
+ramp") and the model fault's model bench took most of the 17.8 minutes
+after the benches. These changes were made for CI's time, each without a
+coarser step, a shorter record or a dropped case:
 
-- The notch floor's 30 mismatch samples (77.7 core-minutes in that CI) and
-  the range-L band-pass tone (98.3) carry no limit and moved to `make mc`
-  and `make thd-sweep-bp` (targets/gebq_long.toml).
+- The notch floor's 30 mismatch samples (77.7 core-minutes in the CI of
+  0967869) and the range-L band-pass tone (98.3) carry no limit and moved
+  to `make mc` and `make thd-sweep-bp` (targets/gebq_long.toml).
 - The overload bench runs on KLU, because the default solver's fill-in on
   range L's matrix made each case at ff_hot about five times slower: 3.1
   against 17.5 minutes for case 1 side by side (Design failures, "Default
-  solver's fill-in in the overload bench"). KLU gained nothing on the other
-  transients, which keep the default solver.
+  solver's fill-in in the overload bench"). KLU gained nothing on the range-H
+  tones or the start-up decks, which keep the default solver.
 - The ac deck solves only the operating points that each bench reads, 8 of
   its 22 for the ac bench and the model bench's channels and 18 for the
   notch bench. At ss_cold the ac run fell from 405 to 160 s.
+- The model bench's terminal and swing decks run on KLU. The terminal deck
+  at ss_cold took about 14 minutes on the default solver and takes about
+  one, and the model bench at ss_cold, past 30 minutes in the CI of
+  0dec55f, took 7.9 in the CI of 2db17e2.
 - The drawn blocks' own configurations run beside the channel's.
 - The longest benches' rows come first in signoff/gebq.toml, because
-  signoff starts the benches in the order of the first row that reads each.
+  signoff starts the benches in the order of the first row that reads each;
+  the locked rows' benches start before them.
+
+Two more changes came after the CI of 2db17e2 (2304f2e), and that CI does not
+measure them. The swing deck's points go to gmin stepping after 40 Newton
+iterations rather than 400, with the same points (69 against 175 s at
+ss_cold side by side, and the whole model bench 4.0 minutes at ss_cold and
+4.2 at ff_hot; Design failures, "Newton iterations spent before each swing
+point's stepping"), and release_thd's row comes after the kick's, so
+that the release bench's 8-minute runs start before the relax and overload
+cases. A list schedule of the run times above on 8 cores, in signoff's
+order, ends the benches at 40.0 minutes in the old order (as the run did)
+and at 38.3 in the new one with the model bench at 55 % of its time; that
+is a reckoning, not a run.
 
 Other changes cost time. The drawn passives hold more nodes than the
 schematics did, so every run takes longer (the thd tone 8.7 against 6.5
-minutes at tt, the offset samples 22.9 against 15.7). The ac, notch and
-noise benches and the model's terminal deck now start each operating point
-from gmin stepping with 1000 iterations a step, because at ss_cold the
-default stepping left points that were no DC solution, and that is slower
-at tt and ff_hot, where plain Newton had converged. The model's terminal
-deck at ss_cold took about 14 minutes on the default solver. On KLU it
-takes about a minute, and the whole model bench at ss_cold took 8 minutes
-alone (`signoff sim signoff/gebq.toml model --corner ss_cold` on 602ac75),
-which the planted model fault repeats at every corner. The loop bench runs at both
-ends of IREF. CI therefore does not reach 45 minutes, nor the aim of 30:
-the benches' core-minutes alone set about 41 minutes on 8 cores,
-before the faults.
+minutes at tt, the offset samples 22.3 against 15.7). The ac, notch,
+noise, thd, mode and offset decks and the model's terminal deck start
+each operating point from gmin stepping with 1000 iterations a step,
+because at ss_cold the default stepping left points that were no DC
+solution, which is slower at tt and ff_hot, where plain Newton had
+converged. The planted model fault reruns the model bench at every corner
+after the benches, and the loop bench runs at both ends of IREF. CI
+therefore stays near 45 minutes and does not reach the aim of 30: the
+benches' 308 core-minutes alone set 38.5 minutes on 8 cores, before the
+faults.
 
 ## Ports
 
