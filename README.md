@@ -227,7 +227,10 @@ coarser step, a shorter record or a dropped case:
   the locked rows' benches start before them.
 
 Two more changes came after the CI of 2db17e2 (2304f2e), and that CI does not
-measure them. The swing deck's points go to gmin stepping after 40 Newton
+measure them; `.ci/run` on a clean clone of bdd7bf2, which holds them, took
+40.6 minutes and passed, with signoff/gebq.toml SIGNOFF OPEN on the same two
+rows after 39.6 minutes (benches 34.5, planted faults 5.1, 272.2
+core-minutes) and the other three SIGNOFF PASS. The swing deck's points go to gmin stepping after 40 Newton
 iterations rather than 400, with the same points (69 against 175 s at
 ss_cold side by side, and the whole model bench 4.0 minutes at ss_cold and
 4.2 at ff_hot; Design failures, "Newton iterations spent before each swing
@@ -247,9 +250,9 @@ because at ss_cold the default stepping left points that were no DC
 solution, which is slower at tt and ff_hot, where plain Newton had
 converged. The planted model fault reruns the model bench at every corner
 after the benches, and the loop bench runs at both ends of IREF. CI
-therefore stays near 45 minutes and does not reach the aim of 30: the
-benches' 308 core-minutes alone set 38.5 minutes on 8 cores, before the
-faults.
+therefore does not reach the aim of 30 minutes: the benches' 272
+core-minutes in the CI of bdd7bf2 alone set 34 minutes on 8 cores, before
+the faults.
 
 ## Ports
 
