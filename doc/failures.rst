@@ -985,9 +985,8 @@ THD and mode benches about a point from a transient ramp
    dynamic gmin stepping. ``signoff sim signoff/gebq.toml thd --corner
    ss_cold`` then read thd_gate_shift 0.191 mV, lp_thd -55.7 dB and
    tail_headroom 26 mV, and the mode bench read rng_recovery 100.17 ms. The
-   THD and release benches' post script now takes ``--dc yes`` and the
-   mode, kick, offset, power, relax and overload benches run
-   ``scripts/op_post.tcl``, so that a run of any bench that compares a node
+   THD, release, mode, kick, offset, power, relax and overload benches
+   now run ``scripts/op_post.tcl`` after each run, so that a run of any bench that compares a node
    with its operating point fails when that point came from a ramp. That
    check then failed the offset bench at ss_cold and 13 nA in the runs at
    the ends of IREF (``signoff sim targets/gebq_long.toml ... offset

@@ -1,5 +1,4 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 proc fail {message} {
     puts stderr "thd_post: $message"
@@ -7,17 +6,17 @@ proc fail {message} {
 }
 
 proc usage {} {
-    return "usage: thd_post.tcl ?--lp-stop S? ?--bp-stop S? ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N? ?--windows S,S...? ?--dc yes|no?"
+    return "usage: thd_post.tcl ?--lp-stop S? ?--bp-stop S? ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N? ?--windows S,S...?"
 }
 
 # OPTIONS
 
-set options [dict create --lp-hz 40 --bp-hz 40 --periods 4 --dc no]
+set options [dict create --lp-hz 40 --bp-hz 40 --periods 4]
 if {[llength $::argv] % 2} {
     fail "option without a value in \"$::argv\"\n[usage]"
 }
 foreach {key value} $::argv {
-    if {$key ni {--lp-hz --bp-hz --periods --lp-stop --bp-stop --windows --dc}} {
+    if {$key ni {--lp-hz --bp-hz --periods --lp-stop --bp-stop --windows}} {
         fail "unknown option \"$key\"\n[usage]"
     }
     dict set options $key $value
@@ -73,19 +72,6 @@ if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
     fail "SIGNOFF_DIR is not set"
 }
 set run_dir $::env(SIGNOFF_DIR)
-
-# With --dc yes the run's operating point must be a DC solution, because the
-# bench compares nodes with their levels at that point, and a point taken
-# from ngspice's transient ramp leaves them wherever the ramp ended
-set dc [dict get $options --dc]
-if {$dc ni {yes no}} {
-    fail "--dc must be yes or no, got \"$dc\""
-}
-if {$dc eq "yes"} {
-    if {[catch {ngspice::check_dc [file join $run_dir run.log]} message]} {
-        fail $message
-    }
-}
 
 # MEASURE
 

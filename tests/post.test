@@ -414,35 +414,6 @@ test thd_post-2.6 {fails on a period count below 2} -body {
     list $status [string trim $stderr]
 } -result {1 {thd_post: --periods must be an integer of at least 2, got "1"}}
 
-# OPERATING POINT
-
-test thd_post-2.9 {with --dc yes fails on an operating point taken from a transient ramp} -body {
-    set run_dir [make_thd_dir thd_2.9 40]
-    synth::write_text [file join $run_dir run.log] \
-        "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
-    lassign [run_post thd_post.tcl $run_dir --dc yes {*}$stops] status stdout stderr
-    list $status $stdout [string match "thd_post: *fell back to a transient one*" $stderr]
-} -result {1 {} 1}
-
-test thd_post-2.10 {with --dc yes measures a run whose operating point came from gmin stepping} -body {
-    set run_dir [make_thd_dir thd_2.10 40]
-    synth::write_text [file join $run_dir run.log] \
-        "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    lassign [run_post thd_post.tcl $run_dir --dc yes {*}$stops] status stdout stderr
-    list $status $stderr [dict keys [figures $stdout]]
-} -result {0 {} {thd_db thd_bp_l_db}}
-
-test thd_post-2.11 {with --dc yes fails when the run has no log} -body {
-    set run_dir [make_thd_dir thd_2.11 40]
-    lassign [run_post thd_post.tcl $run_dir --dc yes {*}$stops] status stdout stderr
-    list $status $stdout [string match "thd_post: *run.log: file not found" [string trim $stderr]]
-} -result {1 {} 1}
-
-test thd_post-2.12 {fails on a --dc that is neither yes nor no} -body {
-    lassign [run_post thd_post.tcl [make_thd_dir thd_2.12 40] --dc maybe {*}$stops] status stdout stderr
-    list $status [string trim $stderr]
-} -result {1 {thd_post: --dc must be yes or no, got "maybe"}}
-
 # ONE RECORD ALONE
 
 # A run folder that holds only the record named
