@@ -267,14 +267,18 @@ $(SWEEP)/%mv/spec/values.csv: $(CHANNEL_INPUTS) benches/$(SWEEP_BENCH).sp script
 # configurations run side by side: each drawn block's own takes one core, and
 # the channel's takes the rest as its benches leave them. Each
 # configuration's log goes to build/signoff-NAME.log, which is printed once
-# all have ended, with its wall time after its verdict.
+# all have ended, with its wall time after its verdict. The tcltest suite
+# runs beside them, its log in build/tcltest.log, printed first.
 SIGNOFF_FLAGS ?= --release
 SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff-%.log,$(CONFIGS))
 SIGNOFF_CORES = $(if $(filter gebq,$(1)),,-j 1)
 test: netlists layout pex $(OSDI)
-	tclsh tests/all.tcl
-	status=0; $(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=1; \
-	  for log in $(SIGNOFF_LOGS); do cat $$log; done; exit $$status
+	status=0; $(MAKE) --no-print-directory -k -j $(words tcltest $(CONFIGS)) build/tcltest.log $(SIGNOFF_LOGS) \
+	  || status=1; for log in build/tcltest.log $(SIGNOFF_LOGS); do cat $$log; done; exit $$status
+
+build/tcltest.log: FORCE
+	@mkdir -p build
+	tclsh tests/all.tcl > $@ 2>&1
 
 build/signoff-%.log: FORCE
 	@start=$$(date +%s); status=0; \

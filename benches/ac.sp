@@ -39,12 +39,10 @@ cload out 0 {cl}
 
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
-* The operating point starts from gmin stepping with up to 1000 Newton
-* iterations a step, because on the drawn passives at ss_cold the default
-* steps failed in range H and ngspice took the point from a transient ramp,
-* which is no DC solution (Design failures, "Loop margin about a point from a
-* transient ramp").
-.option gmin=1e-18 noopiter itl1=1000
+* the operating point from gmin stepping: at ss_cold the default steps failed
+* in range H
+.include $ROOT/benches/dc_start.spice
+.option gmin=1e-18
 .control
 set num_threads=1
 set wr_vecnames

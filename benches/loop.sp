@@ -36,13 +36,10 @@ xc2 z 0 rng vdd 0 gebq_cbank
 .nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
 .option gmin=1e-18
 
-* The operating point starts from gmin stepping with up to 1000 Newton
-* iterations a step. On the drawn strings the plain Newton solve overflowed in
-* a string unit's behavioural body at tt and 7 nA, which voids the run, and at
-* ss_cold and 13 nA gmin stepping at its default 100 failed, after which
-* ngspice took the point from a transient ramp, with X 11 mV off OUT: no DC
-* solution. The post script refuses such a point.
-.option noopiter itl1=1000
+* the operating point from gmin stepping: a plain Newton solve overflowed in a
+* string unit's body at tt and 7 nA, and at ss_cold and 13 nA the default
+* stepping failed and the ramp's point left X 11 mV off OUT
+.include $ROOT/benches/dc_start.spice
 
 .control
 set num_threads=1

@@ -35,11 +35,10 @@ cload out 0 0.3p
 * less than 10 mV.
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
-* The operating point starts from gmin stepping with up to 1000 Newton
-* iterations a step, because at ss_cold the default stepping fell through to
-* a transient ramp, which is no DC solution (Design failures, "THD and mode
-* benches about a point from a transient ramp").
-.option gmin=1e-18 noopiter itl1=1000
+* the operating point from gmin stepping: at ss_cold the default stepping fell
+* through to a transient ramp
+.include $ROOT/benches/dc_start.spice
+.option gmin=1e-18
 .control
 set num_threads=1
 save v(out) v(xdut.xccii.xota_gla) v(xdut.xccii.xota_gra) v(xdut.xccii.xota_glb) v(xdut.xccii.xota_grb) v(xdut.xccii.xota_glc) v(xdut.xccii.xota_grc) v(xdut.xccii.xxbuf_gn) v(xdut.xccii.xzbuf_gn)

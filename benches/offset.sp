@@ -29,12 +29,10 @@ cload out 0 0.3p
 * low, where the gates sit at their leakage balance.
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
-* Both operating points start from gmin stepping with up to 1000 Newton
-* iterations a step, because at ss_cold and 13 nA the default stepping of the
-* point with SETTLE low fell through to a transient ramp, which is no DC
-* solution (Design failures, "THD and mode benches about a point from a
-* transient ramp").
-.option gmin=1e-18 noopiter itl1=1000
+* both operating points from gmin stepping: at ss_cold and 13 nA the default
+* stepping of the point with SETTLE low fell through to a transient ramp
+.include $ROOT/benches/dc_start.spice
+.option gmin=1e-18
 .control
 set num_threads=1
 save v(out) v(s2)

@@ -34,11 +34,10 @@ cload out 0 0.3p
 * which resolves it and its harmonics well.
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
-* The operating point starts from gmin stepping with up to 1000 Newton
-* iterations a step, because at ss_cold the default stepping fell through to
-* a transient ramp, which is no DC solution (Design failures, "THD and mode
-* benches about a point from a transient ramp").
-.option gmin=1e-18 noopiter itl1=1000
+* the operating point from gmin stepping: at ss_cold the default stepping fell
+* through to a transient ramp
+.include $ROOT/benches/dc_start.spice
+.option gmin=1e-18
 .control
 set num_threads=1
 set wr_vecnames

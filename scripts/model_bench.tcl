@@ -39,24 +39,35 @@ foreach path [list $header $netlist] {
 # Every deck's small-signal runs and sweeps start from an operating point,
 # which must be a DC solution and not one that ngspice took from a transient
 # ramp.
-proc simulate {folder name deck} {
+proc write_deck {folder name deck} {
     file mkdir $folder
     records::write_text [file join $folder $name.sp] $deck
-    set run [ngspice::run $folder $name.sp]
-    ngspice::check_dc [dict get $run log]
-    return $run
+    return [list $folder $name.sp]
+}
+
+proc simulate {jobs} {
+    foreach run [ngspice::run_all $jobs] {
+        ngspice::check_dc [dict get $run log]
+    }
 }
 
 cd $run_dir
 
-# BLOCK BENCHES
+# BLOCK BENCHES AND THE CHANNEL ON THE CORE
+# No block deck nor the channel on the core needs the fit, so the four runs
+# (the terminals, the swing deck's Y sweep and its limits, and the channel)
+# go at once, one ngspice process each, and the bench takes the longest of
+# them instead of their sum. Signoff counts the bench as one run, so for those
+# minutes it holds up to four cores.
 
 set card_path [file join $run_dir gebq_ccii_fit.card]
 
 if {[catch {
     set decks [records::model_decks $header $netlist [file join $run_dir passives.spice] $card_path $osdi]
-    simulate blocks terminals [dict get $decks terminals]
-    simulate blocks swing [dict get $decks swing]
+    simulate [list [write_deck blocks terminals [dict get $decks terminals]] \
+                   [write_deck blocks transfer [dict get $decks transfer]] \
+                   [write_deck blocks swing [dict get $decks swing]] \
+                   [write_deck core ac [dict get $decks core]]]
 } message]} {
     fail $message
 }
@@ -80,12 +91,11 @@ foreach fallback $fallbacks {
     puts "model_fit: fallback for $quantity at $corner, because $reason"
 }
 
-# CHANNEL, BOTH VIEWS
+# CHANNEL ON THE FITTED MODEL
 
 if {[catch {
     records::write_text passives.spice [records::extract_subcircuits [records::read_text $netlist] $records::passive_cells]
-    simulate core ac [dict get $decks core]
-    simulate model ac [dict get $decks model]
+    simulate [list [write_deck model ac [dict get $decks model]]]
 } message]} {
     fail $message
 }

@@ -83,16 +83,85 @@ proc ngspice::check_dc {path} {
 # under the deck's root name. ngspice -b exits 0 after most errors of its
 # control block, so the log is scanned as well as the exit status.
 proc ngspice::run {folder deck} {
-    set log [file join $folder [file rootname $deck].log]
-    set start [clock milliseconds]
-    set previous [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck < /dev/null >& [file tail $log]} message]
-    cd $previous
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    if {$status} {
-        error "ngspice stopped on $deck ($message), see $log"
+    return [lindex [run_all [list [list $folder $deck]]] 0]
+}
+
+# Runs each {folder deck} pair of jobs as ngspice::run does, all at once, one
+# ngspice process each, and returns their results in the order given. Each
+# process's output is copied to its log as it comes, and its time runs until
+# its output ends. Every job is waited for before an error, which names each
+# job that failed.
+proc ngspice::run_all {jobs} {
+    variable running
+    variable ended
+    set running [dict create]
+    set ended 0
+    set index 0
+    foreach job $jobs {
+        lassign $job folder deck
+        set folder [file normalize $folder]
+        set log [file join $folder [file rootname $deck].log]
+        dict set running $index [dict create deck $deck log $log start [clock milliseconds] \
+            end {} pipe {} output {} failure {}]
+        set previous [pwd]
+        if {[catch {
+            cd $folder
+            set pipe [open |[list ngspice -b $deck < /dev/null 2>@1] r]
+        } message]} {
+            cd $previous
+            dict set running $index failure $message
+            dict set running $index end [clock milliseconds]
+            incr index
+            continue
+        }
+        cd $previous
+        set output [open $log w]
+        fconfigure $pipe -translation binary
+        fconfigure $output -translation binary
+        dict set running $index pipe $pipe
+        dict set running $index output $output
+        fcopy $pipe $output -command [list ngspice::output_ended $index]
+        incr index
     }
-    set notes [scan_log $log]
-    return [dict create seconds $seconds notes $notes log $log]
+    while {[llength [dict filter $running script {key job} {expr {[dict get $job end] eq ""}}]]} {
+        vwait ngspice::ended
+    }
+    set runs {}
+    set errors {}
+    dict for {index job} $running {
+        set deck [dict get $job deck]
+        set log [dict get $job log]
+        set failure [dict get $job failure]
+        if {[dict get $job output] ne ""} {
+            close [dict get $job output]
+        }
+        if {[dict get $job pipe] ne "" && [catch {close [dict get $job pipe]} message] && $failure eq ""} {
+            set failure $message
+        }
+        if {$failure ne ""} {
+            lappend errors "ngspice stopped on $deck ($failure), see $log"
+            continue
+        }
+        if {[catch {scan_log $log} notes]} {
+            lappend errors $notes
+            continue
+        }
+        set seconds [expr {([dict get $job end] - [dict get $job start]) / 1000.0}]
+        lappend runs [dict create seconds $seconds notes $notes log $log]
+    }
+    if {[llength $errors]} {
+        error [join $errors "; "]
+    }
+    return $runs
+}
+
+# fcopy's callback: the output of job index has ended, or failed to copy
+proc ngspice::output_ended {index bytes {message {}}} {
+    variable running
+    variable ended
+    dict set running $index end [clock milliseconds]
+    if {$message ne ""} {
+        dict set running $index failure "its output could not be copied: $message"
+    }
+    incr ended
 }

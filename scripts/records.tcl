@@ -11,6 +11,10 @@ namespace eval records {
     # the channel's first guess, which the ac bench includes
     variable first_guess [file join $root benches first_guess.spice]
 
+    # the start of an operating point from gmin stepping, which the ac bench
+    # and the terminal deck include
+    variable dc_start [file join $root benches dc_start.spice]
+
     # the passive network, which the model's decks take from the cells file
     variable passive_cells {gebq_rstring gebq_cbank}
 
@@ -438,6 +442,7 @@ proc records::model_decks {header netlist passives card osdi} {
     variable root
     variable kit_terms
     variable first_guess
+    variable dc_start
     set ac_bench [file join $root benches ac.sp]
     set core_line {.include $ROOT/cells/gebq_ccii.spice}
     set channel_line {.include $ROOT/cells/gebq_channel.spice}
@@ -445,15 +450,21 @@ proc records::model_decks {header netlist passives card osdi} {
     set guess_line {.include $ROOT/benches/first_guess.spice}
     set channel [list ".include [file join $root cells gebq_channel.spice]"]
     set guess [list ".include $first_guess"]
+    set start_line {.include $ROOT/benches/dc_start.spice}
+    set start [list ".include $dc_start"]
     set blocks [list $header $kit_terms $netlist]
-    dict set decks terminals [compose [file join $root benches model terminals.sp] $blocks]
-    dict set decks swing [compose [file join $root benches model swing.sp] $blocks]
+    dict set decks terminals [compose [file join $root benches model terminals.sp] $blocks \
+        [list $start_line $start]]
+    # the swing deck's two parts, which the model bench runs side by side
+    set swing [file join $root benches model swing.sp]
+    dict set decks transfer [compose $swing $blocks {{.param part=0} {{.param part=1}}}]
+    dict set decks swing [compose $swing $blocks {{.param part=0} {{.param part=2}}}]
     dict set decks core [compose $ac_bench $blocks \
-        [list $core_line {} $channel_line $channel $kit_line {} $guess_line $guess]]
+        [list $core_line {} $channel_line $channel $kit_line {} $guess_line $guess $start_line $start]]
     dict set decks model [compose $ac_bench [list $header $kit_terms $passives] \
         [list $core_line [list ".include [file join $root models gebq_ccii_model.spice]" \
                                ".include $card"] \
-              $channel_line $channel $kit_line {} $guess_line $guess \
+              $channel_line $channel $kit_line {} $guess_line $guess $start_line $start \
               .control [list .control "pre_osdi $osdi"]]]
     return $decks
 }

@@ -155,4 +155,24 @@ test run-1.3 {a missing deck fails on ngspice's exit status} -body {
     ngspice::run [write_deck missing other.sp {{* nothing}}] divider.sp
 } -returnCodes error -match glob -result {ngspice stopped on divider.sp (*), see *missing/divider.log}
 
+test run-2.1 {decks run together give their results in the order given} -body {
+    set first [write_deck together_a divider.sp [concat $divider {.endc .end}]]
+    set second [write_deck together_b half.sp [concat [lreplace $divider 3 3 {v1 a 0 dc 2}] {.endc .end}]]
+    set runs [ngspice::run_all [list [list $first divider.sp] [list $second half.sp]]]
+    set result {}
+    foreach run $runs expected {{5\.0+e-01} {1\.0+e\+00}} {
+        set log [synth::read_text [dict get $run log]]
+        lappend result [file tail [dict get $run log]] [regexp "v\\(b\\) = $expected" $log]
+    }
+    set result
+} -result {divider.log 1 half.log 1}
+
+test run-2.2 {a failing deck among others fails by name after the others have ended} -body {
+    set good [write_deck mixed_good divider.sp [concat $divider {.endc .end}]]
+    set bad [write_deck mixed_bad divider.sp [concat $divider {{let y = nosuchvector} .endc .end}]]
+    set status [catch {ngspice::run_all [list [list $bad divider.sp] [list $good divider.sp]]} message]
+    list $status [string match {ngspice: "Error: RHS "nosuchvector" invalid" in *mixed_bad/divider.log} $message] \
+        [regexp {v\(b\) = 5\.0+e-01} [synth::read_text [file join $good divider.log]]]
+} -result {1 1 1}
+
 cleanupTests

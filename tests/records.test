@@ -545,4 +545,15 @@ test records-11.3 {a call without corners fails} -body {
 rename records::simulate {}
 rename records::real_simulate records::simulate
 file delete -force $scratch
+test records-12.1 {the model bench runs the swing deck in two parts, each with its sweeps} -body {
+    set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
+                   /run/fit.card /run/gebq_ccii.osdi]
+    set result {}
+    foreach name {transfer swing} {
+        set lines [split [dict get $decks $name] \n]
+        lappend result $name [lsearch -all -inline -glob $lines {.param part=*}]
+    }
+    set result
+} -result {transfer {{.param part=1}} swing {{.param part=2}}}
+
 cleanupTests

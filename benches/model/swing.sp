@@ -8,6 +8,12 @@ gebq model: CCII+ transfer, offset, rest currents and swing limits
 * gmin stepping at every point (13 points in 92 s against 12 s without them).
 .param vcm={vdd/2}
 
+* SWEEPS
+* part 0 runs every sweep; the model bench runs part 1 (the Y sweep) and part 2
+* (the X load and Z sweeps) as two runs side by side, one ngspice process each.
+.param part=0
+.csparam part = {part}
+
 vdd vdd 0 {vdd}
 .param iref=10n
 iref vdd iref {iref}
@@ -56,37 +62,41 @@ let fine = supply/60
 let coarse = supply/24
 
 * Y SWEPT, X UNLOADED, Z AT VCM
-alter rxl = 1e15
-dc vys 0 $&supply $&fine
-let y_current = -i(vys)
-let supply_current = -i(vdd)
-let x_current = i(vxm)
-let z_current = i(vzm)
-wrdata transfer.txt v(y) v(x) y_current x_current z_current supply_current v(iref)
-destroy all
+if part < 1.5
+  alter rxl = 1e15
+  dc vys 0 $&supply $&fine
+  let y_current = -i(vys)
+  let supply_current = -i(vdd)
+  let x_current = i(vxm)
+  let z_current = i(vzm)
+  wrdata transfer.txt v(y) v(x) y_current x_current z_current supply_current v(iref)
+  destroy all
+end
 
-* X LOAD SWEPT, Y AT VCM
-* rxl is a third of R1's size here, so that the sweep drives X past its push
-* cap at either end: the cap takes the Widlar's fold, near 7 nA at ff_hot,
-* which 0.33 V across 51.7 Mohm (6.4 nA) did not reach.
-alter rxl = 17meg
-dc vxl 0 $&supply $&coarse
-let x_current = i(vxm)
-wrdata xload.txt v(x) x_current
-destroy all
+if (part < 0.5) | (part > 1.5)
+  * X LOAD SWEPT, Y AT VCM
+  * rxl is a third of R1's size here, so that the sweep drives X past its push
+  * cap at either end: the cap takes the Widlar's fold, near 7 nA at ff_hot,
+  * which 0.33 V across 51.7 Mohm (6.4 nA) did not reach.
+  alter rxl = 17meg
+  dc vxl 0 $&supply $&coarse
+  let x_current = i(vxm)
+  wrdata xload.txt v(x) x_current
+  destroy all
 
-* Z SWEPT AT TWO X CURRENTS
-alter rxl = 51.7meg
-alter vxl dc = $&low
-dc vzh 0 $&supply $&coarse
-let x_current = i(vxm)
-let z_current = i(vzm)
-wrdata zswing_low.txt x_current z_current
-destroy all
-alter vxl dc = $&high
-dc vzh 0 $&supply $&coarse
-let x_current = i(vxm)
-let z_current = i(vzm)
-wrdata zswing_high.txt x_current z_current
+  * Z SWEPT AT TWO X CURRENTS
+  alter rxl = 51.7meg
+  alter vxl dc = $&low
+  dc vzh 0 $&supply $&coarse
+  let x_current = i(vxm)
+  let z_current = i(vzm)
+  wrdata zswing_low.txt x_current z_current
+  destroy all
+  alter vxl dc = $&high
+  dc vzh 0 $&supply $&coarse
+  let x_current = i(vxm)
+  let z_current = i(vzm)
+  wrdata zswing_high.txt x_current z_current
+end
 .endc
 .end

@@ -49,12 +49,12 @@ vzh zh 0 dc {vcm} ac {az + ay}
 .nodeset v(x)={vcm} v(z)={vcm} v(out)={vcm}
 
 * KLU in place of the default sparse solver, and the operating point from
-* gmin stepping with up to 1000 Newton iterations a step. At ss_cold on the
-* drawn passives the default solver's pivoting reported the strings' nodes
-* singular at every stepping, and 3 of the 5 points came from a transient
-* ramp in 13 minutes; with KLU all 5 converge in gmin stepping and the deck
-* takes about 80 s.
-.option gmin=1e-18 klu noopiter itl1=1000
+* gmin stepping. At ss_cold on the drawn passives the default solver's
+* pivoting reported the strings' nodes singular at every stepping, and 3 of
+* the 5 points came from a transient ramp in 13 minutes; with KLU all 5
+* converge in gmin stepping and the deck takes about 80 s.
+.include $ROOT/benches/dc_start.spice
+.option gmin=1e-18 klu
 .control
 set num_threads=1
 set wr_vecnames

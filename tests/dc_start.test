@@ -1,0 +1,51 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts records.tcl]
+
+set start_line {.include $ROOT/benches/dc_start.spice}
+set start_file [file join $root benches dc_start.spice]
+
+proc deck_lines {path} {
+    split [records::read_text $path] \n
+}
+
+# DECKS
+
+test start-1.1 {the decks that start from gmin stepping include the file once and set none of its options} -body {
+    set including {}
+    set wrong {}
+    foreach path [lsort [concat [glob -directory [file join $root benches] *.sp] \
+                              [glob -directory [file join $root benches model] *.sp]]] {
+        set lines [deck_lines $path]
+        set includes [llength [lsearch -all -exact $lines $start_line]]
+        if {$includes} {
+            lappend including [file rootname [file tail $path]]
+        }
+        if {$includes > 1 || [llength [lsearch -all -regexp $lines {^\.option.*\m(noopiter|itl1)\M}]]} {
+            lappend wrong [file tail $path]
+        }
+    }
+    list [lsort $including] $wrong
+} -result {{ac loop mode noise offset terminals thd} {}}
+
+test start-1.2 {the file holds the one option line} -body {
+    lsearch -all -inline -regexp [deck_lines $start_file] {^\.}
+} -result {{.option noopiter itl1=1000}}
+
+# MODEL BENCH
+
+test start-2.1 {the model bench's decks include the file by its path} -body {
+    set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
+                   /run/fit.card /run/gebq_ccii.osdi]
+    set result {}
+    foreach name {terminals core model} {
+        set lines [split [dict get $decks $name] \n]
+        lappend result $name [llength [lsearch -all -exact $lines ".include $start_file"]] \
+            [llength [lsearch -all -exact $lines $start_line]]
+    }
+    set result
+} -result {terminals 1 0 core 1 0 model 1 0}
+
+cleanupTests

@@ -277,7 +277,7 @@ bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure
 
 ```
 make typ     # netlists, the drawn blocks and their netlists, then f0, Q and gain of the four functions in both ranges at typical
-make test    # the tcltest suite, then signoff run --release on every configuration in signoff/, side by side
+make test    # the tcltest suite and signoff run --release on every configuration in signoff/, side by side
 ```
 
 `make layout` draws the core, the string and the bank, and `make pex`
