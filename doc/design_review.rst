@@ -989,8 +989,12 @@ was built.
      - The notch floor's samples and the band-pass tone's rows went to
        targets/gebq_long.toml (make mc, make thd-sweep-bp). The ac deck
        solves only the operating points that each bench reads, the
-       overload bench runs on KLU, and the drawn blocks' configurations
-       run beside the channel's (README, "Run time").
+       overload bench runs on KLU, the model bench runs its decks that
+       need no fit at once, and the drawn blocks' configurations and the
+       tcltest suite run beside the channel's (README, "Run time"). CI on
+       a clean clone of 58b82b9 took 41.1 minutes, with 295.8 core-minutes
+       of benches; the aim of 30 is not reached, and the README gives
+       where the rest goes.
      - CI's wall time in the README, with its run
    * - U1
      - 141 units of 0.35 by 50 um were worked as 40.45 Mohm (50/0.35

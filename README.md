@@ -166,14 +166,14 @@ were tried, so a supply change should be followed by a SETTLE pulse.
 
 ## Run time
 
-`.ci/run` on a clean clone of 2db17e2 with nothing else running took 49.8
-minutes and passed. `make test` runs the four configurations side by side
-under the release bars. signoff/gebq.toml ended SIGNOFF OPEN on the two rows
-out of reach after 48.7 minutes: its benches took 40.2 minutes, 308.3
-core-minutes with at most 8 runs at once, and its planted faults 8.5,
-most of it the model fault's model bench at three corners.
-signoff/gebq_ccii.toml took 10.0 minutes, signoff/gebq_rstring.toml 31 s and
-signoff/gebq_cbank.toml 18 s, each SIGNOFF PASS. The table gives each
+`.ci/run` on a clean clone of 58b82b9 with nothing else running took 41.1
+minutes and passed. `make test` runs the tcltest suite and the four
+configurations side by side under the release bars. signoff/gebq.toml ended
+SIGNOFF OPEN on the two rows out of reach after 40.7 minutes: its benches
+took 37.9 minutes, 295.8 core-minutes with at most 8 runs at once, and its
+planted faults 2.8. signoff/gebq_ccii.toml took 11.1 minutes,
+signoff/gebq_rstring.toml 36 s and signoff/gebq_cbank.toml 16 s, each
+SIGNOFF PASS, and the tcltest suite gave 453 passed. The table gives each
 bench's wall time at each corner in that run, in minutes, from its run
 folders (`tclsh scripts/run_times.tcl build/signoff/gebq`). A bench with
 several runs at a corner (mismatch samples, the ends of IREF, both ranges
@@ -181,30 +181,39 @@ of the kick bench, the overload and relax cases) shows their sum.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| gebq ac | 0.9 | 1.7 | 2.0 |
-| gebq kick | 14.3 (2 runs) | 14.0 (2 runs) | 13.8 (2 runs) |
-| gebq loop | 2.2 (3 runs) | 4.5 (3 runs) | 2.9 (3 runs) |
-| gebq mode | 2.3 | 2.5 | 2.6 |
-| gebq model | 6.6 | 7.9 | 6.7 |
-| gebq noise | 1.6 | 3.6 | 3.0 |
-| gebq notch | 1.8 | 3.1 | 3.7 |
-| gebq offset | 22.3 (30 runs) | - | - |
-| gebq overload | 15.4 (4 runs) | 15.2 (4 runs) | 15.2 (4 runs) |
+| gebq ac | 0.9 | 1.8 | 2.0 |
+| gebq kick | 14.9 (2 runs) | 14.2 (2 runs) | 13.4 (2 runs) |
+| gebq loop | 2.2 (3 runs) | 5.5 (3 runs) | 2.9 (3 runs) |
+| gebq mode | 2.2 | 2.5 | 2.3 |
+| gebq model | 3.2 | 3.5 | 3.4 |
+| gebq noise | 1.7 | 3.7 | 3.0 |
+| gebq notch | 1.6 | 3.5 | 3.9 |
+| gebq offset | 20.4 (30 runs) | - | - |
+| gebq overload | 14.7 (4 runs) | 14.8 (4 runs) | 14.8 (4 runs) |
 | gebq power | 0.4 | - | - |
 | gebq prnoise | 0.0 | 0.0 | 0.0 |
-| gebq relax | 22.6 (4 runs) | 20.6 (4 runs) | 20.1 (4 runs) |
-| gebq release | 7.8 | 8.4 | 4.1 |
-| gebq startup | 6.4 | 6.4 | 6.2 |
+| gebq relax | 22.0 (4 runs) | 21.4 (4 runs) | 19.9 (4 runs) |
+| gebq release | 6.7 | 7.5 | 3.7 |
+| gebq startup | 7.4 | 7.6 | 7.4 |
 | gebq startup_fast | 2.9 | 3.1 | 2.9 |
 | gebq string | 0.0 | 0.0 | 0.0 |
-| gebq thd | 8.7 | 9.0 | 8.8 |
+| gebq thd | 8.4 | 8.8 | 8.8 |
+
+The model bench's wall time is the longest of its runs, not their sum: it
+runs the terminal deck, the swing deck's Y sweep, its X load and Z sweeps
+and the channel on the core at once, one ngspice process each, and the
+channel on the fitted model after the fit.
 
 CI took 73.6 minutes on 0967869 with 475.8 core-minutes of benches, and
 61.3 minutes on 7801806, where it failed on thd_gate_shift at ss_cold
 (Design failures, "THD and mode benches about a point from a transient
 ramp") and the model fault's model bench took most of the 17.8 minutes
-after the benches. These changes were made for CI's time, each without a
-coarser step, a shorter record or a dropped case:
+after the benches. It then took 49.8 minutes on 2db17e2, 40.6 on bdd7bf2
+and 46.5 on 443969e, each passing. bdd7bf2 and 443969e run the same
+benches, in 272.2 and 303.7 core-minutes, so the machine's speed alone
+moved CI by about 6 minutes between those two runs. These changes were
+made for CI's time, each without a coarser step, a shorter record or a
+dropped case:
 
 - The notch floor's 30 mismatch samples (77.7 core-minutes in the CI of
   0967869) and the range-L band-pass tone (98.3) carry no limit and moved
@@ -221,38 +230,60 @@ coarser step, a shorter record or a dropped case:
   at ss_cold took about 14 minutes on the default solver and takes about
   one, and the model bench at ss_cold, past 30 minutes in the CI of
   0dec55f, took 7.9 in the CI of 2db17e2.
+- The swing deck's points go to gmin stepping after 40 Newton iterations
+  rather than 400, with the same points (69 against 175 s at ss_cold side
+  by side; Design failures, "Newton iterations spent before each swing
+  point's stepping"), in 2304f2e.
+- The model bench runs its four decks that need no fit at once, with the
+  swing deck in two parts, in 58b82b9. The planted model fault, which
+  reruns the model bench at every corner after the benches, took 2.8
+  minutes in the CI of 58b82b9 against 7.1 in that of 443969e, and the
+  model bench at ss_cold 3.5 against 5.3 minutes. The model bench's 61
+  printed figures at each corner, and every value in the channel's
+  values.csv, are the same in the CIs of 443969e and 58b82b9.
+- The tcltest suite (about 28 s) runs beside the configurations instead of
+  before them, in 58b82b9.
 - The drawn blocks' own configurations run beside the channel's.
 - The longest benches' rows come first in signoff/gebq.toml, because
   signoff starts the benches in the order of the first row that reads each;
-  the locked rows' benches start before them.
-
-Two more changes came after the CI of 2db17e2 (2304f2e), and that CI does not
-measure them; `.ci/run` on a clean clone of bdd7bf2, which holds them, took
-40.6 minutes and passed, with signoff/gebq.toml SIGNOFF OPEN on the same two
-rows after 39.6 minutes (benches 34.5, planted faults 5.1, 272.2
-core-minutes) and the other three SIGNOFF PASS. The swing deck's points go to gmin stepping after 40 Newton
-iterations rather than 400, with the same points (69 against 175 s at
-ss_cold side by side, and the whole model bench 4.0 minutes at ss_cold and
-4.2 at ff_hot; Design failures, "Newton iterations spent before each swing
-point's stepping"), and release_thd's row comes after the kick's, so
-that the release bench's 8-minute runs start before the relax and overload
-cases. A list schedule of the run times above on 8 cores, in signoff's
-order, ends the benches at 40.0 minutes in the old order (as the run did)
-and at 38.3 in the new one with the model bench at 55 % of its time; that
-is a reckoning, not a run.
+  the locked rows' benches start before them, and release_thd's row comes
+  after the kick's, so that the release bench's runs start before the relax
+  and overload cases.
 
 Other changes cost time. The drawn passives hold more nodes than the
 schematics did, so every run takes longer (the thd tone 8.7 against 6.5
 minutes at tt, the offset samples 22.3 against 15.7). The ac, notch,
 noise, thd, mode and offset decks and the model's terminal deck start
-each operating point from gmin stepping with 1000 iterations a step,
-because at ss_cold the default stepping left points that were no DC
-solution, which is slower at tt and ff_hot, where plain Newton had
-converged. The planted model fault reruns the model bench at every corner
-after the benches, and the loop bench runs at both ends of IREF. CI
-therefore does not reach the aim of 30 minutes: the benches' 272
-core-minutes in the CI of bdd7bf2 alone set 34 minutes on 8 cores, before
-the faults.
+each operating point from gmin stepping with 1000 iterations a step
+(benches/dc_start.spice), because at ss_cold the default stepping left
+points that were no DC solution. The planted model fault reruns the model
+bench at every corner after the benches, and the loop bench runs at both
+ends of IREF.
+
+CI does not reach the aim of 30 minutes: the benches' 295.8 core-minutes
+alone set 37 minutes on 8 cores. Where that time goes was measured with
+ngspice's `rusage all` on copies of two run folders of the CI of 443969e
+(relax at tt, case 1, and loop at ss_cold), outside the project:
+
+- A transient's steps are set by its deck's maximum step (12046 points in
+  the 120 ms of a relax case at 10 us), and each takes about 2.3 Newton
+  iterations, where 2 is the least. 10 ms of the relax case at tt took
+  13.5 s of transient time, of which 9.3 s loading the matrix; with the
+  strings' kit bodies replaced by plain resistors of the same value, a copy
+  made only for this measurement, the same 10 ms took 2.8 s. So about 80 %
+  of every channel transient is the evaluation of the kit's behavioural
+  res_xhigh_po bodies, 278 of them in the two strings, which the design
+  keeps.
+- A small-signal run's time is its operating points: at ss_cold the loop
+  deck's point took 1730 Newton iterations of gmin stepping in 10.6 s, and
+  its ac sweep 0.2 s. ngspice solves the point again for every ac and
+  noise analysis, also when only an AC source has changed, so the loop,
+  notch, noise and ac benches spend almost all their time in such points.
+  ngspice's spice3 stepping (`gminsteps=8`) took 470 iterations on the
+  same point, but it lands 0.29 mV away on the Z buffer's pull gate,
+  inside Newton's tolerance there (0.39 mV), and 0.85 mV away at Z, so it
+  was not taken: every row that reads an operating point would then need
+  its corners, both ends of IREF and the mismatch samples run again.
 
 ## Ports
 
