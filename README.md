@@ -272,8 +272,8 @@ ngspice's `rusage all` on copies of two run folders of the CI of 443969e
   strings' kit bodies replaced by plain resistors of the same value, a copy
   made only for this measurement, the same 10 ms took 2.8 s. So about 80 %
   of every channel transient is the evaluation of the kit's behavioural
-  res_xhigh_po bodies, 278 of them in the two strings, which the design
-  keeps.
+  res_xhigh_po bodies, which the design keeps: the two strings' extracted
+  netlists hold 278 of them, with their dummies.
 - A small-signal run's time is its operating points: at ss_cold the loop
   deck's point took 1730 Newton iterations of gmin stepping in 10.6 s, and
   its ac sweep 0.2 s. ngspice solves the point again for every ac and
