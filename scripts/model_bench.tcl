@@ -54,9 +54,9 @@ proc simulate {jobs} {
 cd $run_dir
 
 # BLOCK BENCHES AND THE CHANNEL ON THE CORE
-# No block deck nor the channel on the core needs the fit, so the four runs
-# (the terminals, the swing deck's Y sweep and its limits, and the channel)
-# go at once, one ngspice process each, and the bench takes the longest of
+# Neither the block decks nor the channel on the core need the fit, so the
+# four runs (the terminals, the swing deck's Y sweep and its limits, and the
+# channel) go at once, one ngspice process each, and the bench takes the longest of
 # them instead of their sum. Signoff counts the bench as one run, so for those
 # minutes it holds up to four cores.
 

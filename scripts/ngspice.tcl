@@ -96,6 +96,7 @@ proc ngspice::run_all {jobs} {
     variable ended
     set running [dict create]
     set ended 0
+    set started 0
     set index 0
     foreach job $jobs {
         lassign $job folder deck
@@ -121,9 +122,10 @@ proc ngspice::run_all {jobs} {
         dict set running $index pipe $pipe
         dict set running $index output $output
         fcopy $pipe $output -command [list ngspice::output_ended $index]
+        incr started
         incr index
     }
-    while {[llength [dict filter $running script {key job} {expr {[dict get $job end] eq ""}}]]} {
+    while {$ended < $started} {
         vwait ngspice::ended
     }
     set runs {}

@@ -62,7 +62,7 @@ let fine = supply/60
 let coarse = supply/24
 
 * Y SWEPT, X UNLOADED, Z AT VCM
-if part < 1.5
+if part <> 2
   alter rxl = 1e15
   dc vys 0 $&supply $&fine
   let y_current = -i(vys)
@@ -73,7 +73,7 @@ if part < 1.5
   destroy all
 end
 
-if (part < 0.5) | (part > 1.5)
+if part <> 1
   * X LOAD SWEPT, Y AT VCM
   * rxl is a third of R1's size here, so that the sweep drives X past its push
   * cap at either end: the cap takes the Widlar's fold, near 7 nA at ff_hot,

@@ -263,7 +263,8 @@ ends of IREF.
 CI does not reach the aim of 30 minutes: the benches' 295.8 core-minutes
 alone set 37 minutes on 8 cores. Where that time goes was measured with
 ngspice's `rusage all` on copies of two run folders of the CI of 443969e
-(relax at tt, case 1, and loop at ss_cold), outside the project:
+(relax at tt, case 1, and loop at ss_cold), on the extracted core, strings
+and banks, outside the project:
 
 - A transient's steps are set by its deck's maximum step (12046 points in
   the 120 ms of a relax case at 10 us), and each takes about 2.3 Newton
