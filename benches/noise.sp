@@ -88,17 +88,23 @@ set num_threads=1
 * PROBE
 * Each gate's resistance to its follower is the real part of its voltage
 * against the follower under a unit AC test current at 1 uHz, where the
-* coupling capacitors are 1e4 times its resistance or more. Every probe is one
-* linearisation of one operating point: the earlier pair of DC solutions,
+* coupling capacitors are 1e4 times its resistance or more. The seven gates
+* take their test currents together, in one linearisation of one operating
+* point: at 1 uHz a gate reaches the rest of the circuit only through its
+* pseudo-resistor to its follower, so another gate's current moves it only
+* with its follower, which the difference takes out. A pair of DC solutions,
 * differenced, came apart at ss_cold when one of them fell back to a
-* transient operating point. The lone copy is probed last.
+* transient operating point. The lone copy is read last, so that resistance
+* is its own below.
 op
 let level = v(xdut.xccii.xota_ry)
 alter vrep dc = $&level
 alter v2s acmag = 0
 foreach gate la lb lc ra rb rc rep
   alter itest_$gate acmag = 1
-  ac lin 1 1e-6 1e-6
+end
+ac lin 1 1e-6 1e-6
+foreach gate la lb lc ra rb rc rep
   let resistance = real(v(g_$gate) - v(ref_$gate))
   if resistance <= 0
     echo "noise: gate $gate shows no resistance to its follower"
@@ -158,10 +164,23 @@ alter rnoise_rc = $&restored
 let negative = -restored
 alter rcancel_rc = $&negative
 
-* NOISE
-noise v(out) v2s lin 1 100 100
-let vn_uv = inoise_spectrum*1e6
-let vn_out_uv = onoise_spectrum*1e6
+* NOISE AND SPECTRUM
+* One sweep, 20 points a decade from 1 Hz, whose 41st point is 100 Hz, gives
+* the figures there and writes the input-referred spectrum. A swept noise
+* analysis leaves its integrated plot current, so the spectrum is the plot
+* before it.
+set wr_vecnames
+set wr_singlescale
+noise v(out) v2s dec 20 1 1k
+setplot previous
+wrdata noise_spectrum.txt inoise_spectrum
+let spot_hz = real(frequency[40])
+if abs(spot_hz/100 - 1) > 1e-9
+  echo "noise: the sweep's 41st point is not 100 Hz"
+  quit 1
+end
+let vn_uv = inoise_spectrum[40]*1e6
+let vn_out_uv = onoise_spectrum[40]*1e6
 
 * A missing node or source gives zero noise, so a figure is printed only when
 * both densities are positive.
@@ -170,15 +189,5 @@ if (vn_uv > 0) & (vn_out_uv > 0)
 else
   echo "noise: no noise at the output, nothing printed"
 end
-
-* SPECTRUM
-* A second sweep, after the figures are printed, writes the input-referred
-* spectrum. A swept noise analysis leaves its integrated plot current, so the
-* spectrum is the plot before it.
-set wr_vecnames
-set wr_singlescale
-noise v(out) v2s dec 20 1 1k
-setplot previous
-wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

@@ -35,20 +35,20 @@ proc notch_mc::statistics {depths} {
 # folders (tt_depth_1 for the notch rows' depth = 1 at tt). Every sample must
 # be there and no other, so that a run of another sample count or a sample
 # that failed cannot pass unseen.
-proc notch_mc::sample_logs {bench_dir count {corner tt}} {
+proc notch_mc::sample_logs {bench_dir count {point tt}} {
     if {![string is integer -strict $count] || $count < 2} {
         error "sample count must be an integer of at least 2, got \"$count\""
     }
     if {![file isdirectory $bench_dir]} {
         error "$bench_dir: no such run folder"
     }
-    set found [llength [glob -nocomplain -types d -directory $bench_dir ${corner}_sample_*]]
+    set found [llength [glob -nocomplain -types d -directory $bench_dir ${point}_sample_*]]
     if {$found != $count} {
-        error "$bench_dir: $found sample folders at $corner, expected $count"
+        error "$bench_dir: $found sample folders at $point, expected $count"
     }
     set paths {}
     for {set sample 1} {$sample <= $count} {incr sample} {
-        lappend paths [file join $bench_dir ${corner}_sample_$sample post.log]
+        lappend paths [file join $bench_dir ${point}_sample_$sample post.log]
     }
     return $paths
 }
