@@ -30,6 +30,9 @@ cload out 0 0.3p
 
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
+* the operating points from gmin stepping: at ss_cold on the drawn passives
+* the default steps took four of the eight from a transient ramp
+.include $ROOT/benches/dc_start.spice
 .option gmin=1e-18
 .control
 set num_threads=1

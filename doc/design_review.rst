@@ -5,7 +5,9 @@ The plan was reviewed before any design work, from the specification and the
 plan alone. Concrete cases were worked by hand, with device operating points
 supplied, and no circuit was simulated. Each finding is
 listed with the fix that the plan now carries and the run that covers it. A run
-marked pending in ``signoff/pending`` does not yet meet its row.
+marked pending in ``signoff/pending`` does not yet meet its row. Where a
+finding's figures name no run, git log of this file gives the commit that
+recorded them.
 
 Plan review
 -----------
@@ -913,8 +915,10 @@ Review of the drawn passives and the reference current
 
 The review of the X loop and the release (E10, E11) and the review of the
 plan for the drawn passives (T1 to T5) were worked on the landed channel
-and its plan. The amendment that followed them (IREF from 7 to 13 nA, the
-tail fed from the buffers' Widlar, the strings and banks drawn, every
+and its plan. E10 and E11 were run on ce8f659, on the extracted core with
+the strings and banks as schematics and every res_xhigh_po on the corner's
+sheet, from decks kept out of the project. The amendment that followed
+them (IREF from 7 to 13 nA, the tail fed from the buffers' Widlar, the strings and banks drawn, every
 poly body's perimeter term in the netlists, CI within 45 minutes) was
 then given, with the specification and the plan alone, to a reviewer who
 had no part in it, worked by hand with the kit's model and tech files and

@@ -3,10 +3,12 @@ Design failures
 
 Each failure met while designing gebq, with its cause and its fix. Every
 figure is from an ngspice simulation with the kit's models, of the schematic
-in the sections up to corner and mismatch closure and of the extracted core
-(strings and banks as schematics) from "Probes of the extracted core" on,
-except those credited to the design review, which are its hand calculations
-and device decks.
+in the sections up to corner and mismatch closure, of the extracted core
+(strings and banks as schematics) from "Probes of the extracted core" to
+"Supply rejection", and of the extracted core, strings and banks from
+"Drawn string" on, except those credited to the design review, which are
+its hand calculations and device decks. Where an entry names no commit,
+git log of this file gives the commit that recorded it.
 A named bench means ``signoff sim signoff/gebq.toml BENCH`` at tt unless
 another corner is given. A device deck or block deck is a short deck run
 outside signoff while designing, with the kit's tt, ss or ff section.
@@ -996,6 +998,26 @@ THD and mode benches about a point from a transient ramp
    against 36 s, with vos_mv -0.047 against -0.044 mV at 13 nA
    (``signoff sim signoff/gebq.toml offset --corner ss_cold,tt --samples 0
    --at iref=13n``).
+
+Supply rejection benches about a point from a transient ramp
+   The psr and psr_tran benches run under ``make datasheet`` and ``make
+   corners`` only, so they were left out when the benches in CI were held
+   to DC solutions. Their first runs on the drawn passives (``make -j3
+   datasheet SIM_CORES=3`` and ``make build/reports/corners_iref/psr.log``
+   on a641df8) took four of psr's eight points at ss_cold from a transient
+   ramp, and points of it at both ends of IREF at ss_cold, and psr_tran's
+   range-H point at ss_cold too, where the pull gates stood 82 mV below VBN
+   and the range-H figure read -22.1 dB. Both benches now run
+   ``scripts/op_post.tcl``, and the psr deck starts from gmin stepping as
+   the others do, after which it solved every point at ss_cold as a DC one
+   (``signoff sim signoff/gebq.toml psr --corner ss_cold``). psr_tran is not
+   mended. Its range-H point at ss_cold fell back to a ramp also from that
+   start, in a rerun of ``make build/datasheet/psr_tran/spec/values.csv``
+   on a641df8 with the check and that start, which the check failed. A copy
+   of its deck with only the operating point, outside the project, solved
+   it in dynamic gmin stepping at reltol 1e-4, but OUT's ripple of tens of
+   uV needs the deck's 1e-5, so the bench fails at ss_cold and ``make
+   datasheet`` with it.
 
 Strings singular to the default solver in the terminal deck
    In the model bench's terminal deck at ss_cold the default sparse solver

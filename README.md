@@ -155,14 +155,21 @@ in range H (`make mc` on 9f3ccf1, its last step rerun with scripts/notch_mc.tcl 
 (CI on 0967869). The Z copy's matching accounts for nearly all of that
 floor (Design budget, "Notch floor", in the datasheet).
 
-The low-pass THD sweep against input level (about 144 mV holds -40 dB at
-every corner), the supply rejection (-45.4 dB at 50 Hz at tt, at worst
--32.9 dB at ff_hot in range L) and the pull gates' droop after a supply step
-(+22.4, +32.9 and -4.1 mV against VBN) were measured before the passives
-were drawn (`make datasheet` on ff06f6b, droop bench on 7105976) and were
-not run again. With SETTLE low each buffer's pull gate is held only by CB
-and a junction, which stands in signoff/pending with the two holds that
-were tried, so a supply change should be followed by a SETTLE pulse.
+On the drawn passives the low-pass THD sweep against input level holds
+-40 dB at every corner up to about 143 mV, set by ss_cold (`make -j3
+datasheet SIM_CORES=3` on a641df8), and the pull gates' droop after a
+supply step reads +22.4, +31.7 and -5.0 mV against VBN, and at most
+-7.2 mV at ff_hot at the ends of IREF (`make
+build/reports/corners/droop.log build/reports/corners_iref/droop.log` on
+a641df8). The supply rejection reads -45.7 dB at 50 Hz at tt in range L
+and at worst -30.8 dB (ss_cold, range H, band-pass, 100 Hz), on DC
+operating points once the psr deck starts from gmin stepping. psr_tran,
+the same rejection from a sine after a SETTLE pulse, finds no DC operating
+point in range H at ss_cold and fails there, so `make datasheet` stops at
+it (datasheet, "Supply rejection"). With SETTLE low each buffer's pull gate
+is held only by CB and a junction, which stands in signoff/pending with the
+two holds that were tried, so a supply change should be followed by a
+SETTLE pulse.
 
 ## Run time
 
