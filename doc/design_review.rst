@@ -513,7 +513,9 @@ taken last, at the release.
        every corner, measured as lp_thd is and run by ``make datasheet``
        (``make thd-sweep-lp``). THD reaches -40 dB at 182.3 mV at tt,
        144.1 mV at ss_cold and 232.2 mV at ff_hot (``make datasheet`` on
-       a fresh clone of ff06f6b), so about 144 mV is the
+       a fresh clone of ff06f6b, strings and banks as schematics), and at
+       182.5, 142.6 and 235.7 mV on the drawn passives (``make -j3
+       datasheet SIM_CORES=3`` on a641df8), so about 143 mV is the
        largest low-pass input that holds -40 dB at every corner. The
        model's curve is left out (datasheet, "Low-pass THD against input
        level").
@@ -710,7 +712,9 @@ hand, and nothing was simulated.
      - Not fixed. The droop bench steps VDD to the far end of the rail's
        range with SETTLE low and moves GN against VBN by +22.4,
        +32.9 and -4.1 mV (tt, ss_cold, ff_hot; ``signoff sim`` on
-       7105976, extracted core), which nearly
+       7105976, extracted core with the strings and banks as schematics),
+       and by +22.4, +31.7 and -5.0 mV on the drawn passives (``make
+       build/reports/corners/droop.log`` on a641df8), which nearly
        doubles the buffers' current at tt. Two always-on holds, symmetric
        and limited both ways, were tried on the schematic core: each cut
        the step's shift to about 1 mV, and each lost the class-AB coupling
@@ -994,11 +998,12 @@ was built.
        targets/gebq_long.toml (make mc, make thd-sweep-bp). The ac deck
        solves only the operating points that each bench reads, the
        overload bench runs on KLU, the model bench runs its decks that
-       need no fit at once, and the drawn blocks' configurations and the
-       tcltest suite run beside the channel's (README, "Run time"). CI on
-       a clean clone of 58b82b9 took 41.1 minutes, with 295.8 core-minutes
-       of benches; the aim of 30 is not reached, and the README gives
-       where the rest goes.
+       need no fit at once, the noise bench probes its gates in one AC
+       analysis, and the drawn blocks' configurations and the tcltest
+       suite run beside the channel's (README, "Run time"). CI on a clean
+       clone of 6371a0a took 39.0 minutes, with 276.5 core-minutes of
+       benches. The aim of 30 is not reached, and the README gives where
+       the rest goes.
      - CI's wall time in the README, with its run
    * - U1
      - 141 units of 0.35 by 50 um were worked as 40.45 Mohm (50/0.35

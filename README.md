@@ -173,13 +173,13 @@ SETTLE pulse.
 
 ## Run time
 
-`.ci/run` on a clean clone of 58b82b9 with nothing else running took 41.1
+`.ci/run` on a clean clone of 6371a0a with nothing else running took 39.0
 minutes and passed. `make test` runs the tcltest suite and the four
 configurations side by side under the release bars. signoff/gebq.toml ended
-SIGNOFF OPEN on the two rows out of reach after 40.7 minutes: its benches
-took 37.9 minutes, 295.8 core-minutes with at most 8 runs at once, and its
-planted faults 2.8. signoff/gebq_ccii.toml took 11.1 minutes,
-signoff/gebq_rstring.toml 36 s and signoff/gebq_cbank.toml 16 s, each
+SIGNOFF OPEN on the two rows out of reach after 38.5 minutes: its benches
+took 35.6 minutes, 276.5 core-minutes with at most 8 runs at once, and its
+planted faults 3.0. signoff/gebq_ccii.toml took 5.2 minutes,
+signoff/gebq_rstring.toml 39 s and signoff/gebq_cbank.toml 22 s, each
 SIGNOFF PASS, and the tcltest suite gave 453 passed. The table gives each
 bench's wall time at each corner in that run, in minutes, from its run
 folders (`tclsh scripts/run_times.tcl build/signoff/gebq`). A bench with
@@ -188,23 +188,23 @@ of the kick bench, the overload and relax cases) shows their sum.
 
 | bench | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| gebq ac | 0.9 | 1.8 | 2.0 |
-| gebq kick | 14.9 (2 runs) | 14.2 (2 runs) | 13.4 (2 runs) |
-| gebq loop | 2.2 (3 runs) | 5.5 (3 runs) | 2.9 (3 runs) |
-| gebq mode | 2.2 | 2.5 | 2.3 |
-| gebq model | 3.2 | 3.5 | 3.4 |
-| gebq noise | 1.7 | 3.7 | 3.0 |
-| gebq notch | 1.6 | 3.5 | 3.9 |
-| gebq offset | 20.4 (30 runs) | - | - |
-| gebq overload | 14.7 (4 runs) | 14.8 (4 runs) | 14.8 (4 runs) |
-| gebq power | 0.4 | - | - |
+| gebq ac | 1.1 | 2.0 | 2.4 |
+| gebq kick | 13.8 (2 runs) | 13.5 (2 runs) | 13.3 (2 runs) |
+| gebq loop | 2.1 (3 runs) | 4.4 (3 runs) | 2.9 (3 runs) |
+| gebq mode | 2.0 | 2.1 | 2.1 |
+| gebq model | 1.8 | 2.5 | 2.7 |
+| gebq noise | 0.9 | 1.8 | 1.3 |
+| gebq notch | 1.4 | 3.1 | 3.3 |
+| gebq offset | 18.4 (30 runs) | - | - |
+| gebq overload | 15.3 (4 runs) | 14.6 (4 runs) | 13.5 (4 runs) |
+| gebq power | 0.3 | - | - |
 | gebq prnoise | 0.0 | 0.0 | 0.0 |
-| gebq relax | 22.0 (4 runs) | 21.4 (4 runs) | 19.9 (4 runs) |
-| gebq release | 6.7 | 7.5 | 3.7 |
-| gebq startup | 7.4 | 7.6 | 7.4 |
-| gebq startup_fast | 2.9 | 3.1 | 2.9 |
+| gebq relax | 22.6 (4 runs) | 22.0 (4 runs) | 22.3 (4 runs) |
+| gebq release | 6.8 | 7.9 | 3.5 |
+| gebq startup | 5.8 | 5.9 | 5.8 |
+| gebq startup_fast | 2.5 | 2.7 | 2.4 |
 | gebq string | 0.0 | 0.0 | 0.0 |
-| gebq thd | 8.4 | 8.8 | 8.8 |
+| gebq thd | 7.7 | 8.3 | 7.7 |
 
 The model bench's wall time is the longest of its runs, not their sum: it
 runs the terminal deck, the swing deck's Y sweep, its X load and Z sweeps
@@ -216,9 +216,10 @@ CI took 73.6 minutes on 0967869 with 475.8 core-minutes of benches, and
 (Design failures, "THD and mode benches about a point from a transient
 ramp") and the model fault's model bench took most of the 17.8 minutes
 after the benches. It then took 49.8 minutes on 2db17e2, 40.6 on bdd7bf2
-and 46.5 on 443969e, each passing. bdd7bf2 and 443969e run the same
-benches, in 272.2 and 303.7 core-minutes, so the machine's speed alone
-moved CI by about 6 minutes between those two runs. These changes were
+46.5 on 443969e, 41.1 on 58b82b9 and 45.4 on a7b6b96, each passing.
+bdd7bf2 and 443969e run the same benches, in 272.2 and 303.7 core-minutes,
+and so do 58b82b9 and a7b6b96, in 295.8 and 322.0, so the machine's speed
+alone moved CI by 4 to 6 minutes between such runs. These changes were
 made for CI's time, each without a coarser step, a shorter record or a
 dropped case:
 
@@ -227,16 +228,20 @@ dropped case:
   to `make mc` and `make thd-sweep-bp` (targets/gebq_long.toml).
 - The overload bench runs on KLU, because the default solver's fill-in on
   range L's matrix made each case at ff_hot about five times slower: 3.1
-  against 17.5 minutes for case 1 side by side (Design failures, "Default
-  solver's fill-in in the overload bench"). KLU gained nothing on the range-H
-  tones or the start-up decks, which keep the default solver.
+  against 17.5 minutes for case 1 side by side, measured for b0256ff
+  (Design failures, "Default solver's fill-in in the overload bench"). KLU
+  gained nothing on the range-H tones or the start-up decks, which keep the
+  default solver.
 - The ac deck solves only the operating points that each bench reads, 8 of
   its 22 for the ac bench and the model bench's channels and 18 for the
-  notch bench. At ss_cold the ac run fell from 405 to 160 s.
+  notch bench. At ss_cold the ac run fell from 405 to 160 s, measured for
+  cc18ba8.
 - The model bench's terminal and swing decks run on KLU. The terminal deck
-  at ss_cold took about 14 minutes on the default solver and takes about
-  one, and the model bench at ss_cold, past 30 minutes in the CI of
-  0dec55f, took 7.9 in the CI of 2db17e2.
+  at ss_cold took 813 s on the default solver and 75 s on KLU, with the
+  deck of the CI of 0dec55f run by hand (Design failures, "Strings singular
+  to the default solver in the terminal deck"), and the model bench at
+  ss_cold, past 30 minutes in the CI of 0dec55f, took 7.9 in the CI of
+  2db17e2.
 - The swing deck's points go to gmin stepping after 40 Newton iterations
   rather than 400, with the same points (69 against 175 s at ss_cold side
   by side; Design failures, "Newton iterations spent before each swing
@@ -248,8 +253,21 @@ dropped case:
   model bench at ss_cold 3.5 against 5.3 minutes. The model bench's 61
   printed figures at each corner, and every value in the channel's
   values.csv, are the same in the CIs of 443969e and 58b82b9.
-- The tcltest suite (about 28 s) runs beside the configurations instead of
-  before them, in 58b82b9.
+- The tcltest suite runs beside the configurations instead of before them,
+  in 58b82b9.
+- The noise bench probes its seven gates in one AC analysis and takes its
+  figures from the spectrum's sweep, so it solves 5 operating points in
+  place of 12, in a641df8. On copies of the CI of a7b6b96's run folders,
+  three at once outside the project, its figures were those of that CI to
+  2e-9 and the gate resistances to 4e-5. In the CI of 6371a0a the noise
+  bench took 4.0 core-minutes against 8.2 in that of a7b6b96, and
+  gebq_ccii's copy of it 5.5 against 15.3, and lp_noise and gebq_ccii's
+  core_lp_noise at ss_cold, which moved by 2e-9, are the only values of the
+  two configurations' values.csv that differ. The rest of the 45.5
+  core-minutes between those two CIs went in benches whose decks did not
+  change (the start-up bench took 17.5 against 22.7), so most of it is the
+  machine's speed, and some may be the gebq_ccii noise runs that no longer
+  share the cores.
 - The drawn blocks' own configurations run beside the channel's.
 - The longest benches' rows come first in signoff/gebq.toml, because
   signoff starts the benches in the order of the first row that reads each;
@@ -258,40 +276,54 @@ dropped case:
   and overload cases.
 
 Other changes cost time. The drawn passives hold more nodes than the
-schematics did, so every run takes longer (the thd tone 8.7 against 6.5
-minutes at tt, the offset samples 22.3 against 15.7). The ac, notch,
-noise, thd, mode and offset decks and the model's terminal deck start
+schematics did, so every run takes longer (the thd tone 7.7 against 6.5
+minutes at tt and the offset samples 18.4 against 15.7, in the CIs of
+6371a0a and 0967869). The ac, notch, noise, thd, mode, offset and psr decks
+and the model's terminal deck start
 each operating point from gmin stepping with 1000 iterations a step
 (benches/dc_start.spice), because at ss_cold the default stepping left
 points that were no DC solution. The planted model fault reruns the model
 bench at every corner after the benches, and the loop bench runs at both
 ends of IREF.
 
-CI does not reach the aim of 30 minutes: the benches' 295.8 core-minutes
-alone set 37 minutes on 8 cores. Where that time goes was measured with
-ngspice's `rusage all` on copies of two run folders of the CI of 443969e
-(relax at tt, case 1, and loop at ss_cold), on the extracted core, strings
-and banks, outside the project:
+CI does not reach the aim of 30 minutes: the benches' 276.5 core-minutes
+alone set 35 minutes on 8 cores. Where that time goes was measured with
+ngspice's `rusage all` on copies of run folders of the CIs of 443969e and
+a7b6b96, on the extracted core, strings and banks, outside the project.
+The copies of a7b6b96 ran with the start-up file that signoff gives
+every run (`ngbehavior=hsa` among its settings). The copy of the loop at
+ss_cold from 443969e ran without it, as its 1730 iterations show, and the
+relax copy at tt, case 1, from the same CI was not run again with it:
 
 - A transient's steps are set by its deck's maximum step (12046 points in
-  the 120 ms of a relax case at 10 us), and each takes about 2.3 Newton
+  the 120 ms of a relax case at 10 us), and each takes 2 to 2.3 Newton
   iterations, where 2 is the least. 10 ms of the relax case at tt took
   13.5 s of transient time, of which 9.3 s loading the matrix; with the
   strings' kit bodies replaced by plain resistors of the same value, a copy
-  made only for this measurement, the same 10 ms took 2.8 s. So about 80 %
-  of every channel transient is the evaluation of the kit's behavioural
+  made only for this measurement, the same 10 ms took 2.8 s. So most of
+  every channel transient is the evaluation of the kit's behavioural
   res_xhigh_po bodies, which the design keeps: the two strings' extracted
-  netlists hold 278 of them, with their dummies.
-- A small-signal run's time is its operating points: at ss_cold the loop
-  deck's point took 1730 Newton iterations of gmin stepping in 10.6 s, and
-  its ac sweep 0.2 s. ngspice solves the point again for every ac and
-  noise analysis, also when only an AC source has changed, so the loop,
-  notch, noise and ac benches spend almost all their time in such points.
-  ngspice's spice3 stepping (`gminsteps=8`) took 470 iterations on the
-  same point, but it lands 0.29 mV away on the Z buffer's pull gate,
-  inside Newton's tolerance there (0.39 mV), and 0.85 mV away at Z, so it
-  was not taken: every row that reads an operating point would then need
-  its corners, both ends of IREF and the mismatch samples run again.
+  netlists hold 278 of them, with their dummies. With the start-up file,
+  30 us of the kick bench at tt in range H took 40.6 s for 1524 points, of
+  which 27.2 s loading the matrix, on KLU, and 44.0 s on the default solver.
+- A small-signal run's time is its operating points. At ss_cold the loop
+  deck's first point took 1846 Newton iterations in 19.9 s with the
+  start-up file, where dynamic gmin stepping fails and true gmin stepping
+  completes, and 1730 in 11.7 s without it, and its ac sweep 0.2 s. ngspice
+  solves the point again for every ac and noise analysis, also when only an
+  AC source has changed, so the loop, notch, noise and ac benches spend
+  almost all their time in such points.
+- No other way to the point paid off, on copies of the CI of a7b6b96's
+  run folders with the start-up file, three to six at once. spice3
+  stepping (`gminsteps=8`) failed on the loop deck's first point at
+  ss_cold and went on to source stepping, 619 iterations in all. Source
+  stepping alone (`gminsteps=0`) took 352 there, but points of the loop
+  and ac decks at ss_cold fell back to a transient ramp, and the ac deck at
+  ff_hot took 156 s against 120 s in that CI. 200 iterations a gmin step
+  (`itl2=200`) took 1079 on that point, but the ac deck at ss_cold 277 s
+  against 96 s. The points that these ways reach lie up to 1.2 mV apart at
+  Z, and the loop's margin at ss_cold moved by up to 0.4 degrees with
+  them, which is as closely as ngspice's tolerances fix that point.
 
 ## Ports
 
