@@ -31,11 +31,9 @@ cload out 0 0.3p
 * OUT moves by tens of uV about 0.3 V, inside the default reltol, so reltol
 * is 1e-5. abstol stays at its default, because at 1e-14 and below the
 * operating point in range H at ss_cold fell through gmin and source stepping
-* to a transient one. On the drawn passives range H's point at ss_cold falls
-* through to a transient one at this reltol too, with the pull gates 82 mV
-* below VBN, also when started from gmin stepping as benches/dc_start.spice
-* starts it, and the bench's operating-point check fails that run. At reltol
-* 1e-4 dynamic gmin stepping solves it.
+* to a transient one. On the drawn passives that point falls through at this
+* reltol too, also from gmin stepping (benches/dc_start.spice), so the run at
+* ss_cold fails its operating-point check (signoff/pending, psr_tran_ss_cold).
 .option gmin=1e-18 reltol=1e-5
 
 * The response is read 0.2 to 0.3 s, at most 50 us a step under the

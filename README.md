@@ -243,9 +243,10 @@ dropped case:
   ss_cold, past 30 minutes in the CI of 0dec55f, took 7.9 in the CI of
   2db17e2.
 - The swing deck's points go to gmin stepping after 40 Newton iterations
-  rather than 400, with the same points (69 against 175 s at ss_cold side
-  by side; Design failures, "Newton iterations spent before each swing
-  point's stepping"), in 2304f2e.
+  rather than 400, with the same points, in 2304f2e: 69 against 175 s at
+  ss_cold side by side, with the decks of the model bench's run on 9f3ccf1
+  run by hand (Design failures, "Newton iterations spent before each swing
+  point's stepping").
 - The model bench runs its four decks that need no fit at once, with the
   swing deck in two parts, in 58b82b9. The planted model fault, which
   reruns the model bench at every corner after the benches, took 2.8
