@@ -167,16 +167,17 @@ $(REPORTS)/corners_iref/%.log: netlists layout pex FORCE
 
 FORCE:
 
-# The notch bench's sample folders hold the post logs from which the notch
-# floor's depth in dB is taken, because signoff prints its statistic only as a
-# linear floor. MC_SAMPLES is the rows' own sample count, and MC_POINT the
-# folder prefix that the rows' corner and depth = 1 give.
+# The offset, notch and loop benches' fixed-seed samples at tt. The notch
+# bench's sample folders hold the post logs from which the notch floor's
+# depth in dB is taken, because signoff prints its statistic only as a linear
+# floor. MC_SAMPLES is the rows' own sample count, and MC_POINT the folder
+# prefix that the rows' corner and depth = 1 give.
 MC_RUN := build/mc
 MC_SAMPLES := 30
 MC_POINT := tt_depth_1
 mc: netlists layout pex
 	@mkdir -p $(REPORTS)
-	@$(call RECORD,$(LONG_CONFIG) offset notch --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
+	@$(call RECORD,$(LONG_CONFIG) offset notch loop --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
 	tclsh scripts/notch_mc.tcl $(MC_RUN)/spec/notch $(MC_SAMPLES) $(MC_POINT) | tee $(REPORTS)/notch_mc.txt
 
 # The table reads the post script's own figure lines in the run folder,
