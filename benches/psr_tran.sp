@@ -31,10 +31,11 @@ cload out 0 0.3p
 * OUT moves by tens of uV about 0.3 V, inside the default reltol, so reltol
 * is 1e-5. abstol stays at its default, because at 1e-14 and below the
 * operating point in range H at ss_cold fell through gmin and source stepping
-* to a transient one. On the drawn passives that point falls through at this
-* reltol too, also from gmin stepping (benches/dc_start.spice), so the run at
-* ss_cold fails its operating-point check (signoff/pending, psr_tran_ss_cold).
-.option gmin=1e-18 reltol=1e-5
+* to a transient one. On the drawn passives that point converges at this
+* reltol only from gmin stepping on KLU. Gmin stepping on the default solver,
+* and KLU from a plain Newton solve, each left it to a transient ramp.
+.include $ROOT/benches/dc_start.spice
+.option gmin=1e-18 reltol=1e-5 klu
 
 * The response is read 0.2 to 0.3 s, at most 50 us a step under the
 * trapezoidal rule. The gates still creep there after SETTLE's fall, so OUT
