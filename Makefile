@@ -131,13 +131,16 @@ doc/schematics/%.png: cells/%.sch scripts/schematic_plot.tcl
 
 # CORNERS AND MISMATCH
 # signoff sim runs every corner of a bench; each bench has its own folder, so
-# make -j runs the benches side by side. signoff sim exits 1 on a missed row
-# as well as on a run that gave no figure, so a missed row is recorded and a
-# run with no figure, or any other exit status, fails the target.
+# make -j runs the benches side by side. RECORD writes signoff sim's log and
+# prints it. signoff sim exits 1 on a missed row as well as on a failed
+# simulation or post script, so scripts/sim_verdict.tcl reads the log: a
+# target whose only faults are missed rows passes with them recorded, and
+# one with a failed run, a figure or row without a value, a log cut short or
+# any line of no known form fails.
 SAMPLED_BENCHES := offset notch
 CORNER_LOGS := $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(BENCHES) $(SAMPLED_BENCHES)))
 RECORD = status=0; signoff sim $(1) > $(2) || status=$$?; cat $(2); \
-  test $$status -le 1 && ! grep -qE 'not measured|gave no value' $(2)
+  tclsh scripts/sim_verdict.tcl $(2) $$status
 
 corners: $(CORNER_LOGS) corners-iref
 	cat $(CORNER_LOGS) > $(REPORTS)/corners.log
