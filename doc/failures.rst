@@ -1010,14 +1010,19 @@ Supply rejection benches about a point from a transient ramp
    and the range-H figure read -22.1 dB. Both benches now run
    ``scripts/op_post.tcl``, and the psr deck starts from gmin stepping as
    the others do, after which it solved every point at ss_cold as a DC one
-   (``signoff sim signoff/gebq.toml psr --corner ss_cold``). psr_tran is not
-   mended. Its range-H point at ss_cold fell back to a ramp also from that
-   start, in a rerun of ``make build/datasheet/psr_tran/spec/values.csv``
-   on a641df8 with the check and that start, which the check failed. A copy
-   of its deck with only the operating point, outside the project, solved
-   it in dynamic gmin stepping at reltol 1e-4, but OUT's ripple of tens of
-   uV needs the deck's 1e-5, so the bench fails at ss_cold and ``make
-   datasheet`` with it.
+   (``signoff sim signoff/gebq.toml psr --corner ss_cold``). psr_tran's
+   range-H point at ss_cold fell back to a ramp also from that start, at
+   the reltol of 1e-5 that OUT's ripple of tens of uV needs, so its check
+   failed and ``make datasheet`` stopped there. Copies of the deck with
+   only that point lost it from gmin stepping on the default solver and
+   from a plain Newton solve on KLU, and solved it from gmin stepping on
+   KLU, 60 nV at OUT from the point that the default solver reached at
+   1e-4. The deck now starts from gmin stepping on KLU, and ``signoff sim
+   signoff/gebq.toml psr_tran --corner ss_cold`` on c5bbab7 solved both
+   points as DC ones and read -46.80 dB in range L at 50 Hz and -32.60 dB
+   in range H at 100 Hz. The same command at tt and ff_hot moved the
+   figures by at most 0.005 dB, all of it from KLU (a copy at tt with gmin
+   stepping alone stayed within 1e-4 dB of the old figures).
 
 Strings singular to the default solver in the terminal deck
    In the model bench's terminal deck at ss_cold the default sparse solver

@@ -164,9 +164,10 @@ build/reports/corners/droop.log build/reports/corners_iref/droop.log` on
 a641df8). The supply rejection reads -45.7 dB at 50 Hz at tt in range L
 and at worst -30.8 dB (ss_cold, range H, band-pass, 100 Hz), on DC
 operating points once the psr deck starts from gmin stepping. psr_tran,
-the same rejection from a sine after a SETTLE pulse, finds no DC operating
-point in range H at ss_cold and fails there, so `make datasheet` stops at
-it (datasheet, "Supply rejection"). With SETTLE low each buffer's pull gate
+the same rejection from a sine after a SETTLE pulse, reads -46.80 dB at
+50 Hz in range L and -32.60 dB at 100 Hz in range H at ss_cold, on DC
+operating points once it starts from gmin stepping on KLU (datasheet,
+"Supply rejection"). With SETTLE low each buffer's pull gate
 is held only by CB and a junction, which stands in signoff/pending with the
 two holds that were tried, so a supply change should be followed by a
 SETTLE pulse.
@@ -279,8 +280,8 @@ dropped case:
 Other changes cost time. The drawn passives hold more nodes than the
 schematics did, so every run takes longer (the thd tone 7.7 against 6.5
 minutes at tt and the offset samples 18.4 against 15.7, in the CIs of
-6371a0a and 0967869). The ac, notch, noise, thd, mode, offset and psr decks
-and the model's terminal deck start
+6371a0a and 0967869). The ac, notch, noise, thd, mode, offset, psr and
+psr_tran decks and the model's terminal deck start
 each operating point from gmin stepping with 1000 iterations a step
 (benches/dc_start.spice), because at ss_cold the default stepping left
 points that were no DC solution. The planted model fault reruns the model
@@ -363,7 +364,8 @@ the same for the string and the bank. `make corners` (best with -j) runs the
 channel's benches at every corner, and at both ends of IREF (7 and 13 nA,
 `make corners-iref`, into build/corners_iref), and `make mc` the fixed-seed
 mismatch samples of the offset and notch benches; each records its results
-in build/reports whether met or not. `make mc` then reads the notch samples'
+in build/reports whether met or not, and fails where a simulation or post
+script failed (scripts/sim_verdict.tcl). `make mc` then reads the notch samples'
 run folders and prints the notch floor's depth in dB
 (build/reports/notch_mc.txt). These targets run targets/gebq_long.toml,
 which is signoff/gebq.toml with the rows that carry no limit and run too
