@@ -24,19 +24,24 @@ R1 = R2 and C1 = C2 for a Q of 1.
 
 We draw every block in Magic, each by a Tcl script of its own with the
 kit's device generators. The core (bias, OTA and both buffers) has the split
-pair in common centroid, in 107105 um2. The two buffers' push devices, push
+pair in common centroid, in 107498 um2. The two buffers' push devices, push
 caps and pull stacks are interleaved in one row, with each buffer's units of
 a kind centred on the same point, so a linear gradient across the core moves
 both buffers alike and leaves the Z copy's ratio beta unchanged. Each buffer
-keeps its hold, CB, CC and RZ in a row of its own. Each string is one row of
+keeps its hold, CB, CC and RZ in a row of its own. The core's port spines
+lie outside its other spines (Z, Y, XS, X, VSS, IREF, SETTLE, VDD from the
+edge in), so that a wire from outside meets each port without crossing
+another net, and its MIM capacitors take the generator's narrowest
+top-plate contact, as the bank's units do. Each string is one row of
 its 137 units joined alternately at the top and the bottom, with a dummy at
 each end and a substrate ring on VSS (6513 um2). Each bank is a seven by
 seven array of 30 um MIM units inside a ring of dummies, with the unit's 11
 as the centre and five pairs mirrored through it and the extension's 36
 filling the rest but for a pair of dummies, so that both groups have their
 centroid at the array's centre, and the T switch beside it (90644 um2). The
-areas are from signoff's runs of the three blocks' own configurations in the
-CI named under Electrical characteristics.
+string's and the bank's areas are from signoff's runs of their own
+configurations in the CI named under Electrical characteristics, and the
+core's from its configuration's run with its ports at the edge.
 
 Every bench simulates the extracted core, strings and banks with their
 wiring capacitance. A figure below from a commit that had not yet drawn the
@@ -2245,14 +2250,9 @@ These rows stand open in the pending list:
   mean + 3 sigma lies 28.2 dB below the passband in range L and 19.6 dB in
   range H (``make mc`` on 9f3ccf1).
 
-These parts are not built yet, and stand in the pending list too:
-
-- an always-on bias of the pull gates with SETTLE low (Design review, Q17),
-  whose absence the droop bench shows (Design budget, "Pull-gate hold");
-- the core's MIM capacitors redrawn with the narrowest top-plate contact,
-  because Magic's extraction counts the m4 plate over the m3 bottom plate
-  beside each of them (about 4.5 % of each), as it did on the bank's units
-  (Design failures, "Top plate counted twice by the extraction").
+This part is not built yet, and stands in the pending list too: an
+always-on bias of the pull gates with SETTLE low (Design review, Q17),
+whose absence the droop bench shows (Design budget, "Pull-gate hold").
 
 Plots
 -----

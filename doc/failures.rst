@@ -950,7 +950,14 @@ Top plate counted twice by the extraction
    take range L's f0 at ss_cold under 26 Hz. The units now take the
    generator's narrowest contact (0.32 um along the left edge), which left
    0.30 and 0.10 pF with the m5 straps over them, 0.5 % of each group. The
-   core's MIM capacitors still carry their full plates and so this overlap.
+   core's MIM capacitors take the same contact since, which took the
+   capacitance beside each Miller capacitor from 274 to 9.3 fF, beside each
+   CB from 110 to 9.0 and 9.9 fF and beside each coupling unit from 85 to
+   9 to 13 fF, which the wiring between the plates' nets leaves. The
+   X loop's margins, which that extra Miller capacitance had flattered,
+   fell by up to 1.5 degrees (``signoff sim signoff/gebq.toml loop``: at tt
+   58.1, 60.5 and 50.3 degrees at 10, 7 and 13 nA against 59.2, 62.0 and
+   51.0; at ss_cold 58.9, 67.9 and 50.2 against 60.1, 69.2 and 50.3).
 
 Loop margin about a point from a transient ramp
    On the drawn strings the loop bench's operating point failed at ss_cold

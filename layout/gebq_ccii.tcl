@@ -39,7 +39,16 @@ set device_gap 1.5      ;# clears n-well to n-well spacing between separate well
 set track_pitch 0.8
 set spine_pitch 0.9
 
-set ports {X XS Y Z IREF SETTLE VDD VSS}
+# PORTS
+# The port spines lie outside the others, the first of this list at the edge,
+# so that a wire from outside the core meets each port without crossing
+# another net: Z and Y from the left along their spines; XS at its top and X
+# at its foot from the left, through the gap between Y's top and Z's foot
+# where no spine lies; VDD at the core's foot and the rest at its top, to
+# which their spines run. port_end names that end (low and high the spine's
+# own, foot and top the core's edges), where the port's label sits.
+set ports {Z Y XS X VSS IREF SETTLE VDD}
+array set port_end {Z low Y low XS high X low VSS top IREF top SETTLE top VDD foot}
 
 # GEOMETRY HELPERS
 proc iu {v} { return [expr {int(round($v * 200.0))}] }
@@ -93,7 +102,7 @@ proc lift {net x y} {
 # PINS, CHANNELS AND SPINES
 # Every row sends its pins up to a channel of m2 tracks above it, one track a
 # net. Nets found in more than one channel, and the ports, also get an m3
-# spine left of the rows that joins their tracks.
+# spine left of the rows that joins their tracks, the ports' outermost.
 set pins {}
 set channels {}
 
@@ -157,7 +166,7 @@ proc end_row {} {
 }
 
 proc draw_channels {} {
-    global channels ports spine_pitch track_pitch spine_x spine_low
+    global channels ports port_end spine_pitch track_pitch spine_x port_at
     set count [dict create]
     foreach ch $channels {
         foreach net [lindex $ch 1] {
@@ -166,9 +175,12 @@ proc draw_channels {} {
     }
     set spines {}
     dict for {net n} $count {
-        if {$n > 1 || [lsearch -exact $ports $net] >= 0} {lappend spines $net}
+        if {$n > 1 && $net ni $ports} {lappend spines $net}
     }
-    set spines [lsort $spines]
+    # An empty slot parts the ports from the others: a supply spine beside
+    # zbuf_GN loads that pull gate with 13 fF that xbuf_GN lacks, 7 fF one
+    # slot away.
+    set spines [concat [lsort $spines] {{}} [lreverse $ports]]
     set k 0
     foreach net $spines {
         set spine_x($net) [expr {-2.0 - $k * $spine_pitch}]
@@ -210,10 +222,22 @@ proc draw_channels {} {
             }
         }
     }
+    # the core's top edge is the last channel's last track
+    lassign [lindex $channels end] base nets
+    set top [expr {$base + ([llength $nets] - 1) * $track_pitch + 0.2}]
     foreach net $spines {
+        if {$net eq ""} continue
         set x $spine_x($net)
-        set spine_low($net) [expr {$low($net)-0.2}]
-        rect m3 [expr {$x-0.2}] [expr {$low($net)-0.2}] [expr {$x+0.2}] [expr {max($high($net), $low($net) + 1.0)+0.2}]
+        set y1 [expr {$low($net)-0.2}]
+        set y2 [expr {max($high($net), $low($net) + 1.0)+0.2}]
+        if {[info exists port_end($net)]} {
+            switch $port_end($net) {
+                foot {set y1 0.0}
+                top {set y2 $top}
+            }
+            set port_at($net) [expr {$port_end($net) in {low foot} ? $y1 : $y2 - 0.4}]
+        }
+        rect m3 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
     }
 }
 
@@ -334,18 +358,22 @@ proc pseudo {name drain_a drain_b} {
 }
 
 # MIM units side by side: the bottom plate leaves on m3, the top plate on an
-# m4 tongue and a via3 above the unit.
+# m4 tongue and a via3 above the unit's left corner. Each unit takes the
+# generator's narrowest top-plate contact, 0.32 um along its left edge (ccov
+# clamps there for every side here), because Magic counts an m4 top plate over
+# the m3 bottom plate as overlap capacitance, about 4.5 % of the unit with the
+# full contact, which the capm shields in silicon.
 proc mim {name side units top_net bottom_net} {
     global row_top
     set bb [place sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx $units \
-        wmax $side lmax $side]
+        wmax $side lmax $side ccov +0.5]
     lassign $bb x1 y1 x2 y2
     set pitch [expr {$side + 3.06}]
     for {set k 0} {$k < $units} {incr k} {
         set left [expr {$x1 + $k * $pitch}]
-        pin $bottom_net [expr {$left + 1.0}] [expr {$y2 - 0.3}]
-        set xt [expr {$left + 0.2 + $side / 2.0}]
-        rect m4 [expr {$xt-0.5}] [expr {$y2-1.0}] [expr {$xt+0.5}] [expr {$y2+2.4}]
+        pin $bottom_net [expr {$left + 1.6}] [expr {$y2 - 0.3}]
+        set xt [expr {$left + 0.56}]
+        rect m4 [expr {$xt-0.2}] [expr {$y2-1.0}] [expr {$xt+0.2}] [expr {$y2+2.4}]
         via3 $xt [expr {$y2+2.1}]
         pin $top_net $xt [expr {$y2+2.1}]
     }
@@ -547,7 +575,7 @@ draw_channels
 # PORT LABELS
 foreach net $ports {
     set x $spine_x($net)
-    box values [iu [expr {$x-0.2}]] [iu $spine_low($net)] [iu [expr {$x+0.2}]] [iu [expr {$spine_low($net)+0.4}]]
+    box values [iu [expr {$x-0.2}]] [iu $port_at($net)] [iu [expr {$x+0.2}]] [iu [expr {$port_at($net)+0.4}]]
     label $net c metal3
 }
 

@@ -22,7 +22,9 @@ one Widlar, so the X loop holds over the reference's tolerance (IREF 7 to
 13 nA). Every block is drawn in Magic, each by a script of its own: the core
 (bias, OTA and both buffers) with the split pair in common centroid and the
 two buffers' push devices, push caps and pull stacks interleaved in one row
-about one centre, in 107105 um2; each string as one row of its units between
+about one centre, its port spines outermost (Z, Y, XS, X, VSS, IREF, SETTLE,
+VDD from the edge in) and its MIM capacitors on the narrowest top-plate
+contact, in 107498 um2; each string as one row of its units between
 dummies inside a substrate ring; each bank as a seven by seven array of MIM
 units with the unit's and the extension's centroids at its centre, inside a
 ring of dummies. Every bench simulates the channel extracted, with every
