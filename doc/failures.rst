@@ -1052,6 +1052,22 @@ Strings singular to the default solver in the terminal deck
 Run time
 --------
 
+One operating point for both of Tian's injections
+   The loop deck takes each range and SETTLE state's margin from two AC
+   analyses, one for each injection, about the same operating point, and
+   ngspice solves that point again for each. In a copy of the deck at tt
+   (range H), the second ac after the two sources' AC magnitudes were
+   swapped by ``alter``, with no ``reset``, took 638 Newton iterations, as
+   many as the first, and ``option noopac`` is ignored in a nonlinear
+   circuit. ngspice's S-parameter analysis, which solves every port's
+   excitation about one point, stopped with a segmentation fault at its
+   first frequency in copies of the deck with the break as one port and X
+   as the other, with port impedances from 1 ohm to 1e15 ohm, with the
+   schematic core, and with both ports in shunt. It ran on small decks of
+   the kit's devices, the string and the bank, and on the channel once
+   nothing but the port reached the X buffer's output. The loop deck
+   therefore still solves eight points a run.
+
 Default solver's fill-in in the overload bench
    The overload bench runs range L on Gear's rule at abstol 1e-15. At
    ff_hot each of its four cases took about 10 minutes (41.3 in all in the
