@@ -801,7 +801,6 @@ hand, and nothing was simulated.
        passive netlist.
      - ``model_f0``
 
-
 Review of the pull-gate hold
 ----------------------------
 
@@ -914,8 +913,45 @@ not been reviewed.
        of VBN at every corner (same operating-point runs as S5).
      - ``loop_pm``; ``loop_pm_settle``
 
+Loop on the drawn hold
+~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench on 2c6a317, with the hold drawn, gave the margins below on
+the extracted core with the strings and banks as schematics (the loop was
+sized in design runs on af6d69c). With SETTLE high it kept 75.3 degrees or
+more at every corner in both ranges, and the relax bench on the same tree
+showed that the loop came back from X pulled to either rail with no
+sustained swing in both SETTLE states. The buffers' Widlar bias (Q8, Q9)
+kept their current at about 1.4 nA at tt, so the Z copy's DC error and
+current noise through R2 stayed where they were (offset 7.71 mV, 30
+samples at tt; noise 2.49, 2.71 and 3.24 uV/rtHz, design runs). With the
+push at 16/8 (from 32/16) the bias branch added about 2 nW, the channel
+drew 0.045 uW at tt, and the tail's headroom was unchanged. The droop bench
+on 7105976 gives the hold's weakness with SETTLE low (Q6, Q17).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - design figure, extracted core, passives as schematics
+     - tt
+     - ss_cold
+     - ff_hot
+   * - loop margin, SETTLE low (deg)
+     - 63.7
+     - 52.1
+     - 68.3
+   * - crossover, SETTLE low (kHz)
+     - 5.64
+     - 6.52
+     - 3.85
+   * - loop margin, SETTLE high (deg)
+     - 75.3
+     - 79.1
+     - 78.5
+
 Review of the drawn passives and the reference current
---------------------------------------------------------
+------------------------------------------------------
 
 The review of the X loop and the release (E10, E11) and the review of the
 plan for the drawn passives (T1 to T5) were worked on the landed channel
@@ -1069,3 +1105,496 @@ was built.
        other rows at both ends are a make target whose runs the datasheet
        records.
      - ``make corners-iref``
+
+Tail on the Widlar before the passives were drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail moved to the Widlar (E10, T3) on the extracted core with the
+strings and banks as schematics. At 7 nA a push cap copied from the plain
+mirror gave 3.9, 3.7 and 4.4 nA at tt, ss_cold and ff_hot, against the
+fold's 5.1, 4.1 and 7.1 nA, and at ff_hot and 13 nA the plain mirror's
+7.9 nA lay near the fold's 8.8 nA (operating points of the bias cell's
+schematic in a deck kept out of the project, the cap's stack saturated).
+The loop bench on 963806a (``signoff sim signoff/gebq.toml loop --at
+iref=7n,10n,13n``) gave the following, the worse range in each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - design figure, extracted core, passives as schematics
+     - tt
+     - ss_cold
+     - ff_hot
+   * - loop margin, SETTLE low, 7 / 10 / 13 nA (deg)
+     - 64.9 / 61.0 / 51.0
+     - 72.2 / 60.5 / 49.3
+     - 59.9 / 66.6 / 63.6
+   * - crossover, SETTLE low, 7 / 10 / 13 nA (kHz)
+     - 3.68 / 5.86 / 7.91
+     - 3.18 / 5.36 / 6.96
+     - 3.77 / 5.37 / 7.48
+   * - loop margin, SETTLE high, 7 / 10 / 13 nA (deg)
+     - 61.5 / 74.3 / 78.7
+     - 72.1 / 83.5 / 85.1
+     - 68.0 / 79.0 / 86.7
+
+At 10 nA the other figures moved little on 963806a: lp_noise 2.57
+at tt and 2.79 uV/rtHz at ss_cold, offset 7.74 mV (mean and 3 sigma of 30
+samples at tt, whose draws moved with the new devices), 0.049 uW at tt,
+start-up 124.5 ms at tt, and at ss_cold a low-pass THD of -56.0 dB with
+26 mV of tail headroom (against 24 mV before). Band-pass f0 in range L read
+36.52, 26.38 and 53.20 Hz, and the notch in range H 24.1, 23.6 and 24.9 dB
+(notch bench without its samples). At the ends of IREF the same commit's
+runs read a low-pass THD of -53.9 and -56.4 dB at ss_cold (7 and 13 nA) and
+-63.9 and -70.6 dB at ff_hot, with 24, 28, 188 and 197 mV of tail headroom.
+The headroom at ss_cold and 7 nA fell short of the costing, because the
+input gates sat 8 mV higher there: the sinks of their well followers are
+mirrored from IREF directly.
+
+Before and after the drawn passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives every row at each corner in the CI of 0967869, with the
+core extracted and the strings and banks as schematics with estimated wire
+loads, and in the CI of 0dec55f, with the core, strings and banks extracted, the
+bodies' fringe added, the tail fed from the Widlar, and f0 and the ratio
+recentred on strings of 137 units and extensions of 36. The offset rows'
+samples differ between the two runs, because the bias's new devices moved
+the draws. A dash is a row or corner that the run did not hold. The
+THD rows at ss_cold in the column of 0dec55f (lp_thd, thd_stretch,
+thd_gate_shift, thd_gate_drift and tail_headroom) are that run's record
+about an operating point taken from a transient ramp, with
+thd_gate_shift 11.879 mV past its 10 mV; the datasheet's Electrical characteristics
+give them about the DC point of 602ac75's deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 8 8 8 8
+
+   * - row
+     - tt, 0967869
+     - tt, 0dec55f
+     - ss_cold, 0967869
+     - ss_cold, 0dec55f
+     - ff_hot, 0967869
+     - ff_hot, 0dec55f
+   * - bp_f0_l
+     - 36.52
+     - 36.54
+     - 26.40
+     - 26.41
+     - 53.15
+     - 53.17
+   * - f0_ratio
+     - 4.002
+     - 4.008
+     - 4.017
+     - 4.029
+     - 3.965
+     - 3.974
+   * - bp_q_l
+     - 1.011
+     - 1.014
+     - 1.009
+     - 1.006
+     - 1.008
+     - 1.008
+   * - bp_q_h
+     - 1.067
+     - 1.078
+     - 1.055
+     - 1.082
+     - 1.077
+     - 1.075
+   * - function_typ
+     - 6.13
+     - 7.92
+     - -
+     - -
+     - -
+     - -
+   * - function
+     - 6.13
+     - 7.92
+     - 5.06
+     - 7.22
+     - 6.89
+     - 7.68
+   * - hp_function
+     - 1.38
+     - 1.46
+     - 1.02
+     - 0.93
+     - 2.22
+     - 1.99
+   * - notch_depth
+     - 23.8
+     - 22.9
+     - 25.7
+     - 22.9
+     - 22.4
+     - 23.5
+   * - notch_floor_l_mismatch
+     - 3.66
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - notch_floor_h_mismatch
+     - 10.2
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - lp_thd
+     - -70.7
+     - -70.7
+     - -55.7
+     - -54.8
+     - -68.4
+     - -67.3
+   * - thd_stretch
+     - -70.7
+     - -70.7
+     - -55.7
+     - -54.8
+     - -68.4
+     - -67.3
+   * - bp_thd_l
+     - -64.1
+     - -64.0
+     - -56.5
+     - -55.9
+     - -51.9
+     - -50.1
+   * - bp_swing_l_min
+     - 0.154
+     - 0.154
+     - 0.148
+     - 0.148
+     - 0.223
+     - 0.223
+   * - bp_swing_l_max
+     - 0.446
+     - 0.446
+     - 0.422
+     - 0.422
+     - 0.437
+     - 0.437
+   * - lp_noise
+     - 2.57
+     - 2.51
+     - 2.78
+     - 2.74
+     - 3.30
+     - 3.25
+   * - core_lp_noise
+     - 2.57
+     - 2.51
+     - 2.78
+     - 2.74
+     - 3.30
+     - 3.25
+   * - offset
+     - 9.76
+     - 8.77
+     - -
+     - -
+     - -
+     - -
+   * - offset_stored
+     - 8.70
+     - 8.14
+     - -
+     - -
+     - -
+     - -
+   * - power
+     - 0.045
+     - 0.049
+     - -
+     - -
+     - -
+     - -
+   * - power_stretch
+     - 0.045
+     - 0.049
+     - -
+     - -
+     - -
+     - -
+   * - loop_pm
+     - 63.0
+     - 59.2
+     - 52.5
+     - 60.1
+     - 67.7
+     - 63.8
+   * - loop_pm_settle
+     - 74.7
+     - 72.0
+     - 78.3
+     - 80.9
+     - 78.3
+     - 77.9
+   * - loop_pm_iref
+     - -
+     - 62.0 / 51.0
+     - -
+     - 69.2 / 50.3
+     - -
+     - 58.0 / 61.4
+   * - loop_pm_settle_iref
+     - -
+     - 60.1 / 76.1
+     - -
+     - 70.4 / 82.6
+     - -
+     - 67.5 / 84.8
+   * - loop_relaxation
+     - 91.5
+     - 95.0
+     - 157.9
+     - 185.5
+     - 166.8
+     - 131.7
+   * - startup
+     - 123.9
+     - 124.5
+     - 100.2
+     - 100.2
+     - 101.2
+     - 101.1
+   * - startup_fast_ramp
+     - 124.2
+     - 124.5
+     - 100.2
+     - 100.2
+     - 101.2
+     - 101.1
+   * - kick_departure
+     - 159.8 / 155.9
+     - 23.4 / 19.3
+     - 32.0 / 34.0
+     - 51.1 / 62.1
+     - 22.4 / 15.7
+     - 18.0 / 9.1
+   * - rng_recovery
+     - 123.1
+     - 123.7
+     - 100.2
+     - 100.2
+     - 100.9
+     - 100.9
+   * - overload_recovery
+     - 0.253
+     - 0.259
+     - 0.045
+     - 0.011
+     - 0.130
+     - 0.095
+   * - release_thd
+     - -70.1
+     - -70.3
+     - -47.1
+     - -46.5
+     - -64.1
+     - -63.9
+   * - thd_gate_shift
+     - 0.355
+     - 0.353
+     - 0.185
+     - 11.879
+     - 0.324
+     - 0.336
+   * - thd_gate_drift
+     - -0.007
+     - -0.006
+     - -0.019
+     - -0.065
+     - 0.015
+     - 0.015
+   * - tail_headroom
+     - 0.085
+     - 0.084
+     - 0.024
+     - 0.024
+     - 0.202
+     - 0.193
+   * - pr_noise
+     - 0.00003
+     - 0.00003
+     - 0.0004
+     - 0.00041
+     - -0.00007
+     - -0.00007
+   * - string_r
+     - -0.016
+     - -0.016
+     - -0.015
+     - -0.015
+     - -0.017
+     - -0.017
+   * - string_noise
+     - 0.105
+     - 0.099
+     - 0.095
+     - 0.084
+     - 0.115
+     - 0.111
+   * - model_f0
+     - -
+     - 0.37
+     - -
+     - -
+     - -
+     - -
+   * - model_hp
+     - -
+     - 0.33
+     - -
+     - -
+     - -
+     - -
+   * - cbank_ratio
+     - -
+     - -3.92
+     - -
+     - -3.52
+     - -
+     - -4.40
+   * - cbank_switch
+     - -
+     - 2.85
+     - -
+     - 4.33
+     - -
+     - 2.33
+
+Under mismatch the notch floors' mean + 3 sigma lay 28.7 dB below the
+passband in range L and 19.8 dB in range H on the schematic passives (CI on
+0967869), against 28.2 and 19.6 dB on the drawn passives (``make mc`` on
+9f3ccf1). The low-pass THD sweep crossed -40 dB at 182.3, 144.1 and
+232.2 mV before the passives were drawn and at 182.5, 142.6 and 235.7 mV
+after (E4).
+
+On the schematic passives the supply rejection was taken with ``signoff
+sim signoff/gebq.toml psr psr_tran -j 2`` on 89d6dc7, and ``make
+datasheet`` on a fresh clone of ff06f6b printed the same figures to the
+last digit. The benches have no row, so the tables were typed from each
+corner's run.log. psr took 0.2, 2.5 and 0.2 minutes at tt, ss_cold and
+ff_hot, and psr_tran 4.2, 4.0 and 4.5 minutes. The four functions agreed
+within 0.001 dB in every range, frequency and corner, which they no longer
+do in range H at ss_cold on the drawn passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - gain from VDD to OUT, every function (dB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - range L, 50 Hz
+     - -45.38
+     - -48.32
+     - -32.92
+   * - range L, 100 Hz
+     - -47.46
+     - -49.26
+     - -38.42
+   * - range H, 50 Hz
+     - -45.38
+     - -46.09
+     - -36.06
+   * - range H, 100 Hz
+     - -36.54
+     - -35.42
+     - -33.27
+
+The rejection is poorest near each range's f0. A sweep at tt from a copy of
+the deck on the netlists and layout of 89d6dc7, kept out of the project,
+read -55.8 dB at 1 Hz in both ranges, -45.1 dB at 40 Hz in range L and
+-31.9 dB at 160 Hz in range H. The worst figure in the table, range L at
+50 Hz at ff_hot, lies near that corner's f0 of 53 Hz.
+
+With SETTLE low the pull gates and the input gates are held only by cut-off
+devices and junctions. The AC analysis linearises the channel about its DC
+operating point, which is the gates' leakage balance and puts each pull gate
+on VBN (within 0.15 mV at every corner, printed as gate_x_op_mv and
+gate_z_op_mv). After a SETTLE pulse each pull gate sits about 8 mV below VBN
+at tt and ss_cold and 4.7 mV below at ff_hot (0.2 to 0.3 s after the fall)
+and still creeps there, so the buffers carry less current in use than at
+the operating point. In band the AC sees each pull gate as a transient does,
+coupled through CB to the OTA output, which follows VDD. The figures
+therefore depend on a level that the operating point sets differently from
+use.
+
+psr_tran, the same rejection from a sine after a SETTLE pulse, read these
+figures on 89d6dc7:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - range L, 50 Hz, AC at the operating point (dB)
+     - -45.38
+     - -48.32
+     - -32.92
+   * - range L, 50 Hz, sine after a SETTLE pulse (dB)
+     - -46.24
+     - -48.02
+     - -31.54
+   * - range H, 100 Hz, AC at the operating point (dB)
+     - -36.54
+     - -35.42
+     - -33.27
+   * - range H, 100 Hz, sine after a SETTLE pulse (dB)
+     - -36.77
+     - -33.95
+     - -32.06
+   * - X pull gate against VBN, 0.2 to 0.3 s, range L / H (mV)
+     - -8.35 / -8.33
+     - -7.88 / -8.14
+     - -4.63 / -4.74
+
+The two analyses differ by up to 1.5 dB, and the transient reads worse at
+ss_cold and ff_hot. The difference comes from the state, not the analysis.
+At ff_hot the same transient run from the operating point with SETTLE held
+low (a copy of the deck, kept out of the project like the copies below) read
+-32.92 dB in range L at 50 Hz, the AC figure to 0.01 dB. At tt the operating
+point itself is loose, because ngspice balances each node's current only to
+its default abstol of 1 pA, and the DC currents at A and at the
+quasi-floating nodes are of that size or less. Copies of the psr deck at
+abstol 1 pA to 10 fA, with and without a first guess at the pull gates,
+moved OUT by up to 35 uV at tt, the range-L 50 Hz figure between -45.38 and
+-45.72 dB and the range-H 100 Hz figure between -36.54 and -36.67 dB. At
+ff_hot the same changes moved both by less than 0.06 dB. We therefore read
+the AC table as the channel's supply rejection to within about 1.5 dB, with
+psr_tran as the figure in use shortly after a SETTLE pulse.
+
+The datasheet's Supply rejection gives both analyses on the drawn passives
+(a641df8 and c5bbab7).
+
+On the schematic passives the model bench at tt on commit b1bd73c took
+x_zero, x_low and z_low by their defaults. The cards that the same bench
+fitted at ss_cold and ff_hot, in CI's run on 8a69b69, held x_zero at
+1e12 Hz and y_series_resistance at 1 ohm at ss_cold, and z_low at 0 V at
+both corners. The model bench on 134ff8e read model_f0 at 0.42, 0.71 and
+0.35 % and model_hp at 0.98, 1.06 and 1.47 % (tt, ss_cold, ff_hot), and
+held f0 within 0.2 % in range L and 0.8 % in range H and the band-pass Q in
+range H within 1.5 %. Before XS had its admittance the same bench on
+eb9f234 read model_hp at 3.64 % at ff_hot, with range H's high-pass Q at
+1.048 against the core's 1.087. The planted fault "zbuf_miller_undersized"
+moved the core's range-H f0 to 172 Hz at tt while the model stayed at
+145 Hz, and model_f0 read 15.9 % (a model bench run of that patch at tt,
+before XS had its admittance). With XS it read 14.2, 13.6 and 15.1 % at tt,
+ss_cold and ff_hot (model bench runs of the patch applied to a copy of
+134ff8e), against 13.8 and 13.5 % at tt and ss_cold on the drawn passives.

@@ -508,6 +508,58 @@ Push half of X clipping on the range-L band-pass tone
    F8, and the thd_bp bench now prints A's swing and X's largest lead over
    A beside THD, so that a record that has left the rails shows.
 
+   With the 5 nA cap (Design review, E9 and Q10) the push no longer clips.
+   The sweep rule of ``make datasheet``, run as ``make
+   doc/plots/thd_sweep_bp_l.png SWEEP_AMPLITUDES="100 125 150"`` with the
+   three corners of each amplitude side by side, at 100 and 150 mV on
+   3fba7b6 and at 125 mV on a7b2c40 (the same deck, netlists, layout and post
+   script, extracted core with the strings and banks as schematics), read the
+   figures below. A swung 1.46 times the input's peak at tt, 1.38 times at
+   ss_cold and 1.07 times at ff_hot, where f0 lies at 53 Hz. The largest
+   input that kept -40 dB at every corner was 125 mV peak, set by ss_cold,
+   where THD crossed -40 dB at about 141.5 mV (interpolated in dB against the
+   logarithm of the amplitude), while tt and ff_hot still held at 150 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - input (mV peak)
+        - THD, tt (dB)
+        - THD, ss_cold (dB)
+        - THD, ff_hot (dB)
+        - A at ss_cold (V)
+        - X over A at ss_cold (mV)
+      * - 100
+        - -63.8
+        - -56.4
+        - -52.3
+        - 0.147 to 0.422
+        - 1.9
+      * - 125
+        - -53.3
+        - -47.1
+        - -48.8
+        - 0.113 to 0.456
+        - 4.7
+      * - 150
+        - -43.2
+        - -36.6
+        - -45.1
+        - 0.081 to 0.488
+        - 19.5
+
+   At 100 mV THD read -63.8, -56.4 and -52.3 dB (tt, ss_cold, ff_hot), A
+   swung from 0.154 to 0.446 V, from 0.147 to 0.422 V and from 0.223 to
+   0.437 V, and X led A by at most 1.5 to 2.1 mV, against 0.11 V with the
+   3 nA cap. At 150 mV the lead at ss_cold grew to 19.5 mV. The ff_hot
+   records had not settled by 1.5 s: THD over the windows ending at 0.5, 1.0
+   and 1.5 s read -53.3, -52.7 and -52.3 dB at 100 mV and -47.6, -46.1 and
+   -45.1 dB at 150 mV, while tt moved by less than 0.05 dB and ss_cold by at
+   most 0.6 dB. The plot was drawn from these runs on 70008df. The rule's
+   default list (50, 100, 125, 150, 200 and 300 mV) was not run, because each
+   amplitude took 28 to 34 minutes, and the sweep has not been run again
+   under ``make thd-sweep-bp``.
+
 Injectors for the pseudo-resistors' noise
    The same current injector was tried in the noise and prnoise benches in
    place of each gate's noisy resistor and noiseless negative copy. At tt
