@@ -44,17 +44,17 @@ configurations in the CI named under Electrical characteristics, and the
 core's from its configuration's run with its ports at the edge.
 
 Every bench simulates the extracted core, strings and banks with their
-wiring capacitance. A figure below from a commit that had not yet drawn the
-strings and banks (8a69b69, 2c6a317, 963806a, 7105976, ff06f6b, 3fba7b6,
-a7b2c40, b1bd73c, 0967869 and 134ff8e among those named) is of the extracted
-core with the strings and banks as schematics and estimated wire loads.
-Magic extracts a poly resistor body as a device with no
-capacitance of its own, and the kit's model carries its area term only, so
-each body's fringe to substrate is added, half at each end, at the figure
-per um of outline that Magic's own extraction of the drawn bodies as plain
-poly gives: 28.1 aF/um on the string and 28.8 aF/um on the core's snakes,
-where each body's neighbours shield about half of the 55.27 aF/um of an
-isolated edge (``make pex``).
+wiring capacitance, and a figure below is of that view unless it says
+otherwise. A figure from a commit that had not yet drawn the strings and
+banks (8a69b69, 2c6a317, 571ec9b, 3fba7b6 and a7b2c40 among those named)
+is of the extracted core with the strings and banks as schematics and
+estimated wire loads. Magic extracts a poly resistor body as a device with
+no capacitance of its own, and the kit's model carries its area term only,
+so each body's fringe to substrate is added, half at each end, at the
+figure per um of outline that Magic's own extraction of the drawn bodies as
+plain poly gives: 28.1 aF/um on the string and 28.8 aF/um on the core's
+snakes, where each body's neighbours shield about half of the 55.27 aF/um
+of an isolated edge (``make pex``).
 
 Block diagram
 -------------
@@ -78,29 +78,14 @@ that the channel keeps its mid-rail operating point. The high-pass response
 is V1 s^2 R1 R2 C1 C2 over the same denominator, so it shares f0 and Q with
 the other three.
 
-.. list-table::
-   :header-rows: 1
-
-   * - function
-     - V1
-     - V2
-     - V3
-   * - low-pass
-     - VSS
-     - IN
-     - VSS
-   * - band-pass
-     - VSS
-     - VCM
-     - IN
-   * - notch
-     - IN
-     - IN
-     - VSS
-   * - high-pass
-     - IN
-     - VCM
-     - VSS
+=========  ===  ===  ===
+function   V1   V2   V3
+=========  ===  ===  ===
+low-pass   VSS  IN   VSS
+band-pass  VSS  VCM  IN
+notch      IN   IN   VSS
+high-pass  IN   VCM  VSS
+=========  ===  ===  ===
 
 Blocks
 ------
@@ -220,8 +205,8 @@ The OTA's Gm is about 390 nS at every corner, against 48.5 to 62.1 nS for
 the buffer's gm (operating points of the loop bench's circuit on the
 extracted core of 8a69b69 with the strings and banks as schematics, from
 copies of its deck kept out of the project), and the X node carries R1 and
-the X side of the split pair, so
-the buffer's output pole lies near the crossover. The nulling zero holds the
+the X side of the split pair, so the buffer's output pole lies near the
+crossover. The nulling zero holds the
 margin only while Rz lies between 1/gm and about 1/gm + 0.7/Gm. At a fixed
 buffer current Rz gm spreads 2 to 1 over the corners (R x0.77 at ff_hot to
 x1.23 at ss_cold, gm as 1/T), which no fixed Rz fits. We bias the buffers
@@ -230,68 +215,47 @@ units of the nulling resistor's poly. Its current goes as
 n Vt ln(24 nA/I)/RB (about 2.7 nA at tt, x0.80 at ss_cold, x1.32 at
 ff_hot), so the buffer's gm follows 1/R and Rz gm spreads 1.23 to 1.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+The loop was sized in design runs on af6d69c. On the drawn passives it
+keeps 59.2, 60.1 and 63.8 degrees in use and 72.0, 80.9 and 77.9 degrees
+with SETTLE high at tt, ss_cold and ff_hot (loop_pm and loop_pm_settle, the
+worse range, CI on 0dec55f). Reference current gives it at both ends of
+IREF. The costs of the bias were held to these:
 
-   * - design figure, extracted core, passives as schematics
-     - tt
-     - ss_cold
-     - ff_hot
-   * - loop margin, SETTLE low (deg)
-     - 63.7
-     - 52.1
-     - 68.3
-   * - crossover, SETTLE low (kHz)
-     - 5.64
-     - 6.52
-     - 3.85
-   * - loop margin, SETTLE high (deg)
-     - 75.3
-     - 79.1
-     - 78.5
-
-These are the loop bench's runs on commit 2c6a317, with the pull-gate
-hold drawn; the loop was sized in design runs on af6d69c. The costs of
-the change were held to these:
-
-- The buffers carry about 1.4 nA at tt as before, so the Z copy's DC error
-  and current noise through R2 stay where they were (offset 7.71 mV,
-  30 samples at tt; noise 2.49, 2.71 and 3.24 uV/rtHz, design runs).
-- The push is 16/8 (was 32/16), which lifts the second pole. A push of 8/4
-  gave a few degrees more and an offset of 9.9 mV.
-- The push cap is 5 nA, against a peak demand of 1.6 to 2.1 nA on the
-  range-L band-pass tone at 100 mV, so the push no longer clips there. The
+- The buffers carry about 1.4 nA at tt, which sets the Z copy's DC error
+  and current noise through R2 (offset 8.77 mV at mean and 3 sigma, lp_noise
+  2.51, 2.74 and 3.25 uV/rtHz, CI on 0dec55f).
+- The push is 16/8, which lifts the second pole. A push of 8/4 gave a few
+  degrees more but an offset of 9.9 mV (Design failures, "Smaller push
+  against the offset").
+- The push cap is 5 nA at tt, against a peak demand of 1.6 to 2.1 nA on the
+  range-L band-pass tone at 100 mV, so the push does not clip there. The
   pair's common-mode headroom, not the push, then bounds the band-pass
   input at ss_cold (Design review, Q10).
-- The bias branch adds about 2 nW, and the channel draws 0.045 uW at tt.
-- The tail's headroom is unchanged.
+- The bias branch adds about 2 nW, and the channel draws 0.049 uW at tt
+  (power, CI on 0dec55f).
 
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-IREF is the chip's untrimmed reference, 7 to 13 nA (10 nA +-30 %). With the
-tail copied from the plain mirror diode, the OTA's Gm followed IREF directly
-while the Widlar followed it only as about its 0.28th power, so at 13 nA the
-crossover passed the buffers' output pole (range H, 43.4 degrees at tt and
-33.9 at ss_cold, Design review, E10). We feed the tail from the Widlar
-instead (T3). An nfet stack (NF to NF3, the NB stack at twice its width)
-copies the Widlar's current into
-a pfet_01v8_lvt diode (MTF), which MTAIL mirrors by 5.6. The OTA's Gm over
-the buffers' gm is then fixed, so the crossover and the buffers' pole move
-together with IREF, and the nulling resistor still tracks the buffers' gm
-over process and temperature. MTAIL stays an undegenerated copy, because a
-source resistor of its own would take about 67 mV of headroom at ss_cold
-from a tail that already runs short there. Feeding the buffers from the
-plain mirror instead would spread Rz gm 3.7 to 1 and put the nulling zero in
-the right half-plane at ff_hot and 7 nA.
+IREF is the chip's untrimmed reference, 7 to 13 nA (10 nA +-30 %). The
+OTA's tail is fed from the buffers' Widlar, because a tail copied from the
+plain mirror diode follows IREF directly while the Widlar follows it only as
+about its 0.28th power, and at 13 nA the crossover then passed the buffers'
+output pole (Design review, E10 and T3). An nfet stack (NF to NF3, the NB
+stack at twice its width) copies the Widlar's current into a pfet_01v8_lvt
+diode (MTF), which MTAIL mirrors by 5.6. The OTA's Gm over the buffers' gm
+is then fixed, so the crossover and the buffers' pole move together with
+IREF, and the nulling resistor still tracks the buffers' gm over process
+and temperature. MTAIL stays an undegenerated copy, because a source
+resistor of its own would take about 67 mV of headroom at ss_cold from a
+tail that already runs short there.
 
 The specification has a simple mirror distribute the bias. The tail and the
-push caps now take their current from the Widlar through the fold, which is
+push caps take their current from the Widlar through the fold, which is
 a deviation from it, because no simple mirror of IREF lets the OTA's Gm and
 the buffers' gm follow IREF alike while the nulling resistor tracks gm.
 
-We costed the change by hand before sizing it. In the Widlar R gm = y, with
+We costed the feed by hand before sizing it. In the Widlar R gm = y, with
 y e^y proportional to IREF R / Vt, so y spans 1.52 (ff_hot, 7 nA) to 2.39
 (ss_cold, 13 nA) and is about 2.0 at tt and 10 nA. The tail goes as
 Vt y / R. The OTA's noise goes as the inverse square root of the tail, the
@@ -301,59 +265,16 @@ the buffers' pole move together. Each term is given against the 30 nA tail
 that the plain mirror gave at 10 nA, and the zero over fu against its value
 at tt and 10 nA.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 16 12 12 16 16 16
-
-   * - IREF
-     - corner
-     - y
-     - tail (nA)
-     - OTA noise
-     - headroom (mV)
-     - zero over fu
-   * - 7 nA
-     - tt
-     - 1.77
-     - 26.5
-     - x1.06
-     - +4
-     - x1.30
-   * - 7 nA
-     - ss_cold
-     - 1.96
-     - 21.7
-     - x1.17
-     - +10
-     - x1.04
-   * - 7 nA
-     - ff_hot
-     - 1.52
-     - 33.9
-     - x0.94
-     - -5
-     - x1.92
-   * - 13 nA
-     - tt
-     - 2.18
-     - 32.7
-     - x0.96
-     - -3
-     - x0.85
-   * - 13 nA
-     - ss_cold
-     - 2.39
-     - 26.4
-     - x1.07
-     - +4
-     - x0.72
-   * - 13 nA
-     - ff_hot
-     - 1.91
-     - 42.6
-     - x0.84
-     - -13
-     - x1.10
+=====  =======  ====  =========  =========  =============  ============
+IREF   corner   y     tail (nA)  OTA noise  headroom (mV)  zero over fu
+=====  =======  ====  =========  =========  =============  ============
+7 nA   tt       1.77  26.5       x1.06      +4             x1.30
+7 nA   ss_cold  1.96  21.7       x1.17      +10            x1.04
+7 nA   ff_hot   1.52  33.9       x0.94      -5             x1.92
+13 nA  tt       2.18  32.7       x0.96      -3             x0.85
+13 nA  ss_cold  2.39  26.4       x1.07      +4             x0.72
+13 nA  ff_hot   1.91  42.6       x0.84      -13            x1.10
+=====  =======  ====  =========  =========  =============  ============
 
 The noise is the OTA's share alone, which is a small part of lp_noise, so
 lp_noise should stay below about 3.3 uV/rtHz. The offset is unchanged to
@@ -364,236 +285,97 @@ IREF at every corner rather than sized for one.
 
 The sizes follow from the costing. The fold carries twice the Widlar's
 current (5.5 nA at tt), and MTF at 7.2/4 runs at the mirror diode's current
-density, so the tail is 30.3 nA at tt and 10 nA as before and spans 0.70
+density, so the tail is 30.3 nA at tt and 10 nA, as the plain mirror gave, and spans 0.70
 (ss_cold, 7 nA) to 1.49 (ff_hot, 13 nA) of it (operating points of the bias
 cell's schematic in a deck kept out of the project). The fold adds about
 3 nW.
 
 The buffers' push caps take the fold's diode too, so they follow the
 Widlar with the buffers' pull current and keep their ratio to it. At 7 nA
-a plain-mirror cap gave 3.9, 3.7 and 4.4 nA at tt, ss_cold and ff_hot,
-against about 2.9 nA that the range-L band-pass tone's peak needs at
-ff_hot, and the fold's diode gives 5.1, 4.1 and 7.1 nA (the same deck, the
-cap's stack saturated). Its largest, 8.8 nA at ff_hot and 13 nA, is near
-the plain mirror's 7.9 nA there.
+they give 5.1, 4.1 and 7.1 nA at tt, ss_cold and ff_hot, against about
+2.9 nA that the range-L band-pass tone's peak needs at ff_hot, and 8.8 nA
+at ff_hot and 13 nA (the same deck, the cap's stack saturated).
 
 The bias has one operating point, because IREF sets the Widlar's gate
 through MTN and MTD. MB's current I solves I RB = n Vt ln(24 nA / I), whose
 left side rises and right side falls with I, so it has no zero-current
-state, and the fold and MTF are plain copies of it.
-The startup and startup_fast benches show that the channel settles from
-supply ramps of 10 us, 1 ms and 50 ms.
+state, and the fold and MTF are plain copies of it. The startup and
+startup_fast rows show that the channel settles from supply ramps of
+10 us, 1 ms and 50 ms (CI on 0dec55f).
 
-The loop bench on the extracted core of 963806a, with the strings and banks
-as schematics (``signoff sim
-signoff/gebq.toml loop --at iref=7n,10n,13n``) gives the following, the
-worse range in each case.
+The loop at the ends of IREF reads 62.0 / 59.2 / 51.0 degrees at tt,
+69.2 / 60.1 / 50.3 at ss_cold and 58.0 / 63.8 / 61.4 at ff_hot (7 / 10 /
+13 nA, the worse range), and with SETTLE high 60.1 / 72.0 / 76.1,
+70.4 / 80.9 / 82.6 and 67.5 / 77.9 / 84.8 (CI on 0dec55f).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+Every bench that ``make corners-iref`` runs ran at both ends of IREF at
+every corner, in four runs of ``signoff sim targets/gebq_long.toml BENCHES
+--samples 0 --at iref=7n,13n`` into build/corners_iref: ac, notch, noise,
+thd, power, mode, release, startup, startup_fast and offset in one on
+602ac75, and kick, relax and overload in three on 9f3ccf1, which changed
+only the model bench. The kick figures are read from its run folders,
+because that run was stopped once its kick runs had ended, and the others
+from signoff's reports. The rows with mismatch samples ran without their
+samples and are left out. The droop and psr benches ran at the ends of IREF
+later (Design budget, "Pull-gate hold", and Supply rejection), and thd_bp
+and psr_tran have not. Each cell gives 7 / 13 nA, the worst case of the
+row where it has several (both ranges, the overload and relaxation cases),
+and a miss is marked.
 
-   * - design figure, extracted core, passives as schematics
-     - tt
-     - ss_cold
-     - ff_hot
-   * - loop margin, SETTLE low, 7 / 10 / 13 nA (deg)
-     - 64.9 / 61.0 / 51.0
-     - 72.2 / 60.5 / 49.3
-     - 59.9 / 66.6 / 63.6
-   * - crossover, SETTLE low, 7 / 10 / 13 nA (kHz)
-     - 3.68 / 5.86 / 7.91
-     - 3.18 / 5.36 / 6.96
-     - 3.77 / 5.37 / 7.48
-   * - loop margin, SETTLE high, 7 / 10 / 13 nA (deg)
-     - 61.5 / 74.3 / 78.7
-     - 72.1 / 83.5 / 85.1
-     - 68.0 / 79.0 / 86.7
-
-On the drawn strings and banks with every body's fringe (CI on 0dec55f) the
-margin in use reads 62.0 / 59.2 / 51.0 degrees at tt, 69.2 / 60.1 / 50.3 at
-ss_cold and 58.0 / 63.8 / 61.4 at ff_hot (7 / 10 / 13 nA), and with SETTLE
-high 60.1 / 72.0 / 76.1, 70.4 / 80.9 / 82.6 and 67.5 / 77.9 / 84.8.
-
-At 10 nA the other figures moved little on 963806a: lp_noise 2.57
-at tt and 2.79 uV/rtHz at ss_cold, offset 7.74 mV (mean and 3 sigma of 30
-samples at tt, whose draws moved with the new devices), 0.049 uW at tt,
-start-up 124.5 ms at tt, and at ss_cold a low-pass THD of -56.0 dB with
-26 mV of tail headroom (against 24 mV before). Band-pass f0 in range L reads
-36.52, 26.38 and 53.20 Hz, and the notch in range H 24.1, 23.6 and 24.9 dB
-(notch bench without its samples).
-
-At the ends of IREF the low-pass THD reads -53.9 and -56.4 dB at ss_cold (7
-and 13 nA) and -63.9 and -70.6 dB at ff_hot, with 24, 28, 188 and 197 mV of
-tail headroom. The headroom at ss_cold and 7 nA falls short of the costing,
-because the input gates sit 8 mV higher there: the sinks of their well
-followers are mirrored from IREF directly.
-
-On the drawn strings and banks every bench that ``make corners-iref`` runs
-ran at both ends of IREF at every corner, in four runs of ``signoff sim
-targets/gebq_long.toml BENCHES --samples 0 --at iref=7n,13n`` into
-build/corners_iref: ac, notch, noise, thd, power, mode, release, startup,
-startup_fast and offset in one on 602ac75, and kick, relax and overload in
-three on 9f3ccf1, which changed only the model bench. The run that held the
-kick bench was stopped once its
-kick runs had ended, to start relax and overload on more cores, so the kick
-figures are read from its run folders and the others from signoff's
-reports. The band-pass tone (thd_bp), the droop and the supply-rejection
-benches carry no row and were not run at the ends of IREF in that run. The
-droop and psr benches ran there later (Design budget, "Pull-gate hold", and
-Supply rejection), but thd_bp and psr_tran have not. The rows with
-mismatch samples (offset, offset_stored and the notch floors) run there
-without their samples, so they are not in the table. Each cell gives 7 /
-13 nA, the worst case of the row where it has several (both ranges, the
-overload and relaxation cases), and a miss is marked.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 18 20 20 20
-
-   * - row
-     - limit
-     - tt, 7 / 13 nA
-     - ss_cold, 7 / 13 nA
-     - ff_hot, 7 / 13 nA
-   * - bp_f0_l
-     - at least 26 and at most 54
-     - 36.52 / 36.55
-     - 26.41 / 26.44
-     - 53.03 / 53.25
-   * - f0_ratio
-     - at least 3.84 and at most 4.16
-     - 4.004 / 4.010
-     - 4.019 / 4.023
-     - 3.967 / 3.977
-   * - bp_q_l
-     - at least 0.85 and at most 1.15
-     - 1.015 / 1.013
-     - 1.012 / 1.016
-     - 1.006 / 1.008
-   * - bp_q_h
-     - at least 0.85 and at most 1.15
-     - 1.086 / 1.073
-     - 1.082 / 1.066
-     - 1.085 / 1.069
-   * - lp_thd
-     - at most -40
-     - -70.99 / -70.20
-     - -53.94 / -56.66
-     - -63.22 / -69.99
-   * - lp_noise
-     - at most 5
-     - 2.424 / 2.576
-     - 2.640 / 2.789
-     - 3.062 / 3.369
-   * - power
-     - at most 2
-     - 0.0395 / 0.0577
-     - -
-     - -
-   * - function_typ
-     - at most 10
-     - 8.431 / 7.662
-     - -
-     - -
-   * - function
-     - at most 10
-     - 8.431 / 7.662
-     - 8.318 / 7.704
-     - 8.375 / 7.408
-   * - startup
-     - at most 500
-     - 124.6 / 124.1
-     - 100.2 / 100.2
-     - 101.2 / 101.0
-   * - power_stretch
-     - at most 1.2 (stretch)
-     - 0.0395 / 0.0577
-     - -
-     - -
-   * - thd_stretch
-     - at most -46 (stretch)
-     - -70.99 / -70.20
-     - -53.94 / -56.66
-     - -63.22 / -69.99
-   * - kick_departure
-     - at most 200
-     - 104.6 / 27.34
-     - 42.57 / 19.65
-     - 48.06 / 19.42
-   * - loop_relaxation
-     - at most 1000
-     - 104.8 / 90.10
-     - 219.7 / 171.1
-     - 111.1 / 151.5
-   * - overload_recovery
-     - at most 2
-     - 0.26 / 0.261
-     - 0.0037 / 0.0075
-     - 0.0859 / 0.111
-   * - release_thd
-     - at most -40
-     - -69.86 / -69.90
-     - -43.89 / -47.95
-     - -59.74 / -66.66
-   * - notch_depth
-     - at least 40
-     - 21.72 (missed) / 23.69 (missed)
-     - 21.50 (missed) / 23.23 (missed)
-     - 22.23 (missed) / 24.32 (missed)
-   * - startup_fast_ramp
-     - at most 500
-     - 124.4 / 124.1
-     - 100.2 / 100.2
-     - 101.3 / 101.0
-   * - rng_recovery
-     - at most 500
-     - 123.9 / 123.3
-     - 100.2 / 100.2
-     - 101.1 / 100.8
-   * - thd_gate_shift
-     - at least -10 and at most 10
-     - 0.319 / 0.393
-     - -0.165 / 0.523
-     - 0.442 / 0.29
-   * - thd_gate_drift
-     - at least -1 and at most 1
-     - -0.0068 / -0.006
-     - -0.0266 / -0.0113
-     - 0.0178 / 0.0136
-   * - tail_headroom
-     - at least 0.1
-     - 0.0811 (missed) / 0.0869 (missed)
-     - 0.024 (missed) / 0.0274 (missed)
-     - 0.188 / 0.196
-   * - hp_function
-     - at most 10
-     - 1.872 / 1.193
-     - 1.783 / 1.484
-     - 2.614 / 1.504
+=================  =====================  ======================  =====================  ====================
+row                limit                  tt, 7 / 13 nA           ss_cold, 7 / 13 nA     ff_hot, 7 / 13 nA
+=================  =====================  ======================  =====================  ====================
+bp_f0_l            26 to 54               36.52 / 36.55           26.41 / 26.44          53.03 / 53.25
+f0_ratio           3.84 to 4.16           4.004 / 4.010           4.019 / 4.023          3.967 / 3.977
+bp_q_l             0.85 to 1.15           1.015 / 1.013           1.012 / 1.016          1.006 / 1.008
+bp_q_h             0.85 to 1.15           1.086 / 1.073           1.082 / 1.066          1.085 / 1.069
+lp_thd             at most -40            -70.99 / -70.20         -53.94 / -56.66        -63.22 / -69.99
+lp_noise           at most 5              2.424 / 2.576           2.640 / 2.789          3.062 / 3.369
+power              at most 2              0.0395 / 0.0577         -                      -
+function_typ       at most 10             8.431 / 7.662           -                      -
+function           at most 10             8.431 / 7.662           8.318 / 7.704          8.375 / 7.408
+startup            at most 500            124.6 / 124.1           100.2 / 100.2          101.2 / 101.0
+power_stretch      at most 1.2 (stretch)  0.0395 / 0.0577         -                      -
+thd_stretch        at most -46 (stretch)  -70.99 / -70.20         -53.94 / -56.66        -63.22 / -69.99
+kick_departure     at most 200            104.6 / 27.34           42.57 / 19.65          48.06 / 19.42
+loop_relaxation    at most 1000           104.8 / 90.10           219.7 / 171.1          111.1 / 151.5
+overload_recovery  at most 2              0.26 / 0.261            0.0037 / 0.0075        0.0859 / 0.111
+release_thd        at most -40            -69.86 / -69.90         -43.89 / -47.95        -59.74 / -66.66
+notch_depth        at least 40            21.72 / 23.69 missed    21.50 / 23.23 missed   22.23 / 24.32 missed
+startup_fast_ramp  at most 500            124.4 / 124.1           100.2 / 100.2          101.3 / 101.0
+rng_recovery       at most 500            123.9 / 123.3           100.2 / 100.2          101.1 / 100.8
+thd_gate_shift     -10 to 10              0.319 / 0.393           -0.165 / 0.523         0.442 / 0.29
+thd_gate_drift     -1 to 1                -0.0068 / -0.006        -0.0266 / -0.0113      0.0178 / 0.0136
+tail_headroom      at least 0.1           0.0811 / 0.0869 missed  0.024 / 0.0274 missed  0.188 / 0.196
+hp_function        at most 10             1.872 / 1.193           1.783 / 1.484          2.614 / 1.504
+=================  =====================  ======================  =====================  ====================
 
 The misses are the two rows out of reach at 10 nA as well: tail_headroom,
 which moves by no more than 5 mV over IREF, and notch_depth, whose range-H
 floor reads 21.5 to 22.2 dB at 7 nA and 23.2 to 24.3 dB at 13 nA. At 7 nA
 the kick bench's departure at tt, 104.6 uV, is far above its 23.4 uV at
 10 nA and within its 200 uV, and the release THD at ss_cold and 7 nA,
--43.9 dB, keeps 3.9 dB to its limit. The offset bench at the
-nominal draw read vos_mv -0.018 / -0.044 mV at tt, 0.074 mV at ss_cold and
+-43.9 dB, keeps 3.9 dB to its limit. The offset bench at the nominal draw
+read vos_mv -0.018 / -0.044 mV at tt, 0.074 mV at ss_cold and
 7 nA and 0.133 / 0.065 mV at ff_hot. At ss_cold and 13 nA its point with
 SETTLE low came from a transient ramp, which op_post.tcl refused; the
 offset deck of fae0d75 solves it as a DC point and reads 0.370 mV there
 (Design failures, "THD and mode benches about a point from a transient
 ramp").
 
+The tail keeps less headroom at ss_cold and 7 nA than the costing gives,
+because the sinks of the input gates' well followers are mirrored from IREF
+directly, so the gates sit higher there.
+
 Pull-gate hold
 ~~~~~~~~~~~~~~
 
 While SETTLE is high the pull gate GN must come back to VBN after any
 disturbance, yet conduct far less than the coupling capacitor's
-admittance at the crossover (2.45 pF, 34 to 100 nS at 2.2 to 6.5 kHz), and it
-must pull GN back alike from above and below, or large swings of the OTA
-output are rectified and pump GN away from VBN. The hold is an
-anti-series pair of pfet_01v8_lvt 8.4/2 from VBN through a middle node HM
+admittance at the crossover (2.45 pF, 34 to 100 nS at 2.2 to 6.5 kHz), and
+it must pull GN back alike from above and below, or large swings of the OTA
+output are rectified and pump GN away from VBN. The hold is an anti-series
+pair of pfet_01v8_lvt 8.4/2 from VBN through a middle node HM
 to GN, whose gates HG sit one diode drop below HM: a reference device of a
 tenth of their W/L (3.36/8) runs as a diode from HM at 28 pA mirrored from
 IREF. Whichever way the current flows, the pair's device with its source on
@@ -604,34 +386,27 @@ reference's current is drawn from HM, so GN rests 1.6 to 4.4 mV below VBN
 while SETTLE is high (operating points of the loop bench's circuit on the
 extracted core of 2c6a317 with the strings and banks as schematics, run
 from copies of its decks kept out of the project), the same in both buffers
-by construction. While SETTLE is low the reference's drain
-is cut from HG, HG is lifted to VDD, which cuts the pair off, and HM is
+by construction. While SETTLE is low the reference's drain is cut from HG, HG is lifted to VDD, which cuts the pair off, and HM is
 tied to VBN, so GN keeps its level through the cut-off HB and its
-zero-bias drain junction to the VBN well, as it did through the earlier
-reset switch.
+zero-bias drain junction to the VBN well.
 
 The level that SETTLE's fall leaves holds for the offset. The offset read
 0.45 to 0.5 s after SETTLE falls, with the X and Z holds' mismatch stored,
-is 8.70 mV at mean + 3 sigma against 9.76 mV at the
-operating point with SETTLE low (offset_stored and offset, 30 fixed-seed
-samples at tt, in CI on 0967869). A supply step is not held. With SETTLE low
-nothing brings
-GN back when the OTA output follows VDD, so VDD stepped to the far end of
-the rail's range 30 ms after SETTLE falls moves GN against VBN by
-+22.4 mV at tt (0.60 to 0.66 V), +32.9 mV at ss_cold (0.57 to
-0.66 V) and -4.1 mV at ff_hot (0.66 to 0.57 V), and it is still
-there 370 ms later (droop bench, ``signoff sim`` at every corner on
-7105976, extracted core with the strings and banks as schematics). On the
-drawn strings and banks with the tail on the Widlar the same steps move it
-by +22.4, +31.7 and -5.0 mV, and at 7 and 13 nA by +22.4 and +22.3 mV at
-tt, +31.7 and +31.6 mV at ss_cold and -7.2 and -3.4 mV at ff_hot (``make
+is 8.14 mV at mean + 3 sigma against 8.77 mV at the operating point with
+SETTLE low (offset_stored and offset, 30 fixed-seed samples at tt, CI on
+0dec55f). A supply step is not held. With SETTLE low nothing brings GN back
+when the OTA output follows VDD, so VDD stepped to the far end of the
+rail's range 30 ms after SETTLE falls (0.60 to 0.66 V at tt, 0.57 to
+0.66 V at ss_cold, 0.66 to 0.57 V at ff_hot) moves GN against VBN by +22.4,
++31.7 and -5.0 mV, and at 7 and 13 nA by +22.4 and +22.3 mV at tt, +31.7
+and +31.6 mV at ss_cold and -7.2 and -3.4 mV at ff_hot, and the shift stays
+until the next SETTLE pulse (droop bench, ``make
 build/reports/corners/droop.log build/reports/corners_iref/droop.log`` on
-a641df8). At tt that nearly doubles the buffers' current until the next
-SETTLE pulse. An always-on hold weak enough to leave
-the class-AB coupling in band at ff_hot and strong enough to be defined
-at ss_cold was not found (Design failures, "Pull gate moved by a supply
-step with SETTLE low"), so a supply change should be followed by a SETTLE
-pulse.
+a641df8). At tt that nearly doubles the buffers' current. An always-on hold
+weak enough to leave the class-AB coupling in band at ff_hot and strong
+enough to be defined at ss_cold was not found (Design failures, "Pull gate
+moved by a supply step with SETTLE low"), so a supply change should be
+followed by a SETTLE pulse.
 
 Notch floor
 ~~~~~~~~~~~
@@ -640,55 +415,39 @@ By equation 15 a load at OUT moves the poles and not the zero, and the
 notch's floor is the odd part of the numerator left at f0. Its terms at
 the worst corner (range H, ff_hot) are these:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - term
-     - size
-     - share of 1 % (-40 dB)
-   * - X loop's lag, about f0/fu
-     - 6 to 8 %
-     - 0.5 %
-   * - Re Zx over R1
-     - about 1 %
-     - 0.2 %
-   * - 1 - beta, the Z copy's gain error
-     - 0.2 % nominal
-     - 0.2 %
-   * - the Z copy's matching, 1 - beta under mismatch at tt
-     - 1.2 % sigma from the samples, 1.6 % by hand
-     - 1.2 % at one sigma
-   * - (R1 - R2)/R, string mismatch
-     - 0.13 % sigma
-     - 0.13 % at one sigma
-   * - the strings' own capacitance
-     - 0.4 % in range H
-     - 0.05 %
-   * - node E's conductance seen at A
-     - under 0.1 %
-     - -
+=====================================================  ==========================  ==================
+term                                                   size                        share of 1 % (-40 dB)
+=====================================================  ==========================  ==================
+X loop's lag, about f0/fu                              6 to 8 %                    0.5 %
+Re Zx over R1                                          about 1 %                   0.2 %
+1 - beta, the Z copy's gain error                      0.2 % nominal               0.2 %
+the Z copy's matching, 1 - beta under mismatch at tt   1.2 % sigma (samples),      1.2 % at one sigma
+                                                       1.6 % by hand
+(R1 - R2)/R, string mismatch                           0.13 % sigma                0.13 % at one sigma
+the strings' own capacitance                           0.4 % in range H            0.05 %
+node E's conductance seen at A                         under 0.1 %
+=====================================================  ==========================  ==================
 
 The lag dominates. f0 follows R C while fu follows IREF, Vt and the Miller
 capacitor, so f0/fu spreads about x0.74 to x1.49 over the corners, and
 cutting the lag to its share by bandwidth would need fu near 40 kHz, with
 the Z copy's offset and noise growing with it. A lead capacitor across R1
 cancels the lag and scales with 1/C, but its best value spreads with fu R1
-over the corners and differs between the ranges, and it raises the
-notch's zero above the poles by Cp/2C1. Three leads were tried (Notch
-depth, attempts 1 to 3, in doc/attempts). None reached 40 dB in range H at
-every corner without losing the function row, so none is kept, and the
-notch row stands pending. On the drawn passives the depth is 22.9 to
-23.5 dB in range H and 37.6 to 49.3 dB in range L (CI on 0dec55f).
+over the corners, differs between the ranges, and raises the notch's zero
+above the poles by Cp/2C1. None of the three leads tried (Notch depth,
+attempts 1 to 3, in doc/attempts) reached 40 dB in range H at every corner
+without losing the function row, so none is kept and the notch row stands
+pending. The depth is 22.9 to 23.5 dB in range H and 37.6 to 49.3 dB in
+range L (CI on 0dec55f).
 
 Mismatch adds (R1 - R2)/R + (1 - beta) to the odd part of the numerator.
 The term is the same in both ranges and sets the notch floor under the 30
 fixed-seed samples at tt (notch_floor_l_mismatch and
-notch_floor_h_mismatch). We read its size from those sample runs. The
-nominal range-L floor at tt (1.17 %) lies nearly in phase with the term,
-so each sample's range-L floor gives the term up to its sign, and the sign
-is chosen that best fits the same sample's range-H floor. The fit leaves
-0.32 % rms in
+notch_floor_h_mismatch). We read its size from the samples of ``signoff
+sim signoff/gebq.toml notch --corner tt`` on 571ec9b. The nominal range-L
+floor at tt (1.17 %) lies nearly in phase with the term, so each sample's
+range-L floor gives the term up to its sign, and the sign is chosen that
+best fits the same sample's range-H floor. The fit leaves 0.32 % rms in
 range H, where the term acts 1.46 times as strongly, and gives the term a
 sigma of 1.2 % (1.0 % from the range-L floors' mean square alone).
 
@@ -707,8 +466,7 @@ cannot be probed, so the ac deck cannot print the Z copy's ratio:
 The strings thus carry under 2 % of the term's variance, and the Z copy's
 matching accounts for the rest of the mismatch floor. The hand figure lies
 above the samples' whole term, so it serves as a bound only. At 3 sigma
-the Z copy's error is 3.6 % from the samples, against the 2.3 % that this
-budget first assumed.
+the Z copy's error is 3.6 % from the samples.
 
 Ports
 -----
@@ -797,48 +555,44 @@ up to 14 mV of offset, which the pseudo-resistors bleed off over minutes at
 ss_cold (Design review, "Review of the corner-closure amendment", A5). The
 release row shows that THD still holds after such a release.
 
-With SETTLE high the X loop keeps 75.3 degrees of margin or more
-(loop bench on the extracted core of 2c6a317 with the strings and banks as
-schematics, every corner, both ranges),
-and the relax bench (same tree) shows that it
-comes back from X pulled to either rail with no sustained swing in both
-SETTLE states. One weakness of the pull-gate bias is open (Design review,
-Q17): with SETTLE low a pull gate has no DC path but a zero-bias junction,
-so a supply change after SETTLE falls moves the buffers' current. The
-mismatch of GN's rest level between the X and Z holds, which SETTLE's fall
-stores, is measured by the offset_stored row (S3).
+With SETTLE high the X loop keeps 72.0 degrees of margin or more at 10 nA
+and 60.1 degrees or more at the ends of IREF (loop_pm_settle and
+loop_pm_settle_iref, CI on 0dec55f), and the relax bench shows that it
+comes back from X pulled to either rail in both SETTLE states, with at most
+185.5 uV of swing 97 to 117 ms after (loop_relaxation, same CI). One
+weakness of the pull-gate bias is open (Design review, Q17): with SETTLE
+low a pull gate has no DC path but a zero-bias junction, so a supply change
+after SETTLE falls moves the buffers' current. The mismatch of GN's rest
+level between the X and Z holds, which SETTLE's fall stores, is measured by
+the offset_stored row (S3).
 
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every row that the project adds is
-listed, with its limit and its figure at each corner. The figures are from
-CI's ``signoff run --release`` of the four configurations on a clean clone
-of 0dec55f (``.ci/run``). signoff/gebq.toml's run did not end in time, because
-the model bench at ss_cold passed signoff's time limit, so its figures are
-read from each bench run's own log, and a dash marks one that the run did
-not give. Three benches are from later runs, because their decks changed
-after that CI: in it the THD and mode benches' operating points at ss_cold
-came from a transient ramp, which is no DC solution, so those two benches
-at ss_cold are from ``signoff sim signoff/gebq.toml thd --corner ss_cold``
-and ``... mode --corner ss_cold`` with the decks of 602ac75, and the model
-bench at every corner is from ``signoff sim signoff/gebq.toml model`` on
-9f3ccf1 (Design failures, "THD and mode benches about a point from a
-transient ramp"). core_lp_noise, cbank_ratio and cbank_switch are from the
-values.csv of signoff/gebq_ccii.toml's and signoff/gebq_cbank.toml's runs in
-the same CI, which passed.
-The rows without a limit that moved out of CI are from their own runs:
-bp_thd_l, bp_swing_l_min and bp_swing_l_max from ``signoff sim
-targets/gebq_long.toml thd_bp --at amp=100e-3`` on 9582541, while the notch
-floor under mismatch (notch_floor_l_mismatch, notch_floor_h_mismatch) is
-from ``make mc`` on 9f3ccf1. Every bench holds the
-extracted core, strings and banks, the core and strings with every poly
-body's fringe added, so signoff marks no row "on the schematic". The
-corners are tt (0.6 V, 27 C), ss_cold (0.57 V, 0 C, high resistance and
-capacitance) and ff_hot (0.66 V, 70 C, low resistance and capacitance).
+The table gives every row of the specification and every row that the
+project adds, with its limit and its figure at each corner, all on the
+extracted core, strings and banks with every poly body's fringe. A dash is
+a figure that the run did not give. The figures are from CI's ``signoff run
+--release`` of the four configurations on a clean clone of 0dec55f
+(``.ci/run``), read from each bench run's own log because signoff/gebq.toml's
+run did not end in time, with core_lp_noise, cbank_ratio and cbank_switch
+from the values.csv of signoff/gebq_ccii.toml's and signoff/gebq_cbank.toml's
+runs. These rows are from later runs:
+
+- thd and mode rows at ss_cold: ``signoff sim signoff/gebq.toml thd
+  --corner ss_cold`` and ``... mode --corner ss_cold`` with the decks of
+  602ac75, because the CI took those points from a transient ramp (Design
+  failures, "THD and mode benches about a point from a transient ramp");
+- model_f0 and model_hp: ``signoff sim signoff/gebq.toml model`` on 9f3ccf1;
+- bp_thd_l, bp_swing_l_min and bp_swing_l_max: ``signoff sim
+  targets/gebq_long.toml thd_bp --at amp=100e-3`` on 9582541;
+- notch_floor_l_mismatch and notch_floor_h_mismatch: ``make mc`` on 9f3ccf1.
+
+The corners are tt (0.6 V, 27 C), ss_cold (0.57 V, 0 C, high resistance
+and capacitance) and ff_hot (0.66 V, 70 C, low resistance and capacitance).
 Each input is driven through 10 kohm, OUT is loaded by 0.3 pF, and IREF is
-10 nA drawn from VDD unless a row names 7 or 13 nA. Stretch rows are
-printed and gate nothing.
+10 nA drawn from VDD unless a row names 7 or 13 nA. Stretch rows gate
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -1237,483 +991,72 @@ operating point, and -0.30 mV and 2.62 mV 0.45 to 0.5 s after SETTLE falls.
 
 The two notch floor rows carry no limit, because the specification sets
 none under mismatch, and they run under ``make mc`` alone. On 9f3ccf1
-(``make mc``, whose last step, scripts/notch_mc.tcl, found none of the
-samples' folders under the rows' depth = 1 until 9bd8090, which was then
-run on the same run folder) their mean + 3 sigma lies 28.2 dB below the
-passband in range L
-and 19.6 dB in range H, against 28.7 and 19.8 dB on the schematic passives
-(CI on 0967869); the shallowest of the 30 samples reads 29.7 and 21.0 dB.
-The same run's offset rows read 8.77 mV and 8.14 mV, as in the CI of
-0dec55f.
-
-Before and after the drawn passives
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The table gives every row at each corner in the CI of 0967869, with the
-core extracted and the strings and banks as schematics with estimated wire
-loads, and in the CI of 0dec55f, with the core, strings and banks extracted, the
-bodies' fringe added, the tail fed from the Widlar, and f0 and the ratio
-recentred on strings of 137 units and extensions of 36. The offset rows'
-samples differ between the two runs, because the bias's new devices moved
-the draws. A dash is a row or corner that the run did not hold. The
-THD rows at ss_cold in the column of 0dec55f (lp_thd, thd_stretch,
-thd_gate_shift, thd_gate_drift and tail_headroom) are that run's record
-about an operating point taken from a transient ramp, with
-thd_gate_shift 11.879 mV past its 10 mV; the Electrical characteristics
-give them about the DC point of 602ac75's deck.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 8 8 8 8 8 8
-
-   * - row
-     - tt, 0967869
-     - tt, 0dec55f
-     - ss_cold, 0967869
-     - ss_cold, 0dec55f
-     - ff_hot, 0967869
-     - ff_hot, 0dec55f
-   * - bp_f0_l
-     - 36.52
-     - 36.54
-     - 26.40
-     - 26.41
-     - 53.15
-     - 53.17
-   * - f0_ratio
-     - 4.002
-     - 4.008
-     - 4.017
-     - 4.029
-     - 3.965
-     - 3.974
-   * - bp_q_l
-     - 1.011
-     - 1.014
-     - 1.009
-     - 1.006
-     - 1.008
-     - 1.008
-   * - bp_q_h
-     - 1.067
-     - 1.078
-     - 1.055
-     - 1.082
-     - 1.077
-     - 1.075
-   * - function_typ
-     - 6.13
-     - 7.92
-     - -
-     - -
-     - -
-     - -
-   * - function
-     - 6.13
-     - 7.92
-     - 5.06
-     - 7.22
-     - 6.89
-     - 7.68
-   * - hp_function
-     - 1.38
-     - 1.46
-     - 1.02
-     - 0.93
-     - 2.22
-     - 1.99
-   * - notch_depth
-     - 23.8
-     - 22.9
-     - 25.7
-     - 22.9
-     - 22.4
-     - 23.5
-   * - notch_floor_l_mismatch
-     - 3.66
-     - -
-     - -
-     - -
-     - -
-     - -
-   * - notch_floor_h_mismatch
-     - 10.2
-     - -
-     - -
-     - -
-     - -
-     - -
-   * - lp_thd
-     - -70.7
-     - -70.7
-     - -55.7
-     - -54.8
-     - -68.4
-     - -67.3
-   * - thd_stretch
-     - -70.7
-     - -70.7
-     - -55.7
-     - -54.8
-     - -68.4
-     - -67.3
-   * - bp_thd_l
-     - -64.1
-     - -64.0
-     - -56.5
-     - -55.9
-     - -51.9
-     - -50.1
-   * - bp_swing_l_min
-     - 0.154
-     - 0.154
-     - 0.148
-     - 0.148
-     - 0.223
-     - 0.223
-   * - bp_swing_l_max
-     - 0.446
-     - 0.446
-     - 0.422
-     - 0.422
-     - 0.437
-     - 0.437
-   * - lp_noise
-     - 2.57
-     - 2.51
-     - 2.78
-     - 2.74
-     - 3.30
-     - 3.25
-   * - core_lp_noise
-     - 2.57
-     - 2.51
-     - 2.78
-     - 2.74
-     - 3.30
-     - 3.25
-   * - offset
-     - 9.76
-     - 8.77
-     - -
-     - -
-     - -
-     - -
-   * - offset_stored
-     - 8.70
-     - 8.14
-     - -
-     - -
-     - -
-     - -
-   * - power
-     - 0.045
-     - 0.049
-     - -
-     - -
-     - -
-     - -
-   * - power_stretch
-     - 0.045
-     - 0.049
-     - -
-     - -
-     - -
-     - -
-   * - loop_pm
-     - 63.0
-     - 59.2
-     - 52.5
-     - 60.1
-     - 67.7
-     - 63.8
-   * - loop_pm_settle
-     - 74.7
-     - 72.0
-     - 78.3
-     - 80.9
-     - 78.3
-     - 77.9
-   * - loop_pm_iref
-     - -
-     - 62.0 / 51.0
-     - -
-     - 69.2 / 50.3
-     - -
-     - 58.0 / 61.4
-   * - loop_pm_settle_iref
-     - -
-     - 60.1 / 76.1
-     - -
-     - 70.4 / 82.6
-     - -
-     - 67.5 / 84.8
-   * - loop_relaxation
-     - 91.5
-     - 95.0
-     - 157.9
-     - 185.5
-     - 166.8
-     - 131.7
-   * - startup
-     - 123.9
-     - 124.5
-     - 100.2
-     - 100.2
-     - 101.2
-     - 101.1
-   * - startup_fast_ramp
-     - 124.2
-     - 124.5
-     - 100.2
-     - 100.2
-     - 101.2
-     - 101.1
-   * - kick_departure
-     - 159.8 / 155.9
-     - 23.4 / 19.3
-     - 32.0 / 34.0
-     - 51.1 / 62.1
-     - 22.4 / 15.7
-     - 18.0 / 9.1
-   * - rng_recovery
-     - 123.1
-     - 123.7
-     - 100.2
-     - 100.2
-     - 100.9
-     - 100.9
-   * - overload_recovery
-     - 0.253
-     - 0.259
-     - 0.045
-     - 0.011
-     - 0.130
-     - 0.095
-   * - release_thd
-     - -70.1
-     - -70.3
-     - -47.1
-     - -46.5
-     - -64.1
-     - -63.9
-   * - thd_gate_shift
-     - 0.355
-     - 0.353
-     - 0.185
-     - 11.879
-     - 0.324
-     - 0.336
-   * - thd_gate_drift
-     - -0.007
-     - -0.006
-     - -0.019
-     - -0.065
-     - 0.015
-     - 0.015
-   * - tail_headroom
-     - 0.085
-     - 0.084
-     - 0.024
-     - 0.024
-     - 0.202
-     - 0.193
-   * - pr_noise
-     - 0.00003
-     - 0.00003
-     - 0.0004
-     - 0.00041
-     - -0.00007
-     - -0.00007
-   * - string_r
-     - -0.016
-     - -0.016
-     - -0.015
-     - -0.015
-     - -0.017
-     - -0.017
-   * - string_noise
-     - 0.105
-     - 0.099
-     - 0.095
-     - 0.084
-     - 0.115
-     - 0.111
-   * - model_f0
-     - -
-     - 0.37
-     - -
-     - -
-     - -
-     - -
-   * - model_hp
-     - -
-     - 0.33
-     - -
-     - -
-     - -
-     - -
-   * - cbank_ratio
-     - -
-     - -3.92
-     - -
-     - -3.52
-     - -
-     - -4.40
-   * - cbank_switch
-     - -
-     - 2.85
-     - -
-     - 4.33
-     - -
-     - 2.33
+(``make mc``, its last step rerun on the same run folder with
+scripts/notch_mc.tcl of 9bd8090) their mean + 3 sigma lies 28.2 dB below
+the passband in range L and 19.6 dB in range H, and the shallowest of the
+30 samples reads 29.7 and 21.0 dB. The same run's offset rows read 8.77 mV
+and 8.14 mV, as in the CI of 0dec55f. The design review gives every row
+before and after the passives were drawn (Review of the drawn passives and
+the reference current).
 
 Low-pass THD against input level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The specification binds the low-pass THD in range H at 100 mV peak. We
 sweep the input of the thd testbench from 10 to 300 mV peak at 40 Hz at
-every corner, with its deck, post script and options unchanged, so every
+every corner with its deck, post script and options unchanged, so every
 point is measured as lp_thd is: 1.5 s of tone from the operating point at
 100 us steps under the trapezoidal rule, with THD over the last 4 periods
 (1.4 to 1.5 s). signoff writes each amplitude (``--at amp=...``) as the
-deck's last .param, after the deck's own 100 mV. The sweep script also reads
-the tone at OUT from every run's record and fails a point whose fundamental
-lies outside 0.5 to 2 times its input. OUT carried 0.99 to 1.12 times the
-input at every point but ss_cold at 300 mV, where it carried 0.96 times.
+deck's last .param, after the deck's own 100 mV. The sweep script fails a
+point whose fundamental at OUT lies outside 0.5 to 2 times its input. OUT
+carried 0.99 to 1.12 times the input at every point but ss_cold at 300 mV,
+where it carried 0.96 times. The figures are from ``make -j3 datasheet
+SIM_CORES=3`` on a641df8, each amplitude's three corners side by side, and
+the 100 mV point reads as the lp_thd row.
 
-.. list-table::
-   :header-rows: 1
+===============  ============  =================  ================
+input (mV peak)  THD, tt (dB)  THD, ss_cold (dB)  THD, ff_hot (dB)
+===============  ============  =================  ================
+10               -94.4         -92.4              -88.0
+30               -88.4         -80.6              -77.7
+100              -70.7         -55.7              -67.3
+125              -62.0         -46.7              -65.0
+150              -51.9         -37.4              -62.2
+175              -42.5         -28.7              -57.1
+200              -34.5         -20.9              -49.9
+225              -27.9         -16.0              -42.8
+250              -22.9         -13.6              -36.5
+300              -16.4         -12.2              -27.3
+===============  ============  =================  ================
 
-   * - input (mV peak)
-     - THD, tt (dB)
-     - THD, ss_cold (dB)
-     - THD, ff_hot (dB)
-   * - 10
-     - -94.4
-     - -92.4
-     - -88.0
-   * - 30
-     - -88.4
-     - -80.6
-     - -77.7
-   * - 100
-     - -70.7
-     - -55.7
-     - -67.3
-   * - 125
-     - -62.0
-     - -46.7
-     - -65.0
-   * - 150
-     - -51.9
-     - -37.4
-     - -62.2
-   * - 175
-     - -42.5
-     - -28.7
-     - -57.1
-   * - 200
-     - -34.5
-     - -20.9
-     - -49.9
-   * - 225
-     - -27.9
-     - -16.0
-     - -42.8
-   * - 250
-     - -22.9
-     - -13.6
-     - -36.5
-   * - 300
-     - -16.4
-     - -12.2
-     - -27.3
-
-No corner holds -40 dB at 300 mV. THD reaches -40 dB at these inputs,
-each interpolated on a straight line in dB against the logarithm of the
-amplitude between the two sweep points about the crossing:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - input at -40 dB (mV peak)
-     - between
-   * - tt
-     - 182.5
-     - 175 and 200 mV
-   * - ss_cold
-     - 142.6
-     - 125 and 150 mV
-   * - ff_hot
-     - 235.7
-     - 225 and 250 mV
-
-The low-pass input in range H therefore keeps -40 dB at every corner up to
-about 143 mV peak, set by ss_cold, and 125 mV is the largest point of the
-sweep that holds at all three. At tt and ss_cold the crossing lies where the
-tail's source-drain voltage at the positive peak (tail_vsd_min) has fallen
-to 22 and 12 mV at the point below it. At ff_hot the tail still has 86 mV at
-225 mV, so another limit sets the crossing there, which the sweep does not
-identify.
+No corner holds -40 dB at 300 mV. Interpolated on a straight line in dB
+against the logarithm of the amplitude, THD reaches -40 dB at 182.5 mV at
+tt (between 175 and 200 mV), 142.6 mV at ss_cold (between 125 and 150 mV)
+and 235.7 mV at ff_hot (between 225 and 250 mV). The low-pass input in
+range H therefore keeps -40 dB at every corner up to about 143 mV peak, set
+by ss_cold, and 125 mV is the largest point of the sweep that holds at all
+three. At tt and ss_cold the crossing lies where the tail's source-drain
+voltage at the positive peak (tail_vsd_min) has fallen to 22 and 12 mV at
+the point below it. At ff_hot the tail still has 86 mV at 225 mV, so
+another limit sets the crossing there, which the sweep does not identify.
 
 The post script also reads THD over the 4 periods ending at 0.5 s and at
 1.0 s. We count a point as settled when its THD moves by at most 0.2 dB
 from the window ending at 1.0 s to the end of the record. Seven points are
 not settled by that rule:
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - input (mV peak)
-     - THD to 0.5 s (dB)
-     - THD to 1.0 s (dB)
-     - THD to 1.5 s (dB)
-     - input-gate drift, 0.5 to 1.5 s (mV)
-   * - tt
-     - 10
-     - -94.93
-     - -95.23
-     - -94.39
-     - 0.0044
-   * - ss_cold
-     - 10
-     - -92.09
-     - -91.85
-     - -92.44
-     - 0.002
-   * - ss_cold
-     - 200
-     - -21.64
-     - -21.32
-     - -20.92
-     - 12.1
-   * - ss_cold
-     - 225
-     - -17.22
-     - -16.58
-     - -15.99
-     - 17.7
-   * - ss_cold
-     - 250
-     - -14.90
-     - -14.16
-     - -13.60
-     - 23
-   * - ss_cold
-     - 300
-     - -13.11
-     - -12.66
-     - -12.17
-     - 19.5
-   * - ff_hot
-     - 150
-     - -62.76
-     - -62.45
-     - -62.23
-     - 0.0375
+=======  ===============  =================  =================  =================  ===================================
+corner   input (mV peak)  THD to 0.5 s (dB)  THD to 1.0 s (dB)  THD to 1.5 s (dB)  input-gate drift, 0.5 to 1.5 s (mV)
+=======  ===============  =================  =================  =================  ===================================
+tt       10               -94.93             -95.23             -94.39             0.0044
+ss_cold  10               -92.09             -91.85             -92.44             0.002
+ss_cold  200              -21.64             -21.32             -20.92             12.1
+ss_cold  225              -17.22             -16.58             -15.99             17.7
+ss_cold  250              -14.90             -14.16             -13.60             23
+ss_cold  300              -13.11             -12.66             -12.17             19.5
+ff_hot   150              -62.76             -62.45             -62.23             0.0375
+=======  ===============  =================  =================  =================  ===================================
 
 - At ss_cold from 200 mV up the steady state is not reached by 1.5 s.
   THD still rises by 0.40 to 0.59 dB from the window ending at 1.0 s to the
@@ -1727,101 +1070,29 @@ not settled by that rule:
 - At 10 mV THD moves by 0.84 dB at tt and 0.59 dB at ss_cold, about 50 dB
   below the line, while the input gates' mean moves by 4.4 uV or less.
 
-These are the runs of ``make -j3 datasheet SIM_CORES=3`` on a641df8, on the
-extracted core, strings and banks with the tail on the Widlar, each
-amplitude's three corners side by side. The 100 mV point reads as the
-lp_thd row above, and the sweep's plot is in Plots. Before the passives
-were drawn (``make datasheet`` on ff06f6b, strings and banks as schematics)
-the same sweep crossed -40 dB at 182.3, 144.1 and 232.2 mV.
-
 Band-pass input range
 ~~~~~~~~~~~~~~~~~~~~~
 
 The specification binds THD for the low-pass in range H alone. In range L
-the band-pass output A swings 1.46 times the input's peak at tt, 1.38 times
-at ss_cold and 1.07 times at ff_hot (where f0 lies at 53 Hz), and that
-swing is common mode at the input pair. We sweep the input of the thd_bp
-testbench at 40 Hz at every corner. The tone enters at V3 through 10 kohm,
-the maximum step is 20 us under the trapezoidal rule, and THD is read over
-the last 4 of 60 periods (1.4 to 1.5 s).
+the band-pass output A swings more than the input near f0, and that swing
+is common mode at the input pair. The thd_bp testbench drives V3 through
+10 kohm with a 40 Hz tone, at most 20 us a step under the trapezoidal rule,
+and reads THD over the last 4 of 60 periods (1.4 to 1.5 s).
 
-The largest band-pass input in range L that keeps THD at or below -40 dB at
-every corner is 125 mV peak, the largest point of the sweep that holds at
-all three. ss_cold sets it. There THD crosses -40 dB at about 141.5 mV peak,
-interpolated in dB against the logarithm of the amplitude between 125 and
-150 mV, while tt and ff_hot still hold at 150 mV.
+At 100 mV peak the tone reads -64.0, -55.9 and -50.1 dB at tt, ss_cold and
+ff_hot (``signoff sim targets/gebq_long.toml thd_bp --at amp=100e-3`` on
+9582541, the three corners side by side). A swings from 0.154 to 0.446 V,
+from 0.148 to 0.422 V and from 0.223 to 0.437 V, and X leads A by at most
+1.5, 2.1 and 2.6 mV, so the push does not clip. The ff_hot record is still
+moving at 1.5 s: its windows ending at 0.5, 1.0 and 1.5 s read -51.2, -50.5
+and -50.1 dB.
 
-.. list-table::
-   :header-rows: 1
-
-   * - input (mV peak)
-     - THD, tt (dB)
-     - THD, ss_cold (dB)
-     - THD, ff_hot (dB)
-     - A at ss_cold (V)
-     - X over A at ss_cold (mV)
-   * - 100
-     - -63.8
-     - -56.4
-     - -52.3
-     - 0.147 to 0.422
-     - 1.9
-   * - 125
-     - -53.3
-     - -47.1
-     - -48.8
-     - 0.113 to 0.456
-     - 4.7
-   * - 150
-     - -43.2
-     - -36.6
-     - -45.1
-     - 0.081 to 0.488
-     - 19.5
-
-At 100 mV THD reads -63.8, -56.4 and -52.3 dB (tt, ss_cold, ff_hot), and A
-swings from 0.154 to 0.446 V, from 0.147 to 0.422 V and from 0.223 to
-0.437 V. X leads A by at most 1.5 to 2.1 mV there, so with its 5 nA cap the
-push no longer clips at the positive peak, where it led by 0.11 V with the
-3 nA cap (Design failures, "Push half of X clipping on the range-L
-band-pass tone"). At 150 mV the lead at ss_cold grows to 19.5 mV.
-
-Note that the ff_hot records have not settled by 1.5 s. THD over the
-windows ending at 0.5, 1.0 and 1.5 s reads -53.3, -52.7 and -52.3 dB at
-100 mV and -47.6, -46.1 and -45.1 dB at 150 mV, while tt moves by less
-than 0.05 dB and ss_cold by at most 0.6 dB. ff_hot does not set the range
-at 150 mV, 5 dB inside the line, but its figures read low by up to a few dB.
-
-These are the runs of the sweep rule of ``make datasheet``, made as
-``make doc/plots/thd_sweep_bp_l.png SWEEP_AMPLITUDES="100 125 150"`` with
-the three corners of each amplitude side by side, at 100 and 150 mV on
-commit 3fba7b6 and at 125 mV on a7b2c40 (the same deck, netlists, layout
-and post script), on the extracted core with the strings and banks as
-schematics. The plot was drawn from them on 70008df. The rows
-bp_thd_l, bp_swing_l_min and bp_swing_l_max above are the sweep's 100 mV
-point. The rule's default list (50, 100, 125, 150, 200 and 300 mV) has not
-been run, because each amplitude takes 28 to 34 minutes, so the plot holds
-the three amplitudes about the crossing. The rule now runs under ``make
-thd-sweep-bp``, where ``SWEEP_AMPLITUDES="100 125 150"`` selects these
-three points. The sweep has not been run again under that target.
-
-With the strings and banks drawn and the tail fed from the Widlar
-(``signoff sim targets/gebq_long.toml thd_bp --at amp=100e-3`` on 9582541,
-the three corners side by side), the 100 mV tone reads -64.0, -55.9 and
--50.1 dB at tt, ss_cold and ff_hot. A swings from 0.154 to 0.446 V, from
-0.148 to 0.422 V and from 0.223 to 0.437 V, and X leads A by at most 1.5,
-2.1 and 2.6 mV, so the push does not clip. At ff_hot the windows ending at
-0.5, 1.0 and 1.5 s read -51.2, -50.5 and -50.1 dB, so that record is still
-moving. The 125 and 150 mV points, and so the range above, were not run
-again on this design, and the plot below is the earlier one.
-
-.. figure:: plots/thd_sweep_bp_l.png
-   :width: 80%
-
-   Band-pass THD in range L against the input amplitude at 40 Hz on the
-   extracted core with the strings and banks as schematics (3fba7b6 and
-   a7b2c40) at each corner, from the thd_bp testbench at 20 us steps, with
-   the -40 dB line.
+The range above 100 mV has been swept only on the extracted core with the
+strings and banks as schematics (3fba7b6 and a7b2c40). There the largest
+input that kept -40 dB at every corner was 125 mV peak, set by ss_cold,
+which crossed -40 dB at about 141.5 mV (Design failures, "Push half of X
+clipping on the range-L band-pass tone", gives that sweep). The 125 and
+150 mV points have not been run on the drawn passives.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -1837,169 +1108,55 @@ follow VDD.
 Every input is held by its source, so the four functions present the same
 small-signal circuit to VDD and differ only in the DC level of the banks'
 bottom plates. The testbench prints all 16 figures at each corner, and the
-four functions agree within 0.001 dB in every range, frequency and corner,
-so the table gives one line for each range and frequency.
+table gives one line for each range and frequency. The functions agree but
+in range H at ss_cold, where the column gives their span (low-pass, notch
+and high-pass at -44.3, -41.1 and -41.1 dB at 50 Hz, band-pass at
+-37.3 dB), and we have not traced why.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+The psr_tran testbench gives two of the figures in the state that a SETTLE
+pulse leaves, because the AC analysis linearises the channel about its DC
+operating point with SETTLE low, which puts each pull gate on VBN, while a
+pulse leaves it several mV below (Design failures, "Supply rejection taken
+in the leakage state"). SETTLE is high at the operating point and falls at
+0.2 ms, a 10 mV sine rides on VDD from 100 ms, and the component of OUT at
+the tone is read from 0.2 to 0.3 s, after the straight line through OUT's
+means over the first and last periods has been taken off. The run uses the
+low-pass at reltol 1e-5 and at most 50 us a step under the trapezoidal
+rule.
 
-   * - gain from VDD to OUT, every function (dB)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - range L, 50 Hz
-     - -45.38
-     - -48.32
-     - -32.92
-   * - range L, 100 Hz
-     - -47.46
-     - -49.26
-     - -38.42
-   * - range H, 50 Hz
-     - -45.38
-     - -46.09
-     - -36.06
-   * - range H, 100 Hz
-     - -36.54
-     - -35.42
-     - -33.27
+The figures are from ``make build/datasheet/psr/spec/values.csv
+build/datasheet/psr_tran/spec/values.csv`` on a641df8, with the decks that
+start psr from gmin stepping and hold both to DC operating points, except
+psr_tran at ss_cold, which is from ``signoff sim signoff/gebq.toml psr_tran
+--corner ss_cold`` on c5bbab7 once that deck started from gmin stepping on
+KLU (Design failures, "Supply rejection benches about a point from a
+transient ramp"). Its tt and ff_hot figures there matched those below to
+0.005 dB. The benches have no row, so the table is typed from each
+corner's run.log.
 
-The rejection is poorest near each range's f0. A sweep at tt from a copy of
-the deck on the netlists and layout of 89d6dc7, kept out of the project,
-read -55.8 dB at 1 Hz in both ranges, -45.1 dB at 40 Hz in range L and
--31.9 dB at 160 Hz in range H. The worst figure in the table, range L at
-50 Hz at ff_hot, lies near that corner's f0 of 53 Hz.
+==========================================  ======  ================  ======
+gain from VDD to OUT (dB)                   tt      ss_cold           ff_hot
+==========================================  ======  ================  ======
+range L, 50 Hz                              -45.73  -54.56            -32.36
+range L, 100 Hz                             -47.72  -49.69            -38.23
+range H, 50 Hz                              -45.67  -44.33 to -37.35  -35.48
+range H, 100 Hz                             -36.74  -33.94 to -30.84  -33.08
+range L, 50 Hz, sine after a SETTLE pulse   -45.92  -46.80            -31.29
+range H, 100 Hz, sine after a SETTLE pulse  -36.71  -32.60            -32.12
+==========================================  ======  ================  ======
 
-With SETTLE low the pull gates and the input gates are held only by cut-off
-devices and junctions. The AC analysis linearises the channel about its DC
-operating point, which is the gates' leakage balance and puts each pull gate
-on VBN (within 0.15 mV at every corner, printed as gate_x_op_mv and
-gate_z_op_mv). After a SETTLE pulse each pull gate sits about 8 mV below VBN
-at tt and ss_cold and 4.7 mV below at ff_hot (0.2 to 0.3 s after the fall)
-and still creeps there, so the buffers carry less current in use than at
-the operating point. In band the AC sees each pull gate as a transient does,
-coupled through CB to the OTA output, which follows VDD. The figures
-therefore depend on a level that the operating point sets differently from
-use.
-
-The psr_tran testbench checks two of the figures in the state that a SETTLE
-pulse leaves. SETTLE is high at the operating point and falls at 0.2 ms, a
-10 mV sine rides on VDD from 100 ms, and the component of OUT at the tone is
-read from 0.2 to 0.3 s, after the straight line through OUT's means over the
-first and last periods has been taken off. The run uses the low-pass at
-reltol 1e-5 and at most 50 us a step under the trapezoidal rule.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - range L, 50 Hz, AC at the operating point (dB)
-     - -45.38
-     - -48.32
-     - -32.92
-   * - range L, 50 Hz, sine after a SETTLE pulse (dB)
-     - -46.24
-     - -48.02
-     - -31.54
-   * - range H, 100 Hz, AC at the operating point (dB)
-     - -36.54
-     - -35.42
-     - -33.27
-   * - range H, 100 Hz, sine after a SETTLE pulse (dB)
-     - -36.77
-     - -33.95
-     - -32.06
-   * - X pull gate against VBN, 0.2 to 0.3 s, range L / H (mV)
-     - -8.35 / -8.33
-     - -7.88 / -8.14
-     - -4.63 / -4.74
-
-The two analyses differ by up to 1.5 dB, and the transient reads worse at
-ss_cold and ff_hot. The difference comes from the state, not the analysis.
-At ff_hot the same transient run from the operating point with SETTLE held
-low (a copy of the deck, kept out of the project like the copies below) read
--32.92 dB in range L at 50 Hz, the AC figure to 0.01 dB. At tt the operating
-point itself is loose, because ngspice balances each node's current only to
-its default abstol of 1 pA, and the DC currents at A and at the
-quasi-floating nodes are of that size or less. Copies of the psr deck at
-abstol 1 pA to 10 fA, with and without a first guess at the pull gates,
-moved OUT by up to 35 uV at tt, the range-L 50 Hz figure between -45.38 and
--45.72 dB and the range-H 100 Hz figure between -36.54 and -36.67 dB. At
-ff_hot the same changes moved both by less than 0.06 dB. We therefore read
-the AC table as the channel's supply rejection to within about 1.5 dB, with
-psr_tran as the figure in use shortly after a SETTLE pulse.
+The worst figure in range L, at ff_hot, lies near that corner's f0 of
+53 Hz. At the ends of IREF (``make build/reports/corners_iref/psr.log``
+with the same decks) the worst figure is -30.6 dB (ss_cold, 7 nA, range H,
+notch and high-pass at 100 Hz), with -30.9 dB at ff_hot and 7 nA in range L
+at 50 Hz, and in range H at ss_cold the functions differ by up to 7.8 dB at
+50 Hz.
 
 These figures hold for a small ripple. A supply step after SETTLE falls
 moves the pull gates and with them the buffers' current (Design budget,
 "Pull-gate hold"), so the rejection after such a step is that of a
-different bias until the next SETTLE pulse.
-
-The figures are from ``signoff sim signoff/gebq.toml psr psr_tran -j 2`` on
-commit 89d6dc7, on the extracted core with the strings and banks as
-schematics, and ``make datasheet`` on a fresh clone of ff06f6b printed the
-same figures to the last digit. The benches have no row, so values.csv holds
-none of their
-figures, and the tables are typed from each corner's run.log. psr took 0.2,
-2.5 and 0.2 minutes at tt, ss_cold and ff_hot, and psr_tran 4.2, 4.0 and
-4.5 minutes. ``make corners`` runs psr, and ``make datasheet`` runs both
-benches into build/datasheet.
-
-On the drawn strings and banks with the tail on the Widlar the benches
-read the figures below (``make build/datasheet/psr/spec/values.csv
-build/datasheet/psr_tran/spec/values.csv`` on a641df8, with the decks that
-start psr from gmin stepping and hold both to DC operating points). In
-range H at ss_cold the four functions no longer agree, so that column gives
-their span (low-pass, notch and high-pass at -44.3, -41.1 and -41.1 dB at
-50 Hz, band-pass at -37.3 dB), and we have not traced why. psr_tran's
-range-H operating point at ss_cold was no DC solution at its reltol until
-the deck started from gmin stepping on KLU (Design failures, "Supply
-rejection benches about a point from a transient ramp"), so its ss_cold
-column is from ``signoff sim signoff/gebq.toml psr_tran --corner ss_cold``
-on c5bbab7, where its tt and ff_hot figures matched those below to
-0.005 dB. At the
-ends of IREF (``make
-build/reports/corners_iref/psr.log`` with the same decks) the worst figure
-is -30.6 dB (ss_cold, 7 nA, range H, notch and high-pass at 100 Hz), with
--30.9 dB at ff_hot and 7 nA in range L at 50 Hz, and in range H at ss_cold
-the functions differ again, by up to 7.8 dB at 50 Hz.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - gain from VDD to OUT (dB)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - range L, 50 Hz
-     - -45.73
-     - -54.56
-     - -32.36
-   * - range L, 100 Hz
-     - -47.72
-     - -49.69
-     - -38.23
-   * - range H, 50 Hz
-     - -45.67
-     - -44.33 to -37.35
-     - -35.48
-   * - range H, 100 Hz
-     - -36.74
-     - -33.94 to -30.84
-     - -33.08
-   * - range L, 50 Hz, sine after a SETTLE pulse
-     - -45.92
-     - -46.80
-     - -31.29
-   * - range H, 100 Hz, sine after a SETTLE pulse
-     - -36.71
-     - -32.60
-     - -32.12
+different bias until the next SETTLE pulse. ``make corners`` runs psr, and
+``make datasheet`` runs both benches into build/datasheet.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2046,7 +1203,7 @@ quantity, the corner and the reason (``model_fit: fallback for ...``).
    * - quantity
      - condition
      - default
-   * - y_, xs_ or z_series_resistance
+   * - y_series_resistance, xs_series_resistance or z_series_resistance
      - the conductance at 100 Hz is no more than the one near DC
      - 1 ohm, a plain capacitance
    * - x_zero
@@ -2062,142 +1219,44 @@ quantity, the corner and the reason (``model_fit: fallback for ...``).
      - the sweep does not reach the swing limit at that end
      - the sweep's end
 
-The model bench at tt on commit b1bd73c, fitting the model card to block
-benches on the extracted core with the strings and banks as schematics, took
-x_zero, x_low and z_low by their
-defaults. The cards that the same bench fitted at ss_cold and ff_hot, in
-CI's run on 8a69b69, hold x_zero at 1e12 Hz and y_series_resistance at 1 ohm at
-ss_cold, and z_low at 0 V at both corners.
+The model bench on 9f3ccf1 (``signoff sim signoff/gebq.toml model``), with
+every deck's operating points DC solutions, reads model_f0 at 0.37, 0.73
+and 0.14 % and model_hp at 0.31, 1.32 and 1.09 %. The tables below are from
+that run.
 
-The model bench on commit 134ff8e, with the strings and banks as
-schematics, read model_f0 at 0.42, 0.71 and 0.35 % and model_hp at 0.98,
-1.06 and 1.47 % (tt, ss_cold, ff_hot). Before XS had its admittance the
-same bench on eb9f234 read model_hp at 3.64 % at ff_hot, with range H's
-high-pass Q at 1.048 against the core's 1.087. On the drawn strings and
-banks, with every deck's operating points DC solutions, the bench on
-9f3ccf1 (``signoff sim signoff/gebq.toml model``) reads model_f0 at 0.37,
-0.73 and 0.14 % and model_hp at 0.31, 1.32 and 1.09 %. The tables below
-are from that run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 24 14 14 14
-
-   * - figure
-     - limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - model_f0, band-pass f0, worse range (%)
-     - at most 3
-     - 0.37
-     - 0.73
-     - 0.14
-   * - f0 range L, core and model (Hz)
-     -
-     - 36.54, 36.57
-     - 26.41, 26.47
-     - 53.17, 53.22
-   * - f0 range H, core and model (Hz)
-     -
-     - 146.4, 147.0
-     - 106.4, 107.2
-     - 211.3, 211.0
-   * - Q range H, core and model
-     -
-     - 1.078, 1.072
-     - 1.082, 1.057
-     - 1.075, 1.074
-   * - alpha, DC and in band
-     -
-     - 0.9999, 1.0010
-     - 0.9999, 1.0004
-     - 0.9996, 0.9979
-   * - beta in band
-     -
-     - 0.9992
-     - 0.9950
-     - 0.9989
-   * - x_ugf (kHz) and loop phase margin (deg)
-     -
-     - 5.33, 59.2
-     - 4.73, 60.2
-     - 5.07, 63.8
-   * - X current limits, out and in (nA)
-     -
-     - 4.43, 1.17
-     - 3.36, 0.90
-     - 6.18, 1.47
-   * - x_resistance (kohm), x_inductance (H)
-     -
-     - 104, 659
-     - 134, 1066
-     - 478, 413
-   * - z_capacitance (pF) behind z_series_resistance (Mohm)
-     -
-     - 7.15, 16.2
-     - 7.98, 21.0
-     - 6.39, 13.5
-   * - y_capacitance and xs_capacitance (pF)
-     -
-     - 0.52, 0.55
-     - 0.53, 0.56
-     - 1.57, 1.58
-   * - offset, X minus Y at mid-rail (mV)
-     -
-     - 0.00
-     - -0.01
-     - 0.18
+====================================================  =========  ==============  ==============  ==============
+figure                                                limit      tt              ss_cold         ff_hot
+====================================================  =========  ==============  ==============  ==============
+model_f0, band-pass f0, worse range (%)               at most 3  0.37            0.73            0.14
+f0 range L, core and model (Hz)                                  36.54, 36.57    26.41, 26.47    53.17, 53.22
+f0 range H, core and model (Hz)                                  146.4, 147.0    106.4, 107.2    211.3, 211.0
+Q range H, core and model                                        1.078, 1.072    1.082, 1.057    1.075, 1.074
+alpha, DC and in band                                            0.9999, 1.0010  0.9999, 1.0004  0.9996, 0.9979
+beta in band                                                     0.9992          0.9950          0.9989
+x_ugf (kHz) and loop phase margin (deg)                          5.33, 59.2      4.73, 60.2      5.07, 63.8
+X current limits, out and in (nA)                                4.43, 1.17      3.36, 0.90      6.18, 1.47
+x_resistance (kohm), x_inductance (H)                            104, 659        134, 1066       478, 413
+z_capacitance (pF) behind z_series_resistance (Mohm)             7.15, 16.2      7.98, 21.0      6.39, 13.5
+y_capacitance and xs_capacitance (pF)                            0.52, 0.55      0.53, 0.56      1.57, 1.58
+offset, X minus Y at mid-rail (mV)                               0.00            -0.01           0.18
+====================================================  =========  ==============  ==============  ==============
 
 The model bench also reads the high-pass response of both views as the ac
 bench reads it, and holds the worst error of its f0, Q and gain over both
 ranges to the limit of model_f0 (project row model_hp). The high-pass gain
 is read at 10 kHz. The figures below are from the same run on 9f3ccf1.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 24 14 14 14
-
-   * - figure
-     - limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - model_hp, high-pass f0, Q and gain, worst (%)
-     - at most 3
-     - 0.31
-     - 1.32
-     - 1.09
-   * - high-pass f0 range L, core and model (Hz)
-     -
-     - 36.53, 36.54
-     - 26.33, 26.37
-     - 52.84, 52.86
-   * - high-pass f0 range H, core and model (Hz)
-     -
-     - 146.6, 147.0
-     - 106.5, 106.9
-     - 210.0, 209.9
-   * - high-pass Q range L, core and model
-     -
-     - 1.017, 1.015
-     - 1.006, 1.006
-     - 1.006, 1.003
-   * - high-pass Q range H, core and model
-     -
-     - 1.087, 1.084
-     - 1.082, 1.068
-     - 1.083, 1.071
-   * - high-pass gain range L, core and model
-     -
-     - 0.991, 0.991
-     - 0.992, 0.992
-     - 0.990, 0.992
-   * - high-pass gain range H, core and model
-     -
-     - 0.937, 0.938
-     - 0.944, 0.942
-     - 0.929, 0.936
+=============================================  =========  ============  ============  ============
+figure                                         limit      tt            ss_cold       ff_hot
+=============================================  =========  ============  ============  ============
+model_hp, high-pass f0, Q and gain, worst (%)  at most 3  0.31          1.32          1.09
+high-pass f0 range L, core and model (Hz)                 36.53, 36.54  26.33, 26.37  52.84, 52.86
+high-pass f0 range H, core and model (Hz)                 146.6, 147.0  106.5, 106.9  210.0, 209.9
+high-pass Q range L, core and model                       1.017, 1.015  1.006, 1.006  1.006, 1.003
+high-pass Q range H, core and model                       1.087, 1.084  1.082, 1.068  1.083, 1.071
+high-pass gain range L, core and model                    0.991, 0.991  0.992, 0.992  0.990, 0.992
+high-pass gain range H, core and model                    0.937, 0.938  0.944, 0.942  0.929, 0.936
+=============================================  =========  ============  ============  ============
 
 ``make model`` then runs the long records through the card fitted at each
 corner (scripts/records.tcl with the decks in benches/records), and writes
@@ -2218,22 +1277,16 @@ wrote no FAILED record and read:
 The model's THD below 150 mV is far under the core's (the thd bench at
 100 mV in the same run: -70.7, -55.7 and -67.3 dB), because the model is
 linear inside its limits. It shows where the swing and current limits set
-in, not the core's own
-distortion, which "Low-pass THD against input level" gives.
+in, not the core's own distortion, which "Low-pass THD against input level"
+gives.
 
-In the runs on 134ff8e the model holds f0 within 0.2 % in range L and
-0.8 % in range H, and the band-pass Q in range H within 1.5 %. The planted
-fault "zbuf_miller_undersized" draws the Z copy's
-Miller capacitor at the size of its coupling capacitor, so Z no longer
-matches X in band. The core's range-H f0 then moves to 172 Hz at tt while
-the model, fitted with Z as a replica of X, stays at 145 Hz, and model_f0
-reads 15.9 % (a model bench run of that patch at tt, before XS had its
-admittance). With XS it reads 14.2, 13.6 and 15.1 % at tt, ss_cold and
-ff_hot (model bench runs of the patch applied to a copy of 134ff8e). On
-the drawn passives, with every deck a DC solution, it reads 13.8 % at tt
-and 13.5 % at ss_cold (``signoff sim signoff/gebq.toml model --corner
-tt,ss_cold`` on a copy of 602ac75's tree with the patch applied), where the
-unpatched bench reads 0.37 and 0.73 %.
+The planted fault "zbuf_miller_undersized" draws the Z copy's Miller
+capacitor at the size of its coupling capacitor, so Z no longer matches X
+in band and the core's range-H f0 moves while the model, fitted with Z as a
+replica of X, stays. It reads model_f0 13.8 % at tt and 13.5 % at ss_cold
+(``signoff sim signoff/gebq.toml model --corner tt,ss_cold`` on a copy of
+602ac75's tree with the patch applied), where the unpatched bench reads
+0.37 and 0.73 %.
 
 Unmet rows
 ~~~~~~~~~~
@@ -2242,9 +1295,8 @@ These rows stand open in the pending list:
 
 - tail_headroom reads 84 mV at tt (CI on 0dec55f) and 26 mV at ss_cold
   (``signoff sim signoff/gebq.toml thd --corner ss_cold`` with the decks of
-  602ac75) against 0.1 V, and is
-  out of reach after three attempts, recorded in doc/attempts. At 0.57 V the tail, the 230 mV
-  peak-to-peak common-mode swing, the input part and its drain diode leave
+  602ac75) against 0.1 V, and is out of reach after three attempts,
+  recorded in doc/attempts. At 0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input part and its drain diode leave
   about 80 mV for tail and part together, and a crushed part costs far more
   THD than a crushed tail. THD holds at every corner.
 - notch_depth reads 22.9 to 23.5 dB in range H and 37.6 to 49.3 dB in range
@@ -2272,11 +1324,13 @@ those carries a PNG comment that names the target that made it. The
 testbenches are the decks that signoff runs, so their figures are those of
 the table above.
 
-The range-L band-pass sweep (doc/plots/thd_sweep_bp_l.png, in "Band-pass
-input range") is made by ``make thd-sweep-bp`` and is not part of ``make
-datasheet``, because each of its amplitudes takes 28 to 34 minutes. Its
-committed plot was drawn while that sweep was still part of ``make
-datasheet``, so it reads "generated by make datasheet".
+The range-L band-pass sweep (doc/plots/thd_sweep_bp_l.png) is made by
+``make thd-sweep-bp``, where ``SWEEP_AMPLITUDES="100 125 150"`` selects the
+three points about the crossing, and is not part of ``make datasheet``,
+because each amplitude took 28 to 34 minutes. Its committed plot is the
+sweep on the schematic passives (3fba7b6 and a7b2c40, drawn on 70008df)
+and reads "generated by make datasheet", because that sweep was then part
+of ``make datasheet``.
 
 .. figure:: plots/responses_l.png
    :width: 100%
@@ -2319,19 +1373,25 @@ datasheet``, so it reads "generated by make datasheet".
    the bench holds, OUT within 2 mV of its final level and the eight reset
    gates within 10 mV summed, and the dotted line marks the startup figure.
 
+.. figure:: plots/thd_sweep_bp_l.png
+   :width: 80%
+
+   Band-pass THD in range L against the input amplitude at 40 Hz on the
+   extracted core with the strings and banks as schematics (3fba7b6 and
+   a7b2c40) at each corner, from the thd_bp testbench at 20 us steps, with
+   the -40 dB line.
+
 Each testbench runs its corners side by side on SIM_CORES cores (three by
 default), and the THD sweep one amplitude after another, so ``make -j3``
 runs three of them at once. A testbench reruns only when its deck, the
-netlists, the drawn core or the measurements change. ``make -j3 datasheet
-SIM_CORES=3`` on a641df8, in a tree whose netlists, layout and extraction
-were already built and with the droop and psr benches of ``make corners``
-running beside it for part of the time, ran the testbenches, the model
-bench and its records, the whole low-pass sweep and the plots in 58
-minutes, and the plots committed here are the ones it wrote. The low-pass
-sweep took 9.2 to 10.9 minutes an amplitude, 288 core-minutes for its ten
-amplitudes (``tclsh scripts/run_times.tcl`` on each amplitude's folder).
-That run's psr and psr_tran figures at ss_cold came from transient ramps.
-Both benches now carry an operating-point check and solve their points at
-ss_cold as DC ones (Supply rejection), and ``make datasheet`` has not been
-run whole since. The band-pass sweep took 28 to 34 minutes an amplitude before
-the passives were drawn.
+netlists, the drawn core or the measurements change. The plots committed
+here are those that ``make -j3 datasheet SIM_CORES=3`` wrote on a641df8, in
+a tree whose netlists, layout and extraction were already built. It ran the
+testbenches, the model bench and its records, the whole low-pass sweep and
+the plots in 58 minutes, with the droop and psr benches of ``make corners``
+beside it for part of the time, and the low-pass sweep took 9.2 to
+10.9 minutes an amplitude, 288 core-minutes for its ten amplitudes (``tclsh
+scripts/run_times.tcl`` on each amplitude's folder). That run's psr and
+psr_tran points at ss_cold came from transient ramps, and ``make
+datasheet`` has not been run whole since both benches were held to DC
+operating points.
