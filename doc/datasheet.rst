@@ -234,6 +234,68 @@ IREF. The costs of the bias were held to these:
 - The bias branch adds about 2 nW, and the channel draws 0.049 uW at tt
   (power, CI on 0dec55f).
 
+X loop under mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+Under the kit's mismatch the X loop's margin spreads with its crossover.
+At IREF 13 nA the crossover lies past the zero of CC and RZ, where the
+loop's gain is nearly flat and the phase falls about 60 degrees per unit
+of ln f, so each percent of the OTA's Gm moves the crossover by about
+1.1 % and the margin by 0.45 to 0.6 degrees. We measured each device
+group's share on the nominal die at tt, 13 nA, range H and SETTLE low,
+with every device's Vth shifted by plus and minus its own sigma (the kit's
+sw_mm_vth0 term over the root of its area) through a source in series with
+its gate, in decks built from the loop bench's run deck and kept out of
+the project (ec55386, before the core's MIM contacts were narrowed).
+
+==========================================  ==========  ===========  ==========  ===========
+group                                       fu (%)      margin       share of    share of
+                                                        (deg)        fu var.     margin var.
+==========================================  ==========  ===========  ==========  ===========
+input parts M1A to M2C                      1.03        0.03         1.4 %       0.0 %
+recycling copies N7, N9, N11, N13           0.17        0.56         0.0 %       1.7 %
+N3/N5 mirror pairs                          3.63        2.17         17.8 %      24.8 %
+output mirror loads XP15, XP16              4.31        2.55         25.1 %      34.5 %
+tail MTAIL                                  1.61        0.79         3.5 %       3.3 %
+fold diode MTF                              4.87        2.21         32.0 %      25.9 %
+fold copy NF stack                          0.51        0.23         0.3 %       0.3 %
+Widlar (MB, MTD, MTN, MREF, NB stack, RB)   3.47        1.25         16.3 %      8.3 %
+buffers' push, push caps and pull stacks    1.61        0.49         3.5 %       1.3 %
+hold, switches, followers, RZ, CC, CB       0.25        0.11         0.1 %       0.0 %
+all, root of the sum of squares             8.61        4.35
+==========================================  ==========  ===========  ==========  ===========
+
+MTF sets VBP, from which MTAIL mirrors the tail, so its shift moves the
+OTA's Gm directly. XP15, XP16 and the N3/N5 pairs carry a fifth of a
+side's current after the recycling, and their mirror gains multiply the
+signal on its way to the output, so a 2.7 mV error in XP15 is a 6.5 %
+gain error and 3 % of Gm. The linear model predicts each of 30 fixed-seed
+samples' margins within 0.35 degrees, so the spread is linear in the draws.
+
+On the landed core the 30 samples at 13 nA, range L, read a margin in use
+of 50.04 degrees with a sigma of 5.06 at tt, 34.87 at mean less 3 sigma,
+and 49.85 with 5.67 at ss_cold (32.85), against the 45 degrees that the rows
+loop_pm_mismatch and loop_pm_mismatch_ss_cold ask. With SETTLE high the
+same runs read 73.69 with a sigma of 3.66 at tt (62.71) and 80.20 with
+5.04 at ss_cold (65.07) (``signoff sim signoff/gebq.toml loop --corner tt`` and
+``--corner ss_cold`` on f41bb86). The SETTLE-high rows are met, and the
+two in-use rows stand pending with three attempts (doc/attempts,
+loop_pm_mismatch_1 to 3):
+
+- MTF at four times its area takes three quarters of its share, which is
+  not enough alone.
+- A shorter RZ takes the crossover at 13 nA down to where the phase falls
+  slower. With MTF at four times its area and RZ at 0.9 it held both
+  sampled rows, but it left the nominal die under 45 degrees at 7 nA at
+  0.57 V and 70 C, and the samples at 7 nA under 45 at mean less 3 sigma
+  (Design review, Y1 and Y2), so it was not kept.
+- A larger CC buys margin only with the loop's gain at f0 below 0.8 of
+  today's, where the response error fails.
+
+The spread that remains lies for 59 % in the mirror devices, whose area can
+grow without a pole's cost only with the current of the whole OTA, its
+Miller capacitor and the buffers, whose current the offset row bounds.
+
 Reference current
 ~~~~~~~~~~~~~~~~~
 

@@ -1598,3 +1598,178 @@ moved the core's range-H f0 to 172 Hz at tt while the model stayed at
 before XS had its admittance). With XS it read 14.2, 13.6 and 15.1 % at tt,
 ss_cold and ff_hot (model bench runs of the patch applied to a copy of
 134ff8e), against 13.8 and 13.5 % at tt and ss_cold on the drawn passives.
+
+Review of the drawn passives
+----------------------------
+
+The landing of the drawn strings and banks, the tail fed from the Widlar
+and the loop over IREF was read as at review, on ec55386, with CI run on a
+clean clone (green in 31 min 40 s on an idle machine) and decks kept out of
+the project run on the landed tree. Two plans followed it and were each
+given, with the specification and the plan alone, to a reviewer who had no
+part in them: the macro (W1 to W7) and the loop under mismatch (X1 to X5).
+The change that the second plan led to was reviewed again before it was
+built (Y1 to Y5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E12
+     - The X loop holds 45 degrees on the nominal die only. Over 40 samples
+       at IREF 13 nA in use the margin reads a mean of 51.4 degrees with a
+       sigma of 5.06 at tt (mean less 3 sigma 36.2) and 50.9 with 5.71 at
+       ss_cold (33.7), and the crossover spreads about 12 % sigma.
+     - serious
+     - Each device group's share measured (datasheet, "X loop under
+       mismatch"): 59 % of the margin's variance lies in the output
+       mirror's loads and the N3/N5 pairs, 26 % in the fold diode MTF.
+       Three attempts and a combined change (doc/attempts,
+       loop_pm_mismatch_1 to 3) did not hold both IREF ends, so the rows
+       stand pending with their records.
+     - ``loop_pm_mismatch``, ``loop_pm_mismatch_ss_cold`` (out of reach)
+       and their SETTLE-high rows
+   * - E13
+     - psr_tran at ss_cold took its operating point from a transient ramp,
+       and make datasheet still exited 0, because RECORD passed a failed
+       post.
+     - serious
+     - psr_tran starts from gmin stepping on KLU and solves a DC point at
+       its own reltol; RECORD reads signoff sim's log through
+       scripts/sim_verdict.tcl and fails a failed simulation or post (Design
+       failures, "Supply rejection benches about a point from a transient
+       ramp").
+     - ``make datasheet``; tests/sim_verdict.test
+   * - E14
+     - The README was 430 lines with 150 of CI-time history and a table from
+       four runs, and the datasheet 2,260 lines with superseded tables.
+     - minor
+     - The README gives one table from one CI run on a clean clone; CI's
+       history is in doc/run_time.rst; the datasheet gives the product, and
+       the earlier views are in this review and the failure notes.
+     - read at review
+   * - W1
+     - A check of the macro's top level against the leaves on f0 alone
+       cannot fail.
+     - serious
+     - make pex compares each named net's capacitance and each pair's
+       coupling, flat macro against the leaves, within 10 % or 2 fF.
+     - the macro's build (not drawn yet)
+   * - W2
+     - The core's port spines lay inside its outline behind other nets.
+     - serious
+     - layout/gebq_ccii.tcl puts them outermost, Z, Y, XS, X, VSS, IREF,
+       SETTLE, VDD from the edge in, each reached from outside the core.
+       The X loop lost nothing to the move (59.18, 62.05 and 50.96 degrees
+       at tt at 10, 7 and 13 nA against 59.19, 62.02 and 51.00).
+     - ``signoff run signoff/gebq_ccii.toml`` (DRC, LVS)
+   * - W3 to W7
+     - The macro's generated top level is checked by no LVS; shields allow
+       twice the coupling budget; X and XS joined at R1's head; mirrored
+       banks claimed to cancel a gradient; the macro's CI cost.
+     - serious and minor
+     - As the plan now states, for the macro's own work: the decks include a
+       checked copy of the channel with the top level's capacitance, a
+       5 fF coupling budget, X and XS joined at the core's edge, no claim of
+       cancellation, and the macro's ac bench on one point.
+     - the macro's configuration (not drawn yet)
+   * - X1
+     - A row at tt alone misses ss_cold, and the SETTLE-high margin is least
+       at 7 nA.
+     - serious
+     - Sampled rows at tt and ss_cold at 13 nA with SETTLE-high rows from
+       the same runs; make mc records the SETTLE-high margin at tt and 7 nA
+       over 30 samples (targets/gebq_long.toml).
+     - the four sampled rows; ``make mc``
+   * - X2
+     - The offset row, not power, bounds the buffers' current to 1.5 to 2.3
+       times today's.
+     - serious
+     - No change to the buffers' current was kept (doc/attempts,
+       loop_pm_mismatch_2).
+     - ``offset``
+   * - X3
+     - Larger or longer mirrors lose in phase what they gain in sigma.
+     - serious
+     - Confirmed by the sensitivity run: XP15 and XP16 hold 34.5 % of the
+       variance, the recycling copies 1.7 %. No mirror was resized.
+     - datasheet, "X loop under mismatch"
+   * - X4
+     - A lower crossover bought with CC fails the response error first.
+     - serious
+     - Confirmed: CC at 1.3 times leaves the gain at f0 at 0.78 of today's
+       (doc/attempts, loop_pm_mismatch_3). Not kept.
+     - ``function``
+   * - X5
+     - The loop deck solves eight operating points a run where four would
+       do.
+     - minor
+     - Not reached: ngspice solves the point again for each AC analysis, and
+       its S-parameter analysis crashes on the channel (Design failures,
+       "One operating point for both of Tian's injections"). The sampled
+       rows run range L alone (``ranges = 1``), four points a sample,
+       because at 13 nA the ranges differ by 0.2 degrees or less on the
+       nominal die (range L 50.26 against range H 50.31 degrees at tt,
+       50.37 against 50.19 at ss_cold).
+     - the four sampled rows' run time in CI
+
+The change that the loop plan led to cut RZ of both buffers to 0.9 of its
+length and drew MTF as four units of 7.2/4 in series-parallel. It was
+given, with the specification, the plan, the landed netlists and its
+figures on a copy of the extracted core, to a reviewer who had no part in
+it and who ran decks of that copy kept out of the project (range H, one
+corner at a time). The change was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - The shorter RZ takes the nominal die under 45 degrees at 7 nA inside
+       the specified range: tt process at 0.57 V and 70 C reads 45.0 in use
+       and 42.3 with SETTLE high (55.4 and 54.1 today), ss process at
+       0.57 V and 70 C 43.3 with SETTLE high (55.8). The locked corners
+       keep only 1 to 2 degrees (ff_hot at 7 nA in use 46.0, tt at 7 nA
+       SETTLE high 47.0).
+     - serious
+     - The change is not kept (doc/attempts, loop_pm_mismatch_1 and 2).
+     - ``loop_pm_iref``, ``loop_pm_settle_iref``
+   * - Y2
+     - After the change the least nominal points lie at 7 nA, which the
+       13 nA rows do not sample: ten samples read mean less 3 sigma 41.1
+       degrees at ff_hot in use and 41.4 at tt with SETTLE high.
+     - serious
+     - With the change not kept, the least nominal points stay at 13 nA,
+       where the rows sample.
+     - the four sampled rows
+   * - Y3
+     - Four sampled rows of eight points a run add about 65 core-minutes,
+       past CI's 45 minutes.
+     - serious
+     - The sampled runs take range L alone, about 33 core-minutes, and CI's
+       time is recorded in doc/run_time.rst.
+     - CI's wall time
+   * - Y4
+     - The change's figures came from a core before the MIM contacts were
+       narrowed, 1 to 1.3 degrees above the landed core's.
+     - minor
+     - Every figure of the records is from the landed extraction or says
+       which it is from.
+     - doc/attempts, loop_pm_mismatch_1
+   * - Y5
+     - The stacked MTF shifts VBP by 2.6 to 3.8 mV with the corner, which
+       moves the tail and the push caps, and the response error at ff_hot
+       read 7.59 against 7.38 %.
+     - minor
+     - Not kept with the change.
+     - ``function``
