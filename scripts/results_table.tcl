@@ -127,15 +127,16 @@ proc results::limit {row} {
     return $text
 }
 
-proc results::table {report_dir corners configs} {
+# Each row as a list: its name, about, limit, a value for each corner and its
+# status
+proc results::rows {report_dir corners configs} {
     set rows [read_rows $configs]
     set values [read_values [file join $report_dir spec values.csv]]
     set status [read_status [file join $report_dir report.json]]
-    set lines [list "| row | limit | [join $corners { | }] | status |"]
-    lappend lines "|[string repeat { --- |} [expr {[llength $corners] + 3}]]"
+    set table {}
     foreach row $rows {
         set name [dict get $row name]
-        set cells [list [dict get $row about] [limit $row]]
+        set cells [list $name [dict get $row about] [limit $row]]
         foreach corner $corners {
             if {[dict exists $values $name $corner]} {
                 lappend cells [format %.4g [worst $row [dict get $values $name $corner]]]
@@ -150,17 +151,45 @@ proc results::table {report_dir corners configs} {
         } else {
             error "row $name has no status in the report"
         }
-        lappend lines "| [join $cells { | }] |"
+        lappend table $cells
+    }
+    return $table
+}
+
+# A Markdown table, without the rows' names
+proc results::table {report_dir corners configs} {
+    set lines [list "| row | limit | [join $corners { | }] | status |"]
+    lappend lines "|[string repeat { --- |} [expr {[llength $corners] + 3}]]"
+    foreach cells [rows $report_dir $corners $configs] {
+        lappend lines "| [join [lrange $cells 1 end] { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# An rst list-table, with the rows' names
+proc results::list_table {report_dir corners configs} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    set header [concat row parameter limit $corners status]
+    foreach cells [concat [list $header] [rows $report_dir $corners $configs]] {
+        lappend lines "   * - [lindex $cells 0]"
+        foreach cell [lrange $cells 1 end] {
+            lappend lines "     - $cell"
+        }
     }
     return [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command table
+    if {[lindex $argv 0] eq "--rst"} {
+        set command list_table
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh scripts/results_table.tcl REPORT_DIR CONFIG..."
+        puts stderr "usage: tclsh scripts/results_table.tcl ?--rst? REPORT_DIR CONFIG..."
         exit 1
     }
-    if {[catch {results::table [lindex $argv 0] {tt ss_cold ff_hot} [lrange $argv 1 end]} table]} {
+    if {[catch {results::$command [lindex $argv 0] {tt ss_cold ff_hot} [lrange $argv 1 end]} table]} {
         puts stderr "results_table: $table"
         exit 1
     }

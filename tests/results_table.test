@@ -31,6 +31,44 @@ test table-1.1 {gives each row its worst value at each corner and its status} -b
     {| Power | at most 1.2 uW (stretch) | 0.05 | - | - | stretch |}
 } \n]
 
+test table-1.2 {gives the same rows as an rst list-table with their names} -body {
+    results::list_table $case {tt ss_cold} [list [file join $case config.toml]]
+} -result [join {
+    {.. list-table::}
+    {   :header-rows: 1}
+    {}
+    {   * - row}
+    {     - parameter}
+    {     - limit}
+    {     - tt}
+    {     - ss_cold}
+    {     - status}
+    {   * - gain}
+    {     - Gain}
+    {     - at least 40.0 dB}
+    {     - 48.25}
+    {     - 41}
+    {     - pass}
+    {   * - ripple}
+    {     - Ripple}
+    {     - at most 1.0 dB}
+    {     - 0.5}
+    {     - -}
+    {     - pass}
+    {   * - f0}
+    {     - Centre frequency}
+    {     - 26.0 to 54.0 Hz}
+    {     - 36}
+    {     - 27}
+    {     - pass}
+    {   * - power}
+    {     - Power}
+    {     - at most 1.2 uW (stretch)}
+    {     - 0.05}
+    {     - -}
+    {     - stretch}
+} \n]
+
 # WORST OF
 
 test worst-1.1 {a lone min takes the least value, in both orders} -body {
