@@ -215,15 +215,17 @@ units of the nulling resistor's poly. Its current goes as
 n Vt ln(24 nA/I)/RB (about 2.7 nA at tt, x0.80 at ss_cold, x1.32 at
 ff_hot), so the buffer's gm follows 1/R and Rz gm spreads 1.23 to 1.
 
-The loop was sized in design runs on af6d69c. On the drawn passives it
-keeps 59.2, 60.1 and 63.8 degrees in use and 72.0, 80.9 and 77.9 degrees
-with SETTLE high at tt, ss_cold and ff_hot (loop_pm and loop_pm_settle, the
-worse range, CI on 0dec55f). Reference current gives it at both ends of
+The loop was sized in design runs on af6d69c. On the drawn core, strings
+and banks it keeps 58.1, 59.5 and 62.2 degrees in use and 70.5, 79.6 and
+76.5 degrees with SETTLE high at tt, ss_cold and ff_hot (loop_pm and
+loop_pm_settle, the worse range, CI on 7d2a7f1), about a degree under the
+figures before the core's MIM contacts were narrowed, whose extraction
+had counted the Miller capacitor 4 % high. Reference current gives it at both ends of
 IREF. The costs of the bias were held to these:
 
 - The buffers carry about 1.4 nA at tt, which sets the Z copy's DC error
-  and current noise through R2 (offset 8.77 mV at mean and 3 sigma, lp_noise
-  2.51, 2.74 and 3.25 uV/rtHz, CI on 0dec55f).
+  and current noise through R2 (offset 8.76 mV at mean and 3 sigma, lp_noise
+  2.51, 2.72 and 3.28 uV/rtHz, CI on 7d2a7f1).
 - The push is 16/8, which lifts the second pole. A push of 8/4 gave a few
   degrees more but an offset of 9.9 mV (Design failures, "Smaller push
   against the offset").
@@ -232,7 +234,7 @@ IREF. The costs of the bias were held to these:
   pair's common-mode headroom, not the push, then bounds the band-pass
   input at ss_cold (Design review, Q10).
 - The bias branch adds about 2 nW, and the channel draws 0.049 uW at tt
-  (power, CI on 0dec55f).
+  (power, CI on 7d2a7f1).
 
 X loop under mismatch
 ~~~~~~~~~~~~~~~~~~~~~
@@ -363,12 +365,12 @@ through MTN and MTD. MB's current I solves I RB = n Vt ln(24 nA / I), whose
 left side rises and right side falls with I, so it has no zero-current
 state, and the fold and MTF are plain copies of it. The startup and
 startup_fast rows show that the channel settles from supply ramps of
-10 us, 1 ms and 50 ms (CI on 0dec55f).
+10 us, 1 ms and 50 ms (CI on 7d2a7f1).
 
-The loop at the ends of IREF reads 62.0 / 59.2 / 51.0 degrees at tt,
-69.2 / 60.1 / 50.3 at ss_cold and 58.0 / 63.8 / 61.4 at ff_hot (7 / 10 /
-13 nA, the worse range), and with SETTLE high 60.1 / 72.0 / 76.1,
-70.4 / 80.9 / 82.6 and 67.5 / 77.9 / 84.8 (CI on 0dec55f).
+The loop at the ends of IREF reads 60.5 / 58.1 / 50.3 degrees at tt,
+67.9 / 59.5 / 50.2 at ss_cold and 56.5 / 62.2 / 60.0 at ff_hot (7 / 10 /
+13 nA, the worse range), and with SETTLE high 58.8 / 70.5 / 74.6,
+69.3 / 79.6 / 81.3 and 66.4 / 76.5 / 83.1 (CI on 7d2a7f1).
 
 Every bench that ``make corners-iref`` runs ran at both ends of IREF at
 every corner, in four runs of ``signoff sim targets/gebq_long.toml BENCHES
@@ -454,9 +456,9 @@ zero-bias drain junction to the VBN well.
 
 The level that SETTLE's fall leaves holds for the offset. The offset read
 0.45 to 0.5 s after SETTLE falls, with the X and Z holds' mismatch stored,
-is 8.14 mV at mean + 3 sigma against 8.77 mV at the operating point with
+is 8.08 mV at mean + 3 sigma against 8.76 mV at the operating point with
 SETTLE low (offset_stored and offset, 30 fixed-seed samples at tt, CI on
-0dec55f). A supply step is not held. With SETTLE low nothing brings GN back
+7d2a7f1). A supply step is not held. With SETTLE low nothing brings GN back
 when the OTA output follows VDD, so VDD stepped to the far end of the
 rail's range 30 ms after SETTLE falls (0.60 to 0.66 V at tt, 0.57 to
 0.66 V at ss_cold, 0.66 to 0.57 V at ff_hot) moves GN against VBN by +22.4,
@@ -499,8 +501,8 @@ over the corners, differs between the ranges, and raises the notch's zero
 above the poles by Cp/2C1. None of the three leads tried (Notch depth,
 attempts 1 to 3, in doc/attempts) reached 40 dB in range H at every corner
 without losing the function row, so none is kept and the notch row stands
-pending. The depth is 22.9 to 23.5 dB in range H and 37.6 to 49.3 dB in
-range L (CI on 0dec55f).
+pending. The depth is 23.3 to 24.0 dB in range H and 38.3 to 52.1 dB in
+range L (CI on 7d2a7f1).
 
 Mismatch adds (R1 - R2)/R + (1 - beta) to the odd part of the numerator.
 The term is the same in both ranges and sets the notch floor under the 30
@@ -617,11 +619,11 @@ up to 14 mV of offset, which the pseudo-resistors bleed off over minutes at
 ss_cold (Design review, "Review of the corner-closure amendment", A5). The
 release row shows that THD still holds after such a release.
 
-With SETTLE high the X loop keeps 72.0 degrees of margin or more at 10 nA
-and 60.1 degrees or more at the ends of IREF (loop_pm_settle and
-loop_pm_settle_iref, CI on 0dec55f), and the relax bench shows that it
+With SETTLE high the X loop keeps 70.5 degrees of margin or more at 10 nA
+and 58.8 degrees or more at the ends of IREF (loop_pm_settle and
+loop_pm_settle_iref, CI on 7d2a7f1), and the relax bench shows that it
 comes back from X pulled to either rail in both SETTLE states, with at most
-185.5 uV of swing 97 to 117 ms after (loop_relaxation, same CI). One
+184.6 uV of swing 97 to 117 ms after (loop_relaxation, same CI). One
 weakness of the pull-gate bias is open (Design review, Q17): with SETTLE
 low a pull gate has no DC path but a zero-bias junction, so a supply change
 after SETTLE falls moves the buffers' current. The mismatch of GN's rest
@@ -631,30 +633,372 @@ the offset_stored row (S3).
 Electrical characteristics
 --------------------------
 
-The table gives every row of the specification and every row that the
-project adds, with its limit and its figure at each corner, all on the
-extracted core, strings and banks with every poly body's fringe. A dash is
-a figure that the run did not give. The figures are from CI's ``signoff run
---release`` of the four configurations on a clean clone of 0dec55f
-(``.ci/run``), read from each bench run's own log because signoff/gebq.toml's
-run did not end in time, with core_lp_noise, cbank_ratio and cbank_switch
-from the values.csv of signoff/gebq_ccii.toml's and signoff/gebq_cbank.toml's
-runs. These rows are from later runs:
-
-- thd and mode rows at ss_cold: ``signoff sim signoff/gebq.toml thd
-  --corner ss_cold`` and ``... mode --corner ss_cold`` with the decks of
-  602ac75, because the CI took those points from a transient ramp (Design
-  failures, "THD and mode benches about a point from a transient ramp");
-- model_f0 and model_hp: ``signoff sim signoff/gebq.toml model`` on 9f3ccf1;
-- bp_thd_l, bp_swing_l_min and bp_swing_l_max: ``signoff sim
-  targets/gebq_long.toml thd_bp --at amp=100e-3`` on 9582541;
-- notch_floor_l_mismatch and notch_floor_h_mismatch: ``make mc`` on 9f3ccf1.
+The tables give every row of the specification and every row that the
+project adds, with its limit and its worst value at each corner over the
+row's ranges, IREF ends and cases, all on the extracted core, strings and
+banks with every poly body's fringe. They are the reports of the four
+configurations in the CI run ``.ci/run`` on a clean clone of 7d2a7f1,
+written by ``tclsh scripts/results_table.tcl --rst build/signoff/NAME
+signoff/NAME.limits.toml signoff/NAME.toml``. A row over 30 fixed-seed
+mismatch samples gives its mean less or plus 3 sigma, whichever lies toward
+its limit, and a dash is a corner that the row does not hold. Stretch rows
+gate nothing, and a row out of reach stands in the pending list with its
+three attempts (Unmet rows).
 
 The corners are tt (0.6 V, 27 C), ss_cold (0.57 V, 0 C, high resistance
 and capacitance) and ff_hot (0.66 V, 70 C, low resistance and capacitance).
 Each input is driven through 10 kohm, OUT is loaded by 0.3 pF, and IREF is
 10 nA drawn from VDD unless a row names 7 or 13 nA. Stretch rows gate
 nothing.
+
+The channel, signoff/gebq.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - bp_f0_l
+     - Band-pass f0, range L
+     - 26.0 to 54.0 Hz
+     - 36.55
+     - 26.43
+     - 53.18
+     - pass
+   * - f0_ratio
+     - Ratio of f0, range H over range L
+     - 3.84 to 4.16
+     - 4.011
+     - 4.032
+     - 3.978
+     - pass
+   * - bp_q_l
+     - Band-pass Q, range L
+     - 0.85 to 1.15
+     - 1.013
+     - 1.01
+     - 1.007
+     - pass
+   * - bp_q_h
+     - Band-pass Q, range H
+     - 0.85 to 1.15
+     - 1.074
+     - 1.08
+     - 1.071
+     - pass
+   * - lp_thd
+     - Low-pass THD, range H, 100 mV peak at 40 Hz
+     - at most -40.0 dB
+     - -71.18
+     - -56.28
+     - -67.39
+     - pass
+   * - lp_noise
+     - Input-referred noise at 100 Hz, low-pass, range H
+     - at most 5.0 uV/rtHz
+     - 2.511
+     - 2.722
+     - 3.276
+     - pass
+   * - offset
+     - Input-referred offset, untrimmed, mean and 3 sigma
+     - -12.0 to 12.0 mV
+     - -8.759
+     - -
+     - -
+     - pass
+   * - power
+     - Supply power, range H
+     - at most 2.0 uW
+     - 0.049
+     - -
+     - -
+     - pass
+   * - function_typ
+     - Worst response error of the three functions in both ranges
+     - at most 10.0 %
+     - 7.639
+     - -
+     - -
+     - pass
+   * - function
+     - Worst response error of the three functions in both ranges
+     - at most 10.0 %
+     - 7.639
+     - 6.775
+     - 7.384
+     - pass
+   * - loop_pm
+     - X-terminal loop phase margin under its resistor load, both ranges
+     - at least 45.0 deg
+     - 58.06
+     - 59.5
+     - 62.15
+     - pass
+   * - startup
+     - Settling after a supply ramp, quasi-floating gates included
+     - at most 500.0 ms
+     - 124.9
+     - 100.2
+     - 101.1
+     - pass
+   * - model_f0
+     - Verilog-A model against transistors, band-pass f0, both ranges
+     - at most 3.0 %
+     - 0.291
+     - 0.6291
+     - 0.1625
+     - pass
+   * - power_stretch
+     - Supply power, range H
+     - at most 1.2 uW (stretch)
+     - 0.049
+     - -
+     - -
+     - stretch
+   * - thd_stretch
+     - Low-pass THD, range H, 100 mV peak at 40 Hz
+     - at most -46.0 dB (stretch)
+     - -71.18
+     - -56.28
+     - -67.39
+     - stretch
+   * - loop_pm_mismatch
+     - X-terminal loop phase margin, range L, IREF 13 nA, mean less 3 sigma
+     - at least 45.0 deg
+     - 34.87
+     - -
+     - -
+     - open, out of reach
+   * - loop_pm_settle_mismatch
+     - X-terminal loop phase margin with SETTLE high, range L, IREF 13 nA, mean less 3 sigma
+     - at least 45.0 deg
+     - 62.71
+     - -
+     - -
+     - pass
+   * - loop_pm_mismatch_ss_cold
+     - X-terminal loop phase margin at ss_cold, range L, IREF 13 nA, mean less 3 sigma
+     - at least 45.0 deg
+     - -
+     - 32.85
+     - -
+     - open, out of reach
+   * - loop_pm_settle_mismatch_ss_cold
+     - X-terminal loop phase margin with SETTLE high at ss_cold, range L, IREF 13 nA, mean less 3 sigma
+     - at least 45.0 deg
+     - -
+     - 65.07
+     - -
+     - pass
+   * - kick_departure
+     - Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included
+     - at most 200.0 uV
+     - 21.41
+     - 60.4
+     - 18.05
+     - pass
+   * - release_thd
+     - Low-pass THD, range H, after SETTLE falls at the tone's negative peak
+     - at most -40.0 dB
+     - -70.39
+     - -47.14
+     - -64.05
+     - pass
+   * - loop_relaxation
+     - Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low
+     - at most 1000.0 uV
+     - 76.9
+     - 184.6
+     - 138.4
+     - pass
+   * - loop_pm_iref
+     - X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA
+     - at least 45.0 deg
+     - 50.26
+     - 50.19
+     - 56.46
+     - pass
+   * - loop_pm_settle_iref
+     - X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA
+     - at least 45.0 deg
+     - 58.8
+     - 69.33
+     - 66.44
+     - pass
+   * - overload_recovery
+     - OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y
+     - at most 2.0 mV
+     - 0.2653
+     - 0.0245
+     - 0.1422
+     - pass
+   * - notch_depth
+     - Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF
+     - at least 40.0 dB
+     - 23.33
+     - 23.5
+     - 24
+     - open, out of reach
+   * - startup_fast_ramp
+     - Settling after a 10 us supply ramp, quasi-floating gates included
+     - at most 500.0 ms
+     - 124.9
+     - 100.2
+     - 101.1
+     - pass
+   * - rng_recovery
+     - Recovery after an RNG change inside its SETTLE pulse
+     - at most 500.0 ms
+     - 124.2
+     - 100.2
+     - 100.9
+     - pass
+   * - string_r
+     - String resistance at the corner's temperature against the kit's equation on the corner's sheet
+     - -1.0 to 1.0 %
+     - -0.01565
+     - -0.01483
+     - -0.01727
+     - pass
+   * - string_noise
+     - String noise power density against 4kTR
+     - -10.0 to 10.0 %
+     - 0.09901
+     - 0.0842
+     - 0.1114
+     - pass
+   * - offset_stored
+     - Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma
+     - -12.0 to 12.0 mV
+     - -8.082
+     - -
+     - -
+     - pass
+   * - loop_pm_settle
+     - X-terminal loop phase margin with SETTLE high, both ranges
+     - at least 45.0 deg
+     - 70.54
+     - 79.57
+     - 76.54
+     - pass
+   * - pr_noise
+     - Input-gate pseudo-resistor noise power density against 4kT times its conductance
+     - -10.0 to 10.0 %
+     - 2.827e-05
+     - 0.0004136
+     - -7.167e-05
+     - pass
+   * - thd_gate_shift
+     - Input-gate mean under the low-pass THD tone against its rest level
+     - -10.0 to 10.0 mV
+     - 0.3526
+     - 0.1995
+     - 0.3272
+     - pass
+   * - thd_gate_drift
+     - Input-gate mean, first against last measured period of the THD tone
+     - -1.0 to 1.0 mV
+     - -0.0063
+     - -0.01826
+     - 0.0147
+     - pass
+   * - tail_headroom
+     - Tail source-drain voltage at the positive peak of the low-pass THD tone
+     - at least 0.1 V
+     - 0.08436
+     - 0.02591
+     - 0.1931
+     - open, out of reach
+   * - hp_function
+     - Worst high-pass response error in both ranges
+     - at most 10.0 %
+     - 1.474
+     - 0.9086
+     - 2.013
+     - pass
+   * - model_hp
+     - Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges
+     - at most 3.0 %
+     - 0.3388
+     - 0.6441
+     - 1.108
+     - pass
+
+The drawn core, string and bank, signoff/gebq_ccii.toml,
+signoff/gebq_rstring.toml and signoff/gebq_cbank.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - core_lp_noise
+     - Input-referred noise at 100 Hz, low-pass, range H, extracted core
+     - at most 5.0 uV/rtHz
+     - 2.511
+     - 2.722
+     - 3.276
+     - pass
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - string_r
+     - Drawn string's resistance at the corner's temperature against the kit's equation on the corner's sheet
+     - -1.0 to 1.0 %
+     - -0.01565
+     - -0.01483
+     - -0.01727
+     - pass
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - cbank_ratio
+     - Capacitance ratio of range L over range H at 40 Hz, TOP to BOT, against the schematic bank's, worst bottom-plate level
+     - -5.0 to 0.0 %
+     - -3.922
+     - -3.516
+     - -4.402
+     - pass
+   * - cbank_switch
+     - Series resistance of the range-L switch, worst bottom-plate level
+     - none (stretch)
+     - 2.848
+     - 4.327
+     - 2.326
+     - stretch
+
+The rows without a limit run too long for CI and are from their own runs:
+bp_thd_l, bp_swing_l_min and bp_swing_l_max from ``signoff sim
+targets/gebq_long.toml thd_bp --at amp=100e-3`` on 9582541, and the notch
+floor under mismatch from ``make mc`` on 9f3ccf1, before the core's MIM
+contacts were narrowed.
 
 .. list-table::
    :header-rows: 1
@@ -669,78 +1013,6 @@ nothing.
      - ff_hot
      - netlist
      - testbench
-   * - bp_f0_l
-     - band-pass f0, range L (Hz)
-     - AC, 1 Hz to 10 kHz
-     - 26 to 54
-     - 36.54
-     - 26.41
-     - 53.17
-     - extracted channel
-     - ac
-   * - f0_ratio
-     - band-pass f0, range H over range L
-     - AC, 1 Hz to 10 kHz
-     - 3.84 to 4.16
-     - 4.008
-     - 4.029
-     - 3.974
-     - extracted channel
-     - ac
-   * - bp_q_l
-     - band-pass Q, range L
-     - AC, 1 Hz to 10 kHz
-     - 0.85 to 1.15
-     - 1.014
-     - 1.006
-     - 1.008
-     - extracted channel
-     - ac
-   * - bp_q_h
-     - band-pass Q, range H
-     - AC, 1 Hz to 10 kHz
-     - 0.85 to 1.15
-     - 1.078
-     - 1.082
-     - 1.075
-     - extracted channel
-     - ac
-   * - function_typ
-     - worst response error of the three functions in both ranges (%)
-     - against the ideal biquad at the band-pass f0 and Q, tt alone
-     - at most 10
-     - 7.92
-     - -
-     - -
-     - extracted channel
-     - ac
-   * - function
-     - worst response error of the three functions in both ranges (%)
-     - as function_typ, every corner
-     - at most 10
-     - 7.92
-     - 7.22
-     - 7.68
-     - extracted channel
-     - ac
-   * - hp_function
-     - worst high-pass response error, both ranges (%)
-     - V1 = IN, V2 = VCM, V3 = VSS, against the ideal biquad, f0/10 to 10 f0
-     - at most 10
-     - 1.46
-     - 0.93
-     - 1.99
-     - extracted channel
-     - ac
-   * - notch_depth
-     - notch depth below the passband, shallower range and load (dB)
-     - fine sweep about the minimum, OUT load 0 and 0.3 pF
-     - at least 40
-     - 22.9
-     - 22.9
-     - 23.5
-     - extracted channel
-     - notch
    * - notch_floor_l_mismatch
      - notch floor below the passband, range L, mean + 3 sigma (% of gain), stretch
      - as notch_depth, 30 fixed-seed mismatch samples at tt, linear floor
@@ -759,24 +1031,6 @@ nothing.
      - -
      - extracted channel
      - notch
-   * - lp_thd
-     - low-pass THD, range H (dB)
-     - 100 mV peak at 40 Hz, last 4 of 60 periods (1.4 to 1.5 s)
-     - at most -40
-     - -70.7
-     - -55.7
-     - -67.3
-     - extracted channel
-     - thd
-   * - thd_stretch
-     - low-pass THD, range H (dB), stretch
-     - as lp_thd
-     - at most -46
-     - -70.7
-     - -55.7
-     - -67.3
-     - extracted channel
-     - thd
    * - bp_thd_l
      - band-pass THD, range L (dB), stretch
      - 100 mV peak at 40 Hz, 20 us steps, last 4 of 60 periods (1.4 to 1.5 s)
@@ -804,260 +1058,17 @@ nothing.
      - 0.437
      - extracted channel
      - thd_bp
-   * - lp_noise
-     - input-referred noise, low-pass, range H (uV/rtHz)
-     - .noise at 100 Hz, pseudo-resistor noise restored
-     - at most 5
-     - 2.51
-     - 2.74
-     - 3.25
-     - extracted channel
-     - noise
-   * - core_lp_noise
-     - as lp_noise, in the drawn core's own configuration (uV/rtHz)
-     - as lp_noise, after DRC and LVS of the core
-     - at most 5
-     - 2.51
-     - 2.74
-     - 3.25
-     - extracted core and passives
-     - noise
-   * - offset
-     - input-referred offset, mean and 3 sigma (mV)
-     - low-pass at DC, operating point with SETTLE low, 30 fixed-seed mismatch samples at tt
-     - -12 to 12
-     - 8.77
-     - -
-     - -
-     - extracted channel
-     - offset
-   * - offset_stored
-     - input-referred offset with the levels that SETTLE's fall stores, mean and 3 sigma (mV)
-     - as offset, 0.45 to 0.5 s after SETTLE falls at 0.2 ms
-     - -12 to 12
-     - 8.14
-     - -
-     - -
-     - extracted channel
-     - offset
-   * - power
-     - supply power, range H (uW)
-     - mean over 20 to 40 ms, tt alone
-     - at most 2.0
-     - 0.049
-     - -
-     - -
-     - extracted channel
-     - power
-   * - power_stretch
-     - supply power, range H (uW), stretch
-     - as power
-     - at most 1.2
-     - 0.049
-     - -
-     - -
-     - extracted channel
-     - power
-   * - loop_pm
-     - X-terminal loop phase margin, worse range (deg)
-     - loop broken between X and XS, under R1, C1 and the OUT load
-     - at least 45
-     - 59.2
-     - 60.1
-     - 63.8
-     - extracted channel
-     - loop
-   * - loop_pm_settle
-     - X-terminal loop phase margin with SETTLE high, worse range (deg)
-     - as loop_pm, SETTLE at its high level
-     - at least 45
-     - 72.0
-     - 80.9
-     - 77.9
-     - extracted channel
-     - loop
-   * - loop_pm_iref
-     - X-terminal loop phase margin, SETTLE low, IREF 7 / 13 nA (deg)
-     - as loop_pm
-     - at least 45
-     - 62.0 / 51.0
-     - 69.2 / 50.3
-     - 58.0 / 61.4
-     - extracted channel
-     - loop
-   * - loop_pm_settle_iref
-     - X-terminal loop phase margin, SETTLE high, IREF 7 / 13 nA (deg)
-     - as loop_pm_settle
-     - at least 45
-     - 60.1 / 76.1
-     - 70.4 / 82.6
-     - 67.5 / 84.8
-     - extracted channel
-     - loop
-   * - loop_relaxation
-     - OTA output swing after X is pulled to a rail (uV), worst of four cases
-     - 100 nA for 2 ms into X at each rail, SETTLE high and low, range L, 97 to 117 ms after
-     - at most 1000
-     - 95.0
-     - 185.5
-     - 131.7
-     - extracted channel
-     - relax
-   * - startup
-     - settling after a supply ramp (ms)
-     - 1 ms and 50 ms ramps, OUT within 2 mV and the gates within 10 mV
-     - at most 500
-     - 124.5
-     - 100.2
-     - 101.1
-     - extracted channel
-     - startup
-   * - startup_fast_ramp
-     - settling after a 10 us supply ramp (ms)
-     - as startup
-     - at most 500
-     - 124.5
-     - 100.2
-     - 101.1
-     - extracted channel
-     - startup_fast
-   * - kick_departure
-     - largest departure of nine nodes from the operating point (uV), range H / range L
-     - quiet low-pass channel, 10 mV for 2 us at V3, 20 ns steps, 250 to 300 us
-     - at most 200
-     - 23.4 / 19.3
-     - 51.1 / 62.1
-     - 18.0 / 9.1
-     - extracted channel
-     - kick
-   * - rng_recovery
-     - recovery after an RNG change inside its SETTLE pulse (ms)
-     - H to L, counted from the change
-     - at most 500
-     - 123.7
-     - 100.2
-     - 100.9
-     - extracted channel
-     - mode
-   * - overload_recovery
-     - OUT error after an overload inside its SETTLE pulse (mV)
-     - V2 at either rail for 100 ms, 10 mV either way in series with Y
-     - at most 2
-     - 0.259
-     - 0.011
-     - 0.095
-     - extracted channel
-     - overload
-   * - release_thd
-     - low-pass THD, range H, after SETTLE falls at the tone's negative peak (dB)
-     - 100 mV peak at 40 Hz, measured 380 ms after the release
-     - at most -40
-     - -70.3
-     - -46.5
-     - -63.9
-     - extracted channel
-     - release
-   * - thd_gate_shift
-     - input-gate mean under the THD tone against its rest level (mV)
-     - as lp_thd
-     - -10 to 10
-     - 0.353
-     - 0.191
-     - 0.336
-     - extracted channel
-     - thd
-   * - thd_gate_drift
-     - input-gate mean, first against last measured period (mV)
-     - as lp_thd
-     - -1 to 1
-     - -0.006
-     - -0.018
-     - 0.015
-     - extracted channel
-     - thd
-   * - tail_headroom
-     - tail source-drain voltage at the positive peak (V)
-     - as lp_thd
-     - at least 0.1
-     - 0.084
-     - 0.026
-     - 0.193
-     - extracted channel
-     - thd
-   * - pr_noise
-     - pseudo-resistor noise against 4kT times its conductance (%)
-     - one gate's pair of halves on 1.8 pF, probed and restored as in the noise bench
-     - -10 to 10
-     - 0.00003
-     - 0.00041
-     - -0.00007
-     - device deck
-     - prnoise
-   * - string_r
-     - string resistance at the corner's temperature against the kit's equation on the corner's sheet (%)
-     - gebq_rstring alone
-     - -1 to 1
-     - -0.016
-     - -0.015
-     - -0.017
-     - extracted string
-     - string
-   * - string_noise
-     - string noise density against 4kTR (%)
-     - gebq_rstring alone
-     - -10 to 10
-     - 0.099
-     - 0.084
-     - 0.111
-     - extracted string
-     - string
-   * - model_f0
-     - Verilog-A model against transistors, band-pass f0, both ranges (%)
-     - model bench, AC of the channel on both views
-     - at most 3
-     - 0.37
-     - 0.73
-     - 0.14
-     - model and extracted channel
-     - model
-   * - model_hp
-     - model against transistors, high-pass f0, Q and gain, worst (%)
-     - as model_f0
-     - at most 3
-     - 0.31
-     - 1.32
-     - 1.09
-     - model and extracted channel
-     - model
-   * - cbank_ratio
-     - bank's ratio of range L over range H at 40 Hz against the schematic bank's (%)
-     - gebq_cbank alone, worst bottom-plate level
-     - -5 to 0
-     - -3.92
-     - -3.52
-     - -4.40
-     - extracted bank
-     - cbank
-   * - cbank_switch
-     - series resistance of the range-L switch, worst bottom-plate level (kohm, stretch)
-     - as cbank_ratio
-     - none
-     - 2.85
-     - 4.33
-     - 2.33
-     - extracted bank
-     - cbank
 
-The offset samples have a mean of -0.31 mV and a sigma of 2.82 mV at the
-operating point, and -0.30 mV and 2.62 mV 0.45 to 0.5 s after SETTLE falls.
+In the same CI the offset samples have a mean of -0.30 mV and a sigma of
+2.82 mV at the operating point, and -0.23 mV and 2.62 mV 0.45 to 0.5 s after
+SETTLE falls.
 
 The two notch floor rows carry no limit, because the specification sets
 none under mismatch, and they run under ``make mc`` alone. On 9f3ccf1
 (``make mc``, its last step rerun on the same run folder with
 scripts/notch_mc.tcl of 9bd8090) their mean + 3 sigma lies 28.2 dB below
 the passband in range L and 19.6 dB in range H, and the shallowest of the
-30 samples reads 29.7 and 21.0 dB. The same run's offset rows read 8.77 mV
-and 8.14 mV, as in the CI of 0dec55f. The design review gives every row
+30 samples reads 29.7 and 21.0 dB. The design review gives every row
 before and after the passives were drawn (Review of the drawn passives and
 the reference current).
 
@@ -1353,19 +1364,22 @@ replica of X, stays. It reads model_f0 13.8 % at tt and 13.5 % at ss_cold
 Unmet rows
 ~~~~~~~~~~
 
-These rows stand open in the pending list:
+These rows stand open in the pending list, each out of reach after three
+attempts recorded in doc/attempts (figures from the CI on 7d2a7f1):
 
-- tail_headroom reads 84 mV at tt (CI on 0dec55f) and 26 mV at ss_cold
-  (``signoff sim signoff/gebq.toml thd --corner ss_cold`` with the decks of
-  602ac75) against 0.1 V, and is out of reach after three attempts,
-  recorded in doc/attempts. At 0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input part and its drain diode leave
-  about 80 mV for tail and part together, and a crushed part costs far more
-  THD than a crushed tail. THD holds at every corner.
-- notch_depth reads 22.9 to 23.5 dB in range H and 37.6 to 49.3 dB in range
-  L against 40 dB (CI on 0dec55f), after three recorded attempts at a lead
-  capacitor (Design budget, "Notch floor"). Under mismatch the floor at
-  mean + 3 sigma lies 28.2 dB below the passband in range L and 19.6 dB in
-  range H (``make mc`` on 9f3ccf1).
+- tail_headroom reads 84 mV at tt and 26 mV at ss_cold against 0.1 V. At
+  0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input
+  part and its drain diode leave about 80 mV for tail and part together,
+  and a crushed part costs far more THD than a crushed tail. THD holds at
+  every corner.
+- notch_depth reads 23.3 to 24.0 dB, in range H, against 40 dB, after three
+  attempts at a lead capacitor (Design budget, "Notch floor"). Under
+  mismatch the floor at mean + 3 sigma lies 28.2 dB below the passband in
+  range L and 19.6 dB in range H (``make mc`` on 9f3ccf1).
+- loop_pm_mismatch and loop_pm_mismatch_ss_cold read 34.87 and 32.85
+  degrees at mean less 3 sigma against 45, over 30 samples at 13 nA
+  (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same
+  runs are met.
 
 This part is not built yet, and stands in the pending list too: an
 always-on bias of the pull gates with SETTLE low (Design review, Q17),

@@ -5,6 +5,109 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
+The CI of 7d2a7f1
+-----------------
+
+``.ci/run`` on a clean clone of 7d2a7f1 with an empty HOME took 25 min 27 s
+on 8 cores and passed, with one other ngspice run (``make typ``) beside it
+for its first 7 minutes. signoff/gebq.toml ended
+SIGNOFF OPEN on its four rows out of reach after 25 min 15 s: its benches
+took 184.3 core-minutes over 23.2 minutes with at most 8 runs at once, and
+its planted faults 117 s. signoff/gebq_ccii.toml took 151 s,
+signoff/gebq_rstring.toml 20 s and signoff/gebq_cbank.toml 9 s, each SIGNOFF
+PASS. The table gives each bench's wall time at each corner in minutes,
+from its run folders (``tclsh scripts/run_times.tcl build/signoff/gebq``),
+with a bench of several runs at a corner as their sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gebq ac
+     - 0.8
+     - 1.7
+     - 1.1
+   * - gebq kick
+     - 8.0 (2 runs)
+     - 8.3 (2 runs)
+     - 8.7 (2 runs)
+   * - gebq loop
+     - 7.9 (33 runs)
+     - 16.4 (33 runs)
+     - 1.6 (3 runs)
+   * - gebq mode
+     - 1.4
+     - 1.4
+     - 1.3
+   * - gebq model
+     - 1.2
+     - 2.0
+     - 1.2
+   * - gebq noise
+     - 0.6
+     - 1.1
+     - 0.7
+   * - gebq notch
+     - 0.8
+     - 3.0
+     - 1.9
+   * - gebq offset
+     - 9.7 (30 runs)
+     - -
+     - -
+   * - gebq overload
+     - 8.1 (4 runs)
+     - 7.4 (4 runs)
+     - 8.0 (4 runs)
+   * - gebq power
+     - 0.2
+     - -
+     - -
+   * - gebq prnoise
+     - 0.0
+     - 0.0
+     - 0.0
+   * - gebq relax
+     - 12.8 (4 runs)
+     - 12.7 (4 runs)
+     - 12.8 (4 runs)
+   * - gebq release
+     - 4.9
+     - 4.9
+     - 2.2
+   * - gebq startup
+     - 3.3
+     - 3.5
+     - 3.4
+   * - gebq startup_fast
+     - 1.8
+     - 1.7
+     - 1.7
+   * - gebq string
+     - 0.0
+     - 0.0
+     - 0.0
+   * - gebq thd
+     - 4.6
+     - 4.8
+     - 4.7
+
+The loop bench's 33 runs at tt and at ss_cold are its three nominal runs and
+the 30 mismatch samples of the rows at 13 nA, which run range L alone, four
+operating points a sample. The samples took 6.5 and 13.6 core-minutes, and
+the nominal runs 1.4 and 2.7, against about 21 and 44 that both ranges would have taken at
+the loop deck's eight points a run (Design review, X5). The benches' 184.3
+core-minutes against 276.5 in the CI of 6371a0a below, with the same decks
+apart from the loop's, show how much of CI's time this machine's speed sets:
+the offset samples took 9.7 minutes against 18.4, and the relax cases 38.3
+against 66.9. On 2 cores the same benches would take about 92 minutes.
+
+Earlier runs
+------------
+
 ``.ci/run`` on a clean clone of 6371a0a with nothing else running took 39.0
 minutes and passed. ``make test`` runs the tcltest suite and the four
 configurations side by side under the release bars. signoff/gebq.toml ended

@@ -1,4 +1,5 @@
 package require json
+package require csv
 
 namespace eval results {}
 
@@ -13,7 +14,7 @@ proc results::read_text {path} {
 }
 
 # The [[spec]] tables of the configurations, in the order of the files, each a
-# dict of name, about, unit, min, max and stretch
+# dict of name, about, unit, min, max, stretch and out_of_reach
 proc results::read_rows {paths} {
     set rows {}
     foreach path $paths {
@@ -26,7 +27,7 @@ proc results::read_rows {paths} {
                     lappend rows $row
                 }
                 set in_spec [expr {$line eq {[[spec]]}}]
-                set row [dict create stretch 0]
+                set row [dict create stretch 0 out_of_reach 0]
             } elseif {!$in_spec} {
                 continue
             } elseif {[regexp {^(name|about|unit)\s*=\s*"([^"]*)"} $line -> key value]} {
@@ -35,6 +36,8 @@ proc results::read_rows {paths} {
                 dict set row $key $value
             } elseif {[regexp {^stretch\s*=\s*true$} $line]} {
                 dict set row stretch 1
+            } elseif {[regexp {^out_of_reach\s*=} $line]} {
+                dict set row out_of_reach 1
             }
         }
         if {$in_spec} {
@@ -57,7 +60,7 @@ proc results::read_values {path} {
     }
     set values [dict create]
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path: unparsed line \"$line\""
         }
@@ -65,7 +68,7 @@ proc results::read_values {path} {
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "$path: value \"$value\" of row $row is not a number"
         }
-        set corner [lindex [split $where] 0]
+        set corner [lindex [split $where " ,"] 0]
         set list {}
         if {[dict exists $values $row $corner]} {
             set list [dict get $values $row $corner]
@@ -145,7 +148,11 @@ proc results::rows {report_dir corners configs} {
             }
         }
         if {[dict exists $status $name]} {
-            lappend cells [dict get $status $name]
+            set verdict [dict get $status $name]
+            if {$verdict eq "fail" && [dict get $row out_of_reach]} {
+                set verdict "open, out of reach"
+            }
+            lappend cells $verdict
         } elseif {[dict get $row stretch]} {
             lappend cells stretch
         } else {

@@ -26,8 +26,9 @@ test table-1.1 {gives each row its worst value at each corner and its status} -b
     {| row | limit | tt | ss_cold | ff_hot | status |}
     {| --- | --- | --- | --- | --- | --- |}
     {| Gain | at least 40.0 dB | 48.25 | 41 | 60 | pass |}
-    {| Ripple | at most 1.0 dB | 0.5 | - | 0.75 | pass |}
+    {| Ripple | at most 1.0 dB | 0.5 | - | 1.25 | open, out of reach |}
     {| Centre frequency | 26.0 to 54.0 Hz | 36 | 27 | 53 | pass |}
+    {| Offset, mean and 3 sigma | -12.0 to 12.0 mV | 8.75 | - | - | pass |}
     {| Power | at most 1.2 uW (stretch) | 0.05 | - | - | stretch |}
 } \n]
 
@@ -54,12 +55,18 @@ test table-1.2 {gives the same rows as an rst list-table with their names} -body
     {     - at most 1.0 dB}
     {     - 0.5}
     {     - -}
-    {     - pass}
+    {     - open, out of reach}
     {   * - f0}
     {     - Centre frequency}
     {     - 26.0 to 54.0 Hz}
     {     - 36}
     {     - 27}
+    {     - pass}
+    {   * - spread}
+    {     - Offset, mean and 3 sigma}
+    {     - -12.0 to 12.0 mV}
+    {     - 8.75}
+    {     - -}
     {     - pass}
     {   * - power}
     {     - Power}

@@ -17,6 +17,11 @@ about = "Ripple"
 figure = "ac.ripple_db"
 max = 1.0
 unit = "dB"
+out_of_reach = [
+  "doc/attempts/ripple_1.rst",
+  "doc/attempts/ripple_2.rst",
+  "doc/attempts/ripple_3.rst",
+]
 
 [[spec]]
 name = "f0"
@@ -25,6 +30,16 @@ figure = "ac.f0_hz"
 min = 26.0
 max = 54.0
 unit = "Hz"
+
+[[spec]]
+name = "spread"
+about = "Offset, mean and 3 sigma"
+figure = "ac.offset_mv"
+min = -12.0
+max = 12.0
+unit = "mV"
+samples = 30
+statistic = "3sigma"
 
 [[spec]]
 name = "power"
