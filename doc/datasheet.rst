@@ -997,8 +997,8 @@ signoff/gebq_rstring.toml and signoff/gebq_cbank.toml:
 The rows without a limit run too long for CI and are from their own runs:
 bp_thd_l, bp_swing_l_min and bp_swing_l_max from ``signoff sim
 targets/gebq_long.toml thd_bp --at amp=100e-3`` on 9582541, and the notch
-floor under mismatch from ``make mc`` on 9f3ccf1, before the core's MIM
-contacts were narrowed.
+floor under mismatch from ``make mc`` on a clean clone of 88f3121, whose
+circuit is that of the CI.
 
 .. list-table::
    :header-rows: 1
@@ -1017,7 +1017,7 @@ contacts were narrowed.
      - notch floor below the passband, range L, mean + 3 sigma (% of gain), stretch
      - as notch_depth, 30 fixed-seed mismatch samples at tt, linear floor
      - none
-     - 3.88
+     - 3.72
      - -
      - -
      - extracted channel
@@ -1026,7 +1026,7 @@ contacts were narrowed.
      - notch floor below the passband, range H, mean + 3 sigma (% of gain), stretch
      - as notch_floor_l_mismatch
      - none
-     - 10.5
+     - 10.1
      - -
      - -
      - extracted channel
@@ -1064,11 +1064,12 @@ In the same CI the offset samples have a mean of -0.30 mV and a sigma of
 SETTLE falls.
 
 The two notch floor rows carry no limit, because the specification sets
-none under mismatch, and they run under ``make mc`` alone. On 9f3ccf1
-(``make mc``, its last step rerun on the same run folder with
-scripts/notch_mc.tcl of 9bd8090) their mean + 3 sigma lies 28.2 dB below
-the passband in range L and 19.6 dB in range H, and the shallowest of the
-30 samples reads 29.7 and 21.0 dB. The design review gives every row
+none under mismatch, and they run under ``make mc`` alone. In ``make mc`` on
+a clean clone of 88f3121 their mean + 3 sigma lies 28.6 dB below the
+passband in range L and 19.9 dB in range H, and the shallowest of the 30
+samples reads 29.9 and 21.3 dB. The same run records the SETTLE-high margin
+at tt and 7 nA, its least nominal point, at 53.50 degrees at mean less
+3 sigma over 30 samples (loop_pm_settle_mismatch_7n, both ranges). The design review gives every row
 before and after the passives were drawn (Review of the drawn passives and
 the reference current).
 
@@ -1374,8 +1375,8 @@ attempts recorded in doc/attempts (figures from the CI on 7d2a7f1):
   every corner.
 - notch_depth reads 23.3 to 24.0 dB, in range H, against 40 dB, after three
   attempts at a lead capacitor (Design budget, "Notch floor"). Under
-  mismatch the floor at mean + 3 sigma lies 28.2 dB below the passband in
-  range L and 19.6 dB in range H (``make mc`` on 9f3ccf1).
+  mismatch the floor at mean + 3 sigma lies 28.6 dB below the passband in
+  range L and 19.9 dB in range H (``make mc`` on 88f3121).
 - loop_pm_mismatch and loop_pm_mismatch_ss_cold read 34.87 and 32.85
   degrees at mean less 3 sigma against 45, over 30 samples at 13 nA
   (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same

@@ -1684,7 +1684,8 @@ built (Y1 to Y5).
      - serious
      - Sampled rows at tt and ss_cold at 13 nA with SETTLE-high rows from
        the same runs; make mc records the SETTLE-high margin at tt and 7 nA
-       over 30 samples (targets/gebq_long.toml).
+       over 30 samples (targets/gebq_long.toml), 53.50 degrees at mean less
+       3 sigma on 88f3121.
      - the four sampled rows; ``make mc``
    * - X2
      - The offset row, not power, bounds the buffers' current to 1.5 to 2.3
