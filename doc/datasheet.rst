@@ -1086,29 +1086,29 @@ deck's last .param, after the deck's own 100 mV. The sweep script fails a
 point whose fundamental at OUT lies outside 0.5 to 2 times its input. OUT
 carried 0.99 to 1.12 times the input at every point but ss_cold at 300 mV,
 where it carried 0.96 times. The figures are from ``make -j3 datasheet
-SIM_CORES=3`` on a641df8, each amplitude's three corners side by side, and
-the 100 mV point reads as the lp_thd row.
+SIM_CORES=3`` on a clean clone of ebf80d5, each amplitude's three corners
+side by side, and the 100 mV point reads as the lp_thd row.
 
 ===============  ============  =================  ================
 input (mV peak)  THD, tt (dB)  THD, ss_cold (dB)  THD, ff_hot (dB)
 ===============  ============  =================  ================
-10               -94.4         -92.4              -88.0
-30               -88.4         -80.6              -77.7
-100              -70.7         -55.7              -67.3
-125              -62.0         -46.7              -65.0
-150              -51.9         -37.4              -62.2
-175              -42.5         -28.7              -57.1
-200              -34.5         -20.9              -49.9
-225              -27.9         -16.0              -42.8
-250              -22.9         -13.6              -36.5
-300              -16.4         -12.2              -27.3
+10               -96.9         -95.2              -87.6
+30               -89.5         -83.3              -77.8
+100              -71.2         -56.3              -67.4
+125              -62.4         -47.1              -65.2
+150              -52.3         -37.9              -62.4
+175              -43.0         -29.1              -57.4
+200              -34.9         -21.1              -50.3
+225              -28.2         -16.1              -43.1
+250              -23.1         -13.6              -36.8
+300              -16.5         -12.2              -27.5
 ===============  ============  =================  ================
 
 No corner holds -40 dB at 300 mV. Interpolated on a straight line in dB
-against the logarithm of the amplitude, THD reaches -40 dB at 182.5 mV at
-tt (between 175 and 200 mV), 142.6 mV at ss_cold (between 125 and 150 mV)
-and 235.7 mV at ff_hot (between 225 and 250 mV). The low-pass input in
-range H therefore keeps -40 dB at every corner up to about 143 mV peak, set
+against the logarithm of the amplitude, THD reaches -40 dB at 183.8 mV at
+tt (between 175 and 200 mV), 143.8 mV at ss_cold (between 125 and 150 mV)
+and 237.0 mV at ff_hot (between 225 and 250 mV). The low-pass input in
+range H therefore keeps -40 dB at every corner up to about 144 mV peak, set
 by ss_cold, and 125 mV is the largest point of the sweep that holds at all
 three. At tt and ss_cold the crossing lies where the tail's source-drain
 voltage at the positive peak (tail_vsd_min) has fallen to 22 and 12 mV at
@@ -1117,32 +1117,31 @@ another limit sets the crossing there, which the sweep does not identify.
 
 The post script also reads THD over the 4 periods ending at 0.5 s and at
 1.0 s. We count a point as settled when its THD moves by at most 0.2 dB
-from the window ending at 1.0 s to the end of the record. Seven points are
+from the window ending at 1.0 s to the end of the record. Six points are
 not settled by that rule:
 
 =======  ===============  =================  =================  =================  ===================================
 corner   input (mV peak)  THD to 0.5 s (dB)  THD to 1.0 s (dB)  THD to 1.5 s (dB)  input-gate drift, 0.5 to 1.5 s (mV)
 =======  ===============  =================  =================  =================  ===================================
-tt       10               -94.93             -95.23             -94.39             0.0044
-ss_cold  10               -92.09             -91.85             -92.44             0.002
-ss_cold  200              -21.64             -21.32             -20.92             12.1
-ss_cold  225              -17.22             -16.58             -15.99             17.7
-ss_cold  250              -14.90             -14.16             -13.60             23
-ss_cold  300              -13.11             -12.66             -12.17             19.5
-ff_hot   150              -62.76             -62.45             -62.23             0.0375
+ss_cold  10               -94.99             -95.70             -95.18             -0.003
+ss_cold  200              -21.88             -21.54             -21.12             12.1
+ss_cold  225              -17.34             -16.67             -16.06             17.8
+ss_cold  250              -14.95             -14.18             -13.61             23.1
+ss_cold  300              -13.22             -12.61             -12.15             21.9
+ff_hot   150              -62.95             -62.64             -62.42             0.036
 =======  ===============  =================  =================  =================  ===================================
 
 - At ss_cold from 200 mV up the steady state is not reached by 1.5 s.
-  THD still rises by 0.40 to 0.59 dB from the window ending at 1.0 s to the
+  THD still rises by 0.42 to 0.61 dB from the window ending at 1.0 s to the
   end, and the input gates' mean walks by 12 to 23 mV between the periods
   ending at 0.5 and 1.5 s (gate_run_drift_mv), so the steady-state THD lies
-  above these figures. All of them already lie 19.1 dB or more above the
-  line, and the points about the ss_cold crossing moved by 0.03 dB or less.
-- At ff_hot THD rises by 0.22 dB at 150 mV and by 0.07 to 0.18 dB at the
+  above these figures. All of them already lie 18.9 dB or more above the
+  line, and the points about the ss_cold crossing moved by 0.05 dB or less.
+- At ff_hot THD rises by 0.22 dB at 150 mV and by 0.06 to 0.18 dB at the
   other points from 100 to 300 mV, so the ff_hot figures read low by up to a
-  few tenths of a dB and its -40 dB level may lie a little below 235.7 mV.
-- At 10 mV THD moves by 0.84 dB at tt and 0.59 dB at ss_cold, about 50 dB
-  below the line, while the input gates' mean moves by 4.4 uV or less.
+  few tenths of a dB and its -40 dB level may lie a little below 237.0 mV.
+- At 10 mV THD moves by 0.52 dB at ss_cold, about 55 dB below the line,
+  while the input gates' mean moves by 3 uV.
 
 Band-pass input range
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1347,6 +1346,16 @@ wrote no FAILED record and read:
 - OUT back within 2 mV 37.7, 50.3 and 26.2 ms after an RNG change;
 - no error after the overload sequence, because the model has no gates and
   no SETTLE, so those two records show the filter alone and not the resets.
+
+The same run in ``make -j3 datasheet SIM_CORES=3`` on a clean clone of
+ebf80d5, through the cards fitted on the core with its narrowest MIM
+contacts, read the same THD (-95.9, -92.7 and -78.7 dB at 100 mV) and the
+same recovery at tt and ss_cold (37.7 and 50.3 ms), but its mode record at
+ff_hot stopped at the RNG edge ("Timestep too small" at 20.003 ms, on
+vrng#branch), also with a 100 us edge and on KLU in copies of the deck. That
+corner's card sets the X voltage's low limit at 41 mV and x_zero at
+29.4 kHz, where tt's holds 34 uV and 1e12 Hz, so the FAILED record and the
+failed target stand in the pending list (model_mode_record_ff_hot).
 
 The model's THD below 150 mV is far under the core's (the thd bench at
 100 mV in the same run: -70.7, -55.7 and -67.3 dB), because the model is

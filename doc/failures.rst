@@ -1104,6 +1104,17 @@ Strings singular to the default solver in the terminal deck
 Run time
 --------
 
+Model's mode record stopping at ff_hot
+   In ``make -j3 datasheet SIM_CORES=3`` on a clean clone of ebf80d5 the
+   Verilog-A model's mode record at ff_hot stopped at the RNG edge, with
+   "Timestep too small" at 20.003 ms on vrng#branch, after the model bench
+   had fitted its card on the core with its narrowest MIM contacts. Copies
+   of the deck with a 100 us edge and on KLU stopped the same way (at
+   20.027 and 20.003 ms). Every other record at every corner was written.
+   That corner's card sets x_low at 41 mV and x_zero at 29.4 kHz, where
+   tt's holds 34 uV and 1e12 Hz, so the fit, not the deck's edge, is the
+   first suspect. Not yet mended: make model and make datasheet fail there.
+
 One operating point for both of Tian's injections
    The loop deck takes each range and SETTLE state's margin from two AC
    analyses, one for each injection, about the same operating point, and
