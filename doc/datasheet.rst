@@ -1354,8 +1354,9 @@ same recovery at tt and ss_cold (37.7 and 50.3 ms), but its mode record at
 ff_hot stopped at the RNG edge ("Timestep too small" at 20.003 ms, on
 vrng#branch), also with a 100 us edge and on KLU in copies of the deck. That
 corner's card sets the X voltage's low limit at 41 mV and x_zero at
-29.4 kHz, where tt's holds 34 uV and 1e12 Hz, so the FAILED record and the
-failed target stand in the pending list (model_mode_record_ff_hot).
+29.4 kHz, where tt's holds 34 uV and 1e12 Hz. The record now takes the
+trapezoidal rule, which runs through at every corner (Design failures,
+"Model's mode record stopping at ff_hot").
 
 The model's THD below 150 mV is far under the core's (the thd bench at
 100 mV in the same run: -70.7, -55.7 and -67.3 dB), because the model is

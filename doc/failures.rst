@@ -1113,7 +1113,13 @@ Model's mode record stopping at ff_hot
    20.027 and 20.003 ms). Every other record at every corner was written.
    That corner's card sets x_low at 41 mV and x_zero at 29.4 kHz, where
    tt's holds 34 uV and 1e12 Hz, so the fit, not the deck's edge, is the
-   first suspect. Not yet mended: make model and make datasheet fail there.
+   first suspect. Under the trapezoidal rule the same deck ran through at
+   every corner and read OUT back within 2 mV 37.5, 50.2 and 26.0 ms after
+   the change at tt, ss_cold and ff_hot, against 37.7 and 50.3 ms under
+   Gear's rule at tt and ss_cold and 26.2 ms at ff_hot through a641df8's
+   card, so the record now takes the trapezoidal rule (copies of the
+   record's run folders, outside the project). Why Gear's rule stops with
+   this card was not traced.
 
 One operating point for both of Tian's injections
    The loop deck takes each range and SETTLE state's margin from two AC
