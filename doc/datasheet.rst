@@ -1059,6 +1059,14 @@ circuit is that of the CI.
      - extracted channel
      - thd_bp
 
+``make corners`` on a clean clone of 88f3121 was stopped for time after 11
+of its 19 benches had ended (ac, loop, mode, noise, overload, power,
+prnoise, startup, startup_fast, string and thd, at every corner at 10 nA),
+each with every row met but those out of reach. Its other benches and
+``make corners-iref`` were not run on that tree, so the ends of IREF of the
+rows other than the loop's are those of 602ac75 and 9f3ccf1 (Reference
+current), and the range-L band-pass tone those of 9582541 above.
+
 In the same CI the offset samples have a mean of -0.30 mV and a sigma of
 2.82 mV at the operating point, and -0.23 mV and 2.62 mV 0.45 to 0.5 s after
 SETTLE falls.
