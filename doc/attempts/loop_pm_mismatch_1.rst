@@ -149,7 +149,7 @@ Result
    72.10 at mean less 3 sigma. On the nominal die it kept 45 degrees at
    the locked corners by 1.1 degrees only (ff_hot at 7 nA in use 46.07,
    tt at 7 nA with SETTLE high 47.11). The design review of the change
-   (Design review, "Review of the loop change under mismatch", Y1 and Y2)
+   (Design review, "Review of the drawn passives", Y1 and Y2)
    then found the nominal die under 45 degrees at 7 nA inside the
    specified supply and temperature range (tt process at 0.57 V and 70 C,
    45.0 in use and 42.3 with SETTLE high; ss process at 0.57 V and 70 C,

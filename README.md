@@ -159,6 +159,7 @@ bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure
 | `make datasheet` | the datasheet's plots from runs that it makes, with the low-pass THD sweep |
 | `make thd-sweep-bp` | the range-L band-pass THD sweep, which takes hours |
 | `make layout`, `make pex` | the drawn blocks, and the extracted netlists with each poly body's fringe added |
+| `make schematic-plots`, `make doc/CELL.png` | the schematic plots in doc/schematics, and the plot of a drawn cell |
 | `bash .ci/run` | what CI runs: a clean build and `make test` |
 
 The long targets record their results in build/reports whether met or not,
