@@ -1363,8 +1363,12 @@ ff_hot stopped at the RNG edge ("Timestep too small" at 20.003 ms, on
 vrng#branch), also with a 100 us edge and on KLU in copies of the deck. That
 corner's card sets the X voltage's low limit at 41 mV and x_zero at
 29.4 kHz, where tt's holds 34 uV and 1e12 Hz. The record now takes the
-trapezoidal rule, which runs through at every corner (Design failures,
-"Model's mode record stopping at ff_hot").
+trapezoidal rule (Design failures, "Model's mode record stopping at
+ff_hot"), and ``make -j3 datasheet SIM_CORES=3`` on a clean clone of
+fe9ea02 ran to its end in 47 minutes with no FAILED record: the same THD,
+and OUT back within 2 mV 37.6, 50.3 and 26.2 ms after the RNG change at
+tt, ss_cold and ff_hot. Its low-pass THD sweep and plots are those of
+ebf80d5 above, to every digit.
 
 The model's THD below 150 mV is far under the core's (the thd bench at
 100 mV in the same run: -70.7, -55.7 and -67.3 dB), because the model is

@@ -1118,8 +1118,10 @@ Model's mode record stopping at ff_hot
    the change at tt, ss_cold and ff_hot, against 37.7 and 50.3 ms under
    Gear's rule at tt and ss_cold and 26.2 ms at ff_hot through a641df8's
    card, so the record now takes the trapezoidal rule (copies of the
-   record's run folders, outside the project). Why Gear's rule stops with
-   this card was not traced.
+   record's run folders, outside the project). ``make -j3 datasheet
+   SIM_CORES=3`` on a clean clone of fe9ea02 then ran to its end, the
+   record reading 37.6, 50.3 and 26.2 ms. Why Gear's rule stops with this
+   card was not traced.
 
 One operating point for both of Tian's injections
    The loop deck takes each range and SETTLE state's margin from two AC
