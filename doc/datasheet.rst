@@ -1484,13 +1484,8 @@ Each testbench runs its corners side by side on SIM_CORES cores (three by
 default), and the THD sweep one amplitude after another, so ``make -j3``
 runs three of them at once. A testbench reruns only when its deck, the
 netlists, the drawn core or the measurements change. The plots committed
-here are those that ``make -j3 datasheet SIM_CORES=3`` wrote on a641df8, in
-a tree whose netlists, layout and extraction were already built. It ran the
-testbenches, the model bench and its records, the whole low-pass sweep and
-the plots in 58 minutes, with the droop and psr benches of ``make corners``
-beside it for part of the time, and the low-pass sweep took 9.2 to
-10.9 minutes an amplitude, 288 core-minutes for its ten amplitudes (``tclsh
-scripts/run_times.tcl`` on each amplitude's folder). That run's psr and
-psr_tran points at ss_cold came from transient ramps, and ``make
-datasheet`` has not been run whole since both benches were held to DC
-operating points.
+here are those that ``make -j3 datasheet SIM_CORES=3`` wrote on a clean
+clone of ebf80d5, beside ``make mc`` and part of ``make corners``, and the
+same target on a clean clone of fe9ea02, after the model's mode record took
+the trapezoidal rule, wrote the same plots to every byte and ran to its end
+in 47 minutes with no failed run.
