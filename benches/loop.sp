@@ -26,7 +26,7 @@ rsy scm y 10k
 rs2 scm v2 10k
 
 * CORE WITH THE BREAK
-xccii xo x y z iref settle vdd 0 gebq_ccii
+xccii xo x y z iref settle rng vdd 0 gebq_ccii
 vinj xo x dc 0 ac {inject}
 iinj 0 x dc 0 ac {1-inject}
 

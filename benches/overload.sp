@@ -30,7 +30,7 @@ rs1 s1 v1 10k
 rs2 s2 v2 10k
 rs3 s3 v3 10k
 
-xccii x x y a iref settle vdd 0 gebq_ccii
+xccii x x y a iref settle rng vdd 0 gebq_ccii
 vos y a dc {vos}
 xr1 x out 0 gebq_rstring
 xc1 out v1 rng vdd 0 gebq_cbank

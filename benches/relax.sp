@@ -31,7 +31,7 @@ rs3 s3 v3 10k
 
 * The channel is wired here as in gebq_channel, top level included, so that the
 * kick can reach X.
-xccii x x a a iref settle vdd 0 gebq_ccii
+xccii x x a a iref settle rng vdd 0 gebq_ccii
 xr1 x out 0 gebq_rstring
 xc1 out v1 rng vdd 0 gebq_cbank
 xr2 v2 a 0 gebq_rstring

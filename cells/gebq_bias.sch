@@ -19,13 +19,13 @@ sinks it sets} 20 150 0 0 0.2 0.2 {}
 T {24 nA into the mirror diode,
 2.4 times the reference} 400 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 1 {name=MTD W=32 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MTAIL W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MT1 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 -100 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {mirror diode, gate of the Widlar MB;
 lvt for its Vsg on a 0.57 V rail} 120 -200 0 0 0.2 0.2 {}
-T {pair tail, 30 nA at tt, 5.6 times the fold
-diode, so that the OTA's Gm follows the
+T {pair tail MT1 to MT4, 30 nA at tt in range H,
+5.6 times the fold diode, so that the OTA's Gm follows the
 buffers' gm over IREF (0.70 of it at ss_cold
 and 7 nA, 1.49 at ff_hot and 13 nA); no source
 resistor, which would take about 67 mV of its
@@ -158,3 +158,50 @@ N 1680 240 1680 260 {}
 N 1680 70 1760 70 {}
 N 1680 140 1760 140 {}
 N 1680 210 1760 210 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -480 0 0 {name=MT2 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -480 0 0 {name=l101 sig_type=std_logic lab=TG}
+C {lab_pin.sym} 620 -510 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -450 0 1 {name=l103 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 620 -480 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -480 0 0 {name=MT3 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 -480 0 0 {name=l105 sig_type=std_logic lab=TG}
+C {lab_pin.sym} 780 -510 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 -450 0 1 {name=l107 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 780 -480 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -480 0 0 {name=MT4 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 900 -480 0 0 {name=l109 sig_type=std_logic lab=TG}
+C {lab_pin.sym} 940 -510 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 -450 0 1 {name=l111 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 940 -480 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -480 0 0 {name=SWL W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 -480 0 0 {name=l113 sig_type=std_logic lab=RNG}
+C {lab_pin.sym} 1140 -510 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 -450 0 1 {name=l115 sig_type=std_logic lab=TG}
+C {lab_pin.sym} 1140 -480 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -480 0 0 {name=SWH W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 -480 0 0 {name=l117 sig_type=std_logic lab=RNGB}
+C {lab_pin.sym} 1300 -510 0 1 {name=l118 sig_type=std_logic lab=TG}
+C {lab_pin.sym} 1300 -450 0 1 {name=l119 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1300 -480 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -480 0 0 {name=INP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -480 0 0 {name=l121 sig_type=std_logic lab=RNG}
+C {lab_pin.sym} 1460 -510 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1460 -450 0 1 {name=l123 sig_type=std_logic lab=RNGB}
+C {lab_pin.sym} 1460 -480 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -480 0 0 {name=INN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -480 0 0 {name=l125 sig_type=std_logic lab=RNG}
+C {lab_pin.sym} 1620 -510 0 1 {name=l126 sig_type=std_logic lab=RNGB}
+C {lab_pin.sym} 1620 -450 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -480 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {ipin.sym} 0 -480 0 0 {name=p7 lab=RNG}
+T {range L drops MT2 to MT4: SWL on RNG pulls
+their gate TG to VDD, so the tail runs at a
+quarter, as range L's f0 is a quarter of range H's;
+their leakage at ff_hot counts in range L's tail} 560 -640 0 0 0.2 0.2 {}
+T {range H passes VBP to TG through SWH on RNGB;
+the switches carry no DC current, so minimum
+lvt devices suffice, settling TG well inside
+the SETTLE pulse of a mode change} 1100 -640 0 0 0.2 0.2 {}
+T {RNGB at rail level: with RNG at 1.8 V
+the pfet sees +1.2 V and is off, so the
+inverter draws leakage alone} 1420 -640 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ array set size {
     MREF        {nfet_01v8      20    4     1}
     MTN         {nfet_01v8      48    4     3}
     MTD         {pfet_01v8_lvt  32    4     2}
-    MTAIL       {pfet_01v8_lvt  40    4     2}
+    MTAIL       {pfet_01v8_lvt  10    4     1}
     MB          {pfet_01v8_lvt  32    4     2}
     NB          {nfet_01v8      16    4     1}
     MTF         {pfet_01v8_lvt  7.2   4     1}
@@ -25,6 +25,9 @@ array set size {
     HS          {nfet_01v8      0.42  15    1}
     HX          {nfet_01v8      0.42  1     1}
     HU          {pfet_01v8_lvt  0.42  1     1}
+    SW          {nfet_01v8_lvt  0.42  1     1}
+    INP         {pfet_01v8      0.42  1     1}
+    INN         {nfet_01v8      0.42  1     1}
 }
 set coupling_side 30    ;# C1x and C2x units
 set hold_side 35        ;# CB
@@ -47,8 +50,8 @@ set spine_pitch 0.9
 # where no spine lies; VDD at the core's foot and the rest at its top, to
 # which their spines run. port_end names that end (low and high the spine's
 # own, foot and top the core's edges), where the port's label sits.
-set ports {Z Y XS X VSS IREF SETTLE VDD}
-array set port_end {Z low Y low XS high X low VSS top IREF top SETTLE top VDD foot}
+set ports {Z Y XS X VSS IREF SETTLE RNG VDD}
+array set port_end {Z low Y low XS high X low VSS top IREF top SETTLE top RNG top VDD foot}
 
 # GEOMETRY HELPERS
 proc iu {v} { return [expr {int(round($v * 200.0))}] }
@@ -153,11 +156,13 @@ proc end_row {} {
         set net [lindex $p 0]
         if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
     }
-    # SETTLE swings 1.8 V, so its track sits three empty tracks away from the
-    # quasi-floating gates' tracks, which it would otherwise step by 10 mV.
-    if {"SETTLE" in $nets} {
-        set nets [lsearch -all -inline -not -exact $nets SETTLE]
-        lappend nets {} {} {} SETTLE
+    # SETTLE and RNG swing 1.8 V, so each track sits three empty tracks away
+    # from the others, which it would otherwise step by 10 mV.
+    foreach control {SETTLE RNG} {
+        if {$control in $nets} {
+            set nets [lsearch -all -inline -not -exact $nets $control]
+            lappend nets {} {} {} $control
+        }
     }
     set base [expr {$row_top + 1.2}]
     lappend channels [list $base $nets $pins]
@@ -525,7 +530,6 @@ sized load P16 drive PD VDD VDD
 sized MREF MREF IREF IREF VSS VSS
 sized MTN MTN bias_m IREF VSS VSS
 sized MTD MTD bias_m bias_m VDD VDD
-sized MTAIL MTAIL tail bias_p VDD VDD
 sized MB MB bias_n bias_m bias_sb VDD
 sized NB NB bias_n bias_n bias_nb1 VSS
 sized NB NB2 bias_nb1 bias_n bias_nb2 VSS
@@ -538,9 +542,20 @@ sized NF NF3 bias_nf2 bias_n VSS VSS
 sized MTF MTF bias_p bias_p VDD VDD
 end_row
 
-# buffer bias resistor, drawn as the buffers' nulling resistor
+# buffer bias resistor, drawn as the buffers' nulling resistor, and the tail
 start_row
 snake RB $rb_segments $rb_length VDD bias_sb
+
+# MTAIL's four fingers, MT1 alone in range L, and the range switch with
+# RNG's complement at rail level
+sized MTAIL MT2 tail bias_tg VDD VDD
+sized MTAIL MT1 tail bias_p VDD VDD
+sized MTAIL MT3 tail bias_tg VDD VDD
+sized MTAIL MT4 tail bias_tg VDD VDD
+sized SW SWL VDD RNG bias_tg VSS
+sized SW SWH bias_tg bias_rngb bias_p VSS
+sized INP INP bias_rngb RNG VDD VDD
+sized INN INN bias_rngb RNG VSS VSS
 end_row
 
 # input followers, their sinks, the settle switches and the pseudo-resistors

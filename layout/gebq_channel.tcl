@@ -12,6 +12,7 @@ set core_left 341.2
 set core_y 79.0
 set string_y 14.0
 set string_gap 5.0
+set string_width 116.085
 
 # the VDD ring on m5 outermost, the VSS ring on m4 inside it
 set ring 2.0
@@ -32,10 +33,10 @@ set v2_y 6.46
 
 # A meets Y and Z, and X meets XS and X, where no other spine of the core
 # lies outside theirs (core-local heights from its own script)
-set y_join 211.0
-set z_join 273.5
-set xs_join 218.6
-set x_join 267.5
+set y_join 217.31
+set z_join 279.81
+set xs_join 224.91
+set x_join 273.81
 
 # GEOMETRY HELPERS
 proc iu {v} { return [expr {int(round($v * 200.0))}] }
@@ -132,7 +133,7 @@ leaf gebq_cbank xc1 h $bank_x $bank1_y
 leaf gebq_cbank xc2 h $bank_x $bank2_y
 leaf gebq_ccii xccii 0 $core_left $core_y
 leaf gebq_rstring xr2 h $core_left $string_y
-leaf gebq_rstring xr1 v [expr {$core_left + 116.965 + $string_gap}] $string_y
+leaf gebq_rstring xr1 v [expr {$core_left + $string_width + $string_gap}] $string_y
 
 # core spines' x, outermost first
 set spine_x(Z) [expr {$core_left + 0.2}]
@@ -142,8 +143,9 @@ set spine_x(X) [expr {$core_left + 2.9}]
 set spine_x(VSS) [expr {$core_left + 3.8}]
 set spine_x(IREF) [expr {$core_left + 4.7}]
 set spine_x(SETTLE) [expr {$core_left + 5.6}]
-set spine_x(VDD) [expr {$core_left + 6.5}]
-set core_top [expr {$core_y + 436.69}]
+set spine_x(RNG) [expr {$core_left + 6.5}]
+set spine_x(VDD) [expr {$core_left + 7.4}]
+set core_top [expr {$core_y + 443.0}]
 
 # SUPPLY RINGS
 proc ring_at {layer inset w h band} {
@@ -246,6 +248,16 @@ set rng_x $rng_track
 wire m2 0.3 $rng_x [tcl::mathfunc::min {*}$rng_low] $rng_x $height
 pin RNG m2 [expr {$rng_x - 0.55}] [expr {$height - 2.0}] [expr {$rng_x + 0.55}] $height 5
 
+# The core's RNG leaves its spine on m2 just above the core, under SETTLE's
+# and IREF's m3 steps, and runs under the VSS ring's top side to the column,
+# so that it passes no bank's plates.
+set rng_join [expr {$core_top + 1.5}]
+set rng_top [expr {$height - $vss_ring - $ring / 2.0}]
+wire m3 0.4 $spine_x(RNG) [expr {$core_top - 0.4}] $spine_x(RNG) [expr {$rng_join + 0.2}]
+via2 $spine_x(RNG) $rng_join
+wire m2 0.3 $spine_x(RNG) $rng_join $spine_x(RNG) [expr {$rng_top + 0.15}]
+wire m2 0.3 $rng_x $rng_top [expr {$spine_x(RNG) + 0.15}] $rng_top
+
 # SETTLE and IREF leave the core's top edge, step apart to their pins' columns
 # and rise on m2 across both rings
 set step_y [expr {$core_top + 10.0}]
@@ -274,7 +286,7 @@ via3 $vdd_right $vdd_under
 via4 $vdd_right $vdd_under
 
 # both strings' substrate taps face the gap between them
-set drop_x [expr {$core_left + 116.965 + $string_gap / 2.0}]
+set drop_x [expr {$core_left + $string_width + $string_gap / 2.0}]
 foreach string {xr2 xr1} {
     lassign [port_at $string VSS] x y
     wire m1 0.4 $x $y $drop_x $y

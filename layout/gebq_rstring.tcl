@@ -1,5 +1,5 @@
 # STRING SIZE
-set units 137
+set units 136
 set unit_width 0.35
 set unit_length 50
 

@@ -29,7 +29,7 @@ vys sy 0 dc {vcm}
 rsy sy y 10k
 
 * CORE WITH AMMETERS AT X AND Z
-xccii xo x y z iref settle vdd 0 gebq_ccii
+xccii xo x y z iref settle rng vdd 0 gebq_ccii
 vxm xo x dc 0
 vzm z zm dc 0
 

@@ -23,7 +23,7 @@ rsy sy y 10k
 * CORE, X BROKEN FROM XS FOR THE LOOP
 * vxs carries the current of the X side of the input pair, which the channel
 * joins to X.
-xccii xo xs y z iref settle vdd 0 gebq_ccii
+xccii xo xs y z iref settle rng vdd 0 gebq_ccii
 vinj xo x dc 0 ac {tian*inject}
 vxs x xs dc 0
 iinj 0 x dc 0 ac {ax + tian*(1-inject)}
