@@ -173,7 +173,7 @@ C {lab_pin.sym} 900 -480 0 0 {name=l109 sig_type=std_logic lab=TG}
 C {lab_pin.sym} 940 -510 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 -450 0 1 {name=l111 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 940 -480 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -480 0 0 {name=SWL W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -480 0 0 {name=SWL W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 0 0 {name=l113 sig_type=std_logic lab=RNG}
 C {lab_pin.sym} 1140 -510 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 -450 0 1 {name=l115 sig_type=std_logic lab=TG}
@@ -198,10 +198,10 @@ T {range L drops MT2 to MT4: SWL on RNG pulls
 their gate TG to VDD, so the tail runs at a
 quarter, as range L's f0 is a quarter of range H's;
 their leakage at ff_hot counts in range L's tail} 560 -640 0 0 0.2 0.2 {}
-T {range H passes VBP to TG through SWH on RNGB;
-the switches carry no DC current, so minimum
-lvt devices suffice, settling TG well inside
-the SETTLE pulse of a mode change} 1100 -640 0 0 0.2 0.2 {}
+T {range H passes VBP to TG through SWH on RNGB,
+lvt for its rail-level gate; the switches carry
+no DC current, so 0.42/1 suffices. SWL is not lvt,
+so that an RNG low some 100 mV up stays off} 1100 -640 0 0 0.2 0.2 {}
 T {RNGB at rail level: with RNG at 1.8 V
 the pfet sees +1.2 V and is off, so the
 inverter draws leakage alone} 1420 -640 0 0 0.2 0.2 {}

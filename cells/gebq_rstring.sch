@@ -7,16 +7,16 @@ E {}
 C {iopin.sym} 0 -60 0 1 {name=p1 lab=A}
 C {iopin.sym} 0 -30 0 1 {name=p2 lab=B}
 C {iopin.sym} 0 0 0 1 {name=p3 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 0 0 0 {name=R[135:0]
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 0 0 0 {name=R[134:0]
 L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -30 0 0 {name=l1 sig_type=std_logic lab=B,n[135:1]}
-C {lab_pin.sym} 400 30 0 0 {name=l2 sig_type=std_logic lab=n[135:1],A}
+C {lab_pin.sym} 400 -30 0 0 {name=l1 sig_type=std_logic lab=B,n[134:1]}
+C {lab_pin.sym} 400 30 0 0 {name=l2 sig_type=std_logic lab=n[134:1],A}
 C {lab_pin.sym} 380 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {136 units of res_xhigh_po_0p35, L = 50 um
-366.7 kohm each at tt and 27 C, 49.9 Mohm in all,
+T {135 units of res_xhigh_po_0p35, L = 50 um
+366.7 kohm each at tt and 27 C, 49.5 Mohm in all,
 which with the drawn banks centres range-L f0
 between its limits at ss_cold and ff_hot
 The count is also drawn by layout/gebq_rstring.tcl and

@@ -25,7 +25,8 @@ array set size {
     HS          {nfet_01v8      0.42  15    1}
     HX          {nfet_01v8      0.42  1     1}
     HU          {pfet_01v8_lvt  0.42  1     1}
-    SW          {nfet_01v8_lvt  0.42  1     1}
+    SWL         {nfet_01v8      0.42  1     1}
+    SWH         {nfet_01v8_lvt  0.42  1     1}
     INP         {pfet_01v8      0.42  1     1}
     INN         {nfet_01v8      0.42  1     1}
 }
@@ -552,8 +553,8 @@ sized MTAIL MT2 tail bias_tg VDD VDD
 sized MTAIL MT1 tail bias_p VDD VDD
 sized MTAIL MT3 tail bias_tg VDD VDD
 sized MTAIL MT4 tail bias_tg VDD VDD
-sized SW SWL VDD RNG bias_tg VSS
-sized SW SWH bias_tg bias_rngb bias_p VSS
+sized SWL SWL VDD RNG bias_tg VSS
+sized SWH SWH bias_tg bias_rngb bias_p VSS
 sized INP INP bias_rngb RNG VDD VDD
 sized INN INN bias_rngb RNG VSS VSS
 end_row

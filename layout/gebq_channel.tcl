@@ -12,7 +12,7 @@ set core_left 341.2
 set core_y 79.0
 set string_y 14.0
 set string_gap 5.0
-set string_width 116.085
+set string_width 115.255
 
 # the VDD ring on m5 outermost, the VSS ring on m4 inside it
 set ring 2.0

@@ -1,5 +1,5 @@
 # STRING SIZE
-set units 136
+set units 135
 set unit_width 0.35
 set unit_length 50
 
