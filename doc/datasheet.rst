@@ -428,6 +428,56 @@ The tail keeps less headroom at ss_cold and 7 nA than the costing gives,
 because the sinks of the input gates' well followers are mirrored from IREF
 directly, so the gates sit higher there.
 
+Range L's tail
+~~~~~~~~~~~~~~
+
+Range L's f0 is a quarter of range H's, so at one bias the OTA carried four
+times the loop gain at f0 that range H has at its own. RNG now sets the
+pair's tail too: MTAIL is four equal fingers MT1 to MT4 of 10/4 um, and in
+range L the nfet SWL on RNG pulls the gate of MT2 to MT4 to VDD, so the
+tail runs at f = 1/4. In range H the lvt pass device SWH, gated by RNG's
+complement from an inverter on VDD, holds that gate on VBP. MTF, the fold
+and VBP are the same in both ranges, because VBP also biases both buffers'
+push caps, which range L's band-pass tone needs at its peak. No switch
+stands in the tail's drain, and the switches carry no DC current, so they
+are drawn at 0.42/1 um.
+
+Of the supply current at tt and 10 nA only the OTA's share follows the
+tail, so range L draws about 0.556 + 0.444 f of range H's power and its
+row (at most 0.75) holds for f up to about 0.44. A lower f costs range L
+its notch and response error, because f0 over the loop's crossover moves
+toward range H's. We chose f from ``signoff sim`` runs of the ac, notch,
+loop and power benches on copies of the extracted channel with MTAIL's
+devices replaced (603988d's core), at every corner and at 7, 10 and 13 nA.
+
+========================================  ============  ============  ============
+figure (range L)                          f = 1         f = 1/3       f = 1/4
+========================================  ============  ============  ============
+power against range H's, tt, 10 nA        1.00          0.705         0.669
+notch depth, tt / ss_cold / ff_hot (dB)   38.3 at tt    not run       27.6 / 26.8 / 30.6
+worst response error, tt, 10 nA (%)       1.0           3.1           3.5
+Q, tt, 10 nA                              1.013         1.027         1.034
+f0, ss_cold, 10 nA (Hz)                   26.43         26.24         26.16
+loop in use, tt, 13 nA (deg)              50.3          not run       79.4
+========================================  ============  ============  ============
+
+The f = 1 column is the channel before the change: its f0 from the CI of
+48f1455, its notch, error, Q and loop from the plan's trial on the same
+tree. All three columns have the strings at 137 units. We took f = 1/4: it leaves the power row the most room (0.641 at
+ff_hot, where the dropped fingers leak most), while range L's notch and
+response error stay better than range H's (23.3 dB and 8.4 %), which the
+rows take. Range L's f0 fell by about 1 % with the tail, so the strings
+went from 137 to 135 units (an odd count keeps their ends on opposite
+edges), which raised both ranges' f0 by about 1.5 % and left range L
+between 26 and 54 Hz at both ends of IREF with about 1.9 and 1.2 % to spare
+(CI figures in the README). The ratio of the ranges moved from about 4.01 to
+4.05.
+
+With f = 1/4 range L's loop rises to 65 to 86 degrees in use, so range H
+holds the least margin at every corner and the sampled loop rows run it.
+Range L's input parts' drain diodes sit about 44 to 51 mV lower than range
+H's, 0.126 V at ff_hot against four thermal voltages of 0.118 V.
+
 Pull-gate hold
 ~~~~~~~~~~~~~~
 
@@ -609,7 +659,8 @@ Ports
    * - RNG
      - input
      - 1.8 V CMOS (1.62 to 1.95 V)
-     - high selects range L
+     - high selects range L and runs the pair's tail at a quarter of range
+       H's
    * - SETTLE
      - input
      - 1.8 V CMOS (1.62 to 1.95 V)
@@ -651,7 +702,7 @@ SETTLE and RNG:
      - high from the start, with VDD at 0 V
      - 100 ms after the end of a 1 ms, 50 ms or 10 us supply ramp
      - startup, startup_fast
-   * - RNG change (H to L)
+   * - RNG change (H to L and L to H)
      - 10 ms before the change
      - 100 ms after the change
      - mode

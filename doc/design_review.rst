@@ -1888,3 +1888,139 @@ The reviewer also found RNG the one gate-only net at risk of the antenna
 rule, which Magic's check confirmed on the first draft (ratio 424 on m2
 against 400); it is mended by a jumper (Design failures, "Antenna ratio of
 RNG's column").
+
+Range L's own bias
+------------------
+
+RNG now sets the pair's tail as well as the banks. MTAIL is four equal
+fingers MT1 to MT4 of 10/4 um, and in range L an nfet on RNG pulls the gate
+of MT2 to MT4 to VDD, so range L runs at a quarter of range H's tail. The
+plan for it was reviewed by hand before it was sized (R1 to R4 below), and
+the sized change was given with the specification and the plan to one
+reviewer with no part in it, who worked by hand and simulated nothing (L1 to
+L9). Each finding was checked by a run, named in its row. The trial and
+check runs were ``signoff sim`` on copies of the extracted tree with the
+split tail (a copy of the landed core's extraction with MTAIL's devices
+replaced, then the drawn core of b51e1bf); the CI figures of every row are in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 27 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - Switching the fold NF to NF3 would also take VBP, which biases both
+       buffers' push caps (ML to ML4), below the 1.6 to 2.9 nA that range
+       L's band-pass tone needs at its peak.
+     - MTAIL alone is switched, at its fingers' gates; MTF, the fold and VBP
+       are as before in both ranges.
+     - thd_bp's print of the push's peak against its cap; bp_thd_l in make
+       thd-sweep-bp
+   * - R2
+     - The fraction has little room: range L draws about 0.556 + 0.444 f of
+       range H's power, so the 0.75 row holds for f up to 0.44.
+     - f = 1/4. Range L reads 0.669 of range H's power at tt and 10 nA
+       (32.62 against 48.74 nW) and 0.641 at ff_hot, where the dropped
+       fingers leak most. A trial at f = 1/3 read 0.705.
+     - row power_ratio_l
+   * - R3
+     - Range L's notch and response error move toward range H's as f0 over
+       the crossover becomes equal in both ranges, and the rows that take
+       the worse range would not show it.
+     - The notch and ac posts print each range's depth and worst error. At
+       f = 1/4 range L's notch reads 27.6, 26.8 and 30.6 dB at tt, ss_cold
+       and ff_hot (38.3 dB at tt before), its notch-function error at most
+       3.9 %, both still better than range H's 23.3 dB and 8.4 %.
+     - notch and ac benches, per-range figures
+   * - R4
+     - A model that keeps range H's loop in range L stays within model_f0's
+       3 % while its range-L Q and notch are wrong.
+     - The model fits the OTA's loop in each range, with a row on range L's
+       Q and notch and a planted fault that drops range L's parameters.
+     - the model's range-L row and its fault
+   * - E17
+     - The model's mode record ran under the trapezoidal rule because
+       Gear's rule stopped at the RNG edge at ff_hot, with the cause not
+       traced.
+     - Traced and mended in the model fitted per range (Model against
+       transistors in the datasheet).
+     - make model at every corner
+   * - L1
+     - Range L's noise at 25 Hz was estimated by hand at 6.7 uV/rtHz at
+       ss_cold against 5, because white noise rises as the square root of
+       the tail's cut and flicker as the lower frequency.
+     - Measured before the fraction was fixed: 3.20, 3.04 and 3.92
+       uV/rtHz at tt, ss_cold and ff_hot (range L, 25.1 Hz, f = 1/4), so
+       the estimate is not borne out.
+     - row lp_noise_l
+   * - L2
+     - A string of 136 units has both ends on one edge, so one port of R1
+       and of R2 moves and lengthens the macro's tracks. Built first with
+       136 units, node A's top level read 39.9 fF and OUT's 53.6 fF against
+       35.3 and 49.2 before.
+     - The strings are 135 units, an odd count, which raises f0 by about
+       1.5 %. The top level reads X 36.4, A 36.0 and OUT 48.9 fF (make pex
+       on b51e1bf).
+     - make pex's top-level check; bp_f0_l and f0_ratio at both IREF ends
+   * - L3
+     - The mode bench stepped RNG from H to L alone. On the other edge the
+       dropped fingers' gate falls to VBP through the weak pass device.
+     - The mode bench runs both edges, and its settled test also holds the
+       dropped fingers' gate within 1 mV of its end level. At ff_hot both
+       edges recover in 100.4 and 100.9 ms, inside the SETTLE pulse, and in
+       range H the gate settles 0.47 mV below VBP.
+     - row rng_recovery (both edges)
+   * - L4
+     - Loop figures were given at tt alone, and the sampled rows still ran
+       range L.
+     - The loop bench on b51e1bf at every corner and both IREF ends: range
+       L 65.3 to 85.7 degrees in use and 72.4 to 88.1 with SETTLE high,
+       range H 51.0 to 68.6 and 58.6 to 82.8, as before. The sampled rows
+       run range H.
+     - every loop row
+   * - L5
+     - The pass device's thermal noise on the dropped fingers' gate in
+       range H may be under-modelled by BSIM4, as at the pseudo-resistors.
+     - Bounded by a run: a noisy resistor of 30 or 300 Mohm across the pass
+       device moved range H's input-referred noise at 100 Hz at tt from
+       2.4967 to 2.4967 and 2.4965 uV/rtHz, so it is not restored in the
+       noise bench.
+     - scratch noise runs at tt
+   * - L6
+     - Range L's lower tail moves the input parts' drain diodes down by
+       about 42 to 53 mV, and the offset and model benches ran range H
+       alone.
+     - Range L's operating point read at each corner: the A diodes at 0.126
+       to 0.138 V at ff_hot (four thermal voltages are 0.118 V), 0.191 V at
+       tt and 0.239 V at ss_cold. The offset in range L over the 30 samples
+       at tt reads -8.39 and +7.67 mV at mean and 3 sigma. The model benches
+       run with RNG set.
+     - scratch power and offset runs with RNG high
+   * - L7
+     - An lvt pull-up on RNG would leak into the dropped fingers' gate in
+       range H if RNG's low level sat some hundreds of mV above VSS.
+     - The pull-up SWL is an nfet_01v8; SWH, which must pass VBP from a
+       rail-level gate, stays lvt.
+     - schematic and core LVS
+   * - L8
+     - The added rows' CPU time was not planned.
+     - From the CI of 48f1455: the range-L low-pass THD costs about as much
+       as thd (4 minutes a corner at the same point count), the second mode
+       edge and start-up state about 1 and 3 minutes a corner; CI's time is
+       in doc/run_time.rst.
+     - CI's wall time
+   * - L9
+     - A row with a limit outside CI is never gated.
+     - Not followed: bp_thd_l takes 30 to 60 minutes a run, so its 7 and 10
+       nA records stay in make thd-sweep-bp, and the datasheet names the
+       run.
+     - make thd-sweep-bp
+
+The reviewer also suggested a dummy finger at each end of the tail. It is
+not drawn: the fingers sit beside the buffers' bias resistor in one row, and
+the tail's current sets only the OTA's Gm, whose spread the loop and f0 rows
+already carry.

@@ -1228,3 +1228,32 @@ Model fit short of the push limit at ff_hot
    0.0 V"), in the run of a clean clone of 9582541 and in the CI of
    0dec55f. The load sweep now runs through 17 Mohm, and the Z sweeps keep
    51.7 Mohm.
+
+Range L's own bias
+------------------
+
+Range switches drawn at minimum length
+   The range switches SWL and SWH and RNG's inverter were first drawn at
+   0.42/0.15 um, then 0.42/0.3 um, and LVS of the core shorted RNG to VDD and
+   to VSS (``signoff extract signoff/gebq_ccii.toml gebq_ccii`` after
+   603988d). The core script lifts a one-finger device's source and drain
+   to m3 from pads 0.3 um wide at the diffusion strips, which lie only
+   0.24 to 0.3 um from the gate's own lift at those lengths, so the gate
+   joined both. The devices are drawn at 0.42/1 um, as the settle switches,
+   which puts the strips 0.65 um from the gate's lift.
+
+Split tail in the bias row
+   With MT1 to MT4 and the range switch in the OTA's bias row the core
+   widened from 246.2 to 262.5 um, past the room between the banks and the
+   macro's VSS ring (about 248 um). They are drawn in the row of the
+   buffers' bias resistor, which the 50 um snake left half empty; the core
+   is 247.1 by 443.0 um.
+
+String of an even count
+   The strings were first shortened from 137 to 136 units to re-centre
+   range L's f0. With an even count the string's B end lies at its foot
+   beside A, so the macro's tracks to R1's and R2's B ends ran about 55 um
+   further: make pex read node A's top level at 39.9 fF and OUT's at 53.6
+   fF against 35.3 and 49.2 before. The strings are 135 units, whose ends
+   lie on opposite edges as before (A 36.0 and OUT 48.9 fF, make pex on
+   b51e1bf).

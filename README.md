@@ -137,7 +137,7 @@ minutes. doc/run_time.rst gives each bench's time and CI's earlier runs.
 | VDD, VSS | supply | 0.57 to 0.66 V, 0 V | VSS is the substrate |
 | V1, V2, V3 | input | mid-rail signal, VSS or VCM | see the function table |
 | OUT | output | mid-rail | high impedance; load at most 0.3 pF and no DC path |
-| RNG | input | 1.8 V CMOS (1.62 to 1.95 V) | high selects range L |
+| RNG | input | 1.8 V CMOS (1.62 to 1.95 V) | high selects range L and runs the pair's tail at a quarter of range H's |
 | SETTLE | input | 1.8 V CMOS | high resets the quasi-floating gates |
 | IREF | input | 10 nA +-30 % (7 to 13 nA) into the pin | reference current, untrimmed |
 
