@@ -538,5 +538,80 @@ foreach {number label list pattern} {
     } -result [list 1 {} "thd_post: $pattern"]
 }
 
+# RANGE L
+
+# Returns run_post's result with SIGNOFF_RANGEL set, or unset when empty
+proc run_post_in_range {rangel script run_dir args} {
+    set saved [array get ::env SIGNOFF_RANGEL]
+    if {$rangel eq ""} {
+        unset -nocomplain ::env(SIGNOFF_RANGEL)
+    } else {
+        set ::env(SIGNOFF_RANGEL) $rangel
+    }
+    set result [run_post $script $run_dir {*}$args]
+    unset -nocomplain ::env(SIGNOFF_RANGEL)
+    array set ::env $saved
+    return $result
+}
+
+# Range L's low-pass record holds the low-pass sections at 10 Hz, four times
+# slower, and range H's file beside it holds the band-pass sections, so that
+# a run that reads the wrong file shows. The band-pass record keeps 40 Hz.
+proc make_range_l_dir {name {tone 10}} {
+    set run_dir [file join $::scratch $name]
+    file mkdir $run_dir
+    set slow {}
+    foreach {until harmonics} [dict get $::sections lp_h] {
+        lappend slow [expr {4 * $until}] $harmonics
+    }
+    synth::sectioned_tone_file [file join $run_dir thd_lp_l.txt] $tone 0.1 $slow 100e-6 12001
+    synth::sectioned_tone_file [file join $run_dir thd_lp_h.txt] 40 0.1 [dict get $::sections bp_l] 25e-6 12001
+    synth::sectioned_tone_file [file join $run_dir thd_bp_l.txt] 40 0.1 [dict get $::sections bp_l] 25e-6 12001
+    return $run_dir
+}
+set range_l {--lp-stop 0.3 --bp-stop 0.3 --windows 0.1,0.2 --range-l-ratio 4}
+
+test thd_post-6.1 {range L reads its own low-pass record at a quarter of the tone, its windows four times later} -body {
+    set run_dir [make_range_l_dir thd_6.1]
+    lassign [run_post_in_range 1 thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] \
+         [section_misses $figures {thd_db_400ms thd_db_800ms thd_db} $lp_section_db] \
+         [section_misses $figures {thd_bp_l_db_100ms thd_bp_l_db_200ms thd_bp_l_db} $bp_section_db]
+} -result {0 {} {thd_db thd_db_400ms thd_db_800ms thd_bp_l_db thd_bp_l_db_100ms thd_bp_l_db_200ms} {} {}}
+
+foreach {number rangel} {6.2 0 6.3 {}} {
+    test thd_post-$number "range H's record as given when SIGNOFF_RANGEL is \"$rangel\"" -body {
+        set run_dir [make_range_l_dir thd_$number]
+        lassign [run_post_in_range $rangel thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+        set figures [figures $stdout]
+        list $status $stderr [lrange [dict keys $figures] 0 2] \
+             [section_misses $figures {thd_db_100ms thd_db_200ms thd_db} $bp_section_db]
+    } -result {0 {} {thd_db thd_db_100ms thd_db_200ms} {}}
+}
+
+test thd_post-6.4 {a range-L record left at range H's tone does not pass unnoticed} -body {
+    set run_dir [make_range_l_dir thd_6.4 40]
+    lassign [run_post_in_range 1 thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+    expr {$status != 0 || abs([dict get [figures $stdout] thd_db] - [lindex $lp_section_db end]) > 3.0}
+} -result 1
+
+test thd_post-6.5 {fails when range L's record is missing and names it} -body {
+    set run_dir [make_range_l_dir thd_6.5]
+    file delete [file join $run_dir thd_lp_l.txt]
+    lassign [run_post_in_range 1 thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+    list $status $stdout [string trim $stderr]
+} -result [list 1 {} "thd_post: [file join $scratch thd_6.5 thd_lp_l.txt]: file not found"]
+
+foreach {number rangel ratio message} {
+        6.6 x 4 {SIGNOFF_RANGEL must be a number, got "x"}
+        6.7 1 0 {--range-l-ratio must be a positive number, got "0"}} {
+    test thd_post-$number "fails on $message" -body {
+        set run_dir [make_range_l_dir thd_$number]
+        lassign [run_post_in_range $rangel thd_post.tcl $run_dir --lp-stop 0.3 --range-l-ratio $ratio] status stdout stderr
+        list $status $stdout [string trim $stderr]
+    } -result [list 1 {} "thd_post: $message"]
+}
+
 file delete -force $scratch
 cleanupTests

@@ -6,7 +6,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    return "usage: thd_post.tcl ?--lp-stop S? ?--bp-stop S? ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N? ?--windows S,S...?"
+    return "usage: thd_post.tcl ?--lp-stop S? ?--bp-stop S? ?--lp-hz HZ? ?--bp-hz HZ? ?--periods N? ?--windows S,S...? ?--range-l-ratio N?"
 }
 
 # OPTIONS
@@ -16,7 +16,7 @@ if {[llength $::argv] % 2} {
     fail "option without a value in \"$::argv\"\n[usage]"
 }
 foreach {key value} $::argv {
-    if {$key ni {--lp-hz --bp-hz --periods --lp-stop --bp-stop --windows}} {
+    if {$key ni {--lp-hz --bp-hz --periods --lp-stop --bp-stop --windows --range-l-ratio}} {
         fail "unknown option \"$key\"\n[usage]"
     }
     dict set options $key $value
@@ -28,10 +28,34 @@ foreach key {--lp-hz --bp-hz} {
     }
 }
 
+# RANGE OF THE LOW-PASS RECORD
+# With --range-l-ratio N, a run whose SIGNOFF_RANGEL is set and not 0 holds
+# the low-pass tone in range L (thd_lp_l.txt), N times lower in frequency, so
+# its stop time and windows are N times longer. The other records and the
+# figure names stay as they are.
+set lp_file thd_lp_h.txt
+set ratio 1
+if {[dict exists $options --range-l-ratio]} {
+    set value [dict get $options --range-l-ratio]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "--range-l-ratio must be a positive number, got \"$value\""
+    }
+    if {[info exists ::env(SIGNOFF_RANGEL)] && $::env(SIGNOFF_RANGEL) ne ""} {
+        set rangel $::env(SIGNOFF_RANGEL)
+        if {![string is double -strict $rangel]} {
+            fail "SIGNOFF_RANGEL must be a number, got \"$rangel\""
+        }
+        if {$rangel != 0} {
+            set lp_file thd_lp_l.txt
+            set ratio $value
+        }
+    }
+}
+
 # A record is measured only when its stop time is given. The stop time is the
 # bench's run length, demanded so that a record cut short fails.
 set records {}
-foreach {key name file tone} {--lp-stop thd_db thd_lp_h.txt --lp-hz --bp-stop thd_bp_l_db thd_bp_l.txt --bp-hz} {
+foreach {key name file tone scale} [list --lp-stop thd_db $lp_file --lp-hz $ratio --bp-stop thd_bp_l_db thd_bp_l.txt --bp-hz 1] {
     if {![dict exists $options $key]} {
         continue
     }
@@ -39,7 +63,12 @@ foreach {key name file tone} {--lp-stop thd_db thd_lp_h.txt --lp-hz --bp-stop th
     if {![string is double -strict $value] || $value <= 0} {
         fail "$key must be a positive time in s, got \"$value\""
     }
-    lappend records $name $file [dict get $options $tone] $value
+    set hz [dict get $options $tone]
+    if {$scale != 1} {
+        set hz [expr {$hz / double($scale)}]
+        set value [expr {$value * $scale}]
+    }
+    lappend records $name $file $hz $value $scale
 }
 if {![llength $records]} {
     fail "--lp-stop or --bp-stop is required\n[usage]"
@@ -76,7 +105,7 @@ set run_dir $::env(SIGNOFF_DIR)
 # MEASURE
 
 set figures {}
-foreach {name file tone stop} $records {
+foreach {name file tone stop scale} $records {
     set path [file join $run_dir $file]
     if {[catch {
         measure::read_wrdata $path time {v(out)} -last $stop -tolerance 1e-3
@@ -95,6 +124,10 @@ foreach {name file tone stop} $records {
     set count [llength $times]
     set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
     dict for {ms end} $windows {
+        if {$scale != 1} {
+            set ms [expr {round($ms * $scale)}]
+            set end [expr {$end * $scale}]
+        }
         if {$end > [lindex $times end] + 1e-3 * $step} {
             fail "$path: window ending at $end s lies beyond the record, which ends at [lindex $times end] s"
         }
