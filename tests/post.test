@@ -61,12 +61,14 @@ set functions {lp lowpass bp bandpass notch notch hp highpass}
 # Notch depths in dB by range and OUT load, shallowest in range H with no load
 set depths {l,cl0 55.0 l,cl300f 52.0 h,cl0 44.0 h,cl300f 47.0}
 
-# The notch of range H carries a bump of 3 % of its gain near 2 f0, and the
+# The notch of range H carries a bump of 3 % of its gain near 2 f0 (-bumps
+# gives other functions and sizes, keyed by function and range), and the
 # high-pass of the range given by -hp-bump one of 4 % in its passband, which
 # resp_err_pct must leave out
 proc make_ac_dir {name args} {
-    set options [dict merge [list -depths $::depths -hp-bump l] $args]
+    set options [dict merge [list -depths $::depths -hp-bump l -bumps {notch,h 0.03}] $args]
     set depths [dict get $options -depths]
+    set bumps [dict get $options -bumps]
     set run_dir [file join $::scratch $name]
     file mkdir $run_dir
     synth::write_text [file join $run_dir run.log] \
@@ -75,8 +77,8 @@ proc make_ac_dir {name args} {
     foreach {range f0 q} $::ranges {
         foreach {short function} $::functions {
             set extra {}
-            if {$short eq "notch" && $range eq "h"} {
-                set extra [list -bump [list [lindex $freqs 246] 0.03 0.1]]
+            if {[dict exists $bumps $short,$range]} {
+                set extra [list -bump [list [lindex $freqs 246] [dict get $bumps $short,$range] 0.1]]
             }
             if {$short eq "notch"} {
                 lappend extra -floor [synth::notch_floor $freqs $f0 $q [dict get $depths $range,cl300f]]
@@ -109,7 +111,8 @@ set ac_names [list {*}{
     f0_lp_h_hz q_lp_h gain_lp_h f0_bp_h_hz q_bp_h gain_bp_h f0_notch_h_hz q_notch_h gain_notch_h
     f0_hp_h_hz q_hp_h gain_hp_h
     f0_l_hz f0_h_hz f0_ratio q_l q_h
-    resp_err_pct err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct err_notch_h_pct
+    resp_err_pct resp_err_l_pct resp_err_h_pct
+    err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct err_notch_h_pct
     resp_err_hp_pct err_hp_l_pct err_hp_h_pct
 }]
 
@@ -173,6 +176,25 @@ test ac_post-1.7 {the high-pass error picks range H when its bump is there} -bod
          [expr {[dict get $figures resp_err_hp_pct] == [dict get $figures err_hp_h_pct]}] \
          [expr {[dict get $figures err_hp_l_pct] < 0.1}]
 } -result {0 1 1 1}
+
+test ac_post-1.9 {each range's worst response error, range H's the bump on its notch} -body {
+    set figures [figures $ac_stdout]
+    list [format %.2f [dict get $figures resp_err_h_pct]] \
+         [expr {[dict get $figures resp_err_h_pct] == [dict get $figures err_notch_h_pct]}] \
+         [expr {[dict get $figures resp_err_l_pct] < 0.1}]
+} -result {3.00 1 1}
+
+# The larger bump last among range L's functions and first among range H's
+test ac_post-1.10 {each range's worst response error whichever function holds it} -body {
+    set run_dir [make_ac_dir ac_1.10r -bumps {lp,l 0.02 notch,l 0.05 lp,h 0.04 notch,h 0.01}]
+    lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+    set figures [figures $stdout]
+    list $status [expr {abs([dict get $figures resp_err_l_pct] - 5.0) < 0.1}] \
+         [expr {abs([dict get $figures resp_err_h_pct] - 4.0) < 0.1}] \
+         [expr {[dict get $figures resp_err_pct] == [dict get $figures resp_err_l_pct]}] \
+         [expr {[dict get $figures resp_err_l_pct] == [dict get $figures err_notch_l_pct]}] \
+         [expr {[dict get $figures resp_err_h_pct] == [dict get $figures err_lp_h_pct]}]
+} -result {0 1 1 1 1 1}
 
 # Depth figures rounded to 0.01 dB
 proc depth_figures {figures} {

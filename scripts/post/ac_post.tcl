@@ -75,12 +75,15 @@ lappend figures f0_l_hz $f0_l f0_h_hz $f0_h f0_ratio [expr {$f0_h / $f0_l}] \
 # RESPONSE ERROR
 
 # The locked rows read resp_err_pct over the three original functions, so
-# the high-pass gets a worst figure of its own
+# the high-pass gets a worst figure of its own. Each range's worst of the
+# three is printed too, because the rows see only the worse range.
 set error_figures {}
 set error_values {}
+set range_figures {}
 set hp_figures {}
 set hp_values {}
 foreach range $ranges {
+    set range_values {}
     set f0 [dict get $measured(bp,$range) f0]
     set q [dict get $measured(bp,$range) q]
     foreach {short function} $functions {
@@ -95,10 +98,13 @@ foreach range $ranges {
         } else {
             lappend error_figures err_${short}_${range}_pct [dict get $result pct]
             lappend error_values [dict get $result pct]
+            lappend range_values [dict get $result pct]
         }
     }
+    lappend range_figures resp_err_${range}_pct [lindex [measure::worst largest $range_values] 0]
 }
 lappend figures resp_err_pct [lindex [measure::worst largest $error_values] 0]
+lappend figures {*}$range_figures
 lappend figures {*}$error_figures
 lappend figures resp_err_hp_pct [lindex [measure::worst largest $hp_values] 0]
 lappend figures {*}$hp_figures
