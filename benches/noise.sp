@@ -1,15 +1,21 @@
-gebq noise: low-pass in range H, input-referred at 100 Hz
+gebq noise: low-pass, input-referred at 100 Hz in range H or at 25 Hz in range L
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/build/pex/gebq_channel_hier.spice
 .include $ROOT/benches/string_noise.spice
 .include $ROOT/benches/string_size.spice
 .include $ROOT/benches/kit_terms.spice
-.param vcm={vdd/2}
+
+* SELECTION
+* rangel = 1 runs range L, whose sweep and spot frequency are four times
+* lower, as its f0 is
+.param rangel=0
+.param vcm={vdd/2} slow={1+3*rangel}
+vslow slow 0 dc {slow}
 
 vdd vdd 0 {vdd}
 .param iref=10n
 iref vdd iref {iref}
-vrng rng 0 dc 0
+vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 
 v1s s1 0 dc 0
@@ -166,17 +172,24 @@ alter rcancel_rc = $&negative
 
 * NOISE AND SPECTRUM
 * One sweep, 20 points a decade from 1 Hz, whose 41st point is 100 Hz, gives
-* the figures there and writes the input-referred spectrum. A swept noise
-* analysis leaves its integrated plot current, so the spectrum is the plot
-* before it.
+* the figures there and writes the input-referred spectrum. Range L sweeps
+* from 0.25 Hz, so that its 41st point is 25 Hz. A swept noise analysis
+* leaves its integrated plot current, so the spectrum is the plot before it.
+let slow = @vslow[dc]
+let sweep_start = 1/slow
+let sweep_stop = 1k/slow
+let spot_target = 100/slow
+set sweep_start = "$&sweep_start"
+set sweep_stop = "$&sweep_stop"
+set spot_target = "$&spot_target"
 set wr_vecnames
 set wr_singlescale
-noise v(out) v2s dec 20 1 1k
+noise v(out) v2s dec 20 $sweep_start $sweep_stop
 setplot previous
 wrdata noise_spectrum.txt inoise_spectrum
 let spot_hz = real(frequency[40])
-if abs(spot_hz/100 - 1) > 1e-9
-  echo "noise: the sweep's 41st point is not 100 Hz"
+if abs(spot_hz/$spot_target - 1) > 1e-9
+  echo "noise: the sweep's 41st point is not $spot_target Hz"
   quit 1
 end
 let vn_uv = inoise_spectrum[40]*1e6

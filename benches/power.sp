@@ -1,14 +1,14 @@
-gebq power: supply power in range H after settling
+gebq power: supply power in ranges H and L after settling
 .include $ROOT/cells/gebq_ccii.spice
 .include $ROOT/build/pex/gebq_channel_hier.spice
 .include $ROOT/benches/kit_terms.spice
-.param vcm={vdd/2}
+.param vcm={vdd/2} rangel=0
 
 * The reference current is drawn from the same rail, so it counts in the supply power.
 vdd vdd 0 {vdd}
 .param iref=10n
 iref vdd iref {iref}
-vrng rng 0 dc 0
+vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 
 v1s s1 0 dc 0
@@ -25,20 +25,42 @@ cload out 0 0.3p
 .include $ROOT/benches/first_guess.spice
 .option gmin=1e-18
 
-* The quiet channel from its operating point, with ngspice's default
-* (trapezoidal) rule and at most 100 us a step; the supply current is averaged
-* over the last 20 ms.
+* The quiet channel from its operating point in each range, with ngspice's
+* default (trapezoidal) rule and at most 100 us a step; the supply current is
+* averaged over the last 20 ms. p_uw is range H's.
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(out)
+
+* RANGE H
+alterparam rangel=0
+reset
 tran 100u 40m 0 100u
+let supply_avg = 0
+let supply_level = 0
 meas tran supply_avg avg i(vdd) from=20m to=40m
 meas tran supply_level avg v(vdd) from=20m to=40m
 let p_uw = -supply_avg*supply_level*1e6
-if (p_uw > 0) & (supply_level > 0)
-  print p_uw
+set p_h = "$&p_uw"
+destroy all
+
+* RANGE L
+alterparam rangel=1
+reset
+tran 100u 40m 0 100u
+let supply_avg = 0
+let supply_level = 0
+meas tran supply_avg avg i(vdd) from=20m to=40m
+meas tran supply_level avg v(vdd) from=20m to=40m
+let p_l_uw = -supply_avg*supply_level*1e6
+
+* A failed measure leaves its sentinel of zero, so no figure is printed.
+let p_uw = $p_h
+if (p_uw > 0) & (p_l_uw > 0)
+  let p_ratio_l = p_l_uw/p_uw
+  print p_uw p_l_uw p_ratio_l
 else
-  echo "power: no current drawn from the supply, nothing printed"
+  echo "power: no current drawn from the supply in one of the ranges, nothing printed"
 end
 .endc
 .end
