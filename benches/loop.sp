@@ -10,11 +10,11 @@ gebq loop: X-terminal loop gain under R1, C1 and the OUT load, both ranges
 .param rangel=1 inject=1 settle=0
 .param vcm={vdd/2}
 
-* ranges = 1 runs range L alone, which halves the operating points of the
-* mismatch samples; at IREF 13 nA the two ranges' margins differ by 0.2
-* degrees or less on the nominal die
-.param ranges=2
-vranges ranges 0 dc {ranges}
+* run_l = 0 or run_h = 0 leaves that range out, which halves the operating
+* points of the mismatch samples, whose rows run range H alone
+.param run_l=1 run_h=1
+vrun_l run_l 0 dc {run_l}
+vrun_h run_h 0 dc {run_h}
 
 vdd vdd 0 {vdd}
 .param iref=10n
@@ -54,21 +54,32 @@ xtop x z 0 v2 0 out rng settle iref vdd 0 gebq_top
 
 .control
 set num_threads=1
-let ranges_run = @vranges[dc]
-set ranges = "$&ranges_run"
+let run_l = @vrun_l[dc]
+let run_h = @vrun_h[dc]
+set run_l = "$&run_l"
+set run_h = "$&run_h"
+if ($run_l = 0) & ($run_h = 0)
+  echo "loop: neither range is run, nothing printed"
+  quit 1
+end
 
-* RANGE L
+* Each state is two sweeps, one an injection; the first sweep's plot is
+* named as ngspice made it, because a range left out changes the numbering.
+
+* RANGE L, BOTH STATES
+if $run_l > 0
 alterparam settle=0
 alterparam rangel=1
 alterparam inject=1
 reset
 ac dec 40 1 1meg
+set first = $curplot
 alterparam inject=0
 reset
 ac dec 40 1 1meg
-let z2 = ac1.v(x)/ac1.i(vinj)
-let z1 = -v(x)/ac1.v(x)
-let forward = -1/ac1.v(x) - 1 - z1/z2
+let z2 = {$first}.v(x)/{$first}.i(vinj)
+let z1 = -v(x)/{$first}.v(x)
+let forward = -1/{$first}.v(x) - 1 - z1/z2
 let gain = forward*z2/(z1+z2)
 let gain_db = db(gain)
 let phase = 180*cph(gain)/pi
@@ -78,18 +89,18 @@ let pm_l_deg = 180 + phase_l
 print pm_l_deg
 set pm_l = "$&pm_l_deg"
 
-* RANGE L, SETTLE HIGH
 alterparam settle=1
 alterparam rangel=1
 alterparam inject=1
 reset
 ac dec 40 1 1meg
+set first = $curplot
 alterparam inject=0
 reset
 ac dec 40 1 1meg
-let z2 = ac3.v(x)/ac3.i(vinj)
-let z1 = -v(x)/ac3.v(x)
-let forward = -1/ac3.v(x) - 1 - z1/z2
+let z2 = {$first}.v(x)/{$first}.i(vinj)
+let z1 = -v(x)/{$first}.v(x)
+let forward = -1/{$first}.v(x) - 1 - z1/z2
 let gain = forward*z2/(z1+z2)
 let gain_db = db(gain)
 let phase = 180*cph(gain)/pi
@@ -98,20 +109,22 @@ meas ac phase_ls find phase at=fu_ls_hz
 let pm_ls_deg = 180 + phase_ls
 print pm_ls_deg
 set pm_ls = "$&pm_ls_deg"
+end
 
 * RANGE H, BOTH STATES
-if $ranges > 1
+if $run_h > 0
 alterparam settle=0
 alterparam rangel=0
 alterparam inject=1
 reset
 ac dec 40 1 1meg
+set first = $curplot
 alterparam inject=0
 reset
 ac dec 40 1 1meg
-let z2 = ac5.v(x)/ac5.i(vinj)
-let z1 = -v(x)/ac5.v(x)
-let forward = -1/ac5.v(x) - 1 - z1/z2
+let z2 = {$first}.v(x)/{$first}.i(vinj)
+let z1 = -v(x)/{$first}.v(x)
+let forward = -1/{$first}.v(x) - 1 - z1/z2
 let gain = forward*z2/(z1+z2)
 let gain_db = db(gain)
 let phase = 180*cph(gain)/pi
@@ -126,12 +139,13 @@ alterparam rangel=0
 alterparam inject=1
 reset
 ac dec 40 1 1meg
+set first = $curplot
 alterparam inject=0
 reset
 ac dec 40 1 1meg
-let z2 = ac7.v(x)/ac7.i(vinj)
-let z1 = -v(x)/ac7.v(x)
-let forward = -1/ac7.v(x) - 1 - z1/z2
+let z2 = {$first}.v(x)/{$first}.i(vinj)
+let z1 = -v(x)/{$first}.v(x)
+let forward = -1/{$first}.v(x) - 1 - z1/z2
 let gain = forward*z2/(z1+z2)
 let gain_db = db(gain)
 let phase = 180*cph(gain)/pi
@@ -143,15 +157,20 @@ set pm_hs = "$&pm_hs_deg"
 end
 
 * WORST OF THE RANGES RUN
-let pm_deg = $pm_l
-let pm_settle_deg = $pm_ls
-if $ranges > 1
-  if $pm_h < $pm_l
-    let pm_deg = $pm_h
+if $run_l > 0
+  let pm_deg = $pm_l
+  let pm_settle_deg = $pm_ls
+  if $run_h > 0
+    if $pm_h < $pm_l
+      let pm_deg = $pm_h
+    end
+    if $pm_hs < $pm_ls
+      let pm_settle_deg = $pm_hs
+    end
   end
-  if $pm_hs < $pm_ls
-    let pm_settle_deg = $pm_hs
-  end
+else
+  let pm_deg = $pm_h
+  let pm_settle_deg = $pm_hs
 end
 print pm_deg
 print pm_settle_deg
