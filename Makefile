@@ -294,20 +294,27 @@ DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,noise o
 # low-pass sweep in range H (thd-sweep-lp). The band-pass sweep in range L
 # (thd-sweep-bp) runs 1.5 s at 20 us steps, 28 to 34 minutes an amplitude, so
 # it stays out of make datasheet. SWEEP_AMPLITUDES (mV peak) overrides either
-# list.
+# list. The low-pass sweep pins range H, because the thd bench's rows run
+# range L too. The band-pass rows run at IREF 7 and 10 nA by their own at
+# key, which row bp_thd_l holds at 100 mV (SWEEP_ENDS), so that amplitude
+# runs at both and every other one at 10 nA alone (SWEEP_PIN).
 SWEEP_FUNCTION ?= lp
 SWEEP_RANGE ?= h
 SWEEP_NAME := thd_sweep_$(SWEEP_FUNCTION)_$(SWEEP_RANGE)
 SWEEP_AMPLITUDES_thd_sweep_lp_h := 10 30 100 125 150 175 200 225 250 300
 SWEEP_AMPLITUDES_thd_sweep_bp_l := 50 100 125 150 200 300
 SWEEP_TARGET_thd_sweep_lp_h := datasheet
+SWEEP_PIN_thd_sweep_lp_h := --at rangel=0
 SWEEP_TARGET_thd_sweep_bp_l := thd-sweep-bp
+SWEEP_ENDS_thd_sweep_bp_l := 100
+SWEEP_PIN_thd_sweep_bp_l := --at iref=10n
 SWEEP_AMPLITUDES ?= $(SWEEP_AMPLITUDES_$(SWEEP_NAME))
 SWEEP_TARGET := $(SWEEP_TARGET_$(SWEEP_NAME))
 SWEEP_BENCH := $(shell tclsh scripts/doc/thd_sweep.tcl bench $(SWEEP_FUNCTION) $(SWEEP_RANGE))
 SWEEP := $(DATASHEET)/$(SWEEP_NAME)
 SWEEP_RUNS := $(foreach amplitude,$(SWEEP_AMPLITUDES),$(SWEEP)/$(amplitude)mv/spec/values.csv)
 SWEEP_PLOT := doc/plots/$(SWEEP_NAME).png
+SWEEP_AT = --at amp=$(1)e-3 $(if $(filter $(1),$(SWEEP_ENDS_$(SWEEP_NAME))),,$(SWEEP_PIN_$(SWEEP_NAME)))
 
 GNUPLOT = command -v gnuplot > /dev/null || apt-get install -y --no-install-recommends gnuplot-nox \
   || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
@@ -342,7 +349,7 @@ $(SWEEP_PLOT): $(SWEEP_RUNS) scripts/doc/thd_sweep.tcl scripts/doc/datasheet.tcl
 $(SWEEP)/%mv/spec/values.csv: $(CHANNEL_INPUTS) benches/$(SWEEP_BENCH).sp scripts/post/thd_post.tcl
 	@test -n "$(SWEEP_BENCH)"
 	@mkdir -p $(SWEEP)
-	@( $(call RECORD,$(LONG_CONFIG) $(SWEEP_BENCH) --at amp=$*e-3 -j $(SIM_CORES) --out $(SWEEP)/$*mv,$(SWEEP)/$*mv.log) ) \
+	@( $(call RECORD,$(LONG_CONFIG) $(SWEEP_BENCH) $(call SWEEP_AT,$*) -j $(SIM_CORES) --out $(SWEEP)/$*mv,$(SWEEP)/$*mv.log) ) \
 	  || { rm -f $@; exit 1; }
 
 # TESTS AND SIGN-OFF

@@ -61,7 +61,7 @@ customMatch close close_match
 # amplitude with the post script's log, the deck's log and the record of OUT,
 # from rows {amplitude thd window... out_mv other...}. The record is a pure
 # tone at out_mv about mid-rail, 1.5 s at 1 ms steps.
-proc sweep_folder {name spec table {swept 1}} {
+proc sweep_folder {name spec table {swept 1} {iref {}}} {
     set sweep [file join $::scratch $name]
     set figure [dict get $spec figure]
     set count [llength [dict get $spec windows]]
@@ -69,6 +69,9 @@ proc sweep_folder {name spec table {swept 1}} {
         foreach row $rows {
             set amplitude [lindex $row 0]
             set folder [expr {$swept ? "${corner}_amp_[expr {$amplitude / 1000.0}]" : $corner}]
+            if {$iref ne ""} {
+                append folder _iref_$iref
+            }
             set dir [file join $sweep ${amplitude}mv spec [dict get $spec bench] $folder]
             file mkdir $dir
             set post "$figure = [lindex $row 1]\n"
@@ -187,10 +190,10 @@ test corners-1.2 {a corner without a crossing is passed over for the crossing on
 
 # READING A SWEEP
 
-# Rows {amplitude thd thd_500ms thd_1000ms out_mv a_min a_max x_lead_mv}
+# Rows {amplitude thd thd_500ms thd_1000ms out_mv a_min a_max x_lead_mv push_ratio}
 set sweep_table {
-    tt      {{50 -62.5 -62.4 -62.5 48.0 0.2 0.4 3.1} {100 -55.0 -55.1 -55.0 96.5 0.15 0.45 4.2}}
-    ss_cold {{50 -58.0 -57.9 -58.0 38.0 0.21 0.39 3.3} {100 -38.5 -38.0 -38.4 76.0 0.16 0.44 12.5}}
+    tt      {{50 -62.5 -62.4 -62.5 48.0 0.2 0.4 3.1 0.21} {100 -55.0 -55.1 -55.0 96.5 0.15 0.45 4.2 0.33}}
+    ss_cold {{50 -58.0 -57.9 -58.0 38.0 0.21 0.39 3.3 0.25} {100 -38.5 -38.0 -38.4 76.0 0.16 0.44 12.5 0.48}}
 }
 
 test read-1.1 {reads THD and its windows from the post log, OUT from the record and the swing from the deck log} -body {
@@ -211,7 +214,7 @@ test read-1.3 {the low-pass sweep reads its own figure, record, tail headroom an
 test read-2.1 {an amplitude that was not run fails} -body {
     set sweep [sweep_folder short $bp_spec $sweep_table]
     thd_sweep::read_sweep $sweep $bp_spec {50 100 150} {tt}
-} -returnCodes error -match glob -result "*150mv/spec/thd_bp: 0 run folders at tt, expected 1"
+} -returnCodes error -match glob -result "*150mv/spec/thd_bp: 0 run folders at tt and 10 nA, expected 1"
 
 test read-2.2 {a run without its post log fails} -body {
     set sweep [sweep_folder no_post $bp_spec $sweep_table]
@@ -235,7 +238,7 @@ test read-2.5 {a corner with two run folders fails} -body {
     set sweep [sweep_folder doubled $bp_spec $sweep_table]
     file mkdir [file join $sweep 50mv spec thd_bp tt]
     thd_sweep::read_sweep $sweep $bp_spec {50 100} {tt}
-} -returnCodes error -match glob -result "*50mv/spec/thd_bp: 2 run folders at tt, expected 1"
+} -returnCodes error -match glob -result "*50mv/spec/thd_bp: 2 run folders at tt and 10 nA, expected 1"
 
 test read-2.6 {a post log without the window figures fails} -body {
     set sweep [sweep_folder no_window $lp_spec $lp_case]
@@ -267,6 +270,56 @@ test read-2.10 {a run without its record fails} -body {
     file delete [file join $sweep 300mv spec thd ff_hot_amp_0.3 thd_lp_h.txt]
     thd_sweep::read_sweep $sweep $lp_spec {10 100 300} {ff_hot}
 } -returnCodes error -match glob -result "*ff_hot_amp_0.3/thd_lp_h.txt: file not found"
+
+# REFERENCE CURRENT
+
+test iref-1.1 {reads the reference current of a run folder as signoff names it, 10 nA without one} -body {
+    lmap name {tt_amp_0.1_iref_7e-09 ff_hot_amp_0.05_iref_10n ss_cold_iref_1.3e-08 tt_amp_0.1 ff_hot} {
+        thd_sweep::folder_iref $name
+    }
+} -match numbers -result {7e-9 1e-8 1.3e-8 1e-8 1e-8}
+
+test iref-1.2 {a garbled reference current fails} -body {
+    thd_sweep::folder_iref tt_amp_0.1_iref_7x
+} -returnCodes error -result {run folder tt_amp_0.1_iref_7x: reference current "7x" is not a number}
+
+# The 100 mV point at 7 nA beside the sweep at 10 nA, whose folders name the
+# current as the row's own key gives it (1e-08) or as --at does (10n)
+set ends_table {
+    tt      {{100 -52.0 -52.1 -52.0 95.0 0.15 0.45 4.6 0.36}}
+    ss_cold {{100 -41.5 -41.0 -41.4 75.0 0.16 0.44 13.0 0.51}}
+}
+proc ends_folder {name {ten 1e-08}} {
+    set sweep [sweep_folder $name $::bp_spec $::sweep_table 1 $ten]
+    sweep_folder $name $::bp_spec $::ends_table 1 7e-09
+    return $sweep
+}
+
+test iref-1.3 {the sweep's curves read the 10 nA runs beside the 7 nA ones} -body {
+    thd_sweep::read_sweep [ends_folder ends_swept] $bp_spec {50 100} {tt ss_cold}
+} -match close -result $sweep_table
+
+test ends-1.1 {reads the ends' amplitude at each corner and reference current} -body {
+    thd_sweep::read_ends [ends_folder ends_read 10n] $bp_spec {tt ss_cold}
+} -match numbers -result {tt {7e-9 -52.0 1e-8 -55.0} ss_cold {7e-9 -41.5 1e-8 -38.5}}
+
+test ends-1.2 {the worst end is found whichever corner and current holds it} -body {
+    list [lindex [thd_sweep::ends_summary {tt {7e-9 -52.0 1e-8 -55.0} ss_cold {7e-9 -41.5 1e-8 -38.5}} -40.0 $bp_spec] end] \
+         [lindex [thd_sweep::ends_summary {ss_cold {7e-9 -38.5 1e-8 -41.5} tt {7e-9 -55.0 1e-8 -52.0}} -40.0 $bp_spec] end]
+} -result {{bp_thd_l at 100 mV, worst -38.5 dB (ss_cold, 10 nA) against at most -40 dB: missed} {bp_thd_l at 100 mV, worst -38.5 dB (ss_cold, 7 nA) against at most -40 dB: missed}}
+
+test ends-1.3 {every end within the limit is met, with a line a corner} -body {
+    thd_sweep::ends_summary {tt {7e-9 -52.0 1e-8 -55.0} ff_hot {7e-9 -44.8 1e-8 -45.9}} -40.0 $bp_spec
+} -result {{bp_thd_l at 100 mV, tt: -52.0 dB at 7 nA, -55.0 dB at 10 nA} {bp_thd_l at 100 mV, ff_hot: -44.8 dB at 7 nA, -45.9 dB at 10 nA} {bp_thd_l at 100 mV, worst -44.8 dB (ff_hot, 7 nA) against at most -40 dB: met}}
+
+test ends-2.1 {a missing run at 7 nA fails and names the current} -body {
+    set sweep [sweep_folder ends_missing $bp_spec $sweep_table 1 1e-08]
+    thd_sweep::read_ends $sweep $bp_spec {tt}
+} -returnCodes error -match glob -result "*100mv/spec/thd_bp: 0 run folders at tt and 7 nA, expected 1"
+
+test ends-2.2 {a garbled THD at an end fails} -body {
+    thd_sweep::ends_summary {tt {7e-9 -5O.0 1e-8 -55.0}} -40.0 $bp_spec
+} -returnCodes error -result {ends_summary: THD "-5O.0" at tt and 7 nA is not a number}
 
 # STEADY STATE
 

@@ -4,15 +4,19 @@ source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 # Each function and range that the sweep serves names the tone bench that
 # carries it, the THD figure that its post script prints with the windows it
 # also reads (ending at 500 and 1000 ms), the record of OUT that it measures
-# and the figures that its deck prints beside it.
+# and the figures that its deck prints beside it. A bench with ends names the
+# row that holds one amplitude (mV) at each of the listed reference currents
+# (A); the sweep's curves are at the decks' own 10 nA.
 namespace eval thd_sweep {
     variable benches {
         bp,l {bench thd_bp figure thd_bp_l_db windows {500 1000} record thd_bp_l.txt
-            others {a_min a_max x_lead_mv} title "Band-pass THD at 40 Hz, range L"}
+            others {a_min a_max x_lead_mv push_ratio} title "Band-pass THD at 40 Hz, range L"
+            ends {row bp_thd_l amplitude 100 iref {7e-9 10e-9}}}
         lp,h {bench thd figure thd_db windows {500 1000} record thd_lp_h.txt
             others {tail_vsd_min gate_shift_mv gate_run_drift_mv} title "Low-pass THD at 40 Hz, range H"}
     }
     variable limit_db -40.0
+    variable iref 10e-9
     variable tone_hz 40.0
     variable stop_s 1.5
     variable periods 4
@@ -62,19 +66,42 @@ proc thd_sweep::amplitudes {text} {
 
 # READING
 
+# The reference current of a run folder, from its iref part as signoff
+# names it (7e-09, 10n), or the decks' own 10 nA when it has none
+proc thd_sweep::folder_iref {name} {
+    variable iref
+    if {![regexp {_iref_([^_]+)} $name -> text]} {
+        return $iref
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> number suffix]
+            && [string is double -strict $number]} {
+        set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales $suffix]}]
+        return [expr {$number * $scale}]
+    }
+    error "run folder $name: reference current \"$text\" is not a number"
+}
+
 # The run folder of one corner in a signoff sim folder, which is named after
-# the corner alone or after the corner and the swept parameter
-proc thd_sweep::corner_dir {run bench corner} {
+# the corner alone or after the corner and the swept parameters, at the
+# reference current given (the decks' own by default)
+proc thd_sweep::corner_dir {run bench corner {current {}}} {
+    variable iref
+    if {$current eq ""} {
+        set current $iref
+    }
     set bench_dir [file join $run spec $bench]
     set found {}
     foreach dir [glob -nocomplain -types d -directory $bench_dir *] {
         set name [file tail $dir]
-        if {$name eq $corner || [string match ${corner}_amp_* $name]} {
-            lappend found $dir
+        if {$name eq $corner || [string match ${corner}_amp_* $name] || [string match ${corner}_iref_* $name]} {
+            if {abs([folder_iref $name] / $current - 1.0) < 1e-6} {
+                lappend found $dir
+            }
         }
     }
     if {[llength $found] != 1} {
-        error "$bench_dir: [llength $found] run folders at $corner, expected 1"
+        error "$bench_dir: [llength $found] run folders at $corner and [format %g [expr {$current * 1e9}]] nA, expected 1"
     }
     return [lindex $found 0]
 }
@@ -126,6 +153,57 @@ proc thd_sweep::read_sweep {sweep spec amplitudes corners} {
         dict set table $corner $rows
     }
     return $table
+}
+
+# ENDS OF THE REFERENCE CURRENT
+
+# THD of the ends' amplitude at each corner and reference current, as
+# {corner {iref thd ...} ...}
+proc thd_sweep::read_ends {sweep spec corners} {
+    set ends [dict get $spec ends]
+    set amplitude [dict get $ends amplitude]
+    set figure [dict get $spec figure]
+    set table [dict create]
+    foreach corner $corners {
+        set values {}
+        foreach current [dict get $ends iref] {
+            set dir [corner_dir [file join $sweep ${amplitude}mv] [dict get $spec bench] $corner $current]
+            lappend values $current [datasheet::read_figure [file join $dir post.log] $figure]
+        }
+        dict set table $corner $values
+    }
+    return $table
+}
+
+# One line a corner with the THD at each reference current, and the verdict
+# on the worst against the limit
+proc thd_sweep::ends_summary {table limit spec} {
+    set ends [dict get $spec ends]
+    set row [dict get $ends row]
+    set amplitude [dict get $ends amplitude]
+    set lines {}
+    set worst {}
+    dict for {corner values} $table {
+        set parts {}
+        foreach {current thd} $values {
+            if {![regexp $::measure::number_pattern $thd]} {
+                error "ends_summary: THD \"$thd\" at $corner and [format %g [expr {$current * 1e9}]] nA is not a number"
+            }
+            lappend parts [format "%.1f dB at %g nA" $thd [expr {$current * 1e9}]]
+            if {![llength $worst] || $thd > [lindex $worst 0]} {
+                set worst [list $thd $corner $current]
+            }
+        }
+        lappend lines [format "%s at %d mV, %s: %s" $row $amplitude $corner [join $parts ", "]]
+    }
+    if {![llength $worst]} {
+        error "ends_summary: no corners"
+    }
+    lassign $worst thd corner current
+    set verdict [expr {$thd <= $limit ? "met" : "missed"}]
+    lappend lines [format "%s at %d mV, worst %.1f dB (%s, %g nA) against at most %g dB: %s" \
+        $row $amplitude $thd $corner [expr {$current * 1e9}] $limit $verdict]
+    return $lines
 }
 
 # LARGEST INPUT
@@ -373,6 +451,15 @@ proc thd_sweep::main {arguments} {
     write_table [file join $work $name.txt] $table $spec $note
     plot $table $limit_db [dict get $spec title] $output $work $name $target
     set lines [summary $table $limit_db $spec $settle_db]
+    if {[dict exists $spec ends]} {
+        set ends [dict get $spec ends]
+        if {[dict get $ends amplitude] in $amplitudes} {
+            set ends_table [read_ends [dict get $options --runs] $spec $datasheet::corners]
+            lappend lines {*}[ends_summary $ends_table $limit_db $spec]
+        } else {
+            lappend lines [format "%s at %d mV: not in this sweep" [dict get $ends row] [dict get $ends amplitude]]
+        }
+    }
     lappend lines "wrote [file join $work $name.txt] and $output ([file size $output] bytes)"
     return [join $lines \n]
 }
