@@ -258,8 +258,8 @@ plot \"$file\" using 1:2 with boxes lc rgb \"#8090a0\" title \"samples\", \\
     return [list [file join $out offset.png]]
 }
 
-# Supply, OUT and the eight reset gates after the 1 ms supply ramp, and in a
-# second plot the errors that the bench holds to 2 mV and 10 mV
+# Supply, OUT and the eight reset gates after the 1 ms supply ramp in range
+# L, and in a second plot the errors that the bench holds to 2 mV and 10 mV
 proc datasheet::plot_startup {runs work out} {
     variable corners
     set bench_dir [file join $runs startup spec startup]
@@ -275,8 +275,8 @@ proc datasheet::plot_startup {runs work out} {
     set settles {}
     foreach corner $corners {
         set dir [file join $bench_dir $corner]
-        set data [measure::read_wrdata [file join $dir startup_1m.txt] time $vectors -first 0 -last 0.7 -tolerance 1e-3]
-        lappend settles [read_figure [file join $dir run.log] settle_ramp_1m]
+        set data [measure::read_wrdata [file join $dir startup_1m_l.txt] time $vectors -first 0 -last 0.7 -tolerance 1e-3]
+        lappend settles [read_figure [file join $dir run.log] settle_ramp_1m_l]
         set columns [lmap vector $vectors {dict get $data $vector}]
         set finals [lmap column $columns {lindex $column end}]
         set rows {}
@@ -304,7 +304,7 @@ proc datasheet::plot_startup {runs work out} {
     # levels
     set levels [file join $out startup.png]
     set script [preamble $levels 960 360]
-    append script "\nset multiplot layout 1,3 title \"Start-up from a 1 ms supply ramp, extracted core\" margins 0.06,0.98,0.14,0.80 spacing 0.05,0"
+    append script "\nset multiplot layout 1,3 title \"Start-up from a 1 ms supply ramp, range L, extracted core\" margins 0.06,0.98,0.14,0.80 spacing 0.05,0"
     append script "\nset xrange \[0:400\]\nset yrange \[-0.05:0.75\]\nset xlabel \"time (ms)\""
     set panel 0
     foreach corner $corners file $files {
