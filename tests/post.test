@@ -61,12 +61,14 @@ set functions {lp lowpass bp bandpass notch notch hp highpass}
 # Notch depths in dB by range and OUT load, shallowest in range H with no load
 set depths {l,cl0 55.0 l,cl300f 52.0 h,cl0 44.0 h,cl300f 47.0}
 
-# The notch of range H carries a bump of 3 % of its gain near 2 f0, and the
+# The notch of range H carries a bump of 3 % of its gain near 2 f0 (-bumps
+# gives other functions and sizes, keyed by function and range), and the
 # high-pass of the range given by -hp-bump one of 4 % in its passband, which
 # resp_err_pct must leave out
 proc make_ac_dir {name args} {
-    set options [dict merge [list -depths $::depths -hp-bump l] $args]
+    set options [dict merge [list -depths $::depths -hp-bump l -bumps {notch,h 0.03}] $args]
     set depths [dict get $options -depths]
+    set bumps [dict get $options -bumps]
     set run_dir [file join $::scratch $name]
     file mkdir $run_dir
     synth::write_text [file join $run_dir run.log] \
@@ -75,8 +77,8 @@ proc make_ac_dir {name args} {
     foreach {range f0 q} $::ranges {
         foreach {short function} $::functions {
             set extra {}
-            if {$short eq "notch" && $range eq "h"} {
-                set extra [list -bump [list [lindex $freqs 246] 0.03 0.1]]
+            if {[dict exists $bumps $short,$range]} {
+                set extra [list -bump [list [lindex $freqs 246] [dict get $bumps $short,$range] 0.1]]
             }
             if {$short eq "notch"} {
                 lappend extra -floor [synth::notch_floor $freqs $f0 $q [dict get $depths $range,cl300f]]
@@ -109,7 +111,8 @@ set ac_names [list {*}{
     f0_lp_h_hz q_lp_h gain_lp_h f0_bp_h_hz q_bp_h gain_bp_h f0_notch_h_hz q_notch_h gain_notch_h
     f0_hp_h_hz q_hp_h gain_hp_h
     f0_l_hz f0_h_hz f0_ratio q_l q_h
-    resp_err_pct err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct err_notch_h_pct
+    resp_err_pct resp_err_l_pct resp_err_h_pct
+    err_lp_l_pct err_bp_l_pct err_notch_l_pct err_lp_h_pct err_bp_h_pct err_notch_h_pct
     resp_err_hp_pct err_hp_l_pct err_hp_h_pct
 }]
 
@@ -173,6 +176,25 @@ test ac_post-1.7 {the high-pass error picks range H when its bump is there} -bod
          [expr {[dict get $figures resp_err_hp_pct] == [dict get $figures err_hp_h_pct]}] \
          [expr {[dict get $figures err_hp_l_pct] < 0.1}]
 } -result {0 1 1 1}
+
+test ac_post-1.9 {each range's worst response error, range H's the bump on its notch} -body {
+    set figures [figures $ac_stdout]
+    list [format %.2f [dict get $figures resp_err_h_pct]] \
+         [expr {[dict get $figures resp_err_h_pct] == [dict get $figures err_notch_h_pct]}] \
+         [expr {[dict get $figures resp_err_l_pct] < 0.1}]
+} -result {3.00 1 1}
+
+# The larger bump last among range L's functions and first among range H's
+test ac_post-1.10 {each range's worst response error whichever function holds it} -body {
+    set run_dir [make_ac_dir ac_1.10r -bumps {lp,l 0.02 notch,l 0.05 lp,h 0.04 notch,h 0.01}]
+    lassign [run_post ac_post.tcl $run_dir] status stdout stderr
+    set figures [figures $stdout]
+    list $status [expr {abs([dict get $figures resp_err_l_pct] - 5.0) < 0.1}] \
+         [expr {abs([dict get $figures resp_err_h_pct] - 4.0) < 0.1}] \
+         [expr {[dict get $figures resp_err_pct] == [dict get $figures resp_err_l_pct]}] \
+         [expr {[dict get $figures resp_err_l_pct] == [dict get $figures err_notch_l_pct]}] \
+         [expr {[dict get $figures resp_err_h_pct] == [dict get $figures err_lp_h_pct]}]
+} -result {0 1 1 1 1 1}
 
 # Depth figures rounded to 0.01 dB
 proc depth_figures {figures} {
@@ -536,6 +558,81 @@ foreach {number label list pattern} {
         lassign [run_post thd_post.tcl $run_dir --lp-stop 0.3 --windows $list] status stdout stderr
         list $status $stdout [string trim $stderr]
     } -result [list 1 {} "thd_post: $pattern"]
+}
+
+# RANGE L
+
+# Returns run_post's result with SIGNOFF_RANGEL set, or unset when empty
+proc run_post_in_range {rangel script run_dir args} {
+    set saved [array get ::env SIGNOFF_RANGEL]
+    if {$rangel eq ""} {
+        unset -nocomplain ::env(SIGNOFF_RANGEL)
+    } else {
+        set ::env(SIGNOFF_RANGEL) $rangel
+    }
+    set result [run_post $script $run_dir {*}$args]
+    unset -nocomplain ::env(SIGNOFF_RANGEL)
+    array set ::env $saved
+    return $result
+}
+
+# Range L's low-pass record holds the low-pass sections at 10 Hz, four times
+# slower, and range H's file beside it holds the band-pass sections, so that
+# a run that reads the wrong file shows. The band-pass record keeps 40 Hz.
+proc make_range_l_dir {name {tone 10}} {
+    set run_dir [file join $::scratch $name]
+    file mkdir $run_dir
+    set slow {}
+    foreach {until harmonics} [dict get $::sections lp_h] {
+        lappend slow [expr {4 * $until}] $harmonics
+    }
+    synth::sectioned_tone_file [file join $run_dir thd_lp_l.txt] $tone 0.1 $slow 100e-6 12001
+    synth::sectioned_tone_file [file join $run_dir thd_lp_h.txt] 40 0.1 [dict get $::sections bp_l] 25e-6 12001
+    synth::sectioned_tone_file [file join $run_dir thd_bp_l.txt] 40 0.1 [dict get $::sections bp_l] 25e-6 12001
+    return $run_dir
+}
+set range_l {--lp-stop 0.3 --bp-stop 0.3 --windows 0.1,0.2 --range-l-ratio 4}
+
+test thd_post-6.1 {range L reads its own low-pass record at a quarter of the tone, its windows four times later} -body {
+    set run_dir [make_range_l_dir thd_6.1]
+    lassign [run_post_in_range 1 thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+    set figures [figures $stdout]
+    list $status $stderr [dict keys $figures] \
+         [section_misses $figures {thd_db_400ms thd_db_800ms thd_db} $lp_section_db] \
+         [section_misses $figures {thd_bp_l_db_100ms thd_bp_l_db_200ms thd_bp_l_db} $bp_section_db]
+} -result {0 {} {thd_db thd_db_400ms thd_db_800ms thd_bp_l_db thd_bp_l_db_100ms thd_bp_l_db_200ms} {} {}}
+
+foreach {number rangel} {6.2 0 6.3 {}} {
+    test thd_post-$number "range H's record as given when SIGNOFF_RANGEL is \"$rangel\"" -body {
+        set run_dir [make_range_l_dir thd_$number]
+        lassign [run_post_in_range $rangel thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+        set figures [figures $stdout]
+        list $status $stderr [lrange [dict keys $figures] 0 2] \
+             [section_misses $figures {thd_db_100ms thd_db_200ms thd_db} $bp_section_db]
+    } -result {0 {} {thd_db thd_db_100ms thd_db_200ms} {}}
+}
+
+test thd_post-6.4 {a range-L record left at range H's tone does not pass unnoticed} -body {
+    set run_dir [make_range_l_dir thd_6.4 40]
+    lassign [run_post_in_range 1 thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+    expr {$status != 0 || abs([dict get [figures $stdout] thd_db] - [lindex $lp_section_db end]) > 3.0}
+} -result 1
+
+test thd_post-6.5 {fails when range L's record is missing and names it} -body {
+    set run_dir [make_range_l_dir thd_6.5]
+    file delete [file join $run_dir thd_lp_l.txt]
+    lassign [run_post_in_range 1 thd_post.tcl $run_dir {*}$range_l] status stdout stderr
+    list $status $stdout [string trim $stderr]
+} -result [list 1 {} "thd_post: [file join $scratch thd_6.5 thd_lp_l.txt]: file not found"]
+
+foreach {number rangel ratio message} {
+        6.6 x 4 {SIGNOFF_RANGEL must be a number, got "x"}
+        6.7 1 0 {--range-l-ratio must be a positive number, got "0"}} {
+    test thd_post-$number "fails on $message" -body {
+        set run_dir [make_range_l_dir thd_$number]
+        lassign [run_post_in_range $rangel thd_post.tcl $run_dir --lp-stop 0.3 --range-l-ratio $ratio] status stdout stderr
+        list $status $stdout [string trim $stderr]
+    } -result [list 1 {} "thd_post: $message"]
 }
 
 file delete -force $scratch
