@@ -175,4 +175,27 @@ test run-2.2 {a failing deck among others fails by name after the others have en
         [regexp {v\(b\) = 5\.0+e-01} [synth::read_text [file join $good divider.log]]]
 } -result {1 1 1}
 
+test run-2.3 {decks held to one at a time still give every result in order} -body {
+    set first [write_deck one_a divider.sp [concat $divider {.endc .end}]]
+    set second [write_deck one_b half.sp [concat [lreplace $divider 3 3 {v1 a 0 dc 2}] {.endc .end}]]
+    set ::env(NGSPICE_RUNS) 1
+    set runs [ngspice::run_all [list [list $first divider.sp] [list $second half.sp]]]
+    set result {}
+    foreach run $runs expected {{5\.0+e-01} {1\.0+e\+00}} {
+        set log [synth::read_text [dict get $run log]]
+        lappend result [file tail [dict get $run log]] [regexp "v\\(b\\) = $expected" $log]
+    }
+    set result
+} -cleanup {
+    unset -nocomplain ::env(NGSPICE_RUNS)
+} -result {divider.log 1 half.log 1}
+
+test run-2.4 {a count of runs at a time that is no positive integer fails} -body {
+    set folder [write_deck garbled_count divider.sp [concat $divider {.endc .end}]]
+    set ::env(NGSPICE_RUNS) two
+    ngspice::run_all [list [list $folder divider.sp]]
+} -cleanup {
+    unset -nocomplain ::env(NGSPICE_RUNS)
+} -returnCodes error -result {NGSPICE_RUNS is "two", not a positive count}
+
 cleanupTests

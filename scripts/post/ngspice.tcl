@@ -86,19 +86,30 @@ proc ngspice::run {folder deck} {
     return [lindex [run_all [list [list $folder $deck]]] 0]
 }
 
-# Runs each {folder deck} pair of jobs as ngspice::run does, all at once, one
-# ngspice process each, and returns their results in the order given. Each
-# process's output is copied to its log as it comes, and its time runs until
-# its output ends. Every job is waited for before an error, which names each
-# job that failed.
+# Runs each {folder deck} pair of jobs as ngspice::run does, one ngspice
+# process each, and returns their results in the order given. All start at
+# once, or at most NGSPICE_RUNS at a time where that is set, for a machine
+# whose cores are shared. Each process's output is copied to its log as it
+# comes, and its time runs until its output ends. Every job is waited for
+# before an error, which names each job that failed.
 proc ngspice::run_all {jobs} {
     variable running
     variable ended
+    set most [llength $jobs]
+    if {[info exists ::env(NGSPICE_RUNS)] && $::env(NGSPICE_RUNS) ne ""} {
+        set most $::env(NGSPICE_RUNS)
+        if {![string is integer -strict $most] || $most < 1} {
+            error "NGSPICE_RUNS is \"$most\", not a positive count"
+        }
+    }
     set running [dict create]
     set ended 0
     set started 0
     set index 0
     foreach job $jobs {
+        while {$started - $ended >= $most} {
+            vwait ngspice::ended
+        }
         lassign $job folder deck
         set folder [file normalize $folder]
         set log [file join $folder [file rootname $deck].log]
