@@ -1,4 +1,4 @@
-gebq model: CCII+ transfer, offset, rest currents and swing limits
+gebq model: CCII+ transfer, offset, rest currents and swing limits, range H or L
 * The model bench includes the corner's header, the kit terms and the netlist ahead of this deck.
 * At DC the channel's X sees only R1 into C1, an open end. Here X returns
 * through rxl, of R1's size, to a source: opened for the transfer, it sets the
@@ -14,10 +14,14 @@ gebq model: CCII+ transfer, offset, rest currents and swing limits
 .param part=0
 .csparam part = {part}
 
+* RANGE
+* rangel 1 raises RNG, which drops three of the tail's four fingers (range L)
+.param rangel=0
+
 vdd vdd 0 {vdd}
 .param iref=10n
 iref vdd iref {iref}
-vrng rng 0 dc 0
+vrng rng 0 dc {vctl*rangel}
 * SETTLE is high, so that the buffers' pull gates are held through the sweeps.
 * With SETTLE low they rest on junction currents alone, and at ss_cold the Z
 * sweep with X held low lost its operating point near mid-rail. At DC the

@@ -1,4 +1,4 @@
-gebq model: CCII+ terminals and X loop, small signal, range H
+gebq model: CCII+ terminals and X loop, small signal, range H or L
 * The model bench includes the corner's header, the kit terms and the netlist ahead of this deck.
 
 * DRIVE
@@ -8,12 +8,16 @@ gebq model: CCII+ terminals and X loop, small signal, range H
 * capacitance between the two would otherwise count as Y's own.
 * inject selects Tian's voltage (1) or current (0) injection at the X break.
 .param ay=0 ax=0 az=0 zhold=1 tian=0 inject=1
+
+* RANGE
+* rangel 1 raises RNG, which drops three of the tail's four fingers (range L)
+.param rangel=0
 .param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
 .param iref=10n
 iref vdd iref {iref}
-vrng rng 0 dc 0
+vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 
 * TERMINAL Y THROUGH 10 KOHM

@@ -107,6 +107,8 @@ set core_f0 [dict create]
 set model_f0 [dict create]
 set core_hp [dict create]
 set model_hp [dict create]
+set core_shape [dict create]
+set model_shape [dict create]
 foreach range {l h} {
     foreach view {core model} {
         foreach function {lp bp notch hp} {
@@ -118,6 +120,18 @@ foreach range {l h} {
                 fail $response
             }
             file copy -force $path response_${view}_${function}_${range}.txt
+            if {$function eq "notch"} {
+                set fine_path [file join $view notch_fine_${range}_cl300f.txt]
+                if {[catch {
+                    set fine [measure::read_wrdata $fine_path frequency {v(out)} -complex 1 -min-rows 101]
+                    measure::notch_depth [dict get $response frequency] [dict get $response v(out)] \
+                        [dict get $fine frequency] [dict get $fine v(out)]
+                } result]} {
+                    fail "$fine_path: $result"
+                }
+                set depth($view) [dict get $result depth]
+                continue
+            }
             if {$function ni {bp hp}} {
                 continue
             }
@@ -134,10 +148,12 @@ foreach range {l h} {
                 dict set ${view}_hp $range [dict filter $result key f0 q gain]
             }
         }
+        dict set ${view}_shape $range [dict create q $q($view) notch_depth $depth($view)]
     }
     lappend figures f0_core_${range}_hz [dict get $core_f0 $range] \
         f0_model_${range}_hz [dict get $model_f0 $range] \
-        q_core_${range} $q(core) q_model_${range} $q(model)
+        q_core_${range} $q(core) q_model_${range} $q(model) \
+        notch_core_${range}_db $depth(core) notch_model_${range}_db $depth(model)
     foreach quantity {f0 q gain} unit {_hz {} {}} {
         foreach view {core model} {
             lappend figures ${quantity}_hp_${view}_${range}$unit [dict get [set ${view}_hp] $range $quantity]
@@ -163,6 +179,10 @@ report_errors f0 {fit::f0_errors $core_f0 $model_f0}
 # The high-pass is read as the ac bench reads it, and its worst of f0, Q and
 # gain over both ranges is one figure
 report_errors hp {fit::response_errors $core_hp $model_hp}
+
+# Range L's band-pass Q and notch depth (in dB) follow its own loop, which
+# range L's f0 alone barely shows
+report_errors range_l {fit::shape_errors [dict filter $core_shape key l] [dict filter $model_shape key l]}
 
 # REPORT
 

@@ -477,6 +477,11 @@ proc fit::response_errors {core model} {
     fit::compare response_errors $core $model {f0 q gain}
 }
 
+# band-pass Q and notch depth of the model against the core
+proc fit::shape_errors {core model} {
+    fit::compare shape_errors $core $model {q notch_depth}
+}
+
 # MODEL CARD
 
 proc fit::card {name parameters} {

@@ -452,20 +452,29 @@ proc records::model_decks {header netlist passives card osdi} {
     set guess [list ".include $first_guess"]
     set start_line {.include $ROOT/benches/dc_start.spice}
     set start [list ".include $dc_start"]
+    # the notch's fine passes at the full OUT load in both ranges, for its depth
+    set notch_line {      set load = cl300f}
+    set notch [list $notch_line [list $notch_line {      set fine = 1}]]
     set blocks [list $header $kit_terms $netlist]
-    dict set decks terminals [compose [file join $root benches model terminals.sp] $blocks \
-        [list $start_line $start]]
-    # the swing deck's two parts, which the model bench runs side by side
+    set range_l {{.param rangel=0} {{.param rangel=1}}}
+    set terminals [file join $root benches model terminals.sp]
+    dict set decks terminals [compose $terminals $blocks [list $start_line $start]]
+    dict set decks terminals_l [compose $terminals $blocks [list $start_line $start {*}$range_l]]
+    # the swing deck's two parts, which the model bench runs side by side; the
+    # X load and Z sweeps run in range H alone, because RNG moves only the
+    # pair's tail and not the buffers that set those limits
     set swing [file join $root benches model swing.sp]
     dict set decks transfer [compose $swing $blocks {{.param part=0} {{.param part=1}}}]
+    dict set decks transfer_l [compose $swing $blocks [list {.param part=0} {{.param part=1}} {*}$range_l]]
     dict set decks swing [compose $swing $blocks {{.param part=0} {{.param part=2}}}]
     dict set decks core [compose $ac_bench $blocks \
-        [list $core_line {} $channel_line $channel $kit_line {} $guess_line $guess $start_line $start]]
+        [list $core_line {} $channel_line $channel $kit_line {} $guess_line $guess $start_line $start \
+              {*}$notch]]
     dict set decks model [compose $ac_bench [list $header $kit_terms $passives] \
         [list $core_line [list ".include [file join $root models gebq_ccii_model.spice]" \
                                ".include $card"] \
               $channel_line $channel $kit_line {} $guess_line $guess $start_line $start \
-              .control [list .control "pre_osdi $osdi"]]]
+              .control [list .control "pre_osdi $osdi"] {*}$notch]]
     return $decks
 }
 
