@@ -80,6 +80,26 @@ test scan-1.5 {a body overflow that gmin stepping then recovers is a note} -body
     }]
 } -result {{Note: Dynamic gmin stepping completed} {Error: 7.86764e+222, 2 out of range for ^} {Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}
 
+test scan-1.8 {an infinite difference in a body that gmin stepping then recovers is a note} -body {
+    ngspice::scan_log [write_log overflow_difference.log {
+        {Error: inf, -inf out of range for -}
+        {    in line b.xccii.x26.x0.brbody}
+        {}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}
+    }]
+} -result {{Error: inf, -inf out of range for -} {Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}
+
+test scan-1.9 {an infinite difference with no stepping completed after it fails} -body {
+    set path [write_log overflow_difference_lost.log {
+        {Error: inf, -inf out of range for -}
+        {    in line b.xccii.x26.x0.brbody}
+        {Warning: Dynamic gmin stepping failed}
+    }]
+    catch {ngspice::scan_log $path} message
+    string match {ngspice: "Error: inf, -inf out of range for -" in *overflow_difference_lost.log} $message
+} -result 1
+
 test scan-1.6 {a body overflow with no stepping completed after it fails} -body {
     set path [write_log overflow_lost.log {
         {Error: 7.86764e+222, 2 out of range for ^}
