@@ -1346,9 +1346,19 @@ a second-generation conveyor:
   the loop holds, and not through X.
 - Y draws y_current at mid-rail and presents a conductance beside a series
   RC. The reference input is a resistance and the supply a constant current.
+- RNG selects the range. RNG high drops three of the OTA tail's four
+  fingers, which moves the loop, the pair's terminals, the offset and the
+  supply current, so each of those parameters has a range-L twin named with
+  the suffix _l. The X current limits, the Z swing limits and the reference
+  are shared, because RNG does not move the buffers or the mirror. The
+  model passes from one set to the other on a smooth step of RNG centred at
+  0.9 V.
 
-The small-signal parameters are taken at 100 Hz, between the two ranges'
-centres, and the conductances at 0.1 Hz. The fit inverts the model's own
+The model bench runs the terminal deck and the swing deck's Y sweep in each
+range, and the X load and Z sweeps in range H alone. Range H's small-signal
+parameters are taken at 100 Hz, between the two ranges' centres, and range
+L's at 25 Hz, a quarter of that, near its own f0. The conductances are
+taken at 0.1 Hz. The fit inverts the model's own
 equations. alpha is read from X plus the drop of the bench's X current
 across X's impedance, and beta from the X bench's current ratio plus Yz Zx,
 because that bench holds Z while X moves.
@@ -1365,14 +1375,14 @@ quantity, the corner and the reason (``model_fit: fallback for ...``).
      - condition
      - default
    * - y_series_resistance, xs_series_resistance or z_series_resistance
-     - the conductance at 100 Hz is no more than the one near DC
+     - the conductance at the band is no more than the one near DC
      - 1 ohm, a plain capacitance
    * - x_zero
-     - alpha lags at 100 Hz by at least the loop pole's own lag
+     - alpha lags at the band by at least the loop pole's own lag
      - 1e12 Hz, out of band
    * - alpha_corner
-     - alpha has no shelf, or does not pass half of it from 0.1 to 100 Hz
-     - 100 Hz
+     - alpha has no shelf, or does not pass half of it from 0.1 Hz to the band
+     - the band (100 Hz, or 25 Hz in range L)
    * - alpha_corner
      - alpha is already past half its shelf at the first point from 0.1 Hz
      - that point

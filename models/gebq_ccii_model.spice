@@ -4,5 +4,5 @@
 * has no gates to reset. The card gebq_ccii_fit comes from the model bench at
 * the same corner.
 .subckt gebq_ccii X XS Y Z IREF SETTLE RNG VDD VSS
-nconveyor X XS Y Z IREF VDD VSS gebq_ccii_fit
+nconveyor X XS Y Z IREF RNG VDD VSS gebq_ccii_fit
 .ends gebq_ccii

@@ -40,12 +40,12 @@ test start-2.1 {the model bench's decks include the file by its path} -body {
     set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
                    /run/fit.card /run/gebq_ccii.osdi]
     set result {}
-    foreach name {terminals core model} {
+    foreach name {terminals terminals_l core model} {
         set lines [split [dict get $decks $name] \n]
         lappend result $name [llength [lsearch -all -exact $lines ".include $start_file"]] \
             [llength [lsearch -all -exact $lines $start_line]]
     }
     set result
-} -result {terminals 1 0 core 1 0 model 1 0}
+} -result {terminals 1 0 terminals_l 1 0 core 1 0 model 1 0}
 
 cleanupTests

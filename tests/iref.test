@@ -57,11 +57,11 @@ test iref-1.2 {the model bench's composed decks keep the parameter} -body {
     set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
                    /run/fit.card /run/gebq_ccii.osdi]
     set result {}
-    foreach name {terminals transfer swing core model} {
+    foreach name {terminals terminals_l transfer transfer_l swing core model} {
         set lines [split [dict get $decks $name] \n]
         lappend result $name [count_lines $lines $param_line] [count_lines $lines $source_line]
     }
     set result
-} -result {terminals 1 1 transfer 1 1 swing 1 1 core 1 1 model 1 1}
+} -result {terminals 1 1 terminals_l 1 1 transfer 1 1 transfer_l 1 1 swing 1 1 core 1 1 model 1 1}
 
 cleanupTests

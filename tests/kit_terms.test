@@ -120,7 +120,7 @@ test kit-1.3 {the model bench's block and channel decks include the kit terms af
     set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
                    /run/fit.card /run/gebq_ccii.osdi]
     set result {}
-    foreach name {terminals transfer swing core model} {
+    foreach name {terminals terminals_l transfer transfer_l swing core model} {
         set lines [split [dict get $decks $name] \n]
         set header [lsearch -exact $lines ".include /run/header.spice"]
         set kit [lsearch -exact $lines ".include $kit_file"]
@@ -128,7 +128,7 @@ test kit-1.3 {the model bench's block and channel decks include the kit terms af
             [llength [lsearch -all -glob $lines {*$ROOT*}]]
     }
     set result
-} -result {terminals 1 1 0 transfer 1 1 0 swing 1 1 0 core 1 1 0 model 1 1 0}
+} -result {terminals 1 1 0 terminals_l 1 1 0 transfer 1 1 0 transfer_l 1 1 0 swing 1 1 0 core 1 1 0 model 1 1 0}
 
 test kit-1.4 {the records' corner file includes the kit terms after the header} -setup {
     set scratch [makeDirectory kit_terms_records]

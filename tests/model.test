@@ -302,6 +302,135 @@ test model-hp-6 {a garbled or zero value fails} -body {
         [catch {fit::response_errors {l {f0 36.0 q 0 gain 1.00}} {l {f0 36.0 q 1.00 gain 1.00}}} second] $second
 } -result {1 {response_errors: f0 "nan" in range l is not a positive number} 1 {response_errors: q "0" in range l is not a positive number}}
 
+# RANGES
+
+# Range L's blocks with its own loop, written beside range H's without the
+# X load and Z sweeps, which the fit takes from range H
+set range_l_changes {
+    x_ugf 1200.0 x_pm_deg 75.0 x_zero 13000.0 x_resistance 1.5e5 x_inductance 2300.0
+    offset -3e-4 supply_current 4.3e-8 z_capacitance 7.8e-12 z_series_resistance 5e6
+}
+set range_l_folder [makeDirectory model_range_l]
+set saved $synth::known
+foreach {name value} $range_l_changes {
+    dict set synth::known $name $value
+}
+synth::blocks $range_l_folder
+set known_l $synth::known
+set synth::known $saved
+foreach name {xload.txt zswing_low.txt zswing_high.txt} {
+    file delete [file join $range_l_folder $name]
+}
+lassign [fit::parameters [fit::read_blocks $range_l_folder $synth::supply $synthetic] $synth::supply \
+             $fit::band_l_hz] fitted_l report_l
+
+test model-range-1 {range L's loop comes back from its own blocks} -body {
+    set misses {}
+    foreach {name share} {
+        x_ugf 0.02 x_zero 0.1 x_resistance 0.02 x_inductance 0.02 z_capacitance 0.02
+        z_series_resistance 0.02 beta 1e-4 alpha_band 1e-3
+    } {
+        if {![relative [dict get $fitted_l $name] [dict get $known_l $name] $share]} {
+            lappend misses $name [dict get $fitted_l $name] [dict get $known_l $name]
+        }
+    }
+    list $misses [near [dict get $report_l x_pm_deg] 75.0 1.0] \
+        [near [dict get $fitted_l offset] -3e-4 1e-5] [near [dict get $fitted_l supply_current] 4.3e-8 1e-11]
+} -result {{} 1 1 1}
+
+test model-range-2 {the X load and Z sweeps come from range H's folder} -body {
+    list [expr {[dict get $fitted_l x_source_limit] == [dict get $fitted x_source_limit]}] \
+        [expr {[dict get $fitted_l z_high] == [dict get $fitted z_high]}] \
+        [catch {fit::read_blocks $range_l_folder $synth::supply} message] \
+        [string match {*xload.txt: file not found*} $message]
+} -result {1 1 1 1}
+
+test model-range-3 {the card carries range H's parameters and range L's own twins} -body {
+    set merged [fit::ranges $fitted $fitted_l]
+    set twins {}
+    foreach name $fit::shared {
+        if {[dict exists $merged ${name}_l]} {
+            lappend twins ${name}_l
+        }
+    }
+    list [relative [dict get $merged x_ugf] [dict get $known x_ugf] 0.02] \
+        [relative [dict get $merged x_ugf_l] 1200.0 0.02] \
+        [expr {[dict size $merged] == 2 * [dict size $fitted] - [llength $fit::shared]}] $twins
+} -result {1 1 1 {}}
+
+test model-range-4 {range L's loop 4 times slower than range H's shows in the twins} -body {
+    set merged [fit::ranges $fitted $fitted_l]
+    expr {[dict get $merged x_ugf] / [dict get $merged x_ugf_l]}
+} -match regexp -result {^3\.[2-4]}
+
+test model-range-8 {range L is read at a quarter of range H's band} -body {
+    expr {$fit::band_hz / $fit::band_l_hz}
+} -result 4.0
+
+test model-range-9 {an in-band point that is no positive frequency fails} -body {
+    list [catch {fit::parameters [fit::read_blocks $synthetic $synth::supply] $synth::supply 0} first] $first \
+        [catch {fit::parameters [fit::read_blocks $synthetic $synth::supply] $synth::supply 25Hz} second] $second
+} -result {1 {parameters: the in-band point must be a positive frequency, got "0"} 1 {parameters: the in-band point must be a positive frequency, got "25Hz"}}
+
+test model-range-5 {a range-L fit without one of its parameters fails} -body {
+    fit::ranges $fitted [dict remove $fitted_l x_inductance]
+} -returnCodes error -result {ranges: no x_inductance in range L's fit}
+
+test model-range-6 {a range-H fit without a shared parameter fails} -body {
+    fit::ranges [dict remove $fitted z_low] $fitted_l
+} -returnCodes error -result {ranges: no shared z_low in range H's fit}
+
+# Every card parameter must be one of the model's, and every range-L twin of
+# the model must be fitted, or the model would run on its default there
+test model-range-7 {the card's parameters and the model's range-L twins agree} -body {
+    set channel [open [file join $root models gebq_ccii.va] r]
+    set source [read $channel]
+    close $channel
+    set declared [regexp -all -inline -line {^\s*parameter real (\w+)} $source]
+    set names {}
+    foreach {- name} $declared {
+        lappend names $name
+    }
+    set merged [fit::ranges $fitted $fitted_l]
+    set unknown {}
+    dict for {name value} $merged {
+        if {$name ni $names} {
+            lappend unknown $name
+        }
+    }
+    set unfitted {}
+    foreach name $names {
+        if {[string match *_l $name] && ![dict exists $merged $name]} {
+            lappend unfitted $name
+        }
+    }
+    list $unknown $unfitted
+} -result {{} {}}
+
+# RANGE L'S SHAPE
+
+set shape_core {l {q 1.03 notch_depth 27.6}}
+
+test model-shape-1 {the worse of Q and notch depth is picked with the notch worse} -body {
+    lassign [fit::shape_errors $shape_core {l {q 1.0403 notch_depth 28.98}}] worst item errors
+    list [near $worst 5.0 1e-9] $item [near [dict get $errors q_l] 1.0 1e-9]
+} -result {1 notch_depth_l 1}
+
+test model-shape-2 {the worse of Q and notch depth is picked with Q worse} -body {
+    lassign [fit::shape_errors $shape_core {l {q 0.9785 notch_depth 27.876}}] worst item
+    list [near $worst 5.0 1e-9] $item
+} -result {1 q_l}
+
+test model-shape-3 {a notch deeper by 12 dB is a miss of 43 percent} -body {
+    lassign [fit::shape_errors {l {q 1.0334 notch_depth 27.58}} {l {q 1.0121 notch_depth 39.54}}] worst item
+    list [format %.1f $worst] $item
+} -result {43.4 notch_depth_l}
+
+test model-shape-4 {a missing or garbled notch depth fails} -body {
+    list [catch {fit::shape_errors $shape_core {l {q 1.03}}} first] $first \
+        [catch {fit::shape_errors $shape_core {l {q 1.03 notch_depth -inf}}} second] $second
+} -result {1 {shape_errors: no notch_depth in range l} 1 {shape_errors: notch_depth "-inf" in range l is not a positive number}}
+
 # MISSING AND GARBLED RESULTS
 
 proc copy_blocks {name} {

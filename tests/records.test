@@ -556,4 +556,28 @@ test records-12.1 {the model bench runs the swing deck in two parts, each with i
     set result
 } -result {transfer {{.param part=1}} swing {{.param part=2}}}
 
+test records-12.2 {the model bench's block decks set RNG for their range} -body {
+    set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
+                   /run/fit.card /run/gebq_ccii.osdi]
+    set result {}
+    foreach name {terminals terminals_l transfer transfer_l swing} {
+        set lines [split [dict get $decks $name] \n]
+        lappend result $name [lsearch -all -inline -glob $lines {.param rangel=*}] \
+            [llength [lsearch -all -exact $lines {vrng rng 0 dc {vctl*rangel}}]]
+    }
+    set result
+} -result {terminals {{.param rangel=0}} 1 terminals_l {{.param rangel=1}} 1 transfer {{.param rangel=0}} 1 transfer_l {{.param rangel=1}} 1 swing {{.param rangel=0}} 1}
+
+test records-12.3 {both channel decks of the model bench take the notch's fine passes at the full load} -body {
+    set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
+                   /run/fit.card /run/gebq_ccii.osdi]
+    set result {}
+    foreach name {core model} {
+        set lines [split [dict get $decks $name] \n]
+        set load [lsearch -exact $lines {      set load = cl300f}]
+        lappend result $name [lindex $lines [expr {$load + 1}]]
+    }
+    set result
+} -result {core {      set fine = 1} model {      set fine = 1}}
+
 cleanupTests

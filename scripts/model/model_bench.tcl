@@ -55,40 +55,55 @@ cd $run_dir
 
 # BLOCK BENCHES AND THE CHANNEL ON THE CORE
 # Neither the block decks nor the channel on the core need the fit, so the
-# four runs (the terminals, the swing deck's Y sweep and its limits, and the
-# channel) go at once, one ngspice process each, and the bench takes the longest of
-# them instead of their sum. Signoff counts the bench as one run, so for those
-# minutes it holds up to four cores.
+# six runs (the terminals and the swing deck's Y sweep in each range, the
+# swing deck's limits, and the channel) go at once, one ngspice process each,
+# and the bench takes the longest of them instead of their sum. Signoff
+# counts the bench as one run, so for those minutes it holds up to six cores.
 
 set card_path [file join $run_dir gebq_ccii_fit.card]
 
 if {[catch {
     set decks [records::model_decks $header $netlist [file join $run_dir passives.spice] $card_path $osdi]
-    simulate [list [write_deck blocks terminals [dict get $decks terminals]] \
-                   [write_deck blocks transfer [dict get $decks transfer]] \
-                   [write_deck blocks swing [dict get $decks swing]] \
+    simulate [list [write_deck blocks_h terminals [dict get $decks terminals]] \
+                   [write_deck blocks_l terminals [dict get $decks terminals_l]] \
+                   [write_deck blocks_h transfer [dict get $decks transfer]] \
+                   [write_deck blocks_l transfer [dict get $decks transfer_l]] \
+                   [write_deck blocks_h swing [dict get $decks swing]] \
                    [write_deck core ac [dict get $decks core]]]
 } message]} {
     fail $message
 }
 
-if {[catch {fit::read_blocks blocks $supply} data]} {
-    fail $data
-}
-
 # FIT
+# Each range is fitted from its own block benches near its own band, with the
+# X load and Z sweeps of range H in both.
 
-if {[catch {fit::parameters $data $supply} result]} {
-    fail $result
+set fits {}
+foreach range {h l} band [list $fit::band_hz $fit::band_l_hz] {
+    if {[catch {
+        fit::parameters [fit::read_blocks blocks_$range $supply blocks_h] $supply $band
+    } result]} {
+        fail "range $range: $result"
+    }
+    dict set fits $range $result
 }
-lassign $result parameters report fallbacks
+lassign [dict get $fits h] parameters report
+lassign [dict get $fits l] parameters_l report_l
+if {[catch {fit::ranges $parameters $parameters_l} parameters]} {
+    fail $parameters
+}
+dict for {name value} $report_l {
+    dict set report ${name}_l $value
+}
 records::write_text $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
 
 # Each fallback goes to the log as a line of words, which signoff does not
 # take for a figure
-foreach fallback $fallbacks {
-    lassign $fallback quantity reason
-    puts "model_fit: fallback for $quantity at $corner, because $reason"
+foreach range {h l} {
+    foreach fallback [lindex [dict get $fits $range] 2] {
+        lassign $fallback quantity reason
+        puts "model_fit: fallback for $quantity in range [string toupper $range] at $corner, because $reason"
+    }
 }
 
 # CHANNEL ON THE FITTED MODEL

@@ -4,13 +4,20 @@ namespace eval fit {
     namespace export slope limit complex_at unity_gain parameters card
 
     # In-band and near-DC points of the fit: between the two ranges' centres,
-    # and above the gates' corner
+    # and above the gates' corner. Range L is read at a quarter of the band,
+    # near its own f0.
     variable band_hz 100.0
+    variable band_l_hz 25.0
     variable low_hz 0.1
     variable reference_current 10e-9
 
     # The fallbacks that the last fit took, each {quantity reason}
     variable fallbacks {}
+
+    # Parameters that both ranges share, because RNG moves only the OTA's
+    # tail and not the buffers' limits or the reference; every other
+    # parameter has a range-L twin named with the suffix _l
+    variable shared {x_source_limit x_sink_limit z_low z_high iref_resistance}
 }
 
 # A quantity taken by its default or by a second method, because the first
@@ -166,10 +173,22 @@ proc fit::Product {a b} {
     return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
 }
 
+# The in-band point given, or the default
+proc fit::Band {band} {
+    variable band_hz
+    if {$band eq ""} {
+        return $band_hz
+    }
+    if {![string is double -strict $band] || $band <= 0} {
+        error "parameters: the in-band point must be a positive frequency, got \"$band\""
+    }
+    return $band
+}
+
 # An admittance as a conductance near DC in parallel with a series RC that
 # meets it at the band: {conductance resistance capacitance}
-proc fit::SeriesBranch {terminal freqs admittances} {
-    variable band_hz
+proc fit::SeriesBranch {terminal freqs admittances {band {}}} {
+    set band_hz [Band $band]
     variable low_hz
     set omega [expr {2 * acos(-1.0) * $band_hz}]
     set g0 [lindex [complex_at $freqs $admittances $low_hz] 0]
@@ -205,8 +224,8 @@ proc fit::Column {data name} {
 # The shelf's corner is where alpha first passes half way from its near-DC
 # value to its in-band value, between low_hz and band_hz; the band point
 # itself is the last.
-proc fit::ShelfCorner {freqs alphas alpha_low alpha_band} {
-    variable band_hz
+proc fit::ShelfCorner {freqs alphas alpha_low alpha_band {band {}}} {
+    set band_hz [Band $band]
     variable low_hz
     if {$alpha_band == $alpha_low} {
         Fallback alpha_corner "alpha has no shelf, [format %.6g $alpha_low] both near DC and in band, so the corner is put at the band, $band_hz Hz"
@@ -237,8 +256,9 @@ proc fit::ShelfCorner {freqs alphas alpha_low alpha_band} {
 # The fit's parameters, its report figures and the fallbacks it took. data
 # holds the block benches' results as read_wrdata gives them, under the keys
 # follow, xdrive, zdrive, loop (AC) and transfer, xload, zlow, zhigh (DC).
-proc fit::parameters {data supply} {
-    variable band_hz
+# The small-signal parameters are read at band, by default band_hz.
+proc fit::parameters {data supply {band {}}} {
+    set band_hz [Band $band]
     variable low_hz
     variable reference_current
     variable fallbacks
@@ -277,7 +297,7 @@ proc fit::parameters {data supply} {
     set zdrive [dict get $data zdrive]
     set z_freqs [Column $zdrive frequency]
     set z_admittances [Column $zdrive z_admittance]
-    lassign [SeriesBranch Z $z_freqs $z_admittances] gz rs cz
+    lassign [SeriesBranch Z $z_freqs $z_admittances $band_hz] gz rs cz
     dict set p z_conductance $gz
     dict set p z_series_resistance $rs
     dict set p z_capacitance $cz
@@ -306,7 +326,7 @@ proc fit::parameters {data supply} {
                           * sqrt(1 + ($band_hz / $ugf) ** 2)}]
     dict set p alpha_band $alpha_band
 
-    set corner [ShelfCorner $freqs $alphas $alpha_low $alpha_band]
+    set corner [ShelfCorner $freqs $alphas $alpha_low $alpha_band $band_hz]
     dict set p alpha_corner $corner
 
     # The zero takes back the share of the loop pole's lag at the band that
@@ -325,7 +345,7 @@ proc fit::parameters {data supply} {
     # Y AND XS ADMITTANCES
     # As at Z, a conductance near DC and a series RC at the band
     foreach {terminal name} {Y y XS xs} {
-        lassign [SeriesBranch $terminal $freqs [Column $follow ${name}_admittance]] g r c
+        lassign [SeriesBranch $terminal $freqs [Column $follow ${name}_admittance] $band_hz] g r c
         dict set p ${name}_conductance $g
         dict set p ${name}_series_resistance $r
         dict set p ${name}_capacitance $c
@@ -409,8 +429,12 @@ proc fit::parameters {data supply} {
 # BLOCK RESULTS
 
 # The files that the block benches write: their scale, vectors, whether
-# they are complex, and their first point, last point and count
-proc fit::read_blocks {folder supply} {
+# they are complex, and their first point, last point and count. The X load
+# and Z sweeps come from limits, which is folder unless given.
+proc fit::read_blocks {folder supply {limits {}}} {
+    if {$limits eq ""} {
+        set limits $folder
+    }
     set results [list \
         follow   [list follow.txt frequency {alpha y_admittance xs_admittance x_current} 1 1e-3 1e6 181] \
         xdrive   [list xdrive.txt frequency {x_impedance beta} 1 1e-3 1e6 181] \
@@ -424,10 +448,35 @@ proc fit::read_blocks {folder supply} {
     set data [dict create]
     dict for {key spec} $results {
         lassign $spec file scale vectors complex first last rows
-        dict set data $key [measure::read_wrdata [file join $folder $file] $scale $vectors \
+        set from [expr {$key in {xload zlow zhigh} ? $limits : $folder}]
+        dict set data $key [measure::read_wrdata [file join $from $file] $scale $vectors \
                                 -complex $complex -first $first -last $last -min-rows $rows]
     }
     return $data
+}
+
+# RANGES
+
+# One card's parameters from each range's fit: range H's whole, and range L's
+# own values of every parameter that the ranges do not share
+proc fit::ranges {range_h range_l} {
+    variable shared
+    foreach name $shared {
+        if {![dict exists $range_h $name]} {
+            error "ranges: no shared $name in range H's fit"
+        }
+    }
+    set merged $range_h
+    dict for {name value} $range_h {
+        if {$name in $shared} {
+            continue
+        }
+        if {![dict exists $range_l $name]} {
+            error "ranges: no $name in range L's fit"
+        }
+        dict set merged ${name}_l [dict get $range_l $name]
+    }
+    return $merged
 }
 
 # AGREEMENT
