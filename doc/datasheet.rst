@@ -1381,8 +1381,11 @@ quantity, the corner and the reason (``model_fit: fallback for ...``).
      - alpha lags at the band by at least the loop pole's own lag
      - 1e12 Hz, out of band
    * - alpha_corner
-     - alpha has no shelf, or does not pass half of it from 0.1 Hz to the band
+     - alpha has no shelf
      - the band (100 Hz, or 25 Hz in range L)
+   * - alpha_corner
+     - alpha does not pass half of its shelf from 0.1 Hz to the band
+     - 0.1 Hz
    * - alpha_corner
      - alpha is already past half its shelf at the first point from 0.1 Hz
      - that point

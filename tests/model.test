@@ -170,10 +170,10 @@ test model-fallback-3 {alpha lagging beyond the loop pole puts the zero out of b
     list [dict get $parameters x_zero] [fallback_quantities $fallbacks]
 } -result {1e12 x_zero}
 
-test model-fallback-4 {a shelf finished below the window puts its corner at the band and says so} -body {
+test model-fallback-4 {a shelf finished below the window puts its corner at the window's low end and says so} -body {
     lassign [fit_with model_fallback_shelf {alpha_corner 0.01}] parameters fallbacks
     list [dict get $parameters alpha_corner] [fallback_quantities $fallbacks]
-} -result {100.0 alpha_corner}
+} -result {0.1 alpha_corner}
 
 test model-fallback-5 {alpha with no shelf, or past half at the first point, takes the default corner} -body {
     set fit::fallbacks {}

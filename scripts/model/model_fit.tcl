@@ -222,8 +222,10 @@ proc fit::Column {data name} {
 }
 
 # The shelf's corner is where alpha first passes half way from its near-DC
-# value to its in-band value, between low_hz and band_hz; the band point
-# itself is the last.
+# value to its in-band value, between low_hz and band_hz. Where it never
+# does, the corner goes to low_hz and not to the band, because the model's
+# shelf starts from the DC transfer's alpha, and a corner at the band would
+# lift the gates' shelf below low_hz up to the band.
 proc fit::ShelfCorner {freqs alphas alpha_low alpha_band {band {}}} {
     set band_hz [Band $band]
     variable low_hz
@@ -249,8 +251,8 @@ proc fit::ShelfCorner {freqs alphas alpha_low alpha_band {band {}}} {
         set previous_f $f
         set previous_share $share
     }
-    Fallback alpha_corner "alpha does not pass half its shelf from $low_hz to $band_hz Hz, so the corner is put at the band"
-    return $band_hz
+    Fallback alpha_corner "alpha does not pass half its shelf from $low_hz to $band_hz Hz, so the corner is put at $low_hz Hz and the model holds the band's value over the window"
+    return $low_hz
 }
 
 # The fit's parameters, its report figures and the fallbacks it took. data
