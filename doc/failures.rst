@@ -1166,6 +1166,24 @@ Model's mode record stopping at ff_hot
    record reading 37.6, 50.3 and 26.2 ms. Why Gear's rule stops with this
    card was not traced.
 
+   On the split tail (ca499b8) the record under Gear's rule at ff_hot ran
+   through with the model that ignored RNG, through a card fitted on that
+   tree with the same x_low (41.0 mV) and an x_zero of 30.2 kHz, and read
+   26.0 ms, so the old stop did not reproduce there. The model fitted per
+   range then stalled under Gear's rule: past the RNG edge, at 117.7 ms
+   with the channel quiet, its steps fell from 250 us to 0.4 to 1.5 us
+   and took seconds each. The nodes of the channel moved by nV there, and
+   the only quantities that moved were seven implicit unknowns that OpenVAF
+   had added to the model, one for each ddt() whose factor depended on RNG
+   through the range's parameters (a capacitance, the X inductance, a pole's
+   time constant); the model that ignored RNG had none. With every such
+   parameter moved inside ddt(), as a charge or a flux, or the pole's
+   equation scaled to range H's constant time constant, the model has no
+   implicit unknown, and the record at ff_hot runs through under Gear's rule
+   in 1,866 points and reads 26.48 ms, against 26.43 ms under the trapezoidal
+   rule (the mode deck alone through the card fitted per range at ff_hot).
+   The record takes Gear's rule again.
+
 One operating point for both of Tian's injections
    The loop deck takes each range and SETTLE state's margin from two AC
    analyses, one for each injection, about the same operating point, and

@@ -28,11 +28,9 @@ cload out 0 0.3p
 * of a 100 us run from 1 ms after the change.
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
-* The trapezoidal rule at at most 250 us a step. Under Gear's rule the run at
-* ff_hot stopped at the RNG edge through the card fitted there, while the
-* trapezoidal rule gives the same recovery as Gear's within 0.2 ms at tt and
-* ss_cold.
-.option gmin=1e-18 chgtol=1e-11
+* Gear's rule at at most 250 us a step, as in the other records. The model
+* changes range with RNG, so the record holds both ranges' loops.
+.option method=gear gmin=1e-18 chgtol=1e-11
 .control
 pre_osdi $ROOT/build/models/gebq_ccii.osdi
 set num_threads=1
