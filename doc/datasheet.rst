@@ -1433,6 +1433,42 @@ high-pass gain range L, core and model                    0.991, 0.991  0.992, 0
 high-pass gain range H, core and model                    0.935, 0.935  0.943, 0.940  0.927, 0.934
 =============================================  =========  ============  ============  ============
 
+Range L's loop sets its band-pass Q and its notch floor, which its f0
+barely shows, so the model bench also reads range L's band-pass Q and notch
+depth on both views (the notch on the ac deck's fine passes at the full OUT
+load) and holds the worse of the two errors to the same 3 % (project row
+model_range_l, the notch's error taken on its depth in dB). The table gives
+the model bench at each corner (``signoff sim signoff/gebq.toml model
+--corner CORNER``) on the split tail of ca499b8, before the fit per range,
+when the model kept range H's loop in range L, and after it.
+
+==============================================  =========  ==============  ==============  ==============
+figure                                          limit      tt              ss_cold         ff_hot
+==============================================  =========  ==============  ==============  ==============
+model_range_l before, worse of Q and notch (%)  at most 3  43.3            64.9            84.7
+model_range_l after (%)                         at most 3  0.99            2.84            1.59
+band-pass Q range L, core and model after                  1.033, 1.033    1.042, 1.038    1.027, 1.029
+notch range L, core and model after (dB)                   27.58, 27.86    25.96, 26.70    30.58, 30.09
+notch range L, model before (dB)                           39.54           42.81           56.48
+f0 range L, core and model after (Hz)                      36.43, 36.44    26.35, 26.36    52.84, 52.93
+f0 range L, model before (Hz)                              36.83           26.65           53.59
+model_f0 before and after (%)                   at most 3  1.08, 0.28      1.13, 0.71      1.43, 0.18
+model_hp before and after (%)                   at most 3  2.75, 0.24      4.17, 0.81      2.62, 1.04
+==============================================  =========  ==============  ==============  ==============
+
+The notch at ss_cold holds the least margin, and the model's range-L notch
+still reads 0.74 dB deeper than the core's there. The floor is that
+sensitive to alpha's phase at f0: the model's ac deck at ss_cold with
+x_zero_l moved out of band, 1.3 mrad less lead at the notch, read the notch
+0.26 dB shallower. Range H's notch,
+which no row holds, reads 2.0 dB deeper in the model at ss_cold, where the
+fit puts x_zero out of band because alpha lags more than the loop's pole.
+
+The planted fault "model_range_l_dropped" gives range L range H's fit, so
+the model runs range H's loop in both ranges. With the patch applied to a
+copy of the tree, model_range_l reads 43.3 % at tt and 64.9 % at ss_cold
+while model_f0 reads 1.08 and 1.13 %.
+
 ``make model`` then runs the long records through the card fitted at each
 corner (scripts/records/records.tcl with the decks in benches/records), and
 writes them to build/reports/model with a summary in build/reports/model.log,
@@ -1449,12 +1485,11 @@ read:
 - no error after the overload sequence, because the model has no gates and
   no SETTLE, so those two records show the filter alone and not the resets.
 
-The runs on a641df8 and fe9ea02 read the same to within 0.1 ms. The mode record
-takes the trapezoidal rule, because under Gear's rule it stopped at the RNG
-edge at ff_hot through that corner's card (X's low limit at 41 mV, x_zero
-at 29.4 kHz, where tt's card holds 34 uV and 1e12 Hz; Design failures,
-"Model's mode record stopping at ff_hot"). The cause in the card has not
-been traced.
+The runs on a641df8 and fe9ea02 read the same to within 0.1 ms. Those runs
+took the mode record under the trapezoidal rule, because under Gear's rule
+it had stopped at the RNG edge at ff_hot. The model now changes range with
+RNG, and the record runs under Gear's rule again (Design failures, "Model's
+mode record stopping at ff_hot").
 
 The model's THD below 150 mV is far under the core's (the thd bench at
 100 mV in the CI of 48f1455: -71.2, -56.1 and -67.3 dB), because the model is

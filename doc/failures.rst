@@ -1176,13 +1176,19 @@ Model's mode record stopping at ff_hot
    the only quantities that moved were seven implicit unknowns that OpenVAF
    had added to the model, one for each ddt() whose factor depended on RNG
    through the range's parameters (a capacitance, the X inductance, a pole's
-   time constant); the model that ignored RNG had none. With every such
+   time constant). The model that ignored RNG had none. With every such
    parameter moved inside ddt(), as a charge or a flux, or the pole's
    equation scaled to range H's constant time constant, the model has no
    implicit unknown, and the record at ff_hot runs through under Gear's rule
    in 1,866 points and reads 26.48 ms, against 26.43 ms under the trapezoidal
-   rule (the mode deck alone through the card fitted per range at ff_hot).
-   The record takes Gear's rule again.
+   rule (the mode deck alone through a card fitted per range at ff_hot).
+   The record takes Gear's rule again. Through the cards that the model
+   bench then fitted at each corner, the mode deck alone under Gear's rule
+   ran through at every corner and read OUT back within 2 mV 37.96, 50.98 and
+   26.46 ms after the change at tt, ss_cold and ff_hot, with OUT stepping by
+   -0.32, -0.25 and -3.39 mV, because range L's offset differs from range
+   H's (-3.04 against +0.18 mV at ff_hot in its card). The other records
+   were not rerun.
 
 One operating point for both of Tian's injections
    The loop deck takes each range and SETTLE state's margin from two AC

@@ -47,8 +47,8 @@ module gebq_ccii_va(x, xs, y, z, iref, rng, vdd, vss);
 
     // RANGE L
     // RNG high drops three of the OTA tail's four fingers, which moves every
-    // quantity of the loop and the pair; the buffers' limits and the
-    // reference stay shared.
+    // quantity of the loop and the pair. The buffers' limits and the
+    // reference are shared.
     parameter real alpha_l = 1.0 from (0:inf);                // X over Y, DC
     parameter real alpha_band_l = 1.0 from (0:inf);           // X over Y in band
     parameter real alpha_corner_l = 0.1 from (0:inf);         // Hz, where alpha moves to its in-band value
@@ -62,14 +62,14 @@ module gebq_ccii_va(x, xs, y, z, iref, rng, vdd, vss);
     parameter real beta_l = 1.0;                              // current out of Z over current out of X
     parameter real z_current_l = 0.0;                         // A out of Z at the X level with no X current
     parameter real z_conductance_l = 1e-10 from [0:inf);      // S
-    parameter real z_capacitance_l = 1e-12 from [0:inf);      // F, in series with z_series_resistance
+    parameter real z_capacitance_l = 1e-12 from [0:inf);      // F, in series with z_series_resistance_l
     parameter real z_series_resistance_l = 1e7 from (0:inf);  // ohm
     parameter real y_current_l = 0.0;                         // A into Y at mid-rail
     parameter real y_conductance_l = 1e-13 from [0:inf);      // S
-    parameter real y_capacitance_l = 1e-12 from [0:inf);      // F, in series with y_series_resistance
+    parameter real y_capacitance_l = 1e-12 from [0:inf);      // F, in series with y_series_resistance_l
     parameter real y_series_resistance_l = 1e6 from (0:inf);  // ohm
     parameter real xs_conductance_l = 1e-13 from [0:inf);     // S
-    parameter real xs_capacitance_l = 1e-12 from [0:inf);     // F, in series with xs_series_resistance
+    parameter real xs_capacitance_l = 1e-12 from [0:inf);     // F, in series with xs_series_resistance_l
     parameter real xs_series_resistance_l = 1e6 from (0:inf); // ohm
     parameter real supply_current_l = 5e-8 from [0:inf);      // A from VDD, IREF excluded
     parameter real rng_threshold = 0.9;                       // V above VSS, where RNG is half way between the ranges
