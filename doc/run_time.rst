@@ -296,9 +296,12 @@ of the kick bench, the overload and relax cases) shows their sum.
 
 
 The model bench's wall time is the longest of its runs, not their sum: it
-runs the terminal deck, the swing deck's Y sweep, its X load and Z sweeps
-and the channel on the core at once, one ngspice process each, and the
-channel on the fitted model after the fit.
+runs the terminal deck and the swing deck's Y sweep in each range, the X
+load and Z sweeps and the channel on the core at once, one ngspice process
+each, and the channel on the fitted model after the fit. NGSPICE_RUNS, where
+it is set, caps how many of those run at a time, for a machine whose cores
+are shared. The two range-L decks were added after the CI runs above and
+have no CI figure yet.
 
 CI took 73.6 minutes on 0967869 with 475.8 core-minutes of benches, and
 61.3 minutes on 7801806, where it failed on thd_gate_shift at ss_cold
