@@ -1466,8 +1466,8 @@ fit puts x_zero out of band because alpha lags more than the loop's pole.
 
 The planted fault "model_range_l_dropped" gives range L range H's fit, so
 the model runs range H's loop in both ranges. With the patch applied to a
-copy of the tree, model_range_l reads 43.3 % at tt and 64.9 % at ss_cold
-while model_f0 reads 1.08 and 1.13 %.
+copy of the tree, model_range_l reads 43.3, 64.9 and 84.7 % at tt,
+ss_cold and ff_hot while model_f0 reads 1.08, 1.13 and 1.43 %.
 
 ``make model`` then runs the long records through the card fitted at each
 corner (scripts/records/records.tcl with the decks in benches/records), and
