@@ -80,6 +80,26 @@ test scan-1.5 {a body overflow that gmin stepping then recovers is a note} -body
     }]
 } -result {{Note: Dynamic gmin stepping completed} {Error: 7.86764e+222, 2 out of range for ^} {Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}
 
+test scan-1.8 {an infinite difference in a body that gmin stepping then recovers is a note} -body {
+    ngspice::scan_log [write_log overflow_difference.log {
+        {Error: inf, -inf out of range for -}
+        {    in line b.xccii.x26.x0.brbody}
+        {}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}
+    }]
+} -result {{Error: inf, -inf out of range for -} {Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}
+
+test scan-1.9 {an infinite difference with no stepping completed after it fails} -body {
+    set path [write_log overflow_difference_lost.log {
+        {Error: inf, -inf out of range for -}
+        {    in line b.xccii.x26.x0.brbody}
+        {Warning: Dynamic gmin stepping failed}
+    }]
+    catch {ngspice::scan_log $path} message
+    string match {ngspice: "Error: inf, -inf out of range for -" in *overflow_difference_lost.log} $message
+} -result 1
+
 test scan-1.6 {a body overflow with no stepping completed after it fails} -body {
     set path [write_log overflow_lost.log {
         {Error: 7.86764e+222, 2 out of range for ^}
@@ -174,5 +194,28 @@ test run-2.2 {a failing deck among others fails by name after the others have en
     list $status [string match {ngspice: "Error: RHS "nosuchvector" invalid" in *mixed_bad/divider.log} $message] \
         [regexp {v\(b\) = 5\.0+e-01} [synth::read_text [file join $good divider.log]]]
 } -result {1 1 1}
+
+test run-2.3 {decks held to one at a time still give every result in order} -body {
+    set first [write_deck one_a divider.sp [concat $divider {.endc .end}]]
+    set second [write_deck one_b half.sp [concat [lreplace $divider 3 3 {v1 a 0 dc 2}] {.endc .end}]]
+    set ::env(NGSPICE_RUNS) 1
+    set runs [ngspice::run_all [list [list $first divider.sp] [list $second half.sp]]]
+    set result {}
+    foreach run $runs expected {{5\.0+e-01} {1\.0+e\+00}} {
+        set log [synth::read_text [dict get $run log]]
+        lappend result [file tail [dict get $run log]] [regexp "v\\(b\\) = $expected" $log]
+    }
+    set result
+} -cleanup {
+    unset -nocomplain ::env(NGSPICE_RUNS)
+} -result {divider.log 1 half.log 1}
+
+test run-2.4 {a count of runs at a time that is no positive integer fails} -body {
+    set folder [write_deck garbled_count divider.sp [concat $divider {.endc .end}]]
+    set ::env(NGSPICE_RUNS) two
+    ngspice::run_all [list [list $folder divider.sp]]
+} -cleanup {
+    unset -nocomplain ::env(NGSPICE_RUNS)
+} -returnCodes error -result {NGSPICE_RUNS is "two", not a positive count}
 
 cleanupTests

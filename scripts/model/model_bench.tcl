@@ -55,40 +55,55 @@ cd $run_dir
 
 # BLOCK BENCHES AND THE CHANNEL ON THE CORE
 # Neither the block decks nor the channel on the core need the fit, so the
-# four runs (the terminals, the swing deck's Y sweep and its limits, and the
-# channel) go at once, one ngspice process each, and the bench takes the longest of
-# them instead of their sum. Signoff counts the bench as one run, so for those
-# minutes it holds up to four cores.
+# six runs (the terminals and the swing deck's Y sweep in each range, the
+# swing deck's limits, and the channel) go at once, one ngspice process each,
+# and the bench takes the longest of them instead of their sum. Signoff
+# counts the bench as one run, so for those minutes it holds up to six cores.
 
 set card_path [file join $run_dir gebq_ccii_fit.card]
 
 if {[catch {
     set decks [records::model_decks $header $netlist [file join $run_dir passives.spice] $card_path $osdi]
-    simulate [list [write_deck blocks terminals [dict get $decks terminals]] \
-                   [write_deck blocks transfer [dict get $decks transfer]] \
-                   [write_deck blocks swing [dict get $decks swing]] \
+    simulate [list [write_deck blocks_h terminals [dict get $decks terminals]] \
+                   [write_deck blocks_l terminals [dict get $decks terminals_l]] \
+                   [write_deck blocks_h transfer [dict get $decks transfer]] \
+                   [write_deck blocks_l transfer [dict get $decks transfer_l]] \
+                   [write_deck blocks_h swing [dict get $decks swing]] \
                    [write_deck core ac [dict get $decks core]]]
 } message]} {
     fail $message
 }
 
-if {[catch {fit::read_blocks blocks $supply} data]} {
-    fail $data
-}
-
 # FIT
+# Each range is fitted from its own block benches near its own band, with the
+# X load and Z sweeps of range H in both.
 
-if {[catch {fit::parameters $data $supply} result]} {
-    fail $result
+set fits {}
+foreach range {h l} band [list $fit::band_hz $fit::band_l_hz] {
+    if {[catch {
+        fit::parameters [fit::read_blocks blocks_$range $supply blocks_h] $supply $band
+    } result]} {
+        fail "range $range: $result"
+    }
+    dict set fits $range $result
 }
-lassign $result parameters report fallbacks
+lassign [dict get $fits h] parameters report
+lassign [dict get $fits l] parameters_l report_l
+if {[catch {fit::ranges $parameters $parameters_l} parameters]} {
+    fail $parameters
+}
+dict for {name value} $report_l {
+    dict set report ${name}_l $value
+}
 records::write_text $card_path "* fitted by the model bench at $corner\n[fit::card gebq_ccii_fit $parameters]\n"
 
 # Each fallback goes to the log as a line of words, which signoff does not
 # take for a figure
-foreach fallback $fallbacks {
-    lassign $fallback quantity reason
-    puts "model_fit: fallback for $quantity at $corner, because $reason"
+foreach range {h l} {
+    foreach fallback [lindex [dict get $fits $range] 2] {
+        lassign $fallback quantity reason
+        puts "model_fit: fallback for $quantity in range [string toupper $range] at $corner, because $reason"
+    }
 }
 
 # CHANNEL ON THE FITTED MODEL
@@ -107,6 +122,8 @@ set core_f0 [dict create]
 set model_f0 [dict create]
 set core_hp [dict create]
 set model_hp [dict create]
+set core_shape [dict create]
+set model_shape [dict create]
 foreach range {l h} {
     foreach view {core model} {
         foreach function {lp bp notch hp} {
@@ -118,6 +135,18 @@ foreach range {l h} {
                 fail $response
             }
             file copy -force $path response_${view}_${function}_${range}.txt
+            if {$function eq "notch"} {
+                set fine_path [file join $view notch_fine_${range}_cl300f.txt]
+                if {[catch {
+                    set fine [measure::read_wrdata $fine_path frequency {v(out)} -complex 1 -min-rows 101]
+                    measure::notch_depth [dict get $response frequency] [dict get $response v(out)] \
+                        [dict get $fine frequency] [dict get $fine v(out)]
+                } result]} {
+                    fail "$fine_path: $result"
+                }
+                set depth($view) [dict get $result depth]
+                continue
+            }
             if {$function ni {bp hp}} {
                 continue
             }
@@ -134,10 +163,12 @@ foreach range {l h} {
                 dict set ${view}_hp $range [dict filter $result key f0 q gain]
             }
         }
+        dict set ${view}_shape $range [dict create q $q($view) notch_depth $depth($view)]
     }
     lappend figures f0_core_${range}_hz [dict get $core_f0 $range] \
         f0_model_${range}_hz [dict get $model_f0 $range] \
-        q_core_${range} $q(core) q_model_${range} $q(model)
+        q_core_${range} $q(core) q_model_${range} $q(model) \
+        notch_core_${range}_db $depth(core) notch_model_${range}_db $depth(model)
     foreach quantity {f0 q gain} unit {_hz {} {}} {
         foreach view {core model} {
             lappend figures ${quantity}_hp_${view}_${range}$unit [dict get [set ${view}_hp] $range $quantity]
@@ -163,6 +194,10 @@ report_errors f0 {fit::f0_errors $core_f0 $model_f0}
 # The high-pass is read as the ac bench reads it, and its worst of f0, Q and
 # gain over both ranges is one figure
 report_errors hp {fit::response_errors $core_hp $model_hp}
+
+# Range L's band-pass Q and notch depth (in dB) follow its own loop, which
+# range L's f0 alone barely shows
+report_errors range_l {fit::shape_errors [dict filter $core_shape key l] [dict filter $model_shape key l]}
 
 # REPORT
 

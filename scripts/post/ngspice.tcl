@@ -10,10 +10,11 @@ namespace eval ngspice {
     variable note_pattern {warning|gmin stepping|source stepping|transient op}
 
     # A behavioural resistor body can overflow in a trial iterate of Newton
-    # (the kit's res_xhigh_po at ss_cold and ff_hot in the swing deck). That
-    # is a note when gmin or source stepping then completes within a few
-    # lines, because the point is then solved afresh, and fatal otherwise.
-    variable overflow_pattern {^\s*Error: .* out of range for \^\s*$}
+    # (the kit's res_xhigh_po at ss_cold and ff_hot in the swing deck, in its
+    # power or, from an infinite term, its difference). That is a note when
+    # gmin or source stepping then completes within a few lines, because the
+    # point is then solved afresh, and fatal otherwise.
+    variable overflow_pattern {^\s*Error: .* out of range for [-+*/^]\s*$}
     variable recovery_pattern {\m(gmin|source) stepping completed\M}
     variable recovery_lines 8
 }
@@ -86,19 +87,30 @@ proc ngspice::run {folder deck} {
     return [lindex [run_all [list [list $folder $deck]]] 0]
 }
 
-# Runs each {folder deck} pair of jobs as ngspice::run does, all at once, one
-# ngspice process each, and returns their results in the order given. Each
-# process's output is copied to its log as it comes, and its time runs until
-# its output ends. Every job is waited for before an error, which names each
-# job that failed.
+# Runs each {folder deck} pair of jobs as ngspice::run does, one ngspice
+# process each, and returns their results in the order given. All start at
+# once, or at most NGSPICE_RUNS at a time where that is set, for a machine
+# whose cores are shared. Each process's output is copied to its log as it
+# comes, and its time runs until its output ends. Every job is waited for
+# before an error, which names each job that failed.
 proc ngspice::run_all {jobs} {
     variable running
     variable ended
+    set most [llength $jobs]
+    if {[info exists ::env(NGSPICE_RUNS)] && $::env(NGSPICE_RUNS) ne ""} {
+        set most $::env(NGSPICE_RUNS)
+        if {![string is integer -strict $most] || $most < 1} {
+            error "NGSPICE_RUNS is \"$most\", not a positive count"
+        }
+    }
     set running [dict create]
     set ended 0
     set started 0
     set index 0
     foreach job $jobs {
+        while {$started - $ended >= $most} {
+            vwait ngspice::ended
+        }
         lassign $job folder deck
         set folder [file normalize $folder]
         set log [file join $folder [file rootname $deck].log]
