@@ -40,6 +40,10 @@ cload out 0 0.3p
 * hundreds of volts, and the run stopped at its first step.
 .param guess=0
 .include $ROOT/benches/first_guess.spice
+* the operating point from gmin stepping: in range L at ff_hot a plain Newton
+* solve from the guess converged to a false point with the buffers' bias
+* resistor at -2e10 V, and the run stopped in its first microseconds
+.include $ROOT/benches/dc_start.spice
 .option gmin=1e-18
 .control
 set num_threads=1

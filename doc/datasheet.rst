@@ -748,6 +748,12 @@ its limit, and a dash is a corner that the row does not hold. Stretch rows
 gate nothing, and a row out of reach stands in the pending list with its
 three attempts (Unmet rows).
 
+The long targets (make corners, corners-iref, mc and datasheet) last ran on
+a clean clone of 7724b37, before range L had its own tail. Where the
+sections below give their figures, they are that circuit's and name that
+commit, and range L's figures there are those of the full tail. Only make
+thd-sweep-bp's bp_thd_l record ran again (Band-pass input range).
+
 The corners are tt (0.6 V, 27 C), ss_cold (0.57 V, 0 C, high resistance
 and capacitance) and ff_hot (0.66 V, 70 C, low resistance and capacitance).
 Each input is driven through 10 kohm, OUT is loaded by 0.3 pF, and IREF is
@@ -1300,6 +1306,30 @@ windows ending at 0.5, 1.0 and 1.5 s read -51.2, -50.5 and -50.1 dB. At the
 ends of IREF (``make corners-iref``) the tone reads -63.0 / -63.5 dB at tt,
 -53.8 / -57.3 at ss_cold and -45.9 / -52.9 at ff_hot (7 / 13 nA), and X
 leads A by at most 3.7 mV, at ff_hot and 7 nA.
+
+With range L's own tail (f = 1/4), row bp_thd_l holds the 100 mV tone to
+-40 dB at every corner at 7 and 10 nA in make thd-sweep-bp's record. Run as
+``make thd-sweep-bp SWEEP_AMPLITUDES=100 SIM_CORES=6`` on a clean clone of
+387e278, whose circuit is the CI's, it read:
+
+=======  =====  ========  ====================  ===============  ============  =========================
+corner   IREF   THD (dB)  THD to 0.5 / 1.0 s    A (V)            X over A      push peak against its cap
+=======  =====  ========  ====================  ===============  ============  =========================
+tt       7 nA   -55.73    -55.76 / -55.74       0.154 to 0.446   5.7 mV        2.72 of 5.14 nA (0.53)
+tt       10 nA  -56.84    -56.86 / -56.85       0.154 to 0.446   4.9 mV        2.82 of 5.83 nA (0.48)
+ss_cold  7 nA   -49.07    -49.05 / -49.06       0.151 to 0.421   7.8 mV        2.26 of 4.02 nA (0.56)
+ss_cold  10 nA  -52.46    -52.44 / -52.45       0.149 to 0.421   6.8 mV        2.35 of 4.54 nA (0.52)
+ff_hot   7 nA   -44.65    -46.10 / -45.21       0.224 to 0.437   2.4 mV        2.58 of 7.19 nA (0.36)
+ff_hot   10 nA  -49.01    -50.09 / -49.41       0.224 to 0.436   1.3 mV        2.76 of 8.12 nA (0.34)
+=======  =====  ========  ====================  ===============  ============  =========================
+
+The tone reads 7.1, 3.6 and 1.1 dB worse at tt, ss_cold and ff_hot and 10 nA
+than with the full tail (above), and at ff_hot the record still moves by
+about 0.6 dB a half second at 1.5 s, as it did then. The push peaks at
+about a third to a half of its cap. The target's report step refuses a
+single amplitude ("one amplitude is no sweep"), so that run ended without a
+plot, and the amplitudes other than 100 mV were not run again; the sweep
+plot keeps its commit.
 
 The range above 100 mV has been swept only on the extracted core with the
 strings and banks as schematics (3fba7b6 and a7b2c40). There the largest

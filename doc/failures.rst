@@ -1281,3 +1281,22 @@ String of an even count
    fF against 35.3 and 49.2 before. The strings are 135 units, whose ends
    lie on opposite edges as before (A 36.0 and OUT 48.9 fF, make pex on
    b51e1bf).
+
+Start-up in range L from a false point
+   In the CI run on a clean clone of 26980ed, startup and startup_fast
+   stopped at ff_hot in range L ("Timestep too small" 0.13 us and 7.3 us
+   into the ramp). Their initial point, with VDD at 0 V and RNG high, had
+   come from a plain Newton solve from the first guess and was false: the
+   buffers' bias resistor node sat at -2.1e10 V and bias_n at -0.80 V. Range
+   H's point at the same corner had needed gmin stepping and was sound. Both
+   decks now take their initial point from gmin stepping (benches/dc_start),
+   as the small-signal decks do, and at ff_hot startup_fast reads 101.06 ms
+   in range L and 100.6 ms in range H.
+
+Model bench on a body's infinite magnitude
+   In the same CI the model bench stopped at tt on "Error: -inf out of range
+   for abs" in a string unit's body, in the range-H transfer deck, a trial
+   iterate that dynamic gmin stepping then recovered as it did the powers
+   and differences already taken as notes. The log scan now takes an
+   overflow of abs as a note on the same condition, and fails any other
+   function's (tests/ngspice.test, scan-1.10 to 1.12).

@@ -100,6 +100,38 @@ test scan-1.9 {an infinite difference with no stepping completed after it fails}
     string match {ngspice: "Error: inf, -inf out of range for -" in *overflow_difference_lost.log} $message
 } -result 1
 
+test scan-1.10 {an infinite magnitude in a body that gmin stepping then recovers is a note} -body {
+    ngspice::scan_log [write_log overflow_magnitude.log {
+        {Error: -inf out of range for abs}
+        {    in line b.xccii.x26.x0.brbody}
+        {}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}
+    }]
+} -result {{Error: -inf out of range for abs} {Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}
+
+test scan-1.11 {an infinite magnitude with no stepping completed after it fails} -body {
+    set path [write_log overflow_magnitude_lost.log {
+        {Error: -inf out of range for abs}
+        {    in line b.xccii.x26.x0.brbody}
+        {Warning: Dynamic gmin stepping failed}
+    }]
+    catch {ngspice::scan_log $path} message
+    string match {ngspice: "Error: -inf out of range for abs" in *overflow_magnitude_lost.log} $message
+} -result 1
+
+test scan-1.12 {an overflow in another function stays fatal} -body {
+    set path [write_log overflow_other.log {
+        {Error: -inf out of range for sqrt}
+        {    in line b.xccii.x26.x0.brbody}
+        {}
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}
+    }]
+    catch {ngspice::scan_log $path} message
+    string match {ngspice: "Error: -inf out of range for sqrt" in *overflow_other.log} $message
+} -result 1
+
 test scan-1.6 {a body overflow with no stepping completed after it fails} -body {
     set path [write_log overflow_lost.log {
         {Error: 7.86764e+222, 2 out of range for ^}

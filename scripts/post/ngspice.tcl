@@ -11,10 +11,10 @@ namespace eval ngspice {
 
     # A behavioural resistor body can overflow in a trial iterate of Newton
     # (the kit's res_xhigh_po at ss_cold and ff_hot in the swing deck, in its
-    # power or, from an infinite term, its difference). That is a note when
-    # gmin or source stepping then completes within a few lines, because the
-    # point is then solved afresh, and fatal otherwise.
-    variable overflow_pattern {^\s*Error: .* out of range for [-+*/^]\s*$}
+    # power or, from an infinite term, its difference or its magnitude). That
+    # is a note when gmin or source stepping then completes within a few
+    # lines, because the point is then solved afresh, and fatal otherwise.
+    variable overflow_pattern {^\s*Error: .* out of range for ([-+*/^]|abs)\s*$}
     variable recovery_pattern {\m(gmin|source) stepping completed\M}
     variable recovery_lines 8
 }
