@@ -6,7 +6,7 @@ after the front-end LNA as hard IP on SKY130. A single CCII+ and a passive
 network of two resistor strings and two switched capacitor banks form a
 multiple-input single-output biquad. The input that the chip drives selects a
 low-pass, band-pass or notch response, and pin RNG selects range L for EEG
-(centred near 36 Hz at tt) or range H for ECG, four times higher. The channel
+(centred near 37 Hz at tt) or range H for ECG, four times higher. The channel
 runs untrimmed from a 0.57 to 0.66 V supply over 0 to 70 C.
 
 The CCII+ uses the bulk-cum-quasi-floating-gate input of Gautam and Sharan,
@@ -1124,11 +1124,12 @@ top-level wiring:
      - 53.16
      - pass
 
-The rows without a limit run too long for CI and are from their own runs
-on a clean clone of 7724b37, whose circuit is that of the CI: bp_thd_l,
-bp_swing_l_min and bp_swing_l_max from ``make corners`` (tt and ff_hot) and
-its thd_bp run at ss_cold again alone (below), and the notch floor under
-mismatch from ``make mc``.
+The rows of the long targets run too long for CI. bp_thd_l, which holds
+the range-L band-pass tone to -40 dB at 7 and 10 nA, and its swing and push
+rows are from ``make thd-sweep-bp SWEEP_AMPLITUDES=100`` on a clean clone
+of 387e278, whose circuit is the CI's (Band-pass input range), each cell
+the worse of the two currents. The notch floor under mismatch is from
+``make mc`` on a clean clone of 7724b37, before range L had its own tail.
 
 .. list-table::
    :header-rows: 1
@@ -1162,12 +1163,12 @@ mismatch from ``make mc``.
      - extracted channel
      - notch
    * - bp_thd_l
-     - band-pass THD, range L (dB), stretch
-     - 100 mV peak at 40 Hz, 20 us steps, last 4 of 60 periods (1.4 to 1.5 s)
-     - none
-     - -63.9
-     - -56.1
-     - -50.1
+     - band-pass THD, range L (dB)
+     - 100 mV peak at 40 Hz, IREF 7 and 10 nA, 20 us steps, last 4 of 60 periods (1.4 to 1.5 s)
+     - at most -40.0 dB
+     - -55.73
+     - -49.07
+     - -44.65
      - extracted channel
      - thd_bp
    * - bp_swing_l_min
@@ -1175,8 +1176,8 @@ mismatch from ``make mc``.
      - as bp_thd_l
      - none
      - 0.154
-     - 0.148
-     - 0.223
+     - 0.149
+     - 0.224
      - extracted channel
      - thd_bp
    * - bp_swing_l_max
@@ -1184,8 +1185,17 @@ mismatch from ``make mc``.
      - as bp_thd_l
      - none
      - 0.446
-     - 0.422
+     - 0.421
      - 0.437
+     - extracted channel
+     - thd_bp
+   * - bp_push_ratio_l
+     - the buffers' push peak against its cap under the band-pass tone, stretch
+     - as bp_thd_l
+     - none
+     - 0.53
+     - 0.56
+     - 0.36
      - extracted channel
      - thd_bp
 
@@ -1197,8 +1207,8 @@ of 48f1455 read the same to every digit. Its thd_bp run at ss_cold and 10 nA pas
 60-minute limit in the first half hour, when more than twice as many runs
 as cores shared the machine, so the records of that target fail there. It
 was run again alone in the same clone (``signoff sim targets/gebq_long.toml
-thd_bp --corner ss_cold``, 61 minutes beside the other targets) and gives
-the ss_cold column of bp_thd_l and the swing rows above.
+thd_bp --corner ss_cold``, 61 minutes beside the other targets), and read
+-56.07 dB with the full tail.
 
 In the same CI the offset samples have a mean of -0.30 mV and a sigma of
 2.82 mV at the operating point, and -0.23 mV and 2.62 mV 0.45 to 0.5 s after

@@ -4,9 +4,10 @@ gebq is the channel filter of a wearable biopotential monitor chip, hard IP on
 SKY130. One CCII+ and a passive network of two poly resistor strings and two
 switched MIM banks form a multiple-input single-output biquad. The chip applies
 the LNA output to the inputs that select low-pass, band-pass, notch or
-high-pass, and pin RNG selects range L (EEG, about 36 Hz) or range H (ECG,
+high-pass, and pin RNG selects range L (EEG, about 37 Hz) or range H (ECG,
 four times higher). It runs untrimmed from a 0.57 to 0.66 V rail over 0 to
-70 C on about 50 nW.
+70 C on about 49 nW in range H and 33 nW in range L, where RNG also runs the
+OTA's tail at a quarter.
 
 The CCII+ follows the bulk-cum-quasi-floating-gate technique of Gautam and
 Sharan, "Bulk Cum QFG-Driven FVF Double Recycling Current Mirror Subthreshold
