@@ -29,12 +29,12 @@ caps and pull stacks are interleaved in one row, with each buffer's units of
 a kind centred on the same point, so a linear gradient across the core moves
 both buffers alike and leaves the Z copy's ratio beta unchanged. Each buffer
 keeps its hold, CB, CC and RZ in a row of its own. The core's port spines
-lie outside its other spines (Z, Y, XS, X, VSS, IREF, SETTLE, VDD from the
-edge in), so that a wire from outside meets each port without crossing
+lie outside its other spines (Z, Y, XS, X, VSS, IREF, SETTLE, RNG, VDD from
+the edge in), so that a wire from outside meets each port without crossing
 another net, and its MIM capacitors take the generator's narrowest
 top-plate contact, as the bank's units do. Each string is one row of
-its 137 units joined alternately at the top and the bottom, with a dummy at
-each end and a substrate ring on VSS (6513 um2). Each bank is a seven by
+its 135 units joined alternately at the top and the bottom, with a dummy at
+each end and a substrate ring on VSS (6421 um2). Each bank is a seven by
 seven array of 30 um MIM units inside a ring of dummies, with the unit's 11
 as the centre and five pairs mirrored through it and the extension's 36
 filling the rest but for a pair of dummies, so that both groups have their
@@ -69,7 +69,7 @@ Block diagram
                      │   └────────────────┘
             V3 ──C2──┘    IREF  SETTLE  VDD VSS
   C1, C2: 20 pF unit + 65.6 pF extension switched by RNG (gebq_cbank)
-  R1, R2: res_xhigh_po strings of 137 units (gebq_rstring)
+  R1, R2: res_xhigh_po strings of 135 units (gebq_rstring)
   X (buffer output) and XS (the pair's X side) are joined at the channel
 
 The function follows from the inputs that carry the signal. An unused input
@@ -129,7 +129,7 @@ hand-written SPICE subcircuits.
      - matched copy of gebq_xbuf for terminal Z
    * - gebq_rstring
      - xschem
-     - 137 units of res_xhigh_po, 0.35 by 50 um (50.2 Mohm at tt), on the
+     - 135 units of res_xhigh_po, 0.35 by 50 um (49.5 Mohm at tt), on the
        kit's sheet at the corner's temperature like every res_xhigh_po of
        the design, with its thermal noise injected in the noise decks from
        the size in benches/string_size.spice
@@ -216,9 +216,10 @@ n Vt ln(24 nA/I)/RB (about 2.7 nA at tt, x0.80 at ss_cold, x1.32 at
 ff_hot), so the buffer's gm follows 1/R and Rz gm spreads 1.23 to 1.
 
 The loop was sized in design runs on af6d69c. On the drawn core, strings
-and banks with the macro's top level it keeps 57.9, 58.9 and 61.8 degrees
-in use and 70.2, 79.2 and 76.2 degrees with SETTLE high at tt, ss_cold and
-ff_hot (loop_pm and loop_pm_settle, the worse range, CI on 48f1455), 0.2 to
+and banks with the macro's top level it keeps 58.7, 61.2 and 62.0 degrees
+in use and 70.4, 79.9 and 75.7 degrees with SETTLE high at tt, ss_cold and
+ff_hot (loop_pm and loop_pm_settle, the worse range, range H since range L
+has its own tail, CI on dbace6a), 0.2 to
 0.6 degrees under the leaves without it (CI on 7d2a7f1) and about a degree
 under the
 figures before the core's MIM contacts were narrowed, whose extraction
@@ -226,8 +227,8 @@ had counted the Miller capacitor 4 % high. Reference current gives it at both en
 IREF. The costs of the bias were held to these:
 
 - The buffers carry about 1.4 nA at tt, which sets the Z copy's DC error
-  and current noise through R2 (offset 8.75 mV at mean and 3 sigma, lp_noise
-  2.51, 2.72 and 3.28 uV/rtHz, CI on 48f1455).
+  and current noise through R2 (offset 8.10 mV at mean and 3 sigma, lp_noise
+  2.48, 2.69 and 3.25 uV/rtHz, CI on dbace6a).
 - The push is 16/8, which lifts the second pole. A push of 8/4 gave a few
   degrees more but an offset of 9.9 mV (Design failures, "Smaller push
   against the offset").
@@ -235,8 +236,8 @@ IREF. The costs of the bias were held to these:
   range-L band-pass tone at 100 mV, so the push does not clip there. The
   pair's common-mode headroom, not the push, then bounds the band-pass
   input at ss_cold (Design review, Q10).
-- The bias branch adds about 2 nW, and the channel draws 0.049 uW at tt
-  (power, CI on 48f1455).
+- The bias branch adds about 2 nW, and the channel draws 0.049 uW at tt in
+  range H and 0.033 uW in range L (power and power_l, CI on dbace6a).
 
 X loop under mismatch
 ~~~~~~~~~~~~~~~~~~~~~
@@ -369,10 +370,10 @@ state, and the fold and MTF are plain copies of it. The startup and
 startup_fast rows show that the channel settles from supply ramps of
 10 us, 1 ms and 50 ms (CI on 48f1455).
 
-The loop at the ends of IREF reads 60.2 / 57.9 / 50.2 degrees at tt,
-67.6 / 58.9 / 50.0 at ss_cold and 56.1 / 61.8 / 59.8 at ff_hot (7 / 10 /
-13 nA, the worse range), and with SETTLE high 58.5 / 70.2 / 74.3,
-69.0 / 79.2 / 81.1 and 66.2 / 76.2 / 82.8 (CI on 48f1455, with the macro's
+The loop at the ends of IREF reads 60.6 / 58.7 / 51.2 degrees at tt,
+68.3 / 61.2 / 51.6 at ss_cold and 56.2 / 62.0 / 60.2 at ff_hot (7 / 10 /
+13 nA, the worse range, range H), and with SETTLE high 58.6 / 70.4 / 75.5,
+69.4 / 79.9 / 82.4 and 65.6 / 75.7 / 82.6 (CI on dbace6a, with the macro's
 top level).
 
 Every bench that ``make corners-iref`` runs ran at both ends of IREF at
@@ -463,8 +464,10 @@ loop in use, tt, 13 nA (deg)              50.3          not run       79.4
 
 The f = 1 column is the channel before the change: its f0 from the CI of
 48f1455, its notch, error, Q and loop from the plan's trial on the same
-tree. All three columns have the strings at 137 units. We took f = 1/4: it leaves the power row the most room (0.641 at
-ff_hot, where the dropped fingers leak most), while range L's notch and
+tree. All three columns have the strings at 137 units.
+
+We took f = 1/4: it leaves the power row the most room (0.641 at ff_hot,
+where the dropped fingers leak most), while range L's notch and
 response error stay better than range H's (23.3 dB and 8.4 %), which the
 rows take. Range L's f0 fell by about 1 % with the tail, so the strings
 went from 137 to 135 units (an odd count keeps their ends on opposite
@@ -571,7 +574,7 @@ cannot be probed, so the ac deck cannot print the Z copy's ratio:
   8/4 in series, 3.356 mV um) by 1.4 %, with each half carrying about half
   of the buffer's gm in weak inversion.
 - The strings give 0.13 % sigma (res_xhigh_po body term 4.64e-2 over
-  137 units of 0.35 by 50 um a string, for the difference of two strings).
+  135 units of 0.35 by 50 um a string, for the difference of two strings).
 
 The strings thus carry under 2 % of the term's variance, and the Z copy's
 matching accounts for the rest of the mismatch floor. The hand figure lies
@@ -595,10 +598,11 @@ bottom edge, away from A and X. VDD is a met5 ring outermost and VSS a met4
 ring inside it. The Integration section of the README gives the pins.
 
 The table gives the top level's own capacitance, the flat macro's less that
-of its leaves, from ``make pex`` on 48f1455 (build/pex/gebq_top.log), with
-the plan's budgets. In range H the top level adds 0.18 % to C2 and 0.25 %
-to C1, and range-L f0 on the flat macro reads 26.43 Hz at ss_cold in
-signoff/gebq_channel.toml's run in the CI of 48f1455, as on the leaves.
+of its leaves, from ``make pex`` in the CI of dbace6a (build/pex/gebq_top.log),
+with the plan's budgets. In range H the top level adds about 0.2 % to C2
+and 0.25 % to C1, and range-L f0 on the flat macro reads 26.53 Hz at
+ss_cold in signoff/gebq_channel.toml's run in the same CI, against 26.54 Hz
+on the leaves.
 
 .. list-table::
    :header-rows: 1
@@ -608,19 +612,19 @@ signoff/gebq_channel.toml's run in the CI of 48f1455, as on the leaves.
      - top level (fF)
      - budget (fF)
    * - X, X and XS joined at the core's edge
-     - 35.8
+     - 36.4
      - 100
    * - A
-     - 35.3
+     - 36.0
      - 50
    * - OUT
-     - 49.2
+     - 48.9
      - none
    * - A or X to V1, V2, V3 or OUT
      - under 0.001
      - 5
    * - A to X
-     - 5.1
+     - 5.2
      - none
    * - V2 to OUT
      - 7.2
@@ -628,8 +632,8 @@ signoff/gebq_channel.toml's run in the CI of 48f1455, as on the leaves.
 
 make pex fails unless each of X, A and OUT, and each coupling among A, X,
 V1, V2, V3 and OUT, agrees with Magic's hierarchical extraction of the
-parent within 10 % or 2 fF; on that tree the nets agree within 3.1 % and the
-couplings within 0.01 fF. X's 35.8 fF is more than the 25 fF that the
+parent within 10 % or 2 fF; on that tree the nets agree within 2.5 % and the
+couplings within 0.01 fF. X's 36.4 fF is more than the 25 fF that the
 macro's review suggested for the loop (Design review, M5); the loop rows
 give its cost.
 
@@ -721,11 +725,12 @@ up to 14 mV of offset, which the pseudo-resistors bleed off over minutes at
 ss_cold (Design review, "Review of the corner-closure amendment", A5). The
 release row shows that THD still holds after such a release.
 
-With SETTLE high the X loop keeps 70.2 degrees of margin or more at 10 nA
-and 58.5 degrees or more at the ends of IREF (loop_pm_settle and
-loop_pm_settle_iref, CI on 48f1455), and the relax bench shows that it
+With SETTLE high the X loop keeps 70.4 degrees of margin or more at 10 nA
+and 58.6 degrees or more at the ends of IREF (loop_pm_settle and
+loop_pm_settle_iref, CI on dbace6a), and the relax bench shows that it
 comes back from X pulled to either rail in both SETTLE states, with at most
-185.4 uV of swing 97 to 117 ms after (loop_relaxation, same CI). One
+340.7 uV of swing 97 to 117 ms after (loop_relaxation, same CI, at ss_cold,
+where the CI on 48f1455 read 185.4 uV before range L had its own tail). One
 weakness of the pull-gate bias is open (Design review, Q17): with SETTLE
 low a pull gate has no DC path but a zero-bias junction, so a supply change
 after SETTLE falls moves the buffers' current. The mismatch of GN's rest
@@ -740,7 +745,7 @@ project adds, with its limit and its worst value at each corner over the
 row's ranges, IREF ends and cases, all on the extracted core, strings and
 banks with every poly body's fringe and the macro's top level. They are
 the reports of the five configurations in the CI run ``.ci/run`` on a
-clean clone of 48f1455,
+clean clone of dbace6a,
 written by ``tclsh scripts/doc/results_table.tcl --rst build/signoff/NAME
 signoff/NAME.limits.toml signoff/NAME.toml``. A row over 30 fixed-seed
 mismatch samples gives its mean less or plus 3 sigma, whichever lies toward
@@ -775,194 +780,208 @@ The channel, signoff/gebq.toml:
    * - bp_f0_l
      - Band-pass f0, range L
      - 26.0 to 54.0 Hz
-     - 36.54
-     - 26.43
-     - 53.16
+     - 36.7
+     - 26.54
+     - 53.22
      - pass
    * - f0_ratio
      - Ratio of f0, range H over range L
      - 3.84 to 4.16
-     - 4.008
-     - 4.024
-     - 3.974
+     - 4.047
+     - 4.065
+     - 4.026
      - pass
    * - bp_q_l
      - Band-pass Q, range L
      - 0.85 to 1.15
-     - 1.013
-     - 1.015
-     - 1.007
+     - 1.034
+     - 1.034
+     - 1.027
      - pass
    * - bp_q_h
      - Band-pass Q, range H
      - 0.85 to 1.15
-     - 1.075
-     - 1.075
+     - 1.077
+     - 1.079
      - 1.072
      - pass
    * - lp_thd
      - Low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -40.0 dB
-     - -71.15
-     - -56.11
-     - -67.34
+     - -71.25
+     - -55.87
+     - -68.16
      - pass
    * - lp_noise
      - Input-referred noise at 100 Hz, low-pass, range H
      - at most 5.0 uV/rtHz
-     - 2.511
-     - 2.721
-     - 3.277
+     - 2.481
+     - 2.689
+     - 3.249
      - pass
    * - offset
      - Input-referred offset, untrimmed, mean and 3 sigma
      - -12.0 to 12.0 mV
-     - -8.754
+     - -8.104
      - -
      - -
      - pass
    * - power
      - Supply power, range H
      - at most 2.0 uW
-     - 0.049
+     - 0.04874
      - -
      - -
      - pass
    * - function_typ
      - Worst response error of the three functions in both ranges
      - at most 10.0 %
-     - 7.867
+     - 8.506
      - -
      - -
      - pass
    * - function
      - Worst response error of the three functions in both ranges
      - at most 10.0 %
-     - 7.867
-     - 7.108
-     - 7.635
+     - 8.506
+     - 8.192
+     - 8.193
      - pass
    * - loop_pm
      - X-terminal loop phase margin under its resistor load, both ranges
      - at least 45.0 deg
-     - 57.87
-     - 58.91
-     - 61.8
+     - 58.7
+     - 61.2
+     - 61.99
      - pass
    * - startup
      - Settling after a supply ramp, quasi-floating gates included
      - at most 500.0 ms
-     - 124.8
+     - 124.9
      - 100.2
      - 101.1
      - pass
    * - model_f0
      - Verilog-A model against transistors, band-pass f0, both ranges
      - at most 3.0 %
-     - 0.2883
-     - 0.7216
-     - 0.1621
+     - 0.284
+     - 0.6974
+     - 0.181
      - pass
    * - power_stretch
      - Supply power, range H
      - at most 1.2 uW (stretch)
-     - 0.049
+     - 0.04874
      - -
      - -
      - stretch
    * - thd_stretch
      - Low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -46.0 dB (stretch)
-     - -71.15
-     - -56.11
-     - -67.34
+     - -71.25
+     - -55.87
+     - -68.16
      - stretch
    * - loop_pm_mismatch
-     - X-terminal loop phase margin, range L, IREF 13 nA, mean less 3 sigma
+     - X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
-     - 34.85
+     - 36.79
      - -
      - -
      - open, out of reach
    * - loop_pm_settle_mismatch
-     - X-terminal loop phase margin with SETTLE high, range L, IREF 13 nA, mean less 3 sigma
+     - X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
-     - 62.62
+     - 66.27
      - -
      - -
      - pass
    * - loop_pm_mismatch_ss_cold
-     - X-terminal loop phase margin at ss_cold, range L, IREF 13 nA, mean less 3 sigma
+     - X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
      - -
-     - 33.07
+     - 34.82
      - -
      - open, out of reach
    * - loop_pm_settle_mismatch_ss_cold
-     - X-terminal loop phase margin with SETTLE high at ss_cold, range L, IREF 13 nA, mean less 3 sigma
+     - X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
      - -
-     - 65.1
+     - 69.29
      - -
      - pass
+   * - lp_thd_l
+     - Low-pass THD, range L, 100 mV peak at 10 Hz
+     - at most -40.0 dB
+     - -72.3
+     - -65.08
+     - -65.3
+     - pass
+   * - lp_thd_l_stretch
+     - Low-pass THD, range L, 100 mV peak at 10 Hz
+     - at most -46.0 dB (stretch)
+     - -72.3
+     - -65.08
+     - -65.3
+     - stretch
    * - kick_departure
      - Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included
      - at most 200.0 uV
-     - 22.49
-     - 62.32
-     - 18.02
+     - 33.96
+     - 53.64
+     - 35.04
      - pass
    * - release_thd
      - Low-pass THD, range H, after SETTLE falls at the tone's negative peak
      - at most -40.0 dB
-     - -70.35
-     - -47.07
-     - -64
+     - -70.44
+     - -47.23
+     - -64.59
      - pass
    * - loop_relaxation
      - Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low
      - at most 1000.0 uV
-     - 77.2
-     - 185.4
-     - 138.8
+     - 35.7
+     - 340.7
+     - 144.5
      - pass
    * - loop_pm_iref
      - X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA
      - at least 45.0 deg
-     - 50.21
-     - 50.02
-     - 56.1
+     - 51.18
+     - 51.55
+     - 56.19
      - pass
    * - loop_pm_settle_iref
      - X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA
      - at least 45.0 deg
-     - 58.49
-     - 69.01
-     - 66.18
+     - 58.6
+     - 69.37
+     - 65.6
      - pass
    * - overload_recovery
      - OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y
      - at most 2.0 mV
-     - 0.2739
-     - 0.0006
-     - 0.1424
+     - 0.2608
+     - 0.0022
+     - 0.159
      - pass
    * - notch_depth
      - Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF
      - at least 40.0 dB
-     - 23.3
-     - 23.61
-     - 23.98
+     - 23.09
+     - 22.75
+     - 23.9
      - open, out of reach
    * - startup_fast_ramp
-     - Settling after a 10 us supply ramp, quasi-floating gates included
+     - Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included
      - at most 500.0 ms
      - 124.9
      - 100.2
      - 101.1
      - pass
    * - rng_recovery
-     - Recovery after an RNG change inside its SETTLE pulse
+     - Recovery after an RNG change inside its SETTLE pulse, both edges
      - at most 500.0 ms
      - 124.3
      - 100.2
@@ -972,29 +991,29 @@ The channel, signoff/gebq.toml:
      - String resistance at the corner's temperature against the kit's equation on the corner's sheet
      - -1.0 to 1.0 %
      - -0.01565
-     - -0.01483
+     - -0.01484
      - -0.01727
      - pass
    * - string_noise
      - String noise power density against 4kTR
      - -10.0 to 10.0 %
-     - 0.09901
-     - 0.0842
-     - 0.1114
+     - 0.09944
+     - 0.08493
+     - 0.1117
      - pass
    * - offset_stored
      - Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma
      - -12.0 to 12.0 mV
-     - -8.078
+     - -7.945
      - -
      - -
      - pass
    * - loop_pm_settle
      - X-terminal loop phase margin with SETTLE high, both ranges
      - at least 45.0 deg
-     - 70.18
-     - 79.23
-     - 76.22
+     - 70.42
+     - 79.9
+     - 75.74
      - pass
    * - pr_noise
      - Input-gate pseudo-resistor noise power density against 4kT times its conductance
@@ -1006,38 +1025,108 @@ The channel, signoff/gebq.toml:
    * - thd_gate_shift
      - Input-gate mean under the low-pass THD tone against its rest level
      - -10.0 to 10.0 mV
-     - 0.3526
-     - 0.1941
-     - 0.3278
+     - 0.3537
+     - 0.193
+     - 0.3242
      - pass
    * - thd_gate_drift
      - Input-gate mean, first against last measured period of the THD tone
      - -1.0 to 1.0 mV
-     - -0.0062
-     - -0.01767
-     - 0.0147
+     - -0.0057
+     - -0.01629
+     - 0.0148
      - pass
    * - tail_headroom
      - Tail source-drain voltage at the positive peak of the low-pass THD tone
      - at least 0.1 V
-     - 0.08433
-     - 0.02596
-     - 0.1931
+     - 0.08491
+     - 0.02673
+     - 0.1932
      - open, out of reach
    * - hp_function
      - Worst high-pass response error in both ranges
      - at most 10.0 %
-     - 1.47
-     - 0.9725
-     - 2.023
+     - 1.52
+     - 1.119
+     - 2.066
+     - pass
+   * - lp_noise_l
+     - Input-referred noise at 25 Hz, low-pass, range L
+     - at most 5.0 uV/rtHz
+     - 3.181
+     - 3.034
+     - 3.901
+     - pass
+   * - power_l_ratio
+     - Supply power in range L over that in range H
+     - at most 0.75
+     - 0.6693
+     - -
+     - -
      - pass
    * - model_hp
      - Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges
      - at most 3.0 %
-     - 0.2746
-     - 0.9716
-     - 1.063
+     - 0.2583
+     - 0.6263
+     - 1.064
      - pass
+   * - model_range_l
+     - Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two
+     - at most 3.0 %
+     - 1.022
+     - 2.335
+     - 1.671
+     - pass
+   * - function_l
+     - Worst response error of the three functions, range L
+     - none (stretch)
+     - 2.531
+     - 2.763
+     - 1.679
+     - stretch
+   * - function_h
+     - Worst response error of the three functions, range H
+     - none (stretch)
+     - 8.506
+     - 8.192
+     - 8.193
+     - stretch
+   * - notch_depth_l
+     - Notch depth below the passband, range L, OUT load 0 and 0.3 pF
+     - none (stretch)
+     - 27.44
+     - 27.41
+     - 30.53
+     - stretch
+   * - notch_depth_h
+     - Notch depth below the passband, range H, OUT load 0 and 0.3 pF
+     - none (stretch)
+     - 23.09
+     - 22.75
+     - 23.9
+     - stretch
+   * - loop_pm_l
+     - X-terminal loop phase margin, range L, IREF 10 nA
+     - none (stretch)
+     - 74.67
+     - 80.7
+     - 70.62
+     - stretch
+   * - loop_pm_h
+     - X-terminal loop phase margin, range H, IREF 10 nA
+     - none (stretch)
+     - 58.7
+     - 61.2
+     - 61.99
+     - stretch
+   * - power_l
+     - Supply power, range L
+     - none (stretch)
+     - 0.03262
+     - -
+     - -
+     - stretch
 
 The drawn core, string and bank, signoff/gebq_ccii.toml,
 signoff/gebq_rstring.toml and signoff/gebq_cbank.toml:
@@ -1055,9 +1144,9 @@ signoff/gebq_rstring.toml and signoff/gebq_cbank.toml:
    * - core_lp_noise
      - Input-referred noise at 100 Hz, low-pass, range H, extracted core
      - at most 5.0 uV/rtHz
-     - 2.511
-     - 2.721
-     - 3.277
+     - 2.481
+     - 2.689
+     - 3.249
      - pass
 
 .. list-table::
@@ -1074,7 +1163,7 @@ signoff/gebq_rstring.toml and signoff/gebq_cbank.toml:
      - Drawn string's resistance at the corner's temperature against the kit's equation on the corner's sheet
      - -1.0 to 1.0 %
      - -0.01565
-     - -0.01483
+     - -0.01484
      - -0.01727
      - pass
 
@@ -1119,9 +1208,9 @@ top-level wiring:
    * - macro_f0_l
      - Band-pass f0, range L, on the drawn and extracted channel macro
      - 26.0 to 54.0 Hz
-     - 36.54
-     - 26.43
-     - 53.16
+     - 36.7
+     - 26.53
+     - 53.22
      - pass
 
 The rows of the long targets run too long for CI. bp_thd_l, which holds
@@ -1600,19 +1689,20 @@ Unmet rows
 ~~~~~~~~~~
 
 These rows stand open in the pending list, each out of reach after three
-attempts recorded in doc/attempts (figures from the CI on 48f1455):
+attempts recorded in doc/attempts (figures from the CI on dbace6a):
 
-- tail_headroom reads 84 mV at tt and 26 mV at ss_cold against 0.1 V. At
+- tail_headroom reads 85 mV at tt and 27 mV at ss_cold against 0.1 V. At
   0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input
   part and its drain diode leave about 80 mV for tail and part together,
   and a crushed part costs far more THD than a crushed tail. THD holds at
   every corner.
-- notch_depth reads 23.3 to 24.0 dB, in range H, against 40 dB, after three
+- notch_depth reads 22.7 to 23.9 dB, in range H, against 40 dB, after three
   attempts at a lead capacitor (Design budget, "Notch floor"). Under
   mismatch the floor at mean + 3 sigma lies 28.6 dB below the passband in
   range L and 19.9 dB in range H (``make mc`` on 7724b37).
-- loop_pm_mismatch and loop_pm_mismatch_ss_cold read 34.85 and 33.07
-  degrees at mean less 3 sigma against 45, over 30 samples at 13 nA
+- loop_pm_mismatch and loop_pm_mismatch_ss_cold read 36.79 and 34.82
+  degrees at mean less 3 sigma against 45, over 30 samples at 13 nA in
+  range H (34.85 and 33.07 in range L before it had its own tail)
   (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same
   runs are met.
 

@@ -1926,7 +1926,7 @@ the README.
      - f = 1/4. Range L reads 0.669 of range H's power at tt and 10 nA
        (32.62 against 48.74 nW) and 0.641 at ff_hot, where the dropped
        fingers leak most. A trial at f = 1/3 read 0.705.
-     - row power_ratio_l
+     - row power_l_ratio
    * - R3
      - Range L's notch and response error move toward range H's as f0 over
        the crossover becomes equal in both ranges, and the rows that take
@@ -1954,8 +1954,9 @@ the README.
        ss_cold against 5, because white noise rises as the square root of
        the tail's cut and flicker as the lower frequency.
      - Measured before the fraction was fixed: 3.20, 3.04 and 3.92
-       uV/rtHz at tt, ss_cold and ff_hot (range L, 25.1 Hz, f = 1/4), so
-       the estimate is not borne out.
+       uV/rtHz at tt, ss_cold and ff_hot (range L, 25.1 Hz, f = 1/4, a
+       scratch copy of the noise bench), so the estimate is not borne out.
+       Row lp_noise_l reads at most 3.90 uV/rtHz (CI on dbace6a).
      - row lp_noise_l
    * - L2
      - A string of 136 units has both ends on one edge, so one port of R1
@@ -2008,10 +2009,12 @@ the README.
      - schematic and core LVS
    * - L8
      - The added rows' CPU time was not planned.
-     - From the CI of 48f1455: the range-L low-pass THD costs about as much
-       as thd (4 minutes a corner at the same point count), the second mode
-       edge and start-up state about 1 and 3 minutes a corner; CI's time is
-       in doc/run_time.rst.
+     - Measured in the CI of dbace6a against that of 48f1455: the range-L
+       low-pass THD about 4 minutes a corner (the same point count as range
+       H's), the second mode edge about 1 minute and the second start-up
+       state about 4 and 1 minutes a corner; the benches took 189.0
+       core-minutes against 149.5, and CI 42 min 27 s, of which one planted
+       fault took 17 minutes (doc/run_time.rst).
      - CI's wall time
    * - L9
      - A row with a limit outside CI is never gated.

@@ -5,6 +5,111 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
+The CI of dbace6a
+-----------------
+
+``.ci/run`` on a clean clone of dbace6a with an empty HOME took 42 min 27 s
+on 8 cores with nothing beside it, and passed. signoff/gebq.toml ended
+SIGNOFF OPEN on its four rows out of reach after 41 min 38 s: its benches
+took 189.0 core-minutes over 24.1 minutes with at most 8 runs at once
+(spec 1451 s), and its planted faults 1046 s side by side. Of those the Z
+copy's undersized Miller capacitor took 1010 s, because at ss_cold the model
+bench's transistor ac deck, which now also takes range L's notch on fine
+passes, solved the faulty core's points by true gmin stepping after dynamic
+stepping failed; the fault that drops range L's fit took 198 s and the pull
+mismatch 58 s. That fault is the path that sets CI's time.
+signoff/gebq_ccii.toml took 161 s, signoff/gebq_channel.toml 83 s,
+signoff/gebq_rstring.toml 18 s and signoff/gebq_cbank.toml 12 s, each
+SIGNOFF PASS. The table gives each bench's wall time at each corner in
+minutes, from its run folders (``tclsh scripts/doc/run_times.tcl
+build/signoff/gebq``), with a bench of several runs at a corner as their
+sum.
+
+The benches took 39.5 core-minutes more than in the CI of 48f1455, most of
+it in range L's own runs: the thd bench runs range L's 10 Hz record beside
+range H's (about 4 minutes a corner), startup and startup_fast run both RNG
+states (about 4 and 1 minutes a corner), mode runs both edges (about 1
+minute a corner), noise runs range L (under a minute a corner), and the
+loop's sampled rows, now in range H, took 20.4 minutes at ss_cold against
+14.9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gebq ac
+     - 0.7
+     - 1.6
+     - 0.9
+   * - gebq kick
+     - 6.7 (2 runs)
+     - 7.0 (2 runs)
+     - 5.9 (2 runs)
+   * - gebq loop
+     - 8.5 (33 runs)
+     - 20.4 (33 runs)
+     - 1.3 (3 runs)
+   * - gebq mode
+     - 1.9 (2 runs)
+     - 1.9 (2 runs)
+     - 1.9 (2 runs)
+   * - gebq model
+     - 1.9
+     - 3.0
+     - 2.0
+   * - gebq noise
+     - 0.6 (2 runs)
+     - 2.0 (2 runs)
+     - 1.2 (2 runs)
+   * - gebq notch
+     - 0.9
+     - 2.0
+     - 1.1
+   * - gebq offset
+     - 10.1 (30 runs)
+     - -
+     - -
+   * - gebq overload
+     - 6.7 (4 runs)
+     - 6.1 (4 runs)
+     - 5.8 (4 runs)
+   * - gebq power
+     - 0.2
+     - -
+     - -
+   * - gebq prnoise
+     - 0.0
+     - 0.0
+     - 0.0
+   * - gebq relax
+     - 9.0 (4 runs)
+     - 9.4 (4 runs)
+     - 11.0 (4 runs)
+   * - gebq release
+     - 1.9
+     - 1.9
+     - 1.7
+   * - gebq startup
+     - 6.9
+     - 6.8
+     - 6.7
+   * - gebq startup_fast
+     - 2.5
+     - 2.4
+     - 2.5
+   * - gebq string
+     - 0.0
+     - 0.0
+     - 0.0
+   * - gebq thd
+     - 8.0 (2 runs)
+     - 7.6 (2 runs)
+     - 8.5 (2 runs)
+
+
 The CI of 48f1455
 -----------------
 

@@ -34,7 +34,7 @@ budgets and its curves.
                      │   └────────────────┘
             V3 ──C2──┘    IREF  SETTLE  VDD VSS
   C1, C2: 20 pF unit + 65.6 pF extension switched by RNG (gebq_cbank)
-  R1, R2: res_xhigh_po strings of 137 units (gebq_rstring)
+  R1, R2: res_xhigh_po strings of 135 units (gebq_rstring)
   X (buffer output) and XS (the pair's X side) are joined at the channel
 ```
 
@@ -50,7 +50,7 @@ budgets and its curves.
 | gebq_bias | xschem | reference diode on IREF, mirror diode, Widlar and the fold that copies its current into the tail |
 | gebq_ota | xschem | split input pair with quasi-floating gates and their resets, double recycling current-mirror OTA |
 | gebq_xbuf, gebq_zbuf | xschem | matched class-AB buffers with Miller capacitor, nulling resistor and pull-gate hold |
-| gebq_rstring | xschem | 137 res_xhigh_po units of 0.35 by 50 um (50.2 Mohm at tt) |
+| gebq_rstring | xschem | 135 res_xhigh_po units of 0.35 by 50 um (49.5 Mohm at tt) |
 | gebq_cbank | xschem | 20 pF unit, 65.6 pF extension and its nfet_01v8_lvt T switch |
 | gebq_ccii | SPICE | the core: bias, OTA and both buffers |
 | gebq_channel | SPICE | the core, two strings and two banks, the connectivity that the macro's LVS holds |
@@ -64,7 +64,7 @@ and both banks drawn and extracted by signoff, with every poly resistor
 body's fringe added (`make pex`), the macro's top-level wiring beside them
 (gebq_top), and every res_xhigh_po on the kit's sheet at the corner's
 temperature. The table is signoff/gebq.toml's report in the CI run
-`.ci/run` on a clean clone of 48f1455 with an empty HOME, written from that
+`.ci/run` on a clean clone of dbace6a with an empty HOME, written from that
 run's report by `tclsh scripts/doc/results_table.tcl build/signoff/gebq
 signoff/gebq.limits.toml signoff/gebq.toml`. Each cell is the row's worst
 value at that corner over the row's ranges, IREF ends and cases. A row over
@@ -73,63 +73,83 @@ whichever lies toward its limit, and a dash is a corner that the row does
 not hold. The core, string, bank and macro rows are in their own
 configurations (gebq_ccii, gebq_rstring, gebq_cbank and gebq_channel),
 which passed in the same run. The macro's own row, macro_f0_l on the flat
-macro, reads 36.54, 26.43 and 53.16 Hz, as bp_f0_l does.
+macro, reads 36.70, 26.53 and 53.22 Hz, against bp_f0_l's 36.70, 26.54 and
+53.22 Hz. Rows that take the worse range have rows without a limit for each
+range (function_l and function_h, notch_depth_l and notch_depth_h, loop_pm_l
+and loop_pm_h, power_l) at the end of the table, which give each range's
+figure.
 
 | row | parameter | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| bp_f0_l | Band-pass f0, range L | 26.0 to 54.0 Hz | 36.54 | 26.43 | 53.16 | pass |
-| f0_ratio | Ratio of f0, range H over range L | 3.84 to 4.16 | 4.008 | 4.024 | 3.974 | pass |
-| bp_q_l | Band-pass Q, range L | 0.85 to 1.15 | 1.013 | 1.015 | 1.007 | pass |
-| bp_q_h | Band-pass Q, range H | 0.85 to 1.15 | 1.075 | 1.075 | 1.072 | pass |
-| lp_thd | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -71.15 | -56.11 | -67.34 | pass |
-| lp_noise | Input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 2.511 | 2.721 | 3.277 | pass |
-| offset | Input-referred offset, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -8.754 | - | - | pass |
-| power | Supply power, range H | at most 2.0 uW | 0.049 | - | - | pass |
-| function_typ | Worst response error of the three functions in both ranges | at most 10.0 % | 7.867 | - | - | pass |
-| function | Worst response error of the three functions in both ranges | at most 10.0 % | 7.867 | 7.108 | 7.635 | pass |
-| loop_pm | X-terminal loop phase margin under its resistor load, both ranges | at least 45.0 deg | 57.87 | 58.91 | 61.8 | pass |
-| startup | Settling after a supply ramp, quasi-floating gates included | at most 500.0 ms | 124.8 | 100.2 | 101.1 | pass |
-| model_f0 | Verilog-A model against transistors, band-pass f0, both ranges | at most 3.0 % | 0.2883 | 0.7216 | 0.1621 | pass |
-| power_stretch | Supply power, range H | at most 1.2 uW (stretch) | 0.049 | - | - | stretch |
-| thd_stretch | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -71.15 | -56.11 | -67.34 | stretch |
-| loop_pm_mismatch | X-terminal loop phase margin, range L, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 34.85 | - | - | open, out of reach |
-| loop_pm_settle_mismatch | X-terminal loop phase margin with SETTLE high, range L, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 62.62 | - | - | pass |
-| loop_pm_mismatch_ss_cold | X-terminal loop phase margin at ss_cold, range L, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 33.07 | - | open, out of reach |
-| loop_pm_settle_mismatch_ss_cold | X-terminal loop phase margin with SETTLE high at ss_cold, range L, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 65.1 | - | pass |
-| kick_departure | Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included | at most 200.0 uV | 22.49 | 62.32 | 18.02 | pass |
-| release_thd | Low-pass THD, range H, after SETTLE falls at the tone's negative peak | at most -40.0 dB | -70.35 | -47.07 | -64 | pass |
-| loop_relaxation | Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low | at most 1000.0 uV | 77.2 | 185.4 | 138.8 | pass |
-| loop_pm_iref | X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 50.21 | 50.02 | 56.1 | pass |
-| loop_pm_settle_iref | X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 58.49 | 69.01 | 66.18 | pass |
-| overload_recovery | OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y | at most 2.0 mV | 0.2739 | 0.0006 | 0.1424 | pass |
-| notch_depth | Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF | at least 40.0 dB | 23.3 | 23.61 | 23.98 | open, out of reach |
-| startup_fast_ramp | Settling after a 10 us supply ramp, quasi-floating gates included | at most 500.0 ms | 124.9 | 100.2 | 101.1 | pass |
-| rng_recovery | Recovery after an RNG change inside its SETTLE pulse | at most 500.0 ms | 124.3 | 100.2 | 100.9 | pass |
-| string_r | String resistance at the corner's temperature against the kit's equation on the corner's sheet | -1.0 to 1.0 % | -0.01565 | -0.01483 | -0.01727 | pass |
-| string_noise | String noise power density against 4kTR | -10.0 to 10.0 % | 0.09901 | 0.0842 | 0.1114 | pass |
-| offset_stored | Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -8.078 | - | - | pass |
-| loop_pm_settle | X-terminal loop phase margin with SETTLE high, both ranges | at least 45.0 deg | 70.18 | 79.23 | 76.22 | pass |
+| bp_f0_l | Band-pass f0, range L | 26.0 to 54.0 Hz | 36.7 | 26.54 | 53.22 | pass |
+| f0_ratio | Ratio of f0, range H over range L | 3.84 to 4.16 | 4.047 | 4.065 | 4.026 | pass |
+| bp_q_l | Band-pass Q, range L | 0.85 to 1.15 | 1.034 | 1.034 | 1.027 | pass |
+| bp_q_h | Band-pass Q, range H | 0.85 to 1.15 | 1.077 | 1.079 | 1.072 | pass |
+| lp_thd | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -71.25 | -55.87 | -68.16 | pass |
+| lp_noise | Input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 2.481 | 2.689 | 3.249 | pass |
+| offset | Input-referred offset, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -8.104 | - | - | pass |
+| power | Supply power, range H | at most 2.0 uW | 0.04874 | - | - | pass |
+| function_typ | Worst response error of the three functions in both ranges | at most 10.0 % | 8.506 | - | - | pass |
+| function | Worst response error of the three functions in both ranges | at most 10.0 % | 8.506 | 8.192 | 8.193 | pass |
+| loop_pm | X-terminal loop phase margin under its resistor load, both ranges | at least 45.0 deg | 58.7 | 61.2 | 61.99 | pass |
+| startup | Settling after a supply ramp, quasi-floating gates included | at most 500.0 ms | 124.9 | 100.2 | 101.1 | pass |
+| model_f0 | Verilog-A model against transistors, band-pass f0, both ranges | at most 3.0 % | 0.284 | 0.6974 | 0.181 | pass |
+| power_stretch | Supply power, range H | at most 1.2 uW (stretch) | 0.04874 | - | - | stretch |
+| thd_stretch | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -71.25 | -55.87 | -68.16 | stretch |
+| loop_pm_mismatch | X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 36.79 | - | - | open, out of reach |
+| loop_pm_settle_mismatch | X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 66.27 | - | - | pass |
+| loop_pm_mismatch_ss_cold | X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 34.82 | - | open, out of reach |
+| loop_pm_settle_mismatch_ss_cold | X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 69.29 | - | pass |
+| lp_thd_l | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -40.0 dB | -72.3 | -65.08 | -65.3 | pass |
+| lp_thd_l_stretch | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -46.0 dB (stretch) | -72.3 | -65.08 | -65.3 | stretch |
+| kick_departure | Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included | at most 200.0 uV | 33.96 | 53.64 | 35.04 | pass |
+| release_thd | Low-pass THD, range H, after SETTLE falls at the tone's negative peak | at most -40.0 dB | -70.44 | -47.23 | -64.59 | pass |
+| loop_relaxation | Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low | at most 1000.0 uV | 35.7 | 340.7 | 144.5 | pass |
+| loop_pm_iref | X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 51.18 | 51.55 | 56.19 | pass |
+| loop_pm_settle_iref | X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 58.6 | 69.37 | 65.6 | pass |
+| overload_recovery | OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y | at most 2.0 mV | 0.2608 | 0.0022 | 0.159 | pass |
+| notch_depth | Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF | at least 40.0 dB | 23.09 | 22.75 | 23.9 | open, out of reach |
+| startup_fast_ramp | Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 124.9 | 100.2 | 101.1 | pass |
+| rng_recovery | Recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 124.3 | 100.2 | 100.9 | pass |
+| string_r | String resistance at the corner's temperature against the kit's equation on the corner's sheet | -1.0 to 1.0 % | -0.01565 | -0.01484 | -0.01727 | pass |
+| string_noise | String noise power density against 4kTR | -10.0 to 10.0 % | 0.09944 | 0.08493 | 0.1117 | pass |
+| offset_stored | Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -7.945 | - | - | pass |
+| loop_pm_settle | X-terminal loop phase margin with SETTLE high, both ranges | at least 45.0 deg | 70.42 | 79.9 | 75.74 | pass |
 | pr_noise | Input-gate pseudo-resistor noise power density against 4kT times its conductance | -10.0 to 10.0 % | 2.827e-05 | 0.0004136 | -7.167e-05 | pass |
-| thd_gate_shift | Input-gate mean under the low-pass THD tone against its rest level | -10.0 to 10.0 mV | 0.3526 | 0.1941 | 0.3278 | pass |
-| thd_gate_drift | Input-gate mean, first against last measured period of the THD tone | -1.0 to 1.0 mV | -0.0062 | -0.01767 | 0.0147 | pass |
-| tail_headroom | Tail source-drain voltage at the positive peak of the low-pass THD tone | at least 0.1 V | 0.08433 | 0.02596 | 0.1931 | open, out of reach |
-| hp_function | Worst high-pass response error in both ranges | at most 10.0 % | 1.47 | 0.9725 | 2.023 | pass |
-| model_hp | Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges | at most 3.0 % | 0.2746 | 0.9716 | 1.063 | pass |
+| thd_gate_shift | Input-gate mean under the low-pass THD tone against its rest level | -10.0 to 10.0 mV | 0.3537 | 0.193 | 0.3242 | pass |
+| thd_gate_drift | Input-gate mean, first against last measured period of the THD tone | -1.0 to 1.0 mV | -0.0057 | -0.01629 | 0.0148 | pass |
+| tail_headroom | Tail source-drain voltage at the positive peak of the low-pass THD tone | at least 0.1 V | 0.08491 | 0.02673 | 0.1932 | open, out of reach |
+| hp_function | Worst high-pass response error in both ranges | at most 10.0 % | 1.52 | 1.119 | 2.066 | pass |
+| lp_noise_l | Input-referred noise at 25 Hz, low-pass, range L | at most 5.0 uV/rtHz | 3.181 | 3.034 | 3.901 | pass |
+| power_l_ratio | Supply power in range L over that in range H | at most 0.75 | 0.6693 | - | - | pass |
+| model_hp | Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges | at most 3.0 % | 0.2583 | 0.6263 | 1.064 | pass |
+| model_range_l | Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two | at most 3.0 % | 1.022 | 2.335 | 1.671 | pass |
+| function_l | Worst response error of the three functions, range L | none (stretch) | 2.531 | 2.763 | 1.679 | stretch |
+| function_h | Worst response error of the three functions, range H | none (stretch) | 8.506 | 8.192 | 8.193 | stretch |
+| notch_depth_l | Notch depth below the passband, range L, OUT load 0 and 0.3 pF | none (stretch) | 27.44 | 27.41 | 30.53 | stretch |
+| notch_depth_h | Notch depth below the passband, range H, OUT load 0 and 0.3 pF | none (stretch) | 23.09 | 22.75 | 23.9 | stretch |
+| loop_pm_l | X-terminal loop phase margin, range L, IREF 10 nA | none (stretch) | 74.67 | 80.7 | 70.62 | stretch |
+| loop_pm_h | X-terminal loop phase margin, range H, IREF 10 nA | none (stretch) | 58.7 | 61.2 | 61.99 | stretch |
+| power_l | Supply power, range L | none (stretch) | 0.03262 | - | - | stretch |
 
 Four rows are out of reach and stand in signoff/pending with their best
 figures, each after three recorded attempts (doc/attempts): the tail's
 headroom at the THD tone's peak, the notch depth in range H, and the X loop's
-margin under mismatch at IREF 13 nA at tt and at ss_cold, whose spread
-follows the OTA's Gm through the mirror devices (datasheet, "X loop under
-mismatch"). The X loop holds 45 degrees on the nominal die at every corner
-and IREF end in both SETTLE states. The datasheet gives the rows without a
-limit, the curves and the long runs, each with its commit.
+margin under mismatch at IREF 13 nA at tt and at ss_cold, now sampled in range
+H, the range with the least nominal margin, whose spread follows the OTA's
+Gm through the mirror devices (datasheet, "X loop under mismatch"). The X
+loop holds 45 degrees on the nominal die at every corner and IREF end in both
+SETTLE states and both ranges. The datasheet gives the rows without a limit,
+the curves and the long runs, each with its commit.
 
-That CI took 23 min 8 s on 8 cores with nothing beside it. Its benches took
-149.5 core-minutes over 19.9 minutes (`tclsh scripts/doc/run_times.tcl
-build/signoff/gebq`) and the planted faults 142 s. The core-minutes set the
-time on a smaller machine: on 2 cores the same CI would take about 80
-minutes. doc/run_time.rst gives each bench's time and CI's earlier runs.
+That CI took 42 min 27 s on 8 cores with nothing beside it. Its benches took
+189.0 core-minutes over 24.1 minutes (`tclsh scripts/doc/run_times.tcl
+build/signoff/gebq`), and the planted faults 1046 s side by side, of which
+the Z copy's undersized Miller capacitor took 1010 s, its model bench at
+ss_cold solving the faulty core's points by true gmin stepping. The
+core-minutes set the time on a smaller machine: on 2 cores the same CI
+would take well over 100 minutes. doc/run_time.rst gives each bench's time
+and CI's earlier runs.
 
 ## Ports
 
