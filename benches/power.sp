@@ -32,30 +32,27 @@ cload out 0 0.3p
 set num_threads=1
 save i(vdd) v(vdd) v(out)
 
-* RANGE H
-alterparam rangel=0
-reset
-tran 100u 40m 0 100u
-let supply_avg = 0
-let supply_level = 0
-meas tran supply_avg avg i(vdd) from=20m to=40m
-meas tran supply_level avg v(vdd) from=20m to=40m
-let p_uw = -supply_avg*supply_level*1e6
-set p_h = "$&p_uw"
-destroy all
-
-* RANGE L
-alterparam rangel=1
-reset
-tran 100u 40m 0 100u
-let supply_avg = 0
-let supply_level = 0
-meas tran supply_avg avg i(vdd) from=20m to=40m
-meas tran supply_level avg v(vdd) from=20m to=40m
-let p_l_uw = -supply_avg*supply_level*1e6
+* ONE RUN A RANGE
+foreach rangel 0 1
+  destroy all
+  alterparam rangel=$rangel
+  reset
+  tran 100u 40m 0 100u
+  let supply_avg = 0
+  let supply_level = 0
+  meas tran supply_avg avg i(vdd) from=20m to=40m
+  meas tran supply_level avg v(vdd) from=20m to=40m
+  let power = -supply_avg*supply_level*1e6
+  if $rangel > 0
+    set p_l = "$&power"
+  else
+    set p_h = "$&power"
+  end
+end
 
 * A failed measure leaves its sentinel of zero, so no figure is printed.
 let p_uw = $p_h
+let p_l_uw = $p_l
 if (p_uw > 0) & (p_l_uw > 0)
   let p_ratio_l = p_l_uw/p_uw
   print p_uw p_l_uw p_ratio_l
