@@ -472,14 +472,17 @@ response error stay better than range H's (23.3 dB and 8.4 %), which the
 rows take. Range L's f0 fell by about 1 % with the tail, so the strings
 went from 137 to 135 units (an odd count keeps their ends on opposite
 edges), which raised both ranges' f0 by about 1.5 % and left range L
-between 26 and 54 Hz at both ends of IREF with about 1.9 and 1.2 % to spare
-(CI figures in the README). The ratio of the ranges moved from about 4.01 to
-4.05.
+between 26 and 54 Hz with 2.1 and 1.5 % to spare at 10 nA (bp_f0_l, 26.54
+to 53.22 Hz, extracted, CI on dbace6a). The ratio of the ranges moved from
+about 4.01 to 4.03 to 4.07 (f0_ratio, same CI).
 
-With f = 1/4 range L's loop rises to 65 to 86 degrees in use, so range H
-holds the least margin at every corner and the sampled loop rows run it.
-Range L's input parts' drain diodes sit about 44 to 51 mV lower than range
-H's, 0.126 V at ff_hot against four thermal voltages of 0.118 V.
+With f = 1/4 range L's loop rises to 65 to 86 degrees in use at every
+corner and both ends of IREF (``signoff sim`` of the loop bench on a copy of
+the extracted channel of b51e1bf), so range H holds the least margin and the
+sampled loop rows run it. Range L's input parts' drain diodes sit about 44
+to 51 mV lower than range H's, 0.126 V at ff_hot against four thermal
+voltages of 0.118 V (operating points of the power bench with RNG high, same
+copy).
 
 Pull-gate hold
 ~~~~~~~~~~~~~~

@@ -1269,9 +1269,10 @@ Range switches drawn at minimum length
 Split tail in the bias row
    With MT1 to MT4 and the range switch in the OTA's bias row the core
    widened from 246.2 to 262.5 um, past the room between the banks and the
-   macro's VSS ring (about 248 um). They are drawn in the row of the
+   macro's VSS ring (about 248 um), by Magic's bounding box of the core
+   drawn on 603988d with the split tail. They are drawn in the row of the
    buffers' bias resistor, which the 50 um snake left half empty; the core
-   is 247.1 by 443.0 um.
+   is 247.1 by 443.0 um (the same box on ca499b8).
 
 String of an even count
    The strings were first shortened from 137 to 136 units to re-centre

@@ -6,8 +6,8 @@ switched MIM banks form a multiple-input single-output biquad. The chip applies
 the LNA output to the inputs that select low-pass, band-pass, notch or
 high-pass, and pin RNG selects range L (EEG, about 37 Hz) or range H (ECG,
 four times higher). It runs untrimmed from a 0.57 to 0.66 V rail over 0 to
-70 C on about 49 nW in range H and 33 nW in range L, where RNG also runs the
-OTA's tail at a quarter.
+70 C on about 49 nW in range H and 33 nW in range L at tt (extracted, CI on
+dbace6a), where RNG also runs the OTA's tail at a quarter.
 
 The CCII+ follows the bulk-cum-quasi-floating-gate technique of Gautam and
 Sharan, "Bulk Cum QFG-Driven FVF Double Recycling Current Mirror Subthreshold
