@@ -8,7 +8,8 @@ CONFIG := signoff/gebq.toml
 # signoff/gebq.toml with the rows that carry no limit, for the targets that run them
 LONG_CONFIG := targets/gebq_long.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr
+BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr \
+  cascade_ac cascade_thd cascade_noise cascade_power cascade_startup cascade_psr
 REPORTS := build/reports
 
 .PHONY: all netlists layout leaves pex leaves-pex macro core typ corners corners-iref mc model osdi datasheet thd-sweep thd-sweep-lp thd-sweep-bp test clean schematic-plots FORCE
@@ -217,7 +218,7 @@ doc/schematics/%.png: cells/%.sch scripts/doc/schematic_plot.tcl
 # log: a target whose only faults are missed rows passes with them recorded,
 # and one with a failed run, a figure or row without a value, a log cut short
 # or any line of no known form fails.
-SAMPLED_BENCHES := offset notch
+SAMPLED_BENCHES := offset notch cascade_offset
 CORNER_LOGS := $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(BENCHES) $(SAMPLED_BENCHES)))
 RECORD = status=0; signoff sim $(1) > $(2) || status=$$?; cat $(2); \
   tclsh scripts/records/sim_verdict.tcl $(2) $$status
@@ -260,17 +261,23 @@ MC_SAMPLES := 30
 MC_POINT := tt_depth_1
 mc: netlists layout pex
 	@mkdir -p $(REPORTS)
-	@$(call RECORD,$(LONG_CONFIG) offset notch loop --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
+	@$(call RECORD,$(LONG_CONFIG) offset notch loop cascade_offset --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
 	tclsh scripts/records/notch_mc.tcl $(MC_RUN)/spec/notch $(MC_SAMPLES) $(MC_POINT) | tee $(REPORTS)/notch_mc.txt
 
-# The table reads the post script's own figure lines in the run folder,
-# because signoff's log line cuts the list short after 30 figures
+# The tables read the post scripts' own figure lines in the run folder,
+# because signoff's log line cuts the list short after 30 figures. The
+# cascade's table gives each function read as two sections: the band-pass
+# centre and its Q, the notch's floor and its -3 dB Q, and the low-pass and
+# high-pass where the phase has turned by 180 degrees, with |H| there over
+# the gain as Q.
 TYP_RUN := build/typ
 typ: netlists layout pex
 	@mkdir -p $(REPORTS)
 	@rm -rf $(TYP_RUN)
-	@$(call RECORD,$(CONFIG) ac --corner tt --out $(TYP_RUN),$(REPORTS)/typ.log)
-	@tclsh scripts/records/typ_table.tcl $(TYP_RUN)/spec/ac/tt/post.log | tee $(REPORTS)/typ_table.txt
+	@$(call RECORD,$(CONFIG) ac cascade_ac --corner tt --out $(TYP_RUN),$(REPORTS)/typ.log)
+	@{ echo "channel"; tclsh scripts/records/typ_table.tcl $(TYP_RUN)/spec/ac/tt/post.log; echo; \
+	  echo "fourth-order cascade, at OUT"; tclsh scripts/records/typ_table.tcl $(TYP_RUN)/spec/cascade_ac/tt/post.log; } \
+	  | tee $(REPORTS)/typ_table.txt
 
 # DATASHEET
 # Each bench runs into its own folder under build/datasheet with SIM_CORES
@@ -282,11 +289,11 @@ typ: netlists layout pex
 DATASHEET := build/datasheet
 SIM_CORES ?= 3
 CHANNEL_INPUTS := $(NETLISTS) build/xschem/gebq_ccii.spice $(addprefix build/pex/,$(addsuffix .spice,$(PEX_CELLS))) build/layout/gebq_cbank.gds build/pex/gebq_channel_hier.spice \
-  signoff/gebq.limits.toml scripts/post/measure.tcl
+  build/xschem/gebq_follow.spice cells/gebq_cascade.spice signoff/gebq.limits.toml scripts/post/measure.tcl
 DATASHEET_SIM = mkdir -p $(DATASHEET); \
   ( $(call RECORD,$(CONFIG) $(1) -j $(SIM_CORES) --out $(DATASHEET)/$(1) $(2),$(DATASHEET)/$(1).log) ) \
   || { rm -f $(DATASHEET)/$(1)/spec/values.csv; exit 1; }
-DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,noise offset startup psr psr_tran))
+DATASHEET_RUNS := $(addprefix $(DATASHEET)/,$(addsuffix /spec/values.csv,noise offset startup psr psr_tran cascade_psr))
 
 # THD SWEEP
 # One signoff sim run an amplitude, its corners side by side on SIM_CORES

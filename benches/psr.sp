@@ -47,6 +47,9 @@ let gate_z_op_mv = 1000*(v(xdut.xccii.xzbuf_gn) - v(xdut.xccii.bias_n))
 print gate_x_op_mv gate_z_op_mv
 destroy all
 
+* The least rejection over the functions, both ranges and both frequencies is
+* psr_worst_db.
+set worst = -1000
 foreach rl 1 0
   alterparam rangel=$rl
   set range = h
@@ -83,8 +86,15 @@ foreach rl 1 0
     let psr_{$name}_50_db = gain[0]
     let psr_{$name}_100_db = gain[2]
     print psr_{$name}_50_db psr_{$name}_100_db
+    let highest = vecmax(gain)
+    let worst = $worst
+    if highest > worst
+      set worst = "$&highest"
+    end
     destroy all
   end
 end
+let psr_worst_db = $worst
+print psr_worst_db
 .endc
 .end

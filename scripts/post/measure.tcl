@@ -1,6 +1,6 @@
 namespace eval measure {
     namespace export read_wrdata magnitudes phases interpolate lowpass bandpass notch highpass \
-        notch_depth ideal_magnitude response_error worst harmonic_amplitudes thd
+        notch_depth ideal_magnitude response_error cascade_error worst harmonic_amplitudes thd
 
     # Plain decimal or exponent form only, so nan, inf and hex are refused
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -290,6 +290,12 @@ proc measure::CheckResponse {function freqs values} {
     }
 }
 
+proc measure::CheckOrder {function order} {
+    if {$order ni {1 2}} {
+        error "$function: order must be 1 or 2 sections, got \"$order\""
+    }
+}
+
 # Vertex of the parabola through three points around index, in ln f
 proc measure::Vertex {freqs ys index kind} {
     set x0 [expr {log([lindex $freqs [expr {$index - 1}]])}]
@@ -407,8 +413,11 @@ proc measure::bandpass {freqs values} {
     return [dict create f0 $f0 q [expr {$f0 / ($f2 - $f1)}] gain $gain f1 $f1 f2 $f2]
 }
 
-proc measure::lowpass {freqs values} {
+# order is the number of second-order sections in cascade, each of which
+# turns the phase by 90 degrees at its f0; Q is then |H(f0)| over the gain
+proc measure::lowpass {freqs values {order 1}} {
     CheckResponse lowpass $freqs $values
+    CheckOrder lowpass $order
     set mags [magnitudes $values]
     set phases [phases $values]
     set gain [lindex $mags 0]
@@ -420,7 +429,7 @@ proc measure::lowpass {freqs values} {
     # 1 Hz the phase of range L already lags by about 1.7 degrees, which
     # would move f0 by 1.6 % if taken as the reference.
     set reference [expr {round([lindex $phases 0] / 180.0) * 180.0}]
-    set target [expr {$reference - 90.0}]
+    set target [expr {$reference - 90.0 * $order}]
 
     set count [llength $phases]
     for {set i 1} {$i < $count} {incr i} {
@@ -429,7 +438,7 @@ proc measure::lowpass {freqs values} {
         }
     }
     if {$i == $count} {
-        error "lowpass: phase never turns by -90 degrees within the sweep (last turn [format %.3g [expr {[lindex $phases end] - $reference}]] degrees)"
+        error "lowpass: phase never turns by -[expr {90 * $order}] degrees within the sweep (last turn [format %.3g [expr {[lindex $phases end] - $reference}]] degrees)"
     }
     # Interpolate the phase on a straight line, because it is odd about f0
     # in ln f and a quadratic through uneven neighbours does worse
@@ -467,8 +476,9 @@ proc measure::notch {freqs values} {
     return [dict create f0 $f0 q [expr {$f0 / ($f2 - $f1)}] gain $gain f1 $f1 f2 $f2 depth $depth]
 }
 
-proc measure::highpass {freqs values} {
+proc measure::highpass {freqs values {order 1}} {
     CheckResponse highpass $freqs $values
+    CheckOrder highpass $order
     set mags [magnitudes $values]
     set phases [phases $values]
     set gain [lindex $mags end]
@@ -479,7 +489,7 @@ proc measure::highpass {freqs values} {
     # Mirror of the low-pass: the reference is the phase at the top of the
     # sweep snapped to 0 or 180, and f0 lies where it has turned by +90
     set reference [expr {round([lindex $phases end] / 180.0) * 180.0}]
-    set target [expr {$reference + 90.0}]
+    set target [expr {$reference + 90.0 * $order}]
 
     set count [llength $phases]
     for {set i [expr {$count - 2}]} {$i >= 0} {incr i -1} {
@@ -488,7 +498,7 @@ proc measure::highpass {freqs values} {
         }
     }
     if {$i < 0} {
-        error "highpass: phase never turns by +90 degrees within the sweep (last turn [format %.3g [expr {[lindex $phases 0] - $reference}]] degrees)"
+        error "highpass: phase never turns by +[expr {90 * $order}] degrees within the sweep (last turn [format %.3g [expr {[lindex $phases 0] - $reference}]] degrees)"
     }
     set indices [Triple $count [expr {$i + 1}] $i]
     set xs [Column $freqs $indices log]
@@ -577,21 +587,51 @@ proc measure::ideal_magnitude {function f f0 q gain} {
 
 # Worst deviation from the ideal over f0/10 to 10 f0, in percent of gain
 proc measure::response_error {function freqs values f0 q gain} {
+    SectionsError response_error $function $freqs $values [list [dict create f0 $f0 q $q gain $gain]]
+}
+
+# The same for second-order sections in cascade, each a dict of f0, q and
+# gain: the ideal is the product of the sections' ideals, the reference gain
+# the product of their gains, and the window runs from the lowest f0 over 10
+# to ten times the highest
+proc measure::cascade_error {function freqs values sections} {
+    if {![llength $sections]} {
+        error "cascade_error: no sections"
+    }
+    SectionsError cascade_error $function $freqs $values $sections
+}
+
+proc measure::SectionsError {caller function freqs values sections} {
     if {$function ni {lowpass bandpass notch highpass}} {
-        error "response_error: unknown function \"$function\", expected lowpass, bandpass, notch or highpass"
+        error "$caller: unknown function \"$function\", expected lowpass, bandpass, notch or highpass"
     }
     CheckResponse $function $freqs $values
-    foreach {name value} [list f0 $f0 q $q gain $gain] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "response_error: $name must be a positive number, got \"$value\""
+    set gain 1.0
+    set low {}
+    set high {}
+    foreach section $sections {
+        foreach name {f0 q gain} {
+            set value {}
+            if {[dict exists $section $name]} {
+                set value [dict get $section $name]
+            }
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$caller: $name must be a positive number, got \"$value\""
+            }
+        }
+        set gain [expr {$gain * [dict get $section gain]}]
+        set f0 [dict get $section f0]
+        if {$low eq "" || $f0 / 10.0 < $low} {
+            set low [expr {$f0 / 10.0}]
+        }
+        if {$high eq "" || $f0 * 10.0 > $high} {
+            set high [expr {$f0 * 10.0}]
         }
     }
 
-    set low [expr {$f0 / 10.0}]
-    set high [expr {$f0 * 10.0}]
     set slack 1e-9
     if {$low < [lindex $freqs 0] * (1.0 - $slack) || $high > [lindex $freqs end] * (1.0 + $slack)} {
-        error "response_error: window $low to $high Hz runs beyond the sweep [lindex $freqs 0] to [lindex $freqs end] Hz"
+        error "$caller: window $low to $high Hz runs beyond the sweep [lindex $freqs 0] to [lindex $freqs end] Hz"
     }
 
     set errors {}
@@ -600,12 +640,16 @@ proc measure::response_error {function freqs values f0 q gain} {
         if {$f < $low * (1.0 - $slack) || $f > $high * (1.0 + $slack)} {
             continue
         }
-        set ideal [ideal_magnitude $function $f $f0 $q $gain]
+        set ideal 1.0
+        foreach section $sections {
+            set ideal [expr {$ideal * [ideal_magnitude $function $f [dict get $section f0] \
+                [dict get $section q] [dict get $section gain]]}]
+        }
         lappend errors [expr {abs($m - $ideal) / $gain * 100.0}]
         lappend window $f
     }
     if {[llength $errors] < 2} {
-        error "response_error: [llength $errors] points between $low and $high Hz, at least 2 needed"
+        error "$caller: [llength $errors] points between $low and $high Hz, at least 2 needed"
     }
     lassign [worst largest $errors] pct index
     return [dict create pct $pct hz [lindex $window $index]]

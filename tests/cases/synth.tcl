@@ -207,3 +207,21 @@ proc synth::scratch_dir {label} {
     file mkdir $path
     return $path
 }
+
+# Two sections in cascade, each {f0 q gain}: the product of their responses
+proc synth::cascade {function freqs sections} {
+    set values {}
+    foreach f $freqs {
+        set re 1.0
+        set im 0.0
+        foreach section $sections {
+            lassign $section f0 q gain
+            lassign [response $function $f $f0 $q $gain] a b
+            set next [expr {$re * $a - $im * $b}]
+            set im [expr {$re * $b + $im * $a}]
+            set re $next
+        }
+        lappend values [list $re $im]
+    }
+    return $values
+}

@@ -1,0 +1,44 @@
+gebq cascade_offset: the cascade's low-pass, input-referred offset at its operating point
+.include $ROOT/build/pex/gebq_channel_hier.spice
+.include $ROOT/build/xschem/gebq_follow.spice
+.include $ROOT/cells/gebq_cascade.spice
+.include $ROOT/benches/kit_terms.spice
+.param vcm={vdd/2} lp=1 bp=0 nt=0 hp=0
+
+vdd vdd 0 {vdd}
+.param iref=10n
+iref vdd iref {3*iref}
+vrng rng 0 dc 0
+vsettle settle 0 0
+
+v1s s1 0 dc 0
+v2s s2 0 dc {vcm}
+v3s s3 0 dc 0
+rs1 s1 v1 10k
+rs2 s2 v2 10k
+rs3 s3 v3 10k
+
+xdut v1 v2 v3 fout v1b v2b v3b out rng settle iref vdd 0 gebq_cascade
+.include $ROOT/benches/cascade_wiring.spice
+cload out 0 0.3p
+
+* Both sections' low-pass gain is exactly 1 at DC, so OUT minus the V2 source
+* is the cascade's offset, read at the operating point with SETTLE low, where
+* the gates sit at their leakage balance, as the channel's offset row reads
+* its own. FOUT gives channel 1 and the follower together.
+.param guess={vcm}
+.include $ROOT/benches/cascade_guess.spice
+.include $ROOT/benches/dc_start.spice
+* KLU: at ss_cold the default solver found pairs of the strings' nodes
+* singular under gmin stepping, which then fell to true gmin stepping for
+* minutes a point
+.option gmin=1e-18 klu
+.control
+set num_threads=1
+op
+let vos_mv = (v(out) - v(s2))*1000
+let vos_fout_mv = (v(fout) - v(s2))*1000
+let vos_first_mv = (v(xdut.outa) - v(s2))*1000
+print vos_mv vos_fout_mv vos_first_mv
+.endc
+.end

@@ -1,0 +1,45 @@
+gebq cascade_thd: the cascade's low-pass, 100 mV peak at 40 Hz in range H
+.include $ROOT/build/pex/gebq_channel_hier.spice
+.include $ROOT/build/xschem/gebq_follow.spice
+.include $ROOT/cells/gebq_cascade.spice
+.include $ROOT/benches/kit_terms.spice
+.param vcm={vdd/2} amp=0.1 tone=40 lp=1 bp=0 nt=0 hp=0
+
+vdd vdd 0 {vdd}
+.param iref=10n
+iref vdd iref {3*iref}
+vrng rng 0 dc 0
+vsettle settle 0 0
+
+* INPUTS THROUGH 10 KOHM
+v1s s1 0 dc 0
+v2s s2 0 dc {vcm} sin({vcm} {amp} {tone})
+v3s s3 0 dc 0
+rs1 s1 v1 10k
+rs2 s2 v2 10k
+rs3 s3 v3 10k
+
+xdut v1 v2 v3 fout v1b v2b v3b out rng settle iref vdd 0 gebq_cascade
+.include $ROOT/benches/cascade_wiring.spice
+cload out 0 0.3p
+
+* The channel's record: 60 periods from the operating point under the
+* trapezoidal rule at most 100 us a step, the last 4 measured, with the windows
+* ending at 0.5 and 1.0 s read by the post script as well.
+.param guess={vcm}
+.include $ROOT/benches/cascade_guess.spice
+.include $ROOT/benches/dc_start.spice
+* KLU: at ss_cold the default solver found pairs of the strings' nodes
+* singular under gmin stepping, which then fell to true gmin stepping for
+* minutes a point
+.option gmin=1e-18 klu
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(out) v(fout)
+tran 100u 1.5 0 100u
+linearize v(out)
+wrdata thd_lp_h.txt v(out)
+.endc
+.end
