@@ -107,18 +107,31 @@ foreach segment 1 2
   end
   let outside = (out_err gt 2m) + (fout_err gt 2m) + (gate_err gt 0.5) + (tg_err gt 0.5)
   let outside = outside gt 0.5
+  * A segment that ends with OUT or FOUT more than 50 mV from VCM has settled
+  * on a wrong state, and keeps the sentinel of 10 s, which fails its row.
+  let wrong = (abs(v(out)[end_at] - v(vdd)[end_at]/2) gt 50m) + (abs(v(fout)[end_at] - v(vdd)[end_at]/2) gt 50m)
   if $segment = 1
     let outside = outside*(time le pulse)
     let settled = 10
     meas tran settled when outside=0.5 fall=last
+    if wrong > 0
+      let settled = 10
+    end
     let settle_ms = (settled - ramp)*1000
+    let out_settled = v(out)[end_at]
+    let fout_settled = v(fout)[end_at]
   else
     let recovered = 10
     meas tran recovered when outside=0.5 fall=last
+    if wrong > 0
+      let recovered = 10
+    end
     let recovery_ms = (recovered - change)*1000
+    let out_recovered = v(out)[end_at]
+    let fout_recovered = v(fout)[end_at]
   end
 end
 wrdata cascade_startup.txt v(vdd) v(out) v(fout)
-print settle_ms recovery_ms
+print settle_ms recovery_ms out_settled fout_settled out_recovered fout_recovered
 .endc
 .end
