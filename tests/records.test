@@ -580,4 +580,15 @@ test records-12.3 {both channel decks of the model bench take the notch's fine p
     set result
 } -result {core {      set fine = 1} model {      set fine = 1}}
 
+test records-12.4 {both channel decks of the model bench run on KLU, with the ac bench's gmin} -body {
+    set decks [records::model_decks /run/header.spice /run/cells.spice /run/passives.spice \
+                   /run/fit.card /run/gebq_ccii.osdi]
+    set result {}
+    foreach name {core model} {
+        set lines [split [dict get $decks $name] \n]
+        lappend result $name [lsearch -all -inline -regexp $lines {^\.option}]
+    }
+    set result
+} -result {core {{.option gmin=1e-18 klu}} model {{.option gmin=1e-18 klu}}}
+
 cleanupTests

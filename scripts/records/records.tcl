@@ -452,6 +452,13 @@ proc records::model_decks {header netlist passives card osdi} {
     set guess [list ".include $first_guess"]
     set start_line {.include $ROOT/benches/dc_start.spice}
     set start [list ".include $dc_start"]
+    # Both channel decks run on KLU. At ss_cold the default solver's
+    # pivoting found pairs of the strings' nodes singular in range H, and
+    # whether dynamic gmin stepping then completed or fell to true gmin
+    # stepping, minutes a point, depended on the order of the core's devices
+    # in its extracted netlist.
+    set solver_line {.option gmin=1e-18}
+    set solver [list {.option gmin=1e-18 klu}]
     # the notch's fine passes at the full OUT load in both ranges, for its depth
     set notch_line {      set load = cl300f}
     set notch [list $notch_line [list $notch_line {      set fine = 1}]]
@@ -469,12 +476,12 @@ proc records::model_decks {header netlist passives card osdi} {
     dict set decks swing [compose $swing $blocks {{.param part=0} {{.param part=2}}}]
     dict set decks core [compose $ac_bench $blocks \
         [list $core_line {} $channel_line $channel $kit_line {} $guess_line $guess $start_line $start \
-              {*}$notch]]
+              $solver_line $solver {*}$notch]]
     dict set decks model [compose $ac_bench [list $header $kit_terms $passives] \
         [list $core_line [list ".include [file join $root models gebq_ccii_model.spice]" \
                                ".include $card"] \
               $channel_line $channel $kit_line {} $guess_line $guess $start_line $start \
-              .control [list .control "pre_osdi $osdi"] {*}$notch]]
+              $solver_line $solver .control [list .control "pre_osdi $osdi"] {*}$notch]]
     return $decks
 }
 
