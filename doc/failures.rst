@@ -1253,6 +1253,49 @@ Model fit short of the push limit at ff_hot
    0dec55f. The load sweep now runs through 17 Mohm, and the Z sweeps keep
    51.7 Mohm.
 
+Model fault's range-H points by true gmin stepping
+   In the CI of dbace6a the planted fault that undersizes the Z copy's
+   Miller capacitor took 1010 s, most of it in one ngspice run, the model
+   bench's channel deck on the faulty core at ss_cold. Run by hand on
+   e85a423 (``signoff sim signoff/gebq.toml model --corner ss_cold`` with
+   NGSPICE_RUNS=2), that deck took 939 s against 101 s on the nominal core. Each of its seven
+   range-H points found a pair of R2's unit nodes singular in dynamic gmin
+   stepping and completed in true gmin stepping, 1 to 4.4 minutes a point.
+   The fault changes no DC element. The faulty core's extracted netlist
+   holds the nominal one's devices, the Miller capacitor's size apart, in
+   another order, because Magic writes them in the order of the layout, and
+   the default solver's pivoting on the strings (above, "Strings singular
+   to the default solver in the terminal deck") follows that order. A deck
+   of range H's low-pass point alone at ss_cold fell to true gmin stepping
+   on the fault's order (265 s) and on 8 of 12 random orders of the nominal
+   core's devices (32 to 197 s, one of them then taking its point from a
+   transient ramp), and completed in dynamic gmin stepping in 7 to 10 s on
+   the nominal order and the other four. On KLU it completed in dynamic
+   gmin stepping on all 14 orders, in 6 to 13 s. A first guess does not
+   help: with a .nodeset on every node at KLU's point, the default solver
+   still took true gmin stepping on the fault's order (52 s).
+
+   Both channel decks of the model bench, the core's and the model's, now
+   run on KLU (a021708), and the faulty core's deck at ss_cold took 132 s
+   (CI run time, "The model bench on KLU"). The model's figures did not
+   move, and model_f0 on the faulty core read 13.36, 12.97 and 13.98 % at
+   tt, ss_cold and ff_hot against 13.36, 12.81 and 13.98 % before. On the
+   nominal core model_f0 read 0.29, 0.72 and 0.18 % against 0.28, 0.70 and
+   0.18 %, model_hp 0.24, 0.75 and 1.06 % against 0.26, 0.63 and 1.06 %,
+   and model_range_l 0.85, 2.94 and 1.58 % against 1.02, 2.34 and 1.67 %.
+   The move of model_range_l at ss_cold is the core's range-L notch, 27.58
+   against 27.41 dB, and it is no more than the order of the devices gives
+   on either solver. The range-L part of the same deck at ss_cold on the
+   nominal order and three random ones read that notch at 27.41, 26.76,
+   25.81 and 27.29 dB on the default solver and 27.58, 26.61, 26.76 and
+   27.77 dB on KLU, against the model's 26.77 dB, so model_range_l at
+   ss_cold would read anywhere from 0.04 to 3.75 % on the same circuit.
+   The notch follows the level of A, which a deck of the notch's point
+   alone puts between 284.05 and 285.19 mV in the same eight cases, at
+   about 1.5 dB a millivolt, and a 0.5 mV
+   step of V2 on one order moved it by 1.0 dB as well. At reltol 1e-4 two
+   of three orders lost the DC point, and at abstol 1e-15 all three.
+
 Range L's own bias
 ------------------
 

@@ -5,6 +5,57 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
+The model bench on KLU
+----------------------
+
+The model bench's two channel decks run on KLU from a021708, because on the
+default solver the planted fault's reordered core took every range-H point
+at ss_cold from true gmin stepping (Design failures, "Model fault's range-H
+points by true gmin stepping"). The table gives the wall time of ``signoff
+sim signoff/gebq.toml model --corner CORNER --out DIR`` in seconds, with
+that of the core's channel deck in parentheses (from the run folder's file
+times), on e85a423 and on a021708, on the nominal tree and on a copy with
+tests/faults/zbuf_miller_undersized.patch applied. Each bench ran alone
+with NGSPICE_RUNS=2 on a machine shared with other work, so its six decks
+ran two at a time rather than at once as in CI, and the load of the
+machine varied: the nominal core's deck at ss_cold on e85a423 took 101,
+120 and 137 s in three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - core
+     - commit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - nominal
+     - e85a423
+     - 122 (57)
+     - 222 (101)
+     - 136 (59)
+   * - faulty
+     - e85a423
+     - 119 (49)
+     - 1056 (939)
+     - 152 (71)
+   * - nominal
+     - a021708
+     - 132 (47)
+     - 279 (147)
+     - 180 (77)
+   * - faulty
+     - a021708
+     - 130 (42)
+     - 248 (132)
+     - 155 (58)
+
+Run by hand at ss_cold with signoff's start-up file, two at a time, the
+core's deck took 120 and 137 s on the nominal core on the default solver, 152 s on
+the nominal core on KLU and 149 s on the faulty core on KLU. The fault
+still fails model_f0 at every corner (13.36, 12.97 and 13.98 % at tt,
+ss_cold and ff_hot on a021708). No CI has run on a021708.
+
 The CI of dbace6a
 -----------------
 
