@@ -8,11 +8,10 @@ CONFIG := signoff/gebq.toml
 # signoff/gebq.toml with the rows that carry no limit, for the targets that run them
 LONG_CONFIG := targets/gebq_long.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr \
-  cascade_ac cascade_thd cascade_noise cascade_power cascade_startup cascade_psr
+BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr cascade_psr
 REPORTS := build/reports
 
-.PHONY: all netlists layout leaves pex leaves-pex macro core typ corners corners-iref mc model osdi datasheet thd-sweep thd-sweep-lp thd-sweep-bp test clean schematic-plots FORCE
+.PHONY: all netlists layout leaves pex leaves-pex macro core typ corners corners-iref mc cascade model osdi datasheet thd-sweep thd-sweep-lp thd-sweep-bp test clean schematic-plots FORCE
 all: netlists
 
 netlists: $(NETLISTS) build/xschem/gebq_ccii.spice build/xschem/gebq_channel.spice build/xschem/gebq_cbank_schematic.spice
@@ -218,7 +217,7 @@ doc/schematics/%.png: cells/%.sch scripts/doc/schematic_plot.tcl
 # log: a target whose only faults are missed rows passes with them recorded,
 # and one with a failed run, a figure or row without a value, a log cut short
 # or any line of no known form fails.
-SAMPLED_BENCHES := offset notch cascade_offset
+SAMPLED_BENCHES := offset notch
 CORNER_LOGS := $(addprefix $(REPORTS)/corners/,$(addsuffix .log,$(BENCHES) $(SAMPLED_BENCHES)))
 RECORD = status=0; signoff sim $(1) > $(2) || status=$$?; cat $(2); \
   tclsh scripts/records/sim_verdict.tcl $(2) $$status
@@ -249,6 +248,21 @@ $(REPORTS)/corners_iref/%.log: netlists layout pex FORCE
 	@mkdir -p $(REPORTS)/corners_iref
 	@$(call RECORD,$(LONG_CONFIG) $* --samples 0 --at iref=$(IREF_ENDS) --out build/corners_iref/$*,$@)
 
+# CASCADE
+# The cascade's rows that are not yet in CI (targets/gebq_cascade.toml), each
+# bench at every corner, its samples and its at values as its rows set them,
+# into build/reports/cascade, met or not.
+CASCADE_CONFIG := targets/gebq_cascade.toml
+CASCADE_BENCHES := cascade_ac cascade_thd cascade_noise cascade_offset cascade_startup
+CASCADE_LOGS := $(addprefix $(REPORTS)/cascade/,$(addsuffix .log,$(CASCADE_BENCHES)))
+
+cascade: $(CASCADE_LOGS)
+	cat $(CASCADE_LOGS) > $(REPORTS)/cascade.log
+
+$(REPORTS)/cascade/%.log: netlists layout pex FORCE
+	@mkdir -p $(REPORTS)/cascade
+	@$(call RECORD,$(CASCADE_CONFIG) $* --out build/cascade/$*,$@)
+
 FORCE:
 
 # The offset, notch and loop benches' fixed-seed samples at tt. The notch
@@ -261,7 +275,7 @@ MC_SAMPLES := 30
 MC_POINT := tt_depth_1
 mc: netlists layout pex
 	@mkdir -p $(REPORTS)
-	@$(call RECORD,$(LONG_CONFIG) offset notch loop cascade_offset --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
+	@$(call RECORD,$(LONG_CONFIG) offset notch loop --corner tt --out $(MC_RUN),$(REPORTS)/mc.log)
 	tclsh scripts/records/notch_mc.tcl $(MC_RUN)/spec/notch $(MC_SAMPLES) $(MC_POINT) | tee $(REPORTS)/notch_mc.txt
 
 # The tables read the post scripts' own figure lines in the run folder,

@@ -4,7 +4,7 @@ gebq cascade_startup: a supply ramp with SETTLE held for 100 ms, then RNG change
 .include $ROOT/cells/gebq_cascade.spice
 .include $ROOT/benches/kit_terms.spice
 .param ramp=1m hold=100m edge=10u rangel=1 lp=1 bp=0 nt=0 hp=0
-.param change=600m pulse={change-10m} release={change+100m}
+.param change=520m pulse={change-10m} release={change+100m}
 vchange change 0 dc {change}
 vpulse pulse 0 dc {pulse}
 
@@ -45,8 +45,8 @@ cload out 0 0.3p
 * their levels at the end of the segment, each block's quasi-floating gates'
 * errors summed within 10 mV, as the channel's benches hold its eight, and
 * each block's dropped tail fingers' gate within 1 mV. Start-up counts from
-* the end of the ramp to the rise of the SETTLE pulse (590 ms), recovery from
-* the RNG change to the end of the run (600 ms), so a record still moving at
+* the end of the ramp to the rise of the SETTLE pulse (510 ms), recovery from
+* the RNG change to the end of the run (1.03 s), so a record still moving at
 * the end of its segment reads past the 500 ms limit.
 .param guess=0
 .include $ROOT/benches/cascade_guess.spice
@@ -69,7 +69,7 @@ save v(vdd) v(out) v(fout)
 + v(xdut.xch1.xccii.xxbuf_gn) v(xdut.xch1.xccii.xzbuf_gn) v(xdut.xfollow.xxbuf.gn)
 + v(xdut.xch2.xccii.xxbuf_gn) v(xdut.xch2.xccii.xzbuf_gn)
 + v(xdut.xch1.xccii.xbias_tg) v(xdut.xfollow.xbias.tg) v(xdut.xch2.xccii.xbias_tg)
-tran 100u 1.2 0 100u
+tran 100u 1.03 0 100u
 let change = @vchange[dc]
 let pulse = @vpulse[dc]
 let ramp = 1m

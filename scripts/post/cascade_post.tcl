@@ -19,7 +19,7 @@ if {[catch {ngspice::check_dc [file join $run_dir run.log]} message]} {
 
 # Each function's measure and its order: the cascade at OUT holds two
 # sections, and each channel alone one
-set functions {lp lowpass bp bandpass notch notch hp highpass}
+set functions {bp bandpass lp lowpass notch notch hp highpass}
 set ranges {l h}
 
 proc measured {function values order} {
@@ -50,8 +50,25 @@ proc ratios {numerators denominators} {
     return $result
 }
 
+# The high-pass gain is read at ten times the band-pass centre, the top of
+# the response error's window, because at the sweep's top (10 kHz) it reads
+# the follower's own bandwidth in range L and its peaking in range H
+proc below {freqs values top} {
+    set kept_freqs {}
+    set kept_values {}
+    foreach f $freqs value $values {
+        if {$f <= $top} {
+            lappend kept_freqs $f
+            lappend kept_values $value
+        }
+    }
+    list $kept_freqs $kept_values
+}
+
 # READ AND MEASURE
-# Demand 20 points a decade at least, as the channel's ac post does
+# Demand 20 points a decade at least, as the channel's ac post does. The
+# band-pass goes first in each range, so that the high-pass can be cut at its
+# centre.
 
 set figures {}
 foreach range $ranges {
@@ -65,13 +82,22 @@ foreach range $ranges {
         }
         set freqs [dict get $data frequency]
         set out [dict get $data v(out)]
-        if {[catch {ratios $out [dict get $data v(fout)]} second]} {
+        set fout [dict get $data v(fout)]
+        if {[catch {ratios $out $fout} second]} {
             fail "$path: $second"
         }
-        set cascade($short,$range) [measured $function $out 2]
-        set first($short,$range) [measured $function [dict get $data v(fout)] 1]
-        set last($short,$range) [measured $function $second 1]
         set response($short,$range) [list $path $freqs $out]
+        if {$short eq "hp"} {
+            set top [expr {10.0 * max([dict get $cascade(bp,$range) f0], [dict get $first(bp,$range) f0],
+                                      [dict get $last(bp,$range) f0])}]
+            set all_freqs $freqs
+            lassign [below $all_freqs $out $top] freqs out
+            lassign [below $all_freqs $fout $top] freqs fout
+            lassign [below $all_freqs $second $top] freqs second
+        }
+        set cascade($short,$range) [measured $function $out 2]
+        set first($short,$range) [measured $function $fout 1]
+        set last($short,$range) [measured $function $second 1]
         lappend figures f0_${short}_${range}_hz [dict get $cascade($short,$range) f0] \
                         q_${short}_${range} [dict get $cascade($short,$range) q] \
                         gain_${short}_${range} [dict get $cascade($short,$range) gain]
