@@ -1344,3 +1344,66 @@ Model bench on a body's infinite magnitude
    and differences already taken as notes. The log scan now takes an
    overflow of abs as a note on the same condition, and fails any other
    function's (tests/ngspice.test, scan-1.10 to 1.12).
+
+Fourth-order cascade
+--------------------
+
+The runs below are ``signoff sim signoff/gebq.toml BENCH`` on the cascade's
+first cut (6cd8ace and after), with the follower as the core's bias cell, OTA
+and X buffer at the core's sizes and no Z copy, unless a later follower is
+named.
+
+Channel 2's wiring read as strings
+   The first cascade ac deck selected each function with ``if $function =
+   lp``, which ngspice's control language reads as a vector named lp, so
+   every sweep ran with no AC source and wrote zeros. The deck selects the
+   function by number, as the channel's ac deck does.
+
+High-pass gain read at the sweep's top
+   The channel's high-pass fit takes its gain at 10 kHz. Through the
+   follower, range L's FOUT over its input read 0.150 there and range H's
+   1.26, the follower's own roll-off and peaking rather than the passband,
+   which put the cascade's high-pass error at 800 % in range L at tt. The
+   cascade's post reads each high-pass at ten times its band-pass centre,
+   the top of the response error's window (1.52 % and 3.22 % at tt).
+
+Follower without the Z copy
+   Taking the Z buffer off the OTA's output also took its Miller capacitor
+   and nulling resistor, which had damped that node, and the follower's
+   crossover moved past the zero of CC and RZ onto the loop's flat gain. In
+   the cascade at tt FOUT peaked to 1.26 of its input at 10 kHz in range H,
+   and at ss_cold in range H the start-up bench showed FOUT swinging 0.13 to
+   0.40 V at about a millisecond while SETTLE was high, after which the
+   cascade settled with OUT at 9 mV and FOUT at 2 mV. The design review
+   measured the follower's margin at 22 to 45 degrees by function (C1, C2).
+   The follower is resized before the cascade's rows enter CI.
+
+Start-up settled on a dead state
+   The cascade's start-up bench first counted a run as settled when OUT,
+   FOUT and the gates stopped moving, as the channel's bench does, and so
+   read 113.7 ms at ss_cold in range H for the dead state above. The bench
+   now fails a segment that ends with OUT or FOUT more than 50 mV from VCM.
+
+Start-up segment ending after the SETTLE pulse
+   The first start-up segment ended at the RNG change, 10 ms after the
+   SETTLE pulse had risen, so its reference levels were those of the pulse
+   and the settling time read 589 ms at tt against 125 ms. The segment now
+   ends where the pulse rises.
+
+Cascade operating point at ss_cold
+   At ss_cold the cascade has a second DC solution, with channel 1's OUT
+   near 0.105 V, its node A at 0.135 V, FOUT at 0.108 V and the follower's
+   quasi-floating gates tens of mV off their followers, which gmin
+   stepping, source stepping and a transient ramp all reached from the
+   channel's first guess on both solvers. The same deck with the follower's
+   input on channel 1's V2 instead reached the right point, and a plain
+   Newton solve from a nodeset of every named net near the right point
+   converged there in 12 s, so both solutions exist. The cascade's first
+   guess now names each block's OTA output, tail, bias lines, pull gates and
+   gates, which brings gmin stepping to the right point in most of the
+   cascade ac deck's eight points, and its decks run on KLU, on which the
+   default solver's singular pivots on the strings' nodes do not stop gmin
+   stepping. Two of the eight points (range H band-pass and high-pass) still
+   fell to a transient ramp, and the noise deck, which must run on the
+   default solver, did not finish in 30 minutes at ss_cold. Both follow the
+   follower's loop, and the rows stay out of CI until it holds.

@@ -158,4 +158,42 @@ test broken-1.7 {a missing configuration fails} -body {
     results::table $case {tt} [list [file join $case no_such.toml]]
 } -returnCodes error -match glob -result "*no_such.toml: file not found"
 
+# ROWS WITH AND WITHOUT A LIMIT
+
+# The case with one more row, a stretch row without a limit that reads the
+# gain's figure
+proc unlimited_case {} {
+    set dir [file join $::scratch unlimited]
+    file delete -force $dir
+    file copy $::case $dir
+    set config [file join $dir config.toml]
+    set channel [open $config a]
+    puts $channel "\n\[\[spec\]\]\nname = \"gain_alone\"\nabout = \"Gain alone\"\nfigure = \"ac.gain_db\"\nunit = \"dB\"\nstretch = true"
+    close $channel
+    set values [file join $dir spec values.csv]
+    set channel [open $values a]
+    puts $channel "gain_alone,tt,48.25,dB,extracted"
+    close $channel
+    return $dir
+}
+
+test which-1.1 {the rows with a limit leave out a row without one} -body {
+    set dir [unlimited_case]
+    lmap cells [results::rows $dir {tt} [list [file join $dir config.toml]] limited] {lindex $cells 0}
+} -result {gain ripple f0 spread power}
+
+test which-1.2 {the rows without a limit are that row alone, its limit none} -body {
+    set dir [unlimited_case]
+    results::rows $dir {tt} [list [file join $dir config.toml]] unlimited
+} -result {{gain_alone {Gain alone} {none (stretch)} 48.25 stretch}}
+
+test which-1.3 {every row is kept by default} -body {
+    set dir [unlimited_case]
+    llength [results::rows $dir {tt} [list [file join $dir config.toml]]]
+} -result 6
+
+test which-1.4 {an unknown choice fails} -body {
+    results::rows $case {tt} [list [file join $case config.toml]] some
+} -returnCodes error -result {rows: which must be all, limited or unlimited, got "some"}
+
 cleanupTests

@@ -131,9 +131,19 @@ proc results::limit {row} {
 }
 
 # Each row as a list: its name, about, limit, a value for each corner and its
-# status
-proc results::rows {report_dir corners configs} {
-    set rows [read_rows $configs]
+# status. which keeps every row (all), the rows with a limit (limited) or the
+# rows without one (unlimited).
+proc results::rows {report_dir corners configs {which all}} {
+    if {$which ni {all limited unlimited}} {
+        error "rows: which must be all, limited or unlimited, got \"$which\""
+    }
+    set rows {}
+    foreach row [read_rows $configs] {
+        set limited [expr {[dict exists $row min] || [dict exists $row max]}]
+        if {$which eq "all" || ($which eq "limited") == $limited} {
+            lappend rows $row
+        }
+    }
     set values [read_values [file join $report_dir spec values.csv]]
     set status [read_status [file join $report_dir report.json]]
     set table {}
@@ -169,20 +179,20 @@ proc results::header {corners} {
 }
 
 # A Markdown table
-proc results::table {report_dir corners configs} {
+proc results::table {report_dir corners configs {which all}} {
     set header [header $corners]
     set lines [list "| [join $header { | }] |"]
     lappend lines "|[string repeat { --- |} [llength $header]]"
-    foreach cells [rows $report_dir $corners $configs] {
+    foreach cells [rows $report_dir $corners $configs $which] {
         lappend lines "| [join $cells { | }] |"
     }
     return [join $lines \n]
 }
 
 # An rst list-table
-proc results::list_table {report_dir corners configs} {
+proc results::list_table {report_dir corners configs {which all}} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach cells [concat [list [header $corners]] [rows $report_dir $corners $configs]] {
+    foreach cells [concat [list [header $corners]] [rows $report_dir $corners $configs $which]] {
         lappend lines "   * - [lindex $cells 0]"
         foreach cell [lrange $cells 1 end] {
             lappend lines "     - $cell"
@@ -193,15 +203,24 @@ proc results::list_table {report_dir corners configs} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set command table
-    if {[lindex $argv 0] eq "--rst"} {
-        set command list_table
+    set which all
+    while {[string match --* [lindex $argv 0]]} {
+        switch -- [lindex $argv 0] {
+            --rst       {set command list_table}
+            --limited   {set which limited}
+            --unlimited {set which unlimited}
+            default {
+                puts stderr "results_table: unknown option [lindex $argv 0]"
+                exit 1
+            }
+        }
         set argv [lrange $argv 1 end]
     }
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh scripts/doc/results_table.tcl ?--rst? REPORT_DIR CONFIG..."
+        puts stderr "usage: tclsh scripts/doc/results_table.tcl ?--rst? ?--limited|--unlimited? REPORT_DIR CONFIG..."
         exit 1
     }
-    if {[catch {results::$command [lindex $argv 0] {tt ss_cold ff_hot} [lrange $argv 1 end]} table]} {
+    if {[catch {results::$command [lindex $argv 0] {tt ss_cold ff_hot} [lrange $argv 1 end] $which} table]} {
         puts stderr "results_table: $table"
         exit 1
     }
