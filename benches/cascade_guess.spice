@@ -16,12 +16,12 @@
 + v(xdut.xch1.xccii.xota_gla)={0.64*guess} v(xdut.xch1.xccii.xota_glb)={0.64*guess} v(xdut.xch1.xccii.xota_glc)={0.64*guess}
 + v(xdut.xch1.xccii.xota_gra)={0.64*guess} v(xdut.xch1.xccii.xota_grb)={0.64*guess} v(xdut.xch1.xccii.xota_grc)={0.64*guess}
 + v(xdut.xch1.xccii.xota_ry)={0.64*guess} v(xdut.xch1.xccii.xota_rx)={0.64*guess}
-.nodeset v(xdut.xfollow.drive)={1.17*guess} v(xdut.xfollow.tail)={1.43*guess}
-+ v(xdut.xfollow.bias_n)={1.15*guess} v(xdut.xfollow.bias_p)={1.02*guess}
-+ v(xdut.xfollow.xxbuf.gn)={1.15*guess}
-+ v(xdut.xfollow.xota.gla)={0.64*guess} v(xdut.xfollow.xota.glb)={0.64*guess} v(xdut.xfollow.xota.glc)={0.64*guess}
-+ v(xdut.xfollow.xota.gra)={0.64*guess} v(xdut.xfollow.xota.grb)={0.64*guess} v(xdut.xfollow.xota.grc)={0.64*guess}
-+ v(xdut.xfollow.xota.ry)={0.64*guess} v(xdut.xfollow.xota.rx)={0.64*guess}
+.nodeset v(xdut.xfollow.xf.drive)={1.17*guess} v(xdut.xfollow.xf.tail)={1.43*guess}
++ v(xdut.xfollow.xf.bias_n)={1.15*guess} v(xdut.xfollow.xf.bias_p)={1.02*guess}
++ v(xdut.xfollow.xf.xxbuf.gn)={1.15*guess}
++ v(xdut.xfollow.xf.xota.gla)={0.64*guess} v(xdut.xfollow.xf.xota.glb)={0.64*guess} v(xdut.xfollow.xf.xota.glc)={0.64*guess}
++ v(xdut.xfollow.xf.xota.gra)={0.64*guess} v(xdut.xfollow.xf.xota.grb)={0.64*guess} v(xdut.xfollow.xf.xota.grc)={0.64*guess}
++ v(xdut.xfollow.xf.xota.ry)={0.64*guess} v(xdut.xfollow.xf.xota.rx)={0.64*guess}
 .nodeset v(xdut.xch2.xccii.drive)={1.17*guess} v(xdut.xch2.xccii.tail)={1.38*guess}
 + v(xdut.xch2.xccii.bias_n)={1.15*guess} v(xdut.xch2.xccii.bias_p)={1.02*guess}
 + v(xdut.xch2.xccii.xxbuf_gn)={1.15*guess} v(xdut.xch2.xccii.xzbuf_gn)={1.15*guess}

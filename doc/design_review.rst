@@ -2027,3 +2027,126 @@ The reviewer also suggested a dummy finger at each end of the tail. It is
 not drawn: the fingers sit beside the buffers' bias resistor in one row, and
 the tail's current sets only the OTA's Gm, whose spread the loop and f0 rows
 already carry.
+
+Fourth-order cascade, first cut
+-------------------------------
+
+The cascade is channel 1, a follower and channel 2 (cells/gebq_cascade.spice).
+The follower, gebq_follow, is the core's bias cell, OTA and X buffer at the
+core's sizes with no Z copy, simulated as a schematic with estimated wire
+loads (cells/gebq_follow_wires.spice) until it is drawn. The plan's findings
+K1 to K4 and the landing's E18 to E21 are listed first with what covers them.
+The sized first cut was then given with the specification and the plan to
+one reviewer with no part in it, who simulated it on a scratch copy of
+e85a423 (C1 to C7). Its figures are that reviewer's runs; the runs named in
+the last column are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 27 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - K1
+     - One IREF pin into three reference diodes gives each block a third of
+       its reference.
+     - The cascade's IREF pin joins the three MREF diodes and takes three
+       times a block's reference; every cascade deck feeds it 3 iref, so
+       each block runs at the channel rows' 7, 10 or 13 nA.
+     - the cascade decks' IREF source; the Ports table
+   * - K2
+     - The offset budget leaves no room for a 30-sample row.
+     - Not built in the first cut: the split between the channels and the
+       follower comes with the redrawn core. Row cascade_offset stands in
+       targets/gebq_cascade.toml.
+     - make cascade (cascade_offset, 30 samples at tt)
+   * - K3
+     - The cascade's benches at three corners take CI past 45 minutes.
+     - Only the cascade's power row is in CI until the follower holds; the
+       other rows' benches were timed at tt and ss_cold (doc/run_time.rst).
+     - CI's wall time; make cascade
+   * - K4
+     - A pin on channel 1's OUT cannot be budgeted.
+     - gebq_cascade has no port on channel 1's OUT; the cascade's post fits
+       channel 1 at FOUT and channel 2 as OUT over FOUT.
+     - cells/gebq_cascade.spice; cascade_ac's section figures
+   * - E18
+     - A planted fault's model bench at ss_cold took 13 to 18 minutes of
+       true gmin stepping and set CI's time.
+     - The model bench's channel decks run on KLU (Design failures, "Model
+       fault's range-H points by true gmin stepping"); the faulty core's
+       bench at ss_cold took 248 s against 1056 s, and the fault still
+       fails model_f0 at every corner.
+     - the fault zbuf_miller_undersized in CI; doc/run_time.rst
+   * - E19
+     - The supply rejection moved by up to 10.6 dB between a641df8 and
+       7724b37, untraced.
+     - See the supply-rejection note of this review below.
+     - psr and cascade_psr rows without a limit (make datasheet)
+   * - E20
+     - The README and datasheet grew past the product.
+     - The README gives the rows with a limit; the rows without one are in
+       the datasheet, from the same CI.
+     - read at landing
+   * - E21
+     - Range L's band-pass tone at ff_hot and 7 nA still moves at 1.5 s.
+     - Not run in this step: the record is lengthened until its last two
+       windows agree within 0.5 dB when the long targets run on the drawn
+       cascade's tree.
+     - make thd-sweep-bp, not run here
+   * - C1
+     - Without the Z copy the follower's crossover lies past the zero of
+       CC and RZ: at tt and 13 nA in range H, 24.5 degrees in low-pass
+       (18.9 kHz), 30.3 in band-pass, 32.1 in high-pass; doubling CC alone
+       gave 28.3.
+     - Open: the follower is resized for its load before its rows enter
+       CI. A stub of the Z copy's CC and RZ to VSS gave 61.0 degrees in
+       low-pass at tt in the reviewer's run; the same stub in the cascade
+       at ss_cold did not start (OUT at 0.563 V after the ramp in range H).
+     - row cascade_follow_loop (make cascade)
+   * - C2
+     - Under the band-pass load at 7 nA the loop holds 44.1 and 36.0
+       degrees in range H (SETTLE low and high) even with the stub: the
+       load is C2 into channel 2's node A, which the Z copy leaves nearly
+       floating, and reads a negative real part near 1 kHz.
+     - Open, with C1; the follower's row runs with all of channel 2 as its
+       load.
+     - row cascade_follow_loop
+   * - C3
+     - The schematic core reads the loop 10 to 15 degrees better than the
+       extracted one, and estimated node capacitances recover only 8.7 of
+       the 15.5 degrees.
+     - The schematic follower must hold its row by that gap until it is
+       drawn; its row is judged on the extraction once drawn.
+     - row cascade_follow_loop; the follower's locked row once drawn
+   * - C4
+     - The cascade's range-H notch error is 13.6 % at 10 f0 against 10 %,
+       the two sections' high-side gain deficits adding (8.8 and 8.5 %
+       alone).
+     - Open: it follows the channel's range-H notch, whose floor is out of
+       reach after three attempts (doc/attempts); the project's runs read
+       13.7 % at tt.
+     - row cascade_function (make cascade)
+   * - C5
+     - One transient cannot hold two cold start-ups: after 300 ms with the
+       supply off one channel's OUT still sits at 0.153 V.
+     - Two runs a corner, one per RNG state, each a ramp and one RNG edge
+       (cascade_startup, at = rangel 0 and 1).
+     - rows cascade_startup and cascade_rng_recovery
+   * - C6
+     - The follower's loop row alone took 69.8 core-minutes, 49.5 of them
+       at ss_cold with three states on a transient point; the cascade's
+       benches come near 171 core-minutes by hand, and 330 core-minutes
+       would put CI past 45 minutes.
+     - The follower's loop bench solves each state once by alter without a
+       reset; the cascade's decks take a first guess of their own and run
+       on KLU; the rows stay out of CI until their time fits.
+     - doc/run_time.rst
+   * - C7
+     - The high-pass gain read at 10 kHz reads the follower, 0.147 of the
+       input in range L, and puts the cascade's high-pass error at 820 %.
+     - The cascade's post reads each high-pass at ten times its band-pass
+       centre.
+     - cascade_ac's err_hp figures

@@ -1,0 +1,140 @@
+gebq follow_loop: follower X-terminal loop gain under channel 2's input network, every function, both ranges, both SETTLE states
+.include $ROOT/build/xschem/gebq_follow.spice
+.include $ROOT/cells/gebq_follow_wires.spice
+.include $ROOT/build/pex/gebq_channel_hier.spice
+.include $ROOT/benches/kit_terms.spice
+
+* The loop is broken between the follower's X output and its XS sense input,
+* which the cascade joins at FOUT, for Tian's two injections. Every state is
+* set by alter, with no reset, so that the deck is parsed once.
+.param vcm={vdd/2}
+.param open=1e15
+
+vdd vdd 0 {vdd}
+.param iref=10n
+iref vdd iref {iref}
+ifollow vdd iref_follow {iref}
+vctl ctl 0 dc {vctl}
+vrng rng 0 dc 0
+vsettle settle 0 dc 0
+
+* CHANNEL 1'S OUTPUT
+* Channel 1's R1 into a VCM source in place of its low-impedance X. Channel
+* 1's C1, which would hold Y near its rest at the loop's frequencies in
+* every function, is left out, so Y sees the string's 50 Mohm alone.
+vx1 x1 0 dc {vcm}
+xr1_source x1 y 0 gebq_rstring
+
+* FOLLOWER WITH THE BREAK
+xfollow fo fout y iref_follow settle rng vdd 0 gebq_follow_wired
+vinj fo fout dc 0 ac 1
+iinj 0 fout dc 0 ac 0
+
+* CHANNEL 2
+* Each input joins FOUT or its rest level through 10 kohm, by the function
+* table; the control block opens one path of each pair.
+v1s s1 0 dc 0
+v2s s2 0 dc {vcm}
+v3s s3 0 dc 0
+r1f fout v1 {open}
+r1r s1 v1 10k
+r2f fout v2 1
+r2r s2 v2 {open}
+r3f fout v3 {open}
+r3r s3 v3 10k
+xdut v1 v2 v3 out rng settle iref vdd 0 gebq_channel
+cload out 0 0.3p
+
+.param guess={vcm}
+.include $ROOT/benches/first_guess.spice
+.nodeset v(fout)={guess} v(y)={guess}
+.include $ROOT/benches/dc_start.spice
+.option gmin=1e-18
+
+.control
+set num_threads=1
+let level = @vctl[dc]
+set high = "$&level"
+
+* STATES
+* Range H and L, SETTLE low and high, and for each the four functions, whose
+* paths to FOUT are 1 for V2 (low-pass), V3 (band-pass), V1 and V2 (notch)
+* and V1 (high-pass). Each state's two sweeps are one injection each.
+set least = 1000
+foreach rangel 0 1
+  set range = h
+  alter vrng dc = 0
+  if $rangel = 1
+    set range = l
+    alter vrng dc = $high
+  end
+  foreach settle 0 1
+    if $settle = 0
+      alter vsettle dc = 0
+      set state = $range
+    else
+      alter vsettle dc = $high
+      set state = {$range}s
+    end
+    foreach code 1 2 3 4
+      alter r1f = 1e15
+      alter r2f = 1e15
+      alter r3f = 1e15
+      alter r1r = 10k
+      alter r2r = 10k
+      alter r3r = 10k
+      if $code = 1
+        set function = lp
+        alter r2f = 1
+        alter r2r = 1e15
+      end
+      if $code = 2
+        set function = bp
+        alter r3f = 1
+        alter r3r = 1e15
+      end
+      if $code = 3
+        set function = nt
+        alter r1f = 1
+        alter r1r = 1e15
+        alter r2f = 1
+        alter r2r = 1e15
+      end
+      if $code = 4
+        set function = hp
+        alter r1f = 1
+        alter r1r = 1e15
+      end
+
+      alter vinj acmag = 1
+      alter iinj acmag = 0
+      ac dec 40 1 1meg
+      set first = $curplot
+      alter vinj acmag = 0
+      alter iinj acmag = 1
+      ac dec 40 1 1meg
+      let z2 = {$first}.v(fout)/{$first}.i(vinj)
+      let z1 = -v(fout)/{$first}.v(fout)
+      let forward = -1/{$first}.v(fout) - 1 - z1/z2
+      let gain = forward*z2/(z1+z2)
+      let gain_db = db(gain)
+      let phase = 180*cph(gain)/pi
+      meas ac fu_{$function}_{$state}_hz when gain_db=0 fall=last
+      meas ac phase_{$function}_{$state} find phase at=fu_{$function}_{$state}_hz
+      let pm_{$function}_{$state}_deg = 180 + phase_{$function}_{$state}
+      print pm_{$function}_{$state}_deg
+      let margin = pm_{$function}_{$state}_deg
+      if margin < $least
+        set least = "$&margin"
+      end
+      destroy $first
+      destroy $curplot
+    end
+  end
+end
+
+* LEAST OF ALL CASES
+let pm_deg = $least
+print pm_deg
+.endc
+.end
