@@ -50,9 +50,10 @@ proc ratios {numerators denominators} {
     return $result
 }
 
-# The high-pass gain is read at ten times the band-pass centre, the top of
-# the response error's window, because at the sweep's top (10 kHz) it reads
-# the follower's own bandwidth in range L and its peaking in range H
+# The high-pass and the notch are read up to ten times the band-pass centre,
+# the top of the response error's window, because at the sweep's top (10 kHz)
+# the high-pass gain reads the follower's own bandwidth in range L and its
+# peaking in range H, and the notch's least point can lie on that roll-off
 proc below {freqs values top} {
     set kept_freqs {}
     set kept_values {}
@@ -67,8 +68,8 @@ proc below {freqs values top} {
 
 # READ AND MEASURE
 # Demand 20 points a decade at least, as the channel's ac post does. The
-# band-pass goes first in each range, so that the high-pass can be cut at its
-# centre.
+# band-pass goes first in each range, so that the notch and the high-pass can
+# be cut at ten times its centre.
 
 set figures {}
 foreach range $ranges {
@@ -87,7 +88,7 @@ foreach range $ranges {
             fail "$path: $second"
         }
         set response($short,$range) [list $path $freqs $out]
-        if {$short eq "hp"} {
+        if {$short in {notch hp}} {
             set top [expr {10.0 * max([dict get $cascade(bp,$range) f0], [dict get $first(bp,$range) f0],
                                       [dict get $last(bp,$range) f0])}]
             set all_freqs $freqs
