@@ -28,7 +28,7 @@ test start-1.1 {the decks that start from gmin stepping include the file once an
         }
     }
     list [lsort $including] $wrong
-} -result {{ac cascade_ac cascade_noise cascade_offset cascade_power cascade_psr cascade_startup cascade_thd loop macro_ac mode noise offset psr psr_tran startup startup_fast terminals thd} {}}
+} -result {{ac cascade_ac cascade_noise cascade_offset cascade_power cascade_psr cascade_startup cascade_thd follow_loop loop macro_ac mode noise offset psr psr_tran startup startup_fast terminals thd} {}}
 
 test start-1.2 {the file holds the one option line} -body {
     lsearch -all -inline -regexp [deck_lines $start_file] {^\.}
