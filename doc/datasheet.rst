@@ -740,6 +740,151 @@ after SETTLE falls moves the buffers' current. The mismatch of GN's rest
 level between the X and Z holds, which SETTLE's fall stores, is measured by
 the offset_stored row (S3).
 
+Fourth-order cascade
+--------------------
+
+gebq_cascade is channel 1, a follower and channel 2 in one block, so that a
+chip gets a fourth-order low-pass, band-pass, notch or high-pass at one f0
+by giving both channels one function. The chip wires channel 2's inputs from
+FOUT, VCM or VSS by the channel's own function table, so the cascade holds
+no switch of its own. Channel 1's OUT, the 50 Mohm node between its R1 and
+C1, has no pin: any test connection there would read a channel other than
+the one in use, and channel 1 is observed at FOUT.
+
+::
+
+    V1A V2A V3A ──┐                              V1B V2B V3B ──┐
+                  │  ┌─────────┐      ┌────────┐               │ ┌─────────┐
+                  └──┤channel 1├─────Y┤follower├X── FOUT ── chip ┤channel 2├── OUT
+                     └─────────┘ outa └────────┘  wiring       └─────────┘
+            RNG, SETTLE, VDD, VSS to all three; IREF to the three reference diodes
+
+The follower, gebq_follow, keeps the core's bulk-cum-quasi-floating-gate
+input, because at 0.57 V a gate-driven pair at mid-rail has no room for its
+tail: it is the core's bias cell, OTA and X buffer, with no Z copy, and RNG
+sets its tail as it does the core's. Its Y is channel 1's OUT and its X and
+XS are joined at FOUT. Until it is drawn the benches simulate its schematic
+with junction areas and estimated wire loads taken net by net from the
+drawn core's extraction (cells/gebq_follow_wires.spice).
+
+The three blocks' reference diodes are joined at the cascade's IREF pin,
+which takes three times a channel's reference, 21 to 39 nA, so each block
+runs at 7 to 13 nA. Every cascade deck feeds the pin three times the
+channel rows' per-block IREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - note
+   * - V1A, V2A, V3A
+     - input
+     - mid-rail signal, VSS or VCM
+     - channel 1's V1, V2 and V3, by the function table
+   * - FOUT
+     - output
+     - mid-rail
+     - channel 1's response through the follower; drives channel 2's
+       inputs
+   * - V1B, V2B, V3B
+     - input
+     - FOUT, VCM or VSS
+     - channel 2's V1, V2 and V3, by the function table
+   * - OUT
+     - output
+     - mid-rail
+     - channel 2's OUT; load at most 0.3 pF and no DC path
+   * - RNG, SETTLE
+     - input
+     - 1.8 V CMOS
+     - as the channel's, to all three blocks
+   * - IREF
+     - input
+     - 30 nA +-30 % (21 to 39 nA) into the pin
+     - three reference diodes joined
+   * - VDD, VSS
+     - supply
+     - 0.57 to 0.66 V, 0 V
+     - VSS is the substrate
+
+The cascade's benches (cascade_ac, cascade_thd, cascade_noise,
+cascade_offset, cascade_power, cascade_startup and follow_loop) wire it as a
+chip would: channel 1's inputs through the channels' 10 kohm sources,
+channel 2's from FOUT or VCM through the wiring of
+benches/cascade_wiring.spice, and 0.3 pF at OUT. The ac post fits channel 1
+at FOUT and channel 2 as OUT over FOUT, and takes the cascade's response
+error against the product of two ideal sections at each channel's own
+band-pass f0 and Q. Two equal sections of Q 1 give a band-pass Q of
+1/sqrt(sqrt(2) - 1), 1.554, so the channel's 0.85 to 1.15 carries through as
+1.32 to 1.79.
+
+First-cut figures
+~~~~~~~~~~~~~~~~~
+
+These are ``signoff sim signoff/gebq.toml BENCH --corner tt`` runs of the
+first cut on the extracted channel leaves with their top level and the
+schematic follower. cascade_ac and cascade_power ran on cae93cb, with the
+follower's wire loads, and the ac figures are that run's files read by the
+post of 798886d. The THD, noise and start-up figures are from 6cd8ace's
+decks with the follower without wire loads (the THD run on the default
+solver, before the decks moved to KLU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - row's limit
+   * - band-pass centre, range L
+     - 36.63 Hz
+     - 26 to 54 Hz
+   * - ratio of the centres, H over L
+     - 4.040
+     - 3.84 to 4.16
+   * - band-pass Q, range L and H
+     - 1.606 and 1.674
+     - 1.32 to 1.79
+   * - channel 1 at FOUT, f0 range L and H
+     - 36.56 and 147.44 Hz
+     - (channel 2: 36.70 and 148.53 Hz)
+   * - worst response error
+     - 12.97 % (range-H notch; range L 1.97 %)
+     - at most 10 %
+   * - low-pass THD, range H, 100 mV at 40 Hz
+     - -63.2 dB
+     - at most -40 dB
+   * - noise at 100 Hz, range H
+     - 3.26 uV/rtHz
+     - at most 5 uV/rtHz
+   * - offset at the operating point, one die
+     - -0.07 mV
+     - 30 samples: 12 mV at mean and 3 sigma
+   * - supply power, range H and L
+     - 0.146 and 0.097 uW
+     - at most 2.0 uW
+   * - start-up and RNG recovery, range L first
+     - see below
+     - at most 500 ms
+
+Channel 1 at FOUT lies 0.7 % below channel 2 in range H, the follower's
+input capacitance on channel 1's OUT with its wire loads. The range-H
+notch's error is the two sections' high-side gain deficits added, each
+channel reading 8.5 % alone (design review C4).
+
+The first cut is not yet a working cascade at every corner. Without the Z
+copy the follower's loop holds 22 to 45 degrees by function (design review
+C1 and C2), FOUT peaks to 1.26 of its input at 10 kHz in range H at tt, and
+at ss_cold in range H the cascade, started from a 1 ms ramp, oscillated
+while SETTLE was high and then settled with OUT at 9 mV (start-up bench on
+6cd8ace, before its check of the final level); started in range L it
+settled in 104.3 ms and recovered from the RNG change in 100.2 ms. At
+ss_cold the cascade also has a second DC solution (Design failures,
+"Cascade operating point at ss_cold"). Its rows other than the power are
+therefore in targets/gebq_cascade.toml, which ``make cascade`` runs, and
+not in CI; the pending list says so.
+
 Electrical characteristics
 --------------------------
 
