@@ -183,10 +183,14 @@ proc draw_channels {} {
     dict for {net n} $count {
         if {$n > 1 && $net ni $ports} {lappend spines $net}
     }
-    # An empty slot parts the ports from the others: a supply spine beside
-    # zbuf_GN loads that pull gate with 13 fF that xbuf_GN lacks, 7 fF one
-    # slot away.
-    set spines [concat [lsort $spines] {{}} [lreverse $ports]]
+    # An empty slot and then bias_n part the ports' spines from the others,
+    # so that no supply spine runs near zbuf_GN: VDD's spine two slots away
+    # coupled 6.8 fF of supply ripple onto that pull gate, which Z carries
+    # into A as a current. bias_n, beside zbuf_GN, holds still.
+    if {"bias_n" ni $spines} {
+        error "bias_n has no spine to part the ports from the pull gates"
+    }
+    set spines [concat [lsearch -all -inline -not -exact [lsort $spines] bias_n] bias_n {{}} [lreverse $ports]]
     set k 0
     foreach net $spines {
         set spine_x($net) [expr {-2.0 - $k * $spine_pitch}]
