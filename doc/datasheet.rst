@@ -1457,7 +1457,9 @@ bottom plates. The testbench prints all 16 figures at each corner, and the
 table gives one line for each range and frequency. The functions agree but
 in range H at ss_cold, where the column gives their span (low-pass, notch
 and high-pass at -44.3, -41.1 and -41.1 dB at 50 Hz, band-pass at
--37.3 dB), and we have not traced why.
+-37.3 dB). There the figures follow the operating point, which each
+function reaches from other DC levels and which the order of the core's
+devices alone moves by as much.
 
 The psr_tran testbench gives two of the figures in the state that a SETTLE
 pulse leaves, because the AC analysis linearises the channel about its DC
@@ -1477,7 +1479,11 @@ table is typed from each corner's run log. On a641df8, before the core's
 ports and MIM contacts were redrawn and the top level was added, the same
 decks read up to 10.6 dB more rejection at every point but range H at
 ss_cold, whose worst function now reads 1.3 dB better (range L at ss_cold
-and 50 Hz read -54.56 dB there); which change moved them was not traced.
+and 50 Hz read -54.56 dB there). At tt and ff_hot the redrawn port spines
+moved them, most of it through VDD's spine two slots from the Z copy's pull
+gate, which the core's layout now keeps away, and at ss_cold the operating
+point moves them by several dB as well. The table predates that mend
+(Design failures, "Supply spine beside the Z copy's pull gate").
 
 ==========================================  ================  ================  ======
 gain from VDD to OUT (dB)                   tt                ss_cold           ff_hot

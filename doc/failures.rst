@@ -940,6 +940,51 @@ Supply rejection transient losing its operating point
    gmin stepping and read -33.95 dB. At tt the two settings gave -46.26 and
    -46.24 dB in range L at 50 Hz.
 
+Supply spine beside the Z copy's pull gate
+   The psr bench read up to 10.6 dB less rejection on 7724b37 than on
+   a641df8. Built at ec55386 and at c6890fb, which moved the core's port
+   spines outermost and gave its MIM capacitors the narrowest top-plate
+   contact, the bench read -45.73 and -43.10 dB in range L at 50 Hz at tt,
+   -45.67 and -42.01 dB in range H at 50 Hz and -36.74 and -35.22 dB at 100
+   Hz, and at ff_hot and 7 nA -30.88 and -30.10 dB in range L at 50 Hz and
+   -33.92 and -32.69 dB in range H (``signoff sim signoff/gebq.toml psr
+   --corner tt`` and ``--corner ff_hot --at iref=7n``, in worktrees of those
+   commits). The spine part of c6890fb alone, in a copy of the layout
+   script, read -42.93, -41.80 and -34.90 dB at tt, and the contact part
+   alone -46.10, -46.20 and -37.23 dB. The spine part had put VDD's spine
+   two slots from zbuf_GN, the Z copy's pull gate, which with SETTLE low
+   is held only by CB and a zero-bias junction: the extracted core's
+   coupling from VDD to zbuf_GN rose from 0.59 to 6.83 fF, while xbuf_GN
+   kept 0.53 fF. Z is an open current output into A, so the ripple that
+   this coupling puts on the pull gate goes into A as a current, which the
+   X loop does not see. With that one capacitor set back to 0.59 fF in
+   c6890fb's extracted core the bench read -45.11, -44.79 and -36.57 dB at
+   tt, and with every coupling from VDD set back -44.94, -44.69 and -36.57
+   dB. At ss_cold the figures follow the operating point more than the
+   layout: ec55386 read -54.56 dB in range L at 50 Hz, as a641df8 did, and
+   -57.08 and -55.49 dB with the core's devices in two other orders, and
+   c6890fb -47.24 and -45.82 dB, and range H's four functions, which
+   present the same small-signal circuit, differ by up to 7 dB there.
+
+   The core's script now puts bias_n's spine between the pull gates'
+   spines and the empty slot before the ports' (1fb8fea), which takes the
+   coupling from VDD to zbuf_GN to 0.57 fF and gives zbuf_GN 12.7 fF more
+   to bias_n, a quiet net, than xbuf_GN has. On 1fb8fea against 0caaaa7
+   the bench read, in range L and H at 50 Hz and in range H at 100 Hz:
+   -35.51, -47.96 and -38.04 dB against -34.15, -41.87 and -35.14 dB at
+   tt, -30.77, -36.51 and -34.08 dB against -29.26, -33.95 and -31.95 dB
+   at ff_hot, and -29.05, -34.66 and -32.38 dB against -27.95, -32.78 and
+   -30.81 dB at ff_hot and 7 nA, and at ss_cold -36.27 and -40.51 dB
+   against -35.53 and -37.15 dB in range L and H at 50 Hz (low-pass). The
+   core's rows at tt moved by little (``signoff sim signoff/gebq.toml ac
+   loop --corner tt``): bp_q_h 1.0755 against 1.0770, function 8.42
+   against 8.51 %, loop_pm 58.69 against 58.70 degrees, loop_pm_iref 51.20
+   against 51.18 and loop_pm_mismatch 36.83 against 36.79 degrees, and
+   signoff/gebq_ccii.toml passed with core_lp_noise at 3.248 uV/rtHz on
+   both. Range L at tt still reads 7.6 dB less rejection than on c6890fb,
+   whose range L ran the full tail. Range L's own tail and the macro's top
+   level lie between the two, and that difference was not traced.
+
 Drawn string
 ------------
 
