@@ -1647,6 +1647,16 @@ worst figure is -30.1 dB (ff_hot, 7 nA, range L at 50 Hz), with -30.6 dB at
 ff_hot and 7 nA in range H at 100 Hz, and in range H at ss_cold the
 functions differ by up to 1.7 dB at 50 Hz.
 
+The cascade's bench cascade_psr puts the same stimulus on VDD with channel
+2's inputs wired from FOUT or VCM by the function, so there the functions
+differ. At tt on d779d3d, after the mend and with the follower's first cut,
+its least rejection over the functions, ranges and both frequencies reads
+-29.5 dB (range L band-pass, 50 Hz) against the channel's -35.5 dB (range
+L, 50 Hz) on the same tree (``signoff sim signoff/gebq.toml psr
+cascade_psr --corner tt``). The rows psr_worst and cascade_psr_worst,
+without a limit, give both at every corner in make datasheet
+(targets/gebq_long.toml), which did not run on that tree.
+
 These figures hold for a small ripple. A supply step after SETTLE falls
 moves the pull gates and with them the buffers' current (Design budget,
 "Pull-gate hold"), so the rejection after such a step is that of a
