@@ -1,7 +1,7 @@
 # gebq
 
 gebq is the channel filter of a wearable biopotential monitor chip, hard IP on
-SKY130. One CCII+ and a passive network of two poly resistor strings and two
+SKY130, and gebq_cascade two of its channels as one fourth-order filter. One CCII+ and a passive network of two poly resistor strings and two
 switched MIM banks form a multiple-input single-output biquad. The chip applies
 the LNA output to the inputs that select low-pass, band-pass, notch or
 high-pass, and pin RNG selects range L (EEG, about 37 Hz) or range H (ECG,
@@ -54,102 +54,46 @@ budgets and its curves.
 | gebq_cbank | xschem | 20 pF unit, 65.6 pF extension and its nfet_01v8_lvt T switch |
 | gebq_ccii | SPICE | the core: bias, OTA and both buffers |
 | gebq_channel | SPICE | the core, two strings and two banks, the connectivity that the macro's LVS holds |
+| gebq_follow | SPICE | the follower between the cascade's channels: the core's bias, OTA and X buffer, no Z copy |
+| gebq_cascade | SPICE | channel 1, the follower and channel 2 |
 
 ![the channel macro as drawn](doc/gebq_channel.png)
 
+## Fourth-order cascade
+
+```
+  V1A V2A V3A ─┐                                    V1B V2B V3B ─┐
+               │  ┌───────────┐        ┌──────────┐              │  ┌───────────┐
+               └──┤ channel 1 ├── outa ┤Y follow X├── FOUT ─ chip ┴──┤ channel 2 ├── OUT
+                  └───────────┘        └──────────┘    wiring        └───────────┘
+  RNG, SETTLE, VDD, VSS to all three; IREF (3 x 10 nA) to the three reference diodes
+```
+
+The chip wires channel 2's inputs from FOUT, VCM or VSS by the function
+table above, so the cascade holds no switch. Channel 1's OUT, a 50 Mohm
+node, has no pin, and channel 1 is observed at FOUT. The follower,
+gebq_follow, keeps the core's bulk-driven input, since a gate-driven pair at
+mid-rail has no room for its tail at 0.57 V. It is the core's bias, OTA and
+X buffer at the core's sizes, simulated as a schematic with estimated wire
+loads until it is drawn. That first cut is not yet a working cascade at
+every corner: without the Z copy the follower's loop holds 22 to 45 degrees
+by function, and at ss_cold in range H the cascade did not start (doc/datasheet.rst,
+"Fourth-order cascade"). Its power row is in CI. Its other rows run in `make
+cascade` (targets/gebq_cascade.toml) and stand in signoff/pending.
+
+| port | direction | level | note |
+| --- | --- | --- | --- |
+| V1A, V2A, V3A | input | mid-rail signal, VSS or VCM | channel 1's V1, V2, V3 |
+| FOUT | output | mid-rail | channel 1 through the follower, to channel 2's inputs |
+| V1B, V2B, V3B | input | FOUT, VCM or VSS | channel 2's V1, V2, V3 |
+| OUT | output | mid-rail | channel 2's; load at most 0.3 pF and no DC path |
+| RNG, SETTLE | input | 1.8 V CMOS | to all three blocks, with the channel's SETTLE rules |
+| IREF | input | 30 nA +-30 % (21 to 39 nA) into the pin | the three reference diodes joined |
+| VDD, VSS | supply | 0.57 to 0.66 V, 0 V | VSS is the substrate |
+
 ## Results
 
-Every figure below is from the extracted channel: the core, both strings
-and both banks drawn and extracted by signoff, with every poly resistor
-body's fringe added (`make pex`), the macro's top-level wiring beside them
-(gebq_top), and every res_xhigh_po on the kit's sheet at the corner's
-temperature. The table is signoff/gebq.toml's report in the CI run
-`.ci/run` on a clean clone of dbace6a with an empty HOME, written from that
-run's report by `tclsh scripts/doc/results_table.tcl build/signoff/gebq
-signoff/gebq.limits.toml signoff/gebq.toml`. Each cell is the row's worst
-value at that corner over the row's ranges, IREF ends and cases. A row over
-30 fixed-seed mismatch samples gives its mean less or plus 3 sigma,
-whichever lies toward its limit, and a dash is a corner that the row does
-not hold. The core, string, bank and macro rows are in their own
-configurations (gebq_ccii, gebq_rstring, gebq_cbank and gebq_channel),
-which passed in the same run. The macro's own row, macro_f0_l on the flat
-macro, reads 36.70, 26.53 and 53.22 Hz, against bp_f0_l's 36.70, 26.54 and
-53.22 Hz. Rows that take the worse range have rows without a limit for each
-range (function_l and function_h, notch_depth_l and notch_depth_h, loop_pm_l
-and loop_pm_h, power_l) at the end of the table, which give each range's
-figure.
-
-| row | parameter | limit | tt | ss_cold | ff_hot | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| bp_f0_l | Band-pass f0, range L | 26.0 to 54.0 Hz | 36.7 | 26.54 | 53.22 | pass |
-| f0_ratio | Ratio of f0, range H over range L | 3.84 to 4.16 | 4.047 | 4.065 | 4.026 | pass |
-| bp_q_l | Band-pass Q, range L | 0.85 to 1.15 | 1.034 | 1.034 | 1.027 | pass |
-| bp_q_h | Band-pass Q, range H | 0.85 to 1.15 | 1.077 | 1.079 | 1.072 | pass |
-| lp_thd | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -71.25 | -55.87 | -68.16 | pass |
-| lp_noise | Input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 2.481 | 2.689 | 3.249 | pass |
-| offset | Input-referred offset, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -8.104 | - | - | pass |
-| power | Supply power, range H | at most 2.0 uW | 0.04874 | - | - | pass |
-| function_typ | Worst response error of the three functions in both ranges | at most 10.0 % | 8.506 | - | - | pass |
-| function | Worst response error of the three functions in both ranges | at most 10.0 % | 8.506 | 8.192 | 8.193 | pass |
-| loop_pm | X-terminal loop phase margin under its resistor load, both ranges | at least 45.0 deg | 58.7 | 61.2 | 61.99 | pass |
-| startup | Settling after a supply ramp, quasi-floating gates included | at most 500.0 ms | 124.9 | 100.2 | 101.1 | pass |
-| model_f0 | Verilog-A model against transistors, band-pass f0, both ranges | at most 3.0 % | 0.284 | 0.6974 | 0.181 | pass |
-| power_stretch | Supply power, range H | at most 1.2 uW (stretch) | 0.04874 | - | - | stretch |
-| thd_stretch | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -71.25 | -55.87 | -68.16 | stretch |
-| loop_pm_mismatch | X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 36.79 | - | - | open, out of reach |
-| loop_pm_settle_mismatch | X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 66.27 | - | - | pass |
-| loop_pm_mismatch_ss_cold | X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 34.82 | - | open, out of reach |
-| loop_pm_settle_mismatch_ss_cold | X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 69.29 | - | pass |
-| lp_thd_l | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -40.0 dB | -72.3 | -65.08 | -65.3 | pass |
-| lp_thd_l_stretch | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -46.0 dB (stretch) | -72.3 | -65.08 | -65.3 | stretch |
-| kick_departure | Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included | at most 200.0 uV | 33.96 | 53.64 | 35.04 | pass |
-| release_thd | Low-pass THD, range H, after SETTLE falls at the tone's negative peak | at most -40.0 dB | -70.44 | -47.23 | -64.59 | pass |
-| loop_relaxation | Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low | at most 1000.0 uV | 35.7 | 340.7 | 144.5 | pass |
-| loop_pm_iref | X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 51.18 | 51.55 | 56.19 | pass |
-| loop_pm_settle_iref | X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 58.6 | 69.37 | 65.6 | pass |
-| overload_recovery | OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y | at most 2.0 mV | 0.2608 | 0.0022 | 0.159 | pass |
-| notch_depth | Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF | at least 40.0 dB | 23.09 | 22.75 | 23.9 | open, out of reach |
-| startup_fast_ramp | Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 124.9 | 100.2 | 101.1 | pass |
-| rng_recovery | Recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 124.3 | 100.2 | 100.9 | pass |
-| string_r | String resistance at the corner's temperature against the kit's equation on the corner's sheet | -1.0 to 1.0 % | -0.01565 | -0.01484 | -0.01727 | pass |
-| string_noise | String noise power density against 4kTR | -10.0 to 10.0 % | 0.09944 | 0.08493 | 0.1117 | pass |
-| offset_stored | Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -7.945 | - | - | pass |
-| loop_pm_settle | X-terminal loop phase margin with SETTLE high, both ranges | at least 45.0 deg | 70.42 | 79.9 | 75.74 | pass |
-| pr_noise | Input-gate pseudo-resistor noise power density against 4kT times its conductance | -10.0 to 10.0 % | 2.827e-05 | 0.0004136 | -7.167e-05 | pass |
-| thd_gate_shift | Input-gate mean under the low-pass THD tone against its rest level | -10.0 to 10.0 mV | 0.3537 | 0.193 | 0.3242 | pass |
-| thd_gate_drift | Input-gate mean, first against last measured period of the THD tone | -1.0 to 1.0 mV | -0.0057 | -0.01629 | 0.0148 | pass |
-| tail_headroom | Tail source-drain voltage at the positive peak of the low-pass THD tone | at least 0.1 V | 0.08491 | 0.02673 | 0.1932 | open, out of reach |
-| hp_function | Worst high-pass response error in both ranges | at most 10.0 % | 1.52 | 1.119 | 2.066 | pass |
-| lp_noise_l | Input-referred noise at 25 Hz, low-pass, range L | at most 5.0 uV/rtHz | 3.181 | 3.034 | 3.901 | pass |
-| power_l_ratio | Supply power in range L over that in range H | at most 0.75 | 0.6693 | - | - | pass |
-| model_hp | Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges | at most 3.0 % | 0.2583 | 0.6263 | 1.064 | pass |
-| model_range_l | Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two | at most 3.0 % | 1.022 | 2.335 | 1.671 | pass |
-| function_l | Worst response error of the three functions, range L | none (stretch) | 2.531 | 2.763 | 1.679 | stretch |
-| function_h | Worst response error of the three functions, range H | none (stretch) | 8.506 | 8.192 | 8.193 | stretch |
-| notch_depth_l | Notch depth below the passband, range L, OUT load 0 and 0.3 pF | none (stretch) | 27.44 | 27.41 | 30.53 | stretch |
-| notch_depth_h | Notch depth below the passband, range H, OUT load 0 and 0.3 pF | none (stretch) | 23.09 | 22.75 | 23.9 | stretch |
-| loop_pm_l | X-terminal loop phase margin, range L, IREF 10 nA | none (stretch) | 74.67 | 80.7 | 70.62 | stretch |
-| loop_pm_h | X-terminal loop phase margin, range H, IREF 10 nA | none (stretch) | 58.7 | 61.2 | 61.99 | stretch |
-| power_l | Supply power, range L | none (stretch) | 0.03262 | - | - | stretch |
-
-Four rows are out of reach and stand in signoff/pending with their best
-figures, each after three recorded attempts (doc/attempts): the tail's
-headroom at the THD tone's peak, the notch depth in range H, and the X loop's
-margin under mismatch at IREF 13 nA at tt and at ss_cold, now sampled in range
-H, the range with the least nominal margin, whose spread follows the OTA's
-Gm through the mirror devices (datasheet, "X loop under mismatch"). The X
-loop holds 45 degrees on the nominal die at every corner and IREF end in both
-SETTLE states and both ranges. The datasheet gives the rows without a limit,
-the curves and the long runs, each with its commit.
-
-That CI took 42 min 27 s on 8 cores with nothing beside it. Its benches took
-189.0 core-minutes over 24.1 minutes (`tclsh scripts/doc/run_times.tcl
-build/signoff/gebq`), and the planted faults 1046 s side by side, of which
-the Z copy's undersized Miller capacitor took 1010 s, its model bench at
-ss_cold solving the faulty core's points by true gmin stepping. The
-core-minutes set the time on a smaller machine: on 2 cores the same CI
-would take well over 100 minutes. doc/run_time.rst gives each bench's time
-and CI's earlier runs.
+RESULTS_TEXT
 
 ## Ports
 
@@ -172,15 +116,11 @@ bleeds off over minutes at ss_cold (Design review, "Review of the corner-closure
 
 ## Integration
 
-The macro is 594.4 by 600.4 um (0.357 mm2). Its views come from `make macro`
-into build/macro:
-
-| file | view |
-| --- | --- |
-| gebq_channel.gds | the layout, with the five leaves as subcells |
-| gebq_channel.lef | the abstract that Magic writes, pins and obstructions |
-| gebq_channel.spice | the LVS netlist, the leaves' schematics and cells/gebq_channel.spice |
-| gebq_channel.v | a Verilog black box of the ports for the chip's netlist |
+The channel macro is 594.4 by 600.4 um (0.357 mm2). `make macro` writes its
+views into build/macro: gebq_channel.gds (the five leaves as subcells),
+gebq_channel.lef (Magic's abstract), gebq_channel.spice (the LVS netlist)
+and gebq_channel.v (a Verilog black box), then runs Magic's antenna check,
+which fails it on any violation.
 
 | pin | direction | layer | side | level |
 | --- | --- | --- | --- | --- |
@@ -194,45 +134,24 @@ into build/macro:
 | VDD | supply | met5 | bottom, the ring's bottom side | 0.57 to 0.66 V |
 | VSS | supply | met4 | bottom, x = 120 to 122 um | 0 V, the substrate |
 
-Each met3 pin is 2 by 1.1 um and each met2 pin 1.1 by 2 um, centred on the
-sky130 router tracks (met3 rows at 0.34 + 0.68 k um, met2 columns at 0.23 +
-0.46 k um from the macro's origin). VDD runs as a met5 ring outermost and VSS
-as a met4 ring inside it. The LEF obstructs li1 and met1 to met5 over the
-whole macro, pins apart, because a chip wire over node A, X or a MIM plate
-would couple into the filter: 5 fF from A to an input lifts the range-H
-notch floor to about -72 dB. The chip must route to the pins from outside the macro's outline
-and keep its power straps off it. Magic's antenna check runs last in make
-macro and fails it on any violation.
-
-The chip must follow the SETTLE rules of the Ports section: SETTLE high
-through the supply ramp and 100 ms after it, and for 100 ms around every
-RNG change, function change and input overload, with the inputs at VCM when
-SETTLE falls. OUT takes at most 0.3 pF and no DC path.
-
-The channel's rows are judged on the drawn leaves with the macro's top
-level beside them. signoff/gebq.toml lists the leaves, and the channel's
-decks include a build-time copy of cells/gebq_channel.spice
-(build/pex/gebq_channel_hier.spice) with one more call, of gebq_top, the
-capacitance-only subcircuit of the macro's own wiring. make pex writes
-gebq_top from the flat macro less its leaves and fails unless X, A and OUT
-and every coupling among A, X, V1, V2, V3 and OUT agree with Magic's
-hierarchical extraction of the parent within 10 % or 2 fF. Listing the macro
-itself was tried first. Signoff then gives a deck that calls the channel the
-flat macro and one that calls a leaf that leaf's netlist, but it extracts
-the macro from a flattened GDS without the leaves' labels, so the core's
-input-part gates that the noise bench probes have no names there (Design
-failures, "Leaves' labels lost in the flat macro"). signoff/gebq_channel.toml
-judges DRC, LVS, extraction and the LEF of the whole macro and its range-L
-f0 on the flat macro.
+Each met3 pin is 2 by 1.1 um and each met2 pin 1.1 by 2 um, on the sky130
+router tracks. VDD runs as a met5 ring outermost and VSS as a met4 ring
+inside it. The LEF obstructs li1 and met1 to met5 over the whole macro, pins
+apart, because a chip wire over node A, X or a MIM plate would couple into
+the filter, so the chip routes to the pins from outside the outline and
+keeps its power straps off it. The channel's rows are judged on the drawn
+leaves with the macro's own wiring beside them (gebq_top, written and
+checked by `make pex`; datasheet, "Macro"). The cascade is not drawn yet.
 
 ## Use
 
 | command | what it does |
 | --- | --- |
-| `make typ` | netlists, the drawn blocks and their netlists, then f0, Q and gain of the four functions in both ranges at tt |
+| `make typ` | netlists, the drawn blocks and their netlists, then f0, Q and gain of the four functions in both ranges at tt, for the channel and then the cascade |
 | `make test` | the tcltest suite and `signoff run --release` on every configuration in signoff/, side by side |
 | `make corners` | every channel bench at every corner, and at both ends of IREF (`make corners-iref`), into build/reports |
 | `make mc` | the fixed-seed mismatch samples of the offset, notch and loop benches, and the notch floor in dB |
+| `make cascade` | the cascade's benches not yet in CI, every corner, into build/reports/cascade |
 | `make core` | DRC, LVS, extraction and the noise row of the drawn core (signoff/gebq_ccii.toml) |
 | `make macro` | the macro's GDS, LEF, LVS netlist and Verilog black box, then its antenna check |
 | `make model` | the Verilog-A model compiled by OpenVAF, fitted and compared at every corner, then the long records through it |
@@ -245,7 +164,8 @@ f0 on the flat macro.
 The long targets record their results in build/reports whether met or not,
 and fail on a failed simulation or post script or a row without a value
 (scripts/records/sim_verdict.tcl). They run targets/gebq_long.toml, which
-adds to signoff/gebq.toml the rows that run too long for CI.
+adds to signoff/gebq.toml the rows that run too long for CI, and make
+cascade runs targets/gebq_cascade.toml.
 
 ## Tools
 
@@ -272,7 +192,7 @@ prints. `.ci/run` fails unless every configuration ends `SIGNOFF PASS` or
 | benches | ngspice decks, one a bench; the model's block decks and long records in their own folders |
 | scripts | Tcl steps by flow: post (the bench posts and their measurement library), records (the long records and the recorded targets' verdict and reports), model (the model bench and its fit), pex (the body fringe and the macro's top level), macro (the macro's views) and doc (the datasheet, tables and plots) |
 | signoff | the configurations, the locked limits and the pending list |
-| targets | the configuration of the rows without a limit that the long targets run |
+| targets | the configurations of the rows that the long targets and make cascade run |
 | tests | tcltest suite, its cases and the planted faults |
 | models | the Verilog-A CCII+ and its view under the core's name |
 | doc | datasheet and its plots, design review, failure notes, attempts and CI run time |
