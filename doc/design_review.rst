@@ -2083,8 +2083,21 @@ the last column are the project's own.
    * - E19
      - The supply rejection moved by up to 10.6 dB between a641df8 and
        7724b37, untraced.
-     - See the supply-rejection note of this review below.
-     - psr and cascade_psr rows without a limit (make datasheet)
+     - Traced by runs on worktrees of ec55386 and c6890fb and on copies of
+       the layout script with one part of c6890fb each: the port spines had
+       put VDD's spine two slots from the Z copy's pull gate, whose
+       coupling from VDD rose from 0.59 to 6.83 fF, and Z carries that
+       ripple into A as a current that the X loop does not see. The core's
+       script now puts bias_n's spine between the pull gates' and the
+       ports' (1fb8fea), which takes the coupling to 0.57 fF and the
+       rejection at tt to -35.5, -48.0 and -38.0 dB in range L and H at 50
+       Hz and range H at 100 Hz, against -34.2, -41.9 and -35.1 dB (Design
+       failures, "Supply spine beside the Z copy's pull gate"). Range L at
+       tt still reads 7.6 dB less than on c6890fb, with its own tail and
+       the macro's top level between the two, not traced. The cascade
+       reads -29.5 dB at its worst at tt.
+     - psr and cascade_psr, rows psr_worst and cascade_psr_worst without a
+       limit (make datasheet, not run on this tree)
    * - E20
      - The README and datasheet grew past the product.
      - The README gives the rows with a limit; the rows without one are in
