@@ -1340,6 +1340,10 @@ Model fault's range-H points by true gmin stepping
    about 1.5 dB a millivolt, and a 0.5 mV
    step of V2 on one order moved it by 1.0 dB as well. At reltol 1e-4 two
    of three orders lost the DC point, and at abstol 1e-15 all three.
+   On 1fb8fea, whose core's spines lie in another order, the model bench
+   read model_range_l at ss_cold 2.99 % against its 3 %, with the core's
+   notch at 27.81 dB, and the same range-L deck on the default solver read
+   27.63 dB, which gives 2.38 %.
 
 Range L's own bias
 ------------------

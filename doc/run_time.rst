@@ -54,7 +54,10 @@ Run by hand at ss_cold with signoff's start-up file, two at a time, the
 core's deck took 120 and 137 s on the nominal core on the default solver, 152 s on
 the nominal core on KLU and 149 s on the faulty core on KLU. The fault
 still fails model_f0 at every corner (13.36, 12.97 and 13.98 % at tt,
-ss_cold and ff_hot on a021708). No CI has run on a021708.
+ss_cold and ff_hot on a021708). On 1fb8fea, whose core's spines lie in
+another order, the faulty core's model bench at ss_cold took 235 s with its
+deck 122 s and read model_f0 12.95 %, and the nominal one's took 264, 117
+and 134 s at ss_cold, tt and ff_hot. No CI has run on either commit.
 
 The CI of dbace6a
 -----------------
