@@ -893,7 +893,7 @@ project adds, with its limit and its worst value at each corner over the
 row's ranges, IREF ends and cases, all on the extracted core, strings and
 banks with every poly body's fringe and the macro's top level. They are
 the reports of the five configurations in the CI run ``.ci/run`` on a
-clean clone of dbace6a,
+clean clone of 1e06ea7,
 written by ``tclsh scripts/doc/results_table.tcl --rst build/signoff/NAME
 signoff/NAME.limits.toml signoff/NAME.toml``. A row over 30 fixed-seed
 mismatch samples gives its mean less or plus 3 sigma, whichever lies toward
@@ -935,37 +935,37 @@ The channel, signoff/gebq.toml:
    * - f0_ratio
      - Ratio of f0, range H over range L
      - 3.84 to 4.16
-     - 4.047
+     - 4.046
      - 4.065
-     - 4.026
+     - 4.025
      - pass
    * - bp_q_l
      - Band-pass Q, range L
      - 0.85 to 1.15
-     - 1.034
-     - 1.034
-     - 1.027
+     - 1.033
+     - 1.032
+     - 1.025
      - pass
    * - bp_q_h
      - Band-pass Q, range H
      - 0.85 to 1.15
-     - 1.077
-     - 1.079
-     - 1.072
+     - 1.075
+     - 1.078
+     - 1.071
      - pass
    * - lp_thd
      - Low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -40.0 dB
-     - -71.25
-     - -55.87
-     - -68.16
+     - -71.01
+     - -56.14
+     - -67.59
      - pass
    * - lp_noise
      - Input-referred noise at 100 Hz, low-pass, range H
      - at most 5.0 uV/rtHz
-     - 2.481
-     - 2.689
-     - 3.249
+     - 2.48
+     - 2.688
+     - 3.248
      - pass
    * - offset
      - Input-referred offset, untrimmed, mean and 3 sigma
@@ -984,37 +984,37 @@ The channel, signoff/gebq.toml:
    * - function_typ
      - Worst response error of the three functions in both ranges
      - at most 10.0 %
-     - 8.506
+     - 8.423
      - -
      - -
      - pass
    * - function
      - Worst response error of the three functions in both ranges
      - at most 10.0 %
-     - 8.506
-     - 8.192
-     - 8.193
+     - 8.423
+     - 8.113
+     - 8.107
      - pass
    * - loop_pm
      - X-terminal loop phase margin under its resistor load, both ranges
      - at least 45.0 deg
-     - 58.7
-     - 61.2
-     - 61.99
+     - 58.69
+     - 61.17
+     - 61.97
      - pass
    * - startup
      - Settling after a supply ramp, quasi-floating gates included
      - at most 500.0 ms
-     - 124.9
+     - 125
      - 100.2
      - 101.1
      - pass
    * - model_f0
      - Verilog-A model against transistors, band-pass f0, both ranges
      - at most 3.0 %
-     - 0.284
-     - 0.6974
-     - 0.181
+     - 0.3051
+     - 0.7393
+     - 0.187
      - pass
    * - power_stretch
      - Supply power, range H
@@ -1026,21 +1026,21 @@ The channel, signoff/gebq.toml:
    * - thd_stretch
      - Low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -46.0 dB (stretch)
-     - -71.25
-     - -55.87
-     - -68.16
+     - -71.01
+     - -56.14
+     - -67.59
      - stretch
    * - loop_pm_mismatch
      - X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
-     - 36.79
+     - 36.83
      - -
      - -
      - open, out of reach
    * - loop_pm_settle_mismatch
      - X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
-     - 66.27
+     - 66.44
      - -
      - -
      - pass
@@ -1048,91 +1048,91 @@ The channel, signoff/gebq.toml:
      - X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
      - -
-     - 34.82
+     - 34.79
      - -
      - open, out of reach
    * - loop_pm_settle_mismatch_ss_cold
      - X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
      - -
-     - 69.29
+     - 69.5
      - -
      - pass
    * - lp_thd_l
      - Low-pass THD, range L, 100 mV peak at 10 Hz
      - at most -40.0 dB
-     - -72.3
-     - -65.08
-     - -65.3
+     - -72.68
+     - -65
+     - -65.06
      - pass
    * - lp_thd_l_stretch
      - Low-pass THD, range L, 100 mV peak at 10 Hz
      - at most -46.0 dB (stretch)
-     - -72.3
-     - -65.08
-     - -65.3
+     - -72.68
+     - -65
+     - -65.06
      - stretch
    * - kick_departure
      - Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included
      - at most 200.0 uV
-     - 33.96
-     - 53.64
-     - 35.04
+     - 33.95
+     - 53.85
+     - 35.02
      - pass
    * - release_thd
      - Low-pass THD, range H, after SETTLE falls at the tone's negative peak
      - at most -40.0 dB
-     - -70.44
-     - -47.23
-     - -64.59
+     - -69.69
+     - -47.41
+     - -64.2
      - pass
    * - loop_relaxation
      - Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low
      - at most 1000.0 uV
-     - 35.7
-     - 340.7
-     - 144.5
+     - 35.5
+     - 340.4
+     - 144.7
      - pass
    * - loop_pm_iref
      - X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA
      - at least 45.0 deg
-     - 51.18
-     - 51.55
-     - 56.19
+     - 51.2
+     - 51.53
+     - 56.15
      - pass
    * - loop_pm_settle_iref
      - X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA
      - at least 45.0 deg
-     - 58.6
-     - 69.37
-     - 65.6
+     - 58.63
+     - 69.39
+     - 65.67
      - pass
    * - overload_recovery
      - OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y
      - at most 2.0 mV
-     - 0.2608
-     - 0.0022
-     - 0.159
+     - 0.2575
+     - 0.0031
+     - 0.1311
      - pass
    * - notch_depth
      - Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF
      - at least 40.0 dB
-     - 23.09
-     - 22.75
-     - 23.9
+     - 23.25
+     - 22.89
+     - 24.07
      - open, out of reach
    * - startup_fast_ramp
      - Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included
      - at most 500.0 ms
-     - 124.9
+     - 125.1
      - 100.2
      - 101.1
      - pass
    * - rng_recovery
      - Recovery after an RNG change inside its SETTLE pulse, both edges
      - at most 500.0 ms
-     - 124.3
-     - 100.2
+     - 124.4
+     - 100.3
      - 100.9
      - pass
    * - string_r
@@ -1152,16 +1152,16 @@ The channel, signoff/gebq.toml:
    * - offset_stored
      - Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma
      - -12.0 to 12.0 mV
-     - -7.945
+     - -7.994
      - -
      - -
      - pass
    * - loop_pm_settle
      - X-terminal loop phase margin with SETTLE high, both ranges
      - at least 45.0 deg
-     - 70.42
-     - 79.9
-     - 75.74
+     - 70.47
+     - 79.95
+     - 75.79
      - pass
    * - pr_noise
      - Input-gate pseudo-resistor noise power density against 4kT times its conductance
@@ -1173,36 +1173,36 @@ The channel, signoff/gebq.toml:
    * - thd_gate_shift
      - Input-gate mean under the low-pass THD tone against its rest level
      - -10.0 to 10.0 mV
-     - 0.3537
-     - 0.193
-     - 0.3242
+     - 0.3598
+     - 0.2056
+     - 0.3238
      - pass
    * - thd_gate_drift
      - Input-gate mean, first against last measured period of the THD tone
      - -1.0 to 1.0 mV
-     - -0.0057
-     - -0.01629
+     - -0.0058
+     - -0.01622
      - 0.0148
      - pass
    * - tail_headroom
      - Tail source-drain voltage at the positive peak of the low-pass THD tone
      - at least 0.1 V
      - 0.08491
-     - 0.02673
+     - 0.02674
      - 0.1932
      - open, out of reach
    * - hp_function
      - Worst high-pass response error in both ranges
      - at most 10.0 %
-     - 1.52
-     - 1.119
+     - 1.519
+     - 1.118
      - 2.066
      - pass
    * - lp_noise_l
      - Input-referred noise at 25 Hz, low-pass, range L
      - at most 5.0 uV/rtHz
-     - 3.181
-     - 3.034
+     - 3.18
+     - 3.033
      - 3.901
      - pass
    * - power_l_ratio
@@ -1215,58 +1215,72 @@ The channel, signoff/gebq.toml:
    * - model_hp
      - Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges
      - at most 3.0 %
-     - 0.2583
-     - 0.6263
-     - 1.064
+     - 0.2164
+     - 0.7543
+     - 1.043
      - pass
    * - model_range_l
      - Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two
      - at most 3.0 %
-     - 1.022
-     - 2.335
-     - 1.671
+     - 0.8478
+     - 2.986
+     - 1.639
      - pass
+   * - cascade_power
+     - Cascade supply power, range H
+     - at most 2.0 uW
+     - 0.1458
+     - -
+     - -
+     - pass
+   * - cascade_power_stretch
+     - Cascade supply power, range H
+     - at most 1.2 uW (stretch)
+     - 0.1458
+     - -
+     - -
+     - stretch
    * - function_l
      - Worst response error of the three functions, range L
      - none (stretch)
-     - 2.531
-     - 2.763
-     - 1.679
+     - 2.432
+     - 2.668
+     - 1.577
      - stretch
    * - function_h
      - Worst response error of the three functions, range H
      - none (stretch)
-     - 8.506
-     - 8.192
-     - 8.193
+     - 8.423
+     - 8.113
+     - 8.107
      - stretch
    * - notch_depth_l
      - Notch depth below the passband, range L, OUT load 0 and 0.3 pF
      - none (stretch)
-     - 27.44
-     - 27.41
-     - 30.53
+     - 27.68
+     - 27.63
+     - 30.88
      - stretch
    * - notch_depth_h
      - Notch depth below the passband, range H, OUT load 0 and 0.3 pF
      - none (stretch)
-     - 23.09
-     - 22.75
-     - 23.9
+     - 23.25
+     - 22.89
+     - 24.07
      - stretch
    * - loop_pm_l
      - X-terminal loop phase margin, range L, IREF 10 nA
      - none (stretch)
-     - 74.67
-     - 80.7
-     - 70.62
+     - 74.65
+     - 80.69
+     - 70.6
      - stretch
    * - loop_pm_h
      - X-terminal loop phase margin, range H, IREF 10 nA
      - none (stretch)
-     - 58.7
-     - 61.2
-     - 61.99
+     - 58.69
+     - 61.17
+     - 61.97
      - stretch
    * - power_l
      - Supply power, range L
@@ -1292,9 +1306,9 @@ signoff/gebq_rstring.toml and signoff/gebq_cbank.toml:
    * - core_lp_noise
      - Input-referred noise at 100 Hz, low-pass, range H, extracted core
      - at most 5.0 uV/rtHz
-     - 2.481
-     - 2.689
-     - 3.249
+     - 2.48
+     - 2.688
+     - 3.248
      - pass
 
 .. list-table::
@@ -1853,26 +1867,28 @@ Unmet rows
 ~~~~~~~~~~
 
 These rows stand open in the pending list, each out of reach after three
-attempts recorded in doc/attempts (figures from the CI on dbace6a):
+attempts recorded in doc/attempts (figures from the CI on 1e06ea7):
 
 - tail_headroom reads 85 mV at tt and 27 mV at ss_cold against 0.1 V. At
   0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input
   part and its drain diode leave about 80 mV for tail and part together,
   and a crushed part costs far more THD than a crushed tail. THD holds at
   every corner.
-- notch_depth reads 22.7 to 23.9 dB, in range H, against 40 dB, after three
+- notch_depth reads 22.9 to 24.1 dB, in range H, against 40 dB, after three
   attempts at a lead capacitor (Design budget, "Notch floor"). Under
   mismatch the floor at mean + 3 sigma lies 28.6 dB below the passband in
   range L and 19.9 dB in range H (``make mc`` on 7724b37).
-- loop_pm_mismatch and loop_pm_mismatch_ss_cold read 36.79 and 34.82
+- loop_pm_mismatch and loop_pm_mismatch_ss_cold read 36.83 and 34.79
   degrees at mean less 3 sigma against 45, over 30 samples at 13 nA in
   range H (34.85 and 33.07 in range L before it had its own tail)
   (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same
   runs are met.
 
-This part is not built yet, and stands in the pending list too: an
+These parts are not built yet, and stand in the pending list too: an
 always-on bias of the pull gates with SETTLE low (Design review, Q17),
-whose absence the droop bench shows (Design budget, "Pull-gate hold").
+whose absence the droop bench shows (Design budget, "Pull-gate hold"); the
+cascade's rows other than its power, which wait for a follower whose loop
+holds (Fourth-order cascade); and the drawn follower and cascade macro.
 
 Plots
 -----

@@ -5,6 +5,37 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
+The CI of 1e06ea7
+-----------------
+
+``.ci/run`` on a clean clone of 1e06ea7 with an empty HOME took 45 min 7 s
+on 8 cores and passed, with other simulations running beside it for most of
+the run (a load average near 10), so its times are longer than an idle
+machine's would be; no idle run was made. signoff/gebq.toml ended SIGNOFF
+OPEN on its four rows out of reach after 44 min 9 s: its spec took 2341 s,
+and its benches took 309.0 core-minutes over 38.9 minutes with at most 8 runs
+at once (``tclsh scripts/doc/run_times.tcl build/signoff/gebq``), against
+189.0 over 24.1 minutes in the CI of dbace6a on an idle machine. Its three
+planted faults took 306 s side by side, against 1046 s, since the Z copy's
+undersized Miller capacitor no longer sends the model bench at ss_cold to
+true gmin stepping (The model bench on KLU). signoff/gebq_ccii.toml took
+242 s, signoff/gebq_channel.toml 140 s, signoff/gebq_rstring.toml 35 s and
+signoff/gebq_cbank.toml 21 s, each SIGNOFF PASS, and 568 tcltest cases
+passed.
+
+The cascade adds one bench to CI, cascade_power at tt (1.2 minutes). Its
+other benches stay out of CI with their rows (signoff/pending). Timed alone
+at tt while designing, on a loaded machine: cascade_ac 1.9 minutes (eight
+points), cascade_noise 4.3, cascade_thd 12.6 (1.5 s of tone), cascade_offset
+about 0.4 a sample (12 for 30 samples), and cascade_startup about 7.5 a run
+(two runs). At ss_cold cascade_ac took 8.7 minutes and two of its eight
+points still fell to a transient ramp, cascade_startup 13 minutes a run, and
+cascade_noise did not finish in 30 minutes (Design failures, "Cascade
+operating point at ss_cold"). The design review put the follower's loop row
+at 69.8 core-minutes over the three corners and the cascade's benches near
+171 (design review C6), against the 330 core-minutes that the plan gives CI,
+so they are planned again once the follower holds.
+
 The model bench on KLU
 ----------------------
 

@@ -7,7 +7,7 @@ the LNA output to the inputs that select low-pass, band-pass, notch or
 high-pass, and pin RNG selects range L (EEG, about 37 Hz) or range H (ECG,
 four times higher). It runs untrimmed from a 0.57 to 0.66 V rail over 0 to
 70 C on about 49 nW in range H and 33 nW in range L at tt (extracted, CI on
-dbace6a), where RNG also runs the OTA's tail at a quarter.
+1e06ea7), where RNG also runs the OTA's tail at a quarter.
 
 The CCII+ follows the bulk-cum-quasi-floating-gate technique of Gautam and
 Sharan, "Bulk Cum QFG-Driven FVF Double Recycling Current Mirror Subthreshold
@@ -93,7 +93,81 @@ cascade` (targets/gebq_cascade.toml) and stand in signoff/pending.
 
 ## Results
 
-RESULTS_TEXT
+Every figure below is from the extracted channel: the core, both strings
+and both banks drawn and extracted by signoff, with every poly resistor
+body's fringe added (`make pex`), the macro's top-level wiring beside them
+(gebq_top), and every res_xhigh_po on the kit's sheet at the corner's
+temperature. The cascade's power row adds the schematic follower with its
+estimated wire loads. The table is signoff/gebq.toml's report in the CI run
+`.ci/run` on a clean clone of 1e06ea7 with an empty HOME, written from that
+run's report by `tclsh scripts/doc/results_table.tcl --limited
+build/signoff/gebq signoff/gebq.limits.toml signoff/gebq.toml`, and gives
+the rows with a limit. Each cell is the row's worst value at that corner
+over the row's ranges, IREF ends and cases. A row over 30 fixed-seed
+mismatch samples gives its mean less or plus 3 sigma, whichever lies toward
+its limit, and a dash is a corner that the row does not hold. The rows
+without a limit, which give each range's figures where a row takes the
+worse range, and the drawn blocks' own configurations (gebq_ccii,
+gebq_rstring, gebq_cbank and gebq_channel, SIGNOFF PASS in the same run)
+are in the datasheet, "Electrical characteristics".
+
+| row | parameter | limit | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| bp_f0_l | Band-pass f0, range L | 26.0 to 54.0 Hz | 36.7 | 26.54 | 53.22 | pass |
+| f0_ratio | Ratio of f0, range H over range L | 3.84 to 4.16 | 4.046 | 4.065 | 4.025 | pass |
+| bp_q_l | Band-pass Q, range L | 0.85 to 1.15 | 1.033 | 1.032 | 1.025 | pass |
+| bp_q_h | Band-pass Q, range H | 0.85 to 1.15 | 1.075 | 1.078 | 1.071 | pass |
+| lp_thd | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -71.01 | -56.14 | -67.59 | pass |
+| lp_noise | Input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 2.48 | 2.688 | 3.248 | pass |
+| offset | Input-referred offset, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -8.104 | - | - | pass |
+| power | Supply power, range H | at most 2.0 uW | 0.04874 | - | - | pass |
+| function_typ | Worst response error of the three functions in both ranges | at most 10.0 % | 8.423 | - | - | pass |
+| function | Worst response error of the three functions in both ranges | at most 10.0 % | 8.423 | 8.113 | 8.107 | pass |
+| loop_pm | X-terminal loop phase margin under its resistor load, both ranges | at least 45.0 deg | 58.69 | 61.17 | 61.97 | pass |
+| startup | Settling after a supply ramp, quasi-floating gates included | at most 500.0 ms | 125 | 100.2 | 101.1 | pass |
+| model_f0 | Verilog-A model against transistors, band-pass f0, both ranges | at most 3.0 % | 0.3051 | 0.7393 | 0.187 | pass |
+| power_stretch | Supply power, range H | at most 1.2 uW (stretch) | 0.04874 | - | - | stretch |
+| thd_stretch | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -71.01 | -56.14 | -67.59 | stretch |
+| loop_pm_mismatch | X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 36.83 | - | - | open, out of reach |
+| loop_pm_settle_mismatch | X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 66.44 | - | - | pass |
+| loop_pm_mismatch_ss_cold | X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 34.79 | - | open, out of reach |
+| loop_pm_settle_mismatch_ss_cold | X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 69.5 | - | pass |
+| lp_thd_l | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -40.0 dB | -72.68 | -65 | -65.06 | pass |
+| lp_thd_l_stretch | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -46.0 dB (stretch) | -72.68 | -65 | -65.06 | stretch |
+| kick_departure | Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included | at most 200.0 uV | 33.95 | 53.85 | 35.02 | pass |
+| release_thd | Low-pass THD, range H, after SETTLE falls at the tone's negative peak | at most -40.0 dB | -69.69 | -47.41 | -64.2 | pass |
+| loop_relaxation | Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low | at most 1000.0 uV | 35.5 | 340.4 | 144.7 | pass |
+| loop_pm_iref | X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 51.2 | 51.53 | 56.15 | pass |
+| loop_pm_settle_iref | X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 58.63 | 69.39 | 65.67 | pass |
+| overload_recovery | OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y | at most 2.0 mV | 0.2575 | 0.0031 | 0.1311 | pass |
+| notch_depth | Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF | at least 40.0 dB | 23.25 | 22.89 | 24.07 | open, out of reach |
+| startup_fast_ramp | Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 125.1 | 100.2 | 101.1 | pass |
+| rng_recovery | Recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 124.4 | 100.3 | 100.9 | pass |
+| string_r | String resistance at the corner's temperature against the kit's equation on the corner's sheet | -1.0 to 1.0 % | -0.01565 | -0.01484 | -0.01727 | pass |
+| string_noise | String noise power density against 4kTR | -10.0 to 10.0 % | 0.09944 | 0.08493 | 0.1117 | pass |
+| offset_stored | Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -7.994 | - | - | pass |
+| loop_pm_settle | X-terminal loop phase margin with SETTLE high, both ranges | at least 45.0 deg | 70.47 | 79.95 | 75.79 | pass |
+| pr_noise | Input-gate pseudo-resistor noise power density against 4kT times its conductance | -10.0 to 10.0 % | 2.827e-05 | 0.0004136 | -7.167e-05 | pass |
+| thd_gate_shift | Input-gate mean under the low-pass THD tone against its rest level | -10.0 to 10.0 mV | 0.3598 | 0.2056 | 0.3238 | pass |
+| thd_gate_drift | Input-gate mean, first against last measured period of the THD tone | -1.0 to 1.0 mV | -0.0058 | -0.01622 | 0.0148 | pass |
+| tail_headroom | Tail source-drain voltage at the positive peak of the low-pass THD tone | at least 0.1 V | 0.08491 | 0.02674 | 0.1932 | open, out of reach |
+| hp_function | Worst high-pass response error in both ranges | at most 10.0 % | 1.519 | 1.118 | 2.066 | pass |
+| lp_noise_l | Input-referred noise at 25 Hz, low-pass, range L | at most 5.0 uV/rtHz | 3.18 | 3.033 | 3.901 | pass |
+| power_l_ratio | Supply power in range L over that in range H | at most 0.75 | 0.6693 | - | - | pass |
+| model_hp | Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges | at most 3.0 % | 0.2164 | 0.7543 | 1.043 | pass |
+| model_range_l | Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two | at most 3.0 % | 0.8478 | 2.986 | 1.639 | pass |
+| cascade_power | Cascade supply power, range H | at most 2.0 uW | 0.1458 | - | - | pass |
+| cascade_power_stretch | Cascade supply power, range H | at most 1.2 uW (stretch) | 0.1458 | - | - | stretch |
+
+Four rows are out of reach and stand in signoff/pending with their best
+figures, each after three recorded attempts (doc/attempts): the tail's
+headroom at the THD tone's peak, the notch depth in range H, and the X
+loop's margin under mismatch at IREF 13 nA at tt and at ss_cold. The X loop
+holds 45 degrees on the nominal die at every corner and IREF end in both
+SETTLE states and both ranges. gebq ended SIGNOFF OPEN on those four rows
+with its three planted faults caught, and the four drawn configurations
+SIGNOFF PASS. That CI took 45 min 7 s on 8 cores with other simulations
+running beside it (doc/run_time.rst).
 
 ## Ports
 
