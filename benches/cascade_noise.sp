@@ -146,8 +146,10 @@ rcancel_rep g_rep ref_rep -1e30 noisy=0
 * The solver takes pivots down to 1e-21: with the default tolerance at tt
 * the sparse solver found pairs of the strings' nodes singular under gmin
 * stepping, which fell from dynamic to true gmin stepping for minutes a
-* point. KLU, which pivots better, breaks .noise.
-.option gmin=1e-18 pivtol=1e-21
+* point. KLU, which pivots better, breaks .noise. A shunt of 1e-18 S from
+* every node to VSS, a millionth of the input gates' path to their
+* followers, keeps gmin stepping off singular strings at ss_cold.
+.option gmin=1e-18 pivtol=1e-21 gshunt=1e-18
 .control
 set num_threads=1
 

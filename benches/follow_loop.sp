@@ -5,8 +5,8 @@ gebq follow_loop: follower X-terminal loop gain under channel 2's input network,
 .include $ROOT/benches/kit_terms.spice
 
 * The loop is broken between the follower's X output and its XS sense input,
-* which the cascade joins at FOUT, for Tian's two injections. Every state is
-* set by alter, with no reset, so that the deck is parsed once.
+* which the cascade joins at FOUT. Every state is set by alter, with no reset,
+* so that the deck is parsed once.
 .param vcm={vdd/2}
 .param open=1e15
 
@@ -26,13 +26,19 @@ vx1 x1 0 dc {vcm}
 xr1_source x1 y 0 gebq_rstring
 
 * FOLLOWER WITH THE BREAK
+* Two S-parameter ports form the break: port 1, with its 1 kohm in series
+* from X to FOUT, and port 2, with its 1 Tohm from VCM to FOUT, so that
+* neither moves the operating point. The Z matrix of one sweep gives Tian's
+* voltage and current injections about one operating point, where two AC
+* sweeps would solve it twice; at tt it agreed with two AC sweeps within 0.02
+* degrees.
 xfollow fo fout y iref_follow settle rng vdd 0 gebq_follow_wired
-vinj fo fout dc 0 ac 1
-iinj 0 fout dc 0 ac 0
+vinj fo fout dc 0 ac 1 portnum 1 z0 1k
+vport fout 0 dc {vcm} ac 1 portnum 2 z0 1e12
 
 * CHANNEL 2
-* Each input joins FOUT or its rest level through 10 kohm, by the function
-* table; the control block opens one path of each pair.
+* Each input joins FOUT through 1 ohm or its rest level through 10 kohm, by
+* the function table; the control block opens the other path of each pair.
 v1s s1 0 dc 0
 v2s s2 0 dc {vcm}
 v3s s3 0 dc 0
@@ -50,6 +56,13 @@ cload out 0 0.3p
 .nodeset v(fout)={guess} v(y)={guess}
 .include $ROOT/benches/dc_start.spice
 .option gmin=1e-18
+* Pivots down to 1e-22 and 1e-18 S from every node to VSS: with ngspice's
+* defaults, gmin stepping at ss_cold ended on a singular matrix (in the
+* strings' behavioural bodies, at the pull gates) in some SETTLE-low states
+* and fell back to a transient operating point. The shunt matches the deck's
+* gmin and is a millionth of the input gates' path to their followers there
+* (1.55 Tohm at 10 nA).
+.option pivtol=1e-22 gshunt=1e-18
 
 .control
 set num_threads=1
@@ -59,7 +72,7 @@ set high = "$&level"
 * STATES
 * Range H and L, SETTLE low and high, and for each the four functions, whose
 * paths to FOUT are 1 for V2 (low-pass), V3 (band-pass), V1 and V2 (notch)
-* and V1 (high-pass). Each state's two sweeps are one injection each.
+* and V1 (high-pass).
 set least = 1000
 foreach rangel 0 1
   set range = h
@@ -106,19 +119,29 @@ foreach rangel 0 1
         alter r1r = 1e15
       end
 
-      alter vinj acmag = 1
-      alter iinj acmag = 0
-      ac dec 40 1 1meg
-      set first = $curplot
-      alter vinj acmag = 0
-      alter iinj acmag = 1
-      ac dec 40 1 1meg
-      let z2 = {$first}.v(fout)/{$first}.i(vinj)
-      let z1 = -v(fout)/{$first}.v(fout)
-      let forward = -1/{$first}.v(fout) - 1 - z1/z2
+      * With port 1 driven and port 2 open, FOUT reads Z21/Z11 and the
+      * current out of X through port 1 is -1/Z11; with port 2 driven by a
+      * unit current and port 1 shorted, FOUT reads Z22 - Z21 Z12/Z11.
+      sp dec 40 1 1meg
+      let v_voltage = Z_2_1/Z_1_1
+      let i_voltage = -1/Z_1_1
+      let v_current = Z_2_2 - Z_2_1*Z_1_2/Z_1_1
+      let z2 = v_voltage/i_voltage
+      let z1 = -v_current/v_voltage
+      let forward = -1/v_voltage - 1 - z1/z2
       let gain = forward*z2/(z1+z2)
       let gain_db = db(gain)
       let phase = 180*cph(gain)/pi
+
+      * A false operating point (one seen at ff_hot with FOUT above VDD and
+      * channel 2's A below VSS) leaves the loop no gain; the run stops there
+      * rather than read a margin off it.
+      let gain_low = gain_db[0]
+      if gain_low < 20
+        echo "follow_loop: loop gain of $&gain_low dB at 1 Hz in state {$function}_{$state}, a false operating point"
+        quit 1
+      end
+      * meas reads the sweep as an ac plot: ngspice 45 stops on meas sp
       meas ac fu_{$function}_{$state}_hz when gain_db=0 fall=last
       meas ac phase_{$function}_{$state} find phase at=fu_{$function}_{$state}_hz
       let pm_{$function}_{$state}_deg = 180 + phase_{$function}_{$state}
@@ -127,8 +150,7 @@ foreach rangel 0 1
       if margin < $least
         set least = "$&margin"
       end
-      destroy $first
-      destroy $curplot
+      destroy all
     end
   end
 end

@@ -7,9 +7,10 @@
 * every coupling under 10 fF and every coupling to a bias or control net folded
 * in half to each side, and the couplings of 10 fF or more among the pair's
 * signal nets kept. Couplings to the Z copy, which the follower has not, are
-* dropped. The four nets that the core shares between its buffers (drive,
-* bias_n, bias_p, SETTLE) keep the core's figure, which runs to both buffers,
-* so theirs are upper estimates.
+* dropped, and the bottom plates of the buffer's larger CC and CB scale with
+* area. The four nets that the core shares between its buffers (drive, bias_n,
+* bias_p, SETTLE) keep the core's figure, which runs to both buffers, so theirs
+* are upper estimates.
 .subckt gebq_follow_wired X XS Y IREF SETTLE RNG VDD VSS
 xf X XS Y IREF SETTLE RNG VDD VSS gebq_follow
 
@@ -92,8 +93,8 @@ cc_dcr_grc xf.xota.dcr xf.xota.grc 10.8f  $ drain beside its gate
 
 * BUFFER
 cw_drive xf.drive VSS 155.1f      $ OTA output to the push gate and CB
-cw_mc xf.xxbuf.mc VSS 166.9f      $ Miller capacitor's bottom plate
-cw_gn xf.xxbuf.gn VSS 52.0f       $ pull gate and CB's other plate
+cw_mc xf.xxbuf.mc VSS 326f        $ Miller capacitor's bottom plate, the core's by area
+cw_gn xf.xxbuf.gn VSS 145f        $ pull gate and CB's bottom plate, the core's by area
 cw_ps xf.xxbuf.ps VSS 25.7f       $ push source
 cw_pc1 xf.xxbuf.pc1 VSS 17.3f     $ push cap stack
 cw_pc2 xf.xxbuf.pc2 VSS 20.4f     $ push cap stack
