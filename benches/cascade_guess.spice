@@ -7,24 +7,60 @@
 * gmin stepping and a transient ramp both reached from the channel's guess
 * alone (Design failures, "Cascade operating point at ss_cold"). Each block's
 * OTA output, tail, bias lines, pull gates and quasi-floating gates with their
-* followers are therefore guessed too, at their tt levels as fractions of VDD.
+* followers are therefore guessed too, at the corner's and the range's own
+* levels: tt's fractions put bias_p 0.15 V and the gates 80 mV off at
+* ss_cold. The deck's rangel gives the range, and the supply the corner,
+* since it is the one corner parameter that every deck sees.
+
+* LEVELS
+* Fractions of VCM from the low-pass cascade's operating point at each corner
+* and range, solved by gmin stepping (cascade_ac's deck on d5b03c6 with the
+* shunts of benches/cascade_start.spice, op), both channels' cores averaged.
+* Their nodes lie within 7 mV of each other, the two ranges differ at the
+* tails and gates alone, and the signal nodes sit within 9 mV of VCM.
+.param guess_ss = {vdd < 0.585 ? 1 : 0}
+.param guess_ff = {vdd > 0.63 ? 1 : 0}
+.param guess_tt = {1 - guess_ss - guess_ff}
+.func guess_at(tt_h, tt_l, ss_h, ss_l, ff_h, ff_l) {guess*(guess_tt*(tt_h + rangel*(tt_l - tt_h)) +
++ guess_ss*(ss_h + rangel*(ss_l - ss_h)) + guess_ff*(ff_h + rangel*(ff_l - ff_h)))}
+*                                tt H   tt L   ss H   ss L   ff H   ff L
+.param core_drive   = {guess_at(1.172, 1.172, 0.651, 0.651, 1.753, 1.752)}
+.param core_tail    = {guess_at(1.383, 1.246, 1.566, 1.433, 1.152, 1.017)}
+.param core_bias_n  = {guess_at(1.151, 1.151, 1.367, 1.367, 0.860, 0.860)}
+.param core_bias_p  = {guess_at(1.024, 1.024, 0.511, 0.511, 1.592, 1.592)}
+.param core_gn      = {guess_at(1.151, 1.151, 1.366, 1.367, 0.860, 0.860)}
+.param core_gate    = {guess_at(0.581, 0.580, 0.350, 0.347, 0.869, 0.858)}
+.param follow_drive = {guess_at(1.175, 1.175, 0.643, 0.643, 1.767, 1.767)}
+.param follow_tail  = {guess_at(1.391, 1.254, 1.573, 1.440, 1.160, 1.025)}
+.param follow_bias_n = {guess_at(1.152, 1.152, 1.368, 1.368, 0.860, 0.860)}
+.param follow_bias_p = {guess_at(1.022, 1.022, 0.508, 0.508, 1.592, 1.592)}
+.param follow_gn    = {guess_at(1.152, 1.152, 1.367, 1.368, 0.860, 0.860)}
+.param follow_gate  = {guess_at(0.590, 0.589, 0.363, 0.361, 0.874, 0.862)}
+
+* SIGNAL NODES
 .nodeset v(xdut.xch1.x)={guess} v(xdut.xch1.a)={guess} v(xdut.outa)={guess}
 + v(fout)={guess} v(xdut.xch2.x)={guess} v(xdut.xch2.a)={guess} v(out)={guess}
-.nodeset v(xdut.xch1.xccii.drive)={1.17*guess} v(xdut.xch1.xccii.tail)={1.38*guess}
-+ v(xdut.xch1.xccii.bias_n)={1.15*guess} v(xdut.xch1.xccii.bias_p)={1.02*guess}
-+ v(xdut.xch1.xccii.xxbuf_gn)={1.15*guess} v(xdut.xch1.xccii.xzbuf_gn)={1.15*guess}
-+ v(xdut.xch1.xccii.xota_gla)={0.64*guess} v(xdut.xch1.xccii.xota_glb)={0.64*guess} v(xdut.xch1.xccii.xota_glc)={0.64*guess}
-+ v(xdut.xch1.xccii.xota_gra)={0.64*guess} v(xdut.xch1.xccii.xota_grb)={0.64*guess} v(xdut.xch1.xccii.xota_grc)={0.64*guess}
-+ v(xdut.xch1.xccii.xota_ry)={0.64*guess} v(xdut.xch1.xccii.xota_rx)={0.64*guess}
-.nodeset v(xdut.xfollow.xf.drive)={1.17*guess} v(xdut.xfollow.xf.tail)={1.43*guess}
-+ v(xdut.xfollow.xf.bias_n)={1.15*guess} v(xdut.xfollow.xf.bias_p)={1.02*guess}
-+ v(xdut.xfollow.xf.xxbuf.gn)={1.15*guess}
-+ v(xdut.xfollow.xf.xota.gla)={0.64*guess} v(xdut.xfollow.xf.xota.glb)={0.64*guess} v(xdut.xfollow.xf.xota.glc)={0.64*guess}
-+ v(xdut.xfollow.xf.xota.gra)={0.64*guess} v(xdut.xfollow.xf.xota.grb)={0.64*guess} v(xdut.xfollow.xf.xota.grc)={0.64*guess}
-+ v(xdut.xfollow.xf.xota.ry)={0.64*guess} v(xdut.xfollow.xf.xota.rx)={0.64*guess}
-.nodeset v(xdut.xch2.xccii.drive)={1.17*guess} v(xdut.xch2.xccii.tail)={1.38*guess}
-+ v(xdut.xch2.xccii.bias_n)={1.15*guess} v(xdut.xch2.xccii.bias_p)={1.02*guess}
-+ v(xdut.xch2.xccii.xxbuf_gn)={1.15*guess} v(xdut.xch2.xccii.xzbuf_gn)={1.15*guess}
-+ v(xdut.xch2.xccii.xota_gla)={0.64*guess} v(xdut.xch2.xccii.xota_glb)={0.64*guess} v(xdut.xch2.xccii.xota_glc)={0.64*guess}
-+ v(xdut.xch2.xccii.xota_gra)={0.64*guess} v(xdut.xch2.xccii.xota_grb)={0.64*guess} v(xdut.xch2.xccii.xota_grc)={0.64*guess}
-+ v(xdut.xch2.xccii.xota_ry)={0.64*guess} v(xdut.xch2.xccii.xota_rx)={0.64*guess}
+
+* CHANNEL 1
+.nodeset v(xdut.xch1.xccii.drive)={core_drive} v(xdut.xch1.xccii.tail)={core_tail}
++ v(xdut.xch1.xccii.bias_n)={core_bias_n} v(xdut.xch1.xccii.bias_p)={core_bias_p}
++ v(xdut.xch1.xccii.xxbuf_gn)={core_gn} v(xdut.xch1.xccii.xzbuf_gn)={core_gn}
++ v(xdut.xch1.xccii.xota_gla)={core_gate} v(xdut.xch1.xccii.xota_glb)={core_gate} v(xdut.xch1.xccii.xota_glc)={core_gate}
++ v(xdut.xch1.xccii.xota_gra)={core_gate} v(xdut.xch1.xccii.xota_grb)={core_gate} v(xdut.xch1.xccii.xota_grc)={core_gate}
++ v(xdut.xch1.xccii.xota_ry)={core_gate} v(xdut.xch1.xccii.xota_rx)={core_gate}
+
+* FOLLOWER
+.nodeset v(xdut.xfollow.xf.drive)={follow_drive} v(xdut.xfollow.xf.tail)={follow_tail}
++ v(xdut.xfollow.xf.bias_n)={follow_bias_n} v(xdut.xfollow.xf.bias_p)={follow_bias_p}
++ v(xdut.xfollow.xf.xxbuf.gn)={follow_gn}
++ v(xdut.xfollow.xf.xota.gla)={follow_gate} v(xdut.xfollow.xf.xota.glb)={follow_gate} v(xdut.xfollow.xf.xota.glc)={follow_gate}
++ v(xdut.xfollow.xf.xota.gra)={follow_gate} v(xdut.xfollow.xf.xota.grb)={follow_gate} v(xdut.xfollow.xf.xota.grc)={follow_gate}
++ v(xdut.xfollow.xf.xota.ry)={follow_gate} v(xdut.xfollow.xf.xota.rx)={follow_gate}
+
+* CHANNEL 2
+.nodeset v(xdut.xch2.xccii.drive)={core_drive} v(xdut.xch2.xccii.tail)={core_tail}
++ v(xdut.xch2.xccii.bias_n)={core_bias_n} v(xdut.xch2.xccii.bias_p)={core_bias_p}
++ v(xdut.xch2.xccii.xxbuf_gn)={core_gn} v(xdut.xch2.xccii.xzbuf_gn)={core_gn}
++ v(xdut.xch2.xccii.xota_gla)={core_gate} v(xdut.xch2.xccii.xota_glb)={core_gate} v(xdut.xch2.xccii.xota_glc)={core_gate}
++ v(xdut.xch2.xccii.xota_gra)={core_gate} v(xdut.xch2.xccii.xota_grb)={core_gate} v(xdut.xch2.xccii.xota_grc)={core_gate}
++ v(xdut.xch2.xccii.xota_ry)={core_gate} v(xdut.xch2.xccii.xota_rx)={core_gate}

@@ -6,12 +6,12 @@ gebq cascade_noise: the cascade's low-pass, input-referred at 100 Hz in range H
 .include $ROOT/benches/string_noise.spice
 .include $ROOT/benches/string_size.spice
 .include $ROOT/benches/kit_terms.spice
-.param vcm={vdd/2} lp=1 bp=0 nt=0 hp=0
+.param vcm={vdd/2} rangel=0 lp=1 bp=0 nt=0 hp=0
 
 vdd vdd 0 {vdd}
 .param iref=10n
 iref vdd iref {3*iref}
-vrng rng 0 dc 0
+vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 
 v1s s1 0 dc 0
@@ -142,13 +142,14 @@ rcancel_rep g_rep ref_rep -1e30 noisy=0
 
 .param guess={vcm}
 .include $ROOT/benches/cascade_guess.spice
-.include $ROOT/benches/dc_start.spice
-* The solver takes pivots down to 1e-21: with the default tolerance at tt
-* the sparse solver found pairs of the strings' nodes singular under gmin
-* stepping, which fell from dynamic to true gmin stepping for minutes a
-* point. KLU, which pivots better, breaks .noise. A shunt of 1e-18 S from
-* every node to VSS, a millionth of the input gates' path to their
-* followers, keeps gmin stepping off singular strings at ss_cold.
+.include $ROOT/benches/cascade_start.spice
+* Pivots down to 1e-21 and 1e-18 S from every node to VSS (a millionth of
+* the input gates' path to their followers) serve the gmin stepping that
+* follows a failed Newton solve: with the default tolerance at tt the sparse
+* solver found pairs of the strings' nodes singular under it, which fell from
+* dynamic to true gmin stepping for minutes a point, and without the shunt
+* it met singular strings at ss_cold. KLU, which pivots better, breaks
+* .noise.
 .option gmin=1e-18 pivtol=1e-21 gshunt=1e-18
 .control
 set num_threads=1

@@ -4,12 +4,12 @@ gebq cascade_offset: the cascade's low-pass, input-referred offset at its operat
 .include $ROOT/cells/gebq_follow_wires.spice
 .include $ROOT/build/xschem/gebq_cascade_wired.spice
 .include $ROOT/benches/kit_terms.spice
-.param vcm={vdd/2} lp=1 bp=0 nt=0 hp=0
+.param vcm={vdd/2} rangel=0 lp=1 bp=0 nt=0 hp=0
 
 vdd vdd 0 {vdd}
 .param iref=10n
 iref vdd iref {3*iref}
-vrng rng 0 dc 0
+vrng rng 0 dc {vctl*rangel}
 vsettle settle 0 0
 
 v1s s1 0 dc 0
@@ -29,14 +29,14 @@ cload out 0 0.3p
 * its own. FOUT gives channel 1 and the follower together.
 .param guess={vcm}
 .include $ROOT/benches/cascade_guess.spice
-.include $ROOT/benches/dc_start.spice
-* KLU: at ss_cold the default solver found pairs of the strings' nodes
-* singular under gmin stepping, which then fell to true gmin stepping for
-* minutes a point
-* Pivots down to 1e-22 and 1e-18 S from every node to VSS, a millionth of
-* the input gates' path to their followers: at ss_cold gmin stepping
-* otherwise ended on a singular matrix in the strings' bodies and fell back
-* to true gmin stepping or a transient operating point.
+.include $ROOT/benches/cascade_start.spice
+* KLU, pivots down to 1e-22 and 1e-18 S from every node to VSS (a millionth
+* of the input gates' path to their followers) serve the gmin stepping that
+* follows a failed Newton solve: at ss_cold the default solver found pairs of
+* the strings' nodes singular under it, which then fell to true gmin stepping
+* for minutes a point, and without the pivots and the shunt it ended on a
+* singular matrix in the strings' bodies and fell back to true gmin stepping
+* or a transient operating point.
 .option gmin=1e-18 klu pivtol=1e-22 gshunt=1e-18
 .control
 set num_threads=1
