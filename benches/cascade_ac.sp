@@ -41,6 +41,9 @@ cload out 0 0.3p
 * singular matrix in the strings' bodies and fell back to true gmin stepping
 * or a transient operating point.
 .option gmin=1e-18 klu pivtol=1e-22 gshunt=1e-18
+* each sweep's operating point as a plot of its own, which the control block
+* checks, so that the point is not solved twice
+.option keepopinfo
 .control
 set num_threads=1
 set wr_vecnames
@@ -74,6 +77,20 @@ foreach rl 1 0
     end
     reset
     ac dec 100 1 10k
+
+    * The second DC solution holds channel 1's OUT and FOUT near 0.1 V, so a
+    * sweep whose operating point has either output more than 50 mV from VCM
+    * stops the run. That point is the plot before the sweep's.
+    setplot previous
+    let outa_mv = 1000*(v(xdut.outa) - v(s2))
+    let fout_mv = 1000*(v(fout) - v(s2))
+    let out_mv = 1000*(v(out) - v(s2))
+    echo "cascade_ac: {$function}_{$range} at $&outa_mv, $&fout_mv and $&out_mv mV from VCM (channel 1, FOUT, OUT)"
+    if (abs(outa_mv) > 50) | (abs(fout_mv) > 50) | (abs(out_mv) > 50)
+      echo "cascade_ac: {$function}_{$range} is not the cascade's operating point"
+      quit 1
+    end
+    setplot next
     wrdata ac_{$function}_{$range}.txt v(fout) v(out)
     destroy all
   end

@@ -159,6 +159,16 @@ set num_threads=1
 * 1 uHz with every test current applied together, as in the channel's noise
 * bench; the lone copy is read last.
 op
+* The second DC solution holds channel 1's OUT and FOUT near 0.1 V, so a
+* point with either output more than 50 mV from VCM stops the run.
+let outa_mv = 1000*(v(xdut.outa) - v(s2))
+let fout_mv = 1000*(v(fout) - v(s2))
+let out_mv = 1000*(v(out) - v(s2))
+echo "cascade_noise: at $&outa_mv, $&fout_mv and $&out_mv mV from VCM (channel 1, FOUT, OUT)"
+if (abs(outa_mv) > 50) | (abs(fout_mv) > 50) | (abs(out_mv) > 50)
+  echo "cascade_noise: not the cascade's operating point"
+  quit 1
+end
 let level = v(xdut.xch1.xccii.xota_ry)
 alter vrep dc = $&level
 alter v2s acmag = 0

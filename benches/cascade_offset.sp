@@ -41,6 +41,16 @@ cload out 0 0.3p
 .control
 set num_threads=1
 op
+* The second DC solution holds channel 1's OUT and FOUT near 0.1 V, so a
+* point with either output more than 50 mV from VCM stops the run.
+let outa_mv = 1000*(v(xdut.outa) - v(s2))
+let fout_mv = 1000*(v(fout) - v(s2))
+let out_mv = 1000*(v(out) - v(s2))
+echo "cascade_offset: at $&outa_mv, $&fout_mv and $&out_mv mV from VCM (channel 1, FOUT, OUT)"
+if (abs(outa_mv) > 50) | (abs(fout_mv) > 50) | (abs(out_mv) > 50)
+  echo "cascade_offset: not the cascade's operating point"
+  quit 1
+end
 let vos_mv = (v(out) - v(s2))*1000
 let vos_fout_mv = (v(fout) - v(s2))*1000
 let vos_first_mv = (v(xdut.outa) - v(s2))*1000

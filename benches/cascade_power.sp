@@ -42,12 +42,26 @@ cload out 0 0.3p
 * VCM source of channel 2's V2 draws nothing in the low-pass, whose V2 is on FOUT.
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(out)
+save i(vdd) v(vdd) v(out) v(fout) v(xdut.outa) v(s2)
 foreach rangel 0 1
   destroy all
   alterparam rangel=$rangel
+  set range = H
+  if $rangel > 0
+    set range = L
+  end
   reset
   tran 100u 40m 0 100u
+  * The second DC solution holds channel 1's OUT and FOUT near 0.1 V, so a
+  * point with either output more than 50 mV from VCM stops the run.
+  let outa_mv = 1000*(v(xdut.outa)[0] - v(s2)[0])
+  let fout_mv = 1000*(v(fout)[0] - v(s2)[0])
+  let out_mv = 1000*(v(out)[0] - v(s2)[0])
+  echo "cascade_power: range $range at $&outa_mv, $&fout_mv and $&out_mv mV from VCM (channel 1, FOUT, OUT)"
+  if (abs(outa_mv) > 50) | (abs(fout_mv) > 50) | (abs(out_mv) > 50)
+    echo "cascade_power: range $range not the cascade's operating point"
+    quit 1
+  end
   let supply_avg = 0
   let supply_level = 0
   meas tran supply_avg avg i(vdd) from=20m to=40m

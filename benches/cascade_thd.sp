@@ -42,8 +42,18 @@ cload out 0 0.3p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out) v(fout)
+save v(out) v(fout) v(xdut.outa) v(s2)
 tran 100u 1.5 0 100u
+* The second DC solution holds channel 1's OUT and FOUT near 0.1 V, so a
+* point with either output more than 50 mV from VCM stops the run.
+let outa_mv = 1000*(v(xdut.outa)[0] - v(s2)[0])
+let fout_mv = 1000*(v(fout)[0] - v(s2)[0])
+let out_mv = 1000*(v(out)[0] - v(s2)[0])
+echo "cascade_thd: at $&outa_mv, $&fout_mv and $&out_mv mV from VCM (channel 1, FOUT, OUT)"
+if (abs(outa_mv) > 50) | (abs(fout_mv) > 50) | (abs(out_mv) > 50)
+  echo "cascade_thd: not the cascade's operating point"
+  quit 1
+end
 linearize v(out)
 wrdata thd_lp_h.txt v(out)
 .endc
