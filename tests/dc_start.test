@@ -28,11 +28,39 @@ test start-1.1 {the decks that start from gmin stepping include the file once an
         }
     }
     list [lsort $including] $wrong
-} -result {{ac cascade_ac cascade_noise cascade_offset cascade_power cascade_psr cascade_startup cascade_thd follow_loop loop macro_ac mode noise offset psr psr_tran startup startup_fast terminals thd} {}}
+} -result {{ac cascade_psr cascade_startup follow_loop loop macro_ac mode noise offset psr psr_tran startup startup_fast terminals thd} {}}
 
 test start-1.2 {the file holds the one option line} -body {
     lsearch -all -inline -regexp [deck_lines $start_file] {^\.}
 } -result {{.option noopiter itl1=1000}}
+
+# CASCADE DECKS
+# The cascade's small-signal and tone decks start from a plain Newton solve
+# from their corner's own levels (benches/cascade_start.spice) instead.
+
+set cascade_line {.include $ROOT/benches/cascade_start.spice}
+set cascade_file [file join $root benches cascade_start.spice]
+
+test start-3.1 {the cascade decks that start from Newton include its file once and set none of its options} -body {
+    set including {}
+    set wrong {}
+    foreach path [lsort [glob -directory [file join $root benches] *.sp]] {
+        set lines [deck_lines $path]
+        set includes [llength [lsearch -all -exact $lines $cascade_line]]
+        if {$includes} {
+            lappend including [file rootname [file tail $path]]
+        }
+        if {($includes && [llength [lsearch -all -exact $lines $start_line]])
+                || $includes > 1 || ($includes && [llength [lsearch -all -regexp $lines {^\.option.*\m(noopiter|itl1)\M}]])} {
+            lappend wrong [file tail $path]
+        }
+    }
+    list $including $wrong
+} -result {{cascade_ac cascade_noise cascade_offset cascade_power cascade_thd} {}}
+
+test start-3.2 {the cascade's file holds its option line and a shunt of 1e15 ohm to VSS on each bank's node E} -body {
+    lsearch -all -inline -regexp [deck_lines $cascade_file] {^[^*]}
+} -result {{.option itl1=5000} {rshunt_e11 xdut.xch1.xc1.e 0 1e15} {rshunt_e12 xdut.xch1.xc2.e 0 1e15} {rshunt_e21 xdut.xch2.xc1.e 0 1e15} {rshunt_e22 xdut.xch2.xc2.e 0 1e15}}
 
 # MODEL BENCH
 
