@@ -14,8 +14,9 @@
 
 * LEVELS
 * Fractions of VCM from the low-pass cascade's operating point at each corner
-* and range, solved by gmin stepping (cascade_ac's deck on d5b03c6 with the
-* shunts of benches/cascade_start.spice, op), both channels' cores averaged.
+* and range, solved by gmin stepping in copies of cascade_ac's deck on
+* d5b03c6 run by hand with the shunts of benches/cascade_start.spice (op),
+* both channels' cores averaged.
 * Their nodes lie within 7 mV of each other, the two ranges differ at the
 * tails and gates alone, and the signal nodes sit within 9 mV of VCM.
 .param guess_ss = {vdd < 0.585 ? 1 : 0}

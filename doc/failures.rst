@@ -1456,3 +1456,41 @@ Cascade operating point at ss_cold
    fell to a transient ramp, and the noise deck, which must run on the
    default solver, did not finish in 30 minutes at ss_cold. Both follow the
    follower's loop, and the rows stay out of CI until it holds.
+
+Cascade operating point by Newton from its own levels
+   On the follower with its own X buffer (d5b03c6) gmin stepping still
+   failed the cascade ac bench at ss_cold: lp_l, notch_l and hp_h fell from
+   dynamic to true gmin stepping, and bp_h and notch_h to a transient ramp,
+   whose notch point put FOUT at 0.20 of its input at 1 Hz (``signoff sim
+   signoff/gebq.toml cascade_ac --corner ss_cold``, 309 s against 104 s at
+   tt). A copy of the deck's bp_h point on the same options ended its ramp
+   with channel 1's OUT at 82 mV and FOUT at 74 mV, near the second
+   solution. Copies of the decks run by hand with signoff's settings found
+   two causes. In range H each bank's node E floats between its two
+   switches, both off, on about 2 fS of junction leakage, and Newton
+   resolves it slowly: from a nodeset of the guess's 48 nodes at the range-H
+   low-pass point, a plain Newton solve of bp_h took 4614 iterations (47 s),
+   and 72 (0.9 s) with 1 fS from each E to VSS. A gmin step gets at most 100
+   iterations, so the stepping failed near its end. The first guess, at tt's
+   fractions of VCM, also lay far from ss_cold's levels (bias_p 0.29 V
+   against 0.15 V, the gates 0.18 V against 0.10 V). A larger gmin is no
+   fix: at 1e-15 the solve took 51 iterations, but one mismatch sample's
+   offset read -6.09 mV against -3.97 mV, since the gates moved by 2 mV.
+
+   The five decks now start from a plain Newton solve
+   (benches/cascade_start.spice) from nodesets at each corner's and range's
+   own levels (benches/cascade_guess.spice), with 1 fS from each E to VSS,
+   which moves E from 0.16 to 0.10 V at ss_cold and reaches no signal node
+   at DC, and up to 5000 iterations before gmin stepping. Each deck stops a
+   run whose point has channel 1's OUT, FOUT or OUT more than 50 mV from
+   VCM. Every point of the five benches at tt, ss_cold and ff_hot then came
+   from Newton, within 10 mV of VCM at all three outputs (bc398a4, CI run
+   time, "The cascade decks from Newton"). The ac bench read the same
+   figures at tt (f0_l_hz 36.653, f0_ratio 4.0385, q_l 1.6049, q_h 1.6721
+   against 1.6719) and at ff_hot. Near the point Newton can still creep, for
+   1087 iterations on the noise deck's default solver at ss_cold and 3049 on
+   offset sample 1 there, and a solve stops anywhere inside reltol: channel
+   1's OUT in range L's low-pass point read 0.45 mV apart from Newton and
+   from gmin stepping. A gshunt of 1e-15 instead of 1e-18 left a plain
+   Newton solve unchanged to the last digit, so ngspice adds gshunt only
+   while it steps gmin.

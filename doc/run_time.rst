@@ -5,6 +5,71 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
+The cascade decks from Newton
+-----------------------------
+
+From bc398a4 the cascade's five benches start each operating point from a
+plain Newton solve at the corner's own levels (Design failures, "Cascade
+operating point by Newton from its own levels"), where d5b03c6 stepped gmin
+from tt's levels. The table gives the wall time of ``signoff sim
+signoff/gebq.toml BENCH --corner CORNER --out DIR`` in seconds (from
+``date`` before and after), on d5b03c6 and on bc398a4, with cascade_offset
+at ``--samples 2``. Each run had at most one other beside it, on a machine
+shared with other work. A dash is a run not made: on d5b03c6 cascade_noise
+did not finish in 30 minutes at ss_cold (The CI of 1e06ea7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt, d5b03c6
+     - tt, bc398a4
+     - ss_cold, d5b03c6
+     - ss_cold, bc398a4
+     - ff_hot, d5b03c6
+     - ff_hot, bc398a4
+   * - cascade_ac
+     - 104
+     - 24
+     - 309
+     - 27
+     - 126
+     - 21
+   * - cascade_noise
+     - 69
+     - 16
+     - \-
+     - 71
+     - \-
+     - 11
+   * - cascade_offset
+     - 30
+     - 8
+     - \-
+     - 38
+     - \-
+     - 7
+   * - cascade_thd
+     - 485
+     - 534
+     - \-
+     - 490
+     - \-
+     - 508
+   * - cascade_power
+     - 54
+     - 30
+     - \-
+     - 33
+     - \-
+     - 31
+
+On d5b03c6 cascade_ac's ss_cold run failed its post, since two points came
+from a transient ramp. The THD record of 1.5 s at 100 us steps sets
+cascade_thd's time, of which its operating point takes seconds either way.
+On bc398a4 the five benches take 30.8 core-minutes over the three corners,
+25.5 of them in cascade_thd, and cascade_offset about 4 s a sample at tt.
+
 The CI of 1e06ea7
 -----------------
 
