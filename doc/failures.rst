@@ -1494,3 +1494,18 @@ Cascade operating point by Newton from its own levels
    from gmin stepping. A gshunt of 1e-15 instead of 1e-18 left a plain
    Newton solve unchanged to the last digit, so ngspice adds gshunt only
    while it steps gmin.
+
+Planted fault stopped by the cascade's first guess
+   In ngspice 45 a .nodeset whose value is a parameter expression and whose
+   node does not exist is a syntax error that stops the run, where a plain
+   number only draws a warning. The planted fault
+   tests/faults/cascade_follower_on_a.patch wrote channel 1 out device by
+   device, which renamed the nodes of channel 1 that the cascade's first
+   guess names, so on d5b03c6 as on 0d83049 every cascade_ac run of the
+   fault stopped on the guess before it simulated ("Error: .nodeset syntax
+   error", ``signoff sim signoff/gebq.toml cascade_ac`` on a copy with the
+   fault applied, tt). The fault's channel 1 is now a copy of the channel
+   that brings A out through a 0 V source, so that every name stays, and its
+   runs at tt, ss_cold and ff_hot solve all eight points by Newton and then
+   fail in the post, which cannot read range L's notch through the follower
+   on A.
