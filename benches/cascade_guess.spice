@@ -7,7 +7,8 @@
 * gmin stepping and a transient ramp both reached from the channel's guess
 * alone (Design failures, "Cascade operating point at ss_cold"). Each block's
 * OTA output, tail, bias lines, pull gates and quasi-floating gates with their
-* followers are therefore guessed too, at their tt levels as fractions of VDD.
+* followers are therefore guessed too, at their tt levels as fractions of VDD
+* (the follower's class-A buffer has no pull gate of its own).
 .nodeset v(xdut.xch1.x)={guess} v(xdut.xch1.a)={guess} v(xdut.outa)={guess}
 + v(fout)={guess} v(xdut.xch2.x)={guess} v(xdut.xch2.a)={guess} v(out)={guess}
 .nodeset v(xdut.xch1.xccii.drive)={1.17*guess} v(xdut.xch1.xccii.tail)={1.38*guess}
@@ -18,7 +19,6 @@
 + v(xdut.xch1.xccii.xota_ry)={0.64*guess} v(xdut.xch1.xccii.xota_rx)={0.64*guess}
 .nodeset v(xdut.xfollow.xf.drive)={1.17*guess} v(xdut.xfollow.xf.tail)={1.43*guess}
 + v(xdut.xfollow.xf.bias_n)={1.15*guess} v(xdut.xfollow.xf.bias_p)={1.02*guess}
-+ v(xdut.xfollow.xf.xxbuf.gn)={1.15*guess}
 + v(xdut.xfollow.xf.xota.gla)={0.64*guess} v(xdut.xfollow.xf.xota.glb)={0.64*guess} v(xdut.xfollow.xf.xota.glc)={0.64*guess}
 + v(xdut.xfollow.xf.xota.gra)={0.64*guess} v(xdut.xfollow.xf.xota.grb)={0.64*guess} v(xdut.xfollow.xf.xota.grc)={0.64*guess}
 + v(xdut.xfollow.xf.xota.ry)={0.64*guess} v(xdut.xfollow.xf.xota.rx)={0.64*guess}

@@ -71,7 +71,7 @@ save v(vdd) v(out) v(fout)
 + v(xdut.xfollow.xf.xota.gra) v(xdut.xfollow.xf.xota.grb) v(xdut.xfollow.xf.xota.grc)
 + v(xdut.xch2.xccii.xota_gla) v(xdut.xch2.xccii.xota_glb) v(xdut.xch2.xccii.xota_glc)
 + v(xdut.xch2.xccii.xota_gra) v(xdut.xch2.xccii.xota_grb) v(xdut.xch2.xccii.xota_grc)
-+ v(xdut.xch1.xccii.xxbuf_gn) v(xdut.xch1.xccii.xzbuf_gn) v(xdut.xfollow.xf.xxbuf.gn)
++ v(xdut.xch1.xccii.xxbuf_gn) v(xdut.xch1.xccii.xzbuf_gn)
 + v(xdut.xch2.xccii.xxbuf_gn) v(xdut.xch2.xccii.xzbuf_gn)
 + v(xdut.xch1.xccii.xbias_tg) v(xdut.xfollow.xf.xbias.tg) v(xdut.xch2.xccii.xbias_tg)
 tran 100u 1.03 0 100u
@@ -103,8 +103,6 @@ foreach segment 1 2
   let gate_err = gate_err + (pull_err gt 10m)
   let pull_err = abs(v(xdut.xch2.xccii.xxbuf_gn) - v(xdut.xch2.xccii.xxbuf_gn)[end_at])
   let pull_err = pull_err + abs(v(xdut.xch2.xccii.xzbuf_gn) - v(xdut.xch2.xccii.xzbuf_gn)[end_at])
-  let gate_err = gate_err + (pull_err gt 10m)
-  let pull_err = abs(v(xdut.xfollow.xf.xxbuf.gn) - v(xdut.xfollow.xf.xxbuf.gn)[end_at])
   let gate_err = gate_err + (pull_err gt 10m)
   let tg_err = 0*time
   foreach node xch1.xccii.xbias_tg xfollow.xf.xbias.tg xch2.xccii.xbias_tg

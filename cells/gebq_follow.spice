@@ -7,5 +7,5 @@
 .subckt gebq_follow X XS Y IREF SETTLE RNG VDD VSS
 xbias IREF bias_p tail VDD VSS bias_n RNG gebq_bias
 xota Y XS drive tail SETTLE VDD VSS IREF gebq_ota
-xxbuf drive X bias_n bias_p SETTLE VDD VSS IREF gebq_fbuf
+xxbuf drive X bias_n VDD VSS gebq_fbuf
 .ends gebq_follow

@@ -7,10 +7,10 @@
 * every coupling under 10 fF and every coupling to a bias or control net folded
 * in half to each side, and the couplings of 10 fF or more among the pair's
 * signal nets kept. Couplings to the Z copy, which the follower has not, are
-* dropped, and the bottom plates of the buffer's larger CC and CB scale with
-* area. The four nets that the core shares between its buffers (drive, bias_n,
-* bias_p, SETTLE) keep the core's figure, which runs to both buffers, so theirs
-* are upper estimates.
+* dropped, the Miller capacitor's bottom plate scales with its area, and the
+* pull stack's nets and gates scale with its width. The four nets that the
+* core shares between its buffers (drive, bias_n, bias_p, SETTLE) keep the
+* core's figure, which runs to both buffers, so theirs are upper estimates.
 .subckt gebq_follow_wired X XS Y IREF SETTLE RNG VDD VSS
 xf X XS Y IREF SETTLE RNG VDD VSS gebq_follow
 
@@ -24,7 +24,7 @@ cw_rng RNG VSS 75.5f      $ tail switch and inverter
 cc_xs_y XS Y 20.4f        $ the two well spines side by side
 
 * BIAS
-cw_bias_n xf.bias_n VSS 192.6f    $ Widlar diode to both buffers' holds
+cw_bias_n xf.bias_n VSS 322.6f    $ Widlar diode to the pull gates, their share the core's by width
 cw_bias_p xf.bias_p VSS 121.5f    $ fold diode to the tail and push caps
 cw_tail xf.tail VSS 67.2f         $ pair sources
 cw_sb xf.xbias.sb VSS 139.6f      $ Widlar source and its poly
@@ -92,17 +92,8 @@ cc_dcl_glc xf.xota.dcl xf.xota.glc 10.4f  $ drain beside its gate
 cc_dcr_grc xf.xota.dcr xf.xota.grc 10.8f  $ drain beside its gate
 
 * BUFFER
-cw_drive xf.drive VSS 155.1f      $ OTA output to the push gate and CB
-cw_mc xf.xxbuf.mc VSS 326f        $ Miller capacitor's bottom plate, the core's by area
-cw_gn xf.xxbuf.gn VSS 145f        $ pull gate and CB's bottom plate, the core's by area
-cw_ps xf.xxbuf.ps VSS 25.7f       $ push source
-cw_pc1 xf.xxbuf.pc1 VSS 17.3f     $ push cap stack
-cw_pc2 xf.xxbuf.pc2 VSS 20.4f     $ push cap stack
-cw_pc3 xf.xxbuf.pc3 VSS 17.2f     $ push cap stack
-cw_pn1 xf.xxbuf.pn1 VSS 11.0f     $ pull stack
-cw_pn2 xf.xxbuf.pn2 VSS 10.3f     $ pull stack
-cw_hg xf.xxbuf.hg VSS 39.9f       $ hold pair gate
-cw_hm xf.xxbuf.hm VSS 28.9f       $ hold pair midpoint
-cw_hdr xf.xxbuf.hdr VSS 18.3f     $ hold gate divider
-cw_hs2 xf.xxbuf.hs2 VSS 14.1f     $ hold sink stack
+cw_drive xf.drive VSS 155.1f      $ OTA output to the push gate and the core's CB
+cw_mc xf.xxbuf.mc VSS 131f        $ Miller capacitor's bottom plate, the core's by area
+cw_pn1 xf.xxbuf.pn1 VSS 176f      $ pull stack, the core's by width
+cw_pn2 xf.xxbuf.pn2 VSS 165f      $ pull stack, the core's by width
 .ends gebq_follow_wired
