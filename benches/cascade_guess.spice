@@ -16,7 +16,9 @@
 * Fractions of VCM from the low-pass cascade's operating point at each corner
 * and range, solved by gmin stepping in copies of cascade_ac's deck on
 * d5b03c6 run by hand with the shunts of benches/cascade_start.spice (op),
-* both channels' cores averaged.
+* both channels' cores averaged; the follower's OTA output and tail from
+* copies of cascade_power's deck with its class-A buffer, both ranges (op).
+* The class-A buffer has no pull gate of its own to guess.
 * Their nodes lie within 7 mV of each other, the two ranges differ at the
 * tails and gates alone, and the signal nodes sit within 9 mV of VCM.
 .param guess_ss = {vdd < 0.585 ? 1 : 0}
@@ -31,11 +33,10 @@
 .param core_bias_p  = {guess_at(1.024, 1.024, 0.511, 0.511, 1.592, 1.592)}
 .param core_gn      = {guess_at(1.151, 1.151, 1.366, 1.367, 0.860, 0.860)}
 .param core_gate    = {guess_at(0.581, 0.580, 0.350, 0.347, 0.869, 0.858)}
-.param follow_drive = {guess_at(1.175, 1.175, 0.643, 0.643, 1.767, 1.767)}
-.param follow_tail  = {guess_at(1.391, 1.254, 1.573, 1.440, 1.160, 1.025)}
+.param follow_drive = {guess_at(1.115, 1.116, 0.586, 0.586, 1.705, 1.705)}
+.param follow_tail  = {guess_at(1.434, 1.300, 1.619, 1.491, 1.177, 1.043)}
 .param follow_bias_n = {guess_at(1.152, 1.152, 1.368, 1.368, 0.860, 0.860)}
 .param follow_bias_p = {guess_at(1.022, 1.022, 0.508, 0.508, 1.592, 1.592)}
-.param follow_gn    = {guess_at(1.152, 1.152, 1.367, 1.368, 0.860, 0.860)}
 .param follow_gate  = {guess_at(0.590, 0.589, 0.363, 0.361, 0.874, 0.862)}
 
 * SIGNAL NODES
@@ -53,7 +54,6 @@
 * FOLLOWER
 .nodeset v(xdut.xfollow.xf.drive)={follow_drive} v(xdut.xfollow.xf.tail)={follow_tail}
 + v(xdut.xfollow.xf.bias_n)={follow_bias_n} v(xdut.xfollow.xf.bias_p)={follow_bias_p}
-+ v(xdut.xfollow.xf.xxbuf.gn)={follow_gn}
 + v(xdut.xfollow.xf.xota.gla)={follow_gate} v(xdut.xfollow.xf.xota.glb)={follow_gate} v(xdut.xfollow.xf.xota.glc)={follow_gate}
 + v(xdut.xfollow.xf.xota.gra)={follow_gate} v(xdut.xfollow.xf.xota.grb)={follow_gate} v(xdut.xfollow.xf.xota.grc)={follow_gate}
 + v(xdut.xfollow.xf.xota.ry)={follow_gate} v(xdut.xfollow.xf.xota.rx)={follow_gate}
