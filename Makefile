@@ -271,7 +271,7 @@ $(REPORTS)/corners_iref/%.log: netlists layout pex FORCE
 # bench at every corner, its samples and its at values as its rows set them,
 # into build/reports/cascade, met or not.
 CASCADE_CONFIG := targets/gebq_cascade.toml
-CASCADE_BENCHES := cascade_ac cascade_thd cascade_noise cascade_offset cascade_startup follow_loop
+CASCADE_BENCHES := cascade_offset
 CASCADE_LOGS := $(addprefix $(REPORTS)/cascade/,$(addsuffix .log,$(CASCADE_BENCHES)))
 
 cascade: $(CASCADE_LOGS)

@@ -35,6 +35,13 @@ cw_nb1 xf.xbias.nb1 VSS 9.8f      $ Widlar diode stack
 cw_nb2 xf.xbias.nb2 VSS 10.1f     $ Widlar diode stack
 cw_nf1 xf.xbias.nf1 VSS 13.6f     $ fold stack
 cw_nf2 xf.xbias.nf2 VSS 14.3f     $ fold stack
+* The Widlar resistor's three units join at rb1 and rb2, which the drawn
+* core's merged body has not: each takes a whole unit's fringe, 133 fF, its
+* outline of 2409 um at poly's 55.27 aF/um unshielded edge (perimeter.tcl's
+* bound), half from each unit beside it; SB and VDD already carry more than
+* their halves in the core's figure.
+cw_rb1 xf.xbias.rb1 VSS 133f      $ Widlar units' fringe
+cw_rb2 xf.xbias.rb2 VSS 133f      $ Widlar units' fringe
 
 * INPUT PARTS
 cw_gla xf.xota.gla VSS 35.9f      $ Y gate, part A
@@ -94,6 +101,12 @@ cc_dcr_grc xf.xota.dcr xf.xota.grc 10.8f  $ drain beside its gate
 * BUFFER
 cw_drive xf.drive VSS 155.1f      $ OTA output to the push gate and the core's CB
 cw_mc xf.xxbuf.mc VSS 131f        $ Miller capacitor's bottom plate, the core's by area
+* The nulling resistor's units join at rz1 and rz2: each takes a whole 160 um
+* unit's fringe, 18.2 fF (outline 329 um at 55.27 aF/um); MC and X keep the
+* core's figures, which hold its 3489 um body's 101 fF at each end, far more
+* than the follower's 9.1 fF halves.
+cw_rz1 xf.xxbuf.rz1 VSS 18.2f     $ nulling units' fringe
+cw_rz2 xf.xxbuf.rz2 VSS 18.2f     $ nulling units' fringe
 cw_pn1 xf.xxbuf.pn1 VSS 176f      $ pull stack, the core's by width
 cw_pn2 xf.xxbuf.pn2 VSS 165f      $ pull stack, the core's by width
 .ends gebq_follow_wired

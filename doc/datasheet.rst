@@ -761,11 +761,21 @@ the one in use, and channel 1 is observed at FOUT.
 
 The follower, gebq_follow, keeps the core's bulk-cum-quasi-floating-gate
 input, because at 0.57 V a gate-driven pair at mid-rail has no room for its
-tail: it is the core's bias cell, OTA and X buffer, with no Z copy, and RNG
-sets its tail as it does the core's. Its Y is channel 1's OUT and its X and
-XS are joined at FOUT. Until it is drawn the benches simulate its schematic
-with junction areas and estimated wire loads taken net by net from the
-drawn core's extraction (cells/gebq_follow_wires.spice).
+tail: it is the core's bias cell and OTA, with no Z copy, and an X buffer of
+its own, gebq_fbuf, and RNG sets its tail as it does the core's. Its Y is
+channel 1's OUT and its X and XS are joined at FOUT. The buffer is class A:
+a push of W/L 32/2 from VDD and a pull of three 128/4 in series with its
+gates on VBN, eight times the Widlar diode's current (22 nA at tt, 16 to 32
+nA over the corners and IREF ends), which covers channel 2's input network
+(up to 5.2 nA peak in the notch) with room. It has no coupling capacitor
+from the push gate to the pull gate, which in a class-AB buffer starts
+uncharged at power-up and at ss_cold made the follower ring for tens of ms
+(Design failures, "Follower's start-up ring at ss_cold"). Its Miller
+capacitor of 5 pF and nulling resistor of 2.7 Mohm at tt put the crossover
+near 10 kHz in range H with the Miller zero above it. Until it is drawn the
+benches simulate its schematic with junction areas and estimated wire loads
+taken net by net from the drawn core's extraction
+(cells/gebq_follow_wires.spice).
 
 The three blocks' reference diodes are joined at the cascade's IREF pin,
 which takes three times a channel's reference, 21 to 39 nA, so each block
@@ -820,70 +830,13 @@ band-pass f0 and Q. Two equal sections of Q 1 give a band-pass Q of
 1/sqrt(sqrt(2) - 1), 1.554, so the channel's 0.85 to 1.15 carries through as
 1.32 to 1.79.
 
-First-cut figures
-~~~~~~~~~~~~~~~~~
-
-These are ``signoff sim signoff/gebq.toml BENCH --corner tt`` runs of the
-first cut on the extracted channel leaves with their top level and the
-schematic follower. cascade_ac and cascade_power ran on cae93cb, with the
-follower's wire loads, and the ac figures are that run's files read by the
-post of 798886d. The THD, noise and start-up figures are from 6cd8ace's
-decks with the follower without wire loads (the THD run on the default
-solver, before the decks moved to KLU).
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - row's limit
-   * - band-pass centre, range L
-     - 36.63 Hz
-     - 26 to 54 Hz
-   * - ratio of the centres, H over L
-     - 4.040
-     - 3.84 to 4.16
-   * - band-pass Q, range L and H
-     - 1.606 and 1.674
-     - 1.32 to 1.79
-   * - channel 1 at FOUT, f0 range L and H
-     - 36.56 and 147.44 Hz
-     - (channel 2: 36.70 and 148.53 Hz)
-   * - worst response error
-     - 12.97 % (range-H notch; range L 1.97 %)
-     - at most 10 %
-   * - low-pass THD, range H, 100 mV at 40 Hz
-     - -63.2 dB
-     - at most -40 dB
-   * - noise at 100 Hz, range H
-     - 3.26 uV/rtHz
-     - at most 5 uV/rtHz
-   * - offset at the operating point, one die
-     - -0.07 mV
-     - 30 samples: 12 mV at mean and 3 sigma
-   * - supply power, range H and L
-     - 0.146 and 0.097 uW
-     - at most 2.0 uW
-   * - start-up and RNG recovery, range L first
-     - see below
-     - at most 500 ms
-
-Channel 1 at FOUT lies 0.7 % below channel 2 in range H, the follower's
-input capacitance on channel 1's OUT with its wire loads. The range-H
-notch's error is the two sections' high-side gain deficits added, each
-channel reading 8.5 % alone (design review C4).
-
-The first cut is not yet a working cascade at every corner. Without the Z
-copy the follower's loop holds 22 to 45 degrees by function (design review
-C1 and C2), FOUT peaks to 1.26 of its input at 10 kHz in range H at tt, and
-at ss_cold in range H the cascade, started from a 1 ms ramp, oscillated
-while SETTLE was high and then settled with OUT at 9 mV (start-up bench on
-6cd8ace, before its check of the final level); started in range L it
-settled in 104.3 ms and recovered from the RNG change in 100.2 ms. At
-ss_cold the cascade also has a second DC solution (Design failures,
-"Cascade operating point at ss_cold"). Its rows other than the power are
-therefore in targets/gebq_cascade.toml, which ``make cascade`` runs, and
-not in CI; the pending list says so.
+The cascade's rows stand in gebq's table under Electrical characteristics,
+from the same CI run as the channel's. Its response error is out of reach
+(doc/attempts, cascade_function_1 to 4): two channels with an ideal unity
+follower already read 9.0 to 10.4 % in range H's notch, since each
+channel's range-H notch falls 5 to 7 % short of 1 above its centre. Its
+offset row stands in targets/gebq_cascade.toml until each channel's offset
+is cut.
 
 Electrical characteristics
 --------------------------

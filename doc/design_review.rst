@@ -2114,19 +2114,27 @@ the last column are the project's own.
        CC and RZ: at tt and 13 nA in range H, 24.5 degrees in low-pass
        (18.9 kHz), 30.3 in band-pass, 32.1 in high-pass; doubling CC alone
        gave 28.3.
-     - Open: the follower is resized for its load before its rows enter
-       CI. A stub of the Z copy's CC and RZ to VSS gave 61.0 degrees in
-       low-pass at tt in the reviewer's run; the same stub in the cascade
-       at ss_cold did not start (OUT at 0.563 V after the ramp in range H).
-     - row cascade_follow_loop (make cascade)
+     - The follower has its own X buffer, gebq_fbuf, class A: a push of
+       32/2 from VDD, a pull of three 128/4 on VBN at 22 nA at tt, CC 50 um
+       square and RZ three 160 um units. Its loop's least margin over the
+       16 states reads 62.7, 66.1 and 61.3 degrees at tt, ss_cold and
+       ff_hot at 13 nA and 59.6, 62.9 and 58.9 at 7 nA (follow_loop on
+       eebfff5). A first class-AB buffer at four times the core's current
+       held 54.8 to 71.4 degrees but rang at start-up at ss_cold (Design
+       failures, "Follower's start-up ring at ss_cold"). (A stub of the Z
+       copy's CC and RZ to VSS had given 61.0 degrees in low-pass at tt in
+       the reviewer's run but did not start in the cascade at ss_cold.)
+     - row cascade_follow_loop, in CI
    * - C2
      - Under the band-pass load at 7 nA the loop holds 44.1 and 36.0
        degrees in range H (SETTLE low and high) even with the stub: the
        load is C2 into channel 2's node A, which the Z copy leaves nearly
        floating, and reads a negative real part near 1 kHz.
-     - Open, with C1; the follower's row runs with all of channel 2 as its
-       load.
-     - row cascade_follow_loop
+     - With gebq_fbuf the least margin of the 16 states, which hold the
+       band-pass load in both SETTLE states, reads 58.9 to 66.1 degrees
+       over the corners and IREF ends; the row runs with all of channel 2
+       as the load.
+     - row cascade_follow_loop, in CI
    * - C3
      - The schematic core reads the loop 10 to 15 degrees better than the
        extracted one, and estimated node capacitances recover only 8.7 of
@@ -2138,24 +2146,29 @@ the last column are the project's own.
      - The cascade's range-H notch error is 13.6 % at 10 f0 against 10 %,
        the two sections' high-side gain deficits adding (8.8 and 8.5 %
        alone).
-     - Open: it follows the channel's range-H notch, whose floor is out of
-       reach after three attempts (doc/attempts); the project's runs read
-       13.7 % at tt.
-     - row cascade_function (make cascade)
+     - Out of reach after four attempts (doc/attempts, cascade_function_1
+       to 4): an ideal unity follower leaves 9.54, 8.98 and 10.43 % at tt,
+       ss_cold and ff_hot, and the class-A follower reads 11.53, 11.27 and
+       12.65 %.
+     - row cascade_function, in CI and pending
    * - C5
      - One transient cannot hold two cold start-ups: after 300 ms with the
        supply off one channel's OUT still sits at 0.153 V.
      - Two runs a corner, one per RNG state, each a ramp and one RNG edge
-       (cascade_startup, at = rangel 0 and 1).
-     - rows cascade_startup and cascade_rng_recovery
+       (cascade_startup, at = rangel 0 and 1); with the class-A follower
+       each settles in 100.3 to 124.7 ms and recovers in 100.3 to 124.7 ms.
+     - rows cascade_startup and cascade_rng_recovery, in CI
    * - C6
      - The follower's loop row alone took 69.8 core-minutes, 49.5 of them
        at ss_cold with three states on a transient point; the cascade's
        benches come near 171 core-minutes by hand, and 330 core-minutes
        would put CI past 45 minutes.
      - The follower's loop bench solves each state once by alter without a
-       reset; the cascade's decks take a first guess of their own and run
-       on KLU; the rows stay out of CI until their time fits.
+       reset and reads Tian's two injections from one S-parameter sweep; the
+       cascade's decks start from Newton at each corner's own levels
+       (Design failures, "Cascade operating point by Newton from its own
+       levels"), so that cascade_ac takes 21 to 27 s a corner against 104
+       to 309 s; the rows met or out of reach are in CI.
      - doc/run_time.rst
    * - C7
      - The high-pass gain read at 10 kHz reads the follower, 0.147 of the

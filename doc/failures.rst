@@ -1509,3 +1509,40 @@ Planted fault stopped by the cascade's first guess
    runs at tt, ss_cold and ff_hot solve all eight points by Newton and then
    fail in the post, which cannot read range L's notch through the follower
    on A.
+
+Follower's closed loop short of unity above range H's centre
+   The follower resized for its load (gebq_fbuf, d5b03c6) holds its loop at
+   54.8 to 71.4 degrees over the corners and IREF ends, but in the cascade
+   at tt its FOUT over channel 1's OUT read 0.956 at 1 kHz and 0.907 at 1.58
+   kHz, ten times range H's centre, under the notch's load: its loop gain
+   there is 8 to 14 dB, because the crossover lies on a flat stretch past
+   the Miller zero. With channel 1's OUT also loaded by the follower's 0.50
+   pF at Y, the cascade's response error rose to 18.93 % at tt against 12.96
+   % with the core's X buffer. A pull of twice the width with half the
+   nulling resistor read 14.06 %, and an ideal unity follower 9.54 %
+   (doc/attempts, cascade_function_1 to 3). The class-A buffer of the next
+   note, its crossover near 10 kHz with the Miller zero above it, reads
+   11.27 to 12.65 % over the corners (attempt 4), so the row stands out of
+   reach on the channels' own range-H notch.
+
+Follower's start-up ring at ss_cold
+   With the class-AB buffer (d5b03c6) the cascade's start-up bench at
+   ss_cold in range H showed FOUT swinging by up to 0.3 V at about 1 kHz
+   for 10 to 20 ms after the supply ramp while SETTLE was high, and in one
+   of two runs of the same deck this pumped channel 1's OUT, the 50 Mohm
+   node under the follower's input, down to 49 mV, where channel 1 and
+   FOUT stayed for the rest of the 1.03 s run; the other run recovered.
+   The follower alone, started cold into 4 pF with SETTLE high, rang by
+   about 0.1 V for tens of ms at ss_cold (past 60 ms at 7 nA), while from
+   its DC point it settled cleanly after a 50 mV step: a limit cycle of
+   the start-up, not a small-signal instability. Its coupling capacitor CB
+   from the push gate to the pull gate starts uncharged at power-up, and
+   the hold pair recharges it at a few hundred pA at most, so for tens of
+   ms the buffer ran at a fraction of its current. A hold ten to a hundred
+   times stronger stopped the ring but took the SETTLE-high loop under 45
+   degrees. The follower's X buffer is now class A (eebfff5): its pull
+   gates sit on VBN with no coupling capacitor, at 22 nA at tt, which
+   covers channel 2's input network with room, and nothing in it starts
+   uncharged. The cascade's start-up bench then settles at every corner in
+   both RNG states in 100.3 to 124.7 ms and recovers in 100.3 to 124.7 ms,
+   and the loop holds 58.9 to 66.1 degrees over the corners and IREF ends.

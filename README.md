@@ -50,11 +50,12 @@ budgets and its curves.
 | gebq_bias | xschem | reference diode on IREF, mirror diode, Widlar and the fold that copies its current into the tail |
 | gebq_ota | xschem | split input pair with quasi-floating gates and their resets, double recycling current-mirror OTA |
 | gebq_xbuf, gebq_zbuf | xschem | matched class-AB buffers with Miller capacitor, nulling resistor and pull-gate hold |
+| gebq_fbuf | xschem | the follower's class-A X buffer: push from VDD, pull on VBN, Miller capacitor and nulling resistor |
 | gebq_rstring | xschem | 135 res_xhigh_po units of 0.35 by 50 um (49.5 Mohm at tt) |
 | gebq_cbank | xschem | 20 pF unit, 65.6 pF extension and its nfet_01v8_lvt T switch |
 | gebq_ccii | SPICE | the core: bias, OTA and both buffers |
 | gebq_channel | SPICE | the core, two strings and two banks, the connectivity that the macro's LVS holds |
-| gebq_follow | SPICE | the follower between the cascade's channels: the core's bias, OTA and X buffer, no Z copy |
+| gebq_follow | SPICE | the follower between the cascade's channels: the core's bias and OTA, its own X buffer, no Z copy |
 | gebq_cascade | SPICE | channel 1, the follower and channel 2 |
 
 ![the channel macro as drawn](doc/gebq_channel.png)
@@ -73,13 +74,13 @@ The chip wires channel 2's inputs from FOUT, VCM or VSS by the function
 table above, so the cascade holds no switch. Channel 1's OUT, a 50 Mohm
 node, has no pin, and channel 1 is observed at FOUT. The follower,
 gebq_follow, keeps the core's bulk-driven input, since a gate-driven pair at
-mid-rail has no room for its tail at 0.57 V. It is the core's bias, OTA and
-X buffer at the core's sizes, simulated as a schematic with estimated wire
-loads until it is drawn. That first cut is not yet a working cascade at
-every corner: without the Z copy the follower's loop holds 22 to 45 degrees
-by function, and at ss_cold in range H the cascade did not start (doc/datasheet.rst,
-"Fourth-order cascade"). Its power row is in CI. Its other rows run in `make
-cascade` (targets/gebq_cascade.toml) and stand in signoff/pending.
+mid-rail has no room for its tail at 0.57 V: it is the core's bias and OTA
+with a class-A X buffer of its own (gebq_fbuf) and no Z copy, simulated as a
+schematic with estimated wire loads until it is drawn. The cascade's rows
+are in CI beside the channel's, except its offset, which waits for each
+channel's offset to be cut (`make cascade`, signoff/pending). Its response
+error stands out of reach: two channels with an ideal follower already read
+9.0 to 10.4 % in range H's notch (doc/attempts, cascade_function_4).
 
 | port | direction | level | note |
 | --- | --- | --- | --- |
