@@ -770,7 +770,7 @@ nA over the corners and IREF ends), which covers channel 2's input network
 (up to 5.2 nA peak in the notch) with room. It has no coupling capacitor
 from the push gate to the pull gate, which in a class-AB buffer starts
 uncharged at power-up and at ss_cold made the follower ring for tens of ms
-(Design failures, "Follower's start-up ring at ss_cold"). Its Miller
+(Design failures, "Follower's start-up limit cycle at ss_cold"). Its Miller
 capacitor of 5 pF and nulling resistor of 2.7 Mohm at tt put the crossover
 near 10 kHz in range H with the Miller zero above it. Until it is drawn the
 benches simulate its schematic with junction areas and estimated wire loads
@@ -831,9 +831,66 @@ band-pass f0 and Q. Two equal sections of Q 1 give a band-pass Q of
 1.32 to 1.79.
 
 The cascade's rows stand in gebq's table under Electrical characteristics,
-from the same CI run as the channel's. Its response error is out of reach
+from the same CI run as the channel's (``.ci/run`` on a clean clone of
+397d0bf). The table below gives the cascade's four functions in both
+ranges from that run's cascade_ac folders, as ``make typ`` prints them at tt
+(``tclsh scripts/records/typ_table.tcl`` on each corner's post.log): each
+function read as two sections, the band-pass at its centre and Q, the notch
+at its floor and -3 dB Q, the low-pass and high-pass where the phase has
+turned by 180 degrees, with the gain in the passband (the high-pass's at
+ten times the band-pass centre).
+
+.. list-table::
+   :header-rows: 1
+
+   * - function, range
+     - tt f0 (Hz), Q, gain
+     - ss_cold f0 (Hz), Q, gain
+     - ff_hot f0 (Hz), Q, gain
+   * - low-pass, L
+     - 35.87, 1.114, 1.003
+     - 25.94, 1.110, 1.007
+     - 51.78, 1.095, 1.001
+   * - low-pass, H
+     - 143.54, 1.220, 1.000
+     - 104.32, 1.219, 1.005
+     - 205.38, 1.189, 1.000
+   * - band-pass, L
+     - 36.67, 1.604, 1.027
+     - 26.52, 1.605, 1.028
+     - 52.93, 1.591, 0.973
+   * - band-pass, H
+     - 148.13, 1.671, 0.999
+     - 107.62, 1.676, 1.012
+     - 212.75, 1.639, 0.926
+   * - notch, L
+     - 36.71, 0.670, 1.001
+     - 26.56, 0.668, 1.004
+     - 53.15, 0.645, 1.000
+   * - notch, H
+     - 152.50, 0.577, 1.000
+     - 110.52, 0.586, 1.005
+     - 220.07, 0.546, 1.000
+   * - high-pass, L
+     - 36.55, 1.050, 1.009
+     - 26.44, 1.053, 1.008
+     - 52.45, 1.006, 1.002
+   * - high-pass, H
+     - 147.73, 1.144, 0.890
+     - 107.51, 1.156, 0.896
+     - 210.78, 1.086, 0.878
+
+Channel 1 read at FOUT and channel 2 read as OUT over FOUT fit their
+band-pass centres within 0.2 % of each other in range L and 0.5 % in range
+H at tt and ss_cold (36.65 and 36.70 Hz, 147.76 and 148.50 Hz at tt), and
+within 1.1 and 1.4 % at ff_hot, channel 1 below channel 2, with the follower's
+0.51 pF on its OUT. In the same run the cascade starts in STARTUP_FIG ms
+from a 1 ms supply ramp and recovers from an RNG change in RECOVERY_FIG ms,
+both RNG states at every corner, the follower's loop holds FOLLOW_FIG
+degrees at its least over the corners and IREF ends, and the cascade draws
+0.158 uW in range H and 0.110 uW in range L at tt. Its response error is out of reach
 (doc/attempts, cascade_function_1 to 4): two channels with an ideal unity
-follower already read 9.0 to 10.4 % in range H's notch, since each
+follower already read 9.0 to 10.5 % in range H's notch, since each
 channel's range-H notch falls 5 to 7 % short of 1 above its centre. Its
 offset row stands in targets/gebq_cascade.toml until each channel's offset
 is cut.
@@ -1837,11 +1894,17 @@ attempts recorded in doc/attempts (figures from the CI on 1e06ea7):
   (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same
   runs are met.
 
+- cascade_function reads CASCADE_FN against 10 %, in range H's notch
+  above its centre, after four attempts at the follower; two channels with
+  an ideal unity follower already read 9.54, 8.99 and 10.45 % (Fourth-order
+  cascade).
+
 These parts are not built yet, and stand in the pending list too: an
 always-on bias of the pull gates with SETTLE low (Design review, Q17),
 whose absence the droop bench shows (Design budget, "Pull-gate hold"); the
-cascade's rows other than its power, which wait for a follower whose loop
-holds (Fourth-order cascade); and the drawn follower and cascade macro.
+cascade's offset row, which waits for each channel's offset to be cut
+(13.15 mV at mean and 3 sigma against 12 mV, signoff sim on 617064a); and
+the drawn follower and cascade macro.
 
 Plots
 -----

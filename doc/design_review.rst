@@ -2121,7 +2121,7 @@ the last column are the project's own.
        ff_hot at 13 nA and 59.6, 62.9 and 58.9 at 7 nA (follow_loop on
        eebfff5). A first class-AB buffer at four times the core's current
        held 54.8 to 71.4 degrees but rang at start-up at ss_cold (Design
-       failures, "Follower's start-up ring at ss_cold"). (A stub of the Z
+       failures, "Follower's start-up limit cycle at ss_cold"). (A stub of the Z
        copy's CC and RZ to VSS had given 61.0 degrees in low-pass at tt in
        the reviewer's run but did not start in the cascade at ss_cold.)
      - row cascade_follow_loop, in CI
@@ -2147,7 +2147,7 @@ the last column are the project's own.
        the two sections' high-side gain deficits adding (8.8 and 8.5 %
        alone).
      - Out of reach after four attempts (doc/attempts, cascade_function_1
-       to 4): an ideal unity follower leaves 9.54, 8.98 and 10.43 % at tt,
+       to 4): an ideal unity follower leaves 9.54, 8.99 and 10.45 % at tt,
        ss_cold and ff_hot, and the class-A follower reads 11.53, 11.27 and
        12.65 %.
      - row cascade_function, in CI and pending

@@ -1508,41 +1508,71 @@ Planted fault stopped by the cascade's first guess
    that brings A out through a 0 V source, so that every name stays, and its
    runs at tt, ss_cold and ff_hot solve all eight points by Newton and then
    fail in the post, which cannot read range L's notch through the follower
-   on A.
+   on A. The CI of 397d0bf then failed on it: a post that gives no figure
+   is an error to signoff, not a failing row, and the band-pass centre and
+   Q that the faulty cascade would give still pass (39.04 Hz, Q 1.45 and
+   1.51 at tt). The fault stands as a listed miss in
+   targets/gebq_cascade.toml, out of CI, and CI plants channel 2's V2 left
+   on VCM in the low-pass instead (tests/faults/cascade_v2_on_vcm.patch),
+   which takes the cascade's input-referred noise at tt to 2.47e7 uV/rtHz
+   against 5.
 
-Follower's closed loop short of unity above range H's centre
-   The follower resized for its load (gebq_fbuf, d5b03c6) holds its loop at
-   54.8 to 71.4 degrees over the corners and IREF ends, but in the cascade
-   at tt its FOUT over channel 1's OUT read 0.956 at 1 kHz and 0.907 at 1.58
-   kHz, ten times range H's centre, under the notch's load: its loop gain
-   there is 8 to 14 dB, because the crossover lies on a flat stretch past
-   the Miller zero. With channel 1's OUT also loaded by the follower's 0.50
-   pF at Y, the cascade's response error rose to 18.93 % at tt against 12.96
-   % with the core's X buffer. A pull of twice the width with half the
-   nulling resistor read 14.06 %, and an ideal unity follower 9.54 %
-   (doc/attempts, cascade_function_1 to 3). The class-A buffer of the next
-   note, its crossover near 10 kHz with the Miller zero above it, reads
-   11.27 to 12.65 % over the corners (attempt 4), so the row stands out of
-   reach on the channels' own range-H notch.
+Follower's closed loop drooping in range H
+   The class-AB follower crossed over at 5.7 to 11.4 kHz in range H on a flat
+   stretch of its loop gain past the Miller zero (follow_loop at tt and
+   13 nA on d5b03c6), and in the cascade at tt FOUT over channel 1's OUT read
+   0.904 at 1.58 kHz and 0.870 at 2 kHz on the notch's load, 0.864 to 0.918
+   at 2 kHz over the four functions (a copy of the cascade_ac deck printing
+   that ratio). The class-A push carries 22 nA at tt, so its gm lies above
+   the OTA's Gm, CC is 5 pF for a crossover near 10 kHz, and RZ is three
+   160 um units (about 1.8/gm), which keeps the zero above the crossover. The
+   same deck on eebfff5 reads 0.988 to 0.999 at 2 kHz over the four
+   functions, and ``signoff sim signoff/gebq.toml cascade_ac`` reads the
+   cascade's response error at 11.5 % against 18.9 % on d5b03c6, both in the
+   range-H notch, where each channel reads 8.5 % alone. follow_loop reads
+   62.7 and 59.6 degrees at tt, 66.1 and 62.9 at ss_cold and 61.3 and 58.9 at
+   ff_hot (``--at iref=13n`` and ``iref=7n``), least in range L's band-pass,
+   whose crossover rose with the smaller CC. The follower draws 91 nA at tt
+   and 10 nA besides its reference, against 75 nA (block deck), and
+   cascade_power reads 0.158 uW against 0.148 uW.
+   Channel 1's OUT also carries the follower's input, 0.53 pF at Y on
+   d5b03c6 and 0.51 pF on eebfff5 (block deck at 1 kHz), against the 0.3 pF
+   of the channel's own benches. Four followers and an ideal one bound the
+   row (doc/attempts, cascade_function_1 to 4): the ideal unity follower
+   leaves 9.54, 8.99 and 10.45 % at tt, ss_cold and ff_hot, so the row
+   stands out of reach on the channels' own range-H notch.
 
-Follower's start-up ring at ss_cold
-   With the class-AB buffer (d5b03c6) the cascade's start-up bench at
-   ss_cold in range H showed FOUT swinging by up to 0.3 V at about 1 kHz
-   for 10 to 20 ms after the supply ramp while SETTLE was high, and in one
-   of two runs of the same deck this pumped channel 1's OUT, the 50 Mohm
-   node under the follower's input, down to 49 mV, where channel 1 and
-   FOUT stayed for the rest of the 1.03 s run; the other run recovered.
-   The follower alone, started cold into 4 pF with SETTLE high, rang by
-   about 0.1 V for tens of ms at ss_cold (past 60 ms at 7 nA), while from
-   its DC point it settled cleanly after a 50 mV step: a limit cycle of
-   the start-up, not a small-signal instability. Its coupling capacitor CB
-   from the push gate to the pull gate starts uncharged at power-up, and
-   the hold pair recharges it at a few hundred pA at most, so for tens of
-   ms the buffer ran at a fraction of its current. A hold ten to a hundred
-   times stronger stopped the ring but took the SETTLE-high loop under 45
-   degrees. The follower's X buffer is now class A (eebfff5): its pull
-   gates sit on VBN with no coupling capacitor, at 22 nA at tt, which
-   covers channel 2's input network with room, and nothing in it starts
-   uncharged. The cascade's start-up bench then settles at every corner in
-   both RNG states in 100.3 to 124.7 ms and recovers in 100.3 to 124.7 ms,
-   and the loop holds 58.9 to 66.1 degrees over the corners and IREF ends.
+Follower's start-up limit cycle at ss_cold
+   In the cascade's start-up bench at ss_cold in range H (d5b03c6), FOUT
+   swung by up to 0.3 V at about 1 kHz for 10 to 20 ms after the supply ramp
+   while SETTLE was high, and in one of two runs of the same deck this
+   pumped channel 1's OUT, the 50 Mohm node under the follower's input, down
+   to 49 mV, where channel 1 and FOUT stayed for the rest of the 1.03 s run.
+   The follower's first X buffer was the core's class-AB stage resized, its
+   pull gate GN coupled to the push gate through CB and held near VBN by the
+   hold pair. CB's rest voltage is the gap between those two gate levels,
+   which follow different thresholds: GN sat 0.19 V above the push gate at
+   ss_cold, 0.03 V below it at tt and 0.31 V below it at ff_hot (the follower
+   alone at 7 nA with SETTLE high, a block deck on d5b03c6). CB starts
+   uncharged after a supply ramp, and with both gates together the buffer at
+   ss_cold carried 0.27 nA against its 3.4 nA at rest. With CB replaced by a
+   DC source in the same deck the X loop read -110 degrees of margin at 0 V,
+   -47 at 0.1 V, +40 at 0.15 V and +71 at the rest voltage, so the loop stayed
+   unstable until CB had charged. Its limit cycle swung GN with the push gate
+   across the hold's own level, where the hold drives little net current, so
+   CB charged at about 10 pA and FOUT swung by 0.1 V and more for 50 ms at
+   7 nA. At tt CB rests near 0 V, and at ff_hot an uncharged CB biases the
+   buffer above its rest current, which is why neither corner rang.
+
+   The follower's buffer is now class A (eebfff5): three 128/4 pull devices
+   in series with their gates on VBN, a 32/2 lvt push from VDD, and no CB,
+   hold pair or push cap, so no bias in the buffer waits on a charge built
+   after power-up. In the block deck FOUT less Y now stays within 0.5 mV of
+   its 2 ms running mean from 3 ms on, at ss_cold, tt and ff_hot and at 7, 10
+   and 13 nA, against 88 to 125 mV at ss_cold before. ``signoff sim
+   signoff/gebq.toml cascade_startup --at rangel=R`` on eebfff5 settles in
+   100.3 and 103.2 ms at ss_cold, 122.5 and 124.7 ms at tt and 100.4 and
+   100.7 ms at ff_hot (rangel 0 and 1), and recovers from the RNG change in
+   100.3 to 124.7 ms, with OUT and FOUT within 1 mV of VCM, except in
+   range L at ff_hot, where they end 9.3 and 6.4 mV below it (the follower
+   alone reads -3.5 mV there, against -2.8 mV before).

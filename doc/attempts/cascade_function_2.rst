@@ -26,9 +26,8 @@ Figures (%, as attempt 1)
 
 Result
    Worse than attempt 1. In range H at tt the follower's FOUT over channel
-   1's OUT falls to 0.956 at 1 kHz and 0.907 at 1.58 kHz under the notch's
-   load, because its loop gain is only 8 to 14 dB there: the crossover
-   lies on a flat stretch of the loop gain past the Miller zero. Channel
-   1's OUT, a 50 Mohm node, also carries the follower's input, 0.50 pF at
-   Y (an ac run of the follower alone at tt), against the 0.3 pF of the
-   channel's own benches.
+   1's OUT falls to 0.904 at 1.58 kHz and 0.870 at 2 kHz under the notch's
+   load, because its crossover lies on a flat stretch of the loop gain past
+   the Miller zero (Design failures, "Follower's closed loop drooping in
+   range H"). Channel 1's OUT, a 50 Mohm node, also carries the follower's
+   input, 0.53 pF at Y, against the 0.3 pF of the channel's own benches.

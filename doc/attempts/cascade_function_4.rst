@@ -29,14 +29,14 @@ Result
    notch above its centre, 1.1 to 2.3 points above the floor below.
 
 Floor
-   Copies of attempt 3's run decks with the follower replaced by an ideal
-   unity source, which neither loads channel 1's OUT nor adds any lag, read
-   9.54 % at tt, 8.98 % at ss_cold and 10.43 % at ff_hot, each in range H's
-   notch: two channels alone already come to the limit, because each
-   channel's range-H notch falls short of 1 above its centre by 5 to 7 %
-   (the channel's own figure, function, reads 8.42, 8.11 and 8.11 % at tt,
-   ss_cold and ff_hot with its 0.3 pF load on OUT in the CI of 1e06ea7). Any
-   real follower adds its input capacitance on channel 1's OUT and its
-   closed loop's lag, so the row is out of reach with these channels: it
-   needs each channel's range-H notch within about 3 % of 1 above its
-   centre, where the channel's own row allows 10 %.
+   Copies of attempt 3's run decks, with the kit's spinit, with the follower
+   replaced by an ideal unity source, which neither loads channel 1's OUT
+   nor adds any lag, read 9.54 % at tt, 8.99 % at ss_cold and 10.45 % at
+   ff_hot, each in range H's notch: two channels alone already come to the
+   limit, because each channel's range-H notch falls short of 1 above its
+   centre by 5 to 7 % (the channel's own figure, function, reads 8.42, 8.11
+   and 8.11 % at tt, ss_cold and ff_hot with its 0.3 pF load on OUT in the
+   CI of 1e06ea7). Any real follower adds its input capacitance on channel
+   1's OUT and its closed loop's lag, so the row is out of reach with these
+   channels: it needs each channel's range-H notch within about 3 % of 1
+   above its centre, where the channel's own row allows 10 %.
