@@ -832,7 +832,7 @@ band-pass f0 and Q. Two equal sections of Q 1 give a band-pass Q of
 
 The cascade's rows stand in gebq's table under Electrical characteristics,
 from the same CI run as the channel's (``.ci/run`` on a clean clone of
-397d0bf). The table below gives the cascade's four functions in both
+4774511). The table below gives the cascade's four functions in both
 ranges from that run's cascade_ac folders, as ``make typ`` prints them at tt
 (``tclsh scripts/records/typ_table.tcl`` on each corner's post.log): each
 function read as two sections, the band-pass at its centre and Q, the notch
@@ -884,10 +884,10 @@ Channel 1 read at FOUT and channel 2 read as OUT over FOUT fit their
 band-pass centres within 0.2 % of each other in range L and 0.5 % in range
 H at tt and ss_cold (36.65 and 36.70 Hz, 147.76 and 148.50 Hz at tt), and
 within 1.1 and 1.4 % at ff_hot, channel 1 below channel 2, with the follower's
-0.51 pF on its OUT. In the same run the cascade starts in STARTUP_FIG ms
-from a 1 ms supply ramp and recovers from an RNG change in RECOVERY_FIG ms,
-both RNG states at every corner, the follower's loop holds FOLLOW_FIG
-degrees at its least over the corners and IREF ends, and the cascade draws
+0.51 pF on its OUT. In the same run the cascade starts in 100.3 to 124.7
+ms from a 1 ms supply ramp and recovers from an RNG change in 100.2 to
+124.7 ms, both RNG states at every corner, the follower's loop holds 58.8
+to 66.1 degrees at its least over the corners and IREF ends, and the cascade draws
 0.158 uW in range H and 0.110 uW in range L at tt. Its response error is out of reach
 (doc/attempts, cascade_function_1 to 4): two channels with an ideal unity
 follower already read 9.0 to 10.5 % in range H's notch, since each
@@ -903,7 +903,7 @@ project adds, with its limit and its worst value at each corner over the
 row's ranges, IREF ends and cases, all on the extracted core, strings and
 banks with every poly body's fringe and the macro's top level. They are
 the reports of the five configurations in the CI run ``.ci/run`` on a
-clean clone of 1e06ea7,
+clean clone of 4774511,
 written by ``tclsh scripts/doc/results_table.tcl --rst build/signoff/NAME
 signoff/NAME.limits.toml signoff/NAME.toml``. A row over 30 fixed-seed
 mismatch samples gives its mean less or plus 3 sigma, whichever lies toward
@@ -1239,17 +1239,94 @@ The channel, signoff/gebq.toml:
    * - cascade_power
      - Cascade supply power, range H
      - at most 2.0 uW
-     - 0.1458
+     - 0.1583
      - -
      - -
      - pass
    * - cascade_power_stretch
      - Cascade supply power, range H
      - at most 1.2 uW (stretch)
-     - 0.1458
+     - 0.1583
      - -
      - -
      - stretch
+   * - cascade_f0_l
+     - Cascade band-pass centre, range L
+     - 26.0 to 54.0 Hz
+     - 36.67
+     - 26.52
+     - 52.93
+     - pass
+   * - cascade_f0_ratio
+     - Ratio of the cascade's band-pass centres, range H over range L
+     - 3.84 to 4.16
+     - 4.039
+     - 4.058
+     - 4.02
+     - pass
+   * - cascade_q_l
+     - Cascade band-pass Q, range L
+     - 1.32 to 1.79
+     - 1.604
+     - 1.605
+     - 1.591
+     - pass
+   * - cascade_q_h
+     - Cascade band-pass Q, range H
+     - 1.32 to 1.79
+     - 1.671
+     - 1.676
+     - 1.639
+     - pass
+   * - cascade_function
+     - Cascade's worst response error of its four functions in both ranges against two ideal sections
+     - at most 10.0 %
+     - 11.53
+     - 11.26
+     - 12.65
+     - open, out of reach
+   * - cascade_lp_thd
+     - Cascade low-pass THD, range H, 100 mV peak at 40 Hz
+     - at most -40.0 dB
+     - -62.88
+     - -48.4
+     - -60.07
+     - pass
+   * - cascade_lp_thd_stretch
+     - Cascade low-pass THD, range H, 100 mV peak at 40 Hz
+     - at most -46.0 dB (stretch)
+     - -62.88
+     - -48.4
+     - -60.07
+     - stretch
+   * - cascade_lp_noise
+     - Cascade input-referred noise at 100 Hz, low-pass, range H
+     - at most 5.0 uV/rtHz
+     - 3.251
+     - 3.601
+     - 4.643
+     - pass
+   * - cascade_startup
+     - Cascade settling after a supply ramp in both RNG states, quasi-floating gates included
+     - at most 500.0 ms
+     - 124.7
+     - 103.2
+     - 100.6
+     - pass
+   * - cascade_rng_recovery
+     - Cascade recovery after an RNG change inside its SETTLE pulse, both edges
+     - at most 500.0 ms
+     - 124.7
+     - 100.3
+     - 102.9
+     - pass
+   * - cascade_follow_loop
+     - Follower X-terminal loop phase margin under each function's load, both ranges and SETTLE states, IREF at 7 and 13 nA
+     - at least 45.0 deg
+     - 59.59
+     - 62.83
+     - 58.84
+     - pass
    * - function_l
      - Worst response error of the three functions, range L
      - none (stretch)
@@ -1877,7 +1954,8 @@ Unmet rows
 ~~~~~~~~~~
 
 These rows stand open in the pending list, each out of reach after three
-attempts recorded in doc/attempts (figures from the CI on 1e06ea7):
+attempts recorded in doc/attempts (figures from the CI on 4774511, the
+channel's rows as in the CI on 1e06ea7):
 
 - tail_headroom reads 85 mV at tt and 27 mV at ss_cold against 0.1 V. At
   0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input
@@ -1894,10 +1972,10 @@ attempts recorded in doc/attempts (figures from the CI on 1e06ea7):
   (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same
   runs are met.
 
-- cascade_function reads CASCADE_FN against 10 %, in range H's notch
-  above its centre, after four attempts at the follower; two channels with
-  an ideal unity follower already read 9.54, 8.99 and 10.45 % (Fourth-order
-  cascade).
+- cascade_function reads 11.53, 11.26 and 12.65 % against 10 %, in range
+  H's notch above its centre, after four attempts at the follower; two
+  channels with an ideal unity follower already read 9.54, 8.99 and
+  10.45 % (Fourth-order cascade).
 
 These parts are not built yet, and stand in the pending list too: an
 always-on bias of the pull gates with SETTLE low (Design review, Q17),

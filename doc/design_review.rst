@@ -2148,7 +2148,7 @@ the last column are the project's own.
        alone).
      - Out of reach after four attempts (doc/attempts, cascade_function_1
        to 4): an ideal unity follower leaves 9.54, 8.99 and 10.45 % at tt,
-       ss_cold and ff_hot, and the class-A follower reads 11.53, 11.27 and
+       ss_cold and ff_hot, and the class-A follower reads 11.53, 11.26 and
        12.65 %.
      - row cascade_function, in CI and pending
    * - C5

@@ -5,6 +5,129 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
+The CI of 4774511
+-----------------
+
+``.ci/run`` on a clean clone of 4774511 with an empty HOME took 32 min 14 s
+on 8 cores and passed, with no other simulation beside it. signoff/gebq.toml
+ended SIGNOFF OPEN on its five rows out of reach after 31 min 30 s: its spec
+took 1682 s, and its benches took 209.4 core-minutes over 28.0 minutes with
+at most 8 runs at once (``tclsh scripts/doc/run_times.tcl
+build/signoff/gebq``), and its four planted faults 207 s.
+signoff/gebq_ccii.toml took 105 s, signoff/gebq_channel.toml 63 s,
+signoff/gebq_rstring.toml 15 s and signoff/gebq_cbank.toml 7 s, each SIGNOFF
+PASS, and 570 tcltest cases passed. The CI of 397d0bf, the same circuit
+with the follower-on-A fault still in CI, failed on that fault after 39 min
+52 s on a machine with other runs beside it (263.9 core-minutes over 35.3
+minutes).
+
+The cascade's benches took 57.6 of the 209.4 core-minutes: cascade_startup
+27.3 (two runs a corner), cascade_thd 19.6, follow_loop 9.0 (two IREF ends a
+corner), cascade_ac 0.8, cascade_noise 0.5 and cascade_power 0.4, against
+the plan's 330 core-minutes for the whole of CI. The table gives each
+bench's wall time at each corner in minutes, from its run folders, with a
+bench of several runs at a corner as their sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ac
+     - 0.6
+     - 1.1
+     - 0.6
+   * - cascade_ac
+     - 0.2
+     - 0.3
+     - 0.3
+   * - cascade_noise
+     - 0.1
+     - 0.3
+     - 0.1
+   * - cascade_power
+     - 0.4
+     - \-
+     - \-
+   * - cascade_startup
+     - 9.2 (2 runs)
+     - 8.9 (2 runs)
+     - 9.2 (2 runs)
+   * - cascade_thd
+     - 6.2
+     - 6.7
+     - 6.7
+   * - follow_loop
+     - 1.9 (2 runs)
+     - 3.7 (2 runs)
+     - 3.4 (2 runs)
+   * - kick
+     - 5.0 (2 runs)
+     - 5.1 (2 runs)
+     - 4.7 (2 runs)
+   * - loop
+     - 7.3 (33 runs)
+     - 16.0 (33 runs)
+     - 1.1 (3 runs)
+   * - mode
+     - 1.6 (2 runs)
+     - 1.7 (2 runs)
+     - 1.7 (2 runs)
+   * - model
+     - 1.7
+     - 3.0
+     - 1.9
+   * - noise
+     - 0.5 (2 runs)
+     - 1.5 (2 runs)
+     - 0.7 (2 runs)
+   * - notch
+     - 0.9
+     - 1.9
+     - 1.0
+   * - offset
+     - 6.2 (30 runs)
+     - \-
+     - \-
+   * - overload
+     - 6.1 (4 runs)
+     - 5.7 (4 runs)
+     - 5.8 (4 runs)
+   * - power
+     - 0.2
+     - \-
+     - \-
+   * - prnoise
+     - 0.0
+     - 0.0
+     - 0.0
+   * - relax
+     - 7.8 (4 runs)
+     - 7.8 (4 runs)
+     - 9.1 (4 runs)
+   * - release
+     - 1.6
+     - 1.7
+     - 1.6
+   * - startup
+     - 4.9
+     - 4.9
+     - 5.0
+   * - startup_fast
+     - 2.4
+     - 2.2
+     - 2.1
+   * - string
+     - 0.0
+     - 0.0
+     - 0.0
+   * - thd
+     - 5.8 (2 runs)
+     - 5.8 (2 runs)
+     - 5.7 (2 runs)
+
 The cascade decks from Newton
 -----------------------------
 

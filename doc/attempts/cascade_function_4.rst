@@ -21,7 +21,7 @@ Figures (%, as attempt 1)
    range     tt      ss_cold  ff_hot
    ========  ======  =======  ======
    L         1.09    1.08     2.99
-   H         11.53   11.27    12.65
+   H         11.53   11.26    12.65
    ========  ======  =======  ======
 
 Result

@@ -80,7 +80,7 @@ schematic with estimated wire loads until it is drawn. The cascade's rows
 are in CI beside the channel's, except its offset, which waits for each
 channel's offset to be cut (`make cascade`, signoff/pending). Its response
 error stands out of reach: two channels with an ideal follower already read
-9.0 to 10.4 % in range H's notch (doc/attempts, cascade_function_4).
+9.0 to 10.5 % in range H's notch (doc/attempts, cascade_function_4).
 
 | port | direction | level | note |
 | --- | --- | --- | --- |
@@ -98,9 +98,9 @@ Every figure below is from the extracted channel: the core, both strings
 and both banks drawn and extracted by signoff, with every poly resistor
 body's fringe added (`make pex`), the macro's top-level wiring beside them
 (gebq_top), and every res_xhigh_po on the kit's sheet at the corner's
-temperature. The cascade's power row adds the schematic follower with its
+temperature. The cascade's rows add the schematic follower with its
 estimated wire loads. The table is signoff/gebq.toml's report in the CI run
-`.ci/run` on a clean clone of 1e06ea7 with an empty HOME, written from that
+`.ci/run` on a clean clone of 4774511 with an empty HOME, written from that
 run's report by `tclsh scripts/doc/results_table.tcl --limited
 build/signoff/gebq signoff/gebq.limits.toml signoff/gebq.toml`, and gives
 the rows with a limit. Each cell is the row's worst value at that corner
@@ -157,8 +157,19 @@ are in the datasheet, "Electrical characteristics".
 | power_l_ratio | Supply power in range L over that in range H | at most 0.75 | 0.6693 | - | - | pass |
 | model_hp | Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges | at most 3.0 % | 0.2164 | 0.7543 | 1.043 | pass |
 | model_range_l | Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two | at most 3.0 % | 0.8478 | 2.986 | 1.639 | pass |
-| cascade_power | Cascade supply power, range H | at most 2.0 uW | 0.1458 | - | - | pass |
-| cascade_power_stretch | Cascade supply power, range H | at most 1.2 uW (stretch) | 0.1458 | - | - | stretch |
+| cascade_power | Cascade supply power, range H | at most 2.0 uW | 0.1583 | - | - | pass |
+| cascade_power_stretch | Cascade supply power, range H | at most 1.2 uW (stretch) | 0.1583 | - | - | stretch |
+| cascade_f0_l | Cascade band-pass centre, range L | 26.0 to 54.0 Hz | 36.67 | 26.52 | 52.93 | pass |
+| cascade_f0_ratio | Ratio of the cascade's band-pass centres, range H over range L | 3.84 to 4.16 | 4.039 | 4.058 | 4.02 | pass |
+| cascade_q_l | Cascade band-pass Q, range L | 1.32 to 1.79 | 1.604 | 1.605 | 1.591 | pass |
+| cascade_q_h | Cascade band-pass Q, range H | 1.32 to 1.79 | 1.671 | 1.676 | 1.639 | pass |
+| cascade_function | Cascade's worst response error of its four functions in both ranges against two ideal sections | at most 10.0 % | 11.53 | 11.26 | 12.65 | open, out of reach |
+| cascade_lp_thd | Cascade low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -62.88 | -48.4 | -60.07 | pass |
+| cascade_lp_thd_stretch | Cascade low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -62.88 | -48.4 | -60.07 | stretch |
+| cascade_lp_noise | Cascade input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 3.251 | 3.601 | 4.643 | pass |
+| cascade_startup | Cascade settling after a supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 124.7 | 103.2 | 100.6 | pass |
+| cascade_rng_recovery | Cascade recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 124.7 | 100.3 | 102.9 | pass |
+| cascade_follow_loop | Follower X-terminal loop phase margin under each function's load, both ranges and SETTLE states, IREF at 7 and 13 nA | at least 45.0 deg | 59.59 | 62.83 | 58.84 | pass |
 
 Four rows are out of reach and stand in signoff/pending with their best
 figures, each after three recorded attempts (doc/attempts): the tail's
@@ -226,7 +237,7 @@ checked by `make pex`; datasheet, "Macro"). The cascade is not drawn yet.
 | `make test` | the tcltest suite and `signoff run --release` on every configuration in signoff/, side by side |
 | `make corners` | every channel bench at every corner, and at both ends of IREF (`make corners-iref`), into build/reports |
 | `make mc` | the fixed-seed mismatch samples of the offset, notch and loop benches, and the notch floor in dB |
-| `make cascade` | the cascade's benches not yet in CI, every corner, into build/reports/cascade |
+| `make cascade` | the cascade's offset over its 30 samples at tt, the one cascade row not yet in CI, into build/reports/cascade |
 | `make core` | DRC, LVS, extraction and the noise row of the drawn core (signoff/gebq_ccii.toml) |
 | `make macro` | the macro's GDS, LEF, LVS netlist and Verilog black box, then its antenna check |
 | `make model` | the Verilog-A model compiled by OpenVAF, fitted and compared at every corner, then the long records through it |
