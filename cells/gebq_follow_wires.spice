@@ -7,9 +7,10 @@
 * every coupling under 10 fF and every coupling to a bias or control net folded
 * in half to each side, and the couplings of 10 fF or more among the pair's
 * signal nets kept. Couplings to the Z copy, which the follower has not, are
-* dropped. The four nets that the core shares between its buffers (drive,
-* bias_n, bias_p, SETTLE) keep the core's figure, which runs to both buffers,
-* so theirs are upper estimates.
+* dropped, the Miller capacitor's bottom plate scales with its area, and the
+* pull stack's nets and gates scale with its width. The four nets that the
+* core shares between its buffers (drive, bias_n, bias_p, SETTLE) keep the
+* core's figure, which runs to both buffers, so theirs are upper estimates.
 .subckt gebq_follow_wired X XS Y IREF SETTLE RNG VDD VSS
 xf X XS Y IREF SETTLE RNG VDD VSS gebq_follow
 
@@ -23,7 +24,7 @@ cw_rng RNG VSS 75.5f      $ tail switch and inverter
 cc_xs_y XS Y 20.4f        $ the two well spines side by side
 
 * BIAS
-cw_bias_n xf.bias_n VSS 192.6f    $ Widlar diode to both buffers' holds
+cw_bias_n xf.bias_n VSS 322.6f    $ Widlar diode to the pull gates, their share the core's by width
 cw_bias_p xf.bias_p VSS 121.5f    $ fold diode to the tail and push caps
 cw_tail xf.tail VSS 67.2f         $ pair sources
 cw_sb xf.xbias.sb VSS 139.6f      $ Widlar source and its poly
@@ -34,6 +35,13 @@ cw_nb1 xf.xbias.nb1 VSS 9.8f      $ Widlar diode stack
 cw_nb2 xf.xbias.nb2 VSS 10.1f     $ Widlar diode stack
 cw_nf1 xf.xbias.nf1 VSS 13.6f     $ fold stack
 cw_nf2 xf.xbias.nf2 VSS 14.3f     $ fold stack
+* The Widlar resistor's three units join at rb1 and rb2, which the drawn
+* core's merged body has not: each takes a whole unit's fringe, 133 fF, its
+* outline of 2409 um at poly's 55.27 aF/um unshielded edge (perimeter.tcl's
+* bound), half from each unit beside it; SB and VDD already carry more than
+* their halves in the core's figure.
+cw_rb1 xf.xbias.rb1 VSS 133f      $ Widlar units' fringe
+cw_rb2 xf.xbias.rb2 VSS 133f      $ Widlar units' fringe
 
 * INPUT PARTS
 cw_gla xf.xota.gla VSS 35.9f      $ Y gate, part A
@@ -91,17 +99,14 @@ cc_dcl_glc xf.xota.dcl xf.xota.glc 10.4f  $ drain beside its gate
 cc_dcr_grc xf.xota.dcr xf.xota.grc 10.8f  $ drain beside its gate
 
 * BUFFER
-cw_drive xf.drive VSS 155.1f      $ OTA output to the push gate and CB
-cw_mc xf.xxbuf.mc VSS 166.9f      $ Miller capacitor's bottom plate
-cw_gn xf.xxbuf.gn VSS 52.0f       $ pull gate and CB's other plate
-cw_ps xf.xxbuf.ps VSS 25.7f       $ push source
-cw_pc1 xf.xxbuf.pc1 VSS 17.3f     $ push cap stack
-cw_pc2 xf.xxbuf.pc2 VSS 20.4f     $ push cap stack
-cw_pc3 xf.xxbuf.pc3 VSS 17.2f     $ push cap stack
-cw_pn1 xf.xxbuf.pn1 VSS 11.0f     $ pull stack
-cw_pn2 xf.xxbuf.pn2 VSS 10.3f     $ pull stack
-cw_hg xf.xxbuf.hg VSS 39.9f       $ hold pair gate
-cw_hm xf.xxbuf.hm VSS 28.9f       $ hold pair midpoint
-cw_hdr xf.xxbuf.hdr VSS 18.3f     $ hold gate divider
-cw_hs2 xf.xxbuf.hs2 VSS 14.1f     $ hold sink stack
+cw_drive xf.drive VSS 155.1f      $ OTA output to the push gate and the core's CB
+cw_mc xf.xxbuf.mc VSS 131f        $ Miller capacitor's bottom plate, the core's by area
+* The nulling resistor's units join at rz1 and rz2: each takes a whole 160 um
+* unit's fringe, 18.2 fF (outline 329 um at 55.27 aF/um); MC and X keep the
+* core's figures, which hold its 3489 um body's 101 fF at each end, far more
+* than the follower's 9.1 fF halves.
+cw_rz1 xf.xxbuf.rz1 VSS 18.2f     $ nulling units' fringe
+cw_rz2 xf.xxbuf.rz2 VSS 18.2f     $ nulling units' fringe
+cw_pn1 xf.xxbuf.pn1 VSS 176f      $ pull stack, the core's by width
+cw_pn2 xf.xxbuf.pn2 VSS 165f      $ pull stack, the core's by width
 .ends gebq_follow_wired

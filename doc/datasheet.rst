@@ -761,11 +761,21 @@ the one in use, and channel 1 is observed at FOUT.
 
 The follower, gebq_follow, keeps the core's bulk-cum-quasi-floating-gate
 input, because at 0.57 V a gate-driven pair at mid-rail has no room for its
-tail: it is the core's bias cell, OTA and X buffer, with no Z copy, and RNG
-sets its tail as it does the core's. Its Y is channel 1's OUT and its X and
-XS are joined at FOUT. Until it is drawn the benches simulate its schematic
-with junction areas and estimated wire loads taken net by net from the
-drawn core's extraction (cells/gebq_follow_wires.spice).
+tail: it is the core's bias cell and OTA, with no Z copy, and an X buffer of
+its own, gebq_fbuf, and RNG sets its tail as it does the core's. Its Y is
+channel 1's OUT and its X and XS are joined at FOUT. The buffer is class A:
+a push of W/L 32/2 from VDD and a pull of three 128/4 in series with its
+gates on VBN, eight times the Widlar diode's current (22 nA at tt, 16 to 32
+nA over the corners and IREF ends), which covers channel 2's input network
+(up to 5.2 nA peak in the notch) with room. It has no coupling capacitor
+from the push gate to the pull gate, which in a class-AB buffer starts
+uncharged at power-up and at ss_cold made the follower ring for tens of ms
+(Design failures, "Follower's start-up limit cycle at ss_cold"). Its Miller
+capacitor of 5 pF and nulling resistor of 2.7 Mohm at tt put the crossover
+near 10 kHz in range H with the Miller zero above it. Until it is drawn the
+benches simulate its schematic with junction areas and estimated wire loads
+taken net by net from the drawn core's extraction
+(cells/gebq_follow_wires.spice).
 
 The three blocks' reference diodes are joined at the cascade's IREF pin,
 which takes three times a channel's reference, 21 to 39 nA, so each block
@@ -820,70 +830,70 @@ band-pass f0 and Q. Two equal sections of Q 1 give a band-pass Q of
 1/sqrt(sqrt(2) - 1), 1.554, so the channel's 0.85 to 1.15 carries through as
 1.32 to 1.79.
 
-First-cut figures
-~~~~~~~~~~~~~~~~~
-
-These are ``signoff sim signoff/gebq.toml BENCH --corner tt`` runs of the
-first cut on the extracted channel leaves with their top level and the
-schematic follower. cascade_ac and cascade_power ran on cae93cb, with the
-follower's wire loads, and the ac figures are that run's files read by the
-post of 798886d. The THD, noise and start-up figures are from 6cd8ace's
-decks with the follower without wire loads (the THD run on the default
-solver, before the decks moved to KLU).
+The cascade's rows stand in gebq's table under Electrical characteristics,
+from the same CI run as the channel's (``.ci/run`` on a clean clone of
+4774511). The table below gives the cascade's four functions in both
+ranges from that run's cascade_ac folders, as ``make typ`` prints them at tt
+(``tclsh scripts/records/typ_table.tcl`` on each corner's post.log): each
+function read as two sections, the band-pass at its centre and Q, the notch
+at its floor and -3 dB Q, the low-pass and high-pass where the phase has
+turned by 180 degrees, with the gain in the passband (the high-pass's at
+ten times the band-pass centre).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - row's limit
-   * - band-pass centre, range L
-     - 36.63 Hz
-     - 26 to 54 Hz
-   * - ratio of the centres, H over L
-     - 4.040
-     - 3.84 to 4.16
-   * - band-pass Q, range L and H
-     - 1.606 and 1.674
-     - 1.32 to 1.79
-   * - channel 1 at FOUT, f0 range L and H
-     - 36.56 and 147.44 Hz
-     - (channel 2: 36.70 and 148.53 Hz)
-   * - worst response error
-     - 12.97 % (range-H notch; range L 1.97 %)
-     - at most 10 %
-   * - low-pass THD, range H, 100 mV at 40 Hz
-     - -63.2 dB
-     - at most -40 dB
-   * - noise at 100 Hz, range H
-     - 3.26 uV/rtHz
-     - at most 5 uV/rtHz
-   * - offset at the operating point, one die
-     - -0.07 mV
-     - 30 samples: 12 mV at mean and 3 sigma
-   * - supply power, range H and L
-     - 0.146 and 0.097 uW
-     - at most 2.0 uW
-   * - start-up and RNG recovery, range L first
-     - see below
-     - at most 500 ms
+   * - function, range
+     - tt f0 (Hz), Q, gain
+     - ss_cold f0 (Hz), Q, gain
+     - ff_hot f0 (Hz), Q, gain
+   * - low-pass, L
+     - 35.87, 1.114, 1.003
+     - 25.94, 1.110, 1.007
+     - 51.78, 1.095, 1.001
+   * - low-pass, H
+     - 143.54, 1.220, 1.000
+     - 104.32, 1.219, 1.005
+     - 205.38, 1.189, 1.000
+   * - band-pass, L
+     - 36.67, 1.604, 1.027
+     - 26.52, 1.605, 1.028
+     - 52.93, 1.591, 0.973
+   * - band-pass, H
+     - 148.13, 1.671, 0.999
+     - 107.62, 1.676, 1.012
+     - 212.75, 1.639, 0.926
+   * - notch, L
+     - 36.71, 0.670, 1.001
+     - 26.56, 0.668, 1.004
+     - 53.15, 0.645, 1.000
+   * - notch, H
+     - 152.50, 0.577, 1.000
+     - 110.52, 0.586, 1.005
+     - 220.07, 0.546, 1.000
+   * - high-pass, L
+     - 36.55, 1.050, 1.009
+     - 26.44, 1.053, 1.008
+     - 52.45, 1.006, 1.002
+   * - high-pass, H
+     - 147.73, 1.144, 0.890
+     - 107.51, 1.156, 0.896
+     - 210.78, 1.086, 0.878
 
-Channel 1 at FOUT lies 0.7 % below channel 2 in range H, the follower's
-input capacitance on channel 1's OUT with its wire loads. The range-H
-notch's error is the two sections' high-side gain deficits added, each
-channel reading 8.5 % alone (design review C4).
-
-The first cut is not yet a working cascade at every corner. Without the Z
-copy the follower's loop holds 22 to 45 degrees by function (design review
-C1 and C2), FOUT peaks to 1.26 of its input at 10 kHz in range H at tt, and
-at ss_cold in range H the cascade, started from a 1 ms ramp, oscillated
-while SETTLE was high and then settled with OUT at 9 mV (start-up bench on
-6cd8ace, before its check of the final level); started in range L it
-settled in 104.3 ms and recovered from the RNG change in 100.2 ms. At
-ss_cold the cascade also has a second DC solution (Design failures,
-"Cascade operating point at ss_cold"). Its rows other than the power are
-therefore in targets/gebq_cascade.toml, which ``make cascade`` runs, and
-not in CI; the pending list says so.
+Channel 1 read at FOUT and channel 2 read as OUT over FOUT fit their
+band-pass centres within 0.2 % of each other in range L and 0.5 % in range
+H at tt and ss_cold (36.65 and 36.70 Hz, 147.76 and 148.50 Hz at tt), and
+within 1.1 and 1.4 % at ff_hot, channel 1 below channel 2, with the follower's
+0.51 pF on its OUT. In the same run the cascade starts in 100.3 to 124.7
+ms from a 1 ms supply ramp and recovers from an RNG change in 100.2 to
+124.7 ms, both RNG states at every corner, the follower's loop holds 58.8
+to 66.1 degrees at its least over the corners and IREF ends, and the cascade draws
+0.158 uW in range H and 0.110 uW in range L at tt. Its response error is out of reach
+(doc/attempts, cascade_function_1 to 4): two channels with an ideal unity
+follower already read 9.0 to 10.5 % in range H's notch, since each
+channel's range-H notch falls 5 to 7 % short of 1 above its centre. Its
+offset row stands in targets/gebq_cascade.toml until each channel's offset
+is cut.
 
 Electrical characteristics
 --------------------------
@@ -893,7 +903,7 @@ project adds, with its limit and its worst value at each corner over the
 row's ranges, IREF ends and cases, all on the extracted core, strings and
 banks with every poly body's fringe and the macro's top level. They are
 the reports of the five configurations in the CI run ``.ci/run`` on a
-clean clone of 1e06ea7,
+clean clone of 4774511,
 written by ``tclsh scripts/doc/results_table.tcl --rst build/signoff/NAME
 signoff/NAME.limits.toml signoff/NAME.toml``. A row over 30 fixed-seed
 mismatch samples gives its mean less or plus 3 sigma, whichever lies toward
@@ -1229,17 +1239,94 @@ The channel, signoff/gebq.toml:
    * - cascade_power
      - Cascade supply power, range H
      - at most 2.0 uW
-     - 0.1458
+     - 0.1583
      - -
      - -
      - pass
    * - cascade_power_stretch
      - Cascade supply power, range H
      - at most 1.2 uW (stretch)
-     - 0.1458
+     - 0.1583
      - -
      - -
      - stretch
+   * - cascade_f0_l
+     - Cascade band-pass centre, range L
+     - 26.0 to 54.0 Hz
+     - 36.67
+     - 26.52
+     - 52.93
+     - pass
+   * - cascade_f0_ratio
+     - Ratio of the cascade's band-pass centres, range H over range L
+     - 3.84 to 4.16
+     - 4.039
+     - 4.058
+     - 4.02
+     - pass
+   * - cascade_q_l
+     - Cascade band-pass Q, range L
+     - 1.32 to 1.79
+     - 1.604
+     - 1.605
+     - 1.591
+     - pass
+   * - cascade_q_h
+     - Cascade band-pass Q, range H
+     - 1.32 to 1.79
+     - 1.671
+     - 1.676
+     - 1.639
+     - pass
+   * - cascade_function
+     - Cascade's worst response error of its four functions in both ranges against two ideal sections
+     - at most 10.0 %
+     - 11.53
+     - 11.26
+     - 12.65
+     - open, out of reach
+   * - cascade_lp_thd
+     - Cascade low-pass THD, range H, 100 mV peak at 40 Hz
+     - at most -40.0 dB
+     - -62.88
+     - -48.4
+     - -60.07
+     - pass
+   * - cascade_lp_thd_stretch
+     - Cascade low-pass THD, range H, 100 mV peak at 40 Hz
+     - at most -46.0 dB (stretch)
+     - -62.88
+     - -48.4
+     - -60.07
+     - stretch
+   * - cascade_lp_noise
+     - Cascade input-referred noise at 100 Hz, low-pass, range H
+     - at most 5.0 uV/rtHz
+     - 3.251
+     - 3.601
+     - 4.643
+     - pass
+   * - cascade_startup
+     - Cascade settling after a supply ramp in both RNG states, quasi-floating gates included
+     - at most 500.0 ms
+     - 124.7
+     - 103.2
+     - 100.6
+     - pass
+   * - cascade_rng_recovery
+     - Cascade recovery after an RNG change inside its SETTLE pulse, both edges
+     - at most 500.0 ms
+     - 124.7
+     - 100.3
+     - 102.9
+     - pass
+   * - cascade_follow_loop
+     - Follower X-terminal loop phase margin under each function's load, both ranges and SETTLE states, IREF at 7 and 13 nA
+     - at least 45.0 deg
+     - 59.59
+     - 62.83
+     - 58.84
+     - pass
    * - function_l
      - Worst response error of the three functions, range L
      - none (stretch)
@@ -1867,7 +1954,8 @@ Unmet rows
 ~~~~~~~~~~
 
 These rows stand open in the pending list, each out of reach after three
-attempts recorded in doc/attempts (figures from the CI on 1e06ea7):
+attempts recorded in doc/attempts (figures from the CI on 4774511, the
+channel's rows as in the CI on 1e06ea7):
 
 - tail_headroom reads 85 mV at tt and 27 mV at ss_cold against 0.1 V. At
   0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input
@@ -1884,11 +1972,17 @@ attempts recorded in doc/attempts (figures from the CI on 1e06ea7):
   (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same
   runs are met.
 
+- cascade_function reads 11.53, 11.26 and 12.65 % against 10 %, in range
+  H's notch above its centre, after four attempts at the follower; two
+  channels with an ideal unity follower already read 9.54, 8.99 and
+  10.45 % (Fourth-order cascade).
+
 These parts are not built yet, and stand in the pending list too: an
 always-on bias of the pull gates with SETTLE low (Design review, Q17),
 whose absence the droop bench shows (Design budget, "Pull-gate hold"); the
-cascade's rows other than its power, which wait for a follower whose loop
-holds (Fourth-order cascade); and the drawn follower and cascade macro.
+cascade's offset row, which waits for each channel's offset to be cut
+(13.15 mV at mean and 3 sigma against 12 mV, signoff sim on 617064a); and
+the drawn follower and cascade macro.
 
 Plots
 -----

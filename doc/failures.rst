@@ -1456,3 +1456,123 @@ Cascade operating point at ss_cold
    fell to a transient ramp, and the noise deck, which must run on the
    default solver, did not finish in 30 minutes at ss_cold. Both follow the
    follower's loop, and the rows stay out of CI until it holds.
+
+Cascade operating point by Newton from its own levels
+   On the follower with its own X buffer (d5b03c6) gmin stepping still
+   failed the cascade ac bench at ss_cold: lp_l, notch_l and hp_h fell from
+   dynamic to true gmin stepping, and bp_h and notch_h to a transient ramp,
+   whose notch point put FOUT at 0.20 of its input at 1 Hz (``signoff sim
+   signoff/gebq.toml cascade_ac --corner ss_cold``, 309 s against 104 s at
+   tt). A copy of the deck's bp_h point on the same options ended its ramp
+   with channel 1's OUT at 82 mV and FOUT at 74 mV, near the second
+   solution. Copies of the decks run by hand with signoff's settings found
+   two causes. In range H each bank's node E floats between its two
+   switches, both off, on about 2 fS of junction leakage, and Newton
+   resolves it slowly: from a nodeset of the guess's 48 nodes at the range-H
+   low-pass point, a plain Newton solve of bp_h took 4614 iterations (47 s),
+   and 72 (0.9 s) with 1 fS from each E to VSS. A gmin step gets at most 100
+   iterations, so the stepping failed near its end. The first guess, at tt's
+   fractions of VCM, also lay far from ss_cold's levels (bias_p 0.29 V
+   against 0.15 V, the gates 0.18 V against 0.10 V). A larger gmin is no
+   fix: at 1e-15 the solve took 51 iterations, but one mismatch sample's
+   offset read -6.09 mV against -3.97 mV, since the gates moved by 2 mV.
+
+   The five decks now start from a plain Newton solve
+   (benches/cascade_start.spice) from nodesets at each corner's and range's
+   own levels (benches/cascade_guess.spice), with 1 fS from each E to VSS,
+   which moves E from 0.16 to 0.10 V at ss_cold and reaches no signal node
+   at DC, and up to 5000 iterations before gmin stepping. Each deck stops a
+   run whose point has channel 1's OUT, FOUT or OUT more than 50 mV from
+   VCM. Every point of the five benches at tt, ss_cold and ff_hot then came
+   from Newton, within 10 mV of VCM at all three outputs (bc398a4, CI run
+   time, "The cascade decks from Newton"). The ac bench read the same
+   figures at tt (f0_l_hz 36.653, f0_ratio 4.0385, q_l 1.6049, q_h 1.6721
+   against 1.6719) and at ff_hot. Near the point Newton can still creep, for
+   1087 iterations on the noise deck's default solver at ss_cold and 3049 on
+   offset sample 1 there, and a solve stops anywhere inside reltol: channel
+   1's OUT in range L's low-pass point read 0.45 mV apart from Newton and
+   from gmin stepping. A gshunt of 1e-15 instead of 1e-18 left a plain
+   Newton solve unchanged to the last digit, so ngspice adds gshunt only
+   while it steps gmin.
+
+Planted fault stopped by the cascade's first guess
+   In ngspice 45 a .nodeset whose value is a parameter expression and whose
+   node does not exist is a syntax error that stops the run, where a plain
+   number only draws a warning. The planted fault
+   tests/faults/cascade_follower_on_a.patch wrote channel 1 out device by
+   device, which renamed the nodes of channel 1 that the cascade's first
+   guess names, so on d5b03c6 as on 0d83049 every cascade_ac run of the
+   fault stopped on the guess before it simulated ("Error: .nodeset syntax
+   error", ``signoff sim signoff/gebq.toml cascade_ac`` on a copy with the
+   fault applied, tt). The fault's channel 1 is now a copy of the channel
+   that brings A out through a 0 V source, so that every name stays, and its
+   runs at tt, ss_cold and ff_hot solve all eight points by Newton and then
+   fail in the post, which cannot read range L's notch through the follower
+   on A. The CI of 397d0bf then failed on it: a post that gives no figure
+   is an error to signoff, not a failing row, and the band-pass centre and
+   Q that the faulty cascade would give still pass (39.04 Hz, Q 1.45 and
+   1.51 at tt). The fault stands as a listed miss in
+   targets/gebq_cascade.toml, out of CI, and CI plants channel 2's V2 left
+   on VCM in the low-pass instead (tests/faults/cascade_v2_on_vcm.patch),
+   which takes the cascade's input-referred noise at tt to 2.47e7 uV/rtHz
+   against 5.
+
+Follower's closed loop drooping in range H
+   The class-AB follower crossed over at 5.7 to 11.4 kHz in range H on a flat
+   stretch of its loop gain past the Miller zero (follow_loop at tt and
+   13 nA on d5b03c6), and in the cascade at tt FOUT over channel 1's OUT read
+   0.904 at 1.58 kHz and 0.870 at 2 kHz on the notch's load, 0.864 to 0.918
+   at 2 kHz over the four functions (a copy of the cascade_ac deck printing
+   that ratio). The class-A push carries 22 nA at tt, so its gm lies above
+   the OTA's Gm, CC is 5 pF for a crossover near 10 kHz, and RZ is three
+   160 um units (about 1.8/gm), which keeps the zero above the crossover. The
+   same deck on eebfff5 reads 0.988 to 0.999 at 2 kHz over the four
+   functions, and ``signoff sim signoff/gebq.toml cascade_ac`` reads the
+   cascade's response error at 11.5 % against 18.9 % on d5b03c6, both in the
+   range-H notch, where each channel reads 8.5 % alone. follow_loop reads
+   62.7 and 59.6 degrees at tt, 66.1 and 62.9 at ss_cold and 61.3 and 58.9 at
+   ff_hot (``--at iref=13n`` and ``iref=7n``), least in range L's band-pass,
+   whose crossover rose with the smaller CC. The follower draws 91 nA at tt
+   and 10 nA besides its reference, against 75 nA (block deck), and
+   cascade_power reads 0.158 uW against 0.148 uW.
+   Channel 1's OUT also carries the follower's input, 0.53 pF at Y on
+   d5b03c6 and 0.51 pF on eebfff5 (block deck at 1 kHz), against the 0.3 pF
+   of the channel's own benches. Four followers and an ideal one bound the
+   row (doc/attempts, cascade_function_1 to 4): the ideal unity follower
+   leaves 9.54, 8.99 and 10.45 % at tt, ss_cold and ff_hot, so the row
+   stands out of reach on the channels' own range-H notch.
+
+Follower's start-up limit cycle at ss_cold
+   In the cascade's start-up bench at ss_cold in range H (d5b03c6), FOUT
+   swung by up to 0.3 V at about 1 kHz for 10 to 20 ms after the supply ramp
+   while SETTLE was high, and in one of two runs of the same deck this
+   pumped channel 1's OUT, the 50 Mohm node under the follower's input, down
+   to 49 mV, where channel 1 and FOUT stayed for the rest of the 1.03 s run.
+   The follower's first X buffer was the core's class-AB stage resized, its
+   pull gate GN coupled to the push gate through CB and held near VBN by the
+   hold pair. CB's rest voltage is the gap between those two gate levels,
+   which follow different thresholds: GN sat 0.19 V above the push gate at
+   ss_cold, 0.03 V below it at tt and 0.31 V below it at ff_hot (the follower
+   alone at 7 nA with SETTLE high, a block deck on d5b03c6). CB starts
+   uncharged after a supply ramp, and with both gates together the buffer at
+   ss_cold carried 0.27 nA against its 3.4 nA at rest. With CB replaced by a
+   DC source in the same deck the X loop read -110 degrees of margin at 0 V,
+   -47 at 0.1 V, +40 at 0.15 V and +71 at the rest voltage, so the loop stayed
+   unstable until CB had charged. Its limit cycle swung GN with the push gate
+   across the hold's own level, where the hold drives little net current, so
+   CB charged at about 10 pA and FOUT swung by 0.1 V and more for 50 ms at
+   7 nA. At tt CB rests near 0 V, and at ff_hot an uncharged CB biases the
+   buffer above its rest current, which is why neither corner rang.
+
+   The follower's buffer is now class A (eebfff5): three 128/4 pull devices
+   in series with their gates on VBN, a 32/2 lvt push from VDD, and no CB,
+   hold pair or push cap, so no bias in the buffer waits on a charge built
+   after power-up. In the block deck FOUT less Y now stays within 0.5 mV of
+   its 2 ms running mean from 3 ms on, at ss_cold, tt and ff_hot and at 7, 10
+   and 13 nA, against 88 to 125 mV at ss_cold before. ``signoff sim
+   signoff/gebq.toml cascade_startup --at rangel=R`` on eebfff5 settles in
+   100.3 and 103.2 ms at ss_cold, 122.5 and 124.7 ms at tt and 100.4 and
+   100.7 ms at ff_hot (rangel 0 and 1), and recovers from the RNG change in
+   100.3 to 124.7 ms, with OUT and FOUT within 1 mV of VCM, except in
+   range L at ff_hot, where they end 9.3 and 6.4 mV below it (the follower
+   alone reads -3.5 mV there, against -2.8 mV before).
