@@ -766,7 +766,8 @@ its own, gebq_fbuf, and RNG sets its tail as it does the core's. Its Y is
 channel 1's OUT and its X and XS are joined at FOUT. The buffer is class A:
 a push of W/L 32/2 from VDD and a pull of three 128/4 in series with its
 gates on VBN, eight times the Widlar diode's current (22 nA at tt, 16 to 32
-nA over the corners and IREF ends), which covers channel 2's input network
+nA over the corners and IREF ends, on the schematic follower alone on
+eebfff5), which covers channel 2's input network
 (up to 5.2 nA peak in the notch) with room. It has no coupling capacitor
 from the push gate to the pull gate, which in a class-AB buffer starts
 uncharged at power-up and at ss_cold made the follower ring for tens of ms
@@ -889,8 +890,9 @@ ms from a 1 ms supply ramp and recovers from an RNG change in 100.2 to
 124.7 ms, both RNG states at every corner, the follower's loop holds 58.8
 to 66.1 degrees at its least over the corners and IREF ends, and the cascade draws
 0.158 uW in range H and 0.110 uW in range L at tt. Its response error is out of reach
-(doc/attempts, cascade_function_1 to 4): two channels with an ideal unity
-follower already read 9.0 to 10.5 % in range H's notch, since each
+(doc/attempts, cascade_function_1 to 4): the two extracted channels with an
+ideal unity follower already read 9.0 to 10.5 % in range H's notch (copies
+of cascade_ac's run decks of d5b03c6 and bc398a4), since each
 channel's range-H notch falls 5 to 7 % short of 1 above its centre. Its
 offset row stands in targets/gebq_cascade.toml until each channel's offset
 is cut.

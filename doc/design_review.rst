@@ -2119,11 +2119,13 @@ the last column are the project's own.
        square and RZ three 160 um units. Its loop's least margin over the
        16 states reads 62.7, 66.1 and 61.3 degrees at tt, ss_cold and
        ff_hot at 13 nA and 59.6, 62.9 and 58.9 at 7 nA (follow_loop on
-       eebfff5). A first class-AB buffer at four times the core's current
-       held 54.8 to 71.4 degrees but rang at start-up at ss_cold (Design
-       failures, "Follower's start-up limit cycle at ss_cold"). (A stub of the Z
-       copy's CC and RZ to VSS had given 61.0 degrees in low-pass at tt in
-       the reviewer's run but did not start in the cascade at ss_cold.)
+       eebfff5, the follower's schematic with estimated wire loads). A
+       first class-AB buffer at four times the core's current held 54.8 to
+       71.4 degrees (follow_loop on d5b03c6) but rang at start-up at
+       ss_cold (Design failures, "Follower's start-up limit cycle at
+       ss_cold"). (A stub of the Z copy's CC and RZ to VSS had given 61.0
+       degrees in low-pass at tt in the reviewer's run but did not start in
+       the cascade at ss_cold.)
      - row cascade_follow_loop, in CI
    * - C2
      - Under the band-pass load at 7 nA the loop holds 44.1 and 36.0

@@ -1536,7 +1536,8 @@ Follower's closed loop drooping in range H
    and 10 nA besides its reference, against 75 nA (block deck), and
    cascade_power reads 0.158 uW against 0.148 uW.
    Channel 1's OUT also carries the follower's input, 0.53 pF at Y on
-   d5b03c6 and 0.51 pF on eebfff5 (block deck at 1 kHz), against the 0.3 pF
+   d5b03c6 and 0.51 pF on eebfff5 (the schematic follower alone with its
+   estimated wire loads, at tt and 1 kHz), against the 0.3 pF
    of the channel's own benches. Four followers and an ideal one bound the
    row (doc/attempts, cascade_function_1 to 4): the ideal unity follower
    leaves 9.54, 8.99 and 10.45 % at tt, ss_cold and ff_hot, so the row

@@ -79,8 +79,10 @@ with a class-A X buffer of its own (gebq_fbuf) and no Z copy, simulated as a
 schematic with estimated wire loads until it is drawn. The cascade's rows
 are in CI beside the channel's, except its offset, which waits for each
 channel's offset to be cut (`make cascade`, signoff/pending). Its response
-error stands out of reach: two channels with an ideal follower already read
-9.0 to 10.5 % in range H's notch (doc/attempts, cascade_function_4).
+error stands out of reach: the two extracted channels with an ideal unity
+follower in place of the schematic one already read 9.0 to 10.5 % in range
+H's notch over the corners (copies of cascade_ac's run decks of d5b03c6 and
+bc398a4, doc/attempts, cascade_function_4).
 
 | port | direction | level | note |
 | --- | --- | --- | --- |
