@@ -123,7 +123,7 @@ C {lab_pin.sym} 3060 160 0 1 {name=l40 sig_type=std_logic lab=SETTLE}
 C {lab_pin.sym} 2980 160 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3130 270 0 1 {name=l42 sig_type=std_logic lab=RX}
 T {as P1A} 2976.4 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 120 0 0 {name=FY W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 120 0 0 {name=FY W=80 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 60 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 120 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -20 270 0 1 {name=l45 sig_type=std_logic lab=RY}
@@ -135,7 +135,7 @@ C {lab_pin.sym} -60 430 0 0 {name=l48 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 430 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -20 390 0 1 {name=l50 sig_type=std_logic lab=SY}
 C {lab_pin.sym} -20 480 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 120 0 1 {name=FX W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 120 0 1 {name=FX W=80 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3460 60 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 120 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3460 270 0 0 {name=l54 sig_type=std_logic lab=RX}
@@ -149,8 +149,11 @@ C {lab_wire.sym} 3460 390 0 0 {name=l59 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 3460 480 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {follower of the Y well, 0.2 nA; the Y gates rest
 at its level, so their DC follows the well and
-the offset sees the full gate drive; W = 40 um
-keeps its gate load on Y and X small for the X loop} -420 170 0 0 0.2 0.2 {}
+the offset sees the full gate drive; 80 um2, four
+times the first cut's, for the cascade's offset
+(FX and FY held a fifth of the channel's variance
+and over a third of the follower's), at about a
+degree of the X loop's margin} -420 170 0 0 0.2 0.2 {}
 T {follower sink, 0.2 nA from the
 reference, two in series for the
 area that matching needs} -300 290 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -460 0 0 {name=ML W=27 L=4 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -360 0 0 {name=ML2 W=27 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -260 0 0 {name=ML3 W=27 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=ML4 W=27 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -60 0 0 {name=MP W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -60 0 0 {name=MP W=24 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 720 -400 0 1 {name=l1 sig_type=std_logic lab=PC1}
 C {lab_wire.sym} 720 -300 0 1 {name=l2 sig_type=std_logic lab=PC2}
 C {lab_wire.sym} 720 -200 0 1 {name=l3 sig_type=std_logic lab=PC3}
@@ -38,7 +38,8 @@ C {lab_pin.sym} 520 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 140 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 240 0 0 {name=l13 sig_type=std_logic lab=VSS}
 T {push half, matched to the X buffer
-so that Iz follows Ix} 870 -90 0 0 0.2 0.2 {}
+so that Iz follows Ix; as large for
+the offset} 870 -90 0 0 0.2 0.2 {}
 T {push cap, four W = 27, L = 4 in series: 6 nA at
 tt from the fold diode, whose length it keeps, so
 it follows the Widlar with the pull (4.1 to 8.8 nA
