@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd thd_bp noise power loop startup startup_fast mode overload release prnoise string kick relax droop psr cascade_psr
 REPORTS := build/reports
 
-.PHONY: all netlists layout leaves pex leaves-pex macro core typ corners corners-iref mc cascade model osdi datasheet thd-sweep thd-sweep-lp thd-sweep-bp test clean schematic-plots FORCE
+.PHONY: all netlists layout leaves pex leaves-pex macro core typ corners corners-iref mc model osdi datasheet thd-sweep thd-sweep-lp thd-sweep-bp test clean schematic-plots FORCE
 all: netlists
 
 netlists: $(NETLISTS) build/xschem/gebq_ccii.spice build/xschem/gebq_channel.spice build/xschem/gebq_cbank_schematic.spice \
@@ -265,21 +265,6 @@ corners-iref: $(IREF_LOGS)
 $(REPORTS)/corners_iref/%.log: netlists layout pex FORCE
 	@mkdir -p $(REPORTS)/corners_iref
 	@$(call RECORD,$(LONG_CONFIG) $* --samples 0 --at iref=$(IREF_ENDS) --out build/corners_iref/$*,$@)
-
-# CASCADE
-# The cascade's rows that are not yet in CI (targets/gebq_cascade.toml), each
-# bench at every corner, its samples and its at values as its rows set them,
-# into build/reports/cascade, met or not.
-CASCADE_CONFIG := targets/gebq_cascade.toml
-CASCADE_BENCHES := cascade_offset
-CASCADE_LOGS := $(addprefix $(REPORTS)/cascade/,$(addsuffix .log,$(CASCADE_BENCHES)))
-
-cascade: $(CASCADE_LOGS)
-	cat $(CASCADE_LOGS) > $(REPORTS)/cascade.log
-
-$(REPORTS)/cascade/%.log: netlists layout pex FORCE
-	@mkdir -p $(REPORTS)/cascade
-	@$(call RECORD,$(CASCADE_CONFIG) $* --out build/cascade/$*,$@)
 
 FORCE:
 

@@ -239,7 +239,6 @@ checked by `make pex`; datasheet, "Macro"). The cascade is not drawn yet.
 | `make test` | the tcltest suite and `signoff run --release` on every configuration in signoff/, side by side |
 | `make corners` | every channel bench at every corner, and at both ends of IREF (`make corners-iref`), into build/reports |
 | `make mc` | the fixed-seed mismatch samples of the offset, notch and loop benches, and the notch floor in dB |
-| `make cascade` | the cascade's offset over its 30 samples at tt, the one cascade row not yet in CI, into build/reports/cascade |
 | `make core` | DRC, LVS, extraction and the noise row of the drawn core (signoff/gebq_ccii.toml) |
 | `make macro` | the macro's GDS, LEF, LVS netlist and Verilog black box, then its antenna check |
 | `make model` | the Verilog-A model compiled by OpenVAF, fitted and compared at every corner, then the long records through it |
@@ -252,8 +251,7 @@ checked by `make pex`; datasheet, "Macro"). The cascade is not drawn yet.
 The long targets record their results in build/reports whether met or not,
 and fail on a failed simulation or post script or a row without a value
 (scripts/records/sim_verdict.tcl). They run targets/gebq_long.toml, which
-adds to signoff/gebq.toml the rows that run too long for CI, and make
-cascade runs targets/gebq_cascade.toml.
+adds to signoff/gebq.toml the rows that run too long for CI.
 
 ## Tools
 
@@ -280,7 +278,7 @@ prints. `.ci/run` fails unless every configuration ends `SIGNOFF PASS` or
 | benches | ngspice decks, one a bench; the model's block decks and long records in their own folders |
 | scripts | Tcl steps by flow: post (the bench posts and their measurement library), records (the long records and the recorded targets' verdict and reports), model (the model bench and its fit), pex (the body fringe and the macro's top level), macro (the macro's views) and doc (the datasheet, tables and plots) |
 | signoff | the configurations, the locked limits and the pending list |
-| targets | the configurations of the rows that the long targets and make cascade run |
+| targets | the configurations of the rows that the long targets run, and of the cascade's listed-miss fault |
 | tests | tcltest suite, its cases and the planted faults |
 | models | the Verilog-A CCII+ and its view under the core's name |
 | doc | datasheet and its plots, design review, failure notes, attempts and CI run time |
