@@ -2,7 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := gebq_bias gebq_ota gebq_xbuf gebq_zbuf gebq_fbuf gebq_rstring gebq_cbank
+LEAVES := gebq_bias gebq_ota gebq_xbuf gebq_zbuf gebq_fbias gebq_fota gebq_fbuf gebq_rstring gebq_cbank
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIG := signoff/gebq.toml
 # signoff/gebq.toml with the rows that carry no limit, for the targets that run them
@@ -22,11 +22,12 @@ CORE_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,gebq_bias gebq_ota g
 build/xschem/gebq_ccii.spice: $(CORE_LEAVES) cells/gebq_ccii.spice
 	cat $^ > $@
 
-# the follower's schematic: the core's bias cell and OTA, its own X buffer
-# (gebq_fbuf, sized for channel 2's input network), and its level. The
+# the follower's schematic: its bias cell and OTA, the core's at three times
+# the width, its own X buffer (gebq_fbuf, sized for channel 2's input
+# network), and its level. The
 # channel's decks take the core extracted and flat, so these leaves have no
 # other definition in a deck that includes both.
-FOLLOW_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,gebq_bias gebq_ota gebq_fbuf))
+FOLLOW_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,gebq_fbias gebq_fota gebq_fbuf))
 build/xschem/gebq_follow.spice: $(FOLLOW_LEAVES) cells/gebq_follow.spice
 	cat $^ > $@
 

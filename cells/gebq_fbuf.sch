@@ -9,32 +9,33 @@ C {opin.sym} 1300 150 0 0 {name=p2 lab=OUT}
 C {ipin.sym} 300 380 0 0 {name=p3 lab=VBN}
 C {iopin.sym} 0 -160 0 1 {name=p4 lab=VDD}
 C {iopin.sym} 0 700 0 1 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -60 0 0 {name=MP W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=MN W=128 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 0 {name=MN2 W=128 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 560 0 0 {name=MN3 W=128 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -60 0 0 {name=MP W=96 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=MN W=384 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 0 {name=MN2 W=384 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 560 0 0 {name=MN3 W=384 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 720 420 0 1 {name=l1 sig_type=std_logic lab=PN1}
 C {lab_wire.sym} 720 520 0 1 {name=l2 sig_type=std_logic lab=PN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 40 0 0 {name=RZ3 L=160 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 140 0 0 {name=RZ2 L=160 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 240 0 0 {name=RZ1 L=160 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC W=50 L=50 MF=3 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 40 0 0 {name=RZ3 L=54 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 140 0 0 {name=RZ2 L=54 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 240 0 0 {name=RZ1 L=54 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_wire.sym} 470 300 0 0 {name=l3 sig_type=std_logic lab=MC}
 C {lab_wire.sym} 540 200 0 1 {name=l4 sig_type=std_logic lab=RZ1}
 C {lab_wire.sym} 540 100 0 1 {name=l5 sig_type=std_logic lab=RZ2}
 C {lab_pin.sym} 520 40 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 140 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 240 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {push, lvt at W/L = 16 straight from VDD: at the
+T {push, lvt at W/L = 48 straight from VDD: at the
 pull's current its gate sits at 0.16 V (ss_cold) to
 0.57 V (ff_hot), near the OTA's mirror diode, which
 keeps the OTA's systematic offset under 0.3 mV; no
 series cap, which would degenerate the one half that
 drives the output} 870 -120 0 0 0.2 0.2 {}
-T {pull, three W = 128, L = 4 in series: a class-A
+T {pull, three W = 384, L = 4 in series: a class-A
 sink of eight times the Widlar diode's current,
-22 nA at tt (16 to 32 nA over the corners and
-IREF), so that the push's gm puts the output pole
+66 nA at tt (48 to 96 nA over the corners and
+IREF), three times the first cut's with the rest
+of the follower, so that the push's gm puts the output pole
 above the crossover under channel 2's input
 network; L kept for the mirror from NB, so gm
 times RZ follows Vt/R over the corners} 870 320 0 0 0.2 0.2 {}
@@ -45,12 +46,12 @@ push gate: such a capacitor starts uncharged at
 power-up, which at ss_cold left a class-AB buffer
 at a tenth of its current and the X loop in a
 limit cycle until its hold had charged it} 20 420 0 0 0.2 0.2 {}
-T {Miller capacitor, 5 pF: with the
+T {Miller capacitor, 15 pF in three units: with the
 OTA's Gm it puts the crossover near
 10 kHz in range H at tt (5 to 15 kHz
 over the corners and IREF), so that
 FOUT follows Y within 2 % to 2 kHz} 215 60 0 0 0.2 0.2 {}
-T {nulling resistor, three units of 160 um, 2.7 Mohm
+T {nulling resistor, three units of 54 um, 0.9 Mohm
 at tt: about 1.8/gm of the push, which keeps the
 Miller zero in the left half-plane and above the
 crossover; a longer one flattens the loop gain past
