@@ -12,11 +12,11 @@ array set size {
     NF          {nfet_01v8      32    4     2}
     mirror      {nfet_01v8_lvt  8     2     1}
     load        {pfet_01v8_lvt  8     2     1}
-    follower    {nfet_01v8_lvt  40    0.5   8}
+    follower    {nfet_01v8_lvt  80    1     8}
     sink        {nfet_01v8      4     20    1}
     settle      {nfet_01v8      0.42  1     1}
     pseudo      {pfet_01v8      1.68  0.15  4}
-    MP          {pfet_01v8_lvt  8     8     1}
+    MP          {pfet_01v8_lvt  12    12    1}
     ML          {pfet_01v8_lvt  27    4     1}
     MN_X        {nfet_01v8      8     4     1}
     MN_Z        {nfet_01v8      8     4     1}

@@ -31,13 +31,6 @@ set vdd_under 76.1
 set out_y 11.22
 set v2_y 6.46
 
-# A meets Y and Z, and X meets XS and X, where no other spine of the core
-# lies outside theirs (core-local heights from its own script)
-set y_join 217.31
-set z_join 279.81
-set xs_join 224.91
-set x_join 273.81
-
 # GEOMETRY HELPERS
 proc iu {v} { return [expr {int(round($v * 200.0))}] }
 proc grid {v} { return [expr {round($v * 100.0) / 100.0}] }
@@ -135,17 +128,20 @@ leaf gebq_ccii xccii 0 $core_left $core_y
 leaf gebq_rstring xr2 h $core_left $string_y
 leaf gebq_rstring xr1 v [expr {$core_left + $string_width + $string_gap}] $string_y
 
-# core spines' x, outermost first
-set spine_x(Z) [expr {$core_left + 0.2}]
-set spine_x(Y) [expr {$core_left + 1.1}]
-set spine_x(XS) [expr {$core_left + 2.0}]
-set spine_x(X) [expr {$core_left + 2.9}]
-set spine_x(VSS) [expr {$core_left + 3.8}]
-set spine_x(IREF) [expr {$core_left + 4.7}]
-set spine_x(SETTLE) [expr {$core_left + 5.6}]
-set spine_x(RNG) [expr {$core_left + 6.5}]
-set spine_x(VDD) [expr {$core_left + 7.4}]
-set core_top [expr {$core_y + 443.0}]
+# core spines' x, from the core's port labels
+foreach net {Z Y XS X VSS IREF SETTLE RNG VDD} {
+    set spine_x($net) [lindex [port_at xccii $net] 0]
+}
+
+# A meets Y and Z, and X meets XS and X, at the port labels that the core's
+# script leaves at the ends of their spines, where no other spine of the core
+# lies outside theirs
+foreach net {Y Z XS X} {
+    set join($net) [lindex [port_at xccii $net] 1]
+}
+select cell xccii
+set core_top [expr {[lindex [select bbox] 3] / 200.0}]
+select clear
 
 # SUPPLY RINGS
 proc ring_at {layer inset w h band} {
@@ -168,9 +164,9 @@ via4 $a_track $channel_y
 lassign [port_at xr2 B] b_x b_y
 stack $b_x $b_y m4
 wire m4 0.4 [expr {$a_track - 0.2}] $b_y [expr {$b_x + 0.2}] $b_y
-wire m4 0.4 $a_track [expr {$b_y - 0.2}] $a_track [expr {$core_y + $z_join + 0.2}]
-foreach {net join} [list Y $y_join Z $z_join] {
-    set y [expr {$core_y + $join}]
+wire m4 0.4 $a_track [expr {$b_y - 0.2}] $a_track [expr {max($join(Y), $join(Z)) + 0.2}]
+foreach net {Y Z} {
+    set y $join($net)
     wire m4 0.4 [expr {$a_track - 0.2}] $y [expr {$spine_x($net) + 0.2}] $y
     via3 $spine_x($net) $y
 }
@@ -179,11 +175,11 @@ label a c metal4
 
 # X
 # XS and X joined at the core's edge, then under the core to R1's head
-foreach {net join} [list XS $xs_join X $x_join] {
-    set y [expr {$core_y + $join}]
+foreach net {XS X} {
+    set y $join($net)
     wire m3 0.4 [expr {$x_track - 0.2}] $y [expr {$spine_x($net) + 0.2}] $y
 }
-wire m3 0.4 $x_track [expr {$x_under - 0.2}] $x_track [expr {$core_y + $x_join + 0.2}]
+wire m3 0.4 $x_track [expr {$x_under - 0.2}] $x_track [expr {max($join(XS), $join(X)) + 0.2}]
 lassign [port_at xr1 A] head_x head_y
 stack $head_x $head_y m3
 wire m3 0.4 [expr {$x_track - 0.2}] $x_under [expr {$head_x + 0.2}] $x_under
