@@ -84,9 +84,9 @@ rcancel_rep g_rep ref_rep -1e30 noisy=0
 
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
-* the operating point from gmin stepping: at ss_cold the default steps failed
-* in range H
-.include $ROOT/benches/dc_start.spice
+* the operating point from Newton at the core's own levels: gmin stepping from
+* the guess at X, A and OUT fell to a transient ramp at ss_cold in range H
+.include $ROOT/benches/core_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1
