@@ -1577,3 +1577,28 @@ Follower's start-up limit cycle at ss_cold
    100.3 to 124.7 ms, with OUT and FOUT within 1 mV of VCM, except in
    range L at ff_hot, where they end 9.3 and 6.4 mV below it (the follower
    alone reads -3.5 mV there, against -2.8 mV before).
+
+Split core for the cascade's offset
+-----------------------------------
+
+Noise deck's point from a ramp on the split core
+   On the core with the buffers' push at 24/12 and the well followers at
+   80/1 (37f8adc), the noise bench at ss_cold solved its first operating
+   point by dynamic gmin stepping, but the second, for the gates'
+   resistance probe, found a pair of R2's body nodes singular, failed
+   dynamic gmin, true gmin and source stepping and was taken from a
+   transient ramp, which op_post.tcl refuses. In range L every point fell
+   to true gmin stepping, 145 s for the corner's two points (``signoff sim
+   signoff/gebq.toml noise --corner ss_cold``). The same deck run by hand
+   without the kit's spinit, which signoff loads, completed every point by
+   dynamic gmin stepping, so the outcome hangs on the solver's pivoting, as
+   the model bench found for the order of the core's devices.
+
+   The noise deck now starts from a plain Newton solve from the core's own
+   nodes at each corner's and range's levels (benches/core_guess.spice).
+   All six points at tt, ss_cold and ff_hot then converged by Newton, in
+   24 s for the bench, with lp_noise at 2.478, 2.686 and 3.243 uV/rtHz
+   against 2.480, 2.688 and 3.248 in the CI of 4774511. The channel's
+   benches/first_guess.spice and benches/dc_start.spice stay as they were,
+   because the model's decks include both with the Verilog-A view in the
+   core's place, where a .nodeset on a core node stops ngspice.
