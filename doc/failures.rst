@@ -1588,8 +1588,8 @@ Noise deck's point from a ramp on the split core
    resistance probe, found a pair of R2's body nodes singular, failed
    dynamic gmin, true gmin and source stepping and was taken from a
    transient ramp, which op_post.tcl refuses. In range L every point fell
-   to true gmin stepping, 145 s for the corner's two points (``signoff sim
-   signoff/gebq.toml noise --corner ss_cold``). The same deck run by hand
+   to true gmin stepping (``signoff sim signoff/gebq.toml noise --corner
+   ss_cold``). The same deck run by hand
    without the kit's spinit, which signoff loads, completed every point by
    dynamic gmin stepping, so the outcome hangs on the solver's pivoting, as
    the model bench found for the order of the core's devices.
