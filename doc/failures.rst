@@ -1589,17 +1589,17 @@ Noise deck's point from a ramp on the split core
    dynamic gmin, true gmin and source stepping and was taken from a
    transient ramp, which op_post.tcl refuses. In range L every point fell
    to true gmin stepping (``signoff sim signoff/gebq.toml noise --corner
-   ss_cold`` on 37f8adc). The same deck run by hand
-   without the kit's spinit, which signoff loads, completed every point by
-   dynamic gmin stepping, so the outcome hangs on the solver's pivoting, as
-   the model bench found for the order of the core's devices.
+   ss_cold`` on 37f8adc). The same deck run by hand without the kit's
+   spinit, which signoff loads, completed every point by dynamic gmin
+   stepping, so the outcome hangs on the solver's pivoting, as the model
+   bench found for the order of the core's devices.
 
    The noise deck now starts from a plain Newton solve from the core's own
    nodes at each corner's and range's levels (benches/core_guess.spice).
-   All six points at tt, ss_cold and ff_hot then converged by Newton, in
-   24 s for the bench (``signoff sim signoff/gebq.toml noise --corner
-   tt,ss_cold,ff_hot`` on 5d28095), with lp_noise at 2.478, 2.686 and 3.243 uV/rtHz
-   against 2.480, 2.688 and 3.248 in the CI of 4774511. The channel's
-   benches/first_guess.spice and benches/dc_start.spice stay as they were,
-   because the model's decks include both with the Verilog-A view in the
-   core's place, where a .nodeset on a core node stops ngspice.
+   All six points at tt, ss_cold and ff_hot then converged by Newton, in 24
+   s for the bench (``signoff sim signoff/gebq.toml noise --corner
+   tt,ss_cold,ff_hot`` on 5d28095), with lp_noise at 2.478, 2.686 and 3.243
+   uV/rtHz against 2.480, 2.688 and 3.248 in the CI of 4774511. The
+   channel's benches/first_guess.spice and benches/dc_start.spice stay as
+   they were, because the model's decks include both with the Verilog-A
+   view in the core's place, where a .nodeset on a core node stops ngspice.
