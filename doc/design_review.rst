@@ -2058,10 +2058,9 @@ the last column are the project's own.
      - the cascade decks' IREF source; the Ports table
    * - K2
      - The offset budget leaves no room for a 30-sample row.
-     - Not built in the first cut: the split between the channels and the
-       follower comes with the redrawn core. Row cascade_offset stands in
-       targets/gebq_cascade.toml.
-     - make cascade (cascade_offset, 30 samples at tt)
+     - Not built in the first cut; the split came with the redrawn core
+       ("Offset split and the drawn follower", D1 and D2).
+     - row cascade_offset, in CI
    * - K3
      - The cascade's benches at three corners take CI past 45 minutes.
      - Only the cascade's power row is in CI until the follower holds; the
@@ -2178,3 +2177,167 @@ the last column are the project's own.
      - The cascade's post reads each high-pass at ten times its band-pass
        centre.
      - cascade_ac's err_hp figures
+
+Offset split and the drawn follower
+-----------------------------------
+
+The cascade's offset adds the two channels' and the follower's through the
+low-pass's unity DC gain. Before the split was sized, each device's share was
+measured on c44111f by linear sensitivity: the offset bench's own deck at tt,
+IREF 10 nA, range H, SETTLE low, with a source in series with the gate of
+every MOS of the extracted core (303 devices) and of the schematic follower
+(67 devices), each shifted by plus and minus its own Vth sigma (the kit's
+sw_mm_vth0 over the root of its area, with the plain nfet's W and L factors;
+the kit draws no current-factor mismatch). The decks were run and summed
+outside the project under signoff's start-up file. One of the 606 channel
+points, an FY finger at plus sigma, converged on the circuit's second DC
+solution (OUT 300 mV from VCM) and was taken from its other side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - group
+     - channel
+     - follower
+   * - push MP of the X and Z buffers
+     - 34.4 %
+     - 0.0 %
+   * - well followers FX and FY
+     - 19.3 %
+     - 36.8 %
+   * - pull stacks MN
+     - 9.0 %
+     - 0.0 %
+   * - output loads P15 and P16
+     - 8.3 %
+     - 14.2 %
+   * - input parts M1A to M2C
+     - 12.9 %
+     - 21.1 %
+   * - recycling mirrors and sinks N3 to N13
+     - 14.4 %
+     - 26.3 %
+   * - well sinks and push caps
+     - 1.6 %
+     - 1.4 %
+   * - sigma predicted
+     - 2.81 mV
+     - 2.02 mV
+
+The follower's X buffer lies inside its loop, so the push term that sets a
+third of the channel's variance, the Z copy's current error through R2, is
+absent from it. The channel's part of the split was sized and costed on
+copies of the extracted core with the resized devices edited in (no new
+wiring), with signoff sim on scratch configurations:
+
+- Push MP at 24/12 (2.25 times the area) and FX and FY at 80/1 (four times),
+  W/L and currents kept: the nominal loop's least margin in use 49.7 degrees
+  (tt, 13 nA; 50.5 at ff_hot and 7 nA, landed 51.2 at its least), the
+  channel's offset row 6.37 mV over its 30 samples (landed 8.10), the cascade
+  9.94 mV with the follower on the resized OTA (landed 13.15). This is the
+  channel's split as built.
+- Push MP at 32/16 with FX and FY at four times: offset row 5.91 mV, but the
+  nominal margin fell to 45.6 degrees at ff_hot and 7 nA and 48.8 at tt and
+  13 nA, leaving nothing for the wiring of a larger core (Design failures,
+  "Push at four times its area for the cascade's offset").
+- FX and FY at four times alone: about one degree of margin.
+- A follower-own OTA with its mirrors, sinks and loads at four times the area
+  at the same current lowered its loop's least margin to 45.6 degrees at tt
+  and 7 nA (12/3: 53.8) for no gain on the 30 seeds.
+
+The sized split was given with the specification and the plan to one
+reviewer with no part in it, who worked by reading and hand calculation and
+simulated nothing (D1 to D9). The follower's part of the split then took the
+plan's three times (D2). The last column names the project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 27 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - The split predicts a cascade sigma of 3.66 mV against the plan's 3.4
+       (channels 2.29, follower 1.72), so a 30-sample row at tt passes 12 mV
+       on only about two seed sets in three; the landed seeds draw low
+       (channel 2.68 against 2.81 predicted, follower 1.72 against 2.02),
+       and the draws move when the follower is drawn.
+     - The channel alone cannot close it (the push would need about ten
+       times its area), so the follower is scaled three times (D2), which
+       takes the prediction to 3.39 mV (channels 2.29, follower 0.99).
+     - row cascade_offset, in CI
+   * - D2
+     - The plan's way to the budget, the follower scaled three times in
+       currents, widths and CC together, keeping its poles and its MREF, was
+       not tried: about 0.99 mV, a cascade of 3.39 mV. Its input capacitance
+       on channel 1's OUT grows about threefold.
+     - Built: the follower's own bias and OTA leaves (gebq_fbias, gebq_fota)
+       are the core's at three times every width but MREF's and the range
+       switches', RB and RZ at a third, and gebq_fbuf at three times with
+       CC at 15 pF. On the schematic follower with the split's channels
+       (scratch copies of c8de700) the follower read 0.85 mV and the
+       cascade 9.59 mV on the 30 seeds, the follower's loop at least 66.2
+       degrees, the cascade's noise 4.41 uV/rtHz at ff_hot (4.64 before),
+       and its range-L centre 26.48 Hz at ss_cold. The extra input
+       capacitance is budgeted, not taken out of channel 1's C1: C1 runs
+       to V1, which the notch drives, while the follower's input runs to
+       ground, so a smaller C1 would restore channel 1's centre but deepen
+       the notch's gain deficit above its centre, which sets the cascade's
+       response error (out of reach). That error rose from 11.74 to 13.14
+       and 14.33 % at tt for the follower at one, two and three times.
+     - rows cascade_offset, cascade_f0_l, cascade_q_h, cascade_function
+       and cascade_lp_noise on the drawn follower, in CI
+   * - D3
+     - The costing left out range L, the 10 nA rows, the sampled loop rows,
+       the follower's loop away from tt and the model at ss_cold, where
+       model_range_l read 2.986 % against 3.0.
+     - Run on the edited copy: the loop bench prints range L beside range H
+       (its pm takes the worse, range H); at 10 nA the least margin is
+       55.0 degrees at tt; model_range_l 2.156 % at ss_cold.
+     - rows loop_pm, loop_pm_iref, loop_pm_settle_iref, model_range_l and
+       cascade_follow_loop on the drawn blocks, in CI
+   * - D4
+     - The macro's script placed the core's joins at fixed core-local
+       coordinates, which go stale when the core grows.
+     - The macro's script reads the core's joins, spines and top from the
+       core's own port labels and outline (37f8adc). The core grew from
+       247.07 by 443.0 to 247.07 by 448.0 um, the macro stays 594.4 by
+       600.4 um, and make pex reads the top level's X at 37.72 fF, A at
+       35.64 fF and A to X at 5.32 fF (35.54 and 5.22 before).
+     - gebq_channel's configuration; make pex's top-level budgets
+   * - D5
+     - One sensitivity point fell onto a second DC solution.
+     - It is the operating-point solver's, from a nodeset at VCM with one
+       device shifted: every sample of the offset rows lands within 7 mV of
+       VCM, and the start-up rows show the circuit leaving any other state
+       from a supply ramp at every corner. Start-up with that device
+       shifted was not run.
+     - rows startup, startup_fast and cascade_startup
+   * - D6
+     - A longer L at the same W/L moves the well followers' Vgs, and with
+       it the pair's source and the tail's headroom (out of reach).
+     - Kept. At the offset bench's point RX and RY rest 12.8 mV higher at
+       tt and 17.4 mV at ss_cold, and the tail's Vsd 9.1 and 12.2 mV lower
+       (op decks on 37f8adc against 4774511); range H's lp_thd at ss_cold
+       reads -52.26 dB against -56.14 (signoff sim thd on 37f8adc), and the
+       out-of-reach tail_headroom falls with it.
+     - rows tail_headroom, lp_thd
+   * - D7
+     - The follower's FY grows on channel 1's OUT by about 0.14 pF, about
+       0.35 % of channel 1's range-H centre.
+     - Carried in the cascade's rows, with the rest of the follower's
+       input capacitance (D2).
+     - rows cascade_f0_ratio, cascade_q_h
+   * - D8
+     - The lower second pole adds about 0.3 % of response error.
+     - Read in the function rows.
+     - rows function, cascade_function
+   * - D9
+     - FX and FY lie side by side, not in common centroid, so a gradient
+       term grows as they widen.
+     - Kept side by side: the sampled rows carry the kit's random term,
+       which the kit models alone.
+     - row offset

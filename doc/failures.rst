@@ -1603,3 +1603,18 @@ Noise deck's point from a ramp on the split core
    channel's benches/first_guess.spice and benches/dc_start.spice stay as
    they were, because the model's decks include both with the Verilog-A
    view in the core's place, where a .nodeset on a core node stops ngspice.
+
+Push at four times its area for the cascade's offset
+   The push MP of the X and Z buffers holds a third of the channel's offset
+   variance, because its mismatch against the Z copy's push is a current
+   error that reaches A through R2. At four times its area (32/16, W/L
+   kept) with FX and FY at four times, the channel's offset row fell from
+   8.10 to 5.91 mV, but the nominal loop fell from 60.5 to 50.1 degrees at
+   tt and 7 nA and to 45.6 degrees at ff_hot and 7 nA, and its ss_cold point
+   at 7 nA fell to a transient one under the loop bench's guess (copies of
+   the extracted core of c44111f with the devices edited in, the loop and
+   offset benches through build/cand configurations). The push gate is the
+   largest load on the OTA's output, so its area lowers the X loop's second
+   pole. The push is built at 2.25 times its area (24/12), which keeps 49.7
+   degrees on the same copies, and FX and FY at four times, which cost about
+   a degree.

@@ -50,12 +50,13 @@ budgets and its curves.
 | gebq_bias | xschem | reference diode on IREF, mirror diode, Widlar and the fold that copies its current into the tail |
 | gebq_ota | xschem | split input pair with quasi-floating gates and their resets, double recycling current-mirror OTA |
 | gebq_xbuf, gebq_zbuf | xschem | matched class-AB buffers with Miller capacitor, nulling resistor and pull-gate hold |
+| gebq_fbias, gebq_fota | xschem | the follower's bias cell and OTA: the core's at three times every width but the reference diode's |
 | gebq_fbuf | xschem | the follower's class-A X buffer: push from VDD, pull on VBN, Miller capacitor and nulling resistor |
 | gebq_rstring | xschem | 135 res_xhigh_po units of 0.35 by 50 um (49.5 Mohm at tt) |
 | gebq_cbank | xschem | 20 pF unit, 65.6 pF extension and its nfet_01v8_lvt T switch |
 | gebq_ccii | SPICE | the core: bias, OTA and both buffers |
 | gebq_channel | SPICE | the core, two strings and two banks, the connectivity that the macro's LVS holds |
-| gebq_follow | SPICE | the follower between the cascade's channels: the core's bias and OTA, its own X buffer, no Z copy |
+| gebq_follow | SPICE | the follower between the cascade's channels: its bias, OTA and X buffer, no Z copy |
 | gebq_cascade | SPICE | channel 1, the follower and channel 2 |
 
 ![the channel macro as drawn](doc/gebq_channel.png)
@@ -75,14 +76,18 @@ table above, so the cascade holds no switch. Channel 1's OUT, a 50 Mohm
 node, has no pin, and channel 1 is observed at FOUT. The follower,
 gebq_follow, keeps the core's bulk-driven input, since a gate-driven pair at
 mid-rail has no room for its tail at 0.57 V: it is the core's bias and OTA
-with a class-A X buffer of its own (gebq_fbuf) and no Z copy, simulated as a
-schematic with estimated wire loads until it is drawn. The cascade's rows
-are in CI beside the channel's, except its offset, which waits for each
-channel's offset to be cut (`make cascade`, signoff/pending). Its response
-error stands out of reach: the two extracted channels with an ideal unity
-follower in place of the schematic one already read 9.0 to 10.5 % in range
-H's notch over the corners (copies of cascade_ac's run decks of d5b03c6 and
-bc398a4, doc/attempts, cascade_function_4).
+at three times every width and current, with a class-A X buffer of its own
+(gebq_fbuf) and no Z copy, drawn by layout/gebq_follow.tcl with its own
+configuration (signoff/gebq_follow.toml). The three offsets add through the
+low-pass, so the channel's push and well followers are larger than its first
+cut's, and the follower's threefold width cuts its own offset by the root of
+3 (doc/design_review.rst, "Offset split and the drawn follower"). The
+cascade's rows are in CI beside the channel's, on the extracted follower.
+Its response error stands out of reach: the two extracted channels with an
+ideal unity follower in place of the schematic one already read 9.0 to
+10.5 % in range H's notch over the corners (copies of cascade_ac's run
+decks of d5b03c6 and bc398a4, doc/attempts, cascade_function_4), and the
+follower's input capacitance on channel 1's OUT adds to it.
 
 | port | direction | level | note |
 | --- | --- | --- | --- |
@@ -100,8 +105,7 @@ Every figure below is from the extracted channel: the core, both strings
 and both banks drawn and extracted by signoff, with every poly resistor
 body's fringe added (`make pex`), the macro's top-level wiring beside them
 (gebq_top), and every res_xhigh_po on the kit's sheet at the corner's
-temperature. The cascade's rows add the schematic follower with its
-estimated wire loads. The table is signoff/gebq.toml's report in the CI run
+temperature. The cascade's rows add the drawn and extracted follower. The table is signoff/gebq.toml's report in the CI run
 `.ci/run` on a clean clone of 4774511 with an empty HOME, written from that
 run's report by `tclsh scripts/doc/results_table.tcl --limited
 build/signoff/gebq signoff/gebq.limits.toml signoff/gebq.toml`, and gives
