@@ -1,8 +1,6 @@
 gebq cascade_ac: the cascade's low-pass, band-pass, notch and high-pass in ranges L and H, at FOUT and OUT
 .include $ROOT/build/pex/gebq_channel_hier.spice
-.include $ROOT/build/xschem/gebq_follow.spice
-.include $ROOT/cells/gebq_follow_wires.spice
-.include $ROOT/build/xschem/gebq_cascade_wired.spice
+.include $ROOT/cells/gebq_cascade.spice
 .include $ROOT/benches/kit_terms.spice
 
 * SELECTION

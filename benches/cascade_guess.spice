@@ -52,11 +52,11 @@
 + v(xdut.xch1.xccii.xota_ry)={core_gate} v(xdut.xch1.xccii.xota_rx)={core_gate}
 
 * FOLLOWER
-.nodeset v(xdut.xfollow.xf.drive)={follow_drive} v(xdut.xfollow.xf.tail)={follow_tail}
-+ v(xdut.xfollow.xf.bias_n)={follow_bias_n} v(xdut.xfollow.xf.bias_p)={follow_bias_p}
-+ v(xdut.xfollow.xf.xota.gla)={follow_gate} v(xdut.xfollow.xf.xota.glb)={follow_gate} v(xdut.xfollow.xf.xota.glc)={follow_gate}
-+ v(xdut.xfollow.xf.xota.gra)={follow_gate} v(xdut.xfollow.xf.xota.grb)={follow_gate} v(xdut.xfollow.xf.xota.grc)={follow_gate}
-+ v(xdut.xfollow.xf.xota.ry)={follow_gate} v(xdut.xfollow.xf.xota.rx)={follow_gate}
+.nodeset v(xdut.xfollow.drive)={follow_drive} v(xdut.xfollow.tail)={follow_tail}
++ v(xdut.xfollow.bias_n)={follow_bias_n} v(xdut.xfollow.bias_p)={follow_bias_p}
++ v(xdut.xfollow.xota_gla)={follow_gate} v(xdut.xfollow.xota_glb)={follow_gate} v(xdut.xfollow.xota_glc)={follow_gate}
++ v(xdut.xfollow.xota_gra)={follow_gate} v(xdut.xfollow.xota_grb)={follow_gate} v(xdut.xfollow.xota_grc)={follow_gate}
++ v(xdut.xfollow.xota_ry)={follow_gate} v(xdut.xfollow.xota_rx)={follow_gate}
 
 * CHANNEL 2
 .nodeset v(xdut.xch2.xccii.drive)={core_drive} v(xdut.xch2.xccii.tail)={core_tail}

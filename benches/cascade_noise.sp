@@ -1,8 +1,6 @@
 gebq cascade_noise: the cascade's low-pass, input-referred at 100 Hz in range H
 .include $ROOT/build/pex/gebq_channel_hier.spice
-.include $ROOT/build/xschem/gebq_follow.spice
-.include $ROOT/cells/gebq_follow_wires.spice
-.include $ROOT/build/xschem/gebq_cascade_wired.spice
+.include $ROOT/cells/gebq_cascade.spice
 .include $ROOT/benches/string_noise.spice
 .include $ROOT/benches/string_size.spice
 .include $ROOT/benches/kit_terms.spice
@@ -69,36 +67,36 @@ vref_arc ref_arc xdut.xch1.xccii.xota_rx dc 0
 itest_arc 0 xdut.xch1.xccii.xota_grc dc 0 ac 0
 rnoise_arc xdut.xch1.xccii.xota_grc ref_arc 1e12
 rcancel_arc xdut.xch1.xccii.xota_grc ref_arc -1e12 noisy=0
-vgate_fla g_fla xdut.xfollow.xf.xota.gla dc 0
-vref_fla ref_fla xdut.xfollow.xf.xota.ry dc 0
-itest_fla 0 xdut.xfollow.xf.xota.gla dc 0 ac 0
-rnoise_fla xdut.xfollow.xf.xota.gla ref_fla 1e12
-rcancel_fla xdut.xfollow.xf.xota.gla ref_fla -1e12 noisy=0
-vgate_flb g_flb xdut.xfollow.xf.xota.glb dc 0
-vref_flb ref_flb xdut.xfollow.xf.xota.ry dc 0
-itest_flb 0 xdut.xfollow.xf.xota.glb dc 0 ac 0
-rnoise_flb xdut.xfollow.xf.xota.glb ref_flb 1e12
-rcancel_flb xdut.xfollow.xf.xota.glb ref_flb -1e12 noisy=0
-vgate_flc g_flc xdut.xfollow.xf.xota.glc dc 0
-vref_flc ref_flc xdut.xfollow.xf.xota.ry dc 0
-itest_flc 0 xdut.xfollow.xf.xota.glc dc 0 ac 0
-rnoise_flc xdut.xfollow.xf.xota.glc ref_flc 1e12
-rcancel_flc xdut.xfollow.xf.xota.glc ref_flc -1e12 noisy=0
-vgate_fra g_fra xdut.xfollow.xf.xota.gra dc 0
-vref_fra ref_fra xdut.xfollow.xf.xota.rx dc 0
-itest_fra 0 xdut.xfollow.xf.xota.gra dc 0 ac 0
-rnoise_fra xdut.xfollow.xf.xota.gra ref_fra 1e12
-rcancel_fra xdut.xfollow.xf.xota.gra ref_fra -1e12 noisy=0
-vgate_frb g_frb xdut.xfollow.xf.xota.grb dc 0
-vref_frb ref_frb xdut.xfollow.xf.xota.rx dc 0
-itest_frb 0 xdut.xfollow.xf.xota.grb dc 0 ac 0
-rnoise_frb xdut.xfollow.xf.xota.grb ref_frb 1e12
-rcancel_frb xdut.xfollow.xf.xota.grb ref_frb -1e12 noisy=0
-vgate_frc g_frc xdut.xfollow.xf.xota.grc dc 0
-vref_frc ref_frc xdut.xfollow.xf.xota.rx dc 0
-itest_frc 0 xdut.xfollow.xf.xota.grc dc 0 ac 0
-rnoise_frc xdut.xfollow.xf.xota.grc ref_frc 1e12
-rcancel_frc xdut.xfollow.xf.xota.grc ref_frc -1e12 noisy=0
+vgate_fla g_fla xdut.xfollow.xota_gla dc 0
+vref_fla ref_fla xdut.xfollow.xota_ry dc 0
+itest_fla 0 xdut.xfollow.xota_gla dc 0 ac 0
+rnoise_fla xdut.xfollow.xota_gla ref_fla 1e12
+rcancel_fla xdut.xfollow.xota_gla ref_fla -1e12 noisy=0
+vgate_flb g_flb xdut.xfollow.xota_glb dc 0
+vref_flb ref_flb xdut.xfollow.xota_ry dc 0
+itest_flb 0 xdut.xfollow.xota_glb dc 0 ac 0
+rnoise_flb xdut.xfollow.xota_glb ref_flb 1e12
+rcancel_flb xdut.xfollow.xota_glb ref_flb -1e12 noisy=0
+vgate_flc g_flc xdut.xfollow.xota_glc dc 0
+vref_flc ref_flc xdut.xfollow.xota_ry dc 0
+itest_flc 0 xdut.xfollow.xota_glc dc 0 ac 0
+rnoise_flc xdut.xfollow.xota_glc ref_flc 1e12
+rcancel_flc xdut.xfollow.xota_glc ref_flc -1e12 noisy=0
+vgate_fra g_fra xdut.xfollow.xota_gra dc 0
+vref_fra ref_fra xdut.xfollow.xota_rx dc 0
+itest_fra 0 xdut.xfollow.xota_gra dc 0 ac 0
+rnoise_fra xdut.xfollow.xota_gra ref_fra 1e12
+rcancel_fra xdut.xfollow.xota_gra ref_fra -1e12 noisy=0
+vgate_frb g_frb xdut.xfollow.xota_grb dc 0
+vref_frb ref_frb xdut.xfollow.xota_rx dc 0
+itest_frb 0 xdut.xfollow.xota_grb dc 0 ac 0
+rnoise_frb xdut.xfollow.xota_grb ref_frb 1e12
+rcancel_frb xdut.xfollow.xota_grb ref_frb -1e12 noisy=0
+vgate_frc g_frc xdut.xfollow.xota_grc dc 0
+vref_frc ref_frc xdut.xfollow.xota_rx dc 0
+itest_frc 0 xdut.xfollow.xota_grc dc 0 ac 0
+rnoise_frc xdut.xfollow.xota_grc ref_frc 1e12
+rcancel_frc xdut.xfollow.xota_grc ref_frc -1e12 noisy=0
 vgate_bla g_bla xdut.xch2.xccii.xota_gla dc 0
 vref_bla ref_bla xdut.xch2.xccii.xota_ry dc 0
 itest_bla 0 xdut.xch2.xccii.xota_gla dc 0 ac 0

@@ -1,8 +1,6 @@
 gebq cascade_offset: the cascade's low-pass, input-referred offset at its operating point
 .include $ROOT/build/pex/gebq_channel_hier.spice
-.include $ROOT/build/xschem/gebq_follow.spice
-.include $ROOT/cells/gebq_follow_wires.spice
-.include $ROOT/build/xschem/gebq_cascade_wired.spice
+.include $ROOT/cells/gebq_cascade.spice
 .include $ROOT/benches/kit_terms.spice
 .param vcm={vdd/2} rangel=0 lp=1 bp=0 nt=0 hp=0
 

@@ -1,8 +1,6 @@
 gebq cascade_psr: gain from VDD to the cascade's OUT at 50 and 100 Hz, four functions in ranges L and H
 .include $ROOT/build/pex/gebq_channel_hier.spice
-.include $ROOT/build/xschem/gebq_follow.spice
-.include $ROOT/cells/gebq_follow_wires.spice
-.include $ROOT/build/xschem/gebq_cascade_wired.spice
+.include $ROOT/cells/gebq_cascade.spice
 .include $ROOT/benches/kit_terms.spice
 
 * SELECTION

@@ -1,8 +1,6 @@
 gebq cascade_startup: a supply ramp with SETTLE held for 100 ms, then RNG changed inside a SETTLE pulse, low-pass, from each range
 .include $ROOT/build/pex/gebq_channel_hier.spice
-.include $ROOT/build/xschem/gebq_follow.spice
-.include $ROOT/cells/gebq_follow_wires.spice
-.include $ROOT/build/xschem/gebq_cascade_wired.spice
+.include $ROOT/cells/gebq_cascade.spice
 .include $ROOT/benches/kit_terms.spice
 .param ramp=1m hold=100m edge=10u rangel=1 lp=1 bp=0 nt=0 hp=0
 .param change=520m pulse={change-10m} release={change+100m}
@@ -67,13 +65,13 @@ set wr_singlescale
 save v(vdd) v(out) v(fout)
 + v(xdut.xch1.xccii.xota_gla) v(xdut.xch1.xccii.xota_glb) v(xdut.xch1.xccii.xota_glc)
 + v(xdut.xch1.xccii.xota_gra) v(xdut.xch1.xccii.xota_grb) v(xdut.xch1.xccii.xota_grc)
-+ v(xdut.xfollow.xf.xota.gla) v(xdut.xfollow.xf.xota.glb) v(xdut.xfollow.xf.xota.glc)
-+ v(xdut.xfollow.xf.xota.gra) v(xdut.xfollow.xf.xota.grb) v(xdut.xfollow.xf.xota.grc)
++ v(xdut.xfollow.xota_gla) v(xdut.xfollow.xota_glb) v(xdut.xfollow.xota_glc)
++ v(xdut.xfollow.xota_gra) v(xdut.xfollow.xota_grb) v(xdut.xfollow.xota_grc)
 + v(xdut.xch2.xccii.xota_gla) v(xdut.xch2.xccii.xota_glb) v(xdut.xch2.xccii.xota_glc)
 + v(xdut.xch2.xccii.xota_gra) v(xdut.xch2.xccii.xota_grb) v(xdut.xch2.xccii.xota_grc)
 + v(xdut.xch1.xccii.xxbuf_gn) v(xdut.xch1.xccii.xzbuf_gn)
 + v(xdut.xch2.xccii.xxbuf_gn) v(xdut.xch2.xccii.xzbuf_gn)
-+ v(xdut.xch1.xccii.xbias_tg) v(xdut.xfollow.xf.xbias.tg) v(xdut.xch2.xccii.xbias_tg)
++ v(xdut.xch1.xccii.xbias_tg) v(xdut.xfollow.xbias_tg) v(xdut.xch2.xccii.xbias_tg)
 tran 100u 1.03 0 100u
 let change = @vchange[dc]
 let pulse = @vpulse[dc]
@@ -91,7 +89,7 @@ foreach segment 1 2
   let out_err = abs(v(out) - v(out)[end_at]) + 0*time
   let fout_err = abs(v(fout) - v(fout)[end_at])
   let gate_err = 0*time
-  foreach block xch1.xccii.xota_ xfollow.xf.xota. xch2.xccii.xota_
+  foreach block xch1.xccii.xota_ xfollow.xota_ xch2.xccii.xota_
     let block_err = 0*time
     foreach gate gla glb glc gra grb grc
       let block_err = block_err + abs(v(xdut.{$block}{$gate}) - v(xdut.{$block}{$gate})[end_at])
@@ -105,7 +103,7 @@ foreach segment 1 2
   let pull_err = pull_err + abs(v(xdut.xch2.xccii.xzbuf_gn) - v(xdut.xch2.xccii.xzbuf_gn)[end_at])
   let gate_err = gate_err + (pull_err gt 10m)
   let tg_err = 0*time
-  foreach node xch1.xccii.xbias_tg xfollow.xf.xbias.tg xch2.xccii.xbias_tg
+  foreach node xch1.xccii.xbias_tg xfollow.xbias_tg xch2.xccii.xbias_tg
     let tg_err = tg_err + (abs(v(xdut.$node) - v(xdut.$node)[end_at]) gt 1m)
   end
   let outside = (out_err gt 2m) + (fout_err gt 2m) + (gate_err gt 0.5) + (tg_err gt 0.5)

@@ -1,8 +1,6 @@
 gebq cascade_thd: the cascade's low-pass, 100 mV peak at 40 Hz in range H
 .include $ROOT/build/pex/gebq_channel_hier.spice
-.include $ROOT/build/xschem/gebq_follow.spice
-.include $ROOT/cells/gebq_follow_wires.spice
-.include $ROOT/build/xschem/gebq_cascade_wired.spice
+.include $ROOT/cells/gebq_cascade.spice
 .include $ROOT/benches/kit_terms.spice
 .param vcm={vdd/2} amp=0.1 tone=40 rangel=0 lp=1 bp=0 nt=0 hp=0
 

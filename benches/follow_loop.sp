@@ -1,6 +1,4 @@
 gebq follow_loop: follower X-terminal loop gain under channel 2's input network, every function, both ranges, both SETTLE states
-.include $ROOT/build/xschem/gebq_follow.spice
-.include $ROOT/cells/gebq_follow_wires.spice
 .include $ROOT/build/pex/gebq_channel_hier.spice
 .include $ROOT/benches/kit_terms.spice
 
@@ -32,7 +30,7 @@ xr1_source x1 y 0 gebq_rstring
 * voltage and current injections about one operating point, where two AC
 * sweeps would solve it twice; at tt it agreed with two AC sweeps within 0.02
 * degrees.
-xfollow fo fout y iref_follow settle rng vdd 0 gebq_follow_wired
+xfollow fo fout y iref_follow settle rng vdd 0 gebq_follow
 vinj fo fout dc 0 ac 1 portnum 1 z0 1k
 vport fout 0 dc {vcm} ac 1 portnum 2 z0 1e12
 
