@@ -148,6 +148,16 @@ proc end_row {} {
         set net [lindex $p 0]
         if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
     }
+    # Y, channel 1's output, takes the lowest track with two empty ones above
+    # it, and VDD the highest but the controls', to keep Y's coupling to the
+    # pair's drains, the tail and the supply low.
+    if {"Y" in $nets} {
+        set rest [lsearch -all -inline -not -exact $nets Y]
+        if {"VDD" in $rest} {
+            set rest [concat [lsearch -all -inline -not -exact $rest VDD] VDD]
+        }
+        set nets [concat Y {{}} {{}} $rest]
+    }
     # SETTLE and RNG swing 1.8 V, so each track sits three empty tracks away
     # from the others, which it would otherwise step by 10 mV.
     foreach control {SETTLE RNG} {
