@@ -12,7 +12,7 @@ array set size {
     NF          {nfet_01v8      32    4     2}
     mirror      {nfet_01v8_lvt  8     2     1}
     load        {pfet_01v8_lvt  8     2     1}
-    follower    {nfet_01v8_lvt  40    0.5   8}
+    follower    {nfet_01v8_lvt  80    1     8}
     sink        {nfet_01v8      4     20    1}
     settle      {nfet_01v8      0.42  1     1}
     pseudo      {pfet_01v8      1.68  0.15  4}
