@@ -3,31 +3,34 @@
 array set size {
     pair        {pfet_01v8      32    0.18  8}
     MREF        {nfet_01v8      20    4     1}
-    MTN         {nfet_01v8      48    4     3}
-    MTD         {pfet_01v8_lvt  32    4     2}
-    MTAIL       {pfet_01v8_lvt  10    4     1}
-    MB          {pfet_01v8_lvt  32    4     2}
-    NB          {nfet_01v8      16    4     1}
-    MTF         {pfet_01v8_lvt  7.2   4     1}
-    NF          {nfet_01v8      32    4     2}
-    mirror      {nfet_01v8_lvt  8     2     1}
-    load        {pfet_01v8_lvt  8     2     1}
-    follower    {nfet_01v8_lvt  80    1     8}
-    sink        {nfet_01v8      4     20    1}
-    settle      {nfet_01v8      0.42  1     1}
+    MTN         {nfet_01v8      144   4     9}
+    MTD         {pfet_01v8_lvt  96    4     6}
+    MTAIL       {pfet_01v8_lvt  30    4     3}
+    MB          {pfet_01v8_lvt  96    4     6}
+    NB          {nfet_01v8      48    4     3}
+    MTF         {pfet_01v8_lvt  21.6  4     3}
+    NF          {nfet_01v8      96    4     6}
+    mirror      {nfet_01v8_lvt  24    2     3}
+    load        {pfet_01v8_lvt  24    2     3}
+    follower    {nfet_01v8_lvt  240   1     24}
+    sink        {nfet_01v8      12    20    1}
+    settle      {nfet_01v8      1.26  1     1}
     pseudo      {pfet_01v8      1.68  0.15  4}
     SWL         {nfet_01v8      0.42  1     1}
     SWH         {nfet_01v8_lvt  0.42  1     1}
     INP         {pfet_01v8      0.42  1     1}
     INN         {nfet_01v8      0.42  1     1}
-    MP          {pfet_01v8_lvt  32    2     4}
-    MN          {nfet_01v8      128   4     8}
+    MP          {pfet_01v8_lvt  96    2     12}
+    MN          {nfet_01v8      384   4     16}
 }
+set pair_blocks 3       ;# centroid blocks of 20 units, six units of M1A to a block
+set pseudo_units 3      ;# QxxA and QxxB in parallel units
 set coupling_side 30    ;# C1x and C2x units
 set miller_side 50      ;# CC
-set rz_segments 8       ;# RZ1 to RZ3 in series, 480 um in all
-set rz_length 60
-set rb_segments 60      ;# RB1 to RB3 in series, 3600 um in all
+set miller_units 3
+set rz_segments 4       ;# RZ1 to RZ3 in series, 162 um in all with its three bends
+set rz_length 40.22
+set rb_segments 20      ;# RB1 to RB3 in series, 1200 um in all
 set rb_length 60
 
 # PLACEMENT RULES
@@ -342,8 +345,9 @@ proc sized {key name d g s b} {
 
 # The pseudo-resistor pair QxxA and QxxB as one four-finger unit in one well.
 # Strips from the left: A drain, M, B drain, M, A drain; gates, M strips and
-# ring are tied in m1, so M stays inside the unit.
-proc pseudo {name drain_a drain_b} {
+# ring are tied in m1, and M leaves from the ring's right side to join the
+# units of one gate in parallel.
+proc pseudo {name drain_a drain_b middle} {
     global size
     lassign $size(pseudo) kind w l nf
     set wf [expr {double($w) / $nf}]
@@ -364,6 +368,12 @@ proc pseudo {name drain_a drain_b} {
     lift $drain_a [expr {$cx - 2 * $dx}] $cy
     lift $drain_b $cx $cy
     lift $drain_a [expr {$cx + 2 * $dx}] $cy
+    set xb [grid [expr {$ring_x + 0.45}]]
+    set yb [grid $cy]
+    via1 $ring_x $yb
+    rect m2 [expr {$ring_x-0.13}] [expr {$yb-0.16}] $xb [expr {$yb+0.16}]
+    via2 $xb $yb
+    pin $middle $xb $yb
 }
 
 # MIM units side by side: the bottom plate leaves on m3, the top plate on an
@@ -408,13 +418,13 @@ proc snake {name segments length a b} {
 # FOLLOWER BUFFER
 # gebq_fbuf: the push device, the pull stack, CC and RZ in one row.
 proc follower_buffer {in out vbn} {
-    global miller_side rz_segments rz_length
+    global miller_side miller_units rz_segments rz_length
     start_row
     sized MP MP $out $in VDD VDD
     sized MN MN $out $vbn fbuf_PN1 VSS
     sized MN MN2 fbuf_PN1 $vbn fbuf_PN2 VSS
     sized MN MN3 fbuf_PN2 $vbn VSS VSS
-    mim CC $miller_side 1 $in fbuf_MC
+    mim CC $miller_side $miller_units $in fbuf_MC
     snake RZ $rz_segments $rz_length fbuf_MC $out
     end_row
 }
@@ -427,9 +437,11 @@ snap internal
 select top cell
 set next_y 0.0
 
-# split input pair, common centroid: Y and X units in YXXY order with one
-# centre, every part mirrored about it, and a dummy at each end
-set order {1A 2A 2B 1B 1A 2A 2C 1C 1A 2A 2A 1A 1C 2C 2A 1A 1B 2B 2A 1A}
+# split input pair, common centroid: Y and X units in YXXY order, each block
+# mirrored about its own centre and the blocks side by side, and a dummy at
+# each end
+set block {1A 2A 2B 1B 1A 2A 2C 1C 1A 2A 2A 1A 1C 2C 2A 1A 1B 2B 2A 1A}
+set order [lrepeat $pair_blocks {*}$block]
 start_row
 lassign $size(pair) kind w l nf
 mos pair_dummy_left $kind $w $l $nf VDD VDD VDD VDD
@@ -449,14 +461,14 @@ end_row
 
 # coupling capacitors, Y side then X side
 start_row
-mim C1A $coupling_side 3 GLA Y
-mim C1B $coupling_side 1 GLB Y
-mim C1C $coupling_side 1 GLC Y
+mim C1A $coupling_side 9 GLA Y
+mim C1B $coupling_side 3 GLB Y
+mim C1C $coupling_side 3 GLC Y
 end_row
 start_row
-mim C2A $coupling_side 3 GRA XS
-mim C2B $coupling_side 1 GRB XS
-mim C2C $coupling_side 1 GRC XS
+mim C2A $coupling_side 9 GRA XS
+mim C2B $coupling_side 3 GRB XS
+mim C2C $coupling_side 3 GRC XS
 end_row
 
 # OTA mirrors and loads, and the bias
@@ -516,11 +528,15 @@ sized sink SX1 RX IREF SX VSS
 sized sink SX2 SX IREF VSS VSS
 foreach letter {A B C} {
     sized settle P1$letter GL$letter SETTLE RY VSS
-    pseudo QL$letter GL$letter RY
+    for {set k 1} {$k <= $pseudo_units} {incr k} {
+        pseudo QL${letter}_$k GL$letter RY ML$letter
+    }
 }
 foreach letter {A B C} {
     sized settle P2$letter GR$letter SETTLE RX VSS
-    pseudo QR$letter GR$letter RX
+    for {set k 1} {$k <= $pseudo_units} {incr k} {
+        pseudo QR${letter}_$k GR$letter RX MR$letter
+    }
 }
 end_row
 
