@@ -64,7 +64,7 @@ build/layout/gebq_channel.gds: $(addprefix build/layout/,$(addsuffix .gds,$(LEAF
 PNG_SIZE_gebq_ccii := 640 760
 PNG_SIZE_gebq_rstring := 800 400
 PNG_SIZE_gebq_cbank := 640 600
-PNG_SIZE_gebq_follow := 560 760
+PNG_SIZE_gebq_follow := 900 560
 PNG_SIZE_gebq_channel := 720 728
 $(addprefix doc/,$(addsuffix .png,$(DRAWN))): doc/%.png: build/layout/%.gds scripts/doc/layout_png.tcl
 	@rm -f build/layout_png/$*.png
