@@ -1577,3 +1577,15 @@ Follower's start-up limit cycle at ss_cold
    100.3 to 124.7 ms, with OUT and FOUT within 1 mV of VCM, except in
    range L at ff_hot, where they end 9.3 and 6.4 mV below it (the follower
    alone reads -3.5 mV there, against -2.8 mV before).
+
+Drawn follower's loop bench on a false operating point at ss_cold
+   With the drawn follower's Y given the lowest track of each channel
+   (4a8456b), ``signoff run signoff/gebq_follow.toml`` stopped at ss_cold and
+   13 nA in the notch state of range H, where follow_loop read a loop gain of
+   -182.7 dB at 1 Hz, its guard against a false operating point. The same
+   bench had read 63.77 degrees there on the drawing before that change, which
+   moved only wiring capacitance, so the deck's DC solve depends on the
+   follower's parasitics there. It is not fixed: the follower was redrawn for
+   its own bias and OTA leaves at three times the width (a1096ba) before the
+   bench could be run on it, so the guard still stands, and that point must be
+   checked on the new drawing.
