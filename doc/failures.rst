@@ -1618,3 +1618,15 @@ Push at four times its area for the cascade's offset
    pole. The push is built at 2.25 times its area (24/12), which keeps 49.7
    degrees on the same copies, and FX and FY at four times, which cost about
    a degree.
+
+Drawn follower's loop bench on a false operating point at ss_cold
+   With the drawn follower's Y given the lowest track of each channel
+   (4a8456b), ``signoff run signoff/gebq_follow.toml`` stopped at ss_cold and
+   13 nA in the notch state of range H, where follow_loop read a loop gain of
+   -182.7 dB at 1 Hz, its guard against a false operating point. The same
+   bench had read 63.77 degrees there on the drawing before that change, which
+   moved only wiring capacitance, so the deck's DC solve depends on the
+   follower's parasitics there. It is not fixed: the follower was redrawn for
+   its own bias and OTA leaves at three times the width (a1096ba) before the
+   bench could be run on it, so the guard still stands, and that point must be
+   checked on the new drawing.
