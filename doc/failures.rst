@@ -1602,3 +1602,15 @@ Noise deck's point from a ramp on the split core
    benches/first_guess.spice and benches/dc_start.spice stay as they were,
    because the model's decks include both with the Verilog-A view in the
    core's place, where a .nodeset on a core node stops ngspice.
+
+Drawn follower's loop bench on a false operating point at ss_cold
+   With the drawn follower's Y given the lowest track of each channel
+   (4a8456b), ``signoff run signoff/gebq_follow.toml`` stopped at ss_cold and
+   13 nA in the notch state of range H, where follow_loop read a loop gain of
+   -182.7 dB at 1 Hz, its guard against a false operating point. The same
+   bench had read 63.77 degrees there on the drawing before that change, which
+   moved only wiring capacitance, so the deck's DC solve depends on the
+   follower's parasitics there. It is not fixed: the follower was redrawn for
+   its own bias and OTA leaves at three times the width (a1096ba) before the
+   bench could be run on it, so the guard still stands, and that point must be
+   checked on the new drawing.
