@@ -1614,3 +1614,26 @@ Drawn follower's loop bench on a false operating point at ss_cold
    its own bias and OTA leaves at three times the width (a1096ba) before the
    bench could be run on it, so the guard still stands, and that point must be
    checked on the new drawing.
+
+Follower's input capacitance from its coupling capacitors' bottom plates
+   On the drawn follower at three times the core's widths (c98d829), Y read
+   720.1 fF in Magic's extraction (build/pex/gebq_follow.spice), 453.4 fF of
+   it to VSS, most of that the m3 bottom plates of C1A, C1B and C1C, which
+   the OTA's schematic put on Y with the top plate on the gate, as in the
+   core. ``signoff sim signoff/gebq.toml cascade_ac --corner
+   tt,ss_cold,ff_hot`` read the cascade's response error at 16.72, 15.98 and
+   18.45 % there, set by the range-H notch at every corner.
+
+   The follower's coupling capacitors now have their bottom plates on the
+   gates and their top plates on Y and XS, in the schematic and in the
+   drawing alike (046633e). Y then reads 493.2 fF, 231.5 fF of it to VSS,
+   and the gates gain 139.2, 48.4 and 47.6 fF (GLA to GLC) and 128.1, 51.8
+   and 48.4 fF (GRA to GRC). The same run reads 16.69, 15.96 and 18.40 %, so
+   the error moved by less than 0.05 points. The gates follow Y through the
+   coupling capacitors, which are 17 to 34 times each gate's extracted
+   capacitance, so Y still carries about 0.9 of a plate's capacitance to
+   ground on the gate side. By that estimate the flip took about 20 fF off
+   Y's load, not 220 fF. It is kept, because it costs part A's coupling
+   about one point (0.96 to 0.95, estimated from the same extraction), but
+   it is not the fix, and the row's gap to the one-times schematic follower
+   lies elsewhere in the follower.
