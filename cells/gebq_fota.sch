@@ -19,12 +19,10 @@ L = 0.18 um sets Vsg so that the source rests 0.17
 to 0.25 V above the drain diodes at every corner,
 and the width sets the mismatch} 1360 -300 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1230 60 0 0 {name=l2 sig_type=std_logic lab=GLA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -60 0 0 {name=C1A W=30 L=30 MF=9 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -60 2 0 {name=C1A W=30 L=30 MF=9 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1300 -110 0 0 {name=l3 sig_type=std_logic lab=Y}
-T {16.2 pF in nine 30 um units, couples 0.95 of the
-well swing to the A gate; bottom plate on the gate,
-not on Y as in the core, to keep its parasitic off
-channel 1's 50 Mohm OUT} 1160 -215 0 0 0.2 0.2 {}
+T {16.2 pF in nine 30 um units, couples 0.96 of the
+well swing to the A gate; top plate on the gate} 1160 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 110 2 1 {name=QLAA W=2.52 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 210 0 0 {name=QLAB W=2.52 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1230 160 0 0 {name=l4 sig_type=std_logic lab=MLA}
@@ -45,7 +43,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M1B W=192 L=0.18 nf=48 mult=1 ad=
 C {lab_pin.sym} 1040 0 0 1 {name=l8 sig_type=std_logic lab=Y}
 T {recycling part B, three units, 7.2 nA} 880 -250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 750 60 0 0 {name=l9 sig_type=std_logic lab=GLB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -60 0 0 {name=C1B W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -60 2 0 {name=C1B W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 820 -110 0 0 {name=l10 sig_type=std_logic lab=Y}
 T {5.4 pF, as C1A for part B} 680 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 110 2 1 {name=QLBA W=2.52 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -62,7 +60,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M1C W=192 L=0.18 nf=48 mult=1 ad=
 C {lab_pin.sym} 560 0 0 1 {name=l15 sig_type=std_logic lab=Y}
 T {recycling part C, three units, 7.2 nA} 400 -250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 270 60 0 0 {name=l16 sig_type=std_logic lab=GLC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -60 0 0 {name=C1C W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -60 2 0 {name=C1C W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 340 -110 0 0 {name=l17 sig_type=std_logic lab=Y}
 T {as C1A} 200 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 180 110 2 1 {name=QLCA W=2.52 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -79,7 +77,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1980 0 0 1 {name=M2A W=576 L=0.18 nf=144 mult=1 a
 C {lab_pin.sym} 1920 0 0 0 {name=l22 sig_type=std_logic lab=X}
 T {X-side copy of part A} 1962.4 -300 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2210 60 0 1 {name=l23 sig_type=std_logic lab=GRA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 -60 0 1 {name=C2A W=30 L=30 MF=9 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 -60 2 1 {name=C2A W=30 L=30 MF=9 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2140 -110 0 1 {name=l24 sig_type=std_logic lab=X}
 T {as C1A} 2246.4 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 110 2 0 {name=QRAA W=2.52 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -96,7 +94,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2460 0 0 1 {name=M2B W=192 L=0.18 nf=48 mult=1 ad
 C {lab_pin.sym} 2400 0 0 0 {name=l29 sig_type=std_logic lab=X}
 T {X-side copy of part B} 2442.4 -250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2690 60 0 1 {name=l30 sig_type=std_logic lab=GRB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 -60 0 1 {name=C2B W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 -60 2 1 {name=C2B W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2620 -110 0 1 {name=l31 sig_type=std_logic lab=X}
 T {as C1A} 2726.4 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 110 2 0 {name=QRBA W=2.52 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -113,7 +111,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2940 0 0 1 {name=M2C W=192 L=0.18 nf=48 mult=1 ad
 C {lab_pin.sym} 2880 0 0 0 {name=l36 sig_type=std_logic lab=X}
 T {X-side copy of part C} 2922.4 -250 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3170 60 0 1 {name=l37 sig_type=std_logic lab=GRC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -60 0 1 {name=C2C W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -60 2 1 {name=C2C W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 3100 -110 0 1 {name=l38 sig_type=std_logic lab=X}
 T {as C1A} 3206.4 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3260 110 2 0 {name=QRCA W=2.52 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

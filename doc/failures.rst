@@ -1657,7 +1657,9 @@ Follower's input capacitance from its coupling capacitors' bottom plates
    coupling capacitors, which are 17 to 34 times each gate's extracted
    capacitance, so Y still carries about 0.9 of a plate's capacitance to
    ground on the gate side. By that estimate the flip took about 20 fF off
-   Y's load, not 220 fF. It is kept, because it costs part A's coupling
-   about one point (0.96 to 0.95, estimated from the same extraction), but
-   it is not the fix, and the row's gap to the one-times schematic follower
-   lies elsewhere in the follower.
+   Y's load, not 220 fF, while it cost part A's coupling about one point
+   (0.96 to 0.95, estimated from the same extraction), so it is not kept:
+   the plates are back on Y as in the core. The row's gap to the one-times
+   follower lies in the follower's threefold input, its pair's n-well and
+   FY's gate on Y (design review, "Offset split and the drawn follower",
+   D2).

@@ -459,17 +459,16 @@ foreach part $order {
 mos pair_dummy_right $kind $w $l $nf VDD VDD VDD VDD
 end_row
 
-# coupling capacitors, Y side then X side, with the bottom plates on the
-# gates, whose pseudo-resistor bias takes their parasitic, and not on Y
+# coupling capacitors, Y side then X side
 start_row
-mim C1A $coupling_side 9 Y GLA
-mim C1B $coupling_side 3 Y GLB
-mim C1C $coupling_side 3 Y GLC
+mim C1A $coupling_side 9 GLA Y
+mim C1B $coupling_side 3 GLB Y
+mim C1C $coupling_side 3 GLC Y
 end_row
 start_row
-mim C2A $coupling_side 9 XS GRA
-mim C2B $coupling_side 3 XS GRB
-mim C2C $coupling_side 3 XS GRC
+mim C2A $coupling_side 9 GRA XS
+mim C2B $coupling_side 3 GRB XS
+mim C2C $coupling_side 3 GRC XS
 end_row
 
 # OTA mirrors and loads, and the bias
