@@ -41,9 +41,10 @@ cload out 0 0.3p
 * points in a period of the tone, which resolves it and its harmonics well.
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
-* the operating point from gmin stepping: at ss_cold the default stepping fell
-* through to a transient ramp
-.include $ROOT/benches/dc_start.spice
+* the operating point from Newton at the core's own levels: on the split core
+* gmin stepping from the guess at X, A and OUT took range L's point at
+* ss_cold by true gmin stepping, whose record then ran ten times as long
+.include $ROOT/benches/core_guess.spice
 .option gmin=1e-18
 .control
 set num_threads=1

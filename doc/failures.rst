@@ -1604,6 +1604,15 @@ Noise deck's point from a ramp on the split core
    they were, because the model's decks include both with the Verilog-A
    view in the core's place, where a .nodeset on a core node stops ngspice.
 
+   The low-pass THD deck met the same point on the split core: at ss_cold
+   in range L it took its operating point by true gmin stepping, and its
+   record then ran for more than 24 minutes against 156 s in the CI of
+   4774511 (``signoff sim signoff/gebq.toml thd --corner ss_cold`` on
+   37f8adc, stopped). With the same start it takes its point by Newton and
+   its range-L record at ss_cold ends in about 4 minutes at -65.68 dB
+   (``signoff sim signoff/gebq.toml thd --corner ss_cold --at rangel=1``
+   on 1bc0e90 with the deck's start changed).
+
 Push at four times its area for the cascade's offset
    The push MP of the X and Z buffers holds a third of the channel's offset
    variance, because its mismatch against the Z copy's push is a current
