@@ -4,7 +4,8 @@ gebq follow_loop: follower X-terminal loop gain under channel 2's input network,
 
 * The loop is broken between the follower's X output and its XS sense input,
 * which the cascade joins at FOUT. Every state is set by alter, with no reset,
-* so that the deck is parsed once.
+* so that the deck is parsed once; each state's operating point is solved
+* afresh from the same nodesets.
 .param vcm={vdd/2}
 .param open=1e15
 
@@ -52,14 +53,21 @@ cload out 0 0.3p
 .param guess={vcm}
 .include $ROOT/benches/first_guess.spice
 .nodeset v(fout)={guess} v(y)={guess}
-.include $ROOT/benches/dc_start.spice
+* Each state's point comes from a plain Newton solve from the corner's own
+* levels of channel 2's core and the follower, with a shunt on each bank's
+* node E (benches/follow_start.spice), and not from gmin stepping
+* (benches/dc_start.spice), which at ss_cold and 7 nA fell to a transient
+* ramp in state nt_l (Design failures, "Drawn follower's loop bench on a
+* false operating point at ss_cold").
+.include $ROOT/benches/follow_start.spice
 .option gmin=1e-18
-* Pivots down to 1e-22 and 1e-18 S from every node to VSS: with ngspice's
-* defaults, gmin stepping at ss_cold ended on a singular matrix (in the
-* strings' behavioural bodies, at the pull gates) in some SETTLE-low states
-* and fell back to a transient operating point. The shunt matches the deck's
-* gmin and is a millionth of the input gates' path to their followers there
-* (1.55 Tohm at 10 nA).
+* For a solve that falls back to gmin stepping: pivots down to 1e-22, and
+* 1e-18 S from every node to VSS, which ngspice adds only while it steps
+* gmin. With ngspice's defaults, gmin stepping at ss_cold ended on a singular
+* matrix (in the strings' behavioural bodies, at the pull gates) in some
+* SETTLE-low states and fell back to a transient operating point. The shunt
+* matches the deck's gmin and is a millionth of the input gates' path to
+* their followers there (1.55 Tohm at 10 nA).
 .option pivtol=1e-22 gshunt=1e-18
 
 .control

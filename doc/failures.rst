@@ -1610,7 +1610,48 @@ Drawn follower's loop bench on a false operating point at ss_cold
    -182.7 dB at 1 Hz, its guard against a false operating point. The same
    bench had read 63.77 degrees there on the drawing before that change, which
    moved only wiring capacitance, so the deck's DC solve depends on the
-   follower's parasitics there. It is not fixed: the follower was redrawn for
-   its own bias and OTA leaves at three times the width (a1096ba) before the
-   bench could be run on it, so the guard still stands, and that point must be
-   checked on the new drawing.
+   follower's parasitics there. The follower was then redrawn for its own
+   bias and OTA leaves at three times the width (a1096ba).
+
+   On that drawing and the redrawn core (push MP 24/12, FX and FY 80/1,
+   c98d829) the row stopped the same way at ss_cold and 7 nA in state nt_l
+   (range L, notch load, SETTLE low): dynamic and true gmin stepping and
+   source stepping failed ("singular matrix: check node
+   xdut.xccii.xbias_nb1"), ngspice took the point from a transient ramp, and
+   the guard read -27.63 dB at 1 Hz. Every point of the deck came from gmin
+   stepping (benches/dc_start.spice) from a guess at X, A, OUT, FOUT and Y
+   alone, which leaves the bias lines, tails and quasi-floating gates of
+   channel 2's core and of the follower to the stepping. The state fails on
+   its own, not through the states solved before it by alter: a copy of the
+   deck that solved nt_l alone read the same -27.63 dB, and a copy that solved
+   every state by op ended nt_l's ramp with FOUT at 0.195 V, channel 2's X at
+   0.106 V and A at 8 mV against VCM at 0.285 V. The stepping was weak
+   elsewhere too: at ff_hot dynamic gmin stepping failed in two or three
+   states a run and fell to true gmin stepping (singular at
+   xfollow.xota_pd). The two copies ran by hand under signoff's .spiceinit;
+   without its ngbehavior=hsa the same nt_l reached its point by dynamic gmin
+   stepping, so a copy run without it does not show the failure.
+
+   The deck now solves each state by a plain Newton solve from nodesets at
+   each corner's own levels of channel 2's core and the follower, as the
+   cascade's decks do (benches/follow_start.spice in place of
+   benches/dc_start.spice): fractions of VCM from the deck's own stepped
+   points, one per corner, the tails at the mean of their two ranges since
+   the deck sets the range by alter, a 1e15 ohm shunt from each of channel
+   2's bank nodes E to VSS, and up to 5000 iterations before gmin stepping.
+   Every state at tt, ss_cold and ff_hot and at 7 and 13 nA then converged by
+   Newton in 27 to 92 iterations, and the range-H states at ss_cold took 83
+   to 955 without the shunts. At each net that the copies printed, the
+   Newton points lie within 0.92 mV of the stepped ones at ss_cold and
+   0.07 mV at tt and ff_hot, and each state's margin within 0.04 degrees of
+   c98d829's run wherever that run had one. The deck keeps its guard against
+   a false point and its one S-parameter sweep a state.
+   ``signoff run signoff/gebq_follow.toml -j 2`` ended SIGNOFF PASS in
+   193 s, its spec in 179 s, with no point from gmin stepping or a ramp in any
+   of the six runs; follow_loop.pm_deg read 66.44 and 70.50 degrees at tt (7
+   and 13 nA), 68.05 and 72.13 at ss_cold and 66.89 and 70.50 at ff_hot, each
+   on range L's band-pass load. A run took 40 to 61 s against 94 to 238 s
+   from gmin stepping (c98d829's run at -j 3, whose ss_cold and 7 nA run
+   stopped after 10 of its 16 states), and ``signoff sim signoff/gebq.toml
+   follow_loop`` for the cascade's row took 160 s at -j 2 with the same
+   figures.
