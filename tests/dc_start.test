@@ -28,7 +28,7 @@ test start-1.1 {the decks that start from gmin stepping include the file once an
         }
     }
     list [lsort $including] $wrong
-} -result {{ac cascade_psr cascade_startup loop macro_ac mode offset psr psr_tran startup startup_fast terminals thd} {}}
+} -result {{ac cascade_psr cascade_startup loop macro_ac mode offset psr psr_tran startup startup_fast terminals} {}}
 
 test start-1.2 {the file holds the one option line} -body {
     lsearch -all -inline -regexp [deck_lines $start_file] {^\.}
