@@ -761,22 +761,35 @@ the one in use, and channel 1 is observed at FOUT.
 
 The follower, gebq_follow, keeps the core's bulk-cum-quasi-floating-gate
 input, because at 0.57 V a gate-driven pair at mid-rail has no room for its
-tail: it is the core's bias cell and OTA, with no Z copy, and an X buffer of
-its own, gebq_fbuf, and RNG sets its tail as it does the core's. Its Y is
-channel 1's OUT and its X and XS are joined at FOUT. The buffer is class A:
-a push of W/L 32/2 from VDD and a pull of three 128/4 in series with its
-gates on VBN, eight times the Widlar diode's current (22 nA at tt, 16 to 32
-nA over the corners and IREF ends, on the schematic follower alone on
-eebfff5), which covers channel 2's input network
-(up to 5.2 nA peak in the notch) with room. It has no coupling capacitor
-from the push gate to the pull gate, which in a class-AB buffer starts
-uncharged at power-up and at ss_cold made the follower ring for tens of ms
-(Design failures, "Follower's start-up limit cycle at ss_cold"). Its Miller
-capacitor of 5 pF and nulling resistor of 2.7 Mohm at tt put the crossover
-near 10 kHz in range H with the Miller zero above it. Until it is drawn the
-benches simulate its schematic with junction areas and estimated wire loads
-taken net by net from the drawn core's extraction
-(cells/gebq_follow_wires.spice).
+tail. Its bias cell and OTA (gebq_fbias, gebq_fota) are the core's at three
+times every width but the reference diode's and the range switches', with
+RB at a third, so that every current is three times the core's at the
+core's current densities: its offset falls by the root of 3 and its poles
+stay where the core's are. It has no Z copy, its X buffer is its own,
+gebq_fbuf, and RNG sets its tail as it does the core's. Its Y is channel 1's
+OUT and its X and XS are joined at FOUT. The buffer is class A: a push of
+W/L 96/2 from VDD and a pull of three 384/4 in series with its gates on
+VBN, eight times the Widlar diode's current, which covers
+channel 2's input network (up to 5.2 nA peak in the notch) with room. It
+has no coupling capacitor from the push gate to the pull gate, which in a
+class-AB buffer starts uncharged at power-up and at ss_cold made the
+follower ring for tens of ms (Design failures, "Follower's start-up limit
+cycle at ss_cold"). Its Miller capacitor of 15 pF and nulling resistor of
+0.92 Mohm at tt's sheet put the Miller zero above the crossover. It is drawn by layout/gebq_follow.tcl, 521 by 314.5 um, its
+split pair in common centroid as the core's, and judged by its own
+configuration (signoff/gebq_follow.toml), whose locked row holds its X loop
+at 45 degrees at both IREF ends on its extraction under each function's
+load; every cascade row simulates it extracted.
+
+The three offsets add through the low-pass's unity DC gain, so the offset
+is split between the blocks (design review, "Offset split and the drawn
+follower"): the channel's push MP at 24/12 and its well followers at 80/1,
+and the follower at three times. By the linear sensitivity the channel's
+sigma falls from 2.81 to about 2.29 mV and the follower's from 2.02 to
+about 0.99 mV, the cascade's to about 3.39 mV. The follower's input
+capacitance on channel 1's OUT grows with it, which lowers channel 1's
+centre and deepens the range-H notch's gain deficit above its centre that
+sets the cascade's response error.
 
 The three blocks' reference diodes are joined at the cascade's IREF pin,
 which takes three times a channel's reference, 21 to 39 nA, so each block
