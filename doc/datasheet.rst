@@ -846,7 +846,7 @@ band-pass f0 and Q. Two equal sections of Q 1 give a band-pass Q of
 
 The cascade's rows stand in gebq's table under Electrical characteristics,
 from the same CI run as the channel's (``.ci/run`` on a clean clone of
-4774511). The table below gives the cascade's four functions in both
+47d095f). The table below gives the cascade's four functions in both
 ranges from that run's cascade_ac folders, as ``make typ`` prints them at tt
 (``tclsh scripts/records/typ_table.tcl`` on each corner's post.log): each
 function read as two sections, the band-pass at its centre and Q, the notch
@@ -862,53 +862,56 @@ ten times the band-pass centre).
      - ss_cold f0 (Hz), Q, gain
      - ff_hot f0 (Hz), Q, gain
    * - low-pass, L
-     - 35.87, 1.114, 1.003
-     - 25.94, 1.110, 1.007
-     - 51.78, 1.095, 1.001
+     - 35.73, 1.120, 1.003
+     - 25.85, 1.126, 1.006
+     - 51.23, 1.107, 1.001
    * - low-pass, H
-     - 143.54, 1.220, 1.000
-     - 104.32, 1.219, 1.005
-     - 205.38, 1.189, 1.000
+     - 141.49, 1.253, 1.000
+     - 102.87, 1.247, 1.004
+     - 200.48, 1.178, 1.000
    * - band-pass, L
-     - 36.67, 1.604, 1.027
-     - 26.52, 1.605, 1.028
-     - 52.93, 1.591, 0.973
+     - 36.54, 1.609, 1.024
+     - 26.44, 1.616, 1.036
+     - 52.26, 1.596, 0.964
    * - band-pass, H
-     - 148.13, 1.671, 0.999
-     - 107.62, 1.676, 1.012
-     - 212.75, 1.639, 0.926
+     - 145.99, 1.692, 0.997
+     - 106.12, 1.693, 1.005
+     - 207.37, 1.607, 0.874
    * - notch, L
-     - 36.71, 0.670, 1.001
-     - 26.56, 0.668, 1.004
-     - 53.15, 0.645, 1.000
+     - 36.70, 0.657, 1.001
+     - 26.56, 0.660, 1.003
+     - 53.15, 0.611, 1.000
    * - notch, H
-     - 152.50, 0.577, 1.000
-     - 110.52, 0.586, 1.005
-     - 220.07, 0.546, 1.000
+     - 152.50, 0.504, 1.000
+     - 110.46, 0.521, 1.004
+     - 220.06, 0.440, 1.000
    * - high-pass, L
-     - 36.55, 1.050, 1.009
-     - 26.44, 1.053, 1.008
-     - 52.45, 1.006, 1.002
+     - 36.41, 1.056, 0.994
+     - 26.39, 1.071, 0.995
+     - 51.92, 0.995, 0.982
    * - high-pass, H
-     - 147.73, 1.144, 0.890
-     - 107.51, 1.156, 0.896
-     - 210.78, 1.086, 0.878
+     - 145.61, 1.179, 0.837
+     - 105.87, 1.181, 0.848
+     - 205.85, 1.048, 0.819
 
 Channel 1 read at FOUT and channel 2 read as OUT over FOUT fit their
-band-pass centres within 0.2 % of each other in range L and 0.5 % in range
-H at tt and ss_cold (36.65 and 36.70 Hz, 147.76 and 148.50 Hz at tt), and
-within 1.1 and 1.4 % at ff_hot, channel 1 below channel 2, with the follower's
-0.51 pF on its OUT. In the same run the cascade starts in 100.3 to 124.7
-ms from a 1 ms supply ramp and recovers from an RNG change in 100.2 to
-124.7 ms, both RNG states at every corner, the follower's loop holds 58.8
-to 66.1 degrees at its least over the corners and IREF ends, and the cascade draws
-0.158 uW in range H and 0.110 uW in range L at tt. Its response error is out of reach
+band-pass centres 0.9 % apart in range L and 3.3 % in range H at tt (36.38
+and 36.70 Hz, 143.61 and 148.56 Hz), 0.8 and 3.1 % at ss_cold and 3.6 and
+6.8 % at ff_hot, channel 1 below channel 2 with the follower's input on its
+OUT. In the same run the cascade starts in 100.8 to 129.7 ms from a 1 ms
+supply ramp and recovers from an RNG change in 102.2 to 129.7 ms, both RNG
+states at every corner, the follower's loop holds 66.4 to 68.1 degrees at
+its least over the corners and IREF ends, and the cascade draws 0.266 uW in
+range H and 0.186 uW in range L at tt. Its offset reads 7.99 mV at
+|mean| + 3 sigma over the 30 samples at tt (mean -0.26 mV, sigma 2.58 mV;
+channel 1 1.56 mV, the follower 1.05 mV and channel 2 2.12 mV, from the
+samples' FOUT and channel 1's OUT). Its response error is out of reach
 (doc/attempts, cascade_function_1 to 4): the two extracted channels with an
 ideal unity follower already read 9.0 to 10.5 % in range H's notch (copies
-of cascade_ac's run decks of d5b03c6 and bc398a4), since each
-channel's range-H notch falls 5 to 7 % short of 1 above its centre. Its
-offset row stands in targets/gebq_cascade.toml until each channel's offset
-is cut.
+of cascade_ac's run decks of d5b03c6 and bc398a4), since each channel's
+range-H notch falls 5 to 7 % short of 1 above its centre, and the
+follower's threefold input takes it to 15.98 to 18.45 %, against 11.26 to
+12.65 % with the first cut's schematic follower.
 
 Electrical characteristics
 --------------------------
@@ -917,8 +920,8 @@ The tables give every row of the specification and every row that the
 project adds, with its limit and its worst value at each corner over the
 row's ranges, IREF ends and cases, all on the extracted core, strings and
 banks with every poly body's fringe and the macro's top level. They are
-the reports of the five configurations in the CI run ``.ci/run`` on a
-clean clone of 4774511,
+the reports of the six configurations in the CI run ``.ci/run`` on a
+clean clone of 47d095f,
 written by ``tclsh scripts/doc/results_table.tcl --rst build/signoff/NAME
 signoff/NAME.limits.toml signoff/NAME.toml``. A row over 30 fixed-seed
 mismatch samples gives its mean less or plus 3 sigma, whichever lies toward
@@ -955,117 +958,117 @@ The channel, signoff/gebq.toml:
      - 26.0 to 54.0 Hz
      - 36.7
      - 26.54
-     - 53.22
+     - 53.23
      - pass
    * - f0_ratio
      - Ratio of f0, range H over range L
      - 3.84 to 4.16
-     - 4.046
-     - 4.065
-     - 4.025
+     - 4.048
+     - 4.061
+     - 4.026
      - pass
    * - bp_q_l
      - Band-pass Q, range L
      - 0.85 to 1.15
      - 1.033
-     - 1.032
-     - 1.025
+     - 1.036
+     - 1.027
      - pass
    * - bp_q_h
      - Band-pass Q, range H
      - 0.85 to 1.15
-     - 1.075
-     - 1.078
-     - 1.071
+     - 1.076
+     - 1.072
+     - 1.072
      - pass
    * - lp_thd
      - Low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -40.0 dB
-     - -71.01
-     - -56.14
-     - -67.59
+     - -71.65
+     - -52.47
+     - -67.81
      - pass
    * - lp_noise
      - Input-referred noise at 100 Hz, low-pass, range H
      - at most 5.0 uV/rtHz
-     - 2.48
-     - 2.688
-     - 3.248
+     - 2.478
+     - 2.686
+     - 3.243
      - pass
    * - offset
      - Input-referred offset, untrimmed, mean and 3 sigma
      - -12.0 to 12.0 mV
-     - -8.104
+     - -5.009
      - -
      - -
      - pass
    * - power
      - Supply power, range H
      - at most 2.0 uW
-     - 0.04874
+     - 0.04868
      - -
      - -
      - pass
    * - function_typ
      - Worst response error of the three functions in both ranges
      - at most 10.0 %
-     - 8.423
+     - 8.441
      - -
      - -
      - pass
    * - function
      - Worst response error of the three functions in both ranges
      - at most 10.0 %
-     - 8.423
-     - 8.113
-     - 8.107
+     - 8.441
+     - 8.104
+     - 8.176
      - pass
    * - loop_pm
      - X-terminal loop phase margin under its resistor load, both ranges
      - at least 45.0 deg
-     - 58.69
-     - 61.17
-     - 61.97
+     - 54.74
+     - 58.18
+     - 55.69
      - pass
    * - startup
      - Settling after a supply ramp, quasi-floating gates included
      - at most 500.0 ms
-     - 125
-     - 100.2
-     - 101.1
+     - 130
+     - 100.3
+     - 101.2
      - pass
    * - model_f0
      - Verilog-A model against transistors, band-pass f0, both ranges
      - at most 3.0 %
-     - 0.3051
-     - 0.7393
-     - 0.187
+     - 0.1605
+     - 0.6876
+     - 0.2126
      - pass
    * - power_stretch
      - Supply power, range H
      - at most 1.2 uW (stretch)
-     - 0.04874
+     - 0.04868
      - -
      - -
      - stretch
    * - thd_stretch
      - Low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -46.0 dB (stretch)
-     - -71.01
-     - -56.14
-     - -67.59
+     - -71.65
+     - -52.47
+     - -67.81
      - stretch
    * - loop_pm_mismatch
      - X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
-     - 36.83
+     - 39.1
      - -
      - -
      - open, out of reach
    * - loop_pm_settle_mismatch
      - X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
-     - 66.44
+     - 62.52
      - -
      - -
      - pass
@@ -1073,92 +1076,92 @@ The channel, signoff/gebq.toml:
      - X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
      - -
-     - 34.79
+     - 38.85
      - -
      - open, out of reach
    * - loop_pm_settle_mismatch_ss_cold
      - X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma
      - at least 45.0 deg
      - -
-     - 69.5
+     - 68.08
      - -
      - pass
    * - lp_thd_l
      - Low-pass THD, range L, 100 mV peak at 10 Hz
      - at most -40.0 dB
-     - -72.68
-     - -65
-     - -65.06
+     - -72.77
+     - -65.68
+     - -65.61
      - pass
    * - lp_thd_l_stretch
      - Low-pass THD, range L, 100 mV peak at 10 Hz
      - at most -46.0 dB (stretch)
-     - -72.68
-     - -65
-     - -65.06
+     - -72.77
+     - -65.68
+     - -65.61
      - stretch
    * - kick_departure
      - Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included
      - at most 200.0 uV
-     - 33.95
-     - 53.85
-     - 35.02
+     - 42.5
+     - 42.81
+     - 53.18
      - pass
    * - release_thd
      - Low-pass THD, range H, after SETTLE falls at the tone's negative peak
      - at most -40.0 dB
-     - -69.69
-     - -47.41
-     - -64.2
+     - -71.19
+     - -44.63
+     - -64.21
      - pass
    * - loop_relaxation
      - Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low
      - at most 1000.0 uV
-     - 35.5
-     - 340.4
-     - 144.7
+     - 36.4
+     - 337.4
+     - 136.3
      - pass
    * - loop_pm_iref
      - X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA
      - at least 45.0 deg
-     - 51.2
-     - 51.53
-     - 56.15
+     - 49.48
+     - 50.47
+     - 50.24
      - pass
    * - loop_pm_settle_iref
      - X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA
      - at least 45.0 deg
-     - 58.63
-     - 69.39
-     - 65.67
+     - 53.61
+     - 64.4
+     - 61.72
      - pass
    * - overload_recovery
      - OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y
      - at most 2.0 mV
-     - 0.2575
-     - 0.0031
-     - 0.1311
+     - 0.2509
+     - 0.0029
+     - 0.1334
      - pass
    * - notch_depth
      - Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF
      - at least 40.0 dB
-     - 23.25
-     - 22.89
-     - 24.07
+     - 23.05
+     - 23.04
+     - 23.75
      - open, out of reach
    * - startup_fast_ramp
      - Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included
      - at most 500.0 ms
-     - 125.1
-     - 100.2
-     - 101.1
+     - 130
+     - 100.3
+     - 101.2
      - pass
    * - rng_recovery
      - Recovery after an RNG change inside its SETTLE pulse, both edges
      - at most 500.0 ms
-     - 124.4
+     - 128.5
      - 100.3
-     - 100.9
+     - 101
      - pass
    * - string_r
      - String resistance at the corner's temperature against the kit's equation on the corner's sheet
@@ -1177,16 +1180,16 @@ The channel, signoff/gebq.toml:
    * - offset_stored
      - Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma
      - -12.0 to 12.0 mV
-     - -7.994
+     - -4.712
      - -
      - -
      - pass
    * - loop_pm_settle
      - X-terminal loop phase margin with SETTLE high, both ranges
      - at least 45.0 deg
-     - 70.47
-     - 79.95
-     - 75.79
+     - 64.8
+     - 74.57
+     - 70.84
      - pass
    * - pr_noise
      - Input-gate pseudo-resistor noise power density against 4kT times its conductance
@@ -1198,196 +1201,203 @@ The channel, signoff/gebq.toml:
    * - thd_gate_shift
      - Input-gate mean under the low-pass THD tone against its rest level
      - -10.0 to 10.0 mV
-     - 0.3598
-     - 0.2056
-     - 0.3238
+     - 0.2935
+     - -0.3982
+     - 0.297
      - pass
    * - thd_gate_drift
      - Input-gate mean, first against last measured period of the THD tone
      - -1.0 to 1.0 mV
-     - -0.0058
-     - -0.01622
-     - 0.0148
+     - -0.0059
+     - -0.0351
+     - 0.0139
      - pass
    * - tail_headroom
      - Tail source-drain voltage at the positive peak of the low-pass THD tone
      - at least 0.1 V
-     - 0.08491
-     - 0.02674
-     - 0.1932
+     - 0.07629
+     - 0.01953
+     - 0.1877
      - open, out of reach
    * - hp_function
      - Worst high-pass response error in both ranges
      - at most 10.0 %
-     - 1.519
-     - 1.118
-     - 2.066
+     - 1.605
+     - 1.353
+     - 2.348
      - pass
    * - lp_noise_l
      - Input-referred noise at 25 Hz, low-pass, range L
      - at most 5.0 uV/rtHz
-     - 3.18
-     - 3.033
-     - 3.901
+     - 3.172
+     - 3.017
+     - 3.843
      - pass
    * - power_l_ratio
      - Supply power in range L over that in range H
      - at most 0.75
-     - 0.6693
+     - 0.6699
      - -
      - -
      - pass
    * - model_hp
      - Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges
      - at most 3.0 %
-     - 0.2164
-     - 0.7543
-     - 1.043
+     - 0.1842
+     - 1.539
+     - 1.086
      - pass
    * - model_range_l
      - Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two
      - at most 3.0 %
-     - 0.8478
-     - 2.986
-     - 1.639
+     - 1.023
+     - 0.4269
+     - 1.328
      - pass
    * - cascade_power
      - Cascade supply power, range H
      - at most 2.0 uW
-     - 0.1583
+     - 0.266
      - -
      - -
      - pass
    * - cascade_power_stretch
      - Cascade supply power, range H
      - at most 1.2 uW (stretch)
-     - 0.1583
+     - 0.266
      - -
      - -
      - stretch
+   * - cascade_offset
+     - Cascade input-referred offset at the low-pass output, untrimmed, mean and 3 sigma
+     - -12.0 to 12.0 mV
+     - -7.994
+     - -
+     - -
+     - pass
    * - cascade_f0_l
      - Cascade band-pass centre, range L
      - 26.0 to 54.0 Hz
-     - 36.67
-     - 26.52
-     - 52.93
+     - 36.54
+     - 26.44
+     - 52.26
      - pass
    * - cascade_f0_ratio
      - Ratio of the cascade's band-pass centres, range H over range L
      - 3.84 to 4.16
-     - 4.039
-     - 4.058
-     - 4.02
+     - 3.995
+     - 4.014
+     - 3.968
      - pass
    * - cascade_q_l
      - Cascade band-pass Q, range L
      - 1.32 to 1.79
-     - 1.604
-     - 1.605
-     - 1.591
+     - 1.609
+     - 1.616
+     - 1.596
      - pass
    * - cascade_q_h
      - Cascade band-pass Q, range H
      - 1.32 to 1.79
-     - 1.671
-     - 1.676
-     - 1.639
+     - 1.692
+     - 1.693
+     - 1.607
      - pass
    * - cascade_function
      - Cascade's worst response error of its four functions in both ranges against two ideal sections
      - at most 10.0 %
-     - 11.53
-     - 11.26
-     - 12.65
+     - 16.72
+     - 15.98
+     - 18.45
      - open, out of reach
    * - cascade_lp_thd
      - Cascade low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -40.0 dB
-     - -62.88
-     - -48.4
-     - -60.07
+     - -62.72
+     - -43.39
+     - -57.54
      - pass
    * - cascade_lp_thd_stretch
      - Cascade low-pass THD, range H, 100 mV peak at 40 Hz
      - at most -46.0 dB (stretch)
-     - -62.88
-     - -48.4
-     - -60.07
+     - -62.72
+     - -43.39
+     - -57.54
      - stretch
    * - cascade_lp_noise
      - Cascade input-referred noise at 100 Hz, low-pass, range H
      - at most 5.0 uV/rtHz
-     - 3.251
-     - 3.601
-     - 4.643
+     - 3.204
+     - 3.567
+     - 4.386
      - pass
    * - cascade_startup
      - Cascade settling after a supply ramp in both RNG states, quasi-floating gates included
      - at most 500.0 ms
-     - 124.7
-     - 103.2
-     - 100.6
+     - 129.7
+     - 105.7
+     - 100.8
      - pass
    * - cascade_rng_recovery
      - Cascade recovery after an RNG change inside its SETTLE pulse, both edges
      - at most 500.0 ms
-     - 124.7
-     - 100.3
-     - 102.9
+     - 129.7
+     - 102.2
+     - 103.5
      - pass
    * - cascade_follow_loop
      - Follower X-terminal loop phase margin under each function's load, both ranges and SETTLE states, IREF at 7 and 13 nA
      - at least 45.0 deg
-     - 59.59
-     - 62.83
-     - 58.84
+     - 66.44
+     - 68.05
+     - 66.89
      - pass
    * - function_l
      - Worst response error of the three functions, range L
      - none (stretch)
-     - 2.432
-     - 2.668
-     - 1.577
+     - 2.472
+     - 2.976
+     - 1.736
      - stretch
    * - function_h
      - Worst response error of the three functions, range H
      - none (stretch)
-     - 8.423
-     - 8.113
-     - 8.107
+     - 8.441
+     - 8.104
+     - 8.176
      - stretch
    * - notch_depth_l
      - Notch depth below the passband, range L, OUT load 0 and 0.3 pF
      - none (stretch)
-     - 27.68
-     - 27.63
-     - 30.88
+     - 27.52
+     - 26.89
+     - 30.52
      - stretch
    * - notch_depth_h
      - Notch depth below the passband, range H, OUT load 0 and 0.3 pF
      - none (stretch)
-     - 23.25
-     - 22.89
-     - 24.07
+     - 23.05
+     - 23.04
+     - 23.75
      - stretch
    * - loop_pm_l
      - X-terminal loop phase margin, range L, IREF 10 nA
      - none (stretch)
-     - 74.65
-     - 80.69
-     - 70.6
+     - 70.92
+     - 77.03
+     - 66.86
      - stretch
    * - loop_pm_h
      - X-terminal loop phase margin, range H, IREF 10 nA
      - none (stretch)
-     - 58.69
-     - 61.17
-     - 61.97
+     - 54.74
+     - 58.18
+     - 55.69
      - stretch
    * - power_l
      - Supply power, range L
      - none (stretch)
-     - 0.03262
+     - 0.03261
      - -
      - -
      - stretch
@@ -1408,9 +1418,9 @@ signoff/gebq_rstring.toml and signoff/gebq_cbank.toml:
    * - core_lp_noise
      - Input-referred noise at 100 Hz, low-pass, range H, extracted core
      - at most 5.0 uV/rtHz
-     - 2.48
-     - 2.688
-     - 3.248
+     - 2.478
+     - 2.686
+     - 3.243
      - pass
 
 .. list-table::
@@ -1473,8 +1483,29 @@ top-level wiring:
      - Band-pass f0, range L, on the drawn and extracted channel macro
      - 26.0 to 54.0 Hz
      - 36.7
-     - 26.53
-     - 53.22
+     - 26.54
+     - 53.23
+     - pass
+
+The drawn follower, signoff/gebq_follow.toml, on its extraction under
+channel 2's load of each function:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - follow_loop_pm
+     - Follower X-terminal loop phase margin under each function's load, both SETTLE states, on the drawn and extracted follower
+     - at least 45.0 deg
+     - 66.44
+     - 68.05
+     - 66.89
      - pass
 
 The rows of the long targets run too long for CI. bp_thd_l, which holds
@@ -1969,35 +2000,31 @@ Unmet rows
 ~~~~~~~~~~
 
 These rows stand open in the pending list, each out of reach after three
-attempts recorded in doc/attempts (figures from the CI on 4774511, the
-channel's rows as in the CI on 1e06ea7):
+attempts recorded in doc/attempts (figures from the CI on 47d095f):
 
-- tail_headroom reads 85 mV at tt and 27 mV at ss_cold against 0.1 V. At
+- tail_headroom reads 76 mV at tt and 20 mV at ss_cold against 0.1 V. At
   0.57 V the tail, the 230 mV peak-to-peak common-mode swing, the input
   part and its drain diode leave about 80 mV for tail and part together,
   and a crushed part costs far more THD than a crushed tail. THD holds at
-  every corner.
-- notch_depth reads 22.9 to 24.1 dB, in range H, against 40 dB, after three
+  every corner. The split's longer well followers rest their wells about
+  13 to 17 mV higher and took about 7 mV of it at ss_cold.
+- notch_depth reads 23.0 to 23.8 dB, in range H, against 40 dB, after three
   attempts at a lead capacitor (Design budget, "Notch floor"). Under
   mismatch the floor at mean + 3 sigma lies 28.6 dB below the passband in
   range L and 19.9 dB in range H (``make mc`` on 7724b37).
-- loop_pm_mismatch and loop_pm_mismatch_ss_cold read 36.83 and 34.79
+- loop_pm_mismatch and loop_pm_mismatch_ss_cold read 39.10 and 38.85
   degrees at mean less 3 sigma against 45, over 30 samples at 13 nA in
-  range H (34.85 and 33.07 in range L before it had its own tail)
-  (Design budget, "X loop under mismatch"). The SETTLE-high rows of the same
-  runs are met.
-
-- cascade_function reads 11.53, 11.26 and 12.65 % against 10 %, in range
+  range H (Design budget, "X loop under mismatch"). The SETTLE-high rows of
+  the same runs are met.
+- cascade_function reads 16.72, 15.98 and 18.45 % against 10 %, in range
   H's notch above its centre, after four attempts at the follower; two
   channels with an ideal unity follower already read 9.54, 8.99 and
   10.45 % (Fourth-order cascade).
 
 These parts are not built yet, and stand in the pending list too: an
 always-on bias of the pull gates with SETTLE low (Design review, Q17),
-whose absence the droop bench shows (Design budget, "Pull-gate hold"); the
-cascade's offset row, which waits for each channel's offset to be cut
-(13.15 mV at mean and 3 sigma against 12 mV, signoff sim on 617064a); and
-the drawn follower and cascade macro.
+whose absence the droop bench shows (Design budget, "Pull-gate hold"); and
+the cascade macro.
 
 Plots
 -----

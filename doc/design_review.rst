@@ -2268,7 +2268,8 @@ plan's three times (D2). The last column names the project's runs.
      - The channel alone cannot close it (the push would need about ten
        times its area), so the follower is scaled three times (D2), which
        takes the prediction to 3.39 mV (channels 2.29, follower 0.99).
-     - row cascade_offset, in CI
+     - row cascade_offset, in CI: 7.99 mV on 47d095f (channel 1 1.56,
+       the follower 1.05 and channel 2 2.12 mV on the 30 seeds)
    * - D2
      - The plan's way to the budget, the follower scaled three times in
        currents, widths and CC together, keeping its poles and its MREF, was
@@ -2288,8 +2289,13 @@ plan's three times (D2). The last column names the project's runs.
        the notch's gain deficit above its centre, which sets the cascade's
        response error (out of reach). That error rose from 11.74 to 13.14
        and 14.33 % at tt for the follower at one, two and three times.
-     - rows cascade_offset, cascade_f0_l, cascade_q_h, cascade_function
-       and cascade_lp_noise on the drawn follower, in CI
+     - rows cascade_offset, cascade_f0_l, cascade_q_h, cascade_function,
+       cascade_lp_thd and cascade_lp_noise on the drawn follower, in CI. The
+       CI on 47d095f reads the cascade's offset at 7.99 mV (sigma 2.58),
+       its response error at 15.98 to 18.45 %, its low-pass THD at -43.39 dB
+       at ss_cold (-48.4 in the CI of 4774511), its noise at 4.39 uV/rtHz at
+       ff_hot, its range-L centre at 26.44 Hz at ss_cold and its power at
+       0.266 uW, and the follower's loop at 66.44 degrees or more.
    * - D3
      - The costing left out range L, the 10 nA rows, the sampled loop rows,
        the follower's loop away from tt and the model at ss_cold, where

@@ -5,6 +5,140 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
+The CI of 47d095f
+-----------------
+
+``.ci/run`` on a clean clone of 47d095f with an empty HOME passed, but took
+68 min 21 s on 8 cores, past the 45 minutes that CI must keep to, with no
+other simulation beside it. signoff/gebq.toml ended SIGNOFF OPEN on its five
+rows out of reach after 67 min 20 s: its spec took 3748 s, its benches
+462.1 core-minutes over 62.4 minutes with at most 8 runs at once (``tclsh
+scripts/doc/run_times.tcl build/signoff/gebq``), and its four planted
+faults 292 s. signoff/gebq_follow.toml took 734 s (follow_loop 19.1
+core-minutes), signoff/gebq_ccii.toml 99 s, signoff/gebq_channel.toml
+108 s, signoff/gebq_rstring.toml 19 s and signoff/gebq_cbank.toml 9 s, each
+SIGNOFF PASS, and 573 tcltest cases passed.
+
+The machine ran slower than for the CI of 4774511 on every bench, the
+channel's as much as the cascade's: kick took 11.6 core-minutes at tt
+against 5.0, relax 19.0 against 7.8, the offset's 30 samples 15.8 against
+6.2, and cascade_startup 21.6 against 9.2, whose netlist now holds the
+drawn follower of 831 devices. Rerun alone after this CI, with nothing
+beside it, the first offset sample of 4774511's CI took 19.0 s and this
+CI's 16.0 s, against the 12.4 s a sample that 4774511's own CI averaged
+with 8 runs at once, so the machine's speed, not the circuit, doubled the
+time. The slow points of the circuit's own are the operating points that
+ngspice found by true gmin stepping at ss_cold (ac 8.4 core-minutes against
+1.1 at tt, notch 8.9, mode 10.4, and 13 of the loop's 30 samples), which
+core_guess.spice would start by Newton as it starts the noise and thd
+decks; that was not done. The table gives each bench's wall time at each
+corner in minutes, from its run folders, with a bench of several runs at a
+corner as their sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ac
+     - 1.1
+     - 8.4
+     - 1.0
+   * - cascade_ac
+     - 0.5
+     - 0.5
+     - 0.5
+   * - cascade_noise
+     - 0.3
+     - 1.4
+     - 0.4
+   * - cascade_offset
+     - 2.6 (30 runs)
+     - \-
+     - \-
+   * - cascade_power
+     - 0.7
+     - \-
+     - \-
+   * - cascade_startup
+     - 21.6 (2 runs)
+     - 21.9 (2 runs)
+     - 20.1 (2 runs)
+   * - cascade_thd
+     - 15.6
+     - 14.8
+     - 15.2
+   * - follow_loop
+     - 1.4 (2 runs)
+     - 2.1 (2 runs)
+     - 1.5 (2 runs)
+   * - kick
+     - 11.6 (2 runs)
+     - 11.4 (2 runs)
+     - 11.3 (2 runs)
+   * - loop
+     - 15.0 (33 runs)
+     - 46.2 (33 runs)
+     - 1.8 (3 runs)
+   * - mode
+     - 2.3 (2 runs)
+     - 10.4 (2 runs)
+     - 2.2 (2 runs)
+   * - model
+     - 3.5
+     - 6.2
+     - 4.2
+   * - noise
+     - 0.1 (2 runs)
+     - 0.5 (2 runs)
+     - 0.1 (2 runs)
+   * - notch
+     - 1.4
+     - 8.9
+     - 1.2
+   * - offset
+     - 15.8 (30 runs)
+     - \-
+     - \-
+   * - overload
+     - 7.8 (4 runs)
+     - 9.3 (4 runs)
+     - 9.4 (4 runs)
+   * - power
+     - 0.6
+     - \-
+     - \-
+   * - prnoise
+     - 0.0
+     - 0.0
+     - 0.0
+   * - relax
+     - 19.0 (4 runs)
+     - 16.9 (4 runs)
+     - 13.9 (4 runs)
+   * - release
+     - 3.8
+     - 3.6
+     - 3.1
+   * - startup
+     - 13.4
+     - 13.2
+     - 13.9
+   * - startup_fast
+     - 2.9
+     - 2.7
+     - 2.8
+   * - string
+     - 0.0
+     - 0.0
+     - 0.0
+   * - thd
+     - 13.1 (2 runs)
+     - 13.7 (2 runs)
+     - 13.4 (2 runs)
+
 The CI of 4774511
 -----------------
 

@@ -81,7 +81,7 @@ at three times every width and current, with a class-A X buffer of its own
 configuration (signoff/gebq_follow.toml). The three offsets add through the
 low-pass, so the channel's push and well followers are larger than its first
 cut's, and the follower's threefold width cuts its own offset by the root of
-3 (doc/design_review.rst, "Offset split and the drawn follower"). The
+3 (design review, "Offset split and the drawn follower"). The
 cascade's rows are in CI beside the channel's, on the extracted follower.
 Its response error stands out of reach: the two extracted channels with an
 ideal unity follower in place of the schematic one already read 9.0 to
@@ -106,7 +106,7 @@ and both banks drawn and extracted by signoff, with every poly resistor
 body's fringe added (`make pex`), the macro's top-level wiring beside them
 (gebq_top), and every res_xhigh_po on the kit's sheet at the corner's
 temperature. The cascade's rows add the drawn and extracted follower. The table is signoff/gebq.toml's report in the CI run
-`.ci/run` on a clean clone of 4774511 with an empty HOME, written from that
+`.ci/run` on a clean clone of 47d095f with an empty HOME, written from that
 run's report by `tclsh scripts/doc/results_table.tcl --limited
 build/signoff/gebq signoff/gebq.limits.toml signoff/gebq.toml`, and gives
 the rows with a limit. Each cell is the row's worst value at that corner
@@ -120,62 +120,63 @@ are in the datasheet, "Electrical characteristics".
 
 | row | parameter | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| bp_f0_l | Band-pass f0, range L | 26.0 to 54.0 Hz | 36.7 | 26.54 | 53.22 | pass |
-| f0_ratio | Ratio of f0, range H over range L | 3.84 to 4.16 | 4.046 | 4.065 | 4.025 | pass |
-| bp_q_l | Band-pass Q, range L | 0.85 to 1.15 | 1.033 | 1.032 | 1.025 | pass |
-| bp_q_h | Band-pass Q, range H | 0.85 to 1.15 | 1.075 | 1.078 | 1.071 | pass |
-| lp_thd | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -71.01 | -56.14 | -67.59 | pass |
-| lp_noise | Input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 2.48 | 2.688 | 3.248 | pass |
-| offset | Input-referred offset, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -8.104 | - | - | pass |
-| power | Supply power, range H | at most 2.0 uW | 0.04874 | - | - | pass |
-| function_typ | Worst response error of the three functions in both ranges | at most 10.0 % | 8.423 | - | - | pass |
-| function | Worst response error of the three functions in both ranges | at most 10.0 % | 8.423 | 8.113 | 8.107 | pass |
-| loop_pm | X-terminal loop phase margin under its resistor load, both ranges | at least 45.0 deg | 58.69 | 61.17 | 61.97 | pass |
-| startup | Settling after a supply ramp, quasi-floating gates included | at most 500.0 ms | 125 | 100.2 | 101.1 | pass |
-| model_f0 | Verilog-A model against transistors, band-pass f0, both ranges | at most 3.0 % | 0.3051 | 0.7393 | 0.187 | pass |
-| power_stretch | Supply power, range H | at most 1.2 uW (stretch) | 0.04874 | - | - | stretch |
-| thd_stretch | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -71.01 | -56.14 | -67.59 | stretch |
-| loop_pm_mismatch | X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 36.83 | - | - | open, out of reach |
-| loop_pm_settle_mismatch | X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 66.44 | - | - | pass |
-| loop_pm_mismatch_ss_cold | X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 34.79 | - | open, out of reach |
-| loop_pm_settle_mismatch_ss_cold | X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 69.5 | - | pass |
-| lp_thd_l | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -40.0 dB | -72.68 | -65 | -65.06 | pass |
-| lp_thd_l_stretch | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -46.0 dB (stretch) | -72.68 | -65 | -65.06 | stretch |
-| kick_departure | Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included | at most 200.0 uV | 33.95 | 53.85 | 35.02 | pass |
-| release_thd | Low-pass THD, range H, after SETTLE falls at the tone's negative peak | at most -40.0 dB | -69.69 | -47.41 | -64.2 | pass |
-| loop_relaxation | Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low | at most 1000.0 uV | 35.5 | 340.4 | 144.7 | pass |
-| loop_pm_iref | X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 51.2 | 51.53 | 56.15 | pass |
-| loop_pm_settle_iref | X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 58.63 | 69.39 | 65.67 | pass |
-| overload_recovery | OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y | at most 2.0 mV | 0.2575 | 0.0031 | 0.1311 | pass |
-| notch_depth | Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF | at least 40.0 dB | 23.25 | 22.89 | 24.07 | open, out of reach |
-| startup_fast_ramp | Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 125.1 | 100.2 | 101.1 | pass |
-| rng_recovery | Recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 124.4 | 100.3 | 100.9 | pass |
+| bp_f0_l | Band-pass f0, range L | 26.0 to 54.0 Hz | 36.7 | 26.54 | 53.23 | pass |
+| f0_ratio | Ratio of f0, range H over range L | 3.84 to 4.16 | 4.048 | 4.061 | 4.026 | pass |
+| bp_q_l | Band-pass Q, range L | 0.85 to 1.15 | 1.033 | 1.036 | 1.027 | pass |
+| bp_q_h | Band-pass Q, range H | 0.85 to 1.15 | 1.076 | 1.072 | 1.072 | pass |
+| lp_thd | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -71.65 | -52.47 | -67.81 | pass |
+| lp_noise | Input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 2.478 | 2.686 | 3.243 | pass |
+| offset | Input-referred offset, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -5.009 | - | - | pass |
+| power | Supply power, range H | at most 2.0 uW | 0.04868 | - | - | pass |
+| function_typ | Worst response error of the three functions in both ranges | at most 10.0 % | 8.441 | - | - | pass |
+| function | Worst response error of the three functions in both ranges | at most 10.0 % | 8.441 | 8.104 | 8.176 | pass |
+| loop_pm | X-terminal loop phase margin under its resistor load, both ranges | at least 45.0 deg | 54.74 | 58.18 | 55.69 | pass |
+| startup | Settling after a supply ramp, quasi-floating gates included | at most 500.0 ms | 130 | 100.3 | 101.2 | pass |
+| model_f0 | Verilog-A model against transistors, band-pass f0, both ranges | at most 3.0 % | 0.1605 | 0.6876 | 0.2126 | pass |
+| power_stretch | Supply power, range H | at most 1.2 uW (stretch) | 0.04868 | - | - | stretch |
+| thd_stretch | Low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -71.65 | -52.47 | -67.81 | stretch |
+| loop_pm_mismatch | X-terminal loop phase margin, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 39.1 | - | - | open, out of reach |
+| loop_pm_settle_mismatch | X-terminal loop phase margin with SETTLE high, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | 62.52 | - | - | pass |
+| loop_pm_mismatch_ss_cold | X-terminal loop phase margin at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 38.85 | - | open, out of reach |
+| loop_pm_settle_mismatch_ss_cold | X-terminal loop phase margin with SETTLE high at ss_cold, range H, IREF 13 nA, mean less 3 sigma | at least 45.0 deg | - | 68.08 | - | pass |
+| lp_thd_l | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -40.0 dB | -72.77 | -65.68 | -65.61 | pass |
+| lp_thd_l_stretch | Low-pass THD, range L, 100 mV peak at 10 Hz | at most -46.0 dB (stretch) | -72.77 | -65.68 | -65.61 | stretch |
+| kick_departure | Largest departure from the operating point 250 to 300 us after a 10 mV kick at V3, 20 ns steps, the channel's own response included | at most 200.0 uV | 42.5 | 42.81 | 53.18 | pass |
+| release_thd | Low-pass THD, range H, after SETTLE falls at the tone's negative peak | at most -40.0 dB | -71.19 | -44.63 | -64.21 | pass |
+| loop_relaxation | Peak-to-peak swing of the OTA output 97 to 117 ms after X is pulled to a rail for 2 ms, range L low-pass, SETTLE high and low | at most 1000.0 uV | 36.4 | 337.4 | 136.3 | pass |
+| loop_pm_iref | X-terminal loop phase margin under its resistor load, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 49.48 | 50.47 | 50.24 | pass |
+| loop_pm_settle_iref | X-terminal loop phase margin with SETTLE high, both ranges, IREF at 7 and 13 nA | at least 45.0 deg | 53.61 | 64.4 | 61.72 | pass |
+| overload_recovery | OUT error after V2 at either rail for 100 ms inside its SETTLE pulse, 10 mV either way at Y | at most 2.0 mV | 0.2509 | 0.0029 | 0.1334 | pass |
+| notch_depth | Notch depth below the passband, both ranges, OUT load 0 and 0.3 pF | at least 40.0 dB | 23.05 | 23.04 | 23.75 | open, out of reach |
+| startup_fast_ramp | Settling after a 10 us supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 130 | 100.3 | 101.2 | pass |
+| rng_recovery | Recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 128.5 | 100.3 | 101 | pass |
 | string_r | String resistance at the corner's temperature against the kit's equation on the corner's sheet | -1.0 to 1.0 % | -0.01565 | -0.01484 | -0.01727 | pass |
 | string_noise | String noise power density against 4kTR | -10.0 to 10.0 % | 0.09944 | 0.08493 | 0.1117 | pass |
-| offset_stored | Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -7.994 | - | - | pass |
-| loop_pm_settle | X-terminal loop phase margin with SETTLE high, both ranges | at least 45.0 deg | 70.47 | 79.95 | 75.79 | pass |
+| offset_stored | Input-referred offset 0.45 to 0.5 s after SETTLE falls, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -4.712 | - | - | pass |
+| loop_pm_settle | X-terminal loop phase margin with SETTLE high, both ranges | at least 45.0 deg | 64.8 | 74.57 | 70.84 | pass |
 | pr_noise | Input-gate pseudo-resistor noise power density against 4kT times its conductance | -10.0 to 10.0 % | 2.827e-05 | 0.0004136 | -7.167e-05 | pass |
-| thd_gate_shift | Input-gate mean under the low-pass THD tone against its rest level | -10.0 to 10.0 mV | 0.3598 | 0.2056 | 0.3238 | pass |
-| thd_gate_drift | Input-gate mean, first against last measured period of the THD tone | -1.0 to 1.0 mV | -0.0058 | -0.01622 | 0.0148 | pass |
-| tail_headroom | Tail source-drain voltage at the positive peak of the low-pass THD tone | at least 0.1 V | 0.08491 | 0.02674 | 0.1932 | open, out of reach |
-| hp_function | Worst high-pass response error in both ranges | at most 10.0 % | 1.519 | 1.118 | 2.066 | pass |
-| lp_noise_l | Input-referred noise at 25 Hz, low-pass, range L | at most 5.0 uV/rtHz | 3.18 | 3.033 | 3.901 | pass |
-| power_l_ratio | Supply power in range L over that in range H | at most 0.75 | 0.6693 | - | - | pass |
-| model_hp | Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges | at most 3.0 % | 0.2164 | 0.7543 | 1.043 | pass |
-| model_range_l | Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two | at most 3.0 % | 0.8478 | 2.986 | 1.639 | pass |
-| cascade_power | Cascade supply power, range H | at most 2.0 uW | 0.1583 | - | - | pass |
-| cascade_power_stretch | Cascade supply power, range H | at most 1.2 uW (stretch) | 0.1583 | - | - | stretch |
-| cascade_f0_l | Cascade band-pass centre, range L | 26.0 to 54.0 Hz | 36.67 | 26.52 | 52.93 | pass |
-| cascade_f0_ratio | Ratio of the cascade's band-pass centres, range H over range L | 3.84 to 4.16 | 4.039 | 4.058 | 4.02 | pass |
-| cascade_q_l | Cascade band-pass Q, range L | 1.32 to 1.79 | 1.604 | 1.605 | 1.591 | pass |
-| cascade_q_h | Cascade band-pass Q, range H | 1.32 to 1.79 | 1.671 | 1.676 | 1.639 | pass |
-| cascade_function | Cascade's worst response error of its four functions in both ranges against two ideal sections | at most 10.0 % | 11.53 | 11.26 | 12.65 | open, out of reach |
-| cascade_lp_thd | Cascade low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -62.88 | -48.4 | -60.07 | pass |
-| cascade_lp_thd_stretch | Cascade low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -62.88 | -48.4 | -60.07 | stretch |
-| cascade_lp_noise | Cascade input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 3.251 | 3.601 | 4.643 | pass |
-| cascade_startup | Cascade settling after a supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 124.7 | 103.2 | 100.6 | pass |
-| cascade_rng_recovery | Cascade recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 124.7 | 100.3 | 102.9 | pass |
-| cascade_follow_loop | Follower X-terminal loop phase margin under each function's load, both ranges and SETTLE states, IREF at 7 and 13 nA | at least 45.0 deg | 59.59 | 62.83 | 58.84 | pass |
+| thd_gate_shift | Input-gate mean under the low-pass THD tone against its rest level | -10.0 to 10.0 mV | 0.2935 | -0.3982 | 0.297 | pass |
+| thd_gate_drift | Input-gate mean, first against last measured period of the THD tone | -1.0 to 1.0 mV | -0.0059 | -0.0351 | 0.0139 | pass |
+| tail_headroom | Tail source-drain voltage at the positive peak of the low-pass THD tone | at least 0.1 V | 0.07629 | 0.01953 | 0.1877 | open, out of reach |
+| hp_function | Worst high-pass response error in both ranges | at most 10.0 % | 1.605 | 1.353 | 2.348 | pass |
+| lp_noise_l | Input-referred noise at 25 Hz, low-pass, range L | at most 5.0 uV/rtHz | 3.172 | 3.017 | 3.843 | pass |
+| power_l_ratio | Supply power in range L over that in range H | at most 0.75 | 0.6699 | - | - | pass |
+| model_hp | Verilog-A model against transistors, high-pass f0, Q and gain, worst of both ranges | at most 3.0 % | 0.1842 | 1.539 | 1.086 | pass |
+| model_range_l | Verilog-A model against transistors, range L band-pass Q and notch depth, worse of the two | at most 3.0 % | 1.023 | 0.4269 | 1.328 | pass |
+| cascade_power | Cascade supply power, range H | at most 2.0 uW | 0.266 | - | - | pass |
+| cascade_power_stretch | Cascade supply power, range H | at most 1.2 uW (stretch) | 0.266 | - | - | stretch |
+| cascade_offset | Cascade input-referred offset at the low-pass output, untrimmed, mean and 3 sigma | -12.0 to 12.0 mV | -7.994 | - | - | pass |
+| cascade_f0_l | Cascade band-pass centre, range L | 26.0 to 54.0 Hz | 36.54 | 26.44 | 52.26 | pass |
+| cascade_f0_ratio | Ratio of the cascade's band-pass centres, range H over range L | 3.84 to 4.16 | 3.995 | 4.014 | 3.968 | pass |
+| cascade_q_l | Cascade band-pass Q, range L | 1.32 to 1.79 | 1.609 | 1.616 | 1.596 | pass |
+| cascade_q_h | Cascade band-pass Q, range H | 1.32 to 1.79 | 1.692 | 1.693 | 1.607 | pass |
+| cascade_function | Cascade's worst response error of its four functions in both ranges against two ideal sections | at most 10.0 % | 16.72 | 15.98 | 18.45 | open, out of reach |
+| cascade_lp_thd | Cascade low-pass THD, range H, 100 mV peak at 40 Hz | at most -40.0 dB | -62.72 | -43.39 | -57.54 | pass |
+| cascade_lp_thd_stretch | Cascade low-pass THD, range H, 100 mV peak at 40 Hz | at most -46.0 dB (stretch) | -62.72 | -43.39 | -57.54 | stretch |
+| cascade_lp_noise | Cascade input-referred noise at 100 Hz, low-pass, range H | at most 5.0 uV/rtHz | 3.204 | 3.567 | 4.386 | pass |
+| cascade_startup | Cascade settling after a supply ramp in both RNG states, quasi-floating gates included | at most 500.0 ms | 129.7 | 105.7 | 100.8 | pass |
+| cascade_rng_recovery | Cascade recovery after an RNG change inside its SETTLE pulse, both edges | at most 500.0 ms | 129.7 | 102.2 | 103.5 | pass |
+| cascade_follow_loop | Follower X-terminal loop phase margin under each function's load, both ranges and SETTLE states, IREF at 7 and 13 nA | at least 45.0 deg | 66.44 | 68.05 | 66.89 | pass |
 
 Four rows are out of reach and stand in signoff/pending with their best
 figures, each after three recorded attempts (doc/attempts): the tail's
@@ -233,7 +234,8 @@ apart, because a chip wire over node A, X or a MIM plate would couple into
 the filter, so the chip routes to the pins from outside the outline and
 keeps its power straps off it. The channel's rows are judged on the drawn
 leaves with the macro's own wiring beside them (gebq_top, written and
-checked by `make pex`; datasheet, "Macro"). The cascade is not drawn yet.
+checked by `make pex`; datasheet, "Macro"). The cascade macro is not drawn
+yet; its follower is drawn and judged by its own configuration.
 
 ## Use
 
