@@ -21,8 +21,9 @@
 * three times the core's widths, solved by gmin stepping in copies of the deck
 * that solved every state by op, run by hand under signoff's .spiceinit
 * (ngbehavior=hsa), and averaged over the 16 states and both IREF ends, less
-* the false point of nt_l at ss_cold and 7 nA. Over both IREF ends, both SETTLE states and the four loads each node
-* lies within 0.04 of VCM of its fraction, except the tails. The deck sets the
+* the false point of nt_l at ss_cold and 7 nA. Over both IREF ends, both
+* SETTLE states and the four loads each node lies within 0.04 of VCM of its
+* fraction, except the tails. The deck sets the
 * range by alter, so one level serves both ranges: the tails, which lie 0.13
 * of VCM apart in range H and range L, take their mean and lie within 0.08 of
 * it, and the other nets differ by at most 0.01 between the ranges. The core's
