@@ -23,11 +23,13 @@ The machine ran slower than for the CI of 4774511 on every bench, the
 channel's as much as the cascade's: kick took 11.6 core-minutes at tt
 against 5.0, relax 19.0 against 7.8, the offset's 30 samples 15.8 against
 6.2, and cascade_startup 21.6 against 9.2, whose netlist now holds the
-drawn follower of 831 devices. Rerun alone after this CI, with nothing
-beside it, the first offset sample of 4774511's CI took 19.0 s and this
-CI's 16.0 s, against the 12.4 s a sample that 4774511's own CI averaged
-with 8 runs at once, so the machine's speed, not the circuit, doubled the
-time. The slow points of the circuit's own are the operating points that
+drawn follower of 831 devices. Rerun alone after this CI on the idle
+machine, the kick run at tt in range H took 145.6 s as 4774511's CI wrote
+it and 161.7 s as this CI wrote it (``ngspice -b run.sp`` in each run
+folder, the kit's spinit beside it), against 2.5 and 5.8 minutes a run
+inside the two CIs: the split core costs that deck about 11 %, and the
+rest of the doubling is the machine, which ran this CI at about half the
+speed it had for 4774511's. The slow points of the circuit's own are the operating points that
 ngspice found by true gmin stepping at ss_cold (ac 8.4 core-minutes against
 1.1 at tt, notch 8.9, mode 10.4, and 13 of the loop's 30 samples), which
 core_guess.spice would start by Newton as it starts the noise and thd
