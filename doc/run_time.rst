@@ -5,37 +5,41 @@ These notes keep the history of CI's wall time and of the benches'
 core-minutes, with what each change to the benches saved or cost. Each
 figure names the commit whose CI or run made it.
 
-The CI of 47d095f
+The CI of a9e27a2
 -----------------
 
-``.ci/run`` on a clean clone of 47d095f with an empty HOME passed, but took
-68 min 21 s on 8 cores, past the 45 minutes that CI must keep to, with no
-other simulation beside it. signoff/gebq.toml ended SIGNOFF OPEN on its five
-rows out of reach after 67 min 20 s: its spec took 3748 s, its benches
-462.1 core-minutes over 62.4 minutes with at most 8 runs at once (``tclsh
+``.ci/run`` on a clean clone of a9e27a2 with an empty HOME passed in 51 min
+2 s on 8 cores, past the 45 minutes that CI must keep to, with no other
+simulation beside it. signoff/gebq.toml ended SIGNOFF OPEN on its five rows
+out of reach after 50 min: its spec took 2680 s, its benches 318.9
+core-minutes over 44.6 minutes with at most 8 runs at once (``tclsh
 scripts/doc/run_times.tcl build/signoff/gebq``), and its four planted
-faults 292 s. signoff/gebq_follow.toml took 734 s (follow_loop 19.1
-core-minutes), signoff/gebq_ccii.toml 99 s, signoff/gebq_channel.toml
-108 s, signoff/gebq_rstring.toml 19 s and signoff/gebq_cbank.toml 9 s, each
-SIGNOFF PASS, and 573 tcltest cases passed.
+faults 320 s. signoff/gebq_follow.toml took 497 s, signoff/gebq_ccii.toml
+75 s, signoff/gebq_channel.toml 80 s, signoff/gebq_rstring.toml 17 s and
+signoff/gebq_cbank.toml 9 s, each SIGNOFF PASS, and 573 tcltest cases
+passed. Every row's verdict and figure equals the CI of 47d095f, whose
+tree differs only in documents and one comment; that CI took 68 min 21 s
+(462.1 core-minutes) on a machine that ran at about half its speed, as the
+kick reruns below show.
 
-The machine ran slower than for the CI of 4774511 on every bench, the
-channel's as much as the cascade's: kick took 11.6 core-minutes at tt
-against 5.0, relax 19.0 against 7.8, the offset's 30 samples 15.8 against
-6.2, and cascade_startup 21.6 against 9.2, whose netlist now holds the
-drawn follower of 831 devices. Rerun alone after this CI on the idle
-machine, the kick run at tt in range H took 145.6 s as 4774511's CI wrote
-it and 161.7 s as this CI wrote it (``ngspice -b run.sp`` in each run
-folder, the kit's spinit beside it), against 2.5 and 5.8 minutes a run
-inside the two CIs: the split core costs that deck about 11 %, and the
-rest of the doubling is the machine, which ran this CI at about half the
-speed it had for 4774511's. The slow points of the circuit's own are the operating points that
-ngspice found by true gmin stepping at ss_cold (ac 8.4 core-minutes against
-1.1 at tt, notch 8.9, mode 10.4, and 13 of the loop's 30 samples), which
-core_guess.spice would start by Newton as it starts the noise and thd
-decks; that was not done. The table gives each bench's wall time at each
-corner in minutes, from its run folders, with a bench of several runs at a
-corner as their sum.
+The drawn follower at three times the core's widths, 831 devices in its
+extraction, doubled the cascade's transient benches: cascade_startup took
+53.3 core-minutes against 27.3 on 4774511 with the schematic follower, and
+cascade_thd 38.0 against 19.6. The channel's benches took 1.2 to 1.6 times
+as long (kick 6.5 against 5.0 at tt). Rerun alone on the idle machine, the
+kick run at tt in range H took 145.6 s as 4774511's CI wrote it and 161.7 s
+as 47d095f's CI wrote it (``ngspice -b run.sp`` in each run folder, the
+kit's spinit beside it), so the split core costs that deck about 11 %. The
+cascade's two transient benches start last, after the channel's rows, and
+set CI's tail. Three changes were not made: the follower's pair units
+drawn with fewer, wider fingers (two or four where the core has eight; the
+script's wiring broke at both and was left), the cascade's transient rows
+placed before the channel's so that their benches start first, and a
+Newton start from benches/core_guess.spice for the decks whose points
+ngspice reaches by true gmin stepping at ss_cold (ac 6.3 core-minutes
+against 0.8 at tt, notch 8.2, mode 9.6, and the loop's ss_cold samples). The table
+gives each bench's wall time at each corner in minutes, from its run
+folders, with a bench of several runs at a corner as their sum.
 
 .. list-table::
    :header-rows: 1
@@ -45,71 +49,71 @@ corner as their sum.
      - ss_cold
      - ff_hot
    * - ac
-     - 1.1
-     - 8.4
-     - 1.0
+     - 0.8
+     - 6.3
+     - 0.8
    * - cascade_ac
      - 0.5
-     - 0.5
-     - 0.5
+     - 0.4
+     - 0.4
    * - cascade_noise
      - 0.3
-     - 1.4
-     - 0.4
+     - 1.1
+     - 0.3
    * - cascade_offset
-     - 2.6 (30 runs)
+     - 2.4 (30 runs)
      - \-
      - \-
    * - cascade_power
-     - 0.7
+     - 0.6
      - \-
      - \-
    * - cascade_startup
-     - 21.6 (2 runs)
-     - 21.9 (2 runs)
-     - 20.1 (2 runs)
+     - 17.7 (2 runs)
+     - 17.7 (2 runs)
+     - 17.9 (2 runs)
    * - cascade_thd
-     - 15.6
-     - 14.8
-     - 15.2
+     - 12.5
+     - 12.7
+     - 12.8
    * - follow_loop
-     - 1.4 (2 runs)
-     - 2.1 (2 runs)
-     - 1.5 (2 runs)
-   * - kick
-     - 11.6 (2 runs)
-     - 11.4 (2 runs)
-     - 11.3 (2 runs)
-   * - loop
-     - 15.0 (33 runs)
-     - 46.2 (33 runs)
-     - 1.8 (3 runs)
-   * - mode
-     - 2.3 (2 runs)
-     - 10.4 (2 runs)
+     - 1.6 (2 runs)
      - 2.2 (2 runs)
+     - 1.4 (2 runs)
+   * - kick
+     - 6.5 (2 runs)
+     - 6.2 (2 runs)
+     - 6.2 (2 runs)
+   * - loop
+     - 9.5 (33 runs)
+     - 26.2 (33 runs)
+     - 1.2 (3 runs)
+   * - mode
+     - 2.4 (2 runs)
+     - 9.6 (2 runs)
+     - 2.3 (2 runs)
    * - model
-     - 3.5
-     - 6.2
-     - 4.2
+     - 2.2
+     - 4.1
+     - 2.8
    * - noise
      - 0.1 (2 runs)
      - 0.5 (2 runs)
      - 0.1 (2 runs)
    * - notch
-     - 1.4
-     - 8.9
-     - 1.2
+     - 1.1
+     - 8.2
+     - 1.1
    * - offset
-     - 15.8 (30 runs)
+     - 10.8 (30 runs)
      - \-
      - \-
    * - overload
-     - 7.8 (4 runs)
-     - 9.3 (4 runs)
-     - 9.4 (4 runs)
+     - 6.3 (4 runs)
+     - 6.6 (4 runs)
+     - 6.2 (4 runs)
    * - power
-     - 0.6
+     - 0.4
      - \-
      - \-
    * - prnoise
@@ -117,19 +121,19 @@ corner as their sum.
      - 0.0
      - 0.0
    * - relax
-     - 19.0 (4 runs)
-     - 16.9 (4 runs)
-     - 13.9 (4 runs)
+     - 10.4 (4 runs)
+     - 8.5 (4 runs)
+     - 9.5 (4 runs)
    * - release
-     - 3.8
-     - 3.6
-     - 3.1
+     - 2.1
+     - 2.0
+     - 1.9
    * - startup
-     - 13.4
-     - 13.2
-     - 13.9
+     - 7.4
+     - 7.7
+     - 7.2
    * - startup_fast
-     - 2.9
+     - 2.6
      - 2.7
      - 2.8
    * - string
@@ -137,9 +141,9 @@ corner as their sum.
      - 0.0
      - 0.0
    * - thd
-     - 13.1 (2 runs)
-     - 13.7 (2 runs)
-     - 13.4 (2 runs)
+     - 7.6 (2 runs)
+     - 7.9 (2 runs)
+     - 7.6 (2 runs)
 
 The CI of 4774511
 -----------------
