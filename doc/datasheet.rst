@@ -775,17 +775,21 @@ has no coupling capacitor from the push gate to the pull gate, which in a
 class-AB buffer starts uncharged at power-up and at ss_cold made the
 follower ring for tens of ms (Design failures, "Follower's start-up limit
 cycle at ss_cold"). Its Miller capacitor of 15 pF and nulling resistor of
-0.92 Mohm at tt's sheet put the Miller zero above the crossover. It is drawn by layout/gebq_follow.tcl, 521 by 314.5 um, its
+0.92 Mohm (its length at tt's sheet) put the Miller zero above the
+crossover. It is drawn by layout/gebq_follow.tcl, 521 by 314.5 um
+(163,840 um2 in signoff/gebq_follow.toml's run in the CI of a9e27a2), its
 split pair in common centroid as the core's, and judged by its own
-configuration (signoff/gebq_follow.toml), whose locked row holds its X loop
-at 45 degrees at both IREF ends on its extraction under each function's
-load; every cascade row simulates it extracted.
+configuration, whose locked row holds its X loop at 45 degrees at both IREF
+ends on its extraction under each function's load; every cascade row
+simulates it extracted.
 
 The three offsets add through the low-pass's unity DC gain, so the offset
 is split between the blocks (design review, "Offset split and the drawn
 follower"): the channel's push MP at 24/12 and its well followers at 80/1,
-and the follower at three times. By the linear sensitivity the channel's
-sigma falls from 2.81 to about 2.29 mV and the follower's from 2.02 to
+and the follower at three times. By the linear sensitivity measured on the
+extracted core and the schematic follower of c44111f (design review,
+"Offset split and the drawn follower") the channel's sigma falls from 2.81
+to about 2.29 mV and the follower's from 2.02 to
 about 0.99 mV, the cascade's to about 3.39 mV. The follower's input
 capacitance on channel 1's OUT grows with it, which lowers channel 1's
 centre and deepens the range-H notch's gain deficit above its centre that
